@@ -1,0 +1,82 @@
+# Cell interfaces
+
+Every leaf cell is one `.subckt` in `cells/NAME.spice`, with exactly the ports below, in this order. Buses are
+written bit by bit with the index appended (`th15 … th0`, `code6 … code0`, `q3 … q0`), most significant first.
+Supplies are `vdd` and `vss`; the bodies of NMOS devices go to `vss`, of PMOS devices to `vdd` unless a comment
+says otherwise. Logic levels are 0 and vdd.
+
+| cell | ports |
+|---|---|
+| `rx_bias` | `vdd vss iref nb_tia nb_s2d nb_la nb_dcoc nb_clk nb_pi` |
+| `rx_tia` | `vdd vss in out nb` |
+| `rx_s2d` | `vdd vss in cal outp outn nb` |
+| `rx_la_stage` | `vdd vss inp inn outp outn nb` |
+| `rx_dcoc` | `vdd vss senp senn fbp fbn nb` |
+| `rx_slicer` | `vdd vss inp inn clk code6 code5 code4 code3 code2 code1 code0 q qb` (parameter `lsb`, volts) |
+| `rx_clkbuf` | `vdd vss ck0 ck90 ck180 ck270 ip in qp qn nb` |
+| `rx_pi` | `vdd vss ip in qp qn th15 … th0 pol_i pol_q op on nb` |
+| `rx_c2c` | `vdd vss inp inn out` |
+| `rx_div2` | `vdd vss clk clkb q qb rst` |
+| `rx_des4` | `vdd vss din clk1g ld clk250 q3 q2 q1 q0` |
+
+## Bias
+
+`rx_bias` takes 50 µA into `iref` and gives one NMOS gate voltage per consumer. Each `nb_*` line is the gate of a
+diode-connected `nfet_01v8` at a current density of 12.5 µA per µm of width at L = 1 µm, so a tail of N × 50 µA is
+`sky130_fd_pr__nfet_01v8 W=4 L=1 m=N` (or any W/L at that density) with its gate on `nb`. A block that needs a
+PMOS bias or a cascade makes it from its own `nb`.
+
+## Signal path
+
+| node | level at tt, 60 µA average | sense |
+|---|---|---|
+| TIA `in` | set by the TIA (CG source) | photocurrent flows into `in` |
+| TIA `out` | 0.8 to 1.3 V | rises with photocurrent, Z_T ≥ 2 kΩ |
+| S2D `outp − outn` | CM suits an NMOS pair (about vdd − 0.3 V) | positive when `in` is above its low-pass copy |
+| LA stage | CM in = CM out, so stages cascade | non-inverting, `outp − outn` follows `inp − inn` |
+| slicer input | 300 to 400 mVppd at 100 µApp, ≤ 500 mVppd limited | a logic 1 (110 µA) is positive |
+
+`cal = 1` on the S2D puts the signal device's gate on the low-pass copy. The DCOC senses the last LA stage and
+sinks its correction current from the first LA stage's outputs (`fbp` on stage 1 `outp`, `fbn` on `outn`), so
+that a positive output offset pulls `outp` down.
+
+## Slicers
+
+The slicer samples on the rising edge of `clk`; `q` is 1 when `inp − inn > (code − 64) · lsb` (code is offset
+binary, code6 the MSB). `q` and `qb` hold through the reset phase (SR latch) until the next decision. Data slicers
+use `lsb = 1m`, the error slicer `lsb = 5m`.
+
+## Clocks
+
+Bench clocks `ck0 ck90 ck180 ck270` are 0 ↔ vdd trapezoids at 1 GHz with 50 ps 10–90 % edges through 50 Ω.
+`rx_clkbuf` gives I = (`ip`, `in`) from ck0/ck180 and Q = (`qp`, `qn`) from ck90/ck270, near-sinusoidal.
+
+The PI code c (0 … 63) delays the output by c × 15.625 ps after code 0, which is the I phase. The logic decodes
+it as follows (k = c mod 16):
+
+| codes | units on Q (`th` high, from th0 up) | pol_i | pol_q | phase |
+|---|---|---|---|---|
+| 0 … 15 | k | 0 | 0 | I → Q |
+| 16 … 31 | 16 − k | 1 | 0 | Q → −I |
+| 32 … 47 | k | 1 | 1 | −I → −Q |
+| 48 … 63 | 16 − k | 0 | 1 | −Q → I |
+
+`th[j] = 1` steers unit j to the Q side; `pol_i = 1` inverts the I side, `pol_q = 1` the Q side. A step of one
+code toggles one wire, and a polarity flips only where its side carries no unit.
+
+`clk_i` is `rx_c2c` on (`op`, `on`) and `clk_ib` is a second `rx_c2c` on (`on`, `op`). The data slicer d0 and
+the error slicer sample on `clk_i`, d1 on `clk_ib`. DIV4 is two `rx_div2` in cascade from `clk_i`; it gives
+`clk250` and `ld`. `rx_div2` toggles `q` on each rising edge of `clk` (`clkb` its complement) and holds `q` low
+while `rst` is high.
+
+## Deserialiser
+
+Each `rx_des4` shifts `din` on the rising edge of its own `clk1g`, half a cycle after its slicer's edge (d0 and e
+use `clk_ib`, d1 uses `clk_i`), loads the last four bits on that edge when `ld` is high, and changes `q` on the
+falling edge of `clk250`. `q0` is the oldest bit. The logic samples `q` on the rising edge of `clk250`. In time
+order one beat is d0[0], d1[0], d0[1], d1[1] … d1[3].
+
+## Wire loads
+
+Until a cell is drawn, each of its nets that leaves the cell or runs far inside it carries an estimated wire
+load, written as a capacitor to `vss` with the comment `wire load`.
