@@ -3,10 +3,11 @@
 * Photodiode: the photocurrent pushed into iph comes out at in.
 * A 1 ohm sense turns it into a volt per ampere, a one-pole RC gives the transit-time roll-off
 * (fp = 0.8133 GHz, -4.0 dB at 1 GHz), and a unit transconductor drives the junction node.
+* Both 1 ohm resistors are modelling aids, so they carry no thermal noise.
 .subckt pd_model iph in vss
-Rsense iph vss 1
+Rsense iph vss 1 noisy=0
 Gtransit vss tt iph vss 1
-Rtransit tt vss 1
+Rtransit tt vss 1 noisy=0
 Ctransit tt vss {1/(2*3.141592653589793*0.8133e9)}
 Gjunction vss junction tt vss 1
 Cjunction junction vss 0.25p

@@ -79,13 +79,19 @@ def pwl_text(points):
     return " ".join(f"{time:.6e} {value:.6e}" for time, value in points)
 
 
-def control_sources(code, trim_d0=64, trim_d1=64, level=96, cal=0):
-    """Static control levels: the codes the logic would hold, as DC sources on the lane's control ports."""
+def control_levels(code, trim_d0=64, trim_d1=64, level=96, cal=0):
+    """Static control levels the logic would hold: {port: 0 or 1}."""
     thermometer, pol_i, pol_q = pi_controls(code)
     levels = {f"th{j}": thermometer[j] for j in range(16)} | {"pi_pol_i": pol_i, "pi_pol_q": pol_q, "cal": cal}
     for name, value in (("trim_d0_", trim_d0), ("trim_d1_", trim_d1), ("lev_e", level)):
         levels |= {f"{name}{6 - index}": bit for index, bit in enumerate(code_bits(value))}
-    return "\n".join(f"Vc_{name} {name} 0 {{{value}*vdd}}" for name, value in levels.items())
+    return levels
+
+
+def control_sources(levels):
+    """DC sources on the lane's control ports, each level a parameter so that alterparam can step it."""
+    lines = [f".param lvl_{name}={value}" for name, value in levels.items()]
+    return "\n".join(lines + [f"Vc_{name} {name} 0 {{lvl_{name}*vdd}}" for name in levels])
 
 
 def top_instance():
@@ -94,7 +100,8 @@ def top_instance():
     return "Xtop " + " ".join("0" if port == "vss" else port for port in ports) + " rx_top"
 
 
-def deck(header, netlist, behavioural, bits, code, stop, probes, step="2p"):
+def deck(header, netlist, behavioural, bits, codes, stop, probes, step="2p"):
+    """One ngspice session: a transient for each PI code in turn, each written to run_CODE.dat."""
     includes = [f'.include "{header}"']
     if behavioural:
         includes.append(f'.include "{ROOT}/benches/behavioural/bdff.spice"')
@@ -104,6 +111,11 @@ def deck(header, netlist, behavioural, bits, code, stop, probes, step="2p"):
     includes += [f'.include "{ROOT}/lane/rx_lane.spice"', f'.include "{ROOT}/lane/rx_top.spice"',
                  f'.include "{ROOT}/benches/fixtures.spice"']
     photocurrent = f"Iph_pwl 0 iph PWL({pwl_text(photocurrent_pwl(bits))})" if len(bits) else ""
+    control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
+    for index, code in enumerate(codes):
+        if index:
+            control += [f"alterparam lvl_{name}={value}" for name, value in control_levels(code).items()] + ["reset"]
+        control += [f"tran {step} {stop:.6g}", f"wrdata run_{code:02d}.dat " + " ".join(probes), "destroy all"]
     return "\n".join([
         "* lane: PRBS7 photocurrent through the photodiode network and rx_top",
         *includes,
@@ -114,16 +126,11 @@ def deck(header, netlist, behavioural, bits, code, stop, probes, step="2p"):
         "Xpd iph in 0 pd_model",
         f"Xclk ck0 ck90 ck180 ck270 0 clk_quad tck0={TCK0:.4g}",
         "Xref iref 0 iref_source",
-        control_sources(code),
+        control_sources(control_levels(codes[0])),
         top_instance(),
         ".options method=gear",
-        f".tran {step} {stop:.6g}",
         ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=7",
-        "run",
-        "wrdata lane.dat " + " ".join(probes),
+        *control,
         ".endc",
         ".end",
     ])
@@ -231,15 +238,15 @@ def choose_code(delays, eye_centre):
 
 # the runs
 
-PROBES_LANE = ["v(in)", "v(xtop.xlane.vsp)", "v(xtop.xlane.vsn)", "v(xtop.xlane.tia_out)", "v(xtop.xlane.clk_i)",
+PROBES_LANE = ["v(in)", "v(xtop.xlane.vsp)", "v(xtop.xlane.vsn)", "v(xtop.xlane.tia_out)", "v(xtop.xlane.xs2d.copy)", "v(xtop.xlane.clk_i)",
                "v(clk250)", "v(ck0)", "i(vdd)"] + [f"v({name}_{j})" for name in ("d0", "d1", "e") for j in range(4)]
 
 
 def run_lane(args, bits, code, stop, name):
     folder = Path(args.dir)
-    text = deck(args.header, args.netlist, args.behavioural, bits, code, stop, PROBES_LANE)
+    text = deck(args.header, args.netlist, args.behavioural, bits, [code], stop, PROBES_LANE)
     run_ngspice(text, folder, name)
-    (folder / "lane.dat").replace(folder / f"{name}.dat")
+    (folder / f"run_{code:02d}.dat").replace(folder / f"{name}.dat")
     return read_waves(folder / f"{name}.dat", PROBES_LANE)
 
 
@@ -257,13 +264,12 @@ def eye_centre_after_ck0(waves, bits, start, stop):
 def clock_delays(args, codes):
     """Sampling instant after ck0's rising edge (both at vdd/2) for each code, from short runs of rx_top."""
     folder = Path(args.dir)
+    probes = ["v(ck0)", "v(xtop.xlane.clk_i)"]
+    run_ngspice(deck(args.header, args.netlist, args.behavioural, [], list(codes), 6e-9, probes), folder, "clock")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     delays = {}
     for code in codes:
-        text = deck(args.header, args.netlist, args.behavioural, [], code, 6e-9, ["v(ck0)", "v(xtop.xlane.clk_i)"])
-        run_ngspice(text, folder, f"clock{code:02d}")
-        (folder / "lane.dat").replace(folder / f"clock{code:02d}.dat")
-        waves = read_waves(folder / f"clock{code:02d}.dat", ["v(ck0)", "v(xtop.xlane.clk_i)"])
-        vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+        waves = read_waves(folder / f"run_{code:02d}.dat", probes)
         ck0 = crossings(waves["time"], waves["v(ck0)"], vdd / 2, rising=True)
         clk = crossings(waves["time"], waves["v(xtop.xlane.clk_i)"], vdd / 2, rising=True)
         ck0 = ck0[ck0 > 4e-9]
@@ -369,7 +375,7 @@ def main(argv=None):
     supply = -np.trapezoid(waves["i(vdd)"][window], time[window]) / (time[window][-1] - time[window][0])
     window_first = time <= 20e-9
     window_last = time >= time[-1] - 20e-9
-    tia = waves["v(xtop.xlane.tia_out)"]
+    copy = waves["v(xtop.xlane.xs2d.copy)"]
 
     figures = {
         "errors": errors,
@@ -385,8 +391,8 @@ def main(argv=None):
         "eye_centre_seen_ps": seen_centre * 1e12,
         "sample_pred_ps": predicted_sample * 1e12,
         "sample_seen_ps": seen_sample * 1e12,
-        "s2d_in_first_mv": float(np.mean(tia[window_first])) * 1e3,
-        "s2d_in_last_mv": float(np.mean(tia[window_last])) * 1e3,
+        "s2d_ref_first_mv": float(np.mean(copy[window_first])) * 1e3,
+        "s2d_ref_last_mv": float(np.mean(copy[window_last])) * 1e3,
     }
     for name, value in figures.items():
         if name in ("eye_centre_pred_ps", "sample_pred_ps") and args.code is not None:
