@@ -1,0 +1,120 @@
+* rx_slicer offset after trim: binary search of the trim code at zero input, then the residual threshold
+
+* supply and clock: 1 GHz, 50 ps 10-90 % edges, through 50 ohm; one decision a run at 0.13 ns
+Vdd vdd 0 {vdd}
+Vck ck 0 PULSE(0 {vdd} 0.1n 62.5p 62.5p 437.5p 1n)
+Rck ck clk 50
+
+* input: each half set by the control section, through 1 kohm CML outputs at the mid CM
+Vcm cmx 0 1.45
+Vp sp cmx DC 0
+Vn cmx sn DC 0
+Rp sp inp 1k
+Rn sn inn 1k
+
+* trim code, set by the control section
+Vc6 c6 0 0
+Vc5 c5 0 0
+Vc4 c4 0 0
+Vc3 c3 0 0
+Vc2 c2 0 0
+Vc1 c1 0 0
+Vc0 c0 0 0
+
+X1 vdd 0 inp inn clk c6 c5 c4 c3 c2 c1 c0 q qb rx_slicer lsb=1m
+Cq q 0 5f $ flip-flop input, estimate
+Cqb qb 0 5f $ flip-flop input, estimate
+
+.control
+set num_threads=1
+op
+let vdd_op = v(vdd)
+setplot const
+let vd = op1.vdd_op
+let half = vd/2
+let cd = 0
+let trial = 0
+let bit = 64
+let i = 0
+let lo = 0
+let hi = 0
+let m = 0
+let step = 0
+let thr = vector(2)*0
+let edge = vector(2)*0
+let unresolved = 0
+let k = 0
+let win = 0
+let steps = 0
+
+* trim search: keep a bit while the slicer still reads 1 at zero input
+while bit >= 1
+  let trial = cd + bit
+  let i = 6
+  foreach src vc6 vc5 vc4 vc3 vc2 vc1 vc0
+    let bitv = vd*(floor(trial/2^i) - 2*floor(trial/2^(i+1)))
+    alter $src dc = $&bitv
+    let i = i - 1
+  end
+  tran 10p 0.45n
+  let n = length(time) - 1
+  if abs(v(q)[n] - v(qb)[n]) < half
+    let unresolved = unresolved + 1
+  end
+  if v(q)[n] > half
+    let cd = trial
+  end
+  destroy all
+  let bit = floor(bit/2)
+end
+let trim_code = cd
+
+* threshold at the trim code (+-25 mV window), then at code 64 (raw, +-100 mV), by bisection of the input
+foreach code $&cd 64
+  let trial = $code
+  let i = 6
+  foreach src vc6 vc5 vc4 vc3 vc2 vc1 vc0
+    let bitv = vd*(floor(trial/2^i) - 2*floor(trial/2^(i+1)))
+    alter $src dc = $&bitv
+    let i = i - 1
+  end
+  let win = 0.025
+  let steps = 10
+  if k > 0
+    let win = 0.1
+    let steps = 11
+  end
+  let lo = -win
+  let hi = win
+  let step = 0
+  while step < steps
+    let m = (lo+hi)/4
+    alter vp dc = $&m
+    alter vn dc = $&m
+    tran 10p 0.45n
+    let n = length(time) - 1
+    if abs(v(q)[n] - v(qb)[n]) < half
+      let unresolved = unresolved + 1
+    end
+    if v(q)[n] > half
+      let hi = 2*m
+    else
+      let lo = 2*m
+    end
+    destroy all
+    let step = step + 1
+  end
+  let thr[k] = 500*(lo+hi)
+  if lo <= -win or hi >= win
+    let edge[k] = 1
+  end
+  let k = k + 1
+end
+
+* a threshold pinned at the search window reads as 999 mV, so the row fails
+let offset_mv = abs(thr[0]) + 999*edge[0]
+let raw_mv = abs(thr[1]) + 999*edge[1]
+let raw_signed_mv = thr[1]
+print offset_mv raw_mv raw_signed_mv trim_code unresolved
+.endc
+.end
