@@ -36,7 +36,5 @@ Xdes_e vdd vss se clk_ib ld clk250 e_3 e_2 e_1 e_0 rx_des4
 * wire loads
 Cw_vsp vsp vss 20f $ wire load, LA to three slicers
 Cw_vsn vsn vss 20f $ wire load, LA to three slicers
-Cw_clk_i clk_i vss 30f $ wire load, clock spine
-Cw_clk_ib clk_ib vss 30f $ wire load, clock spine
 Cw_clk250 clk250 vss 30f $ wire load, word clock to logic
 .ends rx_lane
