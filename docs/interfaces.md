@@ -80,3 +80,43 @@ order one beat is d0[0], d1[0], d0[1], d1[1] … d1[3].
 
 Until a cell is drawn, each of its nets that leaves the cell or runs far inside it carries an estimated wire
 load, written as a capacitor to `vss` with the comment `wire load`.
+
+## DIV4 and load timing
+
+DIV4 is two `rx_div2` in cascade, both held by the lane's `rst` (high for the first 2 ns). The lane wires it and the
+three `rx_des4` as follows.
+
+| net | driven by | goes to |
+|---|---|---|
+| `clk_i`, `clk_ib` | C2C | DIV4 stage 1 `clk`, `clkb` |
+| `div1` | stage 1 `q` | stage 2 `clk`, and `ld` of the d1 DES4 |
+| `div1b` | stage 1 `qb` | stage 2 `clkb` |
+| `div2` | stage 2 `q` | `ld` of the d0 and e DES4 |
+| `clk250` | stage 2 `qb` | `clk250` of all three DES4 and the logic |
+
+`rx_div2` makes both clock phases from `clk` and leaves `clkb` unconnected inside, so `clkb` is wired only to keep
+the port list. `rx_des4` samples `ld` on the falling edge of its own `clk1g` and loads the parallel register on the
+next rising edge. Every DIV4 output moves a short delay after a `clk_i` rising edge (one divider for `div1`, two for
+`div2`), and that delay grows by about 1.7 times from the fast to the slow corner (`div1` 136 to 280 ps, `div2`
+280 to 526 ps after `clk_i`). The wiring keeps every `ld` sample at least 100 ps away from those moves:
+
+- For d0 and e (`clk1g = clk_ib`) the sampling edge is the falling edge of `clk_ib`, which is the next `clk_i`
+  rising edge. `div2` therefore has its whole delay as hold and 1 ns minus it as setup.
+- For d1 (`clk1g = clk_i`) the sampling edge is the falling edge of `clk_i`, 500 ps after the `clk_i` rising edge.
+  Only `div1`, one divider delay, fits before it at the slow corner. `div2` would race it.
+
+`div2` is high for two 1 GHz cycles in four, so the d0 and e registers load twice and the second load is the word.
+`div1` is high one cycle in two, so the d1 register loads every 2 ns and holds the word from its second load of the
+beat until 2 ns later. Counting from the `clk_i` edge a where `div1` and `div2` both rise:
+
+| time after a (ns) | event |
+|---|---|
+| 1.5, 2.5 | d0 and e load (`ld` sampled high at 1 and 2) |
+| 1, 3 | d1 loads (`ld` sampled high at 0.5 and 2.5) |
+| 4 + DIV4 delay | `clk250` falls, `q` of all three DES4 change |
+| 6 + DIV4 delay | `clk250` rises, the logic captures `q` |
+
+The word captured at a + 6 ns holds d0 and e from the `clk_i` edges a − 2 … a + 1 and d1 from the `clk_ib` edges
+a − 1.5 … a + 1.5, oldest in `q0`, so d1[i] is the sample 500 ps after d0[i]. The first bit of a word reaches the
+logic 8 ns plus the DIV4 delay after its slicer edge. `q` changes on the falling edge of `clk250` and is valid for
+the whole 4 ns that follows, which centres it on the rising edge.
