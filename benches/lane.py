@@ -27,6 +27,7 @@ I_LOW, I_HIGH = 10e-6, 110e-6
 I_MEAN = I_LOW + (I_HIGH - I_LOW) * 64 / 127
 TCK0 = 0.2e-9
 RESET_END = 2e-9
+MAX_STEP = 10e-12
 CELLS = ["rx_bias", "rx_tia", "rx_s2d", "rx_la_stage", "rx_dcoc", "rx_slicer",
          "rx_clkbuf", "rx_pi", "rx_c2c", "rx_div2", "rx_des4"]
 
@@ -88,10 +89,22 @@ def control_levels(code, trim_d0=64, trim_d1=64, level=96, cal=0):
     return levels
 
 
-def control_sources(levels):
-    """DC sources on the lane's control ports, each level a parameter so that alterparam can step it."""
-    lines = [f".param lvl_{name}={value}" for name, value in levels.items()]
-    return "\n".join(lines + [f"Vc_{name} {name} 0 {{lvl_{name}*vdd}}" for name in levels])
+def control_sources(schedule, edge=50e-12):
+    """Sources on the lane's control ports: static levels, or a PWL where a schedule [(time, code), ...] steps
+    the PI code. The codes change on 50 ps edges, as the logic's registers would drive them."""
+    lines = []
+    for name, first in control_levels(schedule[0][1]).items():
+        points, level = [(0.0, first)], first
+        for time, code in schedule[1:]:
+            new = control_levels(code)[name]
+            if new != level:
+                points += [(time, level), (time + edge, new)]
+            level = new
+        if len(points) == 1:
+            lines.append(f"Vc_{name} {name} 0 {{{first}*vdd}}")
+        else:
+            lines.append(f"Vc_{name} {name} 0 PWL(" + " ".join(f"{t:.6g} {{{v}*vdd}}" for t, v in points) + ")")
+    return "\n".join(lines)
 
 
 def top_instance():
@@ -100,8 +113,8 @@ def top_instance():
     return "Xtop " + " ".join("0" if port == "vss" else port for port in ports) + " rx_top"
 
 
-def deck(header, netlist, behavioural, bits, codes, stop, probes, step="2p"):
-    """One ngspice session: a transient for each PI code in turn, each written to run_CODE.dat."""
+def deck(header, netlist, behavioural, bits, schedule, stop, probes):
+    """One transient of rx_top with the PRBS photocurrent and the PI code schedule, written to lane.dat."""
     includes = [f'.include "{header}"']
     if behavioural:
         includes.append(f'.include "{ROOT}/benches/behavioural/bdff.spice"')
@@ -110,27 +123,26 @@ def deck(header, netlist, behavioural, bits, codes, stop, probes, step="2p"):
         includes.append(f'.include "{netlist}"')
     includes += [f'.include "{ROOT}/lane/rx_lane.spice"', f'.include "{ROOT}/lane/rx_top.spice"',
                  f'.include "{ROOT}/benches/fixtures.spice"']
-    photocurrent = f"Iph_pwl 0 iph PWL({pwl_text(photocurrent_pwl(bits))})" if len(bits) else ""
-    control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
-    for index, code in enumerate(codes):
-        if index:
-            control += [f"alterparam lvl_{name}={value}" for name, value in control_levels(code).items()] + ["reset"]
-        control += [f"tran {step} {stop:.6g}", f"wrdata run_{code:02d}.dat " + " ".join(probes), "destroy all"]
     return "\n".join([
         "* lane: PRBS7 photocurrent through the photodiode network and rx_top",
         *includes,
         "Vdd vdd 0 {vdd}",
         "Vrst rst 0 PWL(0 {vdd} %.4g {vdd} %.4g 0)" % (RESET_END, RESET_END + 50e-12),
         f"Iph_mean 0 iph DC {I_MEAN:.6e}",
-        photocurrent,
+        f"Iph_pwl 0 iph PWL({pwl_text(photocurrent_pwl(bits))})",
         "Xpd iph in 0 pd_model",
         f"Xclk ck0 ck90 ck180 ck270 0 clk_quad tck0={TCK0:.4g}",
         "Xref iref 0 iref_source",
-        control_sources(control_levels(codes[0])),
+        control_sources(schedule),
         top_instance(),
         ".options method=gear",
         ".control",
-        *control,
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=7",
+        # Edges are 20 to 50 ps, so a 10 ps ceiling on the step keeps every crossing resolved.
+        f"tran 1p {stop:.6g} 0 {MAX_STEP:.3g}",
+        "wrdata lane.dat " + " ".join(probes),
         ".endc",
         ".end",
     ])
@@ -229,6 +241,31 @@ def mm_slope(samples, sent):
     return float(np.mean(rising) - np.mean(falling))
 
 
+def bit_indices(samples, first_guess, sent, latency=range(-2, 6)):
+    """The bit each sample belongs to: the guess from the eye centre, shifted by the whole UIs of latency that
+    make the samples' signs agree best with the bits sent."""
+    sent = np.asarray(sent)
+    best, chosen = -1, None
+    for shift in latency:
+        index = np.asarray(first_guess) - shift
+        inside = (index >= 0) & (index < len(sent))
+        agree = int(np.sum((samples[inside] > 0) == (sent[index[inside]] == 1)))
+        if agree > best:
+            best, chosen = agree, index
+    return chosen
+
+
+def mm_slope_at(samples, indices, sent):
+    """mm_slope for samples taken at the given bit indices only (one slicer sees every other bit)."""
+    full = np.full(len(sent), np.nan)
+    full[np.asarray(indices, dtype=int)] = samples
+    rising = [full[k] for k in range(1, len(sent) - 1) if (sent[k - 1], sent[k], sent[k + 1]) == (0, 1, 1) and np.isfinite(full[k])]
+    falling = [full[k] for k in range(1, len(sent) - 1) if (sent[k - 1], sent[k], sent[k + 1]) == (1, 1, 0) and np.isfinite(full[k])]
+    if not rising or not falling:
+        raise LaneError("the sampled bits hold no 011 or no 110")
+    return float(np.mean(rising) - np.mean(falling))
+
+
 def choose_code(delays, eye_centre):
     """The PI code whose sampling instant (after ck0) lies nearest the eye centre, on either half-cycle."""
     delays = np.asarray(delays, dtype=float)
@@ -238,48 +275,50 @@ def choose_code(delays, eye_centre):
 
 # the runs
 
-PROBES_LANE = ["v(in)", "v(xtop.xlane.vsp)", "v(xtop.xlane.vsn)", "v(xtop.xlane.tia_out)", "v(xtop.xlane.xs2d.copy)", "v(xtop.xlane.clk_i)",
-               "v(clk250)", "v(ck0)", "i(vdd)"] + [f"v({name}_{j})" for name in ("d0", "d1", "e") for j in range(4)]
+PROBES_LANE = ["v(in)", "v(xtop.xlane.vsp)", "v(xtop.xlane.vsn)", "v(xtop.xlane.tia_out)", "v(xtop.xlane.xs2d.copy)",
+               "v(xtop.xlane.clk_i)", "v(clk250)", "v(ck0)", "i(vdd)"] + [f"v({name}_{j})" for name in ("d0", "d1", "e") for j in range(4)]
+PROBES_PROBE = ["v(xtop.xlane.vsp)", "v(xtop.xlane.vsn)", "v(xtop.xlane.clk_i)", "v(ck0)"]
+COARSE_CODES = list(range(0, 64, 4))
+HOLD = 3e-9
+SETTLE = 1.8e-9
+FIRST_STEP = 3e-9
 
 
-def run_lane(args, bits, code, stop, name):
+def run(args, bits, schedule, stop, probes, name):
     folder = Path(args.dir)
-    text = deck(args.header, args.netlist, args.behavioural, bits, [code], stop, PROBES_LANE)
-    run_ngspice(text, folder, name)
-    (folder / f"run_{code:02d}.dat").replace(folder / f"{name}.dat")
-    return read_waves(folder / f"{name}.dat", PROBES_LANE)
+    run_ngspice(deck(args.header, args.netlist, args.behavioural, bits, schedule, stop, probes), folder, name)
+    (folder / "lane.dat").replace(folder / f"{name}.dat")
+    return read_waves(folder / f"{name}.dat", probes)
 
 
-def eye_centre_after_ck0(waves, bits, start, stop):
+def eye_centre_after_ck0(waves, start, stop):
+    """Eye width and eye centre (after ck0's rising edge, modulo one UI) from the slicer input's crossings."""
     time = waves["time"]
     window = (time >= start) & (time <= stop)
     diff = waves["v(xtop.xlane.vsp)"][window] - waves["v(xtop.xlane.vsn)"][window]
     found = crossings(time[window], diff)
     width, mean_crossing = eye_width(found, origin=T_START)
     ck0_edge = TCK0 + 31.25e-12
-    centre = (T_START + mean_crossing + UI / 2 - ck0_edge) % UI
-    return width, centre, found
+    return width, (T_START + mean_crossing + UI / 2 - ck0_edge) % UI
 
 
-def clock_delays(args, codes):
-    """Sampling instant after ck0's rising edge (both at vdd/2) for each code, from short runs of rx_top."""
-    folder = Path(args.dir)
-    probes = ["v(ck0)", "v(xtop.xlane.clk_i)"]
-    run_ngspice(deck(args.header, args.netlist, args.behavioural, [], list(codes), 6e-9, probes), folder, "clock")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    delays = {}
-    for code in codes:
-        waves = read_waves(folder / f"run_{code:02d}.dat", probes)
-        ck0 = crossings(waves["time"], waves["v(ck0)"], vdd / 2, rising=True)
-        clk = crossings(waves["time"], waves["v(xtop.xlane.clk_i)"], vdd / 2, rising=True)
-        ck0 = ck0[ck0 > 4e-9]
-        if not len(ck0) or not len(clk):
-            raise LaneError(f"code {code}: no clock edges")
-        later = clk[clk > ck0[0]]
-        if not len(later):
-            raise LaneError(f"code {code}: no clk_i edge after ck0")
-        delays[code] = (later[0] - ck0[0]) % PERIOD
-    return delays
+def sampling_delay(time, clk, ck0, start, stop, vdd):
+    """Median delay of clk_i's rising edges after the ck0 rising edge before each, within [start, stop]."""
+    clk_edges = crossings(time, clk, vdd / 2, rising=True)
+    ck0_edges = crossings(time, ck0, vdd / 2, rising=True)
+    clk_edges = clk_edges[(clk_edges > start) & (clk_edges < stop)]
+    if not len(clk_edges) or not len(ck0_edges):
+        raise LaneError(f"no clock edges between {start:.3g} and {stop:.3g} s")
+    return float(np.median((clk_edges - ck0_edges[0]) % PERIOD))
+
+
+def interpolate_delays(coarse):
+    """Delay of every code from the coarse codes, linear between them, across the 63 to 0 wrap."""
+    codes = sorted(coarse)
+    unwrapped = np.unwrap([coarse[c] * 2 * np.pi / PERIOD for c in codes]) * PERIOD / (2 * np.pi)
+    codes_ext = np.array(codes + [codes[0] + 64])
+    delays_ext = np.append(unwrapped, unwrapped[0] + PERIOD)
+    return np.interp(np.arange(64), codes_ext, delays_ext) % PERIOD
 
 
 def plot_eye(data, picture, title):
@@ -311,7 +350,6 @@ def main(argv=None):
     parser.add_argument("--behavioural", default="", help="cells replaced by benches/behavioural stand-ins (comma list, or all)")
     parser.add_argument("--bits", type=int, default=190, help="PRBS7 bits sent after the start")
     parser.add_argument("--code", type=int, default=None, help="skip the code search and use this PI code")
-    parser.add_argument("--codes", default="all", help="PI codes measured for the search (all, or a comma list)")
     parser.add_argument("--plot-eye", nargs=3, metavar=("DATA", "PNG", "TITLE"), help="only draw the eye of a finished run")
     args = parser.parse_args(argv)
     if args.plot_eye:
@@ -329,52 +367,49 @@ def main(argv=None):
     sent = prbs7(args.bits)
     period = prbs7(127)
 
-    # eye centre after ck0, from a short run
+    # probe run: the eye centre after ck0, and the sampling instant of the coarse codes
     if args.code is None:
-        probe_bits = sent[:60]
-        waves = run_lane(args, probe_bits, 0, T_START + len(probe_bits) * UI, "probe")
-        _, centre, _ = eye_centre_after_ck0(waves, probe_bits, T_START + 8 * UI, T_START + len(probe_bits) * UI)
-        codes = range(64) if args.codes == "all" else [int(c) for c in args.codes.split(",")]
-        delays = clock_delays(args, codes)
-        listed = sorted(delays)
-        code, _ = choose_code([delays[c] for c in listed], centre)
-        code = listed[code]
+        schedule = [(0.0, COARSE_CODES[0])] + [(FIRST_STEP + HOLD * (index + 1), code) for index, code in enumerate(COARSE_CODES[1:])]
+        stop = FIRST_STEP + HOLD * len(COARSE_CODES)
+        bits = sent[:int((stop - T_START) / UI) + 1]
+        waves = run(args, bits, schedule, stop, PROBES_PROBE, "probe")
+        _, centre = eye_centre_after_ck0(waves, T_START + 4 * UI, stop)
+        coarse = {}
+        for index, code in enumerate(COARSE_CODES):
+            begin = FIRST_STEP + HOLD * index
+            coarse[code] = sampling_delay(waves["time"], waves["v(xtop.xlane.clk_i)"], waves["v(ck0)"], begin + SETTLE, begin + HOLD, vdd)
+        delays = interpolate_delays(coarse)
+        code, _ = choose_code(delays, centre)
         predicted_sample = delays[code]
     else:
         code, centre, predicted_sample = args.code, float("nan"), float("nan")
 
-    # whole lane
+    # whole lane at that code
     stop = T_START + len(sent) * UI + 2e-9
-    waves = run_lane(args, sent, code, stop, "lane")
+    waves = run(args, sent, [(0.0, code)], stop, PROBES_LANE, "lane")
     time = waves["time"]
-    start = T_START + 20 * UI
+    start, end = T_START + 8 * UI, T_START + len(sent) * UI
     words = {stream: [waves[f"v({stream}_{j})"] for j in range(4)] for stream in ("d0", "d1")}
     edges, stream = beats(time, waves["v(clk250)"], words, vdd)
-    settled = edges > start + 10e-9
-    received = stream[settled].reshape(-1)
+    received = stream[edges > T_START + 12e-9].reshape(-1)
     errors, offset = compare(received, period)
-    end = T_START + len(sent) * UI
 
-    width, seen_centre, found = eye_centre_after_ck0(waves, sent, start, end)
-    clk_edges = crossings(time, waves["v(xtop.xlane.clk_i)"], vdd / 2, rising=True)
-    ck0_edges = crossings(time, waves["v(ck0)"], vdd / 2, rising=True)
-    seen_sample = float(np.median((clk_edges[clk_edges > start][:20] - ck0_edges[0]) % PERIOD))
+    width, seen_centre = eye_centre_after_ck0(waves, start, end)
+    seen_sample = sampling_delay(time, waves["v(xtop.xlane.clk_i)"], waves["v(ck0)"], start, end, vdd)
 
-    # samples at d0's instants, for the detector slope
-    instants = clk_edges[(clk_edges > start) & (clk_edges < end - UI)]
+    # Mueller-Muller detector slope: samples at d0's instants, grouped by the bit pattern sent
+    ck0_edge = TCK0 + 31.25e-12
+    instants = crossings(time, waves["v(xtop.xlane.clk_i)"], vdd / 2, rising=True)
+    instants = instants[(instants > start) & (instants < end - UI)]
     diff = waves["v(xtop.xlane.vsp)"] - waves["v(xtop.xlane.vsn)"]
+    delay = (seen_centre + ck0_edge - T_START - UI / 2) % UI
     samples = sample_at(time, diff, instants)
-    bit_index = np.round((instants - T_START - (seen_centre + TCK0 + 31.25e-12 - UI / 2) % UI) / UI).astype(int)
-    keep = (bit_index >= 1) & (bit_index < len(sent) - 1)
-    slope_samples = np.full(len(sent), np.nan)
-    slope_samples[bit_index[keep]] = samples[keep]
-    rising = [slope_samples[k] for k in range(1, len(sent) - 1) if (sent[k - 1], sent[k], sent[k + 1]) == (0, 1, 1) and np.isfinite(slope_samples[k])]
-    falling = [slope_samples[k] for k in range(1, len(sent) - 1) if (sent[k - 1], sent[k], sent[k + 1]) == (1, 1, 0) and np.isfinite(slope_samples[k])]
+    index = bit_indices(samples, np.floor((instants - T_START - delay) / UI).astype(int), sent)
+    keep = (index >= 1) & (index < len(sent) - 1)
+    slope = mm_slope_at(samples[keep], index[keep], sent)
 
     window = (time >= start) & (time <= end)
     supply = -np.trapezoid(waves["i(vdd)"][window], time[window]) / (time[window][-1] - time[window][0])
-    window_first = time <= 20e-9
-    window_last = time >= time[-1] - 20e-9
     copy = waves["v(xtop.xlane.xs2d.copy)"]
 
     figures = {
@@ -386,13 +421,13 @@ def main(argv=None):
         "pi_code": code,
         "alignment": offset,
         "swing_mvppd": (np.percentile(diff[window], 99.9) - np.percentile(diff[window], 0.1)) * 1e3,
-        "mm_slope_mv": (np.mean(rising) - np.mean(falling)) * 1e3 if rising and falling else float("nan"),
+        "mm_slope_mv": slope * 1e3,
         "eye_centre_pred_ps": centre * 1e12,
         "eye_centre_seen_ps": seen_centre * 1e12,
         "sample_pred_ps": predicted_sample * 1e12,
         "sample_seen_ps": seen_sample * 1e12,
-        "s2d_ref_first_mv": float(np.mean(copy[window_first])) * 1e3,
-        "s2d_ref_last_mv": float(np.mean(copy[window_last])) * 1e3,
+        "s2d_ref_first_mv": float(np.mean(copy[time <= 20e-9])) * 1e3,
+        "s2d_ref_last_mv": float(np.mean(copy[time >= time[-1] - 20e-9])) * 1e3,
     }
     for name, value in figures.items():
         if name in ("eye_centre_pred_ps", "sample_pred_ps") and args.code is not None:

@@ -24,14 +24,14 @@ Xslc_d0 vdd vss vsp vsn clk_i trim_d0_6 trim_d0_5 trim_d0_4 trim_d0_3 trim_d0_2 
 Xslc_d1 vdd vss vsp vsn clk_ib trim_d1_6 trim_d1_5 trim_d1_4 trim_d1_3 trim_d1_2 trim_d1_1 trim_d1_0 sd1 sd1_b rx_slicer lsb=1m
 Xslc_e vdd vss vsp vsn clk_i lev_e6 lev_e5 lev_e4 lev_e3 lev_e2 lev_e1 lev_e0 se se_b rx_slicer lsb=5m
 
-* DIV4, load and word clock
-Xdiv_a vdd vss clk_i clk_ib c500 c500_b rst rx_div2
-Xdiv_b vdd vss c500 c500_b ld clk250 rst rx_div2
+* DIV4: div1 loads d1, div2 loads d0 and e (see docs/interfaces.md)
+Xdiv_a vdd vss clk_i clk_ib div1 div1_b rst rx_div2
+Xdiv_b vdd vss div1 div1_b div2 clk250 rst rx_div2
 
 * deserialisers
-Xdes_d0 vdd vss sd0 clk_ib ld clk250 d0_3 d0_2 d0_1 d0_0 rx_des4
-Xdes_d1 vdd vss sd1 clk_i ld clk250 d1_3 d1_2 d1_1 d1_0 rx_des4
-Xdes_e vdd vss se clk_ib ld clk250 e_3 e_2 e_1 e_0 rx_des4
+Xdes_d0 vdd vss sd0 clk_ib div2 clk250 d0_3 d0_2 d0_1 d0_0 rx_des4
+Xdes_d1 vdd vss sd1 clk_i div1 clk250 d1_3 d1_2 d1_1 d1_0 rx_des4
+Xdes_e vdd vss se clk_ib div2 clk250 e_3 e_2 e_1 e_0 rx_des4
 
 * wire loads
 Cw_vsp vsp vss 20f $ wire load, LA to three slicers
