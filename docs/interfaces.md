@@ -62,12 +62,15 @@ it as follows (k = c mod 16):
 | 48 … 63 | 16 − k | 0 | 1 | −Q → I |
 
 `th[j] = 1` steers unit j to the Q side; `pol_i = 1` inverts the I side, `pol_q = 1` the Q side. A step of one
-code toggles one wire, and a polarity flips only where its side carries no unit.
+code moves one unit. At codes 0, 16, 32 and 48 one side carries no unit, and its polarity is immaterial there; the
+logic flips it in an update of its own at that code, so every update toggles exactly one wire. Every change of
+the code, a retry or a register override included, walks one code per clk250 cycle.
 
 `clk_i` is `rx_c2c` on (`op`, `on`) and `clk_ib` is a second `rx_c2c` on (`on`, `op`). The data slicer d0 and
 the error slicer sample on `clk_i`, d1 on `clk_ib`. DIV4 is two `rx_div2` in cascade from `clk_i`; it gives
 `clk250` and `ld`. `rx_div2` toggles `q` on each rising edge of `clk` (`clkb` its complement) and holds `q` low
-while `rst` is high.
+while `rst` is high. The lane's `rst` is the power-on reset of the clock path; it is never driven from the logic's
+`rst_n`, so clk250 runs while the logic is held in reset.
 
 ## Deserialiser
 
