@@ -1,0 +1,59 @@
+# schedsampler-rx
+
+The receive slice of a 2 GBd NRZ optical module receiver on SKY130 (1.8 V ± 5 %, −40 to 85 °C). It takes
+photodiode current to 16-bit words at 125 MHz. The lane is half-rate: two data slicers and one error slicer
+sample on a 1 GHz clock from a 64-step current-mode phase interpolator, which a baud-rate Mueller–Muller CDR in
+the logic steers. Every block of the data path is hand-written SPICE on the kit's transistors.
+
+```
+ bench                                       rx_top
+ PRBS7 Iph ─► pd_model ─► in ─► TIA ─► S2D ─► LA1 ─► LA2 ─► LA3 ─┬─► slicer d0 (clk_i)  ─► DES4 ─► d0[3:0]
+ (transit pole, Cj, Rs,         (RGCAF)  ▲       ▲               ├─► slicer d1 (clk_ib) ─► DES4 ─► d1[3:0]
+  bondwire, pad)                 RC copy └─DCOC──┘ (from LA3)    └─► slicer e  (clk_i)  ─► DES4 ─► e[3:0]
+ ck0 ck90 ck180 ck270 ─50 Ω─► CLKBUF I,Q ─► PI ─► C2C ×2 ─► clk_i, clk_ib ─► DIV4 ─► clk250, load strobes
+ iref 50 µA ─► BIAS ─► nb lines to every block      th[15:0], pol_i/q ─► PI      trims, level ─► slicer DACs
+ logic (SystemVerilog, clk250, next): word[15:0] at 125 MHz, PRBS7, offset calibration, level search, CDR, sequencer
+```
+
+`rx_top` (`lane/rx_top.spice`) holds `rx_bias`, `rx_clkbuf` and `rx_lane`; `rx_lane` holds the TIA, S2D, three LA
+stages with DCOC, three slicers, PI, two C2C, DIV4 and three DES4. Ports, levels and the PI code table are in
+`docs/interfaces.md`.
+
+## Results
+
+Every figure below is from a transistor netlist of the schematics (no block is drawn yet), with the bench and
+corner named. Noise and jitter are off in transient runs, so a run of a few hundred bits proves no low error rate.
+
+RESULTS_TABLE
+
+Figures that the specification binds and that are not met yet, and every part not built yet, are listed in
+`signoff/pending`, which CI prints.
+
+## Use
+
+| command | what it does |
+|---|---|
+| `make lane` | the lane at tt: PRBS7 through the photodiode network and every transistor block, figures on stdout, the eye at the slicer input in `docs/plots/eye_tt.png` (`make lane CORNER=slow` for another corner) |
+| `make test` | what CI runs: the unit tests of the project's own measurements, `signoff run signoff/rx.toml` at every corner, then the open list |
+
+Block benches run one at a time with `signoff sim signoff/rx.toml BENCH --corner tt|slow|fast`; the benches are
+listed in `signoff/rx.toml`.
+
+## Tools
+
+- ngspice 45 with the SKY130 kit under `$PDK_ROOT` (`sky130A`, models from `libs.tech/combined`).
+- `signoff`, the machine's sign-off command. It judges the project against the specification's locked limits
+  (`signoff/rx.limits.toml`). Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all
+  that failed stands in `signoff/pending`.
+- Python 3 with numpy and pytest; matplotlib only for the plots. `.ci/run` installs them in a virtual environment.
+
+## Tree
+
+| folder | what it holds |
+|---|---|
+| `cells/` | one leaf cell a file, each a hand-written subcircuit with the reason for each size beside the device |
+| `lane/` | `rx_lane` and `rx_top`, included by decks |
+| `benches/` | block decks, fixtures (`fixtures.spice`), the lane script (`lane.py`), behavioural stand-ins for debugging |
+| `tests/` | unit tests of the benches' measurements |
+| `signoff/` | configuration, locked limits, open items |
+| `docs/` | interfaces, design notes with the review table, second review, plots |
