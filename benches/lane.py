@@ -348,7 +348,7 @@ def plot_eye(data, picture, title):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--behavioural", default="", help="cells replaced by benches/behavioural stand-ins (comma list, or all)")
-    parser.add_argument("--bits", type=int, default=190, help="PRBS7 bits sent after the start")
+    parser.add_argument("--bits", type=int, default=160, help="PRBS7 bits sent after the start")
     parser.add_argument("--code", type=int, default=None, help="skip the code search and use this PI code")
     parser.add_argument("--plot-eye", nargs=3, metavar=("DATA", "PNG", "TITLE"), help="only draw the eye of a finished run")
     args = parser.parse_args(argv)
