@@ -41,6 +41,23 @@ degeneration at gm/Id ≈ 10. The stage is a plain pair with one tail.
 **LA limited swing was 502 mVppd at slow.** high_po is about 17 % high at slow. The load went to 510 Ω, giving
 470 mVppd (`la`, slow).
 
+**DCOC left 7 mV of residual.** A ±20 mV offset at the S2D input left 6.9 to 7.7 mV at the slicer (budget 5 mV),
+because the loop gain was only about 4. A wide correction pair raised the noise instead, and a 25 µA correction
+tail could not reach the offset. The DCOC now has a two-stage preamplifier with 40/2 µm inputs (flicker), a long
+4/2 µm correction pair on a 150 µA tail, and a 2.2 MΩ / 9.9 pF sense filter. The loop gain is about 14 and the
+residual 2.4 / 3.0 / 2.5 mV at tt / slow / fast (`post`). Its settling slowed from 0.35 µs to about 6.5 µs at
+slow, which the lock sequence must allow for after power-up.
+
+**The limited swing followed the resistor corner and the temperature.** A fixed tail gave 345 to 470 mVppd over
+the corners, and a tail that tracked vdd alone gave 276 to 413 mVppd because the pair's gain falls when hot. The LA
+tail is now eight times the current that a small amplifier forces through four copies of the load resistor, with a
+reference made of a vdd share and an `nb` share. The limited swing is 478 / 493 / 456 mVppd at tt / slow / fast
+(`la`); the peak of the edge overshoot reaches 510 to 522 mVppd.
+
+**Compression stays near 1.4 to 2.2 dB.** Each stage is 1 dB compressed at about 0.7 of its limited swing, and
+with a limit near 115 mV and gm/Id near 10, gm·RL is only about 1.2, which leaves no room for degeneration. The
+plan's ≤ 1 dB at 300 to 400 mVppd is not met with three such stages; it stays open.
+
 ## Slicer
 
 **Decision time was 376 ps at slow.** The NAND SR latch drove the output load directly. A wider tail and input
