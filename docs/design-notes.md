@@ -97,9 +97,16 @@ became a node of its own. The bench now ties `vss` to ground.
 The stimulus now adds points only at level changes, and a unit test checks that the times increase.
 
 **The interpolator's 7↔8 step is 2.0 codes at slow.** The DR-6 bench `pistep` reads `max_step_codes` = 2.00 at
-slow (1.45 at tt, 1.25 at fast) against 1.5. The phase-versus-code curve of `rx_pi` bends at slow: steps stretch
-in mid-segment and shrink near the pure I and Q phases (the `pi` bench gives 23.9 ps for 7→8 and 3.7 ps for
-15→16 at slow). The decode itself is clean: no runt pulse and no extra DIV4 edge at any corner.
+slow (1.45 at tt, 1.25 at fast) against 1.5, and the `pi` bench gives INL 11.2° at slow against the plan's 8°. The
+decode itself is clean: no runt pulse and no extra DIV4 edge at any corner. Holding codes 0 to 17 static at slow
+showed the interpolator's own zero crossings within about 5 ps of ideal; the error is the C2C's delay, which
+follows the PI output's amplitude (555 down to 335 mVppd at mid codes) and runs from 460 to 505 ps. Neither the
+unit tails' headroom nor a residual on the empty side explains it (all units on Q gives the same phase with either
+`pol_i`). A limiting pair inside `rx_pi` (300 µA, 28/0.15 µm, 1.3 kΩ loads) gave the C2C one amplitude at every
+code: INL 2.6 / 5.2 / 3.6° (tt / slow with two loads / fast) and `pistep` 1.21 / 1.32 / 1.20 codes. It is not
+taken yet. With it the delay at code 17 at slow lands 1.4 ps past one clock period, where the `pi` bench's edge
+search misses the edge and reports no codes; the bench's search has to fold delays across the period first, and
+the lane must then be run again at every corner.
 
 ## Review table
 
