@@ -41,6 +41,23 @@ degeneration at gm/Id ≈ 10. The stage is a plain pair with one tail.
 **LA limited swing was 502 mVppd at slow.** high_po is about 17 % high at slow. The load went to 510 Ω, giving
 470 mVppd (`la`, slow).
 
+**DCOC left 7 mV of residual.** A ±20 mV offset at the S2D input left 6.9 to 7.7 mV at the slicer (budget 5 mV),
+because the loop gain was only about 4. A wide correction pair raised the noise instead, and a 25 µA correction
+tail could not reach the offset. The DCOC now has a two-stage preamplifier with 40/2 µm inputs (flicker), a long
+4/2 µm correction pair on a 150 µA tail, and a 2.2 MΩ / 9.9 pF sense filter. The loop gain is about 14 and the
+residual 2.4 / 3.0 / 2.5 mV at tt / slow / fast (`post`). Its settling slowed from 0.35 µs to about 6.5 µs at
+slow, which the lock sequence must allow for after power-up.
+
+**The limited swing followed the resistor corner and the temperature.** A fixed tail gave 345 to 470 mVppd over
+the corners, and a tail that tracked vdd alone gave 276 to 413 mVppd because the pair's gain falls when hot. The LA
+tail is now eight times the current that a small amplifier forces through four copies of the load resistor, with a
+reference made of a vdd share and an `nb` share. The limited swing is 478 / 493 / 456 mVppd at tt / slow / fast
+(`la`); the peak of the edge overshoot reaches 510 to 522 mVppd.
+
+**Compression stays near 1.4 to 2.2 dB.** Each stage is 1 dB compressed at about 0.7 of its limited swing, and
+with a limit near 115 mV and gm/Id near 10, gm·RL is only about 1.2, which leaves no room for degeneration. The
+plan's ≤ 1 dB at 300 to 400 mVppd is not met with three such stages; it stays open.
+
 ## Slicer
 
 **Decision time was 376 ps at slow.** The NAND SR latch drove the output load directly. A wider tail and input
@@ -78,3 +95,35 @@ became a node of its own. The bench now ties `vss` to ground.
 
 **The photocurrent PWL had a repeated time point** where the first bit met the start, which ngspice only warns of.
 The stimulus now adds points only at level changes, and a unit test checks that the times increase.
+
+**The interpolator's 7↔8 step is 2.0 codes at slow.** The DR-6 bench `pistep` reads `max_step_codes` = 2.00 at
+slow (1.45 at tt, 1.25 at fast) against 1.5, and the `pi` bench gives INL 11.2° at slow against the plan's 8°. The
+decode itself is clean: no runt pulse and no extra DIV4 edge at any corner. Holding codes 0 to 17 static at slow
+showed the interpolator's own zero crossings within about 5 ps of ideal; the error is the C2C's delay, which
+follows the PI output's amplitude (555 down to 335 mVppd at mid codes) and runs from 460 to 505 ps. Neither the
+unit tails' headroom nor a residual on the empty side explains it (all units on Q gives the same phase with either
+`pol_i`). A limiting pair inside `rx_pi` (300 µA, 28/0.15 µm, 1.3 kΩ loads) gave the C2C one amplitude at every
+code: INL 2.6 / 5.2 / 3.6° (tt / slow with two loads / fast) and `pistep` 1.21 / 1.32 / 1.20 codes. It is not
+taken yet. With it the delay at code 17 at slow lands 1.4 ps past one clock period, where the `pi` bench's edge
+search misses the edge and reports no codes; the bench's search has to fold delays across the period first, and
+the lane must then be run again at every corner.
+
+## Review table
+
+One row for each finding of the plan's review, with the run that shows it fixed. Runs are `signoff sim
+signoff/rx.toml BENCH --corner C` on the schematics, or the lane bench inside it; "not built" names the part that
+will carry the test.
+
+| ID | test or run | result |
+|---|---|---|
+| DR-1 | `lane`: mean of the S2D's low-pass copy (its reference input) over the first and last 20 ns | tt 1086.7 / 1086.7 mV, slow 916.69 / 916.67, fast 1272.0 / 1271.9: within 0.1 mV. The copy that starts at 10 µA was not run |
+| DR-2 | cocotb against each corner's model from eight start codes | not built (logic and model) |
+| DR-3 | `lane`: slicer-input swing and y(011) − y(110) at the chosen code; `la`: limited swing | swing 251 / 318 / 235 mVppd and y(011) − y(110) = −24.0 / −22.7 / −23.3 mV at tt / slow / fast. The magnitude exceeds 12 mV, but its sign says the detector's zero is not at the eye centre; the S-curve needs the model. The swing misses the plan's 300 to 400 mVppd at tt and fast, and the chain compresses 2.7 to 3.8 dB (`post`) against ≤ 1 dB |
+| DR-4 | `la`: limited swing of one stage into another | 407 / 470 / 345 mVppd at tt / slow / fast (≤ 500). Error DAC covers ±337 mV at slow (`slicertime`). Level code and `level_fail` not built |
+| DR-5 | cocotb: +80 mV offset gives `cal_fail`, a forced failure retries and locks | not built (logic) |
+| DR-6 | `pistep`: CLKBUF + PI + two C2C + two DIV2, codes stepped each clk250 across 7↔8, 15↔16, 31↔32, 47↔48, 63↔0 both ways, ±30 ps between wires | shortest clk_i pulse 484 / 474 / 490 ps and no bad DIV4 period at tt / slow / fast; phase step 1.45 / **2.00** / 1.25 codes against 1.5, so slow is open. The RTL assertion comes with the logic |
+| DR-7 | `lane`: eye centre and sampling instant after ck0, predicted from the probe run and seen in the lane run | eye centre 458.3 / 458.9 ps (tt), 30.1 / 31.4 ps (slow), 398.7 / 398.7 ps (fast); sampling instant 464.2 / 463.2, 25.5 / 22.0, 893.2 / 892.4 ps; error-free at every corner at that code |
+| DR-8 | `des`: DIV4 + three DES4 with distinct patterns on d0, d1, e; `lane`: bits compared in the logic's order with one alignment | `des` 0 errors of 52 bits a stream at tt, fast and slow, setup ≥ 130 ps and hold ≥ 172 ps on every boundary flop; `lane` 0 errors at every corner. The flow's SDC is not built |
+| DR-9 | RTL test of the loop latency; model's dither | not built (logic and model) |
+| DR-10 | model margin terms for d0 and d1; C2C duty | model not built. `pi`: clk_i duty 48.96 to 50.52 % and clk_ib − clk_i 492.5 to 502.6 ps at slow, just outside the 50 ± 1 % budget |
+| DR-11 | `pi` and `pi2`: PI input edge, INL, DNL with one and two PI loads | edge 362 / 366 / 351 ps at tt / slow / fast with one load (≥ 250 at fast), 309 mVppd at slow with two loads (≥ 300); INL 5.9 / 11.2 / 5.0° with one load and 12.0° at slow with two (limit 15, budget 8), DNL ≤ 0.85. `pi2` was run at slow only |
