@@ -85,7 +85,8 @@ let duty = vector(65)
 let skew = vector(65)
 let failed = 0
 
-* each code: first ck0 rise 1.2 ns into its slot, then clk_i and clk_ib
+* each code: first ck0 rise 1.2 ns into its slot, then clk_i and clk_ib;
+* the delay is a phase, folded into one 1 ns period
 let c = 0
 while c < {ncode}
   let ts = {T0:g}n + c*{D:g}n + 1.2n
@@ -101,13 +102,14 @@ while c < {ncode}
     meas tran t2 when v(clk_i)=$&vh fall=1 td=$&t1
     meas tran t3 when v(clk_ib)=$&vh rise=1 td=$&t1
   end
-  if t1 - t0 > 1n
-    let t1 = -1
-  end
   if t1 > 0
     if t2 > 0
       if t3 > 0
-        let delays[c] = t1 - t0
+        let d = t1 - t0
+        while d >= 1n
+          let d = d - 1n
+        end
+        let delays[c] = d
         let duty[c] = 100*(t2 - t1)/1n
         let skew[c] = t3 - t1
       else
