@@ -103,10 +103,12 @@ showed the interpolator's own zero crossings within about 5 ps of ideal; the err
 follows the PI output's amplitude (555 down to 335 mVppd at mid codes) and runs from 460 to 505 ps. Neither the
 unit tails' headroom nor a residual on the empty side explains it (all units on Q gives the same phase with either
 `pol_i`). A limiting pair inside `rx_pi` (300 µA, 28/0.15 µm, 1.3 kΩ loads) gave the C2C one amplitude at every
-code: INL 2.6 / 5.2 / 3.6° (tt / slow with two loads / fast) and `pistep` 1.21 / 1.32 / 1.20 codes. It is not
-taken yet. With it the delay at code 17 at slow lands 1.4 ps past one clock period, where the `pi` bench's edge
-search misses the edge and reports no codes; the bench's search has to fold delays across the period first, and
-the lane must then be run again at every corner.
+code: INL 2.63 / 4.66 / 3.57° at tt / slow / fast with one load and 5.21° at slow with two, DNL ≤ 0.38, and
+`pistep` 1.21 / 1.32 / 1.20 codes. The PI now draws 1.76 to 1.87 mA.
+
+**The `pi` bench lost a code when a delay crossed one period.** With the limiting stage, code 17 at slow landed
+1.4 ps past 1 ns; the bench refused delays over 1 ns and its edge search caught the next edge, so it reported no
+codes. Delays are phases: the bench now folds each one into one period before the fit.
 
 ## Review table
 
