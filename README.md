@@ -21,13 +21,33 @@ stages with DCOC, three slicers, PI, two C2C, DIV4 and three DES4. Ports, levels
 
 ## Results
 
-Every figure below is from a transistor netlist of the schematics (no block is drawn yet), with the bench and
-corner named. Noise and jitter are off in transient runs, so a run of a few hundred bits proves no low error rate.
+Every figure below is from a transistor netlist of the schematics (no block is drawn yet). Noise and jitter are off
+in transient runs, so the lane's 136 to 144 bits prove no low error rate. The lane runs at the PI code that its bench
+picks from measured delays (the eye centre after ck0 from a short probe run, and the sampling instant of every
+fourth code with the lane's own clock load); the codes that the logic finds on the model come with the next parts.
 
-RESULTS_TABLE
+![Slicer input at tt](docs/plots/eye_tt.png)
 
-Figures that the specification binds and that are not met yet, and every part not built yet, are listed in
-`signoff/pending`, which CI prints.
+Run: `signoff run signoff/rx.toml` in a clean clone (the CI run), verdict `SIGNOFF OPEN`; block figures marked
+`signoff sim` come from that command at the corner named. tt is tt/1.8 V/27 °C, slow ss/1.71 V/85 °C with R and C
+high, fast ff/1.89 V/−40 °C with R and C low. Every netlist is the schematic with estimated wire loads.
+
+| figure | tt | slow | fast | limit | bench |
+|---|---|---|---|---|---|
+| PRBS7 errors / bits compared, whole transistor lane | 0 / 136 | 0 / 144 | 0 / 144 | 0 / ≥ 127 | `lane` |
+| eye width at the data slicer input | 0.939 UI | 0.928 UI | 0.936 UI | ≥ 0.5 UI at slow | `lane` |
+| energy per bit, bias + clock buffers + lane | 7.54 pJ/bit (15.1 mW) | 6.74 | 8.29 | ≤ 50 at tt | `lane` |
+| input-referred noise, DC to 1.5 GHz, photodiode to slicer input | 0.478 µA | 0.515 µA | 0.445 µA | ≤ 1.2 at slow | `noise` |
+| midband transimpedance to the slicer input (100 MHz) | 3.55 kΩ | 3.87 kΩ | 4.89 kΩ | | `noise` |
+| data slicer offset after trim, worst of 30 mismatch samples | 1.73 mV | | | ≤ 12 mV | `slicer` |
+| interpolator INL / DNL over 64 codes | 2.63° / 0.29 | 4.66° / 0.36 | 3.57° / 0.27 | INL ≤ 15° at slow | `pi` |
+| slicer input swing at 100 µApp | 296 mVppd | 310 mVppd | 365 mVppd | plan 300 to 400 | `lane` |
+| PI code chosen / sampling instant after ck0 (predicted, seen) | 21 / 953, 949 ps | 50 / 527, 528 ps | 57 / 401, 403 ps | | `lane` |
+| TIA Z_T / bandwidth without the transit pole | 2233 Ω / 1.92 GHz | 2371 Ω / 1.56 GHz | 2073 Ω / 2.25 GHz | plan ≥ 2 kΩ, ≥ 1.5 GHz | `tia`, `signoff sim` |
+
+Not measured yet: lock time, timing margin and the model's agreement with the transistors (the model), the logic's
+tests and its flow. Every binding figure not met yet and every part not built yet stands in `signoff/pending`,
+which CI prints.
 
 ## Use
 

@@ -118,14 +118,14 @@ will carry the test.
 
 | ID | test or run | result |
 |---|---|---|
-| DR-1 | `lane`: mean of the S2D's low-pass copy (its reference input) over the first and last 20 ns | tt 1086.7 / 1086.7 mV, slow 916.69 / 916.67, fast 1272.0 / 1271.9: within 0.1 mV. The copy that starts at 10 µA was not run |
+| DR-1 | `lane`: mean of the S2D's low-pass copy (its reference input) over the first and last 20 ns | tt 1086.71 / 1086.75 mV, slow 916.69 / 916.73, fast 1271.95 / 1271.96: within 0.05 mV. The copy that starts at 10 µA was not run |
 | DR-2 | cocotb against each corner's model from eight start codes | not built (logic and model) |
-| DR-3 | `lane`: slicer-input swing and y(011) − y(110) at the chosen code; `la`: limited swing | swing 251 / 318 / 235 mVppd and y(011) − y(110) = −24.0 / −22.7 / −23.3 mV at tt / slow / fast. The magnitude exceeds 12 mV, but its sign says the detector's zero is not at the eye centre; the S-curve needs the model. The swing misses the plan's 300 to 400 mVppd at tt and fast, and the chain compresses 2.7 to 3.8 dB (`post`) against ≤ 1 dB |
-| DR-4 | `la`: limited swing of one stage into another | 407 / 470 / 345 mVppd at tt / slow / fast (≤ 500). Error DAC covers ±337 mV at slow (`slicertime`). Level code and `level_fail` not built |
+| DR-3 | `lane`: slicer-input swing and y(011) − y(110) at the chosen code; `post`: compression | swing 296 / 310 / 365 mVppd and y(011) − y(110) = −33.6 / −19.1 / −30.0 mV at tt / slow / fast. The magnitude exceeds 12 mV, but its sign says the detector's zero is not at the eye centre; the S-curve needs the model. The swing misses the plan's 300 mVppd at tt by 4 mV, and the chain compresses 1.4 to 2.2 dB on the real TIA against ≤ 1 dB |
+| DR-4 | `la`: limited swing of one stage into another | 478 / 493 / 456 mVppd at tt / slow / fast (≤ 500). Error DAC covers ±337 mV at slow (`slicertime`). Level code and `level_fail` not built |
 | DR-5 | cocotb: +80 mV offset gives `cal_fail`, a forced failure retries and locks | not built (logic) |
-| DR-6 | `pistep`: CLKBUF + PI + two C2C + two DIV2, codes stepped each clk250 across 7↔8, 15↔16, 31↔32, 47↔48, 63↔0 both ways, ±30 ps between wires | shortest clk_i pulse 484 / 474 / 490 ps and no bad DIV4 period at tt / slow / fast; phase step 1.45 / **2.00** / 1.25 codes against 1.5, so slow is open. The RTL assertion comes with the logic |
-| DR-7 | `lane`: eye centre and sampling instant after ck0, predicted from the probe run and seen in the lane run | eye centre 458.3 / 458.9 ps (tt), 30.1 / 31.4 ps (slow), 398.7 / 398.7 ps (fast); sampling instant 464.2 / 463.2, 25.5 / 22.0, 893.2 / 892.4 ps; error-free at every corner at that code |
+| DR-6 | `pistep`: CLKBUF + PI + two C2C + two DIV2, codes stepped each clk250 across 7↔8, 15↔16, 31↔32, 47↔48, 63↔0 both ways, ±30 ps between wires | with the PI's limiting stage: phase step 1.21 / 1.32 / 1.20 codes (≤ 1.5), shortest clk_i pulse 486 / 483 / 490 ps, no bad DIV4 period at tt / slow / fast. The RTL assertion comes with the logic |
+| DR-7 | `lane`: eye centre and sampling instant after ck0, predicted from the probe run and seen in the lane run | eye centre 455.0 / 455.6 ps (tt), 27.1 / 28.1 ps (slow), 395.1 / 395.3 ps (fast); sampling instant 953.3 / 949.2, 527.3 / 528.3, 401.4 / 402.8 ps; error-free at every corner at that code |
 | DR-8 | `des`: DIV4 + three DES4 with distinct patterns on d0, d1, e; `lane`: bits compared in the logic's order with one alignment | `des` 0 errors of 52 bits a stream at tt, fast and slow, setup ≥ 130 ps and hold ≥ 172 ps on every boundary flop; `lane` 0 errors at every corner. The flow's SDC is not built |
 | DR-9 | RTL test of the loop latency; model's dither | not built (logic and model) |
-| DR-10 | model margin terms for d0 and d1; C2C duty | model not built. `pi`: clk_i duty 48.96 to 50.52 % and clk_ib − clk_i 492.5 to 502.6 ps at slow, just outside the 50 ± 1 % budget |
-| DR-11 | `pi` and `pi2`: PI input edge, INL, DNL with one and two PI loads | edge 362 / 366 / 351 ps at tt / slow / fast with one load (≥ 250 at fast), 309 mVppd at slow with two loads (≥ 300); INL 5.9 / 11.2 / 5.0° with one load and 12.0° at slow with two (limit 15, budget 8), DNL ≤ 0.85. `pi2` was run at slow only |
+| DR-10 | model margin terms for d0 and d1; C2C duty | model not built. `pi`: clk_i duty 49.64 to 50.20 / 49.73 to 50.38 / 49.40 to 49.73 % at tt / slow / fast, within 50 ± 1 % |
+| DR-11 | `pi` and `pi2`: PI input edge, INL, DNL with one and two PI loads | edge 361 / 366 / 351 ps at tt / slow / fast with one load (≥ 250 at fast), 308 mVppd at slow with two loads (≥ 300); INL 2.63 / 4.66 / 3.57° with one load and 5.21° at slow with two, DNL ≤ 0.38. `pi2` was run at slow only |
