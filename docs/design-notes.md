@@ -120,7 +120,7 @@ will carry the test.
 |---|---|---|
 | DR-1 | `lane`: mean of the S2D's low-pass copy (its reference input) over the first and last 20 ns | tt 1086.71 / 1086.75 mV, slow 916.69 / 916.73, fast 1271.95 / 1271.96: within 0.05 mV. The copy that starts at 10 µA was not run |
 | DR-2 | cocotb against each corner's model from eight start codes | not built (logic and model) |
-| DR-3 | `lane`: slicer-input swing and y(011) − y(110) at the chosen code; `post`: compression | swing 296 / 310 / 365 mVppd and y(011) − y(110) = −33.6 / −19.1 / −30.0 mV at tt / slow / fast. The magnitude exceeds 12 mV, but its sign says the detector's zero is not at the eye centre; the S-curve needs the model. The swing misses the plan's 300 mVppd at tt by 4 mV, and the chain compresses 1.4 to 2.2 dB on the real TIA against ≤ 1 dB |
+| DR-3 | `lane`: slicer-input swing and y(011) − y(110) at the chosen code; compression of the chain on the real TIA (a hand run, not a committed bench) | swing 296 / 310 / 365 mVppd and y(011) − y(110) = −33.6 / −19.1 / −30.0 mV at tt / slow / fast. The magnitude exceeds 12 mV, but its sign says the detector's zero is not at the eye centre; the S-curve needs the model. The swing misses the plan's 300 mVppd at tt by 4 mV, and the chain compresses 1.4 to 2.2 dB on the real TIA against ≤ 1 dB |
 | DR-4 | `la`: limited swing of one stage into another | 478 / 493 / 456 mVppd at tt / slow / fast (≤ 500). Error DAC covers ±337 mV at slow (`slicertime`). Level code and `level_fail` not built |
 | DR-5 | cocotb: +80 mV offset gives `cal_fail`, a forced failure retries and locks | not built (logic) |
 | DR-6 | `pistep`: CLKBUF + PI + two C2C + two DIV2, codes stepped each clk250 across 7↔8, 15↔16, 31↔32, 47↔48, 63↔0 both ways, ±30 ps between wires | with the PI's limiting stage: phase step 1.21 / 1.32 / 1.20 codes (≤ 1.5), shortest clk_i pulse 486 / 483 / 490 ps, no bad DIV4 period at tt / slow / fast. The RTL assertion comes with the logic |
