@@ -110,6 +110,12 @@ code: INL 2.63 / 4.66 / 3.57° at tt / slow / fast with one load and 5.21° at s
 1.4 ps past 1 ns; the bench refused delays over 1 ns and its edge search caught the next edge, so it reported no
 codes. Delays are phases: the bench now folds each one into one period before the fit.
 
+**The behavioural divider glitches when another stand-in clocks it.** With every block behavioural and DIV4 wired
+as the deserialiser needs (stage 2 clocked by stage 1's `q`), clk250 showed periods of 1.5, 0.5 and 2 ns, and
+non-overlapping switch thresholds in the behavioural flip-flop did not cure it. The lane with every block
+behavioural was last error-free before that rewiring; the stand-ins still serve to swap single analog blocks
+back, and the transistor DIV2 and DES4 are what the lane runs.
+
 ## Review table
 
 One row for each finding of the plan's review, with the run that shows it fixed. Runs are `signoff sim
