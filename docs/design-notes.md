@@ -113,8 +113,9 @@ codes. Delays are phases: the bench now folds each one into one period before th
 **The behavioural divider glitches when another stand-in clocks it.** With every block behavioural and DIV4 wired
 as the deserialiser needs (stage 2 clocked by stage 1's `q`), clk250 showed periods of 1.5, 0.5 and 2 ns, and
 non-overlapping switch thresholds in the behavioural flip-flop did not cure it. The lane with every block
-behavioural was last error-free before that rewiring; the stand-ins still serve to swap single analog blocks
-back, and the transistor DIV2 and DES4 are what the lane runs.
+behavioural was last error-free before that rewiring, and so was the lane with the front end on transistors and
+the clock and digital blocks behavioural. Neither has been run since; the lane itself runs every block on
+transistors.
 
 ## Review table
 
