@@ -9,7 +9,7 @@ LANE_RUN = build/signoff/rx.sim.lane/spec/lane/$(CORNER)
 # The lane at one corner (tt unless CORNER is given), its figures and its eye
 lane:
 	$(SIGNOFF) sim signoff/rx.toml lane --corner $(CORNER)
-	$(PYTHON) benches/lane.py --plot-eye $(LANE_RUN)/lane.dat docs/plots/eye_$(CORNER).png \
+	$(PYTHON) benches/lane.py --plot-eye $(LANE_RUN)/lane.dat doc/plots/eye_$(CORNER).png \
 	  "Slicer input, lane bench, $(CORNER), schematic"
 
 # What CI runs: unit tests of the project's own measurements, then the whole sign-off and the open list
@@ -27,7 +27,7 @@ pending:
 
 # Photodiode fixture: channel-loss plot
 pd:
-	$(PYTHON) benches/pd_check.py --plot docs/plots/channel_loss.png
+	$(PYTHON) benches/pd_check.py --plot doc/plots/channel_loss.png
 
 clean:
 	rm -rf build

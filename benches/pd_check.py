@@ -17,7 +17,7 @@ Prints, as "name = number":
     pole_loss_db      the transit pole alone at 1 GHz, from .ac, in dB
     peak_ua           peak of the load-current pulse, in uA
 
-Usage: python3 benches/pd_check.py [--plot docs/plots/channel_loss.png]
+Usage: python3 benches/pd_check.py [--plot doc/plots/channel_loss.png]
 """
 
 import math

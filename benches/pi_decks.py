@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Writes benches/pi.sp and benches/pi2.sp: the code sweep as PWL control lines, decoded as in docs/interfaces.md
+# Writes benches/pi.sp and benches/pi2.sp: the code sweep as PWL control lines, decoded as in doc/interfaces.md
 import sys
 T0, D, EDGE = 10.0, 4.0, 0.05   # ns
 ncode = 65                        # 0..63, then 0 again

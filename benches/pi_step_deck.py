@@ -126,7 +126,7 @@ Xck ck0 ck90 ck180 ck270 0 clk_quad tck0=-0.4n
 Vrst srst 0 PWL(0 {{vdd}} 2n {{vdd}} 2.05n 0)
 Rrst srst rst 1k $ estimate: logic output driver
 
-* PI controls as the logic decodes them (docs/interfaces.md): one wire per update, one update per clk250 cycle,
+* PI controls as the logic decodes them (doc/interfaces.md): one wire per update, one update per clk250 cycle,
 * each at a clk250 falling edge plus its wire's skew; {EDGE} ps ramps; skews by wire th0, th1, th2, th3, th4 ...
 * pol_i, pol_q cycle through {', '.join(f'{s:+d}' for s in SKEW)} ps
 {chr(10).join(ctrl)}

@@ -24,7 +24,7 @@ Xslc_d0 vdd vss vsp vsn clk_i trim_d0_6 trim_d0_5 trim_d0_4 trim_d0_3 trim_d0_2 
 Xslc_d1 vdd vss vsp vsn clk_ib trim_d1_6 trim_d1_5 trim_d1_4 trim_d1_3 trim_d1_2 trim_d1_1 trim_d1_0 sd1 sd1_b rx_slicer lsb=1m
 Xslc_e vdd vss vsp vsn clk_i lev_e6 lev_e5 lev_e4 lev_e3 lev_e2 lev_e1 lev_e0 se se_b rx_slicer lsb=5m
 
-* DIV4: div1 loads d1, div2 loads d0 and e (see docs/interfaces.md)
+* DIV4: div1 loads d1, div2 loads d0 and e (see doc/interfaces.md)
 Xdiv_a vdd vss clk_i clk_ib div1 div1_b rst rx_div2
 Xdiv_b vdd vss div1 div1_b div2 clk250 rst rx_div2
 

@@ -4,7 +4,7 @@ Second review of the plan
 A second reading of the plan and the specification found three cases. Each holds for the plan as written. None
 is in a built part yet, because the logic comes with the next piece of work, so each rule below goes into that
 part's description and each case stands on ``signoff/pending`` until a test shows it fixed. The first review's
-findings (DR-1 to DR-11) and the runs that cover them are tabled in ``docs/design-notes.md``.
+findings (DR-1 to DR-11) and the runs that cover them are tabled in ``doc/design-notes.md``.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +30,7 @@ findings (DR-1 to DR-11) and the runs that cover them are tabled in ``docs/desig
        clk250 cycle of about 3.25 ns in logic timed for 4 ns.
      - high
      - Every PI code change, a retry or a register override included, walks one code a clk250 cycle, and a
-       polarity flips only in an update of its own at its side's zero weight (``docs/interfaces.md``). The
+       polarity flips only in an update of its own at its side's zero weight (``doc/interfaces.md``). The
        transistor bench ``pistep`` simulates such a walk across every quadrant boundary with ±30 ps of skew
        between the wires; an RTL assertion that one wire toggles per update comes with the logic. Pending as
        ``review_pi_walk``.

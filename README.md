@@ -17,7 +17,7 @@ the logic steers. Every block of the data path is hand-written SPICE on the kit'
 
 `rx_top` (`lane/rx_top.spice`) holds `rx_bias`, `rx_clkbuf` and `rx_lane`; `rx_lane` holds the TIA, S2D, three LA
 stages with DCOC, three slicers, PI, two C2C, DIV4 and three DES4. Ports, levels and the PI code table are in
-`docs/interfaces.md`.
+`doc/interfaces.md`.
 
 ## Results
 
@@ -26,7 +26,7 @@ in transient runs, so the lane's 136 to 144 bits prove no low error rate. The la
 picks from measured delays (the eye centre after ck0 from a short probe run, and the sampling instant of every
 fourth code with the lane's own clock load); the codes that the logic finds on the model come with the next parts.
 
-![Slicer input at tt](docs/plots/eye_tt.png)
+![Slicer input at tt](doc/plots/eye_tt.png)
 
 Run: `signoff run signoff/rx.toml` in a clean clone (the CI run), verdict `SIGNOFF OPEN`; block figures marked
 `signoff sim` come from that command at the corner named. tt is tt/1.8 V/27 °C, slow ss/1.71 V/85 °C with R and C
@@ -53,7 +53,7 @@ which CI prints.
 
 | command | what it does |
 |---|---|
-| `make lane` | the lane at tt: PRBS7 through the photodiode network and every transistor block, figures on stdout, the eye at the slicer input in `docs/plots/eye_tt.png` (`make lane CORNER=slow` for another corner) |
+| `make lane` | the lane at tt: PRBS7 through the photodiode network and every transistor block, figures on stdout, the eye at the slicer input in `doc/plots/eye_tt.png` (`make lane CORNER=slow` for another corner) |
 | `make test` | what CI runs: the unit tests of the project's own measurements, `signoff run signoff/rx.toml` at every corner, then the open list |
 
 Block benches run one at a time with `signoff sim signoff/rx.toml BENCH --corner tt|slow|fast`; the benches are
@@ -76,4 +76,4 @@ listed in `signoff/rx.toml`.
 | `benches/` | block decks, fixtures (`fixtures.spice`), the lane script (`lane.py`), behavioural stand-ins for debugging |
 | `tests/` | unit tests of the benches' measurements |
 | `signoff/` | configuration, locked limits, open items |
-| `docs/` | interfaces, design notes with the review table, second review, plots |
+| `doc/` | interfaces, design notes with the review table, second review, plots |
