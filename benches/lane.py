@@ -1,19 +1,19 @@
 #!/usr/bin/env python3
-"""Lane bench: PRBS7 photocurrent through the photodiode network and the whole transistor lane.
+"""Model and lane benches: the blocks measured at the corner, the logic trained on their model, then the lane.
 
-We first measure what the PI code needs: the eye centre at the slicer input after ck0 (a short run of the lane
-with the PRBS) and the sampling instant after ck0 for each PI code (short runs with the lane's own clock load).
-The code that puts the sampling instant nearest the eye centre then runs the whole lane, and the bits read out of
-the three DES4 at the rising edges of clk250 are compared with the PRBS7 in the logic's reassembly order.
-
-Run by signoff as a command bench ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR); figures go to stdout as
-"name = number", everything else to the run folder.
+The `model` stage measures the blocks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, builds the bit-by-bit model,
+and runs rx_core against it in cocotb from eight start phases. The `lane` stage goes on to the corner's whole
+transistor deck at the static codes the logic found (PI code, trims, error level), compares the bits read out of
+the three DES4 in the logic's reassembly order with the PRBS7, and sets the model's eye width beside the
+transistors'. Figures go to stdout as "name = number", everything else to $SIGNOFF_DIR.
 """
 
 import argparse
 import os
+import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -89,22 +89,9 @@ def control_levels(code, trim_d0=64, trim_d1=64, level=96, cal=0):
     return levels
 
 
-def control_sources(schedule, edge=50e-12):
-    """Sources on the lane's control ports: static levels, or a PWL where a schedule [(time, code), ...] steps
-    the PI code. The codes change on 50 ps edges, as the logic's registers would drive them."""
-    lines = []
-    for name, first in control_levels(schedule[0][1]).items():
-        points, level = [(0.0, first)], first
-        for time, code in schedule[1:]:
-            new = control_levels(code)[name]
-            if new != level:
-                points += [(time, level), (time + edge, new)]
-            level = new
-        if len(points) == 1:
-            lines.append(f"Vc_{name} {name} 0 {{{first}*vdd}}")
-        else:
-            lines.append(f"Vc_{name} {name} 0 PWL(" + " ".join(f"{t:.6g} {{{v}*vdd}}" for t, v in points) + ")")
-    return "\n".join(lines)
+def control_sources(levels):
+    """Static sources on the lane's control ports, at the levels the logic's registers hold."""
+    return "\n".join(f"Vc_{name} {name} 0 {{{level}*vdd}}" for name, level in levels.items())
 
 
 def top_instance():
@@ -113,8 +100,8 @@ def top_instance():
     return "Xtop " + " ".join("0" if port == "vss" else port for port in ports) + " rx_top"
 
 
-def deck(header, netlist, behavioural, bits, schedule, stop, probes):
-    """One transient of rx_top with the PRBS photocurrent and the PI code schedule, written to lane.dat."""
+def deck(header, netlist, behavioural, bits, levels, stop, probes):
+    """One transient of rx_top with the PRBS photocurrent and static control levels, written to lane.dat."""
     includes = [f'.include "{header}"']
     if behavioural:
         includes.append(f'.include "{ROOT}/benches/behavioural/bdff.spice"')
@@ -133,9 +120,11 @@ def deck(header, netlist, behavioural, bits, schedule, stop, probes):
         "Xpd iph in 0 pd_model",
         f"Xclk ck0 ck90 ck180 ck270 0 clk_quad tck0={TCK0:.4g}",
         "Xref iref 0 iref_source",
-        control_sources(schedule),
+        control_sources(levels),
         top_instance(),
-        ".options method=gear",
+        # KLU left every crossing of the slicer input and clk_i within 0.01 ps of the default solver at tt
+        # (40 bits) and saved a quarter of the CPU time.
+        ".options method=gear klu",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -266,27 +255,17 @@ def mm_slope_at(samples, indices, sent):
     return float(np.mean(rising) - np.mean(falling))
 
 
-def choose_code(delays, eye_centre):
-    """The PI code whose sampling instant (after ck0) lies nearest the eye centre, on either half-cycle."""
-    delays = np.asarray(delays, dtype=float)
-    distance = np.abs((delays - eye_centre + UI / 2) % UI - UI / 2)
-    return int(np.argmin(distance)), float(distance.min())
-
-
 # the runs
 
 PROBES_LANE = ["v(in)", "v(xtop.xlane.vsp)", "v(xtop.xlane.vsn)", "v(xtop.xlane.tia_out)", "v(xtop.xlane.xs2d.copy)",
                "v(xtop.xlane.clk_i)", "v(clk250)", "v(ck0)", "i(vdd)"] + [f"v({name}_{j})" for name in ("d0", "d1", "e") for j in range(4)]
-PROBES_PROBE = ["v(xtop.xlane.vsp)", "v(xtop.xlane.vsn)", "v(xtop.xlane.clk_i)", "v(ck0)"]
-COARSE_CODES = list(range(0, 64, 4))
-HOLD = 3e-9
-SETTLE = 1.8e-9
-FIRST_STEP = 3e-9
+START_CODES = list(range(0, 64, 8))
+TRAIN_WORKERS = 4
 
 
-def run(args, bits, schedule, stop, probes, name):
+def run(args, bits, levels, stop, probes, name):
     folder = Path(args.dir)
-    run_ngspice(deck(args.header, args.netlist, args.behavioural, bits, schedule, stop, probes), folder, name)
+    run_ngspice(deck(args.header, args.netlist, args.behavioural, bits, levels, stop, probes), folder, name)
     (folder / "lane.dat").replace(folder / f"{name}.dat")
     return read_waves(folder / f"{name}.dat", probes)
 
@@ -312,13 +291,148 @@ def sampling_delay(time, clk, ck0, start, stop, vdd):
     return float(np.median((clk_edges - ck0_edges[0]) % PERIOD))
 
 
-def interpolate_delays(coarse):
-    """Delay of every code from the coarse codes, linear between them, across the 63 to 0 wrap."""
-    codes = sorted(coarse)
-    unwrapped = np.unwrap([coarse[c] * 2 * np.pi / PERIOD for c in codes]) * PERIOD / (2 * np.pi)
-    codes_ext = np.array(codes + [codes[0] + 64])
-    delays_ext = np.append(unwrapped, unwrapped[0] + PERIOD)
-    return np.interp(np.arange(64), codes_ext, delays_ext) % PERIOD
+def parse_figures(text, source):
+    """The "name = value" lines of a step's output; a value that is not a number stays a string."""
+    figures = {}
+    for line in text.splitlines():
+        if "=" not in line:
+            continue
+        name, value = (part.strip() for part in line.split("=", 1))
+        if not name or " " in name:
+            continue
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            figures[name] = value
+    if not figures:
+        raise LaneError(f"{source} printed no figures")
+    return figures
+
+
+def run_step(command, folder, name):
+    """One of the project's Python steps, from the project's root; its figures, or LaneError on a non-zero exit."""
+    log = Path(folder) / f"{name}.log"
+    with open(log, "w") as errors:
+        done = subprocess.run([sys.executable, *command], cwd=ROOT, stdout=subprocess.PIPE, stderr=errors, text=True)
+    (Path(folder) / f"{name}.out").write_text(done.stdout)
+    if done.returncode != 0:
+        raise LaneError(f"{name} exited with {done.returncode}; see {log}")
+    return parse_figures(done.stdout, name)
+
+
+def need(figures, names, source):
+    missing = [name for name in names if not isinstance(figures.get(name), float)]
+    if missing:
+        raise LaneError(f"{source} gave no {missing}")
+    return [figures[name] for name in names]
+
+
+def train(folder, params):
+    """rx_core in cocotb against the model from eight start phases; the first one goes on to the jitter run."""
+    def one(start):
+        extra = ["--sj", "--trace", str(Path(folder) / "training.csv")] if start == 0 else []
+        return start, run_step(["tests/logic/train.py", "--params", str(params), "--start", str(start), *extra],
+                               folder, f"train_{start}")
+
+    with ThreadPoolExecutor(TRAIN_WORKERS) as pool:
+        results = dict(pool.map(one, START_CODES))
+    for start, figures in results.items():
+        need(figures, ["lock_time_us", "pi_code", "trim_d0", "trim_d1", "lev_e", "code_min", "code_max",
+                       "checker_errors", "bits_checked"], f"training from start phase {start}")
+    need(results[0], ["sj_errors", "sj_bits"], "the jitter run")
+    return results
+
+
+def model_stage(args):
+    """Measure the blocks, train the logic on their model, and report the model's figures at the codes found."""
+    folder = Path(args.dir)
+    params = folder / "params.json"
+    measured = run_step(["-m", "model.measure", "--out", str(params)], folder, "measure")
+    results = train(folder, params)
+    first = results[0]
+    worst_start = max(results, key=lambda start: results[start]["lock_time_us"])
+    spread = max(figures["code_max"] - figures["code_min"] for figures in results.values())
+    codes = {name: int(first[name]) for name in ("pi_code", "trim_d0", "trim_d1", "lev_e")}
+    histogram = first.get("code_histogram", f"{codes['pi_code']}:1")
+    report = run_step(["-m", "model.report", str(params), "--code", str(codes["pi_code"]),
+                       "--histogram", str(histogram)], folder, "report")
+    need(report, ["margin_ui", "eye_width_ui", "eye_centre_ps"], "the model report")
+
+    figures = {
+        "lock_time_us": results[worst_start]["lock_time_us"],
+        "lock_time_worst_start": worst_start,
+        "lock_time_best_us": min(figures["lock_time_us"] for figures in results.values()),
+        "checker_errors": sum(figures["checker_errors"] for figures in results.values()),
+        "bits_checked": sum(figures["bits_checked"] for figures in results.values()),
+        "locked_code_spread": spread,
+        "sj_errors": first["sj_errors"],
+        "sj_bits": first["sj_bits"],
+        **codes,
+        **{name: value for name, value in report.items() if isinstance(value, float)},
+        **{f"measure_{name}": value for name, value in measured.items() if isinstance(value, float)},
+    }
+    for start, result in sorted(results.items()):
+        figures[f"pi_code_start{start}"] = result["pi_code"]
+    return figures, codes
+
+
+def lane_stage(args, codes, vdd):
+    """The whole transistor lane at the static codes found by the logic; its bits, eye, energy and CPU time."""
+    sent = prbs7(args.bits)
+    period = prbs7(127)
+    code = codes["pi_code"]
+    levels = control_levels(code, codes["trim_d0"], codes["trim_d1"], codes["lev_e"])
+    stop = T_START + len(sent) * UI + 2e-9
+    cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    waves = run(args, sent, levels, stop, PROBES_LANE, "lane")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu_before
+    time = waves["time"]
+    start, end = T_START + 8 * UI, T_START + len(sent) * UI
+    words = {stream: [waves[f"v({stream}_{j})"] for j in range(4)] for stream in ("d0", "d1")}
+    edges, stream = beats(time, waves["v(clk250)"], words, vdd)
+    received = stream[edges > T_START + 12e-9].reshape(-1)
+    errors, offset = compare(received, period)
+
+    width, seen_centre = eye_centre_after_ck0(waves, start, end)
+    seen_sample = sampling_delay(time, waves["v(xtop.xlane.clk_i)"], waves["v(ck0)"], start, end, vdd)
+
+    # Mueller-Muller detector slope: samples at d0's instants, grouped by the bit pattern sent
+    ck0_edge = TCK0 + 31.25e-12
+    instants = crossings(time, waves["v(xtop.xlane.clk_i)"], vdd / 2, rising=True)
+    instants = instants[(instants > start) & (instants < end - UI)]
+    diff = waves["v(xtop.xlane.vsp)"] - waves["v(xtop.xlane.vsn)"]
+    delay = (seen_centre + ck0_edge - T_START - UI / 2) % UI
+    samples = sample_at(time, diff, instants)
+    index = bit_indices(samples, np.floor((instants - T_START - delay) / UI).astype(int), sent)
+    keep = (index >= 1) & (index < len(sent) - 1)
+    slope = mm_slope_at(samples[keep], index[keep], sent)
+
+    window = (time >= start) & (time <= end)
+    supply = -np.trapezoid(waves["i(vdd)"][window], time[window]) / (time[window][-1] - time[window][0])
+    copy = waves["v(xtop.xlane.xs2d.copy)"]
+    return {
+        "errors": errors,
+        "bits": received.size,
+        "eye_width_ui": width,
+        "eye_centre_seen_ps": seen_centre * 1e12,
+        "sample_seen_ps": seen_sample * 1e12,
+        "energy_pj_bit": supply * vdd / 2e9 * 1e12,
+        "supply_ma": supply * 1e3,
+        "alignment": offset,
+        "swing_mvppd": (np.percentile(diff[window], 99.9) - np.percentile(diff[window], 0.1)) * 1e3,
+        "mm_slope_mv": slope * 1e3,
+        "s2d_ref_first_mv": float(np.mean(copy[time <= 20e-9])) * 1e3,
+        "s2d_ref_last_mv": float(np.mean(copy[time >= time[-1] - 20e-9])) * 1e3,
+        "cpu_s": cpu,
+        "cpu_s_per_bit": cpu / len(sent),
+    }
+
+
+def agreement(model_width, lane_width):
+    """|model - transistors| / transistors, in per cent."""
+    if not lane_width > 0:
+        raise LaneError("the transistor lane has no open eye to compare with")
+    return abs(model_width - lane_width) / lane_width * 100
 
 
 def plot_eye(data, picture, title):
@@ -347,9 +461,9 @@ def plot_eye(data, picture, title):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--stage", choices=("model", "lane"), default="lane", help="stop after the model, or go on to the lane")
     parser.add_argument("--behavioural", default="", help="cells replaced by benches/behavioural stand-ins (comma list, or all)")
     parser.add_argument("--bits", type=int, default=160, help="PRBS7 bits sent after the start")
-    parser.add_argument("--code", type=int, default=None, help="skip the code search and use this PI code")
     parser.add_argument("--plot-eye", nargs=3, metavar=("DATA", "PNG", "TITLE"), help="only draw the eye of a finished run")
     args = parser.parse_args(argv)
     if args.plot_eye:
@@ -361,77 +475,18 @@ def main(argv=None):
     args.behavioural = CELLS if args.behavioural == "all" else [c for c in args.behavioural.split(",") if c]
     if not args.header or not Path(args.header).exists():
         raise LaneError("SIGNOFF_HEADER names no file")
-    if args.netlist and not Path(args.netlist).exists():
+    if not args.netlist or not Path(args.netlist).exists():
         raise LaneError("SIGNOFF_NETLIST names no file")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    sent = prbs7(args.bits)
-    period = prbs7(127)
 
-    # probe run: the eye centre after ck0, and the sampling instant of the coarse codes
-    if args.code is None:
-        schedule = [(0.0, COARSE_CODES[0])] + [(FIRST_STEP + HOLD * (index + 1), code) for index, code in enumerate(COARSE_CODES[1:])]
-        stop = FIRST_STEP + HOLD * len(COARSE_CODES)
-        bits = sent[:int((stop - T_START) / UI) + 1]
-        waves = run(args, bits, schedule, stop, PROBES_PROBE, "probe")
-        _, centre = eye_centre_after_ck0(waves, T_START + 4 * UI, stop)
-        coarse = {}
-        for index, code in enumerate(COARSE_CODES):
-            begin = FIRST_STEP + HOLD * index
-            coarse[code] = sampling_delay(waves["time"], waves["v(xtop.xlane.clk_i)"], waves["v(ck0)"], begin + SETTLE, begin + HOLD, vdd)
-        delays = interpolate_delays(coarse)
-        code, _ = choose_code(delays, centre)
-        predicted_sample = delays[code]
-    else:
-        code, centre, predicted_sample = args.code, float("nan"), float("nan")
-
-    # whole lane at that code
-    stop = T_START + len(sent) * UI + 2e-9
-    waves = run(args, sent, [(0.0, code)], stop, PROBES_LANE, "lane")
-    time = waves["time"]
-    start, end = T_START + 8 * UI, T_START + len(sent) * UI
-    words = {stream: [waves[f"v({stream}_{j})"] for j in range(4)] for stream in ("d0", "d1")}
-    edges, stream = beats(time, waves["v(clk250)"], words, vdd)
-    received = stream[edges > T_START + 12e-9].reshape(-1)
-    errors, offset = compare(received, period)
-
-    width, seen_centre = eye_centre_after_ck0(waves, start, end)
-    seen_sample = sampling_delay(time, waves["v(xtop.xlane.clk_i)"], waves["v(ck0)"], start, end, vdd)
-
-    # Mueller-Muller detector slope: samples at d0's instants, grouped by the bit pattern sent
-    ck0_edge = TCK0 + 31.25e-12
-    instants = crossings(time, waves["v(xtop.xlane.clk_i)"], vdd / 2, rising=True)
-    instants = instants[(instants > start) & (instants < end - UI)]
-    diff = waves["v(xtop.xlane.vsp)"] - waves["v(xtop.xlane.vsn)"]
-    delay = (seen_centre + ck0_edge - T_START - UI / 2) % UI
-    samples = sample_at(time, diff, instants)
-    index = bit_indices(samples, np.floor((instants - T_START - delay) / UI).astype(int), sent)
-    keep = (index >= 1) & (index < len(sent) - 1)
-    slope = mm_slope_at(samples[keep], index[keep], sent)
-
-    window = (time >= start) & (time <= end)
-    supply = -np.trapezoid(waves["i(vdd)"][window], time[window]) / (time[window][-1] - time[window][0])
-    copy = waves["v(xtop.xlane.xs2d.copy)"]
-
-    figures = {
-        "errors": errors,
-        "bits": received.size,
-        "eye_width_ui": width,
-        "energy_pj_bit": supply * vdd / 2e9 * 1e12,
-        "supply_ma": supply * 1e3,
-        "pi_code": code,
-        "alignment": offset,
-        "swing_mvppd": (np.percentile(diff[window], 99.9) - np.percentile(diff[window], 0.1)) * 1e3,
-        "mm_slope_mv": slope * 1e3,
-        "eye_centre_pred_ps": centre * 1e12,
-        "eye_centre_seen_ps": seen_centre * 1e12,
-        "sample_pred_ps": predicted_sample * 1e12,
-        "sample_seen_ps": seen_sample * 1e12,
-        "s2d_ref_first_mv": float(np.mean(copy[time <= 20e-9])) * 1e3,
-        "s2d_ref_last_mv": float(np.mean(copy[time >= time[-1] - 20e-9])) * 1e3,
-    }
+    figures, codes = model_stage(args)
+    if args.stage == "lane":
+        model_width = figures["eye_width_ui"]
+        figures = {f"model_{name}": value for name, value in figures.items()}
+        figures.update(lane_stage(args, codes, vdd))
+        figures["eye_agreement_pct"] = agreement(model_width, figures["eye_width_ui"])
+        figures.update(codes)
     for name, value in figures.items():
-        if name in ("eye_centre_pred_ps", "sample_pred_ps") and args.code is not None:
-            continue
         if not np.isfinite(value):
             raise LaneError(f"{name} is not finite")
         print(f"{name} = {value:.6g}")

@@ -132,15 +132,6 @@ def test_mm_slope_sign_and_size():
         lane.mm_slope([0.0] * 4, [1, 1, 1, 1])
 
 
-def test_choose_code_nearest_on_either_half_cycle():
-    delays = np.arange(64) * 15.625e-12
-    assert lane.choose_code(delays, 100e-12) == pytest.approx((6, 6.25e-12))
-    assert lane.choose_code(delays, 600e-12) == pytest.approx((6, 6.25e-12))
-    assert lane.choose_code(delays[::-1], 85e-12)[0] in (26, 58)
-    assert lane.choose_code([480e-12, 10e-12], 495e-12)[0] == 1
-    assert lane.choose_code([10e-12, 480e-12], 495e-12)[0] == 0
-
-
 def test_read_waves_fails_on_missing_or_garbled(tmp_path):
     with pytest.raises(lane.LaneError):
         lane.read_waves(tmp_path / "absent.dat", ["v(a)"])
@@ -157,3 +148,28 @@ def test_read_waves_fails_on_missing_or_garbled(tmp_path):
     garbled.write_text(" v(a) time\n 0 1\n")
     with pytest.raises(lane.LaneError):
         lane.read_waves(garbled, ["v(a)"])
+
+
+def test_parse_figures_reads_numbers_and_keeps_words():
+    text = "lock_time_us = 7.25\npi_code = 21\ncode_histogram = 20:3,21:90\nnoise line\n"
+    figures = lane.parse_figures(text, "train")
+    assert figures == {"lock_time_us": 7.25, "pi_code": 21.0, "code_histogram": "20:3,21:90"}
+    with pytest.raises(lane.LaneError):
+        lane.parse_figures("no figures here\n", "train")
+
+
+def test_need_refuses_missing_and_words():
+    assert lane.need({"a": 1.0, "b": 2.0}, ["b", "a"], "step") == [2.0, 1.0]
+    with pytest.raises(lane.LaneError):
+        lane.need({"a": 1.0}, ["a", "b"], "step")
+    with pytest.raises(lane.LaneError):
+        lane.need({"a": "x"}, ["a"], "step")
+
+
+def test_agreement_is_relative_to_the_transistors_either_way():
+    assert lane.agreement(0.66, 0.6) == pytest.approx(10.0)
+    assert lane.agreement(0.54, 0.6) == pytest.approx(10.0)
+    assert lane.agreement(0.6, 0.3) == pytest.approx(100.0)
+    assert lane.agreement(0.3, 0.6) == pytest.approx(50.0)
+    with pytest.raises(lane.LaneError):
+        lane.agreement(0.5, 0.0)
