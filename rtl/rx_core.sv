@@ -1,0 +1,243 @@
+// Logic of the receive slice on clk250. The deserialiser outputs are registered once, then feed the word
+// assembly, the PRBS7 checker, the offset calibration, the level search and the CDR, which the sequencer runs
+// in turn. Every analog control leaves a register.
+module rx_core #(
+    parameter logic [6:0] LEVEL_SEED = 7'd88,
+    parameter logic [7:0] VOTE_BIAS  = 8'd0
+) (
+    input  logic        clk250,
+    input  logic        rst_n,
+    input  logic [3:0]  des_d0,
+    input  logic [3:0]  des_d1,
+    input  logic [3:0]  des_e,
+    output logic [15:0] pi_th,
+    output logic        pi_pol_i,
+    output logic        pi_pol_q,
+    output logic [6:0]  trim_d0,
+    output logic [6:0]  trim_d1,
+    output logic [6:0]  lev_e,
+    output logic        cal,
+    output logic [15:0] word,
+    output logic        word_clk,
+    output logic        locked,
+    output logic [7:0]  status,
+    output logic [15:0] err_count,
+    input  logic [5:0]  addr,
+    input  logic [7:0]  wdata,
+    input  logic        we,
+    output logic [7:0]  rdata
+);
+
+    // Beats from a control change to the first decision that saw it in the logic's input register: the
+    // deserialiser's two, its capture edge and that register.
+    localparam int STALE_BEATS = 3;
+
+    logic reset_n;
+
+    rx_reset_sync u_reset (
+        .clk250     (clk250),
+        .rst_n      (rst_n),
+        .rst_n_sync (reset_n)
+    );
+
+    // input register
+    logic [3:0] d0, d1, e;
+    logic [7:0] beat;
+
+    always_ff @(posedge clk250 or negedge reset_n) begin
+        if (!reset_n) begin
+            d0 <= '0;
+            d1 <= '0;
+            e  <= '0;
+        end else begin
+            d0 <= des_d0;
+            d1 <= des_d1;
+            e  <= des_e;
+        end
+    end
+
+    // time order: d0[0], d1[0], d0[1] ... d1[3]
+    always_comb
+        for (int i = 0; i < 4; i++) begin
+            beat[2 * i]     = d0[i];
+            beat[2 * i + 1] = d1[i];
+        end
+
+    // registers
+    logic       restart, reg_clear_count, loopback;
+    logic       override_pi, override_trim_d0, override_trim_d1, override_lev_e;
+    logic [5:0] pi_code_set;
+    logic [6:0] trim_d0_set, trim_d1_set, lev_e_set, level_seed;
+    logic [7:0] vote_bias;
+    logic [1:0] fresh_beats;
+    logic [2:0] stale_beats;
+    logic [7:0] timeout_cal, timeout_level, timeout_acquire, timeout_track, timeout_sync;
+
+    // block outputs
+    logic       cal_start, cal_done, cal_pass_d0, cal_pass_d1;
+    logic       level_adapt, level_load_seed, level_window_done, level_window_pass, level_at_end;
+    logic       cdr_run, cdr_integral, jump, walking, pi_update, cdr_decided;
+    logic       cdr_window_done;
+    logic [6:0] cdr_window_net, cdr_window_spread;
+    logic [5:0] pi_code, integral;
+    logic       prbs_sync, seq_clear_count;
+    logic [7:0] pattern;
+    logic [3:0] beat_errors;
+
+    rx_regs #(
+        .LEVEL_SEED (LEVEL_SEED),
+        .VOTE_BIAS  (VOTE_BIAS)
+    ) u_regs (
+        .clk250           (clk250),
+        .rst_n            (reset_n),
+        .addr             (addr),
+        .wdata            (wdata),
+        .we               (we),
+        .rdata            (rdata),
+        .restart          (restart),
+        .clear_count      (reg_clear_count),
+        .loopback         (loopback),
+        .override_pi      (override_pi),
+        .override_trim_d0 (override_trim_d0),
+        .override_trim_d1 (override_trim_d1),
+        .override_lev_e   (override_lev_e),
+        .pi_code_set      (pi_code_set),
+        .trim_d0_set      (trim_d0_set),
+        .trim_d1_set      (trim_d1_set),
+        .lev_e_set        (lev_e_set),
+        .level_seed       (level_seed),
+        .vote_bias        (vote_bias),
+        .fresh_beats      (fresh_beats),
+        .stale_beats      (stale_beats),
+        .timeout_cal      (timeout_cal),
+        .timeout_level    (timeout_level),
+        .timeout_acquire  (timeout_acquire),
+        .timeout_track    (timeout_track),
+        .timeout_sync     (timeout_sync),
+        .status           (status),
+        .pi_code          (pi_code),
+        .trim_d0          (trim_d0),
+        .trim_d1          (trim_d1),
+        .lev_e            (lev_e),
+        .err_count        (err_count),
+        .cal_pass_d0      (cal_pass_d0),
+        .cal_pass_d1      (cal_pass_d1),
+        .prbs_sync        (prbs_sync),
+        .locked           (locked),
+        .integral         (integral)
+    );
+
+    rx_seq u_seq (
+        .clk250            (clk250),
+        .rst_n             (reset_n),
+        .restart           (restart),
+        .timeout_cal       (timeout_cal),
+        .timeout_level     (timeout_level),
+        .timeout_acquire   (timeout_acquire),
+        .timeout_track     (timeout_track),
+        .timeout_sync      (timeout_sync),
+        .cal_done          (cal_done),
+        .cal_pass          (cal_pass_d0 && cal_pass_d1),
+        .level_window_pass (level_window_pass),
+        .level_at_end      (level_at_end),
+        .cdr_window_done   (cdr_window_done),
+        .cdr_window_net    (cdr_window_net),
+        .cdr_window_spread (cdr_window_spread),
+        .walking           (walking),
+        .prbs_sync         (prbs_sync),
+        .cal               (cal),
+        .cal_start         (cal_start),
+        .level_adapt       (level_adapt),
+        .level_load_seed   (level_load_seed),
+        .cdr_run           (cdr_run),
+        .cdr_integral      (cdr_integral),
+        .jump              (jump),
+        .locked            (locked),
+        .clear_count       (seq_clear_count),
+        .status            (status)
+    );
+
+    rx_offset_cal #(
+        .STALE_BEATS (STALE_BEATS)
+    ) u_offset_cal (
+        .clk250           (clk250),
+        .rst_n            (reset_n),
+        .start            (cal_start),
+        .d0               (d0),
+        .d1               (d1),
+        .override_d0      (override_trim_d0),
+        .override_d1      (override_trim_d1),
+        .override_code_d0 (trim_d0_set),
+        .override_code_d1 (trim_d1_set),
+        .trim_d0          (trim_d0),
+        .trim_d1          (trim_d1),
+        .busy             (),
+        .done             (cal_done),
+        .pass_d0          (cal_pass_d0),
+        .pass_d1          (cal_pass_d1)
+    );
+
+    rx_level u_level (
+        .clk250        (clk250),
+        .rst_n         (reset_n),
+        .adapt         (level_adapt),
+        .load_seed     (level_load_seed),
+        .seed          (level_seed),
+        .override_en   (override_lev_e),
+        .override_code (lev_e_set),
+        .d0            (d0),
+        .e             (e),
+        .lev_e         (lev_e),
+        .window_done   (level_window_done),
+        .window_pass   (level_window_pass),
+        .at_end        (level_at_end)
+    );
+
+    rx_cdr u_cdr (
+        .clk250        (clk250),
+        .rst_n         (reset_n),
+        .run           (cdr_run),
+        .integral_en   (cdr_integral),
+        .d0            (d0),
+        .d1            (d1),
+        .e             (e),
+        .bias          (vote_bias),
+        .fresh_beats   (fresh_beats),
+        .stale_beats   (stale_beats),
+        .jump          (jump),
+        .override_en   (override_pi),
+        .override_code (pi_code_set),
+        .pi_th         (pi_th),
+        .pi_pol_i      (pi_pol_i),
+        .pi_pol_q      (pi_pol_q),
+        .code          (pi_code),
+        .walking       (walking),
+        .update        (pi_update),
+        .decided       (cdr_decided),
+        .window_done   (cdr_window_done),
+        .window_net    (cdr_window_net),
+        .window_spread (cdr_window_spread),
+        .integral      (integral)
+    );
+
+    rx_prbs7 u_prbs7 (
+        .clk250      (clk250),
+        .rst_n       (reset_n),
+        .received    (beat),
+        .loopback    (loopback),
+        .clear_count (seq_clear_count || reg_clear_count),
+        .pattern     (pattern),
+        .prbs_sync   (prbs_sync),
+        .beat_errors (beat_errors),
+        .err_count   (err_count)
+    );
+
+    rx_word u_word (
+        .clk250   (clk250),
+        .rst_n    (reset_n),
+        .beat     (beat),
+        .word     (word),
+        .word_clk (word_clk)
+    );
+
+endmodule
