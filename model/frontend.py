@@ -1,0 +1,23 @@
+"""Front end: photocurrent bits to the S2D output by the measured pulse response."""
+
+import numpy as np
+
+from .params import UI
+
+
+def frontend(params, amplitude, count):
+    """S2D output (V, differential) on a grid of count points of dt from the first bit's edge.
+
+    amplitude[k] is bit k's photocurrent about the mean in half-swings, and bit k starts k UI after the first.
+    y(t) = sum_k amplitude[k] p(t - k UI) + offset."""
+    dt = params["frontend.dt_s"]
+    per_ui = int(round(UI / dt))
+    pulse = np.asarray(params["frontend.pulse_v"], dtype=float)
+    lead = int(round(-params["frontend.start_s"] / dt))
+
+    impulses = np.zeros(count + lead)
+    edges = np.arange(len(amplitude)) * per_ui
+    inside = edges < count + lead
+    impulses[edges[inside]] = np.asarray(amplitude, dtype=float)[inside]
+    response = np.convolve(impulses, pulse)[lead:lead + count]
+    return response + params["frontend.offset_v"]

@@ -1,0 +1,129 @@
+"""Beat-by-beat lane: the slicer decisions that the logic sees, one clk250 cycle a call.
+
+Each call samples four clk_i edges (d0 and e) and four clk_ib edges (d1) at the PI phase the logic asks for, and
+returns the decisions of the beat taken des_latency_beats calls earlier. The PI phase is carried unwrapped: a
+code step adds the measured step between the two codes, so a beat lasts 4 ns plus the phase moved in it."""
+
+import math
+
+import numpy as np
+
+from .params import CK0_EDGE, CODES, PERIOD, T_START, UI
+from .prbs import LENGTH, prbs7
+from .waveform import SlicerInput
+
+BEAT_EDGES = 4
+
+
+class LaneModel:
+    def __init__(self, params, seed=1, data_delay_s=0.0, noise=True, rj_rms_s=6e-12,
+                 offsets_v=(0.0, 0.0, 0.0), swing_scale=1.0, sj=None):
+        self.params = params
+        self.data_delay = float(data_delay_s)
+        self.noise_v = params["noise.slicer_rms_v"] if noise else 0.0
+        self.rj = float(rj_rms_s) if noise else 0.0
+        self.offsets = [float(value) for value in offsets_v]
+        self.lsb = list(params["lsb_v"])
+        self.latency = int(params["des_latency_beats"])
+        self.sj = sj
+        self.rng = np.random.default_rng(seed)
+
+        if callable(swing_scale):
+            self.signal = SlicerInput(params)
+            self.scale = swing_scale
+        else:
+            self.signal = SlicerInput(params, float(swing_scale))
+            self.scale = None
+
+        self.table_i = list(params["pi.clk_i_s"])
+        self.table_ib = list(params["pi.clk_ib_s"])
+        self.turn = params["pi.turn_s"]
+        self.code = None
+        self.wraps = 0
+        self.beat_index = 0
+        self.pipeline = [([0] * 4, [0] * 4, [0] * 4) for _ in range(self.latency)]
+
+    # PI phase
+
+    def _move_to(self, code):
+        if not 0 <= code < CODES:
+            raise ValueError(f"PI code {code} is outside 0 ... {CODES - 1}")
+        if self.code is None:
+            self.code = code
+            return
+        walk = (code - self.code + CODES // 2) % CODES - CODES // 2
+        for _ in range(abs(walk)):
+            if walk > 0:
+                if self.code == CODES - 1:
+                    self.wraps += 1
+                self.code = (self.code + 1) % CODES
+            else:
+                if self.code == 0:
+                    self.wraps -= 1
+                self.code = (self.code - 1) % CODES
+
+    def phase(self):
+        """(clk_i, clk_ib) delays after their ck0 edge at the present code, unwrapped."""
+        return (self.table_i[self.code] + self.wraps * self.turn,
+                self.table_ib[self.code] + self.wraps * self.turn)
+
+    # sampling
+
+    def _jitter(self, t):
+        if self.sj is None:
+            return 0.0
+        amplitude_ui_pp, frequency = self.sj
+        return amplitude_ui_pp / 2 * UI * math.sin(2 * math.pi * frequency * t)
+
+    def _sample(self, instants):
+        data_time = instants - self.data_delay - np.array([self._jitter(t) for t in instants])
+        value = self.signal(data_time)
+        if self.scale is not None:
+            value = value * np.array([self.scale(t) for t in instants])
+        return value
+
+    def sample_instants(self, beat_index=None):
+        """Nominal clk_i and clk_ib edges of a beat (absolute seconds), without random jitter."""
+        beat_index = self.beat_index if beat_index is None else beat_index
+        phase_i, phase_ib = self.phase()
+        edges = CK0_EDGE + (BEAT_EDGES * beat_index + np.arange(BEAT_EDGES)) * PERIOD
+        return edges + phase_i, edges + phase_ib
+
+    def beat(self, pi_code, trim_d0, trim_d1, lev_e, cal):
+        self._move_to(int(pi_code))
+        instants_i, instants_ib = self.sample_instants()
+        if self.rj:
+            instants_i = instants_i + self.rng.normal(0.0, self.rj, BEAT_EDGES)
+            instants_ib = instants_ib + self.rng.normal(0.0, self.rj, BEAT_EDGES)
+
+        if cal:
+            value_i = np.zeros(BEAT_EDGES)
+            value_ib = np.zeros(BEAT_EDGES)
+        else:
+            value_i = self._sample(instants_i)
+            value_ib = self._sample(instants_ib)
+        if self.noise_v:
+            value_i = value_i + self.rng.normal(0.0, self.noise_v, BEAT_EDGES)
+            value_ib = value_ib + self.rng.normal(0.0, self.noise_v, BEAT_EDGES)
+
+        off_d0, off_d1, off_e = self.offsets
+        lsb_d0, lsb_d1, lsb_e = self.lsb
+        d0 = [int(v + off_d0 > (trim_d0 - 64) * lsb_d0) for v in value_i]
+        d1 = [int(v + off_d1 > (trim_d1 - 64) * lsb_d1) for v in value_ib]
+        e = [int(v + off_e > (lev_e - 64) * lsb_e) for v in value_i]
+
+        self.beat_index += 1
+        self.pipeline.append((d0, d1, e))
+        return self.pipeline.pop(0)
+
+    def bits_sent(self, beat_index):
+        """The PRBS bits whose eye centres lie nearest the nominal d0 and d1 instants of a beat: (d0, d1)."""
+        instants_i, instants_ib = self.sample_instants(beat_index)
+        delay = self.params["delay_s"] + self.data_delay
+        period_bits = prbs7(LENGTH)
+
+        def bits_at(instants):
+            index = np.floor((instants - T_START - delay) / UI).astype(int)
+            return [int(period_bits[k % LENGTH]) for k in index]
+
+        return bits_at(instants_i), bits_at(instants_ib)
