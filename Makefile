@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 LANE_RUN = build/signoff/rx.sim.lane/spec/lane/$(CORNER)
 
-.PHONY: lane test unit signoff pending pd clean
+.PHONY: lane test unit signoff pending pd clean rtl-check logic
 
 # The lane at one corner (tt unless CORNER is given), its figures and its eye
 lane:
@@ -28,6 +28,21 @@ pending:
 # Photodiode fixture: channel-loss plot
 pd:
 	$(PYTHON) benches/pd_check.py --plot doc/plots/channel_loss.png
+
+# The logic: lint in Icarus, then synthesis in Yosys, which fails on any latch or structural problem
+RTL = $(addprefix rtl/,rx_reset_sync.sv rx_word.sv rx_prbs7.sv rx_offset_cal.sv rx_level.sv rx_cdr.sv \
+	rx_seq.sv rx_regs.sv rx_core.sv)
+
+rtl-check:
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o build/rtl/rx_core.vvp $(RTL)
+	yosys -q -l build/rtl/synth.log -p "read_slang $(RTL) --top rx_core; synth -top rx_core; \
+	  select -assert-none t:\$$dlatch* t:\$$_DLATCH*; check -assert; stat"
+	@echo "rtl-check: rx_core synthesises with no latch"
+
+# The logic's cocotb tests against the typical model case
+logic:
+	$(PYTHON) tests/logic/run.py
 
 clean:
 	rm -rf build

@@ -1,0 +1,415 @@
+"""cocotb tests of rx_core, most of them against the lane model of tests/cases/model_tt.json."""
+
+import os
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, Timer
+
+from harness import CYCLE_NS, OUTPUTS, Loop, resolved
+from model.lane import LaneModel
+from model.params import load_params
+from wires import code_spread, code_step, unwrap
+
+PI_STEP_S = 15.625e-12
+LOCK_LIMIT_US = 20
+
+# A data delay that puts the eye centre of the typical case near code 0, where the PI stays during the level
+# search. At the edge of the eye the d0 = 1 samples split in two groups and the level can rest in the gap.
+EYE_AT_ZERO = 9
+LOCK_CYCLES = int(LOCK_LIMIT_US * 1000 / CYCLE_NS)
+
+STATE = {"start": 0, "cal": 1, "level": 2, "acquire": 3, "track": 4, "sync": 5, "locked": 6, "stopped": 7}
+
+
+def params():
+    return load_params(os.environ["RX_PARAMS"])
+
+
+def model(**options):
+    return LaneModel(params(), **options)
+
+
+def no_wire_faults(loop):
+    assert not loop.wire_faults, "PI updates that moved more than one wire: " + "; ".join(loop.wire_faults[:4])
+
+
+async def lock(loop, cycles=LOCK_CYCLES):
+    record = await loop.run(cycles, until=lambda r: r.locked)
+    assert record.locked, (f"no lock in {cycles} cycles: state {record.state}, failed {record.failed_state}, "
+                           f"retries {record.retries}, code {record.code}, lev_e {record.lev_e}")
+    return record
+
+
+def prbs_bits(count, state=0x7F):
+    bits = []
+    for _ in range(count):
+        bits.append((state >> 6) & 1)
+        state = ((state << 1) | (((state >> 6) ^ (state >> 5)) & 1)) & 0x7F
+    return bits
+
+
+class PatternSource:
+    """PRBS7 on d0 and d1 in time order, with bits flipped where asked."""
+
+    def __init__(self, beats):
+        self.bits = prbs_bits(8 * beats)
+        self.flips = set()
+        self.e = 0
+
+    def __call__(self, cycle):
+        d0 = d1 = 0
+        for i in range(4):
+            bit0 = self.bits[8 * cycle + 2 * i] ^ ((cycle, 2 * i) in self.flips)
+            bit1 = self.bits[8 * cycle + 2 * i + 1] ^ ((cycle, 2 * i + 1) in self.flips)
+            d0 |= bit0 << i
+            d1 |= bit1 << i
+        return d0, d1, self.e
+
+
+# reset
+
+@cocotb.test()
+async def reset_with_clock_stopped(dut):
+    """Every output is known while rst_n is low with clk250 stopped, at power-up and after running."""
+    dut.clk250.value = 0
+    dut.rst_n.value = 0
+    for name in ("des_d0", "des_d1", "des_e", "addr", "wdata", "we"):
+        getattr(dut, name).value = 0
+    await Timer(20, "ns")
+
+    def unknown():
+        return [f"{name}={getattr(dut, name).value}" for name in OUTPUTS if not resolved(getattr(dut, name))]
+
+    def at_reset():
+        return (int(dut.locked.value) == 0 and int(dut.status.value) == 0 and int(dut.cal.value) == 0
+                and int(dut.pi_th.value) == 0 and int(dut.trim_d0.value) == 64 and int(dut.lev_e.value) == 64)
+
+    assert not unknown(), "unknown outputs at power-up without a clock: " + ", ".join(unknown())
+    assert at_reset()
+
+    # run into calibration, then stop the clock and reset
+    loop = Loop(dut, model())
+    dut.rst_n.value = 1
+    loop.start_clock()
+    await loop.run(200)
+    assert loop.records[-1].cal == 1 and loop.records[-1].trim_d0 != 64
+    loop.clock.stop()
+    dut.clk250.value = 0
+    await Timer(10, "ns")
+    dut.rst_n.value = 0
+    await Timer(20, "ns")
+    assert not unknown(), "unknown outputs in reset with the clock stopped: " + ", ".join(unknown())
+    assert at_reset(), "reset did not reach the outputs without a clock"
+
+    # release with the clock still stopped, then restart it
+    dut.rst_n.value = 1
+    await Timer(20, "ns")
+    assert not unknown() and at_reset()
+    loop.clock = Clock(dut.clk250, CYCLE_NS, unit="ns")
+    loop.clock.start(start_high=False)
+    for _ in range(100):
+        await FallingEdge(dut.clk250)
+        assert not unknown(), "unknown outputs after reset: " + ", ".join(unknown())
+    assert int(dut.status.value) & 7 == STATE["cal"]
+
+
+# registers
+
+DEFAULTS = {"control": 0, "override": 0, "pi_code_set": 0, "trim_d0_set": 64, "trim_d1_set": 64,
+            "lev_e_set": 64, "level_seed": 88, "vote_bias": 0, "cdr_config": 0x0E, "timeout_cal": 12,
+            "timeout_level": 8, "timeout_acquire": 16, "timeout_track": 8, "timeout_sync": 4}
+
+WRITTEN = {"control": 0x04, "pi_code_set": 0x2A, "trim_d0_set": 0x35, "trim_d1_set": 0x4B, "lev_e_set": 0x71,
+           "level_seed": 0x5C, "vote_bias": 0xFD, "cdr_config": 0x13, "timeout_cal": 0x81,
+           "timeout_level": 0x42, "timeout_acquire": 0x24, "timeout_track": 0x18, "timeout_sync": 0x99}
+
+
+@cocotb.test()
+async def registers(dut):
+    """Defaults, write and read back, overrides reaching the outputs, read-only registers, restart."""
+    loop = Loop(dut)
+    await loop.reset()
+    for name, value in DEFAULTS.items():
+        assert await loop.read(name) == value, f"{name} resets to {await loop.read(name):#x}, not {value:#x}"
+    for name, value in WRITTEN.items():
+        loop.write(name, value)
+    for name, value in WRITTEN.items():
+        assert await loop.read(name) == value, f"{name} reads {await loop.read(name):#x} after {value:#x}"
+
+    # overrides
+    loop.write("override", 0x0E)
+    await loop.settle_writes()
+    await loop.run(2)
+    record = loop.records[-1]
+    assert (record.trim_d0, record.trim_d1, record.lev_e) == (0x35, 0x4B, 0x71)
+    assert [await loop.read(name) for name in ("trim_d0", "trim_d1", "lev_e")] == [0x35, 0x4B, 0x71]
+    loop.write("override", 0x01)
+    await loop.run(60)
+    assert loop.records[-1].code == 0x2A and await loop.read("pi_code") == 0x2A
+    assert await loop.read("status") == int(dut.status.value)
+    no_wire_faults(loop)
+
+    # restart from the top of the sequence
+    loop.write("override", 0)
+    loop.write("timeout_cal", 12)
+    await loop.run(400)
+    loop.write("control", 0x01)
+    await loop.settle_writes()
+    await loop.run(3)
+    assert loop.records[-1].state == "cal" and loop.records[-1].retries == 0
+
+
+# PRBS7 and the word
+
+@cocotb.test()
+async def prbs_checker_injected_errors(dut):
+    """Sync on clean PRBS7, count injected errors exactly, lose and regain sync, loop back, clear the count."""
+    source = PatternSource(2000)
+    loop = Loop(dut, source=source)
+    await loop.reset()
+    await loop.run(40)
+    assert loop.records[-1].sync == 1 and loop.records[-1].err_count == 0
+
+    # five single errors, then one beat with three
+    base = loop.cycle + 10
+    for k, bit in enumerate([0, 7, 3, 4, 6]):
+        source.flips.add((base + 20 * k, bit))
+    source.flips.update({(base + 110, 1), (base + 110, 2), (base + 110, 5)})
+    await loop.run(140)
+    assert loop.records[-1].sync == 1
+    assert loop.records[-1].err_count == 8, f"{loop.records[-1].err_count} errors counted, 8 injected"
+    count = await loop.read("err_count_low") | await loop.read("err_count_high") << 8
+    assert count == 8
+
+    # every bit wrong for 12 beats drops sync; clean bits bring it back
+    start = loop.cycle + 2
+    source.flips.update((start + beat, bit) for beat in range(12) for bit in range(8))
+    await loop.run(14)
+    assert loop.first(lambda r: r.sync == 0, start=len(loop.records) - 14) is not None, "sync held through a burst"
+    await loop.run(40)
+    assert loop.records[-1].sync == 1, "no sync again after the burst"
+
+    # clear, then the generator looped back while the inputs carry nothing
+    loop.write("control", 0x02)
+    await loop.settle_writes()
+    await loop.run(2)
+    assert loop.records[-1].err_count == 0
+    loop.source = lambda cycle: (0, 0, 0)
+    loop.write("control", 0x04)
+    await loop.run(60)
+    loop.write("control", 0x06)
+    await loop.run(100)
+    assert loop.records[-1].sync == 1 and loop.records[-1].err_count == 0
+
+
+@cocotb.test()
+async def word_assembly(dut):
+    """word holds 16 consecutive bits, oldest in bit 0, stable around the rising edge of word_clk."""
+    source = PatternSource(400)
+    loop = Loop(dut, source=source)
+    words = []
+    state = {"clock": 0}
+
+    def capture(loop, record):
+        clock = int(dut.word_clk.value)
+        if clock and not state["clock"]:
+            words.append(int(dut.word.value))
+        state["clock"] = clock
+
+    loop.hooks.append(capture)
+    await loop.reset()
+    await loop.run(200)
+    stream = "".join(str(bit) for bit in source.bits)
+    texts = ["".join(str((word >> j) & 1) for j in range(16)) for word in words[4:]]
+    first = stream.find(texts[0])
+    assert first >= 0 and first % 16 == 0, "first word is not a 16-bit slice of the stream"
+    for k, text in enumerate(texts):
+        assert text == stream[first + 16 * k:first + 16 * (k + 1)], f"word {k} out of order"
+
+
+# PI walk
+
+@cocotb.test()
+async def pi_walk_one_wire(dut):
+    """Register overrides walk the PI one code a cycle, across every quadrant boundary both ways, with one
+    control wire toggling per update (DR-6)."""
+    loop = Loop(dut)
+    await loop.reset()
+    loop.write("override", 0x01)
+    visited = []
+    for target in [63, 0, 16, 15, 17, 31, 33, 47, 49, 0, 16, 32, 48, 0, 48, 32, 16, 0, 40, 8]:
+        loop.write("pi_code_set", target)
+        await loop.settle_writes()
+        record = await loop.run(40, until=lambda r, t=target: r.code == t)
+        assert record.code == target, f"PI override did not reach {target}"
+        visited.append(record.code)
+    codes = [record.code for record in loop.records]
+    assert all(abs(code_step(a, b)) <= 1 for a, b in zip(codes, codes[1:]))
+    assert set(codes) == set(range(64))
+    no_wire_faults(loop)
+
+
+# training against the model
+
+@cocotb.test()
+async def lock_from_reset(dut):
+    """Reset to locked through every state in order, from three start phases, then track without errors."""
+    for start in (0, 24, 44):
+        loop = Loop(dut, model(seed=start + 1, data_delay_s=start * PI_STEP_S))
+        await loop.reset()
+        record = await lock(loop)
+        states = []
+        for r in loop.records[loop.release_cycle:]:
+            if not states or states[-1] != r.state:
+                states.append(r.state)
+        assert states == ["start", "cal", "level", "acquire", "track", "sync", "locked"], states
+        assert record.retries == 0 and record.failed_state == "start"
+        lock_us = loop.since_release(record)
+        await loop.run(1000)
+        low, high, spread, histogram = code_spread([r.code for r in loop.records[-1000:]])
+        dut._log.info(f"start {start}: lock {lock_us:.2f} us, codes {low}..{high} {histogram}")
+        assert lock_us <= LOCK_LIMIT_US
+        assert all(r.locked for r in loop.records[-1000:]), "locked fell while tracking"
+        assert loop.records[-1].err_count == 0
+        assert spread <= 2, f"locked code spreads over {spread} codes"
+        no_wire_faults(loop)
+
+
+@cocotb.test()
+async def forced_first_failure(dut):
+    """A first attempt forced to fail (acquire time-out of 64 cycles) retries 16 codes on and locks in 20 us."""
+    loop = Loop(dut, model(seed=7))
+    await loop.reset()
+    loop.write("timeout_acquire", 1)
+    record = await loop.run(LOCK_CYCLES, until=lambda r: r.retries == 1)
+    assert record.retries == 1 and record.failed_state == "acquire"
+    failed_at = loop.records[-2].code
+    loop.write("timeout_acquire", 16)
+    resumed = await loop.run(100, until=lambda r: r.state == "level")
+    # a proportional step still on its way when the loop stopped may come on top
+    assert abs(code_step(failed_at, resumed.code) - 16) <= 1, f"retry went from {failed_at} to {resumed.code}"
+    record = await lock(loop, LOCK_CYCLES - (loop.cycle - loop.release_cycle))
+    assert loop.since_release(record) <= LOCK_LIMIT_US
+    no_wire_faults(loop)
+
+
+@cocotb.test()
+async def offset_beyond_trim(dut):
+    """+80 mV on the d0 slicer, beyond the +-64 mV trim: cal_fail after every retry, never locked (DR-5)."""
+    loop = Loop(dut, model(offsets_v=(0.080, 0.0, 0.0)))
+    await loop.reset()
+    record = await loop.run(int(30_000 / CYCLE_NS), until=lambda r: r.state == "stopped")
+    assert record.state == "stopped" and record.failed_state == "cal", f"{record.state}, {record.failed_state}"
+    assert not any(r.locked for r in loop.records)
+    assert max(r.trim_d0 for r in loop.records) == 127
+    dut._log.info(f"stopped after {loop.since_release(record):.2f} us")
+
+
+@cocotb.test()
+async def offset_half_step(dut):
+    """Offsets half-way between trim codes with 1 mV rms noise pass at the first attempt (second review)."""
+    lane = model(offsets_v=(0.0205, -0.0305, 0.0))
+    lane.noise_v = 1e-3
+    loop = Loop(dut, lane)
+    await loop.reset()
+    record = await loop.run(LOCK_CYCLES, until=lambda r: r.state == "level" or r.retries)
+    assert record.state == "level" and record.retries == 0, f"calibration failed: {record.failed_state}"
+    assert record.trim_d0 in (84, 85) and record.trim_d1 in (33, 34), (record.trim_d0, record.trim_d1)
+    await lock(loop, LOCK_CYCLES - (loop.cycle - loop.release_cycle))
+
+
+@cocotb.test()
+async def level_above_full_scale(dut):
+    """A slicer-input swing five times the typical one puts the level past the DAC: level_fail (DR-4)."""
+    loop = Loop(dut, model(swing_scale=lambda t: 5.0, data_delay_s=EYE_AT_ZERO * PI_STEP_S))
+    await loop.reset()
+    record = await loop.run(int(40_000 / CYCLE_NS), until=lambda r: r.state == "stopped")
+    assert record.state == "stopped" and record.failed_state == "level", f"{record.state}, {record.failed_state}"
+    assert not any(r.locked for r in loop.records)
+    assert max(r.lev_e for r in loop.records) == 127
+
+
+class Ramp:
+    """Swing scale that starts to rise at the first instant after it is armed."""
+
+    def __init__(self, per_second):
+        self.per_second = per_second
+        self.armed = False
+        self.start = None
+
+    def __call__(self, t):
+        if self.armed and self.start is None:
+            self.start = t
+        return 1.0 if self.start is None else 1.0 + self.per_second * (t - self.start)
+
+
+@cocotb.test()
+async def level_ramping_swing(dut):
+    """A swing that grows by 125 %/us moves the level's median about 7 codes every 64 beats: the level's own
+    pass test fails before the level reaches the end of its range (DR-12)."""
+    ramp = Ramp(1.25e6)
+    loop = Loop(dut, model(swing_scale=ramp, data_delay_s=EYE_AT_ZERO * PI_STEP_S))
+    loop.hooks.append(lambda loop, r: setattr(ramp, "armed", ramp.armed or r.state == "level"))
+    await loop.reset()
+    loop.write("timeout_level", 4)
+    record = await loop.run(LOCK_CYCLES, until=lambda r: r.retries == 1)
+    assert record.retries == 1 and record.failed_state == "level", f"{record.state}, {record.failed_state}"
+    levels = [r.lev_e for r in loop.records if r.state == "level"]
+    assert levels and 0 < min(levels) and max(levels) < 127, "the level reached the end of its range"
+    assert not any(r.state == "acquire" for r in loop.records)
+    dut._log.info(f"level moved {levels[1]} -> {levels[-1]} in the first attempt")
+
+
+@cocotb.test()
+async def loop_latency(dut):
+    """Beats from a data phase step to the PI code's move (DR-9, DR-13). The step lands one beat after a PI
+    move, so the next window's last fresh beat is the first to see it."""
+    lane = model(noise=False)
+    loop = Loop(dut, lane)
+    await loop.reset()
+    await lock(loop)
+    await loop.run(200)
+    latencies = []
+    sign = 1
+    for _ in range(16):
+        moved = await loop.run(100, until=lambda r: len(loop.records) > 1 and r.code != loop.records[-2].code)
+        before = moved.code
+        lane.data_delay += sign * 10 * PI_STEP_S
+        stepped = loop.cycle
+        record = await loop.run(100, until=lambda r: r.code != before)
+        if code_step(before, record.code) == sign:
+            latencies.append(record.cycle - stepped)
+        sign = -sign
+        await loop.run(150)
+    latency = min(latencies)
+    dut._log.info(f"loop latency L = {latency} beats, seen {sorted(latencies)}")
+    with open(os.environ.get("RX_LATENCY_FILE", os.devnull), "w") as handle:
+        handle.write(f"{latency}\n")
+    assert latency == 5, f"latency {latency} beats, the pipeline gives 5"
+
+
+@cocotb.test()
+async def walk_128_codes(dut):
+    """The data phase drifts 2 ns one way and back on a clean eye: the code follows 128 codes each way through
+    the wrap with no checker error and without losing lock (DR-15)."""
+    lane = model(noise=False)
+    loop = Loop(dut, lane)
+    await loop.reset()
+    await lock(loop)
+    await loop.run(100)
+    start = len(loop.records)
+    per_beat = 10e6 * PI_STEP_S * CYCLE_NS * 1e-9
+    for direction in (1, -1):
+        for _ in range(3300):
+            lane.data_delay += direction * per_beat
+            await loop.step()
+        await loop.run(100)
+    records = loop.records[start:]
+    positions = unwrap([r.code for r in records])
+    peak = positions.index(max(positions))
+    dut._log.info(f"code travelled {max(positions) - positions[0]} up and {max(positions) - positions[-1]} down")
+    assert max(positions) - positions[0] >= 128 and max(positions) - positions[peak:][-1] >= 128
+    assert all(r.locked and r.sync for r in records), "lock or sync lost during the walk"
+    assert records[-1].err_count == 0, f"{records[-1].err_count} checker errors"
+    no_wire_faults(loop)

@@ -1,0 +1,55 @@
+#!/usr/bin/env python3
+"""The logic bench: every cocotb test of rx_core, then failures = N and tests = M."""
+
+import argparse
+import sys
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+import sim
+
+ROOT = Path(__file__).resolve().parents[2]
+
+
+def count(results):
+    """(tests, failures) from a cocotb results file; a missing or unreadable file raises."""
+    tree = ElementTree.parse(results)
+    cases = list(tree.iter("testcase"))
+    failed = [case for case in cases if case.find("failure") is not None or case.find("error") is not None]
+    return len(cases), len(failed), [case.get("name") for case in failed]
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--params", default=str(ROOT / "tests" / "cases" / "model_tt.json"))
+    parser.add_argument("--work", default=str(ROOT / "build" / "logic" / "bench"))
+    parser.add_argument("--test", action="append", help="run only this test (repeatable)")
+    options = parser.parse_args()
+
+    work = Path(options.work).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    latency_file = work / "latency.txt"
+    latency_file.unlink(missing_ok=True)
+    runner = sim.build(work)
+    results = sim.run(runner, work, "core_tests", testcase=options.test,
+                      environment={"RX_PARAMS": str(Path(options.params).resolve()),
+                                   "RX_LATENCY_FILE": str(latency_file)})
+    try:
+        tests, failures, names = count(results)
+    except (OSError, ElementTree.ParseError) as error:
+        print(f"logic bench: no readable results ({error})", file=sys.stderr)
+        return 1
+    if tests == 0:
+        print("logic bench: no test ran", file=sys.stderr)
+        return 1
+    for name in names:
+        print(f"failed: {name}")
+    if latency_file.exists():
+        print(f"loop_latency_beats = {int(latency_file.read_text())}")
+    print(f"failures = {failures}")
+    print(f"tests = {tests}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
