@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 LANE_RUN = build/signoff/rx.sim.lane/spec/lane/$(CORNER)
 
-.PHONY: lane test unit signoff pending pd clean
+.PHONY: lane test unit signoff pending pd clean case bathtub model-report
 
 # The lane at one corner (tt unless CORNER is given), its figures and its eye
 lane:
@@ -28,6 +28,22 @@ pending:
 # Photodiode fixture: channel-loss plot
 pd:
 	$(PYTHON) benches/pd_check.py --plot doc/plots/channel_loss.png
+
+# Model: the tt case file from the block runs under signoff, its figures, and its bathtub
+MODEL_BENCH ?= modelparams
+MODEL_RUN = build/signoff/rx.sim.$(MODEL_BENCH)/spec/$(MODEL_BENCH)/tt
+MODEL_CASE = tests/cases/model_tt.json
+
+case:
+	$(SIGNOFF) sim signoff/rx.toml $(MODEL_BENCH) --corner tt
+	$(PYTHON) -m model.case $(MODEL_RUN)/params.json $(MODEL_CASE) $(MODEL_BENCH)
+
+model-report:
+	$(PYTHON) -m model.report $(MODEL_CASE)
+
+bathtub:
+	$(PYTHON) -m model.plot $(MODEL_CASE) doc/plots/bathtub_tt.png --code $$($(PYTHON) -m model.report $(MODEL_CASE) \
+	  --no-sensitivity | sed -n 's/^code = //p') --title "Bathtub, model from the tt block runs, schematic"
 
 clean:
 	rm -rf build

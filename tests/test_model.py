@@ -186,3 +186,133 @@ def test_noise_is_seeded(params):
 def test_bad_code_fails(params):
     with pytest.raises(ValueError):
         LaneModel(params).beat(64, 64, 64, 64, 0)
+
+
+# S-curve
+
+def test_vote_sign_late_sample_is_positive():
+    from model.scurve import votes
+    # 0 1 1 with the middle sample above the level: sampled late
+    assert list(votes([0, 1], [0, 1], [0, 1])) == [1]
+    # 1 1 0 with the middle sample below the level: late as well
+    assert list(votes([0, 1], [1, 0], [0, 0])) == [1]
+    # the same patterns sampled early
+    assert list(votes([0, 1], [0, 1], [0, 0])) == [-1]
+    assert list(votes([0, 1], [1, 0], [0, 1])) == [-1]
+    # d0 = 0 casts no vote
+    assert list(votes([0, 0], [0, 1], [0, 1])) == []
+
+
+def test_scurve_is_early_before_its_zero_and_late_after(params):
+    from model.scurve import nearest, scurve, zeros
+    from model.waveform import SlicerInput
+    curve = scurve(params, SlicerInput(params))
+    zero = nearest(zeros(curve, params["pi"]["turn_s"]), 21)
+    assert curve[int(np.floor(zero)) - 4] < 0 < curve[int(np.ceil(zero)) + 4]
+
+
+def test_scurve_zeros_follow_the_pi_direction():
+    from model.scurve import zeros
+    curve = np.sin(2 * np.pi * (np.arange(64) - 10.5) / 32)
+    assert zeros(curve, 1e-9) == pytest.approx([10.5, 42.5], abs=0.05)
+    # a PI that runs backwards turns the same curve's other crossings into the stable ones
+    assert sorted(zeros(curve, -1e-9)) == pytest.approx([26.5, 58.5], abs=0.05)
+
+
+# bathtub and margin
+
+def test_erfc_matches_the_library():
+    import math
+    from model.bathtub import erfc, q
+    for x in (-3.0, -0.5, 0.0, 0.7, 2.0, 5.0, 7.0):
+        assert erfc(x) == pytest.approx(math.erfc(x), rel=2e-7)
+    assert q(7.034) == pytest.approx(1e-12, rel=0.01)
+
+
+def test_bathtub_of_a_gaussian_gives_its_q():
+    from model.bathtub import bathtub, walls
+    sigma = 10e-12
+    x = np.arange(-UI / 2, UI / 2, 0.05e-12)
+    ber = bathtub([UI / 2], [sigma], 1, x)
+    left, right = walls(x, ber, 0.0, 1e-12)
+    assert right == pytest.approx(UI / 2 - 7.034 * sigma, abs=0.2e-12)
+    assert left == pytest.approx(-UI / 2 + 7.034 * sigma, abs=0.2e-12)
+    # a crossing moved late narrows the right side only
+    ber = bathtub([UI / 2 - 40e-12], [sigma], 1, x)
+    left2, right2 = walls(x, ber, 0.0, 1e-12)
+    assert right2 == pytest.approx(right - 40e-12, abs=0.2e-12)
+    assert left2 == pytest.approx(left - 40e-12, abs=0.2e-12)
+
+
+def test_margin_terms(params):
+    from model.margin import margin
+    from model.waveform import SlicerInput
+    terms = margin(params, SlicerInput(params), {21: 1})
+    assert terms["rj_term_ui"] == pytest.approx(7.034 * 6e-12 / UI)
+    assert terms["margin_ui"] == min(terms["margin_d0_ui"], terms["margin_d1_ui"])
+    assert 0 < terms["margin_d0_ui"] < 0.5
+    # more jitter, less margin
+    assert margin(params, SlicerInput(params), {21: 1}, rj_s=12e-12)["margin_d0_ui"] < terms["margin_d0_ui"]
+
+
+def test_margin_takes_the_worse_slicer_in_both_orders(tmp_path):
+    from model.margin import margin
+    from model.waveform import SlicerInput
+    for late in ("clk_i_s", "clk_ib_s"):
+        raw = rough()
+        raw["pi"][late] = [value + 60e-12 for value in raw["pi"][late]]
+        params = save_params(raw, tmp_path / f"{late}.json", "test")
+        terms = margin(params, SlicerInput(params), {26: 1})
+        worse = "d0" if late == "clk_i_s" else "d1"
+        better = "d1" if worse == "d0" else "d0"
+        assert terms[f"margin_{worse}_ui"] < terms[f"margin_{better}_ui"] - 0.05
+        assert terms["margin_ui"] == terms[f"margin_{worse}_ui"]
+
+
+def test_dither_widens_and_costs_margin(params):
+    from model.margin import margin
+    from model.waveform import SlicerInput
+    signal = SlicerInput(params)
+    still = margin(params, signal, {24: 10})
+    dither = margin(params, signal, {22: 1, 24: 8, 26: 1})
+    assert dither["dither_pp_codes"] == 4
+    assert dither["dither_term_d0_ui"] == pytest.approx(2 * 15.625e-12 / UI, rel=1e-6)
+    assert dither["margin_d0_ui"] < still["margin_d0_ui"]
+
+
+def test_dither_across_the_code_wrap(params):
+    from model.margin import code_span, phases
+    assert code_span({63: 1, 0: 5, 1: 1}) == 2
+    phase = phases(params, {63: 1, 0: 5, 1: 1}, "d0")
+    assert phase[63] < phase[0] < phase[1]
+    assert phase[1] - phase[63] == pytest.approx(2 * 15.625e-12, rel=1e-6)
+
+
+def test_histogram_parsing(tmp_path):
+    from model.report import parse_histogram
+    assert parse_histogram("20:3,21:90") == {20: 3, 21: 90}
+    listing = tmp_path / "histogram.txt"
+    listing.write_text("# code count\n20 3\n21 90\n")
+    assert parse_histogram(str(listing)) == {20: 3, 21: 90}
+    for bad in ("20", "64:1", "20:x", "", "20:0"):
+        with pytest.raises(ValueError):
+            parse_histogram(bad)
+
+
+def test_sensitivity_grows_with_noise(params):
+    from model.sensitivity import sensitivity
+    quiet, ber = sensitivity(params, noise_v=1e-3, steps=6)
+    loud, _ = sensitivity(params, noise_v=4e-3, steps=6)
+    assert ber <= 1e-12
+    assert 1e-6 < quiet < loud < 100e-6
+
+
+# the lane bench's definition
+
+def test_eye_width_is_the_lane_benchs():
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+    import lane
+    rng = np.random.default_rng(3)
+    cross = np.sort(rng.uniform(0, 60e-9, 200))
+    cross = np.round(cross / UI) * UI + rng.normal(0, 20e-12, 200) + 130e-12
+    assert eye_width(cross, origin=T_START) == pytest.approx(lane.eye_width(cross, origin=T_START))

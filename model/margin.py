@@ -1,0 +1,90 @@
+"""Timing margin at a BER: each data slicer's distance from its mean sampling phase to the bathtub's walls."""
+
+import numpy as np
+
+from .bathtub import bathtub, crossing_set, walls
+from .eye import eye_width
+from .params import CK0_EDGE, CODES, Q_1E12, UI
+
+STEP = 0.25e-12
+
+
+def phases(params, histogram, slicer):
+    """Sampling phase after ck0 of each code in the histogram, unwrapped about its most frequent code."""
+    table = params["pi.clk_i_s"] if slicer == "d0" else params["pi.clk_ib_s"]
+    turn = params["pi.turn_s"]
+    mode = max(histogram, key=histogram.get)
+    result = {}
+    for code in histogram:
+        choices = [table[code] + wrap * turn for wrap in (-1, 0, 1)]
+        result[code] = min(choices, key=lambda phase: abs(phase - table[mode]))
+    return result
+
+
+def code_span(histogram):
+    """Peak-to-peak of the codes, unwrapped about the most frequent one."""
+    mode = max(histogram, key=histogram.get)
+    unwrapped = [mode + (code - mode + CODES // 2) % CODES - CODES // 2 for code in histogram]
+    return max(unwrapped) - min(unwrapped)
+
+
+def fold(x):
+    return (x + UI / 2) % UI - UI / 2
+
+
+def margin(params, signal, histogram, rj_s=6e-12, noise_v=None, ber=1e-12, curves=None):
+    """Margin terms (UI unless named) of d0 and d1 with the codes of histogram {code: count}.
+
+    curves, a dict, receives each slicer's bathtub as (phase after the eye centre, BER, mean phase)."""
+    if not histogram or any(not 0 <= code < CODES or count < 0 for code, count in histogram.items()):
+        raise ValueError("the histogram needs codes 0 ... 63 with counts")
+    total = sum(histogram.values())
+    if total <= 0:
+        raise ValueError("the histogram is empty")
+    weight = {code: count / total for code, count in histogram.items() if count > 0}
+    noise_v = params["noise.slicer_rms_v"] if noise_v is None else noise_v
+
+    times, slopes, bits = crossing_set(signal)
+    _, mean_crossing = eye_width(times)
+    centre = mean_crossing + UI / 2
+    offsets = (times - centre) % UI
+    noise_jitter = noise_v / slopes
+    sigmas = np.sqrt(rj_s ** 2 + noise_jitter ** 2)
+
+    grid = np.arange(-UI, UI + STEP, STEP)
+    base = bathtub(offsets, sigmas, bits, grid)
+
+    terms = {
+        "rj_term_ui": Q_1E12 * rj_s / UI,
+        "noise_term_ui": Q_1E12 * float(np.max(noise_jitter)) / UI,
+    }
+    mean_phase = {}
+    for slicer in ("d0", "d1"):
+        phase = phases(params, weight, slicer)
+        mean = sum(weight[code] * phase[code] for code in weight)
+        mean_phase[slicer] = mean
+        x_mean = fold(CK0_EDGE + mean - centre)
+        window = (grid >= x_mean - UI / 2) & (grid <= x_mean + UI / 2)
+        x = grid[window]
+        total_ber = sum(weight[code] * np.interp(x + phase[code] - mean, grid, base) for code in weight)
+        at_mean = float(np.interp(x_mean, x, total_ber))
+        if curves is not None:
+            curves[slicer] = (x, total_ber, x_mean)
+        if at_mean < ber:
+            left, right = walls(x, total_ber, x_mean, ber)
+            result = min(x_mean - left, right - x_mean)
+        else:
+            open_points = x[total_ber < ber]
+            result = -float(np.min(np.abs(open_points - x_mean))) if len(open_points) else -UI / 2
+        terms |= {
+            f"margin_{slicer}_ui": result / UI,
+            f"lock_offset_{slicer}_ui": x_mean / UI,
+            f"det_left_{slicer}_ui": (x_mean - (float(np.max(offsets)) - UI)) / UI,
+            f"det_right_{slicer}_ui": (float(np.min(offsets)) - x_mean) / UI,
+            f"dither_term_{slicer}_ui": (max(phase.values()) - min(phase.values())) / 2 / UI,
+            f"ber_at_mean_{slicer}": at_mean,
+        }
+    terms["skew_d1_ps"] = (mean_phase["d1"] - mean_phase["d0"] - UI) * 1e12
+    terms["dither_pp_codes"] = float(code_span(weight))
+    terms["margin_ui"] = min(terms["margin_d0_ui"], terms["margin_d1_ui"])
+    return terms

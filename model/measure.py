@@ -1,0 +1,495 @@
+"""Block measurements of one corner for the model, run by signoff as a command bench.
+
+Four short ngspice runs at the corner signoff gives, in parallel: the chain's PRBS transient (front-end pulse
+response at the S2D output, delay to the slicer-input crossing), its small-signal run (each LA stage's gain and
+pole, noise at the slicer input), one LA stage's DC transfer (its limit), and the 64 PI codes with the lane's
+clock load. The parameters go to params.json in $SIGNOFF_DIR, and the figures to stdout as "name = value"."""
+
+import argparse
+import os
+import subprocess
+import sys
+import time as clock
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from .eye import EyeError, crossing_delay, crossings, eye_width
+from .params import CODES, I_HALF_SWING, I_MEAN, PERIOD, T_START, UI, ParamsError, save_params
+from .prbs import amplitudes, prbs7
+from .waveform import chain
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ["rx_bias", "rx_tia", "rx_s2d", "rx_la_stage", "rx_dcoc", "rx_slicer",
+         "rx_clkbuf", "rx_pi", "rx_c2c", "rx_div2", "rx_des4"]
+DT = 2e-12
+PRE_TAPS, POST_TAPS = 1, 11
+CHAIN_BITS = 150
+PI_START, PI_SLOT, PI_SETTLE = 10e-9, 2.5e-9, 1.3e-9
+PI_TCK0 = -0.4e-9
+WORKERS = 3
+REPEAT_LIMIT = 3e-12
+
+
+class MeasureError(Exception):
+    """A run that failed or a figure that could not be measured."""
+
+
+# decks
+
+def includes(header, netlist):
+    return "\n".join([f'.include "{header}"', f'.include "{netlist}"',
+                      f'.include "{ROOT}/benches/fixtures.spice"'])
+
+
+def photocurrent_pwl(bits, edge=20e-12):
+    """Zero-mean PWL about I_MEAN: zero up to T_START, then one level a bit, as the lane bench drives it."""
+    points, level = [(0.0, 0.0)], 0.0
+    for index, bit in enumerate(bits):
+        new = (110e-6 if bit else 10e-6) - I_MEAN
+        start = T_START + index * UI
+        if new != level:
+            points += [(start - edge / 2, level), (start + edge / 2, new)]
+        level = new
+    return " ".join(f"{t:.6e} {v:.6e}" for t, v in points)
+
+
+CHAIN = """\
+Vdd vdd 0 {{vdd}}
+Xbias vdd 0 iref nb_tia nb_s2d nb_la nb_dcoc nb_clk nb_pi rx_bias
+Xref iref 0 iref_source
+Iph_mean 0 iph DC {mean:.6e} AC 1
+{stimulus}
+Xpd iph in 0 pd_model
+Xtia vdd 0 in tia_out nb_tia rx_tia
+Xs2d vdd 0 tia_out 0 s2d_p s2d_n nb_s2d rx_s2d
+Xla1 vdd 0 s2d_p s2d_n la1_p la1_n nb_la rx_la_stage
+Xla2 vdd 0 la1_p la1_n la2_p la2_n nb_la rx_la_stage
+Xla3 vdd 0 la2_p la2_n vsp vsn nb_la rx_la_stage
+Xdcoc vdd 0 vsp vsn la1_p la1_n nb_dcoc rx_dcoc
+Cw_vsp vsp 0 20f $ wire load, LA to three slicers, as in rx_lane
+Cw_vsn vsn 0 20f $ wire load, LA to three slicers, as in rx_lane
+Vclk clk 0 0
+Vhi hi 0 {{vdd}}
+Xslc_d0 vdd 0 vsp vsn clk hi 0 0 0 0 0 0 q0 qb0 rx_slicer lsb=1m
+Xslc_d1 vdd 0 vsp vsn clk hi 0 0 0 0 0 0 q1 qb1 rx_slicer lsb=1m
+Xslc_e vdd 0 vsp vsn clk hi 0 0 0 0 0 0 qe qbe rx_slicer lsb=5m
+"""
+
+
+def deck_chain_tran(header, netlist, bits):
+    stop = T_START + (len(bits) + 2) * UI
+    return "\n".join([
+        "* model: PRBS7 through the photodiode network and the chain to the slicer input",
+        includes(header, netlist),
+        CHAIN.format(mean=I_MEAN, stimulus=f"Iph_pwl 0 iph PWL({photocurrent_pwl(bits)})"),
+        ".options method=gear",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=7",
+        f"tran 1p {stop:.6g} 0 5p",
+        "wrdata chain.dat v(s2d_p) v(s2d_n) v(vsp) v(vsn)",
+        ".endc",
+        ".end",
+    ])
+
+
+def deck_chain_ac(header, netlist):
+    # Each figure starts at -1 because a failed meas keeps the old value; the check below prints none then.
+    return "\n".join([
+        "* model: gains, poles and noise of the chain at the 60.39 uA mean",
+        includes(header, netlist),
+        CHAIN.format(mean=I_MEAN, stimulus=""),
+        ".control",
+        "op",
+        "ac dec 40 1e6 4e10",
+        "let g1 = mag((v(la1_p) - v(la1_n)) / (v(s2d_p) - v(s2d_n)))",
+        "let g2 = mag((v(la2_p) - v(la2_n)) / (v(la1_p) - v(la1_n)))",
+        "let g3 = mag((v(vsp) - v(vsn)) / (v(la2_p) - v(la2_n)))",
+        "let zt = mag(v(vsp) - v(vsn))",
+        "let zfe = mag(v(s2d_p) - v(s2d_n))",
+        "let fails = 0",
+        *[line for stage in (1, 2, 3) for line in (
+            f"let gain{stage} = -1",
+            f"let pole{stage} = -1",
+            f"meas ac gain{stage} find g{stage} at=1e8",
+            f"let half{stage} = gain{stage} / sqrt(2)",
+            f"meas ac pole{stage} when g{stage}=half{stage} fall=1 from=1e8",
+            f"if gain{stage} <= 0 | pole{stage} <= 0",
+            "  let fails = fails + 1",
+            "end",
+        )],
+        "let zt100 = -1",
+        "let zfe100 = -1",
+        "meas ac zt100 find zt at=1e8",
+        "meas ac zfe100 find zfe at=1e8",
+        "if zt100 <= 0 | zfe100 <= 0",
+        "  let fails = fails + 1",
+        "end",
+        "if fails > 0",
+        "  echo ERROR: a measure of the chain failed",
+        "  quit 1",
+        "end",
+        *[f"echo la_gain{stage} = $&gain{stage}" for stage in (1, 2, 3)],
+        *[f"echo la_pole{stage}_hz = $&pole{stage}" for stage in (1, 2, 3)],
+        "echo zt_ohm = $&zt100",
+        "echo zfe_ohm = $&zfe100",
+        *[line for name, stop in (("band", "1.5e9"), ("total", "4e10")) for line in (
+            f"noise v(vsp, vsn) Iph_mean dec 20 10 {stop}",
+            f"let {name} = onoise_total",
+            f"if {name} <= 0",
+            "  echo ERROR: the noise integration gave no total",
+            "  quit 1",
+            "end",
+            f"echo noise_{name}_v = $&{name}",
+        )],
+        ".endc",
+        ".end",
+    ])
+
+
+def deck_la(header, netlist):
+    return "\n".join([
+        "* model: DC transfer of one LA stage into another",
+        includes(header, netlist),
+        "Vdd vdd 0 {vdd}",
+        "Xbias vdd 0 iref nb_tia nb_s2d nb_la nb_dcoc nb_clk nb_pi rx_bias",
+        "Xref iref 0 iref_source",
+        "* common mode: a stage with its inputs on its own outputs",
+        "Xcm vdd 0 cm cm cm cm nb_la rx_la_stage",
+        "Vd vd 0 DC 0",
+        "Bp inp 0 V=v(cm)+v(vd)/2",
+        "Bn inn 0 V=v(cm)-v(vd)/2",
+        "Xdut vdd 0 inp inn outp outn nb_la rx_la_stage",
+        "Xload vdd 0 outp outn lp ln nb_la rx_la_stage",
+        ".control",
+        "dc Vd -0.8 0.8 0.005",
+        "let out = v(outp) - v(outn)",
+        "let top = vecmax(out)",
+        "let bottom = vecmin(out)",
+        "let limit = (top - bottom) / 2",
+        "if limit <= 0",
+        "  echo ERROR: the LA stage does not limit",
+        "  quit 1",
+        "end",
+        "echo la_limit_v = $&limit",
+        "echo la_top_v = $&top",
+        "echo la_bottom_v = $&bottom",
+        ".endc",
+        ".end",
+    ])
+
+
+def pi_controls(code):
+    """th[0..15], pol_i, pol_q of a code, decoded as the logic does."""
+    quadrant, step = divmod(code, 16)
+    on_q = step if quadrant % 2 == 0 else 16 - step
+    return [int(j < on_q) for j in range(16)], int(quadrant in (1, 2)), int(quadrant in (2, 3))
+
+
+def pi_sources(codes, edge=50e-12):
+    levels = {}
+    for slot, code in enumerate(codes):
+        thermometer, pol_i, pol_q = pi_controls(code)
+        for name, value in [(f"th{j}", thermometer[j]) for j in range(16)] + [("pi_pol_i", pol_i), ("pi_pol_q", pol_q)]:
+            levels.setdefault(name, []).append(value)
+    lines = []
+    for name, values in levels.items():
+        points = [(0.0, values[0])]
+        for slot in range(1, len(values)):
+            if values[slot] != values[slot - 1]:
+                start = PI_START + slot * PI_SLOT
+                points += [(start, values[slot - 1]), (start + edge, values[slot])]
+        lines.append(f"V{name} {name} 0 PWL(" + " ".join(f"{t:.6g} {{{v}*vdd}}" for t, v in points) + ")")
+    return "\n".join(lines)
+
+
+def deck_pi(header, netlist, codes):
+    th = " ".join(f"th{j}" for j in range(15, -1, -1))
+    stop = PI_START + len(codes) * PI_SLOT
+    return "\n".join([
+        "* model: the sampling clocks over 64 PI codes with the lane's clock load",
+        includes(header, netlist),
+        "Vdd vdd 0 {vdd}",
+        "Xbias vdd 0 iref nb_tia nb_s2d nb_la nb_dcoc nb_clk nb_pi rx_bias",
+        "Xref iref 0 iref_source",
+        f"Xclk ck0 ck90 ck180 ck270 0 clk_quad tck0={PI_TCK0:.4g}",
+        "Vrst rst 0 PWL(0 {vdd} 2n {vdd} 2.05n 0)",
+        pi_sources(codes),
+        "* clock path as in rx_top and rx_lane",
+        "Xclkbuf vdd 0 ck0 ck90 ck180 ck270 cki_p cki_n ckq_p ckq_n nb_clk rx_clkbuf",
+        "Cw_cki_p cki_p 0 40f $ wire load, clock buffer to lane, as in rx_top",
+        "Cw_cki_n cki_n 0 40f $ wire load, clock buffer to lane, as in rx_top",
+        "Cw_ckq_p ckq_p 0 40f $ wire load, clock buffer to lane, as in rx_top",
+        "Cw_ckq_n ckq_n 0 40f $ wire load, clock buffer to lane, as in rx_top",
+        f"Xpi vdd 0 cki_p cki_n ckq_p ckq_n {th} pi_pol_i pi_pol_q pi_p pi_n nb_pi rx_pi",
+        "Xc2c_i vdd 0 pi_p pi_n clk_i rx_c2c",
+        "Xc2c_ib vdd 0 pi_n pi_p clk_ib rx_c2c",
+        "* the lane's clock loads: three slicers at the LA output level, DIV4, three DES4",
+        "Vsp vdd vsp 0.11",
+        "Vsn vdd vsn 0.13",
+        "Vhi hi 0 {vdd}",
+        "Xslc_d0 vdd 0 vsp vsn clk_i hi 0 0 0 0 0 0 sd0 sd0_b rx_slicer lsb=1m",
+        "Xslc_d1 vdd 0 vsp vsn clk_ib hi 0 0 0 0 0 0 sd1 sd1_b rx_slicer lsb=1m",
+        "Xslc_e vdd 0 vsp vsn clk_i hi 0 0 0 0 0 0 se se_b rx_slicer lsb=5m",
+        "Xdiv_a vdd 0 clk_i clk_ib div1 div1_b rst rx_div2",
+        "Xdiv_b vdd 0 div1 div1_b div2 clk250 rst rx_div2",
+        "Xdes_d0 vdd 0 sd0 clk_ib div2 clk250 d0_3 d0_2 d0_1 d0_0 rx_des4",
+        "Xdes_d1 vdd 0 sd1 clk_i div1 clk250 d1_3 d1_2 d1_1 d1_0 rx_des4",
+        "Xdes_e vdd 0 se clk_ib div2 clk250 e_3 e_2 e_1 e_0 rx_des4",
+        "Cw_clk250 clk250 0 30f $ wire load, word clock to logic, as in rx_lane",
+        ".options method=gear",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=7",
+        f"tran 2p {stop:.6g} 0 4p",
+        "wrdata pi.dat v(clk_i) v(clk_ib)",
+        ".endc",
+        ".end",
+    ])
+
+
+# runs
+
+def run_ngspice(text, folder, name):
+    """Run one deck in folder; returns (log text, CPU seconds). A failed run raises MeasureError."""
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(text)
+    log = Path(folder) / f"{name}.log"
+    with open(log, "w") as out:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    report = log.read_text(errors="replace")
+    bad = [line for line in report.splitlines()
+           if line.lstrip().lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line
+           or "Timestep too small" in line]
+    if process.returncode != 0 or bad:
+        raise MeasureError(f"ngspice failed in {name} (exit {process.returncode}): {bad[:2]}; see {log}")
+    return report, usage.ru_utime + usage.ru_stime
+
+
+def echoed(report, names, source):
+    """The "name = value" lines a deck echoed; each name must be there once, as a finite number."""
+    found = {}
+    for line in report.splitlines():
+        parts = line.split("=")
+        if len(parts) == 2 and parts[0].strip() in names:
+            try:
+                found[parts[0].strip()] = float(parts[1])
+            except ValueError:
+                raise MeasureError(f"{source}: {line.strip()!r} is not a number") from None
+    missing = [name for name in names if name not in found or not np.isfinite(found[name])]
+    if missing:
+        raise MeasureError(f"{source}: no value for {missing}")
+    return found
+
+
+def read_table(path, names):
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path.name} was not written")
+    with open(path) as handle:
+        header = handle.readline().split()
+        data = np.loadtxt(handle, ndmin=2)
+    columns = {name.lower(): data[:, index] for index, name in enumerate(header)}
+    missing = [name for name in ["time"] + names if name not in columns]
+    if missing or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path.name} lacks {missing} or holds values that are not finite")
+    return columns
+
+
+# measurements
+
+def fit_pulse(time, signal, bits):
+    """Pulse response p (per half-swing of photocurrent) and offset c with y(t) = sum_k a_k p(t - t_k) + c.
+
+    Solved by least squares at each phase within the UI over every UI of the record; bits before T_START are
+    at the mean (a = 0). Returns (start, pulse, offset, rms residual)."""
+    per_ui = int(round(UI / DT))
+    taps = PRE_TAPS + POST_TAPS
+    units = int((time[-1] - T_START) / UI) - 1
+    grid = T_START + np.arange(-PRE_TAPS * per_ui, units * per_ui) * DT
+    values = np.interp(grid, time, signal)
+    amplitude = amplitudes(bits)
+    pulse = np.zeros(taps * per_ui)
+    offset, residual = [], []
+    for phase in range(per_ui):
+        rows, targets = [], []
+        for unit in range(-PRE_TAPS, units):
+            row = []
+            for tap in range(-PRE_TAPS, POST_TAPS):
+                k = unit - tap
+                row.append(amplitude[k] if 0 <= k < len(amplitude) else 0.0)
+            rows.append(row + [1.0])
+            targets.append(values[(unit + PRE_TAPS) * per_ui + phase])
+        matrix, targets = np.array(rows), np.array(targets)
+        solution, *_ = np.linalg.lstsq(matrix, targets, rcond=None)
+        pulse[np.arange(taps) * per_ui + phase] = solution[:taps]
+        offset.append(solution[taps])
+        residual.append(targets - matrix @ solution)
+    return -PRE_TAPS * UI, pulse, float(np.mean(offset)), float(np.sqrt(np.mean(np.square(residual))))
+
+
+def pi_table(time, clk_i, clk_ib, vdd, codes):
+    """Delay of clk_i and clk_ib after the ck0 edge for each slot's code, unwrapped along the walk.
+
+    Returns (clk_i delays of codes 0..63, clk_ib delays, turn, repeat): turn is the whole periods moved by the
+    walk back to code 0 (one for a working PI), and repeat what is left over."""
+    rise_i = crossings(time, clk_i, vdd / 2)
+    rise_i = rise_i[np.interp(rise_i + 1e-12, time, clk_i) > vdd / 2]
+    rise_ib = crossings(time, clk_ib, vdd / 2)
+    rise_ib = rise_ib[np.interp(rise_ib + 1e-12, time, clk_ib) > vdd / 2]
+    ck0_edge = PI_TCK0 + 31.25e-12
+    delay_i, skew = [], []
+    for slot, code in enumerate(codes):
+        start = PI_START + slot * PI_SLOT + PI_SETTLE
+        edge_i = rise_i[(rise_i > start) & (rise_i < start + PERIOD)]
+        if not len(edge_i):
+            raise MeasureError(f"no clk_i edge for code {code} in slot {slot}")
+        edge_ib = rise_ib[(rise_ib > edge_i[0]) & (rise_ib < edge_i[0] + PERIOD)]
+        if not len(edge_ib):
+            raise MeasureError(f"no clk_ib edge after clk_i for code {code} in slot {slot}")
+        delay_i.append((edge_i[0] - ck0_edge) % PERIOD)
+        skew.append(edge_ib[0] - edge_i[0])
+    steps = (np.diff(delay_i) + PERIOD / 2) % PERIOD - PERIOD / 2
+    unwrapped = delay_i[0] + np.concatenate([[0.0], np.cumsum(steps)])
+    turn = round(float(unwrapped[-1] - unwrapped[0]) / PERIOD) * PERIOD
+    repeat = float(unwrapped[-1] - unwrapped[0] - turn)
+    if codes[0] != codes[-1] or abs(repeat) > REPEAT_LIMIT:
+        raise MeasureError(f"code {codes[0]} came back {repeat * 1e12:.2f} ps away after the walk")
+    table_i = np.zeros(CODES)
+    table_ib = np.zeros(CODES)
+    for slot, code in enumerate(codes[:-1]):
+        table_i[code] = unwrapped[slot]
+        table_ib[code] = unwrapped[slot] + skew[slot]
+    return table_i, table_ib, turn, repeat
+
+
+def fit_check(params, time, slicer, bits):
+    """Slicer input of the fitted chain against the transistor chain's: rms difference over the record."""
+    per_ui = int(round(UI / DT))
+    lead = 4
+    amplitude = np.concatenate([np.zeros(lead), amplitudes(bits)])
+    count = (lead + len(bits)) * per_ui
+    model = chain(params, amplitude, count)
+    grid = T_START - lead * UI + np.arange(count) * DT
+    keep = (grid > T_START + 8 * UI) & (grid < time[-1])
+    return model, grid, float(np.sqrt(np.mean((model[keep] - np.interp(grid[keep], time, slicer)) ** 2)))
+
+
+def measure(header, netlist, folder, corner, vdd, temp):
+    bits = prbs7(CHAIN_BITS)
+    codes = list(range(CODES)) + [0]
+    jobs = {
+        "pi": deck_pi(header, netlist, codes),
+        "chain_tran": deck_chain_tran(header, netlist, bits),
+        "chain_ac": deck_chain_ac(header, netlist),
+        "la": deck_la(header, netlist),
+    }
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {name: pool.submit(run_ngspice, text, folder, name) for name, text in jobs.items()}
+        results = {name: future.result() for name, future in futures.items()}
+    figures = {f"cpu_{name}_s": cpu for name, (_, cpu) in results.items()}
+
+    small = echoed(results["chain_ac"][0], ["la_gain1", "la_gain2", "la_gain3", "la_pole1_hz", "la_pole2_hz",
+                                            "la_pole3_hz", "zt_ohm", "zfe_ohm", "noise_band_v", "noise_total_v"],
+                   "chain_ac")
+    large = echoed(results["la"][0], ["la_limit_v"], "la")
+
+    waves = read_table(Path(folder) / "chain.dat", ["v(s2d_p)", "v(s2d_n)", "v(vsp)", "v(vsn)"])
+    time = waves["time"]
+    s2d = waves["v(s2d_p)"] - waves["v(s2d_n)"]
+    slicer = waves["v(vsp)"] - waves["v(vsn)"]
+    start, pulse, offset, residual = fit_pulse(time, s2d, bits)
+    window = time > T_START + 8 * UI
+    delay = crossing_delay(time[window], slicer[window], bits, T_START)
+    chain_width, _ = eye_width(crossings(time[window], slicer[window]), origin=T_START)
+
+    clocks = read_table(Path(folder) / "pi.dat", ["v(clk_i)", "v(clk_ib)"])
+    table_i, table_ib, turn, repeat = pi_table(clocks["time"], clocks["v(clk_i)"], clocks["v(clk_ib)"], vdd, codes)
+
+    params = {
+        "corner": corner, "vdd_v": vdd, "temp_c": temp,
+        "frontend": {"dt_s": DT, "start_s": start, "pulse_v": [round(float(v), 9) for v in pulse],
+                     "offset_v": offset},
+        "limiter": {"gain": [small[f"la_gain{k}"] for k in (1, 2, 3)],
+                    "limit_v": [large["la_limit_v"]] * 3,
+                    "pole_hz": [small[f"la_pole{k}_hz"] for k in (1, 2, 3)]},
+        "delay_s": delay,
+        "pi": {"clk_i_s": [float(v) for v in table_i], "clk_ib_s": [float(v) for v in table_ib], "turn_s": turn},
+        "noise": {"slicer_rms_v": small["noise_total_v"], "input_rms_a": small["noise_band_v"] / small["zt_ohm"],
+                  "zt_ohm": small["zt_ohm"]},
+        "offsets_v": [0.0, 0.0, 0.0],
+        "lsb_v": [1e-3, 1e-3, 5e-3],
+        "des_latency_beats": 2,
+    }
+    generated = (f"generated by python3 -m model.measure from the {corner} corner's ngspice runs "
+                 f"(schematic netlist as signoff gave it)")
+    params = save_params(params, Path(folder) / "params.json", generated)
+    _, _, rms = fit_check(params, time, slicer, bits)
+
+    skew = np.array(table_ib) - np.array(table_i) - UI
+    figures |= {
+        "delay_ps": delay * 1e12,
+        "chain_eye_width_ui": chain_width,
+        "chain_swing_mvppd": (np.percentile(slicer[window], 99.9) - np.percentile(slicer[window], 0.1)) * 1e3,
+        "pulse_peak_mv": float(np.max(np.abs(pulse))) * 1e3,
+        "pulse_fit_residual_mv": residual * 1e3,
+        "model_chain_rms_mv": rms * 1e3,
+        "la_gain1": small["la_gain1"], "la_gain2": small["la_gain2"], "la_gain3": small["la_gain3"],
+        "la_pole1_ghz": small["la_pole1_hz"] / 1e9, "la_pole2_ghz": small["la_pole2_hz"] / 1e9,
+        "la_pole3_ghz": small["la_pole3_hz"] / 1e9,
+        "la_limit_mvppd": 2 * large["la_limit_v"] * 1e3,
+        "noise_slicer_mv": small["noise_total_v"] * 1e3,
+        "irn_ua": small["noise_band_v"] / small["zt_ohm"] * 1e6,
+        "zt_ohm": small["zt_ohm"],
+        "pi_turn_ps": turn * 1e12,
+        "pi_repeat_ps": repeat * 1e12,
+        "pi_code0_ps": table_i[0] * 1e12,
+        "pi_step_min_ps": float(np.min(np.diff(table_i))) * 1e12,
+        "pi_step_max_ps": float(np.max(np.diff(table_i))) * 1e12,
+        "d1_skew_min_ps": float(skew.min()) * 1e12,
+        "d1_skew_max_ps": float(skew.max()) * 1e12,
+    }
+    return params, figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--out", help="also copy params.json here")
+    args = parser.parse_args(argv)
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    if not header or not Path(header).exists():
+        raise MeasureError("SIGNOFF_HEADER names no file")
+    if not netlist or not Path(netlist).exists():
+        raise MeasureError("SIGNOFF_NETLIST names no file")
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    if not corner or not np.isfinite(vdd) or not np.isfinite(temp):
+        raise MeasureError("SIGNOFF_CORNER, SIGNOFF_VDD and SIGNOFF_TEMP must be set")
+
+    began = clock.time()
+    params, figures = measure(header, netlist, folder, corner, vdd, temp)
+    figures["wall_s"] = clock.time() - began
+    if args.out:
+        save_params(params, args.out, params["generated"])
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (MeasureError, ParamsError, EyeError) as error:
+        print(f"model.measure: {error}", file=sys.stderr)
+        sys.exit(1)
