@@ -32,6 +32,7 @@ SCHEMA = {
     "limiter.gain": (list, 3),
     "limiter.limit_v": (list, 3),
     "limiter.pole_hz": (list, 3),
+    "limiter.knee": (float, None),
     "delay_s": (float, None),
     "pi.clk_i_s": (list, CODES),
     "pi.clk_ib_s": (list, CODES),
@@ -77,8 +78,9 @@ def _check(params):
                 raise ParamsError(f"{key} holds {number!r}, which is not a finite number")
     if params["frontend.dt_s"] <= 0 or abs(UI / params["frontend.dt_s"] - round(UI / params["frontend.dt_s"])) > 1e-6:
         raise ParamsError("frontend.dt_s must divide one UI")
-    if min(params["limiter.limit_v"]) <= 0 or min(params["limiter.pole_hz"]) <= 0 or min(params["limiter.gain"]) <= 0:
-        raise ParamsError("limiter gains, limits and poles must be positive")
+    if min(params["limiter.limit_v"]) <= 0 or min(params["limiter.pole_hz"]) <= 0 or min(params["limiter.gain"]) <= 0 \
+            or params["limiter.knee"] <= 0:
+        raise ParamsError("limiter gains, limits, poles and knee must be positive")
     if abs(abs(params["pi.turn_s"]) - PERIOD) > 1e-15 and params["pi.turn_s"] != 0:
         raise ParamsError("pi.turn_s must be a whole period or zero")
     if params["noise.slicer_rms_v"] < 0 or params["des_latency_beats"] < 0:

@@ -24,7 +24,7 @@ def rough():
     return {
         "corner": "tt", "vdd_v": 1.8, "temp_c": 27.0,
         "frontend": {"dt_s": dt, "start_s": -UI, "pulse_v": [float(v) for v in pulse], "offset_v": 0.0},
-        "limiter": {"gain": [1.435] * 3, "limit_v": [0.239] * 3, "pole_hz": [5e9] * 3},
+        "limiter": {"gain": [1.435] * 3, "limit_v": [0.239] * 3, "pole_hz": [5e9] * 3, "knee": 2.5},
         "delay_s": 436.25e-12,
         "pi": {"clk_i_s": [625e-12 + code * 15.625e-12 for code in range(64)],
                "clk_ib_s": [1125e-12 + code * 15.625e-12 for code in range(64)], "turn_s": 1e-9},

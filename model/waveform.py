@@ -14,7 +14,7 @@ def chain(params, amplitude, count):
     dt = params["frontend.dt_s"]
     signal = frontend(params, amplitude, count)
     for gain, limit, pole in zip(params["limiter.gain"], params["limiter.limit_v"], params["limiter.pole_hz"]):
-        signal = limiter(signal, dt, gain, limit, pole)
+        signal = limiter(signal, dt, gain, limit, pole, params["limiter.knee"])
     return signal
 
 

@@ -105,17 +105,26 @@ def test_crossing_delay_of_a_delayed_square():
 
 def test_limiter_gain_and_limit():
     dt = 1e-12
-    small = limiter(np.full(2000, 1e-3), dt, 2.0, 0.25, 5e9)
+    small = limiter(np.full(2000, 1e-3), dt, 2.0, 0.25, 5e9, 2.5)
     assert small[-1] == pytest.approx(2e-3, rel=1e-4)
-    large = limiter(np.full(2000, 1.0), dt, 2.0, 0.25, 5e9)
-    assert large[-1] == pytest.approx(0.25, rel=1e-3)
+    large = limiter(np.full(2000, 1.0), dt, 2.0, 0.25, 5e9, 2.5)
+    assert large[-1] == pytest.approx(0.25, rel=5e-3)
+
+
+def test_limiter_knee():
+    # at half the limit a sharp knee is nearly linear and a soft one compresses
+    half = np.full(200, 0.125)
+    sharp = limiter(half, 1e-12, 1.0, 0.25, 5e9, 16.0)[-1]
+    soft = limiter(half, 1e-12, 1.0, 0.25, 5e9, 2.0)[-1]
+    assert sharp == pytest.approx(0.125, rel=1e-4)
+    assert soft == pytest.approx(0.125 / np.sqrt(1.25), rel=1e-4)
 
 
 def test_limiter_pole():
     # a step reaches 1 - 1/e after one time constant
     dt = 0.1e-12
     step = np.concatenate([np.zeros(100), np.full(5000, 1e-3)])
-    out = limiter(step, dt, 1.0, 1.0, 5e9)
+    out = limiter(step, dt, 1.0, 1.0, 5e9, 2.5)
     tau = 1 / (2 * np.pi * 5e9)
     assert out[100 + int(round(tau / dt))] == pytest.approx(1e-3 * (1 - np.exp(-1)), rel=0.01)
 
