@@ -14,6 +14,7 @@ module rx_cdr (
     input  logic [7:0]  bias,
     input  logic [1:0]  fresh_beats,
     input  logic [2:0]  stale_beats,
+    input  logic [1:0]  dead_zone,
     input  logic        jump,
     input  logic        override_en,
     input  logic [5:0]  override_code,
@@ -52,6 +53,7 @@ module rx_cdr (
     logic [1:0]        fresh;
     logic signed [5:0] sum;
     logic signed [9:0] total;
+    logic signed [9:0] zone;
     logic              last_fresh;
     logic signed [2:0] step;
 
@@ -64,7 +66,9 @@ module rx_cdr (
     logic signed [1:0]            direction;
     logic signed [1:0]            extra;
 
-    assign direction = (total > 0) ? -2'sd1 : (total < 0) ? 2'sd1 : 2'sd0;
+    // the dead zone applies once the loop tracks, so that acquisition walks out of a flat S-curve quickly
+    assign zone      = integral_en ? $signed({8'd0, dead_zone}) : 10'sd0;
+    assign direction = (total > zone) ? -2'sd1 : (total < -zone) ? 2'sd1 : 2'sd0;
 
     always_comb begin
         integral_next = $signed(integral);

@@ -71,6 +71,7 @@ module rx_core #(
     logic [7:0] vote_bias;
     logic [1:0] fresh_beats;
     logic [2:0] stale_beats;
+    logic [1:0] dead_zone;
     logic [7:0] timeout_cal, timeout_level, timeout_acquire, timeout_track, timeout_sync;
 
     // block outputs
@@ -109,6 +110,7 @@ module rx_core #(
         .vote_bias        (vote_bias),
         .fresh_beats      (fresh_beats),
         .stale_beats      (stale_beats),
+        .dead_zone        (dead_zone),
         .timeout_cal      (timeout_cal),
         .timeout_level    (timeout_level),
         .timeout_acquire  (timeout_acquire),
@@ -181,6 +183,7 @@ module rx_core #(
         .clk250        (clk250),
         .rst_n         (reset_n),
         .adapt         (level_adapt),
+        .slow          (cdr_integral),
         .load_seed     (level_load_seed),
         .seed          (level_seed),
         .override_en   (override_lev_e),
@@ -204,6 +207,7 @@ module rx_core #(
         .bias          (vote_bias),
         .fresh_beats   (fresh_beats),
         .stale_beats   (stale_beats),
+        .dead_zone     (dead_zone),
         .jump          (jump),
         .override_en   (override_pi),
         .override_code (pi_code_set),

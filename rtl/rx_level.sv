@@ -1,10 +1,13 @@
 // Error-level search: a sign-sign loop that moves lev_e one code a beat towards the median of the d0 = 1
 // samples, by the majority of that beat's error decisions. A settled loop walks a few codes about the median,
 // so a 64-beat window passes when the net change is at most 4 codes and the level never reached 0 or 127.
+// Once the CDR tracks, the level steps at most once in 8 beats, on the sign of their summed votes, which keeps
+// its walk inside the loop latency.
 module rx_level (
     input  logic       clk250,
     input  logic       rst_n,
     input  logic       adapt,
+    input  logic       slow,
     input  logic       load_seed,
     input  logic [6:0] seed,
     input  logic       override_en,
@@ -19,6 +22,7 @@ module rx_level (
 
     localparam int WINDOW_BEATS = 64;
     localparam int MAX_DRIFT = 4;
+    localparam int SLOW_BEATS = 8;
 
     function automatic logic [2:0] count_ones(input logic [3:0] bits);
         return {2'b00, bits[0]} + {2'b00, bits[1]} + {2'b00, bits[2]} + {2'b00, bits[3]};
@@ -29,15 +33,25 @@ module rx_level (
     logic [5:0] beat;
     logic       touched_end;
     logic [6:0] drift;
+    logic       up, down;
 
-    assign above  = count_ones(d0 & e);
-    assign below  = count_ones(d0 & ~e);
+    // slow mode: votes summed over SLOW_BEATS
+    logic signed [6:0] slow_sum, slow_total;
+    logic [2:0]        slow_beat;
+
+    assign above      = count_ones(d0 & e);
+    assign below      = count_ones(d0 & ~e);
+    assign slow_total = slow_sum + 7'(above) - 7'(below);
+    assign up         = slow ? slow_beat == SLOW_BEATS - 1 && slow_total > 0 : above > below;
+    assign down       = slow ? slow_beat == SLOW_BEATS - 1 && slow_total < 0 : below > above;
     assign at_end = lev_e == 7'd0 || lev_e == 7'd127;
     assign drift  = (lev_e > window_start) ? lev_e - window_start : window_start - lev_e;
 
     always_ff @(posedge clk250 or negedge rst_n) begin
         if (!rst_n) begin
             lev_e        <= 7'd64;
+            slow_beat    <= '0;
+            slow_sum     <= '0;
             window_start <= 7'd64;
             beat         <= '0;
             touched_end  <= 1'b0;
@@ -51,10 +65,18 @@ module rx_level (
                 lev_e <= override_code;
             else if (load_seed)
                 lev_e <= seed;
-            else if (adapt && above > below && lev_e != 7'd127)
+            else if (adapt && up && lev_e != 7'd127)
                 lev_e <= lev_e + 7'd1;
-            else if (adapt && below > above && lev_e != 7'd0)
+            else if (adapt && down && lev_e != 7'd0)
                 lev_e <= lev_e - 7'd1;
+
+            if (!slow || !adapt || slow_beat == SLOW_BEATS - 1) begin
+                slow_beat <= '0;
+                slow_sum  <= '0;
+            end else begin
+                slow_beat <= slow_beat + 3'd1;
+                slow_sum  <= slow_total;
+            end
 
             // pass test
             if (load_seed || !adapt) begin

@@ -25,6 +25,7 @@ module rx_regs #(
     output logic [7:0]  vote_bias,
     output logic [1:0]  fresh_beats,
     output logic [2:0]  stale_beats,
+    output logic [1:0]  dead_zone,
     output logic [7:0]  timeout_cal,
     output logic [7:0]  timeout_level,
     output logic [7:0]  timeout_acquire,
@@ -86,6 +87,7 @@ module rx_regs #(
             vote_bias        <= VOTE_BIAS;
             fresh_beats      <= 2'd2;
             stale_beats      <= 3'd3;
+            dead_zone        <= 2'd2;
             timeout_cal      <= 8'd12;
             timeout_level    <= 8'd8;
             timeout_acquire  <= 8'd16;
@@ -104,7 +106,7 @@ module rx_regs #(
                     LEV_E_SET:       lev_e_set <= wdata[6:0];
                     LEVEL_SEED_REG:  level_seed <= wdata[6:0];
                     VOTE_BIAS_REG:   vote_bias <= wdata;
-                    CDR_CONFIG:      {stale_beats, fresh_beats} <= wdata[4:0];
+                    CDR_CONFIG:      {dead_zone, stale_beats, fresh_beats} <= wdata[6:0];
                     TIMEOUT_CAL:     timeout_cal <= wdata;
                     TIMEOUT_LEVEL:   timeout_level <= wdata;
                     TIMEOUT_ACQUIRE: timeout_acquire <= wdata;
@@ -130,7 +132,7 @@ module rx_regs #(
                 LEV_E_SET:       rdata <= {1'b0, lev_e_set};
                 LEVEL_SEED_REG:  rdata <= {1'b0, level_seed};
                 VOTE_BIAS_REG:   rdata <= vote_bias;
-                CDR_CONFIG:      rdata <= {3'd0, stale_beats, fresh_beats};
+                CDR_CONFIG:      rdata <= {1'b0, dead_zone, stale_beats, fresh_beats};
                 TIMEOUT_CAL:     rdata <= timeout_cal;
                 TIMEOUT_LEVEL:   rdata <= timeout_level;
                 TIMEOUT_ACQUIRE: rdata <= timeout_acquire;

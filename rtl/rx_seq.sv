@@ -43,7 +43,7 @@ module rx_seq (
 
     localparam int RETRIES = 3;
     localparam int MAX_NET = 2;
-    localparam int MAX_SPREAD = 4;
+    localparam int MAX_SPREAD = 2;
 
     logic [2:0]  state, resume, failed_state;
     logic [1:0]  retries;

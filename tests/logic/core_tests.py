@@ -117,7 +117,7 @@ async def reset_with_clock_stopped(dut):
 # registers
 
 DEFAULTS = {"control": 0, "override": 0, "pi_code_set": 0, "trim_d0_set": 64, "trim_d1_set": 64,
-            "lev_e_set": 64, "level_seed": 88, "vote_bias": 0, "cdr_config": 0x0E, "timeout_cal": 12,
+            "lev_e_set": 64, "level_seed": 88, "vote_bias": 0, "cdr_config": 0x4E, "timeout_cal": 12,
             "timeout_level": 8, "timeout_acquire": 16, "timeout_track": 8, "timeout_sync": 4}
 
 WRITTEN = {"control": 0x04, "pi_code_set": 0x2A, "trim_d0_set": 0x35, "trim_d1_set": 0x4B, "lev_e_set": 0x71,
@@ -321,8 +321,9 @@ async def offset_half_step(dut):
 
 @cocotb.test()
 async def level_above_full_scale(dut):
-    """A slicer-input swing five times the typical one puts the level past the DAC: level_fail (DR-4)."""
-    loop = Loop(dut, model(swing_scale=lambda t: 5.0, data_delay_s=EYE_AT_ZERO * PI_STEP_S))
+    """+300 mV of offset on the error slicer puts the level that the search needs past the DAC's full scale at
+    every phase, as an untrimmed offset on top of a high swing would: level_fail after every retry (DR-4)."""
+    loop = Loop(dut, model(offsets_v=(0.0, 0.0, 0.300)))
     await loop.reset()
     record = await loop.run(int(40_000 / CYCLE_NS), until=lambda r: r.state == "stopped")
     assert record.state == "stopped" and record.failed_state == "level", f"{record.state}, {record.failed_state}"
