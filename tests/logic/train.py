@@ -1,0 +1,76 @@
+#!/usr/bin/env python3
+"""One training run of rx_core against the lane model from one start phase, as name = value lines."""
+
+import argparse
+import json
+import os
+import sys
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+import sim
+
+ROOT = Path(__file__).resolve().parents[2]
+ORDER = ["lock_time_us", "pi_code", "trim_d0", "trim_d1", "lev_e", "code_min", "code_max", "code_pp",
+         "checker_errors", "bits_checked", "sj_errors", "sj_bits", "sj_code_pp"]
+SEEN = ["state", "failed_state", "retries", "last_code", "last_trim_d0", "last_trim_d1", "last_lev_e"]
+
+
+def passed(results):
+    """True when the results file holds one test case and it passed; an unreadable file raises."""
+    cases = list(ElementTree.parse(results).iter("testcase"))
+    return len(cases) == 1 and cases[0].find("failure") is None and cases[0].find("error") is None
+
+
+def lines(result):
+    """The name = value lines of one run, in a fixed order."""
+    out = [f"start = {result['start']}"]
+    for name in ORDER:
+        if name in result:
+            value = result[name]
+            out.append(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
+    if "histogram" in result:
+        out.append("histogram = " + " ".join(f"{code}:{count}" for code, count in result["histogram"].items()))
+    return out
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--params", required=True, help="the corner's model parameters (JSON)")
+    parser.add_argument("--start", type=int, required=True, help="start phase: data delay in PI codes")
+    parser.add_argument("--sj", action="store_true", help="then track 0.3 UIpp of 1 MHz sinusoidal jitter")
+    parser.add_argument("--trace", help="CSV of state and codes against time")
+    parser.add_argument("--work", help="build and run folder (default: one of its own under build/logic)")
+    options = parser.parse_args()
+
+    work = Path(options.work or ROOT / "build" / "logic" / f"train-{options.start}-{os.getpid()}").resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    result_file = work / "train.json"
+    result_file.unlink(missing_ok=True)
+    environment = {"RX_PARAMS": str(Path(options.params).resolve()), "RX_START": str(options.start),
+                   "RX_SJ": "1" if options.sj else "0", "RX_RESULT": str(result_file)}
+    if options.trace:
+        environment["RX_TRACE"] = str(Path(options.trace).resolve())
+
+    runner = sim.build(work)
+    results = sim.run(runner, work, "training", environment=environment)
+    try:
+        ok = passed(results)
+        result = json.loads(result_file.read_text())
+    except (OSError, ValueError, ElementTree.ParseError) as error:
+        print(f"train: the simulation left no readable result ({error}); log in {work}", file=sys.stderr)
+        return 1
+    if not result.get("locked"):
+        print(f"train: no lock from start {options.start}; it saw " +
+              ", ".join(f"{name} {result.get(name)}" for name in SEEN), file=sys.stderr)
+        return 1
+    print("\n".join(lines(result)))
+    if not ok:
+        print(f"train: the run failed after lock ({result.get('wire_faults')} PI wire faults); log in {work}",
+              file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
