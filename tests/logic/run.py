@@ -2,6 +2,7 @@
 """The logic bench: every cocotb test of rx_core, then failures = N and tests = M."""
 
 import argparse
+import os
 import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
@@ -22,7 +23,7 @@ def count(results):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--params", default=str(ROOT / "tests" / "cases" / "model_tt.json"))
-    parser.add_argument("--work", default=str(ROOT / "build" / "logic" / "bench"))
+    parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "logic" / "bench")))
     parser.add_argument("--test", action="append", help="run only this test (repeatable)")
     options = parser.parse_args()
 

@@ -43,7 +43,8 @@ def main():
     parser.add_argument("--work", help="build and run folder (default: one of its own under build/logic)")
     options = parser.parse_args()
 
-    work = Path(options.work or ROOT / "build" / "logic" / f"train-{options.start}-{os.getpid()}").resolve()
+    base = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
+    work = Path(options.work or base / f"train-{options.start}-{os.getpid()}").resolve()
     work.mkdir(parents=True, exist_ok=True)
     result_file = work / "train.json"
     result_file.unlink(missing_ok=True)
