@@ -123,3 +123,83 @@ The word captured at a + 6 ns holds d0 and e from the `clk_i` edges a − 2 … 
 a − 1.5 … a + 1.5, oldest in `q0`, so d1[i] is the sample 500 ps after d0[i]. The first bit of a word reaches the
 logic 8 ns plus the DIV4 delay after its slicer edge. `q` changes on the falling edge of `clk250` and is valid for
 the whole 4 ns that follows, which centres it on the rising edge.
+
+## Logic
+
+`rx_core` (`rtl/`) runs on `clk250`. Its ports are below; every analog control leaves a flip-flop and changes only
+on the rising edge of `clk250`.
+
+| port | dir | width | use |
+|---|---|---|---|
+| `clk250`, `rst_n` | in | 1 | clock from DIV4; reset, asserted low, asynchronous assertion |
+| `des_d0`, `des_d1`, `des_e` | in | 4 | DES4 outputs, bit 0 oldest, registered once on entry |
+| `pi_th`, `pi_pol_i`, `pi_pol_q` | out | 16, 1, 1 | PI controls, decoded as in "Clocks" |
+| `trim_d0`, `trim_d1`, `lev_e` | out | 7 | slicer DAC codes, offset binary |
+| `cal` | out | 1 | S2D calibration input |
+| `word`, `word_clk` | out | 16, 1 | two beats, `word[0]` oldest; `word` changes on the edge where `word_clk` falls |
+| `locked` | out | 1 | training done and the PRBS checker in sync |
+| `status` | out | 8 | sequencer state, last failed state and retries (table below) |
+| `err_count` | out | 16 | PRBS7 bit errors since lock, saturating |
+| `addr`, `wdata`, `we`, `rdata` | in, in, in, out | 6, 8, 1, 8 | register port |
+
+`rst_n` clears every register at once, without a clock edge, and is released through two flip-flops on `clk250`.
+The logic therefore ignores register writes for the first two rising edges after `rst_n` rises.
+
+In one beat the bits come in the order d0[0], d1[0], d0[1] … d1[3], and the PRBS7 checker and `word` take them
+in that order. A control that changes on edge n is first seen by the decisions that reach the logic's input
+register on edge n + 4, so the three beats that arrive in between were sampled before the change. The offset
+calibration and the CDR skip those beats. From a slicer edge to the PI move that it causes takes 5 beats (`L`,
+measured by the `loop_latency` test), and the proportional path updates at most once every 6 beats with two
+fresh beats a window.
+
+### Training
+
+The sequencer steps through the states below. Each state ends on its own pass test or on its time-out, which is
+the register value times 64 cycles of `clk250` (256 ns). A value of 0 times out at once.
+
+| code | state | the PI | pass test | fails on |
+|---|---|---|---|---|
+| 0 | start | walks (retry) | the walk is over | |
+| 1 | cal | held | both slicers: majority ones at code − 4, zeros at code + 4, code not 0 or 127 | that test, time-out |
+| 2 | level | held | a 64-beat window with a net level change of at most 4 codes, never at 0 or 127 | level at 0 or 127, time-out |
+| 3 | acquire | loop, no dead zone | 16 decisions with a net move of at most 2 codes | level at 0 or 127, time-out |
+| 4 | track | loop with dead zone and integral path | 16 decisions with a net move of at most 2 and a spread of at most 2 codes | level at 0 or 127, time-out |
+| 5 | sync | loop | PRBS checker in sync (16 error-free beats) | level at 0 or 127, time-out |
+| 6 | locked | loop | | the checker losing sync returns to sync |
+| 7 | stopped | held | | |
+
+The level adapts every beat from the level state to the acquire state, and once per 8 beats from the track state
+on. A failure in any state retries up to three times: the PI walks 16 codes on, the level is seeded again from
+`level_seed`, and training starts again at cal (after a cal failure) or at level. After the third retry the
+sequencer stops. Reaching `locked` clears the retry count and `err_count`.
+
+## Registers
+
+Writes take effect on the rising edge of `clk250` where `we` is high. `rdata` gives the register at `addr` one
+cycle later. Unlisted addresses read 0.
+
+| addr | name | access | bits | reset | function |
+|---|---|---|---|---|---|
+| 0x00 | `control` | W, R | 0 `restart`, 1 `clear_count`, 2 `loopback` | 0 | `restart` and `clear_count` act once when written as 1 and read as 0. `loopback` feeds the checker from the PRBS7 generator. |
+| 0x01 | `override` | W, R | 0 PI, 1 `trim_d0`, 2 `trim_d1`, 3 `lev_e` | 0 | a set bit replaces that code by its `*_set` register |
+| 0x02 | `pi_code_set` | W, R | 5:0 | 0 | PI code under override; the PI walks there one code a cycle, the short way round |
+| 0x03 | `trim_d0_set` | W, R | 6:0 | 64 | `trim_d0` under override |
+| 0x04 | `trim_d1_set` | W, R | 6:0 | 64 | `trim_d1` under override |
+| 0x05 | `lev_e_set` | W, R | 6:0 | 64 | `lev_e` under override |
+| 0x06 | `level_seed` | W, R | 6:0 | 88 | level at the start of each level search (115 mV) |
+| 0x07 | `vote_bias` | W, R | 7:0 signed | 0 | added to each window's vote sum; positive moves the lock point earlier |
+| 0x08 | `cdr_config` | W, R | 1:0 fresh beats, 4:2 skipped beats, 6:5 dead zone | 0x4E (2, 3, 2) | a window sum must exceed the dead zone to move the PI while tracking |
+| 0x09 | `timeout_cal` | W, R | 7:0 | 12 | in units of 64 cycles |
+| 0x0A | `timeout_level` | W, R | 7:0 | 8 | |
+| 0x0B | `timeout_acquire` | W, R | 7:0 | 16 | |
+| 0x0C | `timeout_track` | W, R | 7:0 | 8 | |
+| 0x0D | `timeout_sync` | W, R | 7:0 | 4 | |
+| 0x10 | `status` | R | 2:0 state, 5:3 last failed state, 7:6 retries | 0 | state codes as in "Training"; cal_fail reads as state 7 with failed state 1 |
+| 0x11 | `pi_code` | R | 5:0 | 0 | present PI code |
+| 0x12 | `trim_d0` | R | 6:0 | 64 | present codes |
+| 0x13 | `trim_d1` | R | 6:0 | 64 | |
+| 0x14 | `lev_e` | R | 6:0 | 64 | |
+| 0x15 | `err_count_low` | R | 7:0 | 0 | `err_count`; read the low byte first, the two reads are not atomic |
+| 0x16 | `err_count_high` | R | 15:8 | 0 | |
+| 0x17 | `flags` | R | 0 d0 cal pass, 1 d1 cal pass, 2 checker sync, 3 `locked` | 0 | |
+| 0x18 | `integral` | R | 7:0 signed | 0 | CDR integral path |
