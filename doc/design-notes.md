@@ -117,6 +117,50 @@ behavioural was last error-free before that rewiring, and so was the lane with t
 the clock and digital blocks behavioural. Neither has been run since; the lane itself runs every block on
 transistors.
 
+## Logic
+
+Figures in this section come from `tests/logic/run.py` and `tests/logic/train.py` on the model case
+`tests/cases/model_tt.json`. That case was still the rough one typed from the README's typical figures, not one
+built from block runs, so the loop settings below are tuned on it alone.
+
+**The locked code wandered over 6 to 7 codes.** With two fresh beats a window and no threshold, the locked code
+spread over 54 to 61 at tt. The sign-sign S-curve of this case is flat over about six codes around its zero when
+the error level sits just below the inner edge of the eye, because then `e` is 1 on nearly every d0 = 1 sample and
+the votes carry no timing. The level walks 3 to 4 codes as a sign-sign loop with a five-beat latency, and that
+moves the flat region under the phase loop. We made two changes. Once the loop tracks, the level steps at most once
+in 8 beats on the sum of their votes, and a window must sum to more than a dead zone of 2 to move the PI. The
+spread over 2048 beats after lock is now 2 codes at seven of the eight start phases and 3 codes at one
+(six beats one code out).
+
+**A vote bias did not pull the lock point in.** On this case a bias of +1 made the spread worse (9 to 10 codes
+without the dead zone, 3 to 5 with it), and +2 outweighs the votes of a two-beat window, so the loop drifts
+through the eye. The bias stays 0 by default until the case from block runs shows the postcursor's shift
+(DR-14).
+
+**Acquisition passed on a slow drift.** With the dead zone on all the time, a window of 16 decisions can hold
+few moves while the code creeps through a weak part of the S-curve, so acquire and track both passed near code 0
+and the code then moved 5 codes after `locked` (start phase 44). The dead zone now applies from the track state
+on, and the track test also requires a spread of at most 2 codes.
+
+**The level search passed on a ramping swing.** With the PI held at code 0, near the crossing for start phase 0,
+the d0 = 1 samples fall in two groups (after a transition, and in a run) and the level can rest in the gap
+between them while both grow. The ramp case (DR-12) therefore runs with the eye centre near code 0 (a data delay
+of 9 codes), where it fails the pass test as intended. A level search at the edge of the eye can pass with a
+level that the tracking loop then moves by several codes.
+
+**A swing of five times passed after a retry.** A swing above the error DAC's range fails the level search at
+the eye centre, but the retry moves the PI 16 codes to the edge of the eye, where the samples are small enough,
+and the lane locked. The DR-4 case now puts +300 mV of offset on the error slicer, which puts the level above
+full scale at every phase.
+
+**A retry can land 15 or 17 codes on.** A proportional step decided in the cycle that the state failed is still
+added to the PI's target when the 16-code jump is, so the walk ends one code off the 16. This is harmless and the
+forced-failure test allows it.
+
+**Register writes right after reset were lost.** The first override written in the cycle after `rst_n` rose did
+not take, because the synchroniser keeps the registers in reset for two more edges. This is the intended
+release, so the harness now waits three cycles, and the rule is in the interfaces document.
+
 ## Review table
 
 One row for each finding of the plan's review, with the run that shows it fixed. Runs are `signoff sim
