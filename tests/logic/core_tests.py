@@ -414,3 +414,21 @@ async def walk_128_codes(dut):
     assert all(r.locked and r.sync for r in records), "lock or sync lost during the walk"
     assert records[-1].err_count == 0, f"{records[-1].err_count} checker errors"
     no_wire_faults(loop)
+
+
+@cocotb.test()
+async def lock_falls_with_sync(dut):
+    """locked falls within a few beats when the checker loses sync, and comes back once the data does."""
+    lane = model(seed=11)
+    loop = Loop(dut, lane)
+    await loop.reset()
+    await lock(loop)
+    await loop.run(200)
+    lane.offsets = [1.0, 1.0, 0.0]
+    record = await loop.run(20, until=lambda r: not r.locked)
+    assert not record.locked, "locked held while every decision was 1"
+    assert record.state == "sync"
+    lane.offsets = [0.0, 0.0, 0.0]
+    record = await loop.run(200, until=lambda r: r.locked)
+    assert record.locked, f"no lock again: state {record.state}, failed {record.failed_state}"
+    no_wire_faults(loop)
