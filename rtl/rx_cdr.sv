@@ -1,7 +1,8 @@
 // Baud-rate Mueller-Muller CDR. Each d0 = 1 sample votes z = (2e - 1)(d1[i] - d1[i-1]); z > 0 means we sample
 // late and the code goes down. After every PI update the votes still in the pipeline (taken at the old code) are
 // skipped, a few fresh beats are summed with a signed bias, and the sum's sign gives one proportional step of one
-// code. A small integral path adds an occasional extra step. The PI is driven through a walker that moves one
+// code (while tracking, only a sum beyond a small dead zone moves). A small integral path adds an occasional
+// extra step. The PI is driven through a walker that moves one
 // code a clk250 cycle and flips a polarity only in an update of its own, at that side's zero weight.
 module rx_cdr (
     input  logic        clk250,
@@ -23,8 +24,6 @@ module rx_cdr (
     output logic        pi_pol_q,
     output logic [5:0]  code,
     output logic        walking,
-    output logic        update,
-    output logic        decided,
     output logic        window_done,
     output logic [6:0]  window_net,
     output logic [6:0]  window_spread,
@@ -56,6 +55,7 @@ module rx_cdr (
     logic signed [9:0] zone;
     logic              last_fresh;
     logic signed [2:0] step;
+    logic              decided;
 
     assign last_fresh = run && skip == 0 && fresh == fresh_beats - 2'd1;
     assign total      = 10'(sum) + 10'(beat_vote) + 10'($signed(bias));
@@ -109,7 +109,6 @@ module rx_cdr (
     endfunction
 
     assign walking = moving || step != 0;
-    assign update  = moving;
 
     always_ff @(posedge clk250 or negedge rst_n) begin
         if (!rst_n) begin

@@ -76,14 +76,12 @@ module rx_core #(
 
     // block outputs
     logic       cal_start, cal_done, cal_pass_d0, cal_pass_d1;
-    logic       level_adapt, level_load_seed, level_window_done, level_window_pass, level_at_end;
-    logic       cdr_run, cdr_integral, jump, walking, pi_update, cdr_decided;
+    logic       level_adapt, level_load_seed, level_window_pass, level_at_end;
+    logic       cdr_run, cdr_integral, jump, walking;
     logic       cdr_window_done;
     logic [6:0] cdr_window_net, cdr_window_spread;
     logic [5:0] pi_code, integral;
     logic       prbs_sync, seq_clear_count;
-    logic [7:0] pattern;
-    logic [3:0] beat_errors;
 
     rx_regs #(
         .LEVEL_SEED (LEVEL_SEED),
@@ -173,7 +171,6 @@ module rx_core #(
         .override_code_d1 (trim_d1_set),
         .trim_d0          (trim_d0),
         .trim_d1          (trim_d1),
-        .busy             (),
         .done             (cal_done),
         .pass_d0          (cal_pass_d0),
         .pass_d1          (cal_pass_d1)
@@ -191,7 +188,6 @@ module rx_core #(
         .d0            (d0),
         .e             (e),
         .lev_e         (lev_e),
-        .window_done   (level_window_done),
         .window_pass   (level_window_pass),
         .at_end        (level_at_end)
     );
@@ -216,8 +212,6 @@ module rx_core #(
         .pi_pol_q      (pi_pol_q),
         .code          (pi_code),
         .walking       (walking),
-        .update        (pi_update),
-        .decided       (cdr_decided),
         .window_done   (cdr_window_done),
         .window_net    (cdr_window_net),
         .window_spread (cdr_window_spread),
@@ -230,9 +224,7 @@ module rx_core #(
         .received    (beat),
         .loopback    (loopback),
         .clear_count (seq_clear_count || reg_clear_count),
-        .pattern     (pattern),
         .prbs_sync   (prbs_sync),
-        .beat_errors (beat_errors),
         .err_count   (err_count)
     );
 

@@ -15,7 +15,6 @@ module rx_level (
     input  logic [3:0] d0,
     input  logic [3:0] e,
     output logic [6:0] lev_e,
-    output logic       window_done,
     output logic       window_pass,
     output logic       at_end
 );
@@ -55,10 +54,8 @@ module rx_level (
             window_start <= 7'd64;
             beat         <= '0;
             touched_end  <= 1'b0;
-            window_done  <= 1'b0;
             window_pass  <= 1'b0;
         end else begin
-            window_done <= 1'b0;
             window_pass <= 1'b0;
 
             if (override_en)
@@ -87,7 +84,6 @@ module rx_level (
                 beat         <= '0;
                 window_start <= lev_e;
                 touched_end  <= at_end;
-                window_done  <= 1'b1;
                 window_pass  <= drift <= MAX_DRIFT && !touched_end && !at_end;
             end else begin
                 beat        <= beat + 6'd1;

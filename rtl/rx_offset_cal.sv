@@ -16,7 +16,6 @@ module rx_offset_cal #(
     input  logic [6:0] override_code_d1,
     output logic [6:0] trim_d0,
     output logic [6:0] trim_d1,
-    output logic       busy,
     output logic       done,
     output logic       pass_d0,
     output logic       pass_d1
@@ -86,8 +85,6 @@ module rx_offset_cal #(
             end
         endcase
     end
-
-    assign busy = phase != IDLE;
 
     always_ff @(posedge clk250 or negedge rst_n) begin
         if (!rst_n) begin

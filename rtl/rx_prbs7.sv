@@ -8,9 +8,7 @@ module rx_prbs7 (
     input  logic [7:0]  received,
     input  logic        loopback,
     input  logic        clear_count,
-    output logic [7:0]  pattern,
     output logic        prbs_sync,
-    output logic [3:0]  beat_errors,
     output logic [15:0] err_count
 );
 
@@ -44,6 +42,7 @@ module rx_prbs7 (
 
     // generator
     logic [6:0] pattern_history;
+    logic [7:0] pattern;
 
     always_ff @(posedge clk250 or negedge rst_n) begin
         if (!rst_n) begin
@@ -60,6 +59,7 @@ module rx_prbs7 (
     logic [6:0]  reference;
     logic [7:0]  expected;
     logic [7:0]  mismatch;
+    logic [3:0]  beat_errors;
     logic [4:0]  good_beats;
     logic [3:0]  block_beats;
     logic [2:0]  bad_beats;
