@@ -1,7 +1,8 @@
 // Baud-rate Mueller-Muller CDR. Each d0 = 1 sample votes z = (2e - 1)(d1[i] - d1[i-1]); z > 0 means we sample
 // late and the code goes down. After every PI update the votes still in the pipeline (taken at the old code) are
 // skipped, a few fresh beats are summed with a signed bias, and the sum's sign gives one proportional step of one
-// code (while tracking, only a sum beyond a small dead zone moves). A small integral path adds an occasional
+// code (while tracking, only a sum beyond a small dead zone moves). The bias is in quarter votes: its fraction is
+// carried from window to window, so the mean bias can sit between whole votes. A small integral path adds an occasional
 // extra step. The PI is driven through a walker that moves one
 // code a clk250 cycle and flips a polarity only in an update of its own, at that side's zero weight.
 module rx_cdr (
@@ -57,8 +58,14 @@ module rx_cdr (
     logic signed [2:0] step;
     logic              decided;
 
+    // bias: whole votes for this window, the remaining quarters carried to the next
+    logic signed [9:0] bias_sum, bias_whole;
+    logic [1:0]        bias_quarters;
+
+    assign bias_sum   = 10'($signed(bias)) + 10'($signed({1'b0, bias_quarters}));
+    assign bias_whole = bias_sum >>> 2;
     assign last_fresh = run && skip == 0 && fresh == fresh_beats - 2'd1;
-    assign total      = 10'(sum) + 10'(beat_vote) + 10'($signed(bias));
+    assign total      = 10'(sum) + 10'(beat_vote) + bias_whole;
 
     // integral path
     logic signed [5:0]            integral_next;
@@ -143,6 +150,7 @@ module rx_cdr (
             integral <= '0;
             drift    <= '0;
             decided  <= 1'b0;
+            bias_quarters <= '0;
         end else begin
             d1_last <= d1[3];
             step    <= '0;
@@ -162,6 +170,7 @@ module rx_cdr (
                 sum     <= '0;
                 decided <= 1'b1;
                 step    <= 3'(direction) + 3'(extra);
+                bias_quarters <= bias_sum[1:0];
                 if (integral_en) begin
                     integral <= integral_next;
                     drift    <= drift_sum - ((DRIFT_BITS + 1)'(extra) <<< (DRIFT_BITS - 1));
