@@ -132,10 +132,15 @@ in 8 beats on the sum of their votes, and a window must sum to more than a dead 
 spread over 2048 beats after lock is now 2 codes at seven of the eight start phases and 3 codes at one
 (six beats one code out).
 
-**A vote bias did not pull the lock point in.** On this case a bias of +1 made the spread worse (9 to 10 codes
-without the dead zone, 3 to 5 with it), and +2 outweighs the votes of a two-beat window, so the loop drifts
-through the eye. The bias stays 0 by default until the case from block runs shows the postcursor's shift
-(DR-14).
+**A whole-vote bias was too coarse.** On this case a bias of +1 moved the lock point about one code earlier but
+made the spread worse (9 to 10 codes without the dead zone, 3 to 5 with it), and +2 outweighs the votes of a
+two-beat window, so the loop drifts through the eye. The bias register now counts quarter votes and carries the
+fraction from window to window. On a case with slower front-end poles (made from the rough one for this tuning
+and not committed), 0.5, 1 and 1.5 votes move the most frequent code from 58 to about 57.5, 57 and 56.5, with
+spreads of 3, 3 to 4 and 6 to 10 codes. Note that the bias can only move the lock point along the slope of the
+S-curve, about two codes here, because a window's mean vote saturates near one vote a beat. A zero 3.5 to 6
+codes late (DR-14) would be beyond it on S-curves this steep. The default stays 0 until the case from block runs
+shows the postcursor's shift.
 
 **Acquisition passed on a slow drift.** With the dead zone on all the time, a window of 16 decisions can hold
 few moves while the code creeps through a weak part of the S-curve, so acquire and track both passed near code 0
