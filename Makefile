@@ -52,7 +52,7 @@ RTL = $(addprefix rtl/,rx_reset_sync.sv rx_word.sv rx_prbs7.sv rx_offset_cal.sv 
 rtl-check:
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o build/rtl/rx_core.vvp $(RTL)
-	yosys -q -l build/rtl/synth.log -p "read_slang $(RTL) --top rx_core; synth -top rx_core; \
+	yosys -q -l build/rtl/synth.log -p "read_slang -D SYNTHESIS $(RTL) --top rx_core; synth -top rx_core; \
 	  select -assert-none t:\$$dlatch* t:\$$_DLATCH*; check -assert; stat"
 	@echo "rtl-check: rx_core synthesises with no latch"
 

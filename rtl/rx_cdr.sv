@@ -139,6 +139,24 @@ module rx_cdr (
         end
     end
 
+`ifndef SYNTHESIS
+    // one PI wire a cycle (DR-6)
+    logic [17:0] wires_before;
+    logic        wires_known;
+
+    always_ff @(posedge clk250 or negedge rst_n) begin
+        if (!rst_n)
+            wires_known <= 1'b0;
+        else begin
+            wires_known  <= 1'b1;
+            wires_before <= {pi_th, pi_pol_i, pi_pol_q};
+            if (wires_known)
+                assert ($countones(wires_before ^ {pi_th, pi_pol_i, pi_pol_q}) <= 1)
+                    else $error("rx_cdr: more than one PI control wire changed in one cycle");
+        end
+    end
+`endif
+
     // loop
     always_ff @(posedge clk250 or negedge rst_n) begin
         if (!rst_n) begin
