@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 LANE_RUN = build/signoff/rx.sim.lane/spec/lane/$(CORNER)
 
-.PHONY: lane test unit signoff pending pd clean case bathtub model-report rtl-check logic
+.PHONY: lane test unit signoff pending pd clean case bathtub model-report rtl-check logic training-trace
 
 # The lane at one corner (tt unless CORNER is given), its figures and its eye
 lane:
@@ -59,6 +59,13 @@ rtl-check:
 # The logic's cocotb tests against the typical model case
 logic:
 	$(PYTHON) tests/logic/run.py
+
+# One training run from start phase 24 on the typical model case, and its plot
+training-trace:
+	mkdir -p build/logic
+	$(PYTHON) tests/logic/train.py --params $(MODEL_CASE) --start 24 --trace build/logic/trace_tt.csv
+	$(PYTHON) tests/logic/plot_trace.py build/logic/trace_tt.csv doc/plots/training_tt.png \
+	  "Training from reset: train.py --start 24, model case tt, RTL in Icarus"
 
 clean:
 	rm -rf build

@@ -7,8 +7,6 @@ import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
-import sim
-
 ROOT = Path(__file__).resolve().parents[2]
 
 
@@ -31,6 +29,8 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
     latency_file = work / "latency.txt"
     latency_file.unlink(missing_ok=True)
+    import sim  # cocotb only when a simulation runs
+
     runner = sim.build(work)
     results = sim.run(runner, work, "core_tests", testcase=options.test,
                       environment={"RX_PARAMS": str(Path(options.params).resolve()),

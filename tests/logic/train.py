@@ -8,8 +8,6 @@ import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
-import sim
-
 ROOT = Path(__file__).resolve().parents[2]
 ORDER = ["lock_time_us", "pi_code", "trim_d0", "trim_d1", "lev_e", "code_min", "code_max", "code_pp",
          "checker_errors", "bits_checked", "sj_errors", "sj_bits", "sj_code_pp"]
@@ -52,6 +50,8 @@ def main():
                    "RX_SJ": "1" if options.sj else "0", "RX_RESULT": str(result_file)}
     if options.trace:
         environment["RX_TRACE"] = str(Path(options.trace).resolve())
+
+    import sim  # cocotb only when a simulation runs
 
     runner = sim.build(work)
     results = sim.run(runner, work, "training", environment=environment)
