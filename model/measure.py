@@ -1,9 +1,9 @@
 """Block measurements of one corner for the model, run by signoff as a command bench.
 
-Four short ngspice runs at the corner signoff gives, in parallel: the chain's PRBS transient (front-end pulse
+Short ngspice runs at the corner signoff gives, three at a time: the chain's PRBS transient (front-end pulse
 response at the S2D output, delay to the slicer-input crossing), its small-signal run (each LA stage's gain and
 pole, noise at the slicer input), one LA stage's DC transfer (its limit), and the 64 PI codes with the lane's
-clock load. The parameters go to params.json in $SIGNOFF_DIR, and the figures to stdout as "name = value"."""
+clock load in three parts. The parameters go to params.json in $SIGNOFF_DIR, and the figures to stdout as "name = value"."""
 
 import argparse
 import os
@@ -25,8 +25,9 @@ CELLS = ["rx_bias", "rx_tia", "rx_s2d", "rx_la_stage", "rx_dcoc", "rx_slicer",
          "rx_clkbuf", "rx_pi", "rx_c2c", "rx_div2", "rx_des4"]
 DT = 2e-12
 PRE_TAPS, POST_TAPS = 1, 11
-CHAIN_BITS = 150
-PI_START, PI_SLOT, PI_SETTLE = 10e-9, 2.5e-9, 1.3e-9
+CHAIN_BITS = 100
+PI_START, PI_SLOT, PI_SETTLE = 5e-9, 2.0e-9, 0.8e-9
+PI_PARTS = [list(range(0, 22)), list(range(22, 44)), list(range(44, 64)) + [0]]
 PI_TCK0 = -0.4e-9
 WORKERS = 3
 REPEAT_LIMIT = 3e-12
@@ -90,7 +91,7 @@ def deck_chain_tran(header, netlist, bits):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=7",
-        f"tran 1p {stop:.6g} 0 5p",
+        f"tran 2p {stop:.6g} 0 5p",
         "wrdata chain.dat v(s2d_p) v(s2d_n) v(vsp) v(vsn)",
         ".endc",
         ".end",
@@ -207,11 +208,11 @@ def pi_sources(codes, edge=50e-12):
     return "\n".join(lines)
 
 
-def deck_pi(header, netlist, codes):
+def deck_pi(header, netlist, codes, name):
     th = " ".join(f"th{j}" for j in range(15, -1, -1))
     stop = PI_START + len(codes) * PI_SLOT
     return "\n".join([
-        "* model: the sampling clocks over 64 PI codes with the lane's clock load",
+        f"* model: the sampling clocks at PI codes {codes[0]} to {codes[-1]} with the lane's clock load",
         includes(header, netlist),
         "Vdd vdd 0 {vdd}",
         "Xbias vdd 0 iref nb_tia nb_s2d nb_la nb_dcoc nb_clk nb_pi rx_bias",
@@ -246,8 +247,9 @@ def deck_pi(header, netlist, codes):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=7",
-        f"tran 2p {stop:.6g} 0 4p",
-        "wrdata pi.dat v(clk_i) v(clk_ib)",
+        # Edges are 30 to 60 ps, so a 10 ps ceiling on the step keeps every crossing resolved.
+        f"tran 5p {stop:.6g} 0 10p",
+        f"wrdata {name}.dat v(clk_i) v(clk_ib)",
         ".endc",
         ".end",
     ])
@@ -335,17 +337,15 @@ def fit_pulse(time, signal, bits):
     return -PRE_TAPS * UI, pulse, float(np.mean(offset)), float(np.sqrt(np.mean(np.square(residual))))
 
 
-def pi_table(time, clk_i, clk_ib, vdd, codes):
-    """Delay of clk_i and clk_ib after the ck0 edge for each slot's code, unwrapped along the walk.
-
-    Returns (clk_i delays of codes 0..63, clk_ib delays, turn, repeat): turn is the whole periods moved by the
-    walk back to code 0 (one for a working PI), and repeat what is left over."""
+def clock_delays(time, clk_i, clk_ib, vdd, codes):
+    """For each slot's code: the clk_i edge's delay after its ck0 edge, folded into one period, and the
+    clk_ib edge's delay after that clk_i edge."""
     rise_i = crossings(time, clk_i, vdd / 2)
     rise_i = rise_i[np.interp(rise_i + 1e-12, time, clk_i) > vdd / 2]
     rise_ib = crossings(time, clk_ib, vdd / 2)
     rise_ib = rise_ib[np.interp(rise_ib + 1e-12, time, clk_ib) > vdd / 2]
     ck0_edge = PI_TCK0 + 31.25e-12
-    delay_i, skew = [], []
+    delays, skews = [], []
     for slot, code in enumerate(codes):
         start = PI_START + slot * PI_SLOT + PI_SETTLE
         edge_i = rise_i[(rise_i > start) & (rise_i < start + PERIOD)]
@@ -354,19 +354,30 @@ def pi_table(time, clk_i, clk_ib, vdd, codes):
         edge_ib = rise_ib[(rise_ib > edge_i[0]) & (rise_ib < edge_i[0] + PERIOD)]
         if not len(edge_ib):
             raise MeasureError(f"no clk_ib edge after clk_i for code {code} in slot {slot}")
-        delay_i.append((edge_i[0] - ck0_edge) % PERIOD)
-        skew.append(edge_ib[0] - edge_i[0])
-    steps = (np.diff(delay_i) + PERIOD / 2) % PERIOD - PERIOD / 2
-    unwrapped = delay_i[0] + np.concatenate([[0.0], np.cumsum(steps)])
+        delays.append(float((edge_i[0] - ck0_edge) % PERIOD))
+        skews.append(float(edge_ib[0] - edge_i[0]))
+    return delays, skews
+
+
+def pi_table(delays, skews, codes):
+    """Tables of clk_i and clk_ib delays after ck0 for codes 0..63, unwrapped along a walk of consecutive codes
+    that ends where it began: each step is folded into half a period either way and summed.
+
+    Returns (clk_i table, clk_ib table, turn, repeat): turn is the whole periods that the walk moved (one for a
+    working PI, minus one for one that runs backwards), repeat what is left over."""
+    if len(delays) != len(codes) or codes[0] != codes[-1] or sorted(codes[:-1]) != list(range(CODES)):
+        raise MeasureError("the PI walk must visit every code once and end at its first")
+    steps = (np.diff(delays) + PERIOD / 2) % PERIOD - PERIOD / 2
+    unwrapped = delays[0] + np.concatenate([[0.0], np.cumsum(steps)])
     turn = round(float(unwrapped[-1] - unwrapped[0]) / PERIOD) * PERIOD
     repeat = float(unwrapped[-1] - unwrapped[0] - turn)
-    if codes[0] != codes[-1] or abs(repeat) > REPEAT_LIMIT:
+    if abs(repeat) > REPEAT_LIMIT:
         raise MeasureError(f"code {codes[0]} came back {repeat * 1e12:.2f} ps away after the walk")
     table_i = np.zeros(CODES)
     table_ib = np.zeros(CODES)
     for slot, code in enumerate(codes[:-1]):
         table_i[code] = unwrapped[slot]
-        table_ib[code] = unwrapped[slot] + skew[slot]
+        table_ib[code] = unwrapped[slot] + skews[slot]
     return table_i, table_ib, turn, repeat
 
 
@@ -410,9 +421,8 @@ def fit_knee(params, time, slicer, bits, low=1.5, high=16.0, steps=20):
 
 def measure(header, netlist, folder, corner, vdd, temp):
     bits = prbs7(CHAIN_BITS)
-    codes = list(range(CODES)) + [0]
-    jobs = {
-        "pi": deck_pi(header, netlist, codes),
+    jobs = {f"pi{index}": deck_pi(header, netlist, codes, f"pi{index}") for index, codes in enumerate(PI_PARTS)}
+    jobs |= {
         "chain_tran": deck_chain_tran(header, netlist, bits),
         "chain_ac": deck_chain_ac(header, netlist),
         "la": deck_la(header, netlist),
@@ -436,8 +446,13 @@ def measure(header, netlist, folder, corner, vdd, temp):
     delay = crossing_delay(time[window], slicer[window], bits, T_START)
     chain_width, _ = eye_width(crossings(time[window], slicer[window]), origin=T_START)
 
-    clocks = read_table(Path(folder) / "pi.dat", ["v(clk_i)", "v(clk_ib)"])
-    table_i, table_ib, turn, repeat = pi_table(clocks["time"], clocks["v(clk_i)"], clocks["v(clk_ib)"], vdd, codes)
+    delays, skews = [], []
+    for index, codes in enumerate(PI_PARTS):
+        clocks = read_table(Path(folder) / f"pi{index}.dat", ["v(clk_i)", "v(clk_ib)"])
+        part_delays, part_skews = clock_delays(clocks["time"], clocks["v(clk_i)"], clocks["v(clk_ib)"], vdd, codes)
+        delays += part_delays
+        skews += part_skews
+    table_i, table_ib, turn, repeat = pi_table(delays, skews, sum(PI_PARTS, []))
 
     params = {
         "corner": corner, "vdd_v": vdd, "temp_c": temp,

@@ -325,3 +325,97 @@ def test_eye_width_is_the_lane_benchs():
     cross = np.sort(rng.uniform(0, 60e-9, 200))
     cross = np.round(cross / UI) * UI + rng.normal(0, 20e-12, 200) + 130e-12
     assert eye_width(cross, origin=T_START) == pytest.approx(lane.eye_width(cross, origin=T_START))
+
+
+# block measurements
+
+def test_pi_table_unwraps_a_walk_across_the_period():
+    from model.measure import pi_table
+    codes = list(range(64)) + [0]
+    true = 700e-12 + np.arange(65) * 15.625e-12
+    delays = list(true % PERIOD)
+    table_i, table_ib, turn, repeat = pi_table(delays, [505e-12] * 65, codes)
+    assert turn == pytest.approx(PERIOD)
+    assert np.allclose(table_i, true[:64], atol=1e-16)
+    assert np.max(np.abs(np.diff(table_i))) < 20e-12
+    assert np.allclose(table_ib - table_i, 505e-12)
+
+
+def test_pi_table_of_a_backwards_pi():
+    from model.measure import pi_table
+    codes = list(range(64)) + [0]
+    delays = list((300e-12 - np.arange(65) * 15.625e-12) % PERIOD)
+    table_i, _, turn, _ = pi_table(delays, [500e-12] * 65, codes)
+    assert turn == pytest.approx(-PERIOD)
+    assert np.all(np.diff(table_i) < 0)
+
+
+def test_pi_table_refuses_a_bad_walk():
+    from model.measure import MeasureError, pi_table
+    codes = list(range(64)) + [0]
+    delays = list((np.arange(65) * 15.625e-12) % PERIOD)
+    delays[-1] += 10e-12
+    with pytest.raises(MeasureError):
+        pi_table(delays, [500e-12] * 65, codes)
+    with pytest.raises(MeasureError):
+        pi_table(delays[:-1], [500e-12] * 64, codes[:-1])
+
+
+def test_clock_delays_of_known_edges():
+    from model import measure
+    vdd = 1.8
+    time = np.arange(0, measure.PI_START + 4 * measure.PI_SLOT, 1e-12)
+    ck0 = measure.PI_TCK0 + 31.25e-12
+    delays = [100e-12, 990e-12, 5e-12]
+    slot = np.clip(((time - measure.PI_START) // measure.PI_SLOT).astype(int), 0, 2)
+    shift = np.array(delays)[slot]
+    clk_i = np.where(((time - ck0 - shift) % PERIOD) < PERIOD / 2, vdd, 0.0)
+    shift_ib = np.array(delays)[np.clip(((time - 510e-12 - measure.PI_START) // measure.PI_SLOT).astype(int), 0, 2)]
+    clk_ib = np.where(((time - ck0 - shift_ib - 510e-12) % PERIOD) < PERIOD / 2, vdd, 0.0)
+    found, skews = measure.clock_delays(time, clk_i, clk_ib, vdd, [0, 1, 2])
+    assert found == pytest.approx(delays, abs=1.5e-12)
+    assert skews == pytest.approx([510e-12] * 3, abs=1.5e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.clock_delays(time, np.zeros_like(time), clk_ib, vdd, [0, 1, 2])
+
+
+def test_fit_pulse_recovers_a_known_pulse():
+    from model import measure
+    from model.prbs import amplitudes
+    bits = prbs7(100)
+    per_ui = int(round(UI / measure.DT))
+    tau = np.arange(-per_ui, 11 * per_ui) * measure.DT
+    pulse = 0.06 * np.exp(-((tau - 400e-12) / 250e-12) ** 2)
+    amplitude = amplitudes(bits)
+    time = np.arange(T_START - 2e-9, T_START + 101 * UI, measure.DT)
+    signal = np.full(time.size, 0.002)
+    for k, a in enumerate(amplitude):
+        signal += a * np.interp(time - T_START - k * UI, tau, pulse, left=0.0, right=0.0)
+    start, fitted, offset, residual = measure.fit_pulse(time, signal, bits)
+    assert start == pytest.approx(-UI)
+    assert np.allclose(fitted, pulse, atol=2e-5)
+    assert offset == pytest.approx(0.002, abs=1e-5)
+    assert residual < 1e-5
+
+
+def test_echoed_figures_must_all_be_there():
+    from model.measure import MeasureError, echoed
+    report = "la_gain1 = 1.05\nnoise = 2e-3\nother line\n"
+    assert echoed(report, ["la_gain1", "noise"], "test") == {"la_gain1": 1.05, "noise": 2e-3}
+    with pytest.raises(MeasureError):
+        echoed(report, ["la_gain1", "zt_ohm"], "test")
+    with pytest.raises(MeasureError):
+        echoed("la_gain1 =\n", ["la_gain1"], "test")
+
+
+def test_read_table_refuses_missing_and_garbled(tmp_path):
+    from model.measure import MeasureError, read_table
+    with pytest.raises(MeasureError):
+        read_table(tmp_path / "none.dat", ["v(a)"])
+    path = tmp_path / "bad.dat"
+    path.write_text("time v(a)\n0 1\n1e-12 nan\n")
+    with pytest.raises(MeasureError):
+        read_table(path, ["v(a)"])
+    path.write_text("time v(b)\n0 1\n1e-12 2\n")
+    with pytest.raises(MeasureError):
+        read_table(path, ["v(a)"])
