@@ -18,6 +18,16 @@ def count(results):
     return len(cases), len(failed), [case.get("name") for case in failed]
 
 
+def declared(module):
+    """Names of the cocotb tests that a test module declares."""
+    names = []
+    lines = Path(module).read_text().splitlines()
+    for before, line in zip(lines, lines[1:]):
+        if before.strip().startswith("@cocotb.test") and line.startswith("async def "):
+            names.append(line[len("async def "):].split("(")[0])
+    return names
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--params", default=str(ROOT / "tests" / "cases" / "model_tt.json"))
@@ -37,14 +47,23 @@ def main():
                                    "RX_LATENCY_FILE": str(latency_file)})
     try:
         tests, failures, names = count(results)
+        ran = [case.get("name") for case in ElementTree.parse(results).iter("testcase")]
     except (OSError, ElementTree.ParseError) as error:
         print(f"logic bench: no readable results ({error})", file=sys.stderr)
         return 1
     if tests == 0:
         print("logic bench: no test ran", file=sys.stderr)
         return 1
+
+    # a test that never reported (the simulator stopped early) counts as failed
+    expected = options.test or declared(Path(__file__).parent / "core_tests.py")
+    missing = [name for name in expected if name not in ran]
+    tests += len(missing)
+    failures += len(missing)
     for name in names:
         print(f"failed: {name}")
+    for name in missing:
+        print(f"failed: {name} (no result)")
     if latency_file.exists():
         print(f"loop_latency_beats = {int(latency_file.read_text())}")
     print(f"failures = {failures}")

@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from plot_trace import read  # noqa: E402
-from run import count  # noqa: E402
+from run import count, declared  # noqa: E402
 from train import lines, passed  # noqa: E402
 
 RESULTS = """<testsuites><testsuite name="all">
@@ -72,3 +72,10 @@ def test_empty_or_garbled_trace_fails(tmp_path):
         read(write(tmp_path, "g.csv", TRACE.replace("locked,21", "lost,21")))
     with pytest.raises((KeyError, ValueError)):
         read(write(tmp_path, "h.csv", TRACE.replace("pi_code", "code")))
+
+
+def test_declared_finds_each_cocotb_test(tmp_path):
+    module = write(tmp_path, "m.py", "import cocotb\n\n@cocotb.test()\nasync def first(dut):\n    pass\n\n"
+                                      "async def helper(dut):\n    pass\n\n@cocotb.test()\nasync def second(dut):\n"
+                                      "    pass\n")
+    assert declared(module) == ["first", "second"]
