@@ -43,8 +43,8 @@ module rx_level (
     assign slow_total = slow_sum + 7'(above) - 7'(below);
     assign up         = slow ? slow_beat == SLOW_BEATS - 1 && slow_total > 0 : above > below;
     assign down       = slow ? slow_beat == SLOW_BEATS - 1 && slow_total < 0 : below > above;
-    assign at_end = lev_e == 7'd0 || lev_e == 7'd127;
-    assign drift  = (lev_e > window_start) ? lev_e - window_start : window_start - lev_e;
+    assign at_end     = lev_e == 7'd0 || lev_e == 7'd127;
+    assign drift      = (lev_e > window_start) ? lev_e - window_start : window_start - lev_e;
 
     always_ff @(posedge clk250 or negedge rst_n) begin
         if (!rst_n) begin
