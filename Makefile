@@ -65,7 +65,7 @@ training-trace:
 	mkdir -p build/logic
 	$(PYTHON) tests/logic/train.py --params $(MODEL_CASE) --start 24 --trace build/logic/trace_tt.csv
 	$(PYTHON) tests/logic/plot_trace.py build/logic/trace_tt.csv doc/plots/training_tt.png \
-	  "Training from reset: train.py --start 24, model case tt, RTL in Icarus"
+	  "Training from reset: train.py --start 24 at tt, RTL in Icarus" --case $(MODEL_CASE)
 
 clean:
 	rm -rf build

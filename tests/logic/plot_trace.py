@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import json
 import sys
 
 STATES = ["start", "cal", "level", "acquire", "track", "sync", "locked", "stopped"]
@@ -27,8 +28,14 @@ def main():
     parser.add_argument("trace")
     parser.add_argument("png")
     parser.add_argument("title")
+    parser.add_argument("--case", help="model case whose 'generated' line goes under the title")
     options = parser.parse_args()
     columns = read(options.trace)
+    title = options.title
+    if options.case:
+        with open(options.case) as handle:
+            generated = json.load(handle)["generated"]
+        title += "\nmodel case: " + (generated if len(generated) <= 90 else generated[:87] + "...")
 
     import matplotlib
     matplotlib.use("Agg")
@@ -48,7 +55,7 @@ def main():
     bottom.set_yticks(range(len(STATES)))
     bottom.set_yticklabels(STATES, fontsize=8)
     bottom.set_xlabel("time from reset release (us)")
-    top.set_title(options.title, fontsize=9)
+    top.set_title(title, fontsize=8)
     for axis in (top, middle, bottom):
         axis.grid(alpha=0.3)
     figure.tight_layout()
