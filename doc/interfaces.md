@@ -146,9 +146,10 @@ on the rising edge of `clk250`.
 The logic therefore ignores register writes for the first two rising edges after `rst_n` rises.
 
 In one beat the bits come in the order d0[0], d1[0], d0[1] … d1[3], and the PRBS7 checker and `word` take them
-in that order. A control that changes on edge n is first seen by the decisions that reach the logic's input
-register on edge n + 4, so the three beats that arrive in between were sampled before the change. The offset
-calibration and the CDR skip those beats. From a slicer edge to the PI move that it causes takes 5 beats (`L`,
+in that order. A control that changes on edge n applies from beat n, whose decisions reach the logic's input
+register on edge n + 3 (two beats in the DES4, one to the capture edge) and are counted on edge n + 4. The
+beats counted on edges n + 1 to n + 3 were therefore sampled before the change, and the offset calibration and
+the CDR skip them. From a slicer edge to the PI move that it causes takes 5 beats (`L`,
 measured by the `loop_latency` test), and the proportional path updates at most once every 6 beats with two
 fresh beats a window.
 
