@@ -1,8 +1,4 @@
-"""Beat-by-beat lane: the slicer decisions that the logic sees, one clk250 cycle a call.
-
-Each call samples four clk_i edges (d0 and e) and four clk_ib edges (d1) at the PI phase the logic asks for, and
-returns the decisions of the beat taken des_latency_beats calls earlier. The PI phase is carried unwrapped: a
-code step adds the measured step between the two codes, so a beat lasts 4 ns plus the phase moved in it."""
+"""Beat-by-beat lane: the slicer decisions that the logic sees, one clk250 cycle a call."""
 
 import math
 
@@ -16,6 +12,10 @@ BEAT_EDGES = 4
 
 
 class LaneModel:
+    """Each call samples four clk_i edges (d0 and e) and four clk_ib edges (d1) at the code the logic drives,
+    and returns the decisions of the beat taken des_latency_beats calls earlier. The PI phase is carried
+    unwrapped, so a beat lasts 4 ns plus the phase moved in it."""
+
     def __init__(self, params, seed=1, data_delay_s=0.0, noise=True, rj_rms_s=6e-12,
                  offsets_v=(0.0, 0.0, 0.0), swing_scale=1.0, sj=None):
         self.params = params

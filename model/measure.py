@@ -1,9 +1,4 @@
-"""Block measurements of one corner for the model, run by signoff as a command bench.
-
-Short ngspice runs at the corner signoff gives, three at a time: the chain's PRBS transient (front-end pulse
-response at the S2D output, delay to the slicer-input crossing), its small-signal run (each LA stage's gain and
-pole, noise at the slicer input), one LA stage's DC transfer (its limit), and the 64 PI codes with the lane's
-clock load in three parts. The parameters go to params.json in $SIGNOFF_DIR, and the figures to stdout as "name = value"."""
+"""Block measurements of one corner for the model, run by signoff as a command bench."""
 
 import argparse
 import os
@@ -26,9 +21,10 @@ CELLS = ["rx_bias", "rx_tia", "rx_s2d", "rx_la_stage", "rx_dcoc", "rx_slicer",
 DT = 2e-12
 PRE_TAPS, POST_TAPS = 1, 11
 CHAIN_BITS = 100
-PI_START, PI_SLOT, PI_SETTLE = 5e-9, 2.0e-9, 0.8e-9
-PI_PARTS = [list(range(0, 22)), list(range(22, 44)), list(range(44, 64)) + [0]]
+PI_START, PI_SLOT, PI_SETTLE = 10e-9, 2.0e-9, 0.8e-9
+PI_PARTS = [list(range(0, 16)), list(range(16, 32)), list(range(32, 48)), list(range(48, 64)) + [0]]
 PI_TCK0 = -0.4e-9
+PI_TAIL = 0.6e-9
 WORKERS = 3
 REPEAT_LIMIT = 3e-12
 TANH_KNEE = 2.5
@@ -210,7 +206,7 @@ def pi_sources(codes, edge=50e-12):
 
 def deck_pi(header, netlist, codes, name):
     th = " ".join(f"th{j}" for j in range(15, -1, -1))
-    stop = PI_START + len(codes) * PI_SLOT
+    stop = PI_START + len(codes) * PI_SLOT + PI_TAIL
     return "\n".join([
         f"* model: the sampling clocks at PI codes {codes[0]} to {codes[-1]} with the lane's clock load",
         includes(header, netlist),
@@ -421,9 +417,9 @@ def fit_knee(params, time, slicer, bits, low=1.5, high=16.0, steps=20):
 
 def measure(header, netlist, folder, corner, vdd, temp):
     bits = prbs7(CHAIN_BITS)
-    jobs = {f"pi{index}": deck_pi(header, netlist, codes, f"pi{index}") for index, codes in enumerate(PI_PARTS)}
+    jobs = {"chain_tran": deck_chain_tran(header, netlist, bits)}
+    jobs |= {f"pi{index}": deck_pi(header, netlist, codes, f"pi{index}") for index, codes in enumerate(PI_PARTS)}
     jobs |= {
-        "chain_tran": deck_chain_tran(header, netlist, bits),
         "chain_ac": deck_chain_ac(header, netlist),
         "la": deck_la(header, netlist),
     }

@@ -1,6 +1,4 @@
-"""Figures of one corner's model: eye, S-curve, margin terms at a locked code, sensitivity.
-
-python3 -m model.report params.json --code C [--histogram 20:3,21:90,22:7] prints "name = value" lines."""
+"""Figures of one corner's model: eye, S-curve, margin terms at a locked code, sensitivity."""
 
 import argparse
 import sys

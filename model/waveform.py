@@ -30,6 +30,7 @@ class SlicerInput:
         self.per_ui = int(round(UI / self.dt))
         self.period = LENGTH * UI
         self.bits = prbs7(LENGTH)
+        self.delay = params["delay_s"]
         self.values = self._period(params, scale)
         self.shift = params["delay_s"] - self._raw_delay(self._period(params, 1.0) if scale != 1.0 else self.values)
 

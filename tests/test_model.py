@@ -308,6 +308,14 @@ def test_histogram_parsing(tmp_path):
             parse_histogram(bad)
 
 
+def test_best_ber_samples_each_bit_near_its_centre(params):
+    from model.sensitivity import best_ber
+    from model.waveform import SlicerInput
+    ber, phase = best_ber(SlicerInput(params, 0.3), 2e-3, 6e-12)
+    assert ber < 1e-6
+    assert abs(phase - UI / 2) < 0.15 * UI
+
+
 def test_sensitivity_grows_with_noise(params):
     from model.sensitivity import sensitivity
     quiet, ber = sensitivity(params, noise_v=1e-3, steps=6)

@@ -117,6 +117,25 @@ behavioural was last error-free before that rewiring, and so was the lane with t
 the clock and digital blocks behavioural. Neither has been run since; the lane itself runs every block on
 transistors.
 
+## Model
+
+**A hand run of the chain read 19 % less gain than signoff's.** Outside signoff, ngspice ran without the start-up
+file that sets `ngbehavior=hsa`, and the kit's models then gave each LA stage 1.057 instead of 1.136 and the chain
+2.88 kΩ instead of 3.55 kΩ at tt. A tanh limiter fitted in that mode seemed to compress the signal far more than
+the transistors did, which was an artefact. Every figure of the model now comes from runs under `signoff sim`
+(or with `SPICE_USERINIT_DIR` pointing at its start-up file).
+
+**The PI sweep with the lane's clock load took over 12 CPU minutes.** The three slicers, DIV4 and the three DES4
+as clock loads make each time point about ten times dearer than the clock path alone, and their subcircuit
+expansion alone takes about 50 s. The 64 codes now run in four decks, three at a time, at 2 ns a code with a 10 ps
+step ceiling.
+
+**The last code of each PI deck had no clk_ib edge.** The clk_ib edge of a late code lands up to 0.5 ns after the
+slot, and the decks stopped at the slot's end. They now run 0.6 ns longer.
+
+**Figures echoed after a `.noise` run were empty.** `$&name` reads the current plot, and the `.noise` analysis had
+made a new one. The chain's small-signal deck now prints its `.ac` figures before the noise runs.
+
 ## Review table
 
 One row for each finding of the plan's review, with the run that shows it fixed. Runs are `signoff sim

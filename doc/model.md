@@ -1,0 +1,98 @@
+# Bit-by-bit model
+
+The model gives the slicer-input waveform of the PRBS7, the decisions the logic sees at each clk250 edge, and the
+figures that a short transistor run can't give: the Mueller–Muller S-curve, the bathtub of both data slicers, the
+timing margin at BER 1e-12 and the sensitivity. It is numpy only (`model/`), and every parameter comes from short
+ngspice runs of the blocks at the corner being judged (`python3 -m model.measure`). A figure from it is an
+estimate, with the noise and jitter that it states.
+
+## Waveform
+
+The photocurrent of bit k is the 60.39 µA mean plus or minus 50 µA, starting at 5 ns + k UI at the source, as in
+the lane bench. The front end (photodiode network, TIA and S2D, loaded by the first LA stage) is linear: its
+output is the sum of one measured pulse response per bit,
+
+    y(t) = Σk ak p(t − k UI) + c,   ak = (Ik − 60.39 µA) / 50 µA.
+
+Each of the three LA stages is then a limiter followed by one pole,
+
+    f(x) = G x / (1 + |G x / L|^n)^(1/n),   y = h ∗ f(x),   h the impulse response of a pole at fp,
+
+with G the stage's gain at 100 MHz and fp its −3 dB frequency, both taken in the chain with its real loads, L the
+limit from a DC sweep of one stage into another, and n the knee. Finally the waveform is moved in time so that its
+mean zero crossing lies the measured delay after the bit edges. The chain and the transistor lane thus share one
+time axis, and a code found on the model samples the transistor lane at the same instant (DR-7).
+
+The knee is the one fit among the parameters: it is chosen so that the model's slicer input matches the chain's
+own PRBS transient (golden section between 1.5 and 16 on the rms difference). A knee near 2.5 is close to a tanh,
+and a large one close to a clip at L.
+
+## Beat model
+
+`LaneModel.beat(pi_code, trim_d0, trim_d1, lev_e, cal)` advances one clk250 cycle. It samples four clk_i edges
+(d0 and e) and four clk_ib edges (d1) at the phase of the code it is given and returns the decisions of the beat
+taken two calls earlier (`des_latency_beats`, the DES4's latency). The PI phase is carried unwrapped: stepping
+from one code to the next adds the measured step between them, so 64 steps up move the sampling instant by
+exactly 1 ns and a beat lasts 4 ns plus the phase moved in it (DR-15). A slicer decides 1 when
+v + offset > (code − 64) · lsb. With `cal` set the slicers see no signal, only their offsets and the noise.
+
+Noise and jitter are drawn from a seeded generator. The noise is the corner's rms at the slicer input, shared by
+d0 and e (one instant) and drawn afresh for d1. The random jitter (6 ps rms by default) moves each clock edge, and
+sinusoidal jitter moves the data. `noise=False` turns both off.
+
+## Parameters
+
+`model.measure` writes `params.json` in the run folder. `tests/cases/model_tt.json` is the tt file, committed by
+`make case`.
+
+| key | meaning | from |
+|---|---|---|
+| `frontend.pulse_v` | pulse response at the S2D output per 50 µA, on a 2 ps grid from −1 UI | least squares on the chain's PRBS transient |
+| `limiter.gain`, `limiter.pole_hz` | each LA stage's gain at 100 MHz and −3 dB frequency | `.ac` of the chain |
+| `limiter.limit_v`, `limiter.knee` | limit (half the limited swing) and knee | DC sweep of one stage, fit to the chain's transient |
+| `delay_s` | mean zero crossing of the slicer input after the photocurrent's bit edges | chain's PRBS transient |
+| `pi.clk_i_s`, `pi.clk_ib_s`, `pi.turn_s` | rising edge of clk_i and clk_ib after ck0 for codes 0 to 63, unwrapped, and the phase moved by a walk of 64 codes | clock path with the lane's clock load |
+| `noise.slicer_rms_v` | rms noise at the slicer input, 10 Hz to 40 GHz | `.noise` of the chain |
+| `noise.input_rms_a`, `noise.zt_ohm` | input-referred noise, DC to 1.5 GHz, and the transimpedance at 100 MHz | `.noise` and `.ac` of the chain |
+| `offsets_v`, `lsb_v`, `des_latency_beats` | slicer offsets (zero on a schematic without mismatch), trim steps, DES4 latency | the interface rules |
+
+The sampling instant is the clk_i (or clk_ib) rising edge at vdd/2 at the slicer's clock pin. The StrongARM's own
+delay from that edge to its decision point is not measured, so it is left out of the instant.
+
+## Block runs
+
+Every run includes `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `benches/fixtures.spice`, and wires the blocks as `rx_lane`
+and `rx_top` do. Three run at once, one thread each.
+
+| run | what it simulates | gives |
+|---|---|---|
+| `chain_tran` | photodiode network, bias, TIA, S2D, three LA stages, DCOC, 20 fF wires and the three slicers (clock low), 100 PRBS7 bits | pulse response, delay, the chain's eye and swing for the check |
+| `chain_ac` | the same chain at the 60.39 µA operating point, `.ac` and two `.noise` runs (default solver) | stage gains and poles, noise |
+| `la` | one LA stage into another, driven about its own common mode | limit |
+| `pi0` to `pi3` | `rx_clkbuf` with rx_top's 40 fF wires, `rx_pi`, two `rx_c2c`, the three slicers, DIV4 and the three DES4 as clock loads, 16 codes each at 2 ns a code | clk_i and clk_ib after ck0 per code |
+
+A run that fails, a measure that is missing or a walk of 64 codes that does not come back to its start (within
+3 ps) stops the command with a non-zero exit.
+
+## Figures
+
+`python3 -m model.report params.json --code C [--histogram 20:3,21:90,22:7]` prints `name = value` lines.
+
+| name | meaning |
+|---|---|
+| `eye_width_ui`, `eye_centre_ps` | eye width and centre after ck0 at the slicer input, over the lane bench's 160-bit run and window, with the lane bench's definition |
+| `scurve_zero_code`, `scurve_zero_noisy_code` | stable zero of the S-curve nearest the eye centre, noise off and on (fractional code) |
+| `scurve_zero_offset_ui` | that zero's sampling instant after the eye centre |
+| `margin_d0_ui`, `margin_d1_ui`, `margin_ui` | distance from the mean sampling phase to the nearer wall at BER 1e-12, and the smaller of the two |
+| `det_left_*`, `det_right_*` | distance to the latest left and earliest right crossing, no jitter |
+| `rj_term_ui`, `noise_term_ui` | 7.03 σ of the random jitter, and of the noise turned into jitter by the slope at the flattest crossing |
+| `dither_term_*`, `dither_pp_codes` | half the spread of the locked codes' phases, and their peak-to-peak in codes |
+| `lock_offset_*`, `skew_d1_ps` | mean sampling phase after the eye centre, and clk_ib − clk_i − 500 ps |
+| `sensitivity_uapp` | smallest photocurrent swing whose best sampling phase reaches BER 1e-12 with the corner's noise and 6 ps rms random jitter |
+
+The bathtub adds, for every crossing of one PRBS period, the Gaussian tails of its jitter on both walls:
+
+    BER(x) = (1/127) Σj [Q((x − oj + UI)/σj) + Q((oj − x)/σj)],   σj² = σRJ² + (σv / slopej)²,
+
+with oj the crossing after the eye centre, and then averages it over the locked codes' phases. The error level in
+the S-curve is the median of the d0 = 1 samples at each code, which is where the logic's sign-sign search settles.
