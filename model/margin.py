@@ -69,7 +69,9 @@ def margin(params, signal, histogram, rj_s=6e-12, noise_v=None, ber=1e-12, curve
         total_ber = sum(weight[code] * np.interp(x + phase[code] - mean, grid, base) for code in weight)
         at_mean = float(np.interp(x_mean, x, total_ber))
         if curves is not None:
-            curves[slicer] = (x, total_ber, x_mean)
+            shown = grid[np.abs(grid) <= 0.6 * UI]
+            curves[slicer] = (shown, sum(weight[code] * np.interp(shown + phase[code] - mean, grid, base)
+                                         for code in weight), x_mean)
         if at_mean < ber:
             left, right = walls(x, total_ber, x_mean, ber)
             result = min(x_mean - left, right - x_mean)

@@ -11,12 +11,36 @@ from model.lane import LaneModel  # noqa: E402
 from model.limiter import limiter  # noqa: E402
 from model.params import PERIOD, T_START, UI, ParamsError, load_params, save_params  # noqa: E402
 from model.prbs import prbs7  # noqa: E402
-from model.rough import rough  # noqa: E402
+
+
+def rough():
+    """A synthetic tt corner: two poles at 1.3 GHz on a 1.2 kohm front end, an ideal PI at 15.625 ps a code."""
+    dt = 2e-12
+    time = np.arange(-UI, 12 * UI, dt)
+    tau = 1 / (2 * np.pi * 1.3e9)
+
+    def step(t):
+        t = np.maximum(t, 0)
+        return 1 - np.exp(-t / tau) * (1 + t / tau)
+
+    pulse = 1.2e3 * 50e-6 * (step(time) - step(time - UI))
+    return {
+        "corner": "tt", "vdd_v": 1.8, "temp_c": 27.0,
+        "frontend": {"dt_s": dt, "start_s": -UI, "pulse_v": [float(v) for v in pulse], "offset_v": 0.0},
+        "limiter": {"gain": [1.435] * 3, "limit_v": [0.239] * 3, "pole_hz": [5e9] * 3, "knee": 2.5},
+        "delay_s": 436.25e-12,
+        "pi": {"clk_i_s": [625e-12 + code * 15.625e-12 for code in range(64)],
+               "clk_ib_s": [1125e-12 + code * 15.625e-12 for code in range(64)], "turn_s": 1e-9},
+        "noise": {"slicer_rms_v": 1.7e-3, "input_rms_a": 0.478e-6, "zt_ohm": 3.55e3},
+        "offsets_v": [0.0, 0.0, 0.0],
+        "lsb_v": [1e-3, 1e-3, 5e-3],
+        "des_latency_beats": 2,
+    }
 
 
 @pytest.fixture
 def params(tmp_path):
-    return save_params(rough(), tmp_path / "params.json", "test parameters from model.rough")
+    return save_params(rough(), tmp_path / "params.json", "synthetic test parameters")
 
 
 # parameter file
