@@ -87,7 +87,7 @@ module rx_regs #(
             vote_bias        <= VOTE_BIAS;
             fresh_beats      <= 2'd2;
             stale_beats      <= 3'd3;
-            dead_zone        <= 2'd2;
+            dead_zone        <= 2'd3;
             timeout_cal      <= 8'd12;
             timeout_level    <= 8'd8;
             timeout_acquire  <= 8'd16;

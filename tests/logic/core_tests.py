@@ -117,7 +117,7 @@ async def reset_with_clock_stopped(dut):
 # registers
 
 DEFAULTS = {"control": 0, "override": 0, "pi_code_set": 0, "trim_d0_set": 64, "trim_d1_set": 64,
-            "lev_e_set": 64, "level_seed": 88, "vote_bias": 0, "cdr_config": 0x4E, "timeout_cal": 12,
+            "lev_e_set": 64, "level_seed": 88, "vote_bias": 0, "cdr_config": 0x6E, "timeout_cal": 12,
             "timeout_level": 8, "timeout_acquire": 16, "timeout_track": 8, "timeout_sync": 4}
 
 WRITTEN = {"control": 0x04, "pi_code_set": 0x2A, "trim_d0_set": 0x35, "trim_d1_set": 0x4B, "lev_e_set": 0x71,
@@ -365,16 +365,20 @@ async def level_ramping_swing(dut):
 @cocotb.test()
 async def loop_latency(dut):
     """Beats from a data phase step to the PI code's move (DR-9, DR-13). The step lands one beat after a PI
-    move, so the next window's last fresh beat is the first to see it."""
+    move, so the next window's last fresh beat is the first to see it. The dead zone is off, so that the votes
+    of that one beat can move the code; it does not change the pipeline."""
     lane = model(noise=False)
     loop = Loop(dut, lane)
     await loop.reset()
+    loop.write("cdr_config", 0x0E)
     await lock(loop)
     await loop.run(200)
     latencies = []
     sign = 1
     for _ in range(16):
-        moved = await loop.run(100, until=lambda r: len(loop.records) > 1 and r.code != loop.records[-2].code)
+        # a move that the walker has finished, not the first code of a two-code step
+        moved = await loop.run(400, until=lambda r: len(loop.records) > 1 and r.code != loop.records[-2].code
+                               and not int(dut.u_cdr.walking.value))
         before = moved.code
         lane.data_delay += sign * 10 * PI_STEP_S
         stepped = loop.cycle

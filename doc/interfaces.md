@@ -189,7 +189,7 @@ cycle later. Unlisted addresses read 0.
 | 0x05 | `lev_e_set` | W, R | 6:0 | 64 | `lev_e` under override |
 | 0x06 | `level_seed` | W, R | 6:0 | 88 | level at the start of each level search (120 mV) |
 | 0x07 | `vote_bias` | W, R | 7:0 signed, quarter votes | 0 | added to each window's vote sum, the fraction carried to the next window; positive moves the lock point earlier |
-| 0x08 | `cdr_config` | W, R | 1:0 fresh beats, 4:2 skipped beats, 6:5 dead zone | 0x4E (2, 3, 2) | a window sum must exceed the dead zone to move the PI while tracking |
+| 0x08 | `cdr_config` | W, R | 1:0 fresh beats, 4:2 skipped beats, 6:5 dead zone | 0x6E (2, 3, 3) | a window sum must exceed the dead zone to move the PI while tracking |
 | 0x09 | `timeout_cal` | W, R | 7:0 | 12 | in units of 64 cycles |
 | 0x0A | `timeout_level` | W, R | 7:0 | 8 | |
 | 0x0B | `timeout_acquire` | W, R | 7:0 | 16 | |
