@@ -139,32 +139,35 @@ made a new one. The chain's small-signal deck now prints its `.ac` figures befor
 ## Logic
 
 Figures in this section come from `tests/logic/run.py` and `tests/logic/train.py` on the model case
-`tests/cases/model_tt.json`. That case was still the rough one typed from the README's typical figures, not one
-built from block runs, so the loop settings below are tuned on it alone.
+`tests/cases/model_tt.json`. The first tuning ran on a rough case typed from the README's typical figures; the
+settings were then checked and the dead zone set on the case from the tt block runs (schematic netlists). Lock
+takes 3.5 to 4.2 µs from the eight start phases on that case.
 
 **The locked code wandered over 6 to 7 codes.** With two fresh beats a window and no threshold, the locked code
-spread over 54 to 61 at tt. The sign-sign S-curve of this case is flat over about six codes around its zero when
+spread over 54 to 61 on the rough case. Its sign-sign S-curve is flat over about six codes around the zero when
 the error level sits just below the inner edge of the eye, because then `e` is 1 on nearly every d0 = 1 sample and
 the votes carry no timing. The level walks 3 to 4 codes as a sign-sign loop with a five-beat latency, and that
 moves the flat region under the phase loop. We made two changes. Once the loop tracks, the level steps at most once
-in 8 beats on the sum of their votes, and a window must sum to more than a dead zone of 2 to move the PI. The
-spread over 2048 beats after lock is now 2 codes at seven of the eight start phases and 3 codes at one
-(six beats one code out).
+in 8 beats on the sum of their votes, and a window must sum to more than a dead zone to move the PI. On the case
+from the block runs a dead zone of 2 still left 3 codes of spread at four of the eight start phases. With 3 the
+spread over 2048 beats after lock is 1 or 2 codes at seven phases and 3 codes at one. Under 0.3 UIpp of 1 MHz
+jitter (9.6 codes) the code then follows 5 to 7 codes peak to peak instead of 8 to 10, with no checker error in
+6400 bits at any phase.
 
-**A whole-vote bias was too coarse.** On this case a bias of +1 moved the lock point about one code earlier but
-made the spread worse (9 to 10 codes without the dead zone, 3 to 5 with it), and +2 outweighs the votes of a
-two-beat window, so the loop drifts through the eye. The bias register now counts quarter votes and carries the
-fraction from window to window. On a case with slower front-end poles (made from the rough one for this tuning
-and not committed), 0.5, 1 and 1.5 votes move the most frequent code from 58 to about 57.5, 57 and 56.5, with
-spreads of 3, 3 to 4 and 6 to 10 codes. Note that the bias can only move the lock point along the slope of the
-S-curve, about two codes here, because a window's mean vote saturates near one vote a beat. A zero 3.5 to 6
-codes late (DR-14) would be beyond it on S-curves this steep. The default stays 0 until the case from block runs
-shows the postcursor's shift.
+**The lock point sits 0.11 to 0.14 UI late, and the vote bias cannot pull it in.** On the case from the block
+runs the mean locked code lies 3.4 to 4.5 codes after the code of the widest eye opening, the postcursor's shift
+of DR-14. A whole-vote bias was too coarse (on the rough case +1 widened the spread to 9 or 10 codes, and +2
+outweighs a two-beat window, so the loop drifts through the eye), so the register now counts quarter votes and
+carries the fraction from window to window. A bias moves the lock point only along the slope of the S-curve,
+because a window's mean vote saturates near one vote a beat. With a dead zone of 2, one vote moved the lock
+point about 0.6 codes earlier and widened the spread to 3 to 6 codes, and two votes brought it to the centre
+with a spread of 11 to 16 codes. Three fresh beats a window did no better (2.4 to 3.2 codes late at two votes,
+spread 3 to 5). The default bias is therefore 0, and the margin of the model bench has to carry the shift.
 
 **Acquisition passed on a slow drift.** With the dead zone on all the time, a window of 16 decisions can hold
 few moves while the code creeps through a weak part of the S-curve, so acquire and track both passed near code 0
-and the code then moved 5 codes after `locked` (start phase 44). The dead zone now applies from the track state
-on, and the track test also requires a spread of at most 2 codes.
+and the code then moved 5 codes after `locked` (start phase 44, rough case). The dead zone now applies from the
+track state on, and the track test also requires a spread of at most 2 codes.
 
 **The level search passed on a ramping swing.** With the PI held at code 0, near the crossing for start phase 0,
 the d0 = 1 samples fall in two groups (after a transition, and in a run) and the level can rest in the gap
