@@ -5,6 +5,7 @@ import argparse
 import csv
 import json
 import sys
+import textwrap
 
 STATES = ["start", "cal", "level", "acquire", "track", "sync", "locked", "stopped"]
 
@@ -35,7 +36,7 @@ def main():
     if options.case:
         with open(options.case) as handle:
             generated = json.load(handle)["generated"]
-        title += "\nmodel case: " + (generated if len(generated) <= 90 else generated[:87] + "...")
+        title += "\n" + "\n".join(textwrap.wrap("model case: " + generated, 100))
 
     import matplotlib
     matplotlib.use("Agg")
