@@ -13,11 +13,11 @@ from wires import code_spread, code_step, unwrap
 
 PI_STEP_S = 15.625e-12
 LOCK_LIMIT_US = 20
+LOCK_CYCLES = int(LOCK_LIMIT_US * 1000 / CYCLE_NS)
 
 # A data delay that puts the eye centre of the typical case near code 0, where the PI stays during the level
 # search. At the edge of the eye the d0 = 1 samples split in two groups and the level can rest in the gap.
 EYE_AT_ZERO = 9
-LOCK_CYCLES = int(LOCK_LIMIT_US * 1000 / CYCLE_NS)
 
 STATE = {"start": 0, "cal": 1, "level": 2, "acquire": 3, "track": 4, "sync": 5, "locked": 6, "stopped": 7}
 
@@ -237,13 +237,11 @@ async def pi_walk_one_wire(dut):
     loop = Loop(dut)
     await loop.reset()
     loop.write("override", 0x01)
-    visited = []
     for target in [63, 0, 16, 15, 17, 31, 33, 47, 49, 0, 16, 32, 48, 0, 48, 32, 16, 0, 40, 8]:
         loop.write("pi_code_set", target)
         await loop.settle_writes()
         record = await loop.run(40, until=lambda r, t=target: r.code == t)
         assert record.code == target, f"PI override did not reach {target}"
-        visited.append(record.code)
     codes = [record.code for record in loop.records]
     assert all(abs(code_step(a, b)) <= 1 for a, b in zip(codes, codes[1:]))
     assert set(codes) == set(range(64))
