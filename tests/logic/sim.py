@@ -35,7 +35,3 @@ def run(runner, build_dir, module, testcase=None, environment=None):
                 results_xml=str(results), testcase=testcase, extra_env=extra, seed=1,
                 log_file=build_dir / f"{module}.log")
     return results
-
-
-if __name__ == "__main__":
-    sys.exit("sim.py is a library; run run.py or train.py")
