@@ -154,15 +154,16 @@ spread over 2048 beats after lock is 1 or 2 codes at seven phases and 3 codes at
 jitter (9.6 codes) the code then follows 5 to 7 codes peak to peak instead of 8 to 10, with no checker error in
 6400 bits at any phase.
 
-**The lock point sits 0.11 to 0.14 UI late, and the vote bias cannot pull it in.** On the case from the block
-runs the mean locked code lies 3.4 to 4.5 codes after the code of the widest eye opening, the postcursor's shift
-of DR-14. A whole-vote bias was too coarse (on the rough case +1 widened the spread to 9 or 10 codes, and +2
-outweighs a two-beat window, so the loop drifts through the eye), so the register now counts quarter votes and
-carries the fraction from window to window. A bias moves the lock point only along the slope of the S-curve,
-because a window's mean vote saturates near one vote a beat. With a dead zone of 2, one vote moved the lock
-point about 0.6 codes earlier and widened the spread to 3 to 6 codes, and two votes brought it to the centre
-with a spread of 11 to 16 codes. Three fresh beats a window did no better (2.4 to 3.2 codes late at two votes,
-spread 3 to 5). The default bias is therefore 0, and the margin of the model bench has to carry the shift.
+**The lock point sits about 0.16 UI late, and the vote bias cannot pull it in.** On the case from the block
+runs the model's report (`python3 -m model.report` with the histogram of 2048 beats after lock) puts the mean
+locked code 0.154 and 0.173 UI after the eye centre at start phases 0 and 40, the postcursor's shift of DR-14,
+and the margin at 0.182 and 0.159 UI. A whole-vote bias was too coarse (on the rough case +1 widened the spread
+to 9 or 10 codes, and +2 outweighs a two-beat window, so the loop drifts through the eye), so the register now
+counts quarter votes and carries the fraction from window to window. A bias moves the lock point only along the
+slope of the S-curve, because a window's mean vote saturates near one vote a beat. With the dead zone of 3, bias
+of 0.5 to 1.5 votes cut the offset by up to 0.07 UI, but the dither term grew by about as much and the margin
+stayed between 0.160 and 0.187 UI. At 2 votes the loop stopped 0.2 UI early and the margin fell to 0.148 UI.
+The default bias is therefore 0, and the margin at tt is only a little above the specification's 0.15 UI.
 
 **Acquisition passed on a slow drift.** With the dead zone on all the time, a window of 16 decisions can hold
 few moves while the code creeps through a weak part of the S-curve, so acquire and track both passed near code 0
