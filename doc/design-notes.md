@@ -161,7 +161,7 @@ and the margin at 0.182 and 0.159 UI. A whole-vote bias was too coarse (on the r
 to 9 or 10 codes, and +2 outweighs a two-beat window, so the loop drifts through the eye), so the register now
 counts quarter votes and carries the fraction from window to window. A bias moves the lock point only along the
 slope of the S-curve, because a window's mean vote saturates near one vote a beat. With the dead zone of 3, bias
-of 0.5 to 1.5 votes cut the offset by up to 0.07 UI, but the dither term grew by about as much and the margin
+of 0.5 to 1.5 votes cut the offset by up to 0.08 UI, but the dither term grew by about as much and the margin
 stayed between 0.160 and 0.187 UI. At 2 votes the loop stopped 0.2 UI early and the margin fell to 0.148 UI.
 The default bias is therefore 0, and the margin at tt is only a little above the specification's 0.15 UI.
 
