@@ -163,7 +163,9 @@ counts quarter votes and carries the fraction from window to window. A bias move
 slope of the S-curve, because a window's mean vote saturates near one vote a beat. With the dead zone of 3, bias
 of 0.5 to 1.5 votes cut the offset by up to 0.08 UI, but the dither term grew by about as much and the margin
 stayed between 0.160 and 0.187 UI. At 2 votes the loop stopped 0.2 UI early and the margin fell to 0.148 UI.
-The default bias is therefore 0, and the margin at tt is only a little above the specification's 0.15 UI.
+The default bias is therefore 0. With the defaults, the report gives margins of 0.150 to 0.189 UI over the
+eight start phases (each histogram moved back by its start phase), only just above the specification's 0.15 UI.
+Rare codes count: one excursion of 13 beats in 2048 cost 0.05 UI in a trial with three fresh beats a window.
 
 **Acquisition passed on a slow drift.** With the dead zone on all the time, a window of 16 decisions can hold
 few moves while the code creeps through a weak part of the S-curve, so acquire and track both passed near code 0
