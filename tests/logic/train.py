@@ -9,8 +9,8 @@ import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-ORDER = ["lock_time_us", "pi_code", "trim_d0", "trim_d1", "lev_e", "code_min", "code_max", "code_pp", "lock_lost",
-         "checker_errors", "bits_checked", "sj_errors", "sj_bits", "sj_code_pp"]
+ORDER = ["lock_time_us", "retries", "pi_code", "trim_d0", "trim_d1", "lev_e", "code_min", "code_max", "code_pp",
+         "lock_lost", "checker_errors", "bits_checked", "sj_errors", "sj_bits", "sj_code_pp"]
 SEEN = ["state", "failed_state", "retries", "last_code", "last_trim_d0", "last_trim_d1", "last_lev_e"]
 
 

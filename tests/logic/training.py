@@ -52,6 +52,8 @@ async def train(dut):
         raise AssertionError(f"no lock in {LOCK_CYCLES} cycles")
     result["locked"] = 1
     result["lock_time_us"] = loop.since_release(record)
+    result["retries"] = sum(1 for before, after in zip(loop.records, loop.records[1:])
+                            if after.retries > before.retries)
 
     # tracking window
     errors_before = record.err_count
