@@ -157,7 +157,8 @@ jitter (9.6 codes) the code then follows 5 to 7 codes peak to peak instead of 8 
 **The lock point sits about 0.16 UI late, and the vote bias cannot pull it in.** On the case from the block
 runs the model's report (`python3 -m model.report` with the histogram of 2048 beats after lock) puts the mean
 locked code 0.154 and 0.173 UI after the eye centre at start phases 0 and 40, the postcursor's shift of DR-14,
-and the margin at 0.182 and 0.159 UI. A whole-vote bias was too coarse (on the rough case +1 widened the spread
+and the margin at 0.182 and 0.159 UI. That is 5 to 6 codes, so the DR-2 test (lock within ±2 codes of the eye
+centre) is missed at tt. A whole-vote bias was too coarse (on the rough case +1 widened the spread
 to 9 or 10 codes, and +2 outweighs a two-beat window, so the loop drifts through the eye), so the register now
 counts quarter votes and carries the fraction from window to window. A bias moves the lock point only along the
 slope of the S-curve, because a window's mean vote saturates near one vote a beat. With the dead zone of 3, bias
