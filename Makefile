@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 LANE_RUN = build/signoff/rx.sim.lane/spec/lane/$(CORNER)
 
-.PHONY: lane test unit signoff pending pd clean
+.PHONY: lane test unit signoff pending pd clean case bathtub model-report rtl-check logic training-trace
 
 # The lane at one corner (tt unless CORNER is given), its figures and its eye
 lane:
@@ -28,6 +28,44 @@ pending:
 # Photodiode fixture: channel-loss plot
 pd:
 	$(PYTHON) benches/pd_check.py --plot doc/plots/channel_loss.png
+
+# Model: the tt case file from the block runs under signoff, its figures, and its bathtub
+MODEL_BENCH ?= modelparams
+MODEL_RUN = build/signoff/rx.sim.$(MODEL_BENCH)/spec/$(MODEL_BENCH)/tt
+MODEL_CASE = tests/cases/model_tt.json
+
+case:
+	$(SIGNOFF) sim signoff/rx.toml $(MODEL_BENCH) --corner tt
+	$(PYTHON) -m model.case $(MODEL_RUN)/params.json $(MODEL_CASE) $(MODEL_BENCH)
+
+model-report:
+	$(PYTHON) -m model.report $(MODEL_CASE)
+
+bathtub:
+	$(PYTHON) -m model.plot $(MODEL_CASE) doc/plots/bathtub_tt.png --code $$($(PYTHON) -m model.report $(MODEL_CASE) \
+	  --no-sensitivity | sed -n 's/^code = //p') --title "Bathtub, model from the tt block runs, schematic"
+
+# The logic: lint in Icarus, then synthesis in Yosys, which fails on any latch or structural problem
+RTL = $(addprefix rtl/,rx_reset_sync.sv rx_word.sv rx_prbs7.sv rx_offset_cal.sv rx_level.sv rx_cdr.sv \
+	rx_seq.sv rx_regs.sv rx_core.sv)
+
+rtl-check:
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o build/rtl/rx_core.vvp $(RTL)
+	yosys -q -l build/rtl/synth.log -p "read_slang -D SYNTHESIS $(RTL) --top rx_core; synth -top rx_core; \
+	  select -assert-none t:\$$dlatch* t:\$$_DLATCH*; check -assert; stat"
+	@echo "rtl-check: rx_core synthesises with no latch"
+
+# The logic's cocotb tests against the typical model case
+logic:
+	$(PYTHON) tests/logic/run.py
+
+# One training run from start phase 24 on the typical model case, and its plot
+training-trace:
+	mkdir -p build/logic
+	$(PYTHON) tests/logic/train.py --params $(MODEL_CASE) --start 24 --trace build/logic/trace_tt.csv
+	$(PYTHON) tests/logic/plot_trace.py build/logic/trace_tt.csv doc/plots/training_tt.png \
+	  "Training from reset: train.py --start 24 at tt, RTL in Icarus" --case $(MODEL_CASE)
 
 clean:
 	rm -rf build

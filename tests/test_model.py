@@ -1,0 +1,453 @@
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model.eye import EyeError, crossing_delay, crossings, eye_width  # noqa: E402
+from model.lane import LaneModel  # noqa: E402
+from model.limiter import limiter  # noqa: E402
+from model.params import PERIOD, T_START, UI, ParamsError, load_params, save_params  # noqa: E402
+from model.prbs import prbs7  # noqa: E402
+
+
+def rough():
+    """A synthetic tt corner: two poles at 1.3 GHz on a 1.2 kohm front end, an ideal PI at 15.625 ps a code."""
+    dt = 2e-12
+    time = np.arange(-UI, 12 * UI, dt)
+    tau = 1 / (2 * np.pi * 1.3e9)
+
+    def step(t):
+        t = np.maximum(t, 0)
+        return 1 - np.exp(-t / tau) * (1 + t / tau)
+
+    pulse = 1.2e3 * 50e-6 * (step(time) - step(time - UI))
+    return {
+        "corner": "tt", "vdd_v": 1.8, "temp_c": 27.0,
+        "frontend": {"dt_s": dt, "start_s": -UI, "pulse_v": [float(v) for v in pulse], "offset_v": 0.0},
+        "limiter": {"gain": [1.435] * 3, "limit_v": [0.239] * 3, "pole_hz": [5e9] * 3, "knee": 2.5},
+        "delay_s": 436.25e-12,
+        "pi": {"clk_i_s": [625e-12 + code * 15.625e-12 for code in range(64)],
+               "clk_ib_s": [1125e-12 + code * 15.625e-12 for code in range(64)], "turn_s": 1e-9},
+        "noise": {"slicer_rms_v": 1.7e-3, "input_rms_a": 0.478e-6, "zt_ohm": 3.55e3},
+        "offsets_v": [0.0, 0.0, 0.0],
+        "lsb_v": [1e-3, 1e-3, 5e-3],
+        "des_latency_beats": 2,
+    }
+
+
+@pytest.fixture
+def params(tmp_path):
+    return save_params(rough(), tmp_path / "params.json", "synthetic test parameters")
+
+
+# parameter file
+
+def test_missing_params_file_fails(tmp_path):
+    with pytest.raises(ParamsError):
+        load_params(tmp_path / "none.json")
+
+
+def test_garbled_params_file_fails(tmp_path):
+    path = tmp_path / "bad.json"
+    path.write_text('{"corner": "tt", "vdd_v": 1.8,')
+    with pytest.raises(ParamsError):
+        load_params(path)
+
+
+@pytest.mark.parametrize("key, value", [("delay_s", None), ("delay_s", "fast"), ("offsets_v", [0.0, 0.0]),
+                                        ("des_latency_beats", float("nan"))])
+def test_bad_params_value_fails(tmp_path, key, value):
+    raw = rough()
+    raw[key] = value
+    path = tmp_path / "bad.json"
+    path.write_text(json.dumps(raw))
+    with pytest.raises(ParamsError):
+        load_params(path)
+
+
+def test_short_pi_table_fails(tmp_path):
+    raw = rough()
+    raw["pi"]["clk_i_s"] = raw["pi"]["clk_i_s"][:63]
+    path = tmp_path / "bad.json"
+    path.write_text(json.dumps(raw))
+    with pytest.raises(ParamsError):
+        load_params(path)
+
+
+def test_missing_key_fails(tmp_path):
+    raw = rough()
+    del raw["noise"]["slicer_rms_v"]
+    path = tmp_path / "bad.json"
+    path.write_text(json.dumps(raw))
+    with pytest.raises(ParamsError):
+        load_params(path)
+
+
+# eye and crossings
+
+def test_crossings_of_a_known_sine():
+    time = np.arange(0, 4e-9, 1e-12)
+    found = crossings(time, np.sin(2 * np.pi * 1e9 * time - 0.3))
+    expected = (0.3 / (2 * np.pi) + np.arange(8) * 0.5) * 1e-9
+    assert np.allclose(found, expected[:len(found)], atol=0.05e-12)
+    assert len(found) == 8
+
+
+def test_eye_width_of_known_crossings():
+    # crossings spread 50 ps peak to peak about 120 ps after each edge: 0.9 UI, mean at 120 ps
+    cross = np.concatenate([k * UI + 120e-12 + np.array([-25e-12, 25e-12, 0.0]) for k in range(20)])
+    width, mean = eye_width(cross)
+    assert width == pytest.approx(0.9, abs=1e-9)
+    assert mean == pytest.approx(120e-12, abs=1e-15)
+
+
+def test_eye_width_wraps_across_the_ui_boundary():
+    cross = np.array([490e-12, 510e-12, 1000e-12, 1495e-12, 2005e-12])
+    width, mean = eye_width(cross)
+    assert width == pytest.approx(1 - 20e-12 / UI, abs=1e-9)
+    assert min(mean, UI - mean) < 5e-12
+
+
+def test_eye_width_needs_crossings():
+    with pytest.raises(EyeError):
+        eye_width([1e-9])
+
+
+def test_crossing_delay_of_a_delayed_square():
+    bits = prbs7(127)
+    time = np.arange(0, 127 * UI, 1e-12)
+    for delay in (130e-12, 730e-12):
+        index = np.floor((time - delay) / UI).astype(int)
+        signal = np.where(index < 0, -1.0, np.where(bits[np.clip(index, 0, 126)] == 1, 1.0, -1.0))
+        assert crossing_delay(time, signal, bits, first_edge=0.0) == pytest.approx(delay, abs=1.5e-12)
+
+
+# limiter
+
+def test_limiter_gain_and_limit():
+    dt = 1e-12
+    small = limiter(np.full(2000, 1e-3), dt, 2.0, 0.25, 5e9, 2.5)
+    assert small[-1] == pytest.approx(2e-3, rel=1e-4)
+    large = limiter(np.full(2000, 1.0), dt, 2.0, 0.25, 5e9, 2.5)
+    assert large[-1] == pytest.approx(0.25, rel=5e-3)
+
+
+def test_limiter_knee():
+    # at half the limit a sharp knee is nearly linear and a soft one compresses
+    half = np.full(200, 0.125)
+    sharp = limiter(half, 1e-12, 1.0, 0.25, 5e9, 16.0)[-1]
+    soft = limiter(half, 1e-12, 1.0, 0.25, 5e9, 2.0)[-1]
+    assert sharp == pytest.approx(0.125, rel=1e-4)
+    assert soft == pytest.approx(0.125 / np.sqrt(1.25), rel=1e-4)
+
+
+def test_limiter_pole():
+    # a step reaches 1 - 1/e after one time constant
+    dt = 0.1e-12
+    step = np.concatenate([np.zeros(100), np.full(5000, 1e-3)])
+    out = limiter(step, dt, 1.0, 1.0, 5e9, 2.5)
+    tau = 1 / (2 * np.pi * 5e9)
+    assert out[100 + int(round(tau / dt))] == pytest.approx(1e-3 * (1 - np.exp(-1)), rel=0.01)
+
+
+# beat model
+
+def test_beat_pipeline_latency(params):
+    reference = LaneModel(params, noise=False)
+    direct = [reference.beat(21, 64, 64, 80, 0) for _ in range(12)]
+    assert direct[0] == ([0] * 4, [0] * 4, [0] * 4) and direct[1] == ([0] * 4, [0] * 4, [0] * 4)
+    for index in range(2, 12):
+        assert direct[index][:2] == tuple(reference.bits_sent(index - 2))
+
+
+def test_beat_recovers_prbs_order(params):
+    lane = LaneModel(params, noise=False)
+    stream = []
+    for _ in range(40):
+        d0, d1, _ = lane.beat(21, 64, 64, 80, 0)
+        stream += [bit for pair in zip(d0, d1) for bit in pair]
+    stream = np.array(stream[16:])
+    period = prbs7(127)
+    assert min(int(np.sum(stream != np.roll(np.tile(period, 3), -shift)[:len(stream)])) for shift in range(127)) == 0
+
+
+def test_cal_sees_only_offset(params):
+    lane = LaneModel(params, noise=False, offsets_v=(0.0105, -0.0205, 0.0))
+    for _ in range(3):
+        d0, d1, e = lane.beat(21, 74, 44, 64, 1)
+    assert d0 == [1] * 4 and d1 == [0] * 4
+    for _ in range(3):
+        d0, d1, e = lane.beat(21, 75, 43, 64, 1)
+    assert d0 == [0] * 4 and d1 == [1] * 4
+
+
+def test_pi_walk_is_unwrapped(params):
+    # 64 steps up move the sampling instant by exactly one period, with no 1 ns step on the way
+    lane = LaneModel(params, noise=False)
+    lane.beat(60, 64, 64, 64, 0)
+    start = lane.phase()[0]
+    seen = [start]
+    for step in range(1, 65):
+        lane.beat((60 + step) % 64, 64, 64, 64, 0)
+        seen.append(lane.phase()[0])
+    assert seen[-1] - start == pytest.approx(PERIOD, abs=1e-15)
+    assert np.max(np.abs(np.diff(seen))) < 0.1 * PERIOD
+    for step in range(1, 65):
+        lane.beat((60 - step) % 64, 64, 64, 64, 0)
+    assert lane.phase()[0] == pytest.approx(start, abs=1e-15)
+
+
+def test_higher_code_samples_later(params):
+    lane = LaneModel(params, noise=False)
+    lane.beat(10, 64, 64, 64, 0)
+    early = lane.sample_instants(5)[0]
+    lane.beat(11, 64, 64, 64, 0)
+    assert np.all(lane.sample_instants(5)[0] > early)
+
+
+def test_noise_is_seeded(params):
+    runs = []
+    for _ in range(2):
+        lane = LaneModel(params, seed=7)
+        runs.append([lane.beat(21, 64, 64, 80, 0) for _ in range(50)])
+    assert runs[0] == runs[1]
+
+
+def test_bad_code_fails(params):
+    with pytest.raises(ValueError):
+        LaneModel(params).beat(64, 64, 64, 64, 0)
+
+
+# S-curve
+
+def test_vote_sign_late_sample_is_positive():
+    from model.scurve import votes
+    # 0 1 1 with the middle sample above the level: sampled late
+    assert list(votes([0, 1], [0, 1], [0, 1])) == [1]
+    # 1 1 0 with the middle sample below the level: late as well
+    assert list(votes([0, 1], [1, 0], [0, 0])) == [1]
+    # the same patterns sampled early
+    assert list(votes([0, 1], [0, 1], [0, 0])) == [-1]
+    assert list(votes([0, 1], [1, 0], [0, 1])) == [-1]
+    # d0 = 0 casts no vote
+    assert list(votes([0, 0], [0, 1], [0, 1])) == []
+
+
+def test_scurve_is_early_before_its_zero_and_late_after(params):
+    from model.scurve import nearest, scurve, zeros
+    from model.waveform import SlicerInput
+    curve = scurve(params, SlicerInput(params))
+    zero = nearest(zeros(curve, params["pi"]["turn_s"]), 21)
+    assert curve[int(np.floor(zero)) - 4] < 0 < curve[int(np.ceil(zero)) + 4]
+
+
+def test_scurve_zeros_follow_the_pi_direction():
+    from model.scurve import zeros
+    curve = np.sin(2 * np.pi * (np.arange(64) - 10.5) / 32)
+    assert zeros(curve, 1e-9) == pytest.approx([10.5, 42.5], abs=0.05)
+    # a PI that runs backwards turns the same curve's other crossings into the stable ones
+    assert sorted(zeros(curve, -1e-9)) == pytest.approx([26.5, 58.5], abs=0.05)
+
+
+# bathtub and margin
+
+def test_erfc_matches_the_library():
+    import math
+    from model.bathtub import erfc, q
+    for x in (-3.0, -0.5, 0.0, 0.7, 2.0, 5.0, 7.0):
+        assert erfc(x) == pytest.approx(math.erfc(x), rel=2e-7)
+    assert q(7.034) == pytest.approx(1e-12, rel=0.01)
+
+
+def test_bathtub_of_a_gaussian_gives_its_q():
+    from model.bathtub import bathtub, walls
+    sigma = 10e-12
+    x = np.arange(-UI / 2, UI / 2, 0.05e-12)
+    ber = bathtub([UI / 2], [sigma], 1, x)
+    left, right = walls(x, ber, 0.0, 1e-12)
+    assert right == pytest.approx(UI / 2 - 7.034 * sigma, abs=0.2e-12)
+    assert left == pytest.approx(-UI / 2 + 7.034 * sigma, abs=0.2e-12)
+    # a crossing moved late narrows the right side only
+    ber = bathtub([UI / 2 - 40e-12], [sigma], 1, x)
+    left2, right2 = walls(x, ber, 0.0, 1e-12)
+    assert right2 == pytest.approx(right - 40e-12, abs=0.2e-12)
+    assert left2 == pytest.approx(left - 40e-12, abs=0.2e-12)
+
+
+def test_margin_terms(params):
+    from model.margin import margin
+    from model.waveform import SlicerInput
+    terms = margin(params, SlicerInput(params), {21: 1})
+    assert terms["rj_term_ui"] == pytest.approx(7.034 * 6e-12 / UI)
+    assert terms["margin_ui"] == min(terms["margin_d0_ui"], terms["margin_d1_ui"])
+    assert 0 < terms["margin_d0_ui"] < 0.5
+    # more jitter, less margin
+    assert margin(params, SlicerInput(params), {21: 1}, rj_s=12e-12)["margin_d0_ui"] < terms["margin_d0_ui"]
+
+
+def test_margin_takes_the_worse_slicer_in_both_orders(tmp_path):
+    from model.margin import margin
+    from model.waveform import SlicerInput
+    for late in ("clk_i_s", "clk_ib_s"):
+        raw = rough()
+        raw["pi"][late] = [value + 60e-12 for value in raw["pi"][late]]
+        params = save_params(raw, tmp_path / f"{late}.json", "test")
+        terms = margin(params, SlicerInput(params), {26: 1})
+        worse = "d0" if late == "clk_i_s" else "d1"
+        better = "d1" if worse == "d0" else "d0"
+        assert terms[f"margin_{worse}_ui"] < terms[f"margin_{better}_ui"] - 0.05
+        assert terms["margin_ui"] == terms[f"margin_{worse}_ui"]
+
+
+def test_dither_widens_and_costs_margin(params):
+    from model.margin import margin
+    from model.waveform import SlicerInput
+    signal = SlicerInput(params)
+    still = margin(params, signal, {24: 10})
+    dither = margin(params, signal, {22: 1, 24: 8, 26: 1})
+    assert dither["dither_pp_codes"] == 4
+    assert dither["dither_term_d0_ui"] == pytest.approx(2 * 15.625e-12 / UI, rel=1e-6)
+    assert dither["margin_d0_ui"] < still["margin_d0_ui"]
+
+
+def test_dither_across_the_code_wrap(params):
+    from model.margin import code_span, phases
+    assert code_span({63: 1, 0: 5, 1: 1}) == 2
+    phase = phases(params, {63: 1, 0: 5, 1: 1}, "d0")
+    assert phase[63] < phase[0] < phase[1]
+    assert phase[1] - phase[63] == pytest.approx(2 * 15.625e-12, rel=1e-6)
+
+
+def test_histogram_parsing(tmp_path):
+    from model.report import parse_histogram
+    assert parse_histogram("20:3,21:90") == {20: 3, 21: 90}
+    listing = tmp_path / "histogram.txt"
+    listing.write_text("# code count\n20 3\n21 90\n")
+    assert parse_histogram(str(listing)) == {20: 3, 21: 90}
+    for bad in ("20", "64:1", "20:x", "", "20:0"):
+        with pytest.raises(ValueError):
+            parse_histogram(bad)
+
+
+def test_best_ber_samples_each_bit_near_its_centre(params):
+    from model.sensitivity import best_ber
+    from model.waveform import SlicerInput
+    ber, phase = best_ber(SlicerInput(params, 0.3), 2e-3, 6e-12)
+    assert ber < 1e-6
+    assert abs(phase - UI / 2) < 0.15 * UI
+
+
+def test_sensitivity_grows_with_noise(params):
+    from model.sensitivity import sensitivity
+    quiet, ber = sensitivity(params, noise_v=1e-3, steps=6)
+    loud, _ = sensitivity(params, noise_v=4e-3, steps=6)
+    assert ber <= 1e-12
+    assert 1e-6 < quiet < loud < 100e-6
+
+
+# the lane bench's definition
+
+def test_eye_width_is_the_lane_benchs():
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+    import lane
+    rng = np.random.default_rng(3)
+    cross = np.sort(rng.uniform(0, 60e-9, 200))
+    cross = np.round(cross / UI) * UI + rng.normal(0, 20e-12, 200) + 130e-12
+    assert eye_width(cross, origin=T_START) == pytest.approx(lane.eye_width(cross, origin=T_START))
+
+
+# block measurements
+
+def test_pi_table_unwraps_a_walk_across_the_period():
+    from model.measure import pi_table
+    codes = list(range(64)) + [0]
+    true = 700e-12 + np.arange(65) * 15.625e-12
+    delays = list(true % PERIOD)
+    table_i, table_ib, turn, repeat = pi_table(delays, [505e-12] * 65, codes)
+    assert turn == pytest.approx(PERIOD)
+    assert np.allclose(table_i, true[:64], atol=1e-16)
+    assert np.max(np.abs(np.diff(table_i))) < 20e-12
+    assert np.allclose(table_ib - table_i, 505e-12)
+
+
+def test_pi_table_of_a_backwards_pi():
+    from model.measure import pi_table
+    codes = list(range(64)) + [0]
+    delays = list((300e-12 - np.arange(65) * 15.625e-12) % PERIOD)
+    table_i, _, turn, _ = pi_table(delays, [500e-12] * 65, codes)
+    assert turn == pytest.approx(-PERIOD)
+    assert np.all(np.diff(table_i) < 0)
+
+
+def test_pi_table_refuses_a_bad_walk():
+    from model.measure import MeasureError, pi_table
+    codes = list(range(64)) + [0]
+    delays = list((np.arange(65) * 15.625e-12) % PERIOD)
+    delays[-1] += 10e-12
+    with pytest.raises(MeasureError):
+        pi_table(delays, [500e-12] * 65, codes)
+    with pytest.raises(MeasureError):
+        pi_table(delays[:-1], [500e-12] * 64, codes[:-1])
+
+
+def test_clock_delays_of_known_edges():
+    from model import measure
+    vdd = 1.8
+    time = np.arange(0, measure.PI_START + 4 * measure.PI_SLOT, 1e-12)
+    ck0 = measure.PI_TCK0 + 31.25e-12
+    delays = [100e-12, 990e-12, 5e-12]
+    slot = np.clip(((time - measure.PI_START) // measure.PI_SLOT).astype(int), 0, 2)
+    shift = np.array(delays)[slot]
+    clk_i = np.where(((time - ck0 - shift) % PERIOD) < PERIOD / 2, vdd, 0.0)
+    shift_ib = np.array(delays)[np.clip(((time - 510e-12 - measure.PI_START) // measure.PI_SLOT).astype(int), 0, 2)]
+    clk_ib = np.where(((time - ck0 - shift_ib - 510e-12) % PERIOD) < PERIOD / 2, vdd, 0.0)
+    found, skews = measure.clock_delays(time, clk_i, clk_ib, vdd, [0, 1, 2])
+    assert found == pytest.approx(delays, abs=1.5e-12)
+    assert skews == pytest.approx([510e-12] * 3, abs=1.5e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.clock_delays(time, np.zeros_like(time), clk_ib, vdd, [0, 1, 2])
+
+
+def test_fit_pulse_recovers_a_known_pulse():
+    from model import measure
+    from model.prbs import amplitudes
+    bits = prbs7(100)
+    per_ui = int(round(UI / measure.DT))
+    tau = np.arange(-per_ui, 11 * per_ui) * measure.DT
+    pulse = 0.06 * np.exp(-((tau - 400e-12) / 250e-12) ** 2)
+    amplitude = amplitudes(bits)
+    time = np.arange(T_START - 2e-9, T_START + 101 * UI, measure.DT)
+    signal = np.full(time.size, 0.002)
+    for k, a in enumerate(amplitude):
+        signal += a * np.interp(time - T_START - k * UI, tau, pulse, left=0.0, right=0.0)
+    start, fitted, offset, residual = measure.fit_pulse(time, signal, bits)
+    assert start == pytest.approx(-UI)
+    assert np.allclose(fitted, pulse, atol=2e-5)
+    assert offset == pytest.approx(0.002, abs=1e-5)
+    assert residual < 1e-5
+
+
+def test_echoed_figures_must_all_be_there():
+    from model.measure import MeasureError, echoed
+    report = "la_gain1 = 1.05\nnoise = 2e-3\nother line\n"
+    assert echoed(report, ["la_gain1", "noise"], "test") == {"la_gain1": 1.05, "noise": 2e-3}
+    with pytest.raises(MeasureError):
+        echoed(report, ["la_gain1", "zt_ohm"], "test")
+    with pytest.raises(MeasureError):
+        echoed("la_gain1 =\n", ["la_gain1"], "test")
+
+
+def test_read_table_refuses_missing_and_garbled(tmp_path):
+    from model.measure import MeasureError, read_table
+    with pytest.raises(MeasureError):
+        read_table(tmp_path / "none.dat", ["v(a)"])
+    path = tmp_path / "bad.dat"
+    path.write_text("time v(a)\n0 1\n1e-12 nan\n")
+    with pytest.raises(MeasureError):
+        read_table(path, ["v(a)"])
+    path.write_text("time v(b)\n0 1\n1e-12 2\n")
+    with pytest.raises(MeasureError):
+        read_table(path, ["v(a)"])
