@@ -328,7 +328,8 @@ def need(figures, names, source):
 
 
 def train(folder, params):
-    """rx_core in cocotb against the model from eight start phases; the first one goes on to the jitter run."""
+    """rx_core in cocotb against the model from eight start phases; the first one goes on to the jitter run.
+    A start that never locks reports the run's length as its lock time."""
     def one(start):
         extra = ["--sj", "--trace", str(Path(folder) / "training.csv")] if start == 0 else []
         return start, run_step(["tests/logic/train.py", "--params", str(params), "--start", str(start), *extra],
@@ -337,41 +338,48 @@ def train(folder, params):
     with ThreadPoolExecutor(TRAIN_WORKERS) as pool:
         results = dict(pool.map(one, START_CODES))
     for start, figures in results.items():
-        need(figures, ["lock_time_us", "pi_code", "trim_d0", "trim_d1", "lev_e", "code_min", "code_max",
-                       "checker_errors", "bits_checked"], f"training from start phase {start}")
-    need(results[0], ["sj_errors", "sj_bits"], "the jitter run")
+        locked, _ = need(figures, ["locked", "lock_time_us"], f"training from start phase {start}")
+        if locked:
+            need(figures, ["pi_code", "trim_d0", "trim_d1", "lev_e", "code_min", "code_max", "checker_errors",
+                           "bits_checked"], f"training from start phase {start}")
     return results
 
 
 def model_stage(args):
-    """Measure the blocks, train the logic on their model, and report the model's figures at the codes found."""
+    """Measure the blocks, train the logic on their model, and report the model's figures at the codes found.
+    The codes are those of start phase 0, or of the first start that locked; None where none did."""
     folder = Path(args.dir)
     params = folder / "params.json"
     measured = run_step(["-m", "model.measure", "--out", str(params)], folder, "measure")
     results = train(folder, params)
-    first = results[0]
+    locked = {start: figures for start, figures in sorted(results.items()) if figures["locked"]}
     worst_start = max(results, key=lambda start: results[start]["lock_time_us"])
-    spread = max(figures["code_max"] - figures["code_min"] for figures in results.values())
-    codes = {name: int(first[name]) for name in ("pi_code", "trim_d0", "trim_d1", "lev_e")}
-    histogram = first.get("code_histogram", f"{codes['pi_code']}:1")
-    report = run_step(["-m", "model.report", str(params), "--code", str(codes["pi_code"]),
-                       "--histogram", str(histogram)], folder, "report")
-    need(report, ["margin_ui", "eye_width_ui", "eye_centre_ps"], "the model report")
-
     figures = {
         "lock_time_us": results[worst_start]["lock_time_us"],
         "lock_time_worst_start": worst_start,
-        "lock_time_best_us": min(figures["lock_time_us"] for figures in results.values()),
-        "checker_errors": sum(figures["checker_errors"] for figures in results.values()),
-        "bits_checked": sum(figures["bits_checked"] for figures in results.values()),
-        "locked_code_spread": spread,
-        "sj_errors": first["sj_errors"],
-        "sj_bits": first["sj_bits"],
-        **codes,
-        **{name: value for name, value in report.items() if isinstance(value, float)},
+        "lock_time_best_us": min(result["lock_time_us"] for result in results.values()),
+        "unlocked_starts": len(results) - len(locked),
         **{f"measure_{name}": value for name, value in measured.items() if isinstance(value, float)},
     }
-    for start, result in sorted(results.items()):
+    if not locked:
+        return figures, None
+
+    first = results[0] if 0 in locked else next(iter(locked.values()))
+    codes = {name: int(first[name]) for name in ("pi_code", "trim_d0", "trim_d1", "lev_e")}
+    histogram = ",".join(str(first.get("histogram", f"{codes['pi_code']}:1")).split())
+    report = run_step(["-m", "model.report", str(params), "--code", str(codes["pi_code"]),
+                       "--histogram", histogram], folder, "report")
+    need(report, ["margin_ui", "eye_width_ui", "eye_centre_ps"], "the model report")
+    figures.update({
+        "checker_errors": sum(result["checker_errors"] for result in locked.values()),
+        "bits_checked": sum(result["bits_checked"] for result in locked.values()),
+        "locked_code_spread": max(result["code_max"] - result["code_min"] for result in locked.values()),
+        **codes,
+        **{name: value for name, value in report.items() if isinstance(value, float)},
+    })
+    if isinstance(first.get("sj_errors"), float) and isinstance(first.get("sj_bits"), float):
+        figures.update(sj_errors=first["sj_errors"], sj_bits=first["sj_bits"])
+    for start, result in locked.items():
         figures[f"pi_code_start{start}"] = result["pi_code"]
     return figures, codes
 
@@ -481,6 +489,8 @@ def main(argv=None):
 
     figures, codes = model_stage(args)
     if args.stage == "lane":
+        if codes is None:
+            raise LaneError("the logic locked from no start phase, so there are no codes to run the lane at")
         model_width = figures["eye_width_ui"]
         figures = {f"model_{name}": value for name, value in figures.items()}
         figures.update(lane_stage(args, codes, vdd))

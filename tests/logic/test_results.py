@@ -48,9 +48,9 @@ def test_passed_needs_one_passing_case(tmp_path):
 
 
 def test_lines_keep_their_order_and_format():
-    result = {"start": 8, "bits_checked": 16384, "pi_code": 2, "lock_time_us": 3.5604, "code_pp": 2,
+    result = {"start": 8, "locked": 1, "bits_checked": 16384, "pi_code": 2, "lock_time_us": 3.5604, "code_pp": 2,
               "retries": 0, "histogram": {"1": 120, "2": 1576}}
-    assert lines(result) == ["start = 8", "lock_time_us = 3.560", "retries = 0", "pi_code = 2", "code_pp = 2",
+    assert lines(result) == ["start = 8", "locked = 1", "lock_time_us = 3.560", "retries = 0", "pi_code = 2", "code_pp = 2",
                              "bits_checked = 16384", "histogram = 1:120 2:1576"]
 
 

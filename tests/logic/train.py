@@ -22,7 +22,7 @@ def passed(results):
 
 def lines(result):
     """The name = value lines of one run, in a fixed order."""
-    out = [f"start = {result['start']}"]
+    out = [f"start = {result['start']}", f"locked = {result['locked']}"]
     for name in ORDER:
         if name in result:
             value = result[name]
@@ -61,10 +61,12 @@ def main():
     except (OSError, ValueError, ElementTree.ParseError) as error:
         print(f"train: the simulation left no readable result ({error}); log in {work}", file=sys.stderr)
         return 1
+    # A run that never locks is a result, not a crash: it reports the run's length as its lock time.
     if not result.get("locked"):
         print(f"train: no lock from start {options.start}; it saw " +
               ", ".join(f"{name} {result.get(name)}" for name in SEEN), file=sys.stderr)
-        return 1
+        print(f"start = {options.start}\nlocked = 0\nlock_time_us = {result['run_us']:.3f}")
+        return 0
     print("\n".join(lines(result)))
     if not ok:
         print(f"train: the run failed after lock ({result.get('wire_faults')} PI wire faults); log in {work}",

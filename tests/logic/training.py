@@ -48,6 +48,7 @@ async def train(dut):
                   last_lev_e=record.lev_e, wire_faults=len(loop.wire_faults))
     if not record.locked:
         result["locked"] = 0
+        result["run_us"] = LOCK_CYCLES * CYCLE_NS / 1e3
         report()
         raise AssertionError(f"no lock in {LOCK_CYCLES} cycles")
     result["locked"] = 1
