@@ -96,3 +96,35 @@ The bathtub adds, for every crossing of one PRBS period, the Gaussian tails of i
 
 with oj the crossing after the eye centre, and then averages it over the locked codes' phases. The error level in
 the S-curve is the median of the d0 = 1 samples at each code, which is where the logic's sign-sign search settles.
+
+## Figures at tt
+
+From `tests/cases/model_tt.json` (`make case`: `signoff sim signoff/rx.toml modelparams --corner tt`, schematic
+netlists) and `python3 -m model.report`. The margin is given at two codes with no dither; the lock point and the
+dither of the real loop come from the logic's run against the model.
+
+| figure | model | transistors, same run or lane bench |
+|---|---|---|
+| eye width at the slicer input | 0.897 UI | chain run 0.938 UI, lane 0.939 UI |
+| eye centre after ck0 | 447.5 ps (code 21) | lane 455.0 ps |
+| slicer-input swing, 100 µApp | 290 mVppd | chain run 288 mVppd |
+| fitted chain against the transistor chain | 3.7 mV rms (7.98 mV with a tanh knee of 2.5) | |
+| S-curve zero, noise off and on | code 25.62 and 25.62, 0.161 UI after the eye centre | |
+| margin at code 21 (eye centre) / code 26 (S-curve zero) | 0.357 / 0.186 UI | |
+| margin terms at code 26 | 7.03 σ of 6 ps RJ 0.084 UI, noise over slope 0.053 UI, d1 skew −2.6 ps | |
+| sensitivity at BER 1e-12 | 18.6 µApp (2.42 mV rms at the slicer, 6 ps rms RJ) | |
+| noise | 2.42 mV rms at the slicer to 40 GHz; 0.478 µA rms input-referred to 1.5 GHz at 3.55 kΩ | |
+| PI | code 0 at 619.9 ps after ck0, steps 11.4 to 18.5 ps, 64 steps = +1000 ps, code 0 repeats within 1.2 ps | |
+
+The block runs cost 21.5 CPU minutes and 9.4 minutes of wall time at tt, three ngspice processes at a time:
+`chain_tran` 119 s, `pi0` to `pi3` 258 to 309 s each, `chain_ac` 3.6 s, `la` 1.2 s. The report takes about 4 s.
+
+## Planted fault: the PI's Q polarity wired backwards
+
+`tests/faults/pi_q_polarity.patch` swaps the gates of the Q polarity switches in `rx_pi`. Applied to a copy and
+measured at tt, the PI table falls instead of rising: code 0 at 619.1 ps, code 16 at 368.5 ps, code 32 at
+118.7 ps, code 48 at −131.0 ps, steps −18.7 to −9.5 ps, 64 steps = −1000 ps. The rest of the parameters are those
+of the good circuit. A plain sign-sign loop on the beat model (level by sign-sign, one code step a six-beat vote,
+no bias) then parks at the data crossing, at codes 25 to 28 or 57 to 60 from start codes 0, 21 and 40, with 1222
+to 1365 errors in 7992 bits, while the good table locks at the same codes with no error. The PRBS checker can't
+synchronise there, so the fault fails the lock time.
