@@ -451,3 +451,22 @@ def test_read_table_refuses_missing_and_garbled(tmp_path):
     path.write_text("time v(b)\n0 1\n1e-12 2\n")
     with pytest.raises(MeasureError):
         read_table(path, ["v(a)"])
+
+
+def test_swing_scale_callable_and_constant(params):
+    silent = LaneModel(params, noise=False, swing_scale=lambda t: 0.0)
+    for _ in range(4):
+        d0, d1, e = silent.beat(21, 64, 64, 64, 0)
+    assert d0 == [0] * 4 and d1 == [0] * 4
+    half = LaneModel(params, noise=False, swing_scale=0.5)
+    full = LaneModel(params, noise=False)
+    t = np.array([T_START + 30 * UI + 0.5 * UI + params["delay_s"]])
+    assert 0.3 < abs(half.signal(t)[0] / full.signal(t)[0]) < 0.7
+
+
+def test_sinusoidal_jitter_moves_the_data(params):
+    lane = LaneModel(params, noise=False, sj=(0.3, 1e6))
+    still = LaneModel(params, noise=False)
+    t = np.array([250e-9])
+    assert lane._jitter(t[0]) == pytest.approx(0.15 * UI * np.sin(2 * np.pi * 1e6 * 250e-9))
+    assert lane._sample(t)[0] == pytest.approx(still.signal(t - lane._jitter(t[0]))[0])
