@@ -16,8 +16,6 @@ from .prbs import amplitudes, prbs7
 from .waveform import chain
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["rx_bias", "rx_tia", "rx_s2d", "rx_la_stage", "rx_dcoc", "rx_slicer",
-         "rx_clkbuf", "rx_pi", "rx_c2c", "rx_div2", "rx_des4"]
 DT = 2e-12
 PRE_TAPS, POST_TAPS = 1, 11
 CHAIN_BITS = 100
@@ -392,8 +390,8 @@ def fit_check(params, time, slicer, bits):
 def fit_knee(params, time, slicer, bits, low=1.5, high=16.0, steps=20):
     """The stages' knee that best matches the chain's transient slicer input (golden section on the rms).
 
-    Gain, limit and pole come from the block runs; the knee says how long a stage stays linear on its way
-    to the limit, which a DC sweep of one stage does not show for the stages in the chain."""
+    Gain, limit and pole come from the block runs; the knee says how sharply a stage turns from its gain to its
+    limit, and the chain's transient at 100 uApp shows it best."""
     def error(knee):
         params["limiter"]["knee"] = knee
         return fit_check(params, time, slicer, bits)[2]
