@@ -133,6 +133,11 @@ step ceiling.
 **The last code of each PI deck had no clk_ib edge.** The clk_ib edge of a late code lands up to 0.5 ns after the
 slot, and the decks stopped at the slot's end. They now run 0.6 ns longer.
 
+**Code 0 came back 4.3 ps away after the walk of 64 codes.** Each PI deck starts from an operating point with the
+clocks still, and the clock path was still settling 5 ns later (the delay of the first code fell by 133, 50, 22,
+11 and 5 ps in successive cycles), so the first code of each deck read 3 to 4 ps late. The decks now wait 10 ns
+before the first code, and code 0 repeats within 1.2 ps at tt and 0.1 ps at slow.
+
 **Figures echoed after a `.noise` run were empty.** `$&name` reads the current plot, and the `.noise` analysis had
 made a new one. The chain's small-signal deck now prints its `.ac` figures before the noise runs.
 
