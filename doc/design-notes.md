@@ -26,6 +26,37 @@ the fixture's 1 MΩ on `iref`.
 **The first noise figure read 5.3 µA.** The photodiode fixture's 1 Ω sense and transit resistors are modelling aids,
 but ngspice gave them thermal noise. They now carry `noisy=0` in the fixture.
 
+**The S2D's pass gate turned off at ss and −40 °C (DR-16).** The S2D put a transmission gate between the TIA
+output and its signal device so that `cal` could swap the gate onto the low-pass copy. At ss, 1.71 V and −40 °C the
+TIA output sits near 0.93 V, where neither half of the gate conducts, and the front end's transimpedance at 1 GHz
+fell to 0.43 kΩ (`frontend` with that S2D: 9 of the 17 crossings left, so the eye is closed). The S2D now has two
+degenerated pairs on the same loads, a signal pair (`in` against the copy) and a copy pair (the copy on both gates).
+`cal` connects the local tail bias to one pair's tails and grounds the other's, so only bias nodes pass a switch.
+At the same crossing the transimpedance at 1 GHz is 3.8 kΩ and the eye 0.97 UI. The input capacitance fell from
+45 to 55 fF to 14 fF, and the S2D alone reaches 11 to 15 GHz (`post`, every corner and crossing run).
+
+**The TIA's bandwidth was measured into 30 fF (DR-17).** The `tia` bench now loads the TIA with the S2D and one LA
+stage as in the lane. With the old S2D the TIA reached 1.39 GHz at tt. With the new one it reaches 2.21 / 1.72 /
+2.86 GHz at tt / slow / fast, because the S2D's input is now a third of the old load. The lighter load leaves
+1.0 / 1.3 / 0.5 dB of peaking and 15 / 17 / 11 % overshoot on a 10 µA step (5 % into 30 fF), and the input-referred
+noise rose from 0.478 / 0.515 / 0.445 to 0.556 / 0.643 / 0.490 µA (`noise`), since more of the TIA's own noise now
+falls below 1.5 GHz. The TIA was not retuned for this, because the layout's wiring adds to that node.
+
+**The TIA reaches 1.41 GHz at ss and −40 °C.** At this crossing (`tia --corner slow --at temp=-40`) the bandwidth is
+1.41 GHz at 60 µA and 1.12 GHz at 10 µA, below the 1.5 GHz budget, while the locked corners hold it. It stays open
+for the TIA's retune with its layout.
+
+**The post-amplifier's gain follows temperature and the resistor corner.** At the crossed corners an LA
+stage has −0.8 dB of gain at ss with low resistors and 85 °C, and 4.4 dB at ff with high resistors and −40 °C. The
+replica sets tail current times load, so the gain is gm/Id times a fixed voltage, and gm/Id falls when hot and at
+high current density. Hot, the front end gives 119 to 144 mV of eye opening and 1.5 to 1.9 kΩ, half of the plan's
+swing at the slicer input. Cold, the chain compresses 4 to 7.4 dB and the limited swing reaches 551 mVppd. This is
+not mended yet.
+
+**The front-end bench first ended its crossing search on a failed measure.** It read crossings until a `meas`
+failed and sampled past the end of its own run. It now counts sign changes in the judged window first, then reads
+exactly that many crossings, and its run covers every sample.
+
 ## Post-amplifier
 
 **S2D did not fit a 0.8 V input.** A regular-threshold pair needs about 0.75 V of Vgs and a tail straight from `nb`

@@ -36,7 +36,7 @@ PMOS bias or a cascade makes it from its own `nb`.
 | LA stage | CM in = CM out, so stages cascade | non-inverting, `outp − outn` follows `inp − inn` |
 | slicer input | 300 to 400 mVppd at 100 µApp, ≤ 500 mVppd limited | a logic 1 (110 µA) is positive |
 
-`cal = 1` on the S2D puts the signal device's gate on the low-pass copy. The DCOC senses the last LA stage and
+`cal = 1` on the S2D moves its tail current from the signal pair (`in` against the low-pass copy) to a copy pair (the copy on both gates), so no signal reaches its outputs. Only bias nodes pass a switch. The DCOC senses the last LA stage and
 sinks its correction current from the first LA stage's outputs (`fbp` on stage 1 `outp`, `fbn` on `outn`), so
 that a positive output offset pulls `outp` down.
 
