@@ -11,7 +11,10 @@ Xref iref 0 iref_source
 Iph 0 iph DC 60u AC 1
 Xpd iph in 0 pd_model
 Xtia vdd 0 in out nb_tia rx_tia
-Cload out 0 30f $ estimated S2D input load
+
+* load as in the lane: S2D in operation, its outputs on the first LA stage
+Xs2d vdd 0 out 0 s2d_p s2d_n nb_s2d rx_s2d
+Xla1 vdd 0 s2d_p s2d_n la1_p la1_n nb_la rx_la_stage
 
 .control
 set num_threads=1
