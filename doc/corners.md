@@ -30,7 +30,7 @@ bench was not rerun there.
 | TIA bandwidth at 60 µA (GHz) | 2.21 | 1.72 | 2.86 | — | — | **1.41** | 2.29 | 2.04 | 2.38 |
 | TIA bandwidth at 10 / 110 µA (GHz) | 2.25 / 2.14 | 1.53 / 1.72 | 2.89 / 2.88 | — | — | **1.12** / 1.51 | 2.31 / 2.23 | 2.04 / 2.02 | 2.42 / 2.28 |
 | TIA Z_T at 60 µA (Ω) | 2224 | 2364 | 2064 | — | — | 2582 | 1942 | 1985 | 2389 |
-| TIA peaking (dB) / step overshoot (%) | 1.02 / 15.0 | 1.28 / 16.9 | 0.53 / 11.2 | — | — | 0.85 / — | 0.86 / 13.8 | 1.23 / 16.4 | 0.59 / 11.6 |
+| TIA peaking (dB) / step overshoot (%) | 1.02 / 15.0 | 1.28 / 16.9 | 0.53 / 11.2 | — | — | 0.85 / 13.7 | 0.86 / 13.8 | 1.23 / 16.4 | 0.59 / 11.6 |
 | TIA output at 10 µA (V) | 0.98 | 0.80 | 1.17 | — | — | 0.80 | 1.00 | 1.00 | 0.97 |
 | eye width at the slicer input (UI) | 0.969 | 0.984 | 0.976 | 0.973 | 0.977 | 0.970 | 0.979 | 0.978 | 0.970 |
 | vertical eye opening (mV) | 256 | 279 | 304 | 220 | 144 | 336 | 127 | 119 | 507 |
@@ -63,7 +63,9 @@ as the review found (DR-16). The reworked S2D keeps 3.8 kΩ at 1 GHz there.
 | `pi` | clk_i duty, lowest (%) | — | — | — | **48.84** | 49.42 | 49.51 | 49.67 |
 | `pi` | PI input edge (ps) / buffer swing (mVppd) | — | — | — | 366 / 322 | 352 / 379 | 348 / 370 | 371 / 332 |
 
-Figures in bold miss a budget of the plan: TIA bandwidth ≥ 1.5 GHz, 300 to 400 mVppd at the slicer input, compression ≤ 1 dB, limited swing ≤ 500 mVppd, setup ≥ 130 ps on every DES4 boundary flop, clk_i duty 50 ± 1 %, error DAC ±320 mV. None of them is a limit of the specification at its locked corners.
+Figures in bold miss a budget of the plan: TIA bandwidth ≥ 1.5 GHz, 300 to 400 mVppd at the slicer input,
+compression ≤ 1 dB, limited swing ≤ 500 mVppd, setup ≥ 130 ps on every DES4 boundary flop, clk_i duty 50 ± 1 %,
+error DAC ±320 mV. None of them is a limit of the specification at its locked corners.
 
 ## What the crossings show
 

@@ -38,13 +38,13 @@ charge of the newly connected tail gates (1.4 pF) with the bias diode, so for 45
 within 0.5 mV, so the sequence only has to wait 0.1 µs more after a change of `cal`. The input capacitance fell from
 45 to 55 fF to 14 fF, and the S2D alone reaches 11 to 15 GHz (`post`, every corner and crossing run).
 
-**The TIA's bandwidth was measured into 30 fF (DR-17).** The `tia` and `tianoise` benches now load the TIA with the S2D and one
-LA stage as in the lane. With the old S2D the TIA reached 1.39 GHz at tt. With the new one it reaches 2.21 / 1.72 /
-2.86 GHz at tt / slow / fast, because the S2D's input is now a third of the old load. The lighter load leaves
-1.0 / 1.3 / 0.5 dB of peaking and 15 / 17 / 11 % overshoot on a 10 µA step (5 % into 30 fF), and the input-referred
-noise rose from 0.478 / 0.515 / 0.445 to 0.556 / 0.643 / 0.490 µA (`noise`), since more of the TIA's own noise now
-falls below 1.5 GHz (`tianoise`, the TIA alone at tt / slow: 0.500 / 0.566 µA into 30 fF, 0.544 / 0.629 µA into the
-S2D). The TIA was not retuned for this, because the layout's wiring adds to that node.
+**The TIA's bandwidth was measured into 30 fF (DR-17).** The `tia` and `tianoise` benches now load the TIA with the
+S2D and one LA stage as in the lane. With the old S2D the TIA reached 1.39 GHz at tt. With the new one it reaches
+2.21 / 1.72 / 2.86 GHz at tt / slow / fast, because the S2D's input is now a third of the old load. The lighter load
+leaves 1.0 / 1.3 / 0.5 dB of peaking and 15 / 17 / 11 % overshoot on a 10 µA step (5 % into 30 fF), and the
+input-referred noise rose from 0.478 / 0.515 / 0.445 to 0.556 / 0.643 / 0.490 µA (`noise`), since more of the TIA's
+own noise now falls below 1.5 GHz (`tianoise`, the TIA alone at tt / slow: 0.500 / 0.566 µA into 30 fF, 0.544 /
+0.629 µA into the S2D). The TIA was not retuned for this, because the layout's wiring adds to that node.
 
 **The TIA reaches 1.41 GHz at ss and −40 °C.** At this crossing (`tia --corner slow --at temp=-40`) the bandwidth is
 1.41 GHz at 60 µA and 1.12 GHz at 10 µA, below the 1.5 GHz budget, while the locked corners hold it. It stays open
