@@ -26,17 +26,21 @@ the fixture's 1 MΩ on `iref`.
 **The first noise figure read 5.3 µA.** The photodiode fixture's 1 Ω sense and transit resistors are modelling aids,
 but ngspice gave them thermal noise. They now carry `noisy=0` in the fixture.
 
-**The S2D's pass gate turned off at ss and −40 °C (DR-16).** The S2D put a transmission gate between the TIA
-output and its signal device so that `cal` could swap the gate onto the low-pass copy. At ss, 1.71 V and −40 °C the
-TIA output sits near 0.93 V, where neither half of the gate conducts, and the front end's transimpedance at 1 GHz
-fell to 0.43 kΩ (`frontend` with that S2D: 9 of the 17 crossings left, so the eye is closed). The S2D now has two
+**The S2D's pass gate turned off at ss and −40 °C (DR-16).** The S2D put a transmission gate between the TIA output
+and its signal device so that `cal` could swap the gate onto the low-pass copy. At ss, 1.71 V and −40 °C the TIA
+output sits near 0.93 V, where neither half of the gate conducts, and the front end's transimpedance at 1 GHz fell
+to 0.43 kΩ (`frontend` with that S2D: 9 of the 17 crossings left, so the eye is closed). The S2D now has two
 degenerated pairs on the same loads, a signal pair (`in` against the copy) and a copy pair (the copy on both gates).
-`cal` connects the local tail bias to one pair's tails and grounds the other's, so only bias nodes pass a switch.
-At the same crossing the transimpedance at 1 GHz is 3.8 kΩ and the eye 0.97 UI. Note that a change of `cal` shares the
-charge of the newly connected tail gates (1.4 pF) with the bias diode, so for 45 ns at slow and 86 ns at ss and
-−40 °C both pairs carry little current and the outputs rise towards vdd together. The difference between them stays
-within 0.5 mV, so the sequence only has to wait 0.1 µs more after a change of `cal`. The input capacitance fell from
-45 to 55 fF to 14 fF, and the S2D alone reaches 11 to 15 GHz (`post`, every corner and crossing run).
+`cal` connects the local tail bias to one pair's tails and grounds the other's, so only bias nodes pass a switch. At
+the same crossing the transimpedance at 1 GHz is 3.8 kΩ and the eye 0.97 UI. Note that a change of `cal` shares the
+charge of the newly connected tail gates (1.4 pF) with the bias diode, so for 45 ns at slow and 86 ns at ss and −40
+°C both pairs carry little current and the outputs rise towards vdd together. The difference between them stays
+within 0.5 mV, so the sequence only has to wait 0.1 µs more after a change of `cal`. The two pairs do not match
+exactly, so the path offset also steps when `cal` changes: 8.5 mV rms at the S2D output over 20 mismatch samples at
+tt (largest 15.9 mV; a scratch run, not a bench). The DCOC removes it as it removes any offset ahead of the LA,
+leaving about a seventh of it (`post` leaves 2.4 to 3.4 mV of a 20 mV offset), and it needs up to 6.5 µs at slow to
+settle after each change. The input capacitance fell from 45 to 55 fF to 14 fF, and the S2D alone reaches 11 to 15
+GHz (`post`, every corner and crossing run).
 
 **The TIA's bandwidth was measured into 30 fF (DR-17).** The `tia` and `tianoise` benches now load the TIA with the
 S2D and one LA stage as in the lane. With the old S2D the TIA reached 1.39 GHz at tt. With the new one it reaches
