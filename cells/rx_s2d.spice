@@ -16,7 +16,7 @@ XMBQ nl pb vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58
 XMBD nl nl vss vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 $ 3 uA/um, tails saturate near 0.17 V so a 0.8 V input still fits
 
 * tail steering
-* cal moves the tail bias, never the signal: each pair's tail gates see nl or vss, so one pair runs at a time.
+* Only bias passes these switches. Each pair's tail gates see either nl or vss, so one pair runs at a time.
 XGAN nl calb na vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes nl to the signal pair's tails when cal = 0
 XGAP nl cal na vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeps the gate conducting where the NMOS body effect bites at ss
 XGAD na cal vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the signal pair's tails off in cal
@@ -25,7 +25,7 @@ XGBP nl calb nc vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2
 XGBD nc calb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the copy pair's tails off in operation
 
 * signal pair, in against copy
-XM1 outn in sp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=4 ad=1.16 as=1.16 pd=18.32 ps=18.32 $ the only gate on in; LVT for headroom at a 0.8 V input over the tail, 16 um for gain at 0.25 mA
+XM1 outn in sp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=4 ad=1.16 as=1.16 pd=18.32 ps=18.32 $ the only gate on in, LVT for headroom at a 0.8 V input over the tail, 16 um for gain at 0.25 mA
 XM2 outp copy sn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=4 ad=1.16 as=1.16 pd=18.32 ps=18.32 $ matches XM1
 XRS sp sn vss sky130_fd_pr__res_high_po_1p41 L=1.7 mult=1 $ 670 ohm, linear over +-125 mV with gain near 1.2
 XMT1 sp na vss vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=10 $ 250 uA, 5 x XMBD
