@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Writes benches/frontend.sp: photodiode to the slicer inputs with the lane's PRBS7 stimulus.
-
-The stimulus comes from the lane bench itself, so both start at the same mean and send the same bits at the
-same instants. Rerun this script after a change to it or to the lane's stimulus; the deck is committed.
-"""
+"""Writes benches/frontend.sp with the lane bench's own PRBS7 stimulus, so both send the same bits at the same instants."""
 
 import sys
 from pathlib import Path
@@ -14,7 +10,7 @@ from lane import I_MEAN, T_START, UI, photocurrent_pwl, prbs7  # noqa: E402
 
 BITS = 48           # PRBS7 bits sent
 FIRST = 8           # first bit judged; the ones before it fill the channel's memory
-CAL_BITS = 16       # bits sent in the cal run
+CAL_BITS = 16       # length of the cal run in bits
 PHASE_BITS = 14     # bits of the first run that finds the crossing phase
 MAX_STEP = 10e-12
 

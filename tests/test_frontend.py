@@ -48,6 +48,10 @@ def run(body, tmp_path):
     return done.returncode, figures
 
 
+def test_committed_deck_is_current():
+    assert (ROOT / "benches/frontend.sp").read_text() == frontend_deck.deck()
+
+
 @pytest.mark.ngspice
 def test_known_eye(tmp_path):
     code, figures = run(known_eye(), tmp_path)
