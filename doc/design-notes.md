@@ -40,7 +40,10 @@ exactly, so the path offset also steps when `cal` changes: 8.5 mV rms at the S2D
 tt (largest 15.9 mV; a scratch run, not a bench). The DCOC removes it as it removes any offset ahead of the LA,
 leaving about a seventh of it (`post` leaves 2.4 to 3.4 mV of a 20 mV offset), and it needs up to 6.5 µs at slow to
 settle after each change. The input capacitance fell from 45 to 55 fF to 14 fF, and the S2D alone reaches 11 to 15
-GHz (`post`, every corner and crossing run).
+GHz (`post`, every corner and crossing run). With this S2D the lane runs error-free over 144 / 144 / 136 bits at tt
+/ slow / fast, with an eye of 0.969 / 0.980 / 0.973 UI (0.939 / 0.928 / 0.936 before), 297 / 313 / 365 mVppd at the
+slicer input and 7.53 / 6.74 / 8.29 pJ/bit (`lane`). The front end is faster, so the eye centre moved from 455 to
+380 ps after ck0 at tt and the bench picked code 49 instead of 21.
 
 **The TIA's bandwidth was measured into 30 fF (DR-17).** The `tia` and `tianoise` benches now load the TIA with the
 S2D and one LA stage as in the lane. With the old S2D the TIA reached 1.39 GHz at tt. With the new one it reaches
