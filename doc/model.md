@@ -97,27 +97,40 @@ The bathtub adds, for every crossing of one PRBS period, the Gaussian tails of i
 with oj the crossing after the eye centre, and then averages it over the locked codes' phases. The error level in
 the S-curve is the median of the d0 = 1 samples at each code, which is where the logic's sign-sign search settles.
 
-## Figures at tt
+## Figures by corner
 
-From `tests/cases/model_tt.json` (`make case`: `signoff sim signoff/rx.toml modelparams --corner tt`, schematic
-netlists) and `python3 -m model.report`. The margin is given at two codes with no dither; the lock point and the
-dither of the real loop come from the logic's run against the model.
+Each corner's parameters come from `signoff sim signoff/rx.toml modelparams --corner C` on the schematic netlists
+(the tt file is `tests/cases/model_tt.json`, written by `make case`), and the figures from
+`python3 -m model.report`. The margin is given with no dither at two codes, the one nearest the eye centre and the
+one nearest the plain S-curve zero. The lock point and dither of the real loop, with its vote bias, come from the
+logic's run against the model, which is not part of these runs. The transistor figures in brackets are the lane
+bench's from the README.
 
-| figure | model | transistors, same run or lane bench |
-|---|---|---|
-| eye width at the slicer input | 0.897 UI | chain run 0.938 UI, lane 0.939 UI |
-| eye centre after ck0 | 447.5 ps (code 21) | lane 455.0 ps |
-| slicer-input swing, 100 µApp | 290 mVppd | chain run 288 mVppd |
-| fitted chain against the transistor chain | 3.7 mV rms (7.98 mV with a tanh knee of 2.5) | |
-| S-curve zero, noise off and on | code 25.62 and 25.62, 0.161 UI after the eye centre | |
-| margin at code 21 (eye centre) / code 26 (S-curve zero) | 0.357 / 0.186 UI | |
-| margin terms at code 26 | 7.03 σ of 6 ps RJ 0.084 UI, noise over slope 0.053 UI, d1 skew −2.6 ps | |
-| sensitivity at BER 1e-12 | 18.6 µApp (2.42 mV rms at the slicer, 6 ps rms RJ) | |
-| noise | 2.42 mV rms at the slicer to 40 GHz; 0.478 µA rms input-referred to 1.5 GHz at 3.55 kΩ | |
-| PI | code 0 at 619.9 ps after ck0, steps 11.4 to 18.5 ps, 64 steps = +1000 ps, code 0 repeats within 1.2 ps | |
+| figure | tt | slow | fast |
+|---|---|---|---|
+| eye width at the slicer input, model (lane) | 0.897 (0.939) UI | 0.892 (0.928) UI | 0.905 (0.936) UI |
+| eye width of the transistor chain run | 0.938 UI | 0.927 UI | 0.936 UI |
+| eye centre after ck0, model (lane) | 447.5 (455.0) ps | 19.3 (27.1) ps | 389.0 (395.1) ps |
+| code nearest the eye centre | 21 | 49 | 56 |
+| slicer-input swing, model (chain run) | 290 (288) mVppd | 303 (303) mVppd | 351 (350) mVppd |
+| rms of the model against the chain run | 3.7 mV | 4.1 mV | 4.3 mV |
+| fitted knee (rms with a tanh knee of 2.5) | 2.94 (8.0 mV) | 2.86 (7.7 mV) | 3.26 (15.1 mV) |
+| S-curve zero, noise off / on | 25.62 / 25.62 | 52.50 / 52.46 | 62.20 / 62.40 |
+| S-curve zero after the eye centre | 0.161 UI | 0.107 UI | 0.174 UI |
+| margin at the eye-centre code / at the zero's code | 0.357 / 0.186 UI (21 / 26) | 0.331 / 0.266 UI (50 / 52) | 0.348 / 0.198 UI (56 / 62) |
+| noise over slope, at the zero's code | 0.053 UI | 0.055 UI | 0.051 UI |
+| d1 skew, clk_ib − clk_i − 500 ps, over 64 codes | −9.0 to −1.1 ps | −11.6 to 0.0 ps | −7.0 to 0.5 ps |
+| sensitivity at BER 1e-12 | 18.6 µApp | 20.5 µApp | 15.3 µApp |
+| noise at the slicer, 10 Hz to 40 GHz | 2.42 mV | 2.60 mV | 3.18 mV |
+| input-referred noise to 1.5 GHz, transimpedance at 100 MHz | 0.478 µA, 3.55 kΩ | 0.515 µA, 3.87 kΩ | 0.445 µA, 4.89 kΩ |
+| PI code 0 after ck0, step range, repeat of code 0 | 619.9 ps, 11.4 to 18.5 ps, 1.2 ps | 751.7 ps, 8.1 to 19.8 ps, 0.1 ps | 497.5 ps, 11.8 to 19.9 ps, 0.8 ps |
+| 7.03 σ of 6 ps rms RJ | 0.084 UI | 0.084 UI | 0.084 UI |
 
-The block runs cost 21.5 CPU minutes and 9.4 minutes of wall time at tt, three ngspice processes at a time:
-`chain_tran` 119 s, `pi0` to `pi3` 258 to 309 s each, `chain_ac` 3.6 s, `la` 1.2 s. The report takes about 4 s.
+The sensitivity assumes the corner's noise at the slicer and 6 ps rms random jitter, and no dither.
+
+The block runs cost 21 to 23 CPU minutes and about 10 minutes of wall time a corner, three ngspice processes at a
+time: `chain_tran` 119 to 128 s, `pi0` to `pi3` 258 to 336 s each, `chain_ac` 2 to 7 s and `la` 1 to 3 s. The
+report takes about 4 s.
 
 ## Planted fault: the PI's Q polarity wired backwards
 
