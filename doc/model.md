@@ -110,7 +110,7 @@ bench's from the README.
 |---|---|---|---|
 | eye width at the slicer input, model (lane) | 0.897 (0.939) UI | 0.892 (0.928) UI | 0.905 (0.936) UI |
 | eye width of the transistor chain run | 0.938 UI | 0.927 UI | 0.936 UI |
-| eye centre after ck0, model (lane) | 447.5 (455.0) ps | 19.3 (27.1) ps | 389.0 (395.1) ps |
+| eye centre after ck0, model (lane) | 447.5 (455.6) ps | 19.3 (28.1) ps | 389.0 (395.3) ps |
 | code nearest the eye centre | 21 | 49 | 56 |
 | slicer-input swing, model (chain run) | 290 (288) mVppd | 303 (303) mVppd | 351 (350) mVppd |
 | rms of the model against the chain run | 3.7 mV | 4.1 mV | 4.3 mV |
@@ -139,5 +139,7 @@ measured at tt, the PI table falls instead of rising: code 0 at 619.1 ps, code 1
 118.7 ps, code 48 at −131.0 ps, steps −18.7 to −9.5 ps, 64 steps = −1000 ps. The rest of the parameters are those
 of the good circuit. A plain sign-sign loop on the beat model (level by sign-sign, one code step a six-beat vote,
 no bias) then parks at the data crossing, at codes 25 to 28 or 57 to 60 from start codes 0, 21 and 40, with 1222
-to 1365 errors in 7992 bits, while the good table locks at the same codes with no error. The PRBS checker can't
-synchronise there, so the fault fails the lock time.
+to 1365 errors in 7992 bits, while the good table locks at the same codes with no error. The logic itself does
+the same: its training run from start phase 0 against the faulty tt parameters stops after three retries with
+the PRBS sync failed, while against the good ones it locks in 3.48 µs at codes 57 to 59 with no checker error
+over 16384 bits. The fault therefore fails the lock time.
