@@ -137,9 +137,6 @@ report takes about 4 s.
 `tests/faults/pi_q_polarity.patch` swaps the gates of the Q polarity switches in `rx_pi`. Applied to a copy and
 measured at tt, the PI table falls instead of rising: code 0 at 619.1 ps, code 16 at 368.5 ps, code 32 at
 118.7 ps, code 48 at −131.0 ps, steps −18.7 to −9.5 ps, 64 steps = −1000 ps. The rest of the parameters are those
-of the good circuit. A plain sign-sign loop on the beat model (level by sign-sign, one code step a six-beat vote,
-no bias) then parks at the data crossing, at codes 25 to 28 or 57 to 60 from start codes 0, 21 and 40, with 1222
-to 1365 errors in 7992 bits, while the good table locks at the same codes with no error. The logic itself does
-the same: its training run from start phase 0 against the faulty tt parameters stops after three retries with
-the PRBS sync failed, while against the good ones it locks in 3.48 µs at codes 57 to 59 with no checker error
-over 16384 bits. The fault therefore fails the lock time.
+of the good circuit. The logic's training run from start phase 0 against these parameters stops after three retries with the PRBS sync
+failed, while against the good tt parameters it locks in 3.48 µs at codes 57 to 59 with no checker error over
+16384 bits. The fault therefore fails the lock time.
