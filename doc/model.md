@@ -23,8 +23,9 @@ limit from a DC sweep of one stage into another, and n the knee. Finally the wav
 mean zero crossing lies the measured delay after the bit edges. The chain and the transistor lane thus share one
 time axis, and a code found on the model samples the transistor lane at the same instant (DR-7).
 
-The knee is the one fit among the parameters: it is chosen so that the model's slicer input matches the chain's
-own PRBS transient (golden section between 1.5 and 16 on the rms difference). A knee near 2.5 is close to a tanh,
+The knee is the only parameter chosen to match the chain's output rather than taken from a block: it makes the
+model's slicer input match the chain's own PRBS transient (golden section between 1.5 and 16 on the rms
+difference). A knee near 2.5 is close to a tanh,
 and a large one close to a clip at L.
 
 ## Beat model
@@ -61,8 +62,8 @@ delay from that edge to its decision point is not measured, so it is left out of
 
 ## Block runs
 
-Every run includes `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `benches/fixtures.spice`, and wires the blocks as `rx_lane`
-and `rx_top` do. Three run at once, one thread each.
+Every run includes `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `benches/fixtures.spice`, and wires the blocks
+as `rx_lane` and `rx_top` do. Three run at once, one thread each.
 
 | run | what it simulates | gives |
 |---|---|---|
@@ -126,7 +127,9 @@ bench's from the README.
 | PI code 0 after ck0, step range, repeat of code 0 | 619.9 ps, 11.4 to 18.5 ps, 1.2 ps | 751.7 ps, 8.1 to 19.8 ps, 0.1 ps | 497.5 ps, 11.8 to 19.9 ps, 0.8 ps |
 | 7.03 σ of 6 ps rms RJ | 0.084 UI | 0.084 UI | 0.084 UI |
 
-The sensitivity assumes the corner's noise at the slicer and 6 ps rms random jitter, and no dither.
+The sensitivity assumes the corner's noise at the slicer and 6 ps rms random jitter, and no dither. The model's
+eye centre sits 6 to 9 ps before the lane's at every corner; note that the chain run holds the slicers' clock
+low, so its slicer input carries no kickback.
 
 The block runs cost 21 to 23 CPU minutes and about 10 minutes of wall time a corner, three ngspice processes at a
 time: `chain_tran` 119 to 128 s, `pi0` to `pi3` 258 to 336 s each, `chain_ac` 2 to 7 s and `la` 1 to 3 s. The
@@ -137,6 +140,6 @@ report takes about 4 s.
 `tests/faults/pi_q_polarity.patch` swaps the gates of the Q polarity switches in `rx_pi`. Applied to a copy and
 measured at tt, the PI table falls instead of rising: code 0 at 619.1 ps, code 16 at 368.5 ps, code 32 at
 118.7 ps, code 48 at −131.0 ps, steps −18.7 to −9.5 ps, 64 steps = −1000 ps. The rest of the parameters are those
-of the good circuit. The logic's training run from start phase 0 against these parameters stops after three retries with the PRBS sync
-failed, while against the good tt parameters it locks in 3.48 µs at codes 57 to 59 with no checker error over
-16384 bits. The fault therefore fails the lock time.
+of the good circuit. The logic's training run from start phase 0 against these parameters stops after three
+retries with the PRBS sync failed, while against the good tt parameters it locks in 3.48 µs at codes 57 to 59
+with no checker error over 16384 bits. The fault therefore fails the lock time.
