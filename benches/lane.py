@@ -10,7 +10,6 @@ transistors'. Figures go to stdout as "name = number", everything else to $SIGNO
 
 import argparse
 import os
-import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -19,6 +18,8 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model.measure import MeasureError, run_ngspice  # noqa: E402
 UI = 500e-12
 PERIOD = 1e-9
 T_START = 5e-9
@@ -137,20 +138,6 @@ def deck(header, netlist, behavioural, bits, levels, stop, probes):
     ])
 
 
-def run_ngspice(text, folder, name):
-    path = Path(folder) / f"{name}.sp"
-    path.write_text(text)
-    log = Path(folder) / f"{name}.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    report = log.read_text(errors="replace")
-    bad = [line for line in report.splitlines()
-           if line.lstrip().lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line or "Timestep too small" in line]
-    if done.returncode != 0 or bad:
-        raise LaneError(f"ngspice failed in {name} (exit {done.returncode}): {bad[:2]}; see {log}")
-    return report
-
-
 def read_waves(path, names):
     """wrdata with one scale: a header line of names, then columns. Every probe must be there."""
     path = Path(path)
@@ -264,10 +251,11 @@ TRAIN_WORKERS = 4
 
 
 def run(args, bits, levels, stop, probes, name):
+    """One lane transient; its waves and the CPU seconds it took."""
     folder = Path(args.dir)
-    run_ngspice(deck(args.header, args.netlist, args.behavioural, bits, levels, stop, probes), folder, name)
+    _, cpu = run_ngspice(deck(args.header, args.netlist, args.behavioural, bits, levels, stop, probes), folder, name)
     (folder / "lane.dat").replace(folder / f"{name}.dat")
-    return read_waves(folder / f"{name}.dat", probes)
+    return read_waves(folder / f"{name}.dat", probes), cpu
 
 
 def eye_centre_after_ck0(waves, start, stop):
@@ -391,9 +379,7 @@ def lane_stage(args, codes, vdd):
     code = codes["pi_code"]
     levels = control_levels(code, codes["trim_d0"], codes["trim_d1"], codes["lev_e"])
     stop = T_START + len(sent) * UI + 2e-9
-    cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    waves = run(args, sent, levels, stop, PROBES_LANE, "lane")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu_before
+    waves, cpu = run(args, sent, levels, stop, PROBES_LANE, "lane")
     time = waves["time"]
     start, end = T_START + 8 * UI, T_START + len(sent) * UI
     words = {stream: [waves[f"v({stream}_{j})"] for j in range(4)] for stream in ("d0", "d1")}
@@ -506,6 +492,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except LaneError as error:
+    except (LaneError, MeasureError) as error:
         print(f"lane: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,7 +1,8 @@
 # Design notes
 
 Each entry is a design failure met while building the slice: what failed, its cause and its fix. Figures are from
-schematic netlists unless an entry says otherwise. The review table at the end tracks the plan's review findings.
+schematic netlists unless an entry says otherwise. The review findings and the runs that close them are tabled in
+`doc/design_review.rst`.
 
 ## Front end
 
@@ -238,23 +239,3 @@ forced-failure test allows it.
 **Register writes right after reset were lost.** The first override written in the cycle after `rst_n` rose did
 not take, because the synchroniser keeps the registers in reset for two more edges. This is the intended
 release, so the harness now waits three cycles, and the rule is in the interfaces document.
-
-## Review table
-
-One row for each finding of the plan's review, with the run that shows it fixed. Runs are `signoff sim
-signoff/rx.toml BENCH --corner C` on the schematics, or the lane bench inside it; "not built" names the part that
-will carry the test.
-
-| ID | test or run | result |
-|---|---|---|
-| DR-1 | `lane`: mean of the S2D's low-pass copy (its reference input) over the first and last 20 ns | tt 1086.71 / 1086.75 mV, slow 916.69 / 916.73, fast 1271.95 / 1271.96: within 0.05 mV. The copy that starts at 10 µA was not run |
-| DR-2 | cocotb against each corner's model from eight start codes | not built (logic and model) |
-| DR-3 | `lane`: slicer-input swing and y(011) − y(110) at the chosen code; compression of the chain on the real TIA (a hand run, not a committed bench) | swing 296 / 310 / 365 mVppd and y(011) − y(110) = −33.6 / −19.1 / −30.0 mV at tt / slow / fast. The magnitude exceeds 12 mV, but its sign says the detector's zero is not at the eye centre; the S-curve needs the model. The swing misses the plan's 300 mVppd at tt by 4 mV, and the chain compresses 1.4 to 2.2 dB on the real TIA against ≤ 1 dB |
-| DR-4 | `la`: limited swing of one stage into another | 478 / 493 / 456 mVppd at tt / slow / fast (≤ 500). Error DAC covers ±337 mV at slow (`slicertime`). Level code and `level_fail` not built |
-| DR-5 | cocotb: +80 mV offset gives `cal_fail`, a forced failure retries and locks | not built (logic) |
-| DR-6 | `pistep`: CLKBUF + PI + two C2C + two DIV2, codes stepped each clk250 across 7↔8, 15↔16, 31↔32, 47↔48, 63↔0 both ways, ±30 ps between wires | with the PI's limiting stage: phase step 1.21 / 1.32 / 1.20 codes (≤ 1.5), shortest clk_i pulse 486 / 483 / 490 ps, no bad DIV4 period at tt / slow / fast. The RTL assertion comes with the logic |
-| DR-7 | `lane`: eye centre and sampling instant after ck0, predicted from the probe run and seen in the lane run | eye centre 455.0 / 455.6 ps (tt), 27.1 / 28.1 ps (slow), 395.1 / 395.3 ps (fast); sampling instant 953.3 / 949.2, 527.3 / 528.3, 401.4 / 402.8 ps; error-free at every corner at that code |
-| DR-8 | `des`: DIV4 + three DES4 with distinct patterns on d0, d1, e; `lane`: bits compared in the logic's order with one alignment | `des` 0 errors of 52 bits a stream at tt, fast and slow, setup ≥ 130 ps and hold ≥ 172 ps on every boundary flop; `lane` 0 errors at every corner. The flow's SDC is not built |
-| DR-9 | RTL test of the loop latency; model's dither | not built (logic and model) |
-| DR-10 | model margin terms for d0 and d1; C2C duty | model not built. `pi`: clk_i duty 49.64 to 50.20 / 49.73 to 50.38 / 49.40 to 49.73 % at tt / slow / fast, within 50 ± 1 % |
-| DR-11 | `pi` and `pi2`: PI input edge, INL, DNL with one and two PI loads | edge 361 / 366 / 351 ps at tt / slow / fast with one load (≥ 250 at fast), 308 mVppd at slow with two loads (≥ 300); INL 2.63 / 4.66 / 3.57° with one load and 5.21° at slow with two, DNL ≤ 0.38. `pi2` was run at slow only |
