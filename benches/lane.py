@@ -328,9 +328,23 @@ def train(folder, params):
     for start, figures in results.items():
         locked, _ = need(figures, ["locked", "lock_time_us"], f"training from start phase {start}")
         if locked:
-            need(figures, ["pi_code", "trim_d0", "trim_d1", "lev_e", "code_min", "code_max", "checker_errors",
-                           "bits_checked"], f"training from start phase {start}")
+            need(figures, ["pi_code", "trim_d0", "trim_d1", "lev_e", "code_pp", "checker_errors", "bits_checked"],
+                 f"training from start phase {start}")
     return results
+
+
+def shifted_histogram(histogram, code, start):
+    """A training run's "code:count ..." histogram with every code moved back by the start phase, as
+    "code:count,..." for the model's report; a run that printed none counts its locked code once."""
+    pairs = str(histogram).split() if histogram is not None else [f"{int(code)}:1"]
+    moved = []
+    for pair in pairs:
+        found, _, count = pair.partition(":")
+        try:
+            moved.append(f"{(int(found) - start) % 64}:{int(count)}")
+        except ValueError:
+            raise LaneError(f"histogram entry {pair!r} is not code:count") from None
+    return ",".join(moved)
 
 
 def model_stage(args):
@@ -352,19 +366,35 @@ def model_stage(args):
     if not locked:
         return figures, None
 
-    first = results[0] if 0 in locked else next(iter(locked.values()))
+    first_start = 0 if 0 in locked else min(locked)
+    first = locked[first_start]
     codes = {name: int(first[name]) for name in ("pi_code", "trim_d0", "trim_d1", "lev_e")}
-    histogram = ",".join(str(first.get("histogram", f"{codes['pi_code']}:1")).split())
-    report = run_step(["-m", "model.report", str(params), "--code", str(codes["pi_code"]),
-                       "--histogram", histogram], folder, "report")
-    need(report, ["margin_ui", "eye_width_ui", "eye_centre_ps"], "the model report")
+
+    # The model's data carries no start delay, so each start's locked codes move back by its start phase.
+    def one(start):
+        histogram = shifted_histogram(locked[start].get("histogram"), locked[start]["pi_code"], start)
+        code = (int(locked[start]["pi_code"]) - start) % 64
+        extra = [] if start == first_start else ["--no-sensitivity"]
+        report = run_step(["-m", "model.report", str(params), "--code", str(code), "--histogram", histogram,
+                           *extra], folder, f"report_{start}")
+        need(report, ["margin_ui", "eye_width_ui", "eye_centre_ps"], "the model report")
+        return start, report
+
+    with ThreadPoolExecutor(TRAIN_WORKERS) as pool:
+        reports = dict(pool.map(one, locked))
+    report = reports[first_start]
+    worst_margin = min(reports, key=lambda start: reports[start]["margin_ui"])
     figures.update({
         "checker_errors": sum(result["checker_errors"] for result in locked.values()),
         "bits_checked": sum(result["bits_checked"] for result in locked.values()),
-        "locked_code_spread": max(result["code_max"] - result["code_min"] for result in locked.values()),
+        "locked_code_spread": max(result["code_pp"] for result in locked.values()),
         **codes,
         **{name: value for name, value in report.items() if isinstance(value, float)},
+        "margin_ui": reports[worst_margin]["margin_ui"],
+        "margin_worst_start": worst_margin,
     })
+    for start, result in reports.items():
+        figures[f"margin_start{start}_ui"] = result["margin_ui"]
     if isinstance(first.get("sj_errors"), float) and isinstance(first.get("sj_bits"), float):
         figures.update(sj_errors=first["sj_errors"], sj_bits=first["sj_bits"])
     for start, result in locked.items():

@@ -173,3 +173,11 @@ def test_agreement_is_relative_to_the_transistors_either_way():
     assert lane.agreement(0.3, 0.6) == pytest.approx(50.0)
     with pytest.raises(lane.LaneError):
         lane.agreement(0.5, 0.0)
+
+
+def test_shifted_histogram_moves_back_by_the_start_and_wraps():
+    assert lane.shifted_histogram("20:3 21:90", 21, 8) == "12:3,13:90"
+    assert lane.shifted_histogram("2:5 63:1", 2, 8) == "58:5,55:1"
+    assert lane.shifted_histogram(None, 21, 0) == "21:1"
+    with pytest.raises(lane.LaneError):
+        lane.shifted_histogram("20-3", 20, 0)
