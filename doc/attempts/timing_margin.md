@@ -48,8 +48,8 @@ Three fresh beats a window, or a dead zone of 2, with the bias that suited each.
 | 2, 2, 1 | 0.149 | 0.234 | 0.241 |
 | 2, 2, 1.25 | 0.147 | 0.235 | 0.163 |
 
-The two settings that clear 0.15 UI at fast do so by 1 to 5 thousandths of a UI, with the locked code spread
-over 5 to 11 codes, so we kept the defaults.
+The settings that reach 0.15 UI at fast do so by at most 5 thousandths of a UI, with the locked code spread over
+up to 11 codes at some start phases, so we kept the defaults.
 
 ## What the attempts show
 
