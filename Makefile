@@ -12,8 +12,9 @@ lane:
 	$(PYTHON) benches/lane.py --plot-eye $(LANE_RUN)/lane.dat doc/plots/eye_$(CORNER).png \
 	  "Slicer input, lane bench, $(CORNER), schematic"
 
-# What CI runs: unit tests of the project's own measurements, then the whole sign-off and the open list
-test: unit signoff pending
+# What CI runs: unit tests of the project's own measurements, the logic's synthesis, then the whole sign-off and
+# the open list
+test: unit rtl-check signoff pending
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -52,7 +53,7 @@ RTL = $(addprefix rtl/,rx_reset_sync.sv rx_word.sv rx_prbs7.sv rx_offset_cal.sv 
 rtl-check:
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o build/rtl/rx_core.vvp $(RTL)
-	yosys -q -l build/rtl/synth.log -p "read_slang -D SYNTHESIS $(RTL) --top rx_core; synth -top rx_core; \
+	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -p "read_slang -D SYNTHESIS $(RTL) --top rx_core; synth -top rx_core; \
 	  select -assert-none t:\$$dlatch* t:\$$_DLATCH*; check -assert; stat"
 	@echo "rtl-check: rx_core synthesises with no latch"
 
