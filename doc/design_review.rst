@@ -6,8 +6,9 @@ The plan was reviewed twice by reading and by working concrete cases through it:
 of the plan against the specification found three more cases. Each finding was fixed in the plan, and every row
 below names the test or run that shows the fix and what it gave.
 
-Runs are ``signoff sim signoff/rx.toml BENCH --corner C`` on the schematics with estimated wire loads, or the
-named bench inside the CI run ``signoff run signoff/rx.toml``. No block is drawn yet, so no figure here comes from an
+Runs are ``signoff sim signoff/rx.toml BENCH --corner C`` on the schematics with estimated wire loads. The cocotb
+tests are the ``logic`` bench on the typical model case. The ``model`` figures come from that bench at each
+corner, and the training sweeps of ``doc/attempts/timing_margin.md`` used the same parameters. No block is drawn yet, so no figure here comes from an
 extracted layout. tt / slow / fast are the locked corners (tt 1.8 V 27 °C; ss 1.71 V 85 °C with R and C high; ff
 1.89 V −40 °C with R and C low).
 
@@ -29,52 +30,60 @@ First review
      - high
      - The photocurrent is the PRBS7 mean (60.39 µA) plus a zero-mean PWL that is zero for the first 5 ns, with no
        ``uic``.
-     - ``lane`` prints the mean of the S2D's low-pass copy over the first and last 20 ns. On the first lane it was
-       within 0.05 mV at every corner (tt 1086.71 / 1086.75 mV). The copy started at 10 µA was not run.
+     - ``lane`` prints the mean of the S2D's low-pass copy over the first and last 20 ns: 1086.71 / 1086.77 mV at
+       tt with the reworked S2D, and within 0.05 mV at every corner on the first lane. The copy started at 10 µA
+       was not run.
    * - DR-2
      - With ``lev_e`` at its reset value the MM votes average to zero at every phase, so acquisition is a random
        walk and the level is then searched at a crossing.
      - high
      - Order offset calibration, level search with the PI held, then acquisition with the level still adapting,
        with the level seeded from a register.
-     - ``model``: ``rx_core`` in cocotb against each corner's model from eight start phases (0, 8 … 56 codes);
-       the worst lock time is the ``lock_time`` row. Result in the table of results in the README.
+     - ``model``: ``rx_core`` in cocotb against each corner's model from eight start phases (0, 8 … 56 codes),
+       the worst lock time being the ``lock_time`` row. Every start locks at its first attempt with no checker
+       error, in at most 4.75 µs at tt, 4.00 µs at slow and 4.82 µs at fast. The plan's "within ±2 codes of the
+       eye centre" is missed (DR-14), and is open as ``cdr_lock_point``. The patch restoring the old order was
+       not built.
    * - DR-3
      - A hard-limited post-amplifier leaves the d = 1 samples on the rail over about 0.3 UI, so the MM detector
        is blind there and the loop parks at a wall.
      - high
      - Gain for the detector instead of overdrive, 300 to 400 mVppd at the slicer input.
-     - ``lane`` reads the slicer-input swing and y(011) − y(110) at the code found. The model prints the
-       S-curve over 64 codes and its zero. The chain's compression stays at 1.4 to 2.2 dB against the plan's
-       1 dB (``la_compression`` in ``signoff/pending``).
+     - ``model`` prints the S-curve over 64 codes: one zero a UI at every corner, 0.137 / 0.034 / 0.208 UI
+       after the eye centre at tt / slow / fast. ``lane`` at tt reads 297 mVppd and y(011) − y(110) = −0.01 mV at
+       the code found, so the loop sits on the detector's zero. The chain compresses 2.3 / 2.4 / 3.9 dB
+       (``post``) against the plan's 1 dB, which flattens the S-curve near the centre (``la_compression`` and
+       ``timing_margin`` in ``signoff/pending``).
    * - DR-4
      - The limited swing is unbounded, so at slow the error level leaves the ±256 mV DAC range and ``lev`` sticks
        at 127.
      - high
      - Swing ceiling 500 mVppd, error DAC ±320 mV in 5 mV steps, and a search that ends at a range end fails.
-     - ``la``: limited swing 478 / 493 / 456 mVppd at tt / slow / fast. cocotb ``level_above_full_scale``: the
-       logic reports ``level_fail``.
+     - ``la``: limited swing 478 / 493 / 456 mVppd at tt / slow / fast (551 at ff, −40 °C with R and C high, open
+       as ``la_swing_ceiling``). The settled level code is 91 / 93 / 97 at tt / slow / fast (``model``, start phase 0). cocotb
+       ``level_above_full_scale`` reports ``level_fail``.
    * - DR-5
      - A +80 mV slicer offset beyond the ±64 mV trim ends the binary search at 127 and still locks, and a
        deterministic retry repeats the failure.
      - high
      - Every state has a pass test apart from its time-out, and a retry starts 16 codes on with a fresh level.
-     - cocotb ``offset_beyond_trim`` (``cal_fail``, never ``locked``) and ``forced_first_failure`` (retries and
-       locks).
+     - cocotb ``offset_beyond_trim``: ``cal_fail`` after 10.0 µs and never ``locked``. ``forced_first_failure``
+       retries 16 codes on and locks within 20 µs. Both pass.
    * - DR-6
      - A binary PI code glitches on its carries, and a runt edge double-clocks DIV4.
      - high
      - The logic decodes 16 thermometer wires and two polarity bits, one wire toggling a step.
      - ``pistep`` at three corners with ±30 ps between wires: phase step 1.21 / 1.32 / 1.20 codes, no runt, no bad
-       DIV4 period. cocotb ``one_wire_per_update`` checks the RTL.
+       DIV4 period. In the RTL, cocotb ``pi_walk_one_wire`` passes, and the harness fails any cycle of any test
+       that moves more than one PI wire.
    * - DR-7
      - The model and the transistors share no timing reference, so a code found on the model lands near the wall
        on the transistors.
      - high
      - The model carries measured absolute delays (photocurrent to slicer-input crossing, ck0 to sampling
        instant per code with the lane's clock load).
-     - ``lane`` runs the transistors at the code the logic found on the model and prints both eye centres and the
-       errors.
+     - ``lane`` at tt runs the transistors at code 53, found by the logic on the model: eye centre 372.1 ps after
+       ck0 on the model and 380.2 ps on the transistors (0.016 UI apart), 0 errors in 144 bits.
    * - DR-8
      - The d0/d1 order and the 250 MHz boundary are races.
      - high
@@ -85,13 +94,16 @@ First review
      - With 3 to 5 beats from sample to PI, a loop that steps every beat dithers over 7 to 9 codes.
      - medium
      - Vote, and step once per window after the stale beats (DR-13).
-     - cocotb ``loop_latency`` prints L; the ``model`` bench prints the locked code's spread.
+     - cocotb ``loop_latency``: L = 5 beats from a phase step to the code's move, and the 3 beats still in the
+       pipeline are skipped after each move. The locked code spans up to 4 codes at tt (``model``, eight
+       starts), against the plan's 2 (``cdr_dither``).
    * - DR-10
      - The margin budget does not close, and d1 is never corrected.
      - medium
      - The margin is written term by term for d0 and d1, with the measured d1 skew.
-     - ``model`` prints every term for d0 and d1 and the smaller margin. ``pi``: clk_i duty within 50 ± 1 % at
-       every corner. A planted duty skew was not run.
+     - ``model`` prints every term for d0 and d1 with the measured d1 skew (−9 to +1 ps), and the smaller margin:
+       at tt from start phase 0, 0.200 UI for d0 and 0.216 UI for d1. ``pi``: clk_i duty within 50 ± 1 % at
+       every locked corner (48.84 % at ss, −40 °C, open as ``c2c_duty_cold``). A planted duty skew was not run.
    * - DR-11
      - PI input edges too fast to interpolate at fast.
      - medium
@@ -116,38 +128,47 @@ Second review
        of lock attempts.
      - high
      - Pass when the net change over 64 beats is at most 4 codes and the level never reaches 0 or 127.
-     - ``model``: eight start phases with noise on at every corner. cocotb ``ramping_swing`` must fail the level
-       test.
+     - ``model``: the eight start phases with noise on pass the level search at their first attempt at every
+       corner. cocotb ``level_ramping_swing`` fails the level test as it must (the level moves 88 to 119).
    * - DR-13
      - A PI move lands L beats after its votes, so the next window holds stale beats and the code cycles over
        4 codes.
      - medium
      - Discard the votes of the L beats after each move, then sum a few fresh beats.
-     - cocotb ``loop_latency``; ``model`` prints the locked code's spread at every corner.
+     - cocotb ``loop_latency`` measures L = 5 on the RTL. ``model``: the locked code spans up to 4 codes at tt
+       over 2048 beats, against 2 (``cdr_dither``).
    * - DR-14
      - The postcursor puts the sign-sign S-curve's zero 0.11 to 0.18 UI after the eye centre, leaving 0.14 UI of
        margin at fast.
      - high
      - A signed bias register on each window's vote sum, its default set on the model.
      - ``model`` prints the S-curve zero, the eye centre, the locked code and each margin term at every corner.
+       The bias register is built, but no bias brings the lock point in without a larger dither, so its default
+       is 0. The margin is 0.200 / 0.285 UI at tt / slow and 0.143 UI at fast (worst of eight starts), under the
+       0.15 UI limit at fast. Three attempts are recorded in ``doc/attempts/timing_margin.md``, and the row is open.
    * - DR-15
      - A PI table folded into one period has a 1 ns step, so the model repeats or skips bits where the hardware
        does not.
      - medium
      - Phases carried unwrapped as the running sum of the measured per-code steps.
-     - cocotb ``walk_128_codes``: 128 codes each way with no checker error. Model unit test of the unwrapped table.
+     - cocotb ``walk_128_codes``: 133 codes each way through the 63 to 0 wrap with no checker error and lock held.
+       A model unit test checks that 64 steps add up to one period with no 1 ns step.
    * - DR-16
      - At ss, 1.71 V, −40 °C the S2D's pass gate turns off and the eye at the slicer input closes.
      - high
      - The switch leaves the signal path: ``cal`` steers the input pair's tail between the signal device and a
        copy device.
-     - ``frontend`` as a row at every corner with ``at = {temp = [-40, 85]}``, driven by the real TIA.
+     - ``frontend`` rows at every corner with ``at = {temp = [-40, 85]}``, driven by the real TIA: eye width
+       0.97 to 0.98 UI and opening 119 mV or more at every corner and crossing in ``doc/corners.md``. The old S2D
+       at ss, −40 °C closes the eye (0.43 kΩ at 1 GHz). The swing and transimpedance rows miss the plan's budgets
+       when hot, and are open.
    * - DR-17
      - The TIA's bandwidth was read into 30 fF, not into the S2D that it drives.
      - high
      - The ``tia`` bench loads the TIA with the real S2D; the TIA is retuned with its layout.
-     - Locked row ``tia_bandwidth`` on the ``tia`` bench. It misses at slow today and stands in
-       ``signoff/pending`` until the TIA work that comes with its layout.
+     - Locked row ``tia_bandwidth`` on the ``tia`` bench, loaded by the S2D and one LA stage: 2.21 / 1.72 /
+       2.86 GHz at tt / slow / fast on the schematic, because the reworked S2D loads the TIA with 14 fF instead of
+       45 to 55 fF. At ss, −40 °C it reads 1.41 GHz (``tia_cold_bandwidth``). The extracted layout comes next.
    * - DR-18
      - The DES4 load strobe's half-cycle setup falls to 110 ps at ss, 1.71 V, −40 °C.
      - medium
@@ -178,14 +199,17 @@ Cases from the reading against the specification
        nearest codes, so a one-code pass test fails good parts.
      - high
      - ``rx_offset_cal`` passes when the majority is ones at the code − 4 and zeros at the code + 4, never at 0 or
-       127. cocotb ``half_step_offset`` must pass, ``offset_beyond_trim`` must fail.
+       127. cocotb ``offset_half_step`` (1 mV rms of noise) passes at the first attempt, and
+       ``offset_beyond_trim`` fails as it must.
    * - Retry jump of 16 codes
      - A retry that loads code 24 from code 8 flips ``pol_i`` at weight 8 and gives DIV4 an extra edge.
      - high
      - Every code change walks one code a clk250 cycle, each polarity flipped in an update of its own. cocotb
-       ``one_wire_per_update`` and ``forced_first_failure``; ``pistep`` on transistors.
+       ``pi_walk_one_wire`` (a register override) and ``forced_first_failure`` (a retry) pass, with the harness
+       failing any update that moves two wires; ``pistep`` walks every boundary on transistors.
    * - Divider reset
      - A divider reset tied to ``rst_n`` stops clk250 while the logic waits for it to reset.
      - high
      - The divider's ``rst`` is the lane's power-on pulse, and ``rx_core`` resets asynchronously and releases
-       through two flops on clk250. cocotb ``reset_with_stopped_clock`` fails on any X or Z output.
+       through two flops on clk250. cocotb ``reset_with_clock_stopped`` holds clk250 still while ``rst_n`` is low
+       and fails on any X or Z output. It passes.
