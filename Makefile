@@ -42,9 +42,11 @@ case:
 model-report:
 	$(PYTHON) -m model.report $(MODEL_CASE)
 
+# CODE and HISTOGRAM are the locked code and its histogram from a training run (default: the S-curve zero)
 bathtub:
-	$(PYTHON) -m model.plot $(MODEL_CASE) doc/plots/bathtub_tt.png --code $$($(PYTHON) -m model.report $(MODEL_CASE) \
-	  --no-sensitivity | sed -n 's/^code = //p') --title "Bathtub, model from the tt block runs, schematic"
+	$(PYTHON) -m model.plot $(MODEL_CASE) doc/plots/bathtub_tt.png \
+	  --code $${CODE:-$$($(PYTHON) -m model.report $(MODEL_CASE) --no-sensitivity | sed -n 's/^code = //p')} \
+	  $${HISTOGRAM:+--histogram $$HISTOGRAM} --title "Bathtub, model from the tt block runs, schematic"
 
 # The logic: lint in Icarus, then synthesis in Yosys, which fails on any latch or structural problem
 RTL = $(addprefix rtl/,rx_reset_sync.sv rx_word.sv rx_prbs7.sv rx_offset_cal.sv rx_level.sv rx_cdr.sv \
