@@ -3,7 +3,8 @@
 The receive slice of a 2 GBd NRZ optical module receiver on SKY130 (1.8 V ± 5 %, −40 to 85 °C). It takes
 photodiode current to 16-bit words at 125 MHz. The lane is half-rate: two data slicers and one error slicer
 sample on a 1 GHz clock from a 64-step current-mode phase interpolator, which a baud-rate Mueller–Muller CDR in
-the logic steers. Every block of the data path is hand-written SPICE on the kit's transistors.
+the logic steers. Every block of the data path is hand-written SPICE on the kit's transistors, the logic is
+SystemVerilog, and a bit-by-bit numpy model built from the blocks' own runs trains the logic at each corner.
 
 ```
  bench                                       rx_top
@@ -12,52 +13,66 @@ the logic steers. Every block of the data path is hand-written SPICE on the kit'
   bondwire, pad)                 RC copy └─DCOC──┘ (from LA3)    └─► slicer e  (clk_i)  ─► DES4 ─► e[3:0]
  ck0 ck90 ck180 ck270 ─50 Ω─► CLKBUF I,Q ─► PI ─► C2C ×2 ─► clk_i, clk_ib ─► DIV4 ─► clk250, load strobes
  iref 50 µA ─► BIAS ─► nb lines to every block      th[15:0], pol_i/q ─► PI      trims, level ─► slicer DACs
- logic (SystemVerilog, clk250, next): word[15:0] at 125 MHz, PRBS7, offset calibration, level search, CDR, sequencer
+ rx_core (SystemVerilog, clk250): word[15:0] at 125 MHz, PRBS7, offset calibration, level search, MM CDR, sequencer
 ```
 
 `rx_top` (`lane/rx_top.spice`) holds `rx_bias`, `rx_clkbuf` and `rx_lane`; `rx_lane` holds the TIA, S2D, three LA
 stages with DCOC, three slicers, PI, two C2C, DIV4 and three DES4. Ports, levels and the PI code table are in
-`doc/interfaces.md`.
+`doc/interfaces.md`, the model in `doc/model.md`.
 
 ## Results
 
-Every figure below is from a transistor netlist of the schematics (no block is drawn yet). Noise and jitter are off
-in transient runs, so the lane's 136 to 144 bits prove no low error rate. The lane runs at the PI code that its bench
-picks from measured delays (the eye centre after ck0 from a short probe run, and the sampling instant of every
-fourth code with the lane's own clock load); the codes that the logic finds on the model come with the next parts.
+The logic trains itself on the model of each corner: `rx_core` runs in cocotb against the model built from that
+corner's block runs, from eight start phases, and the transistor lane then runs at the codes it found (PI code,
+trims, error level). Figures marked model are estimates from the model with the noise it measured and 6 ps rms
+of random jitter. Transistor runs have no noise or jitter, so the lane's 144 bits prove no low error rate. No
+block is drawn yet, so every netlist is the schematic with estimated wire loads.
+
+Runs: `signoff sim signoff/rx.toml BENCH --corner C` on the committed sources, and the same benches in the CI run
+`signoff run signoff/rx.toml` (verdict `SIGNOFF OPEN`). tt is tt/1.8 V/27 °C, slow ss/1.71 V/85 °C with R and C
+high, fast ff/1.89 V/−40 °C with R and C low.
+
+| figure | tt | slow | fast | limit | source, bench |
+|---|---|---|---|---|---|
+| PRBS7 errors / bits compared, whole transistor lane at the logic's codes | 0 / 144 | LANE_SLOW_BITS | LANE_FAST_BITS | 0 / ≥ 127 | schematic, `lane` |
+| eye width at the data slicer input, transistors | 0.971 UI | LANE_SLOW_EYE | LANE_FAST_EYE | ≥ 0.5 UI at slow | schematic, `lane` |
+| eye width, model / agreement with the transistors | 0.945 UI / 2.6 % | LANE_SLOW_AGREE | LANE_FAST_AGREE | ≤ 20 % | model, `lane` |
+| eye centre after ck0, model / transistors | 372 / 380 ps | LANE_SLOW_CENTRE | LANE_FAST_CENTRE | | model, schematic, `lane` |
+| energy per bit, bias + clock buffers + lane | 7.56 pJ/bit (15.1 mW) | LANE_SLOW_ENERGY | LANE_FAST_ENERGY | ≤ 50 at tt | schematic, `lane` |
+| lock from reset, worst of eight start phases | 4.75 µs | 4.00 µs | 4.82 µs | ≤ 20 µs | model with the RTL, `model` |
+| timing margin at BER 1e-12, worst of eight start phases | 0.200 UI | 0.285 UI | **0.143 UI** | ≥ 0.15 UI | model with the RTL, `model` |
+| lock point after the eye centre (S-curve zero) | 0.137 UI | 0.034 UI | 0.208 UI | plan ±2 codes | model, `model` |
+| locked code, peak to peak over 2048 beats | ≤ 4 codes | ≤ 4 codes | ≤ 4 codes | plan ≤ 2 | model with the RTL, `model` |
+| 0.3 UIpp of 1 MHz jitter: errors / bits | 0 / 6400 | 0 / 6400 | 0 / 6400 | stretch 0 / ≥ 6000 | model with the RTL, `model` |
+| sensitivity at BER 1e-12 | 16.9 µApp | 17.6 µApp | 15.6 µApp | | model, `model` |
+| input-referred noise, DC to 1.5 GHz | 0.556 µA | 0.643 µA | 0.490 µA | ≤ 1.2 at slow | schematic, `noise` |
+| midband transimpedance to the slicer input (100 MHz) | 3.57 kΩ | 3.89 kΩ | 4.90 kΩ | | schematic, `noise` |
+| TIA bandwidth into the S2D, transit pole out | 2.21 GHz | 1.72 GHz | 2.86 GHz | ≥ 1.5 GHz | schematic, `tia` |
+| data slicer offset after trim, worst of 30 mismatch samples | 1.73 mV | | | ≤ 12 mV | schematic, `slicer` |
+| interpolator INL / DNL over 64 codes | 2.63° / 0.29 | 4.66° / 0.36 | 3.57° / 0.27 | INL ≤ 15° at slow | schematic, `pi` |
+| logic tests against the typical model case | 2 of 14 fail | | | 0 failures, ≥ 6 tests | RTL in Icarus, `logic` |
+
+The timing margin misses at fast, and two logic tests fail, for one reason: the sign-sign Mueller–Muller loop
+locks late in the eye, 0.2 UI after the centre at fast, where the postcursor puts the detector's zero. The three
+LA stages compress the signal 2.3 to 3.9 dB, so the S-curve is flat near the centre and a vote bias can't pull the
+lock point in without dither (`doc/attempts/timing_margin.md`). Everything not met and every part not built yet
+stands in `signoff/pending`, which CI prints. The front end at the crossed corners (ss cold, ff hot, resistors and
+capacitors against the transistors) is tabled in `doc/corners.md`.
 
 ![Slicer input at tt](doc/plots/eye_tt.png)
-
-Run: `signoff run signoff/rx.toml` in a clean clone (the CI run), verdict `SIGNOFF OPEN`; block figures marked
-`signoff sim` come from that command at the corner named. tt is tt/1.8 V/27 °C, slow ss/1.71 V/85 °C with R and C
-high, fast ff/1.89 V/−40 °C with R and C low. Every netlist is the schematic with estimated wire loads.
-
-| figure | tt | slow | fast | limit | bench |
-|---|---|---|---|---|---|
-| PRBS7 errors / bits compared, whole transistor lane | 0 / 136 | 0 / 144 | 0 / 144 | 0 / ≥ 127 | `lane` |
-| eye width at the data slicer input | 0.939 UI | 0.928 UI | 0.936 UI | ≥ 0.5 UI at slow | `lane` |
-| energy per bit, bias + clock buffers + lane | 7.54 pJ/bit (15.1 mW) | 6.74 | 8.29 | ≤ 50 at tt | `lane` |
-| input-referred noise, DC to 1.5 GHz, photodiode to slicer input | 0.478 µA | 0.515 µA | 0.445 µA | ≤ 1.2 at slow | `noise` |
-| midband transimpedance to the slicer input (100 MHz) | 3.55 kΩ | 3.87 kΩ | 4.89 kΩ | | `noise` |
-| data slicer offset after trim, worst of 30 mismatch samples | 1.73 mV | | | ≤ 12 mV | `slicer` |
-| interpolator INL / DNL over 64 codes | 2.63° / 0.29 | 4.66° / 0.36 | 3.57° / 0.27 | INL ≤ 15° at slow | `pi` |
-| slicer input swing at 100 µApp | 296 mVppd | 310 mVppd | 365 mVppd | plan 300 to 400 | `lane` |
-| PI code chosen / sampling instant after ck0 (predicted, seen) | 21 / 953, 949 ps | 50 / 527, 528 ps | 57 / 401, 403 ps | | `lane` |
-| TIA Z_T / bandwidth without the transit pole | 2233 Ω / 1.92 GHz | 2371 Ω / 1.56 GHz | 2073 Ω / 2.25 GHz | plan ≥ 2 kΩ, ≥ 1.5 GHz | `tia`, `signoff sim` |
-
-Not measured yet: lock time, timing margin and the model's agreement with the transistors (the model), the logic's
-tests and its flow. Every binding figure not met yet and every part not built yet stands in `signoff/pending`,
-which CI prints.
+![Training from reset at tt](doc/plots/training_tt.png)
+![Bathtub at tt](doc/plots/bathtub_tt.png)
 
 ## Use
 
 | command | what it does |
 |---|---|
-| `make lane` | the lane at tt: PRBS7 through the photodiode network and every transistor block, figures on stdout, the eye at the slicer input in `doc/plots/eye_tt.png` (`make lane CORNER=slow` for another corner) |
-| `make test` | what CI runs: the unit tests of the project's own measurements, `signoff run signoff/rx.toml` at every corner, then the open list |
+| `make lane` | the lane at tt: the blocks measured, the logic trained on their model, then PRBS7 through the photodiode network and every transistor block at the codes found; figures on stdout, the eye at the slicer input in `doc/plots/eye_tt.png` (`make lane CORNER=slow` for another corner; about 25 minutes on one corner) |
+| `make test` | what CI runs: the unit tests of the project's own measurements, the logic's synthesis check, `signoff run signoff/rx.toml` at every corner, then the open list |
 
 Block benches run one at a time with `signoff sim signoff/rx.toml BENCH --corner tt|slow|fast`; the benches are
-listed in `signoff/rx.toml`.
+listed in `signoff/rx.toml`. `make logic` runs the cocotb tests, `make rtl-check` synthesises `rx_core` in Yosys,
+`make case` remakes the typical model case, and `make bathtub` and `make training-trace` draw the plots.
 
 ## Tools
 
@@ -65,7 +80,9 @@ listed in `signoff/rx.toml`.
 - `signoff`, the machine's sign-off command. It judges the project against the specification's locked limits
   (`signoff/rx.limits.toml`). Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all
   that failed stands in `signoff/pending`.
-- Python 3 with numpy and pytest; matplotlib only for the plots. `.ci/run` installs them in a virtual environment.
+- Icarus Verilog 13 and Yosys (with `read_slang`) from the machine; cocotb 2 from PyPI.
+- Python 3 with numpy, pytest and cocotb; matplotlib only for the plots. `.ci/run` installs them in a virtual
+  environment.
 
 ## Tree
 
@@ -73,7 +90,9 @@ listed in `signoff/rx.toml`.
 |---|---|
 | `cells/` | one leaf cell a file, each a hand-written subcircuit with the reason for each size beside the device |
 | `lane/` | `rx_lane` and `rx_top`, included by decks |
-| `benches/` | block decks, fixtures (`fixtures.spice`), the lane script (`lane.py`), behavioural stand-ins for debugging |
-| `tests/` | unit tests of the benches' measurements |
+| `benches/` | block decks, fixtures (`fixtures.spice`), the model and lane script (`lane.py`), behavioural stand-ins for debugging |
+| `rtl/` | `rx_core` and its modules, one a file |
+| `model/` | the bit-by-bit model, one function a file, and its block measurements |
+| `tests/` | unit tests of the measurements and the model, the cocotb bench of the logic (`tests/logic/`), the typical model case (`tests/cases/`), planted faults |
 | `signoff/` | configuration, locked limits, open items |
-| `doc/` | interfaces, design notes with the review table, second review, plots |
+| `doc/` | interfaces, model, design notes, review table, crossed corners, attempts, plots |

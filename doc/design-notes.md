@@ -239,3 +239,17 @@ forced-failure test allows it.
 **Register writes right after reset were lost.** The first override written in the cycle after `rst_n` rose did
 not take, because the synchroniser keeps the registers in reset for two more edges. This is the intended
 release, so the harness now waits three cycles, and the rule is in the interfaces document.
+
+**Two tests failed once the case came from the reworked S2D.** The typical model case was first made before the
+S2D steered its tail. Remade from the `lane` run at tt with the present netlists, it fails `lock_from_reset` (the
+locked code spans 4 codes at start phase 24 against the test's 2) and `walk_128_codes` (with the data drifting
+earlier at 10 codes/µs the loop slips one UI and travels 109 codes instead of 128). Both follow from the lock
+point, 0.14 UI after the eye centre on this case: the rare excursions reach the steep part of the S-curve near the
+falling edge, and a lag on top of the offset carries the sample over it. No setting of the loop fixed it, and the
+two failures stay listed.
+
+**The timing margin misses at fast.** The model bench reads 0.143 UI at fast against 0.15, with 0.200 at tt and
+0.285 at slow. The loop locks 0.19 to 0.23 UI after the eye centre at fast, and the vote bias, a longer window and a
+smaller dead zone only traded lock offset for dither (`doc/attempts/timing_margin.md`). The fast corner is worst
+because the LA's gain is highest when cold and the chain compresses 3.9 dB, which flattens the S-curve near the
+centre. The fix belongs in the post-amplifier.
