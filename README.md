@@ -25,7 +25,7 @@ stages with DCOC, three slicers, PI, two C2C, DIV4 and three DES4. Ports, levels
 The logic trains itself on the model of each corner: `rx_core` runs in cocotb against the model built from that
 corner's block runs, from eight start phases, and the transistor lane then runs at the codes it found (PI code,
 trims, error level). Figures marked model are estimates from the model with the noise it measured and 6 ps rms
-of random jitter. Transistor runs have no noise or jitter, so the lane's 144 bits prove no low error rate. No
+of random jitter. Transistor runs have no noise or jitter, so the lane's 136 to 144 bits prove no low error rate. No
 block is drawn yet, so every netlist is the schematic with estimated wire loads.
 
 Runs: `signoff sim signoff/rx.toml BENCH --corner C` on the committed sources, and the same benches in the CI run
@@ -34,11 +34,11 @@ high, fast ff/1.89 V/−40 °C with R and C low.
 
 | figure | tt | slow | fast | limit | source, bench |
 |---|---|---|---|---|---|
-| PRBS7 errors / bits compared, whole transistor lane at the logic's codes | 0 / 144 | LANE_SLOW_BITS | LANE_FAST_BITS | 0 / ≥ 127 | schematic, `lane` |
-| eye width at the data slicer input, transistors | 0.971 UI | LANE_SLOW_EYE | LANE_FAST_EYE | ≥ 0.5 UI at slow | schematic, `lane` |
-| eye width, model / agreement with the transistors | 0.945 UI / 2.6 % | LANE_SLOW_AGREE | LANE_FAST_AGREE | ≤ 20 % | model, `lane` |
-| eye centre after ck0, model / transistors | 372 / 380 ps | LANE_SLOW_CENTRE | LANE_FAST_CENTRE | | model, schematic, `lane` |
-| energy per bit, bias + clock buffers + lane | 7.56 pJ/bit (15.1 mW) | LANE_SLOW_ENERGY | LANE_FAST_ENERGY | ≤ 50 at tt | schematic, `lane` |
+| PRBS7 errors / bits compared, whole transistor lane at the logic's codes | 0 / 144 | 0 / 136 | 0 / 144 | 0 / ≥ 127 | schematic, `lane` |
+| eye width at the data slicer input, transistors | 0.971 UI | 0.980 UI | 0.974 UI | ≥ 0.5 UI at slow | schematic, `lane` |
+| eye width, model / agreement with the transistors | 0.945 UI / 2.6 % | 0.956 UI / 2.4 % | 0.950 UI / 2.5 % | ≤ 20 % | model, `lane` |
+| eye centre after ck0, model / transistors | 372 / 380 ps | 423 / 432 ps | 323 / 330 ps | | model, schematic, `lane` |
+| energy per bit, bias + clock buffers + lane | 7.56 pJ/bit (15.1 mW) | 6.76 | 8.31 | ≤ 50 at tt | schematic, `lane` |
 | lock from reset, worst of eight start phases | 4.75 µs | 4.00 µs | 4.82 µs | ≤ 20 µs | model with the RTL, `model` |
 | timing margin at BER 1e-12, worst of eight start phases | 0.200 UI | 0.285 UI | **0.143 UI** | ≥ 0.15 UI | model with the RTL, `model` |
 | lock point after the eye centre (S-curve zero) | 0.137 UI | 0.034 UI | 0.208 UI | plan ±2 codes | model, `model` |
