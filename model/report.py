@@ -1,6 +1,7 @@
 """Figures of one corner's model: eye, S-curve, margin terms at a locked code, sensitivity."""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -35,10 +36,11 @@ def centre_code(params, centre):
 
 def parse_histogram(text):
     """"20:3,21:90" or a file of "code count" lines -> {code: count}."""
-    path = Path(text)
     pairs = []
-    if text.strip() and path.is_file():
-        for line in path.read_text().splitlines():
+    # an inline list can be longer than a file name may be, so it is never taken for a path
+    inline = re.fullmatch(r"\s*\d+:\d+(\s*,\s*\d+:\d+)*\s*", text) is not None
+    if not inline and text.strip() and Path(text).is_file():
+        for line in Path(text).read_text().splitlines():
             if line.strip() and not line.lstrip().startswith("#"):
                 pairs.append(line.replace(":", " ").replace("=", " ").split())
     else:

@@ -327,6 +327,8 @@ def test_histogram_parsing(tmp_path):
     listing = tmp_path / "histogram.txt"
     listing.write_text("# code count\n20 3\n21 90\n")
     assert parse_histogram(str(listing)) == {20: 3, 21: 90}
+    every = ",".join(f"{code}:{code + 1}" for code in range(64))
+    assert len(every) > 255 and parse_histogram(every) == {code: code + 1 for code in range(64)}
     for bad in ("20", "64:1", "20:x", "", "20:0"):
         with pytest.raises(ValueError):
             parse_histogram(bad)
