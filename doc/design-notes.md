@@ -253,3 +253,9 @@ two failures stay listed.
 smaller dead zone only traded lock offset for dither (`doc/attempts/timing_margin.md`). The fast corner is worst
 because the LA's gain is highest when cold and the chain compresses 3.9 dB, which flattens the S-curve near the
 centre. The fix belongs in the post-amplifier.
+
+**The PI polarity fault crashed the model bench instead of failing its row.** With the Q side inverted, two start
+phases still reached `locked` with the code wandering over most of the 64 codes, and their histogram, passed
+inline to the model's report, was longer than a file name may be. The report took it for a path and stopped on the
+operating system's error, so the fault run gave no lock time. An inline list is now never taken for a path, and a
+unit test passes all 64 codes inline.
