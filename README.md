@@ -72,7 +72,7 @@ capacitors against the transistors) is tabled in `doc/corners.md`.
 
 Block benches run one at a time with `signoff sim signoff/rx.toml BENCH --corner tt|slow|fast`; the benches are
 listed in `signoff/rx.toml`. `make logic` runs the cocotb tests, `make rtl-check` synthesises `rx_core` in Yosys,
-`make case` remakes the typical model case, and `make bathtub` and `make training-trace` draw the plots.
+`make case` remakes the typical model case (the committed one is from `make case MODEL_BENCH=lane`), and `make bathtub` and `make training-trace` draw the plots.
 
 ## Tools
 
