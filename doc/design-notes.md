@@ -259,3 +259,8 @@ phases still reached `locked` with the code wandering over most of the 64 codes,
 inline to the model's report, was longer than a file name may be. The report took it for a path and stopped on the
 operating system's error, so the fault run gave no lock time. An inline list is now never taken for a path, and a
 unit test passes all 64 codes inline.
+
+**The PI polarity fault stops the slow corner's measurement.** With the Q side inverted, the PI walk of the model's
+measurement comes back 4.2 ps away from code 0 at slow, over the 3 ps that the measurement accepts as settled, so
+the model bench gives no lock time there. At tt and fast the fault fails `lock_time` as it should (no lock within
+40 µs from six of eight start phases). The fault stays listed until the slow run reports a figure.
