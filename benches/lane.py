@@ -30,7 +30,7 @@ TCK0 = 0.2e-9
 RESET_END = 2e-9
 MAX_STEP = 10e-12
 CELLS = ["rx_bias", "rx_tia", "rx_s2d", "rx_la_stage", "rx_dcoc", "rx_slicer",
-         "rx_clkbuf", "rx_pi", "rx_c2c", "rx_div2", "rx_des4"]
+         "rx_clkbuf", "rx_pi", "rx_c2c", "rx_edly", "rx_div2", "rx_des4"]
 
 
 class LaneError(Exception):

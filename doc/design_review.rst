@@ -41,9 +41,9 @@ First review
        with the level seeded from a register.
      - ``model``: ``rx_core`` in cocotb against each corner's model from eight start phases (0, 8 … 56 codes),
        the worst lock time being the ``lock_time`` row. Every start locks at its first attempt with no checker
-       error, in at most 4.75 µs at tt, 4.00 µs at slow and 4.82 µs at fast. The plan's "within ±2 codes of the
-       eye centre" is missed (DR-14), and is open as ``cdr_lock_point``. The patch restoring the old order was
-       not built.
+       error, in at most 4.41 µs at tt, 3.84 µs at slow and 4.68 µs at fast. The plan's "within ±2 codes of the
+       eye centre" is met at tt (0.01 UI) and missed at slow (0.14 UI early) and fast (0.10 UI late), open as
+       ``cdr_lock_point``. The patch restoring the old order was not built.
    * - DR-3
      - A hard-limited post-amplifier leaves the d = 1 samples on the rail over about 0.3 UI, so the MM detector
        is blind there and the loop parks at a wall.
@@ -52,8 +52,9 @@ First review
      - ``model`` prints the S-curve over 64 codes: one zero a UI at every corner, 0.137 / 0.034 / 0.208 UI
        after the eye centre at tt / slow / fast. ``lane`` at tt reads 297 mVppd and y(011) − y(110) = −0.01 mV at
        the code found, so the loop sits on the detector's zero. The chain compresses 2.3 / 2.4 / 3.9 dB
-       (``post``) against the plan's 1 dB, which flattens the S-curve near the centre (``la_compression`` and
-       ``timing_margin`` in ``signoff/pending``).
+       (``post``) against the plan's 1 dB (``la_compression`` in ``signoff/pending``); scaling the model's LA
+       limit up to tenfold at fast left the S-curve's zero in place, so the late zero comes from the pulse's
+       postcursor, not the compression (``doc/attempts/timing_margin.md``, attempt 4; DR-14 for the fix).
    * - DR-4
      - The limited swing is unbounded, so at slow the error level leaves the ±256 mV DAC range and ``lev`` sticks
        at 127.
@@ -129,23 +130,28 @@ Second review
      - high
      - Pass when the net change over 64 beats is at most 4 codes and the level never reaches 0 or 127.
      - ``model``: the eight start phases with noise on pass the level search at their first attempt at every
-       corner. cocotb ``level_ramping_swing`` fails the level test as it must (the level moves 88 to 119).
+       corner. cocotb ``level_ramping_swing`` fails the level test as it must (with the error slicer's
+       instant at the eye centre the level moves 88 to 115 in three windows, each failing its pass test).
    * - DR-13
      - A PI move lands L beats after its votes, so the next window holds stale beats and the code cycles over
        4 codes.
      - medium
      - Discard the votes of the L beats after each move, then sum a few fresh beats.
-     - cocotb ``loop_latency`` measures L = 5 on the RTL. ``model``: the locked code spans up to 4 codes at tt
-       over 2048 beats, against 2 (``cdr_dither``).
+     - cocotb ``loop_latency`` measures L = 5 on the RTL, and ``lock_from_reset`` holds the code within 2 codes
+       over its last 1000 cycles. ``model``: the locked code spans up to 6 codes at tt and fast and 3 at slow over
+       2048 beats (worst of eight starts), against 2 (``cdr_dither``).
    * - DR-14
      - The postcursor puts the sign-sign S-curve's zero 0.11 to 0.18 UI after the eye centre, leaving 0.14 UI of
        margin at fast.
      - high
-     - A signed bias register on each window's vote sum, its default set on the model.
+     - A signed bias register on each window's vote sum, its default set on the model. Built, it could not move
+       the zero: the sign-sign S-curve is a step, and a bias moved the lock point only with more dither, so its
+       default is 0. The fix kept is ``rx_edly``: the error slicer samples one inverter delay after the data
+       slicers (45 / 62 / 77 ps at fast / tt / slow), so the loop holds the error samples at the step and d0 and
+       d1 sit that much earlier.
      - ``model`` prints the S-curve zero, the eye centre, the locked code and each margin term at every corner.
-       The bias register is built, but no bias brings the lock point in without a larger dither, so its default
-       is 0. The margin is 0.200 / 0.285 UI at tt / slow and 0.143 UI at fast (worst of eight starts), under the
-       0.15 UI limit at fast. Three attempts are recorded in ``doc/attempts/timing_margin.md``, and the row is open.
+       Margin, worst of eight starts: 0.305 / 0.185 / 0.189 UI at tt / slow / fast, against 0.15 (0.200 / 0.285 /
+       0.143 before ``rx_edly``). Five attempts are recorded in ``doc/attempts/timing_margin.md``.
    * - DR-15
      - A PI table folded into one period has a 1 ns step, so the model repeats or skips bits where the hardware
        does not.

@@ -18,11 +18,12 @@ Xdcoc vdd vss vsp vsn la1_p la1_n nb_dcoc rx_dcoc
 Xpi vdd vss cki_p cki_n ckq_p ckq_n th15 th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 pi_pol_i pi_pol_q pi_p pi_n nb_pi rx_pi
 Xc2c_i vdd vss pi_p pi_n clk_i rx_c2c
 Xc2c_ib vdd vss pi_n pi_p clk_ib rx_c2c
+Xedly vdd vss clk_ib clk_e rx_edly
 
 * slicers
 Xslc_d0 vdd vss vsp vsn clk_i trim_d0_6 trim_d0_5 trim_d0_4 trim_d0_3 trim_d0_2 trim_d0_1 trim_d0_0 sd0 sd0_b rx_slicer lsb=1m
 Xslc_d1 vdd vss vsp vsn clk_ib trim_d1_6 trim_d1_5 trim_d1_4 trim_d1_3 trim_d1_2 trim_d1_1 trim_d1_0 sd1 sd1_b rx_slicer lsb=1m
-Xslc_e vdd vss vsp vsn clk_i lev_e6 lev_e5 lev_e4 lev_e3 lev_e2 lev_e1 lev_e0 se se_b rx_slicer lsb=5m
+Xslc_e vdd vss vsp vsn clk_e lev_e6 lev_e5 lev_e4 lev_e3 lev_e2 lev_e1 lev_e0 se se_b rx_slicer lsb=5m
 
 * DIV4: div1 loads d1, div2 loads d0 and e (see doc/interfaces.md)
 Xdiv_a vdd vss clk_i clk_ib div1 div1_b rst rx_div2

@@ -12,7 +12,7 @@ BEAT_EDGES = 4
 
 
 class LaneModel:
-    """Each call samples four clk_i edges (d0 and e) and four clk_ib edges (d1) at the code the logic drives,
+    """Each call samples four clk_i edges (d0), four clk_e edges (e) and four clk_ib edges (d1) at the code the logic drives,
     and returns the decisions of the beat taken des_latency_beats calls earlier. The PI phase is carried
     unwrapped, so a beat lasts 4 ns plus the phase moved in it."""
 
@@ -37,6 +37,7 @@ class LaneModel:
 
         self.table_i = list(params["pi.clk_i_s"])
         self.table_ib = list(params["pi.clk_ib_s"])
+        self.table_e = list(params["pi.clk_e_s"])
         self.turn = params["pi.turn_s"]
         self.code = None
         self.wraps = 0
@@ -67,6 +68,10 @@ class LaneModel:
         return (self.table_i[self.code] + self.wraps * self.turn,
                 self.table_ib[self.code] + self.wraps * self.turn)
 
+    def error_skew(self):
+        """clk_e after clk_i at the present code (the error slicer's clock delay)."""
+        return self.table_e[self.code] - self.table_i[self.code]
+
     # sampling
 
     def _jitter(self, t):
@@ -95,22 +100,28 @@ class LaneModel:
         if self.rj:
             instants_i = instants_i + self.rng.normal(0.0, self.rj, BEAT_EDGES)
             instants_ib = instants_ib + self.rng.normal(0.0, self.rj, BEAT_EDGES)
+        # clk_e is clk_i delayed, so it carries clk_i's jitter; the noise at the slicer input is drawn afresh for
+        # the error slicer, since its sample lies a clock delay later (the more pessimistic choice).
+        instants_e = instants_i + self.error_skew()
 
         if cal:
             value_i = np.zeros(BEAT_EDGES)
             value_ib = np.zeros(BEAT_EDGES)
+            value_e = np.zeros(BEAT_EDGES)
         else:
             value_i = self._sample(instants_i)
             value_ib = self._sample(instants_ib)
+            value_e = self._sample(instants_e)
         if self.noise_v:
             value_i = value_i + self.rng.normal(0.0, self.noise_v, BEAT_EDGES)
             value_ib = value_ib + self.rng.normal(0.0, self.noise_v, BEAT_EDGES)
+            value_e = value_e + self.rng.normal(0.0, self.noise_v, BEAT_EDGES)
 
         off_d0, off_d1, off_e = self.offsets
         lsb_d0, lsb_d1, lsb_e = self.lsb
         d0 = [int(v + off_d0 > (trim_d0 - 64) * lsb_d0) for v in value_i]
         d1 = [int(v + off_d1 > (trim_d1 - 64) * lsb_d1) for v in value_ib]
-        e = [int(v + off_e > (lev_e - 64) * lsb_e) for v in value_i]
+        e = [int(v + off_e > (lev_e - 64) * lsb_e) for v in value_e]
 
         self.beat_index += 1
         self.pipeline.append((d0, d1, e))

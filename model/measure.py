@@ -20,7 +20,10 @@ DT = 2e-12
 PRE_TAPS, POST_TAPS = 1, 11
 CHAIN_BITS = 100
 PI_START, PI_SLOT, PI_SETTLE = 10e-9, 2.0e-9, 0.8e-9
-PI_PARTS = [list(range(0, 16)), list(range(16, 32)), list(range(32, 48)), list(range(48, 64)) + [0]]
+# Each deck walks 16 codes after a lead-in at the code before its first, so that every step of the walk,
+# 63 to 0 included, is measured within one deck.
+PI_PARTS = [[63] + list(range(0, 16)), [15] + list(range(16, 32)), [31] + list(range(32, 48)),
+            [47] + list(range(48, 64))]
 PI_TCK0 = -0.4e-9
 PI_TAIL = 0.6e-9
 WORKERS = 3
@@ -223,13 +226,14 @@ def deck_pi(header, netlist, codes, name):
         f"Xpi vdd 0 cki_p cki_n ckq_p ckq_n {th} pi_pol_i pi_pol_q pi_p pi_n nb_pi rx_pi",
         "Xc2c_i vdd 0 pi_p pi_n clk_i rx_c2c",
         "Xc2c_ib vdd 0 pi_n pi_p clk_ib rx_c2c",
+        "Xedly vdd 0 clk_ib clk_e rx_edly",
         "* the lane's clock loads: three slicers at the LA output level, DIV4, three DES4",
         "Vsp vdd vsp 0.11",
         "Vsn vdd vsn 0.13",
         "Vhi hi 0 {vdd}",
         "Xslc_d0 vdd 0 vsp vsn clk_i hi 0 0 0 0 0 0 sd0 sd0_b rx_slicer lsb=1m",
         "Xslc_d1 vdd 0 vsp vsn clk_ib hi 0 0 0 0 0 0 sd1 sd1_b rx_slicer lsb=1m",
-        "Xslc_e vdd 0 vsp vsn clk_i hi 0 0 0 0 0 0 se se_b rx_slicer lsb=5m",
+        "Xslc_e vdd 0 vsp vsn clk_e hi 0 0 0 0 0 0 se se_b rx_slicer lsb=5m",
         "Xdiv_a vdd 0 clk_i clk_ib div1 div1_b rst rx_div2",
         "Xdiv_b vdd 0 div1 div1_b div2 clk250 rst rx_div2",
         "Xdes_d0 vdd 0 sd0 clk_ib div2 clk250 d0_3 d0_2 d0_1 d0_0 rx_des4",
@@ -243,7 +247,7 @@ def deck_pi(header, netlist, codes, name):
         "option numdgt=7",
         # Edges are 30 to 60 ps, so a 10 ps ceiling on the step keeps every crossing resolved.
         f"tran 5p {stop:.6g} 0 10p",
-        f"wrdata {name}.dat v(clk_i) v(clk_ib)",
+        f"wrdata {name}.dat v(clk_i) v(clk_ib) v(clk_e)",
         ".endc",
         ".end",
     ])
@@ -331,15 +335,16 @@ def fit_pulse(time, signal, bits):
     return -PRE_TAPS * UI, pulse, float(np.mean(offset)), float(np.sqrt(np.mean(np.square(residual))))
 
 
-def clock_delays(time, clk_i, clk_ib, vdd, codes):
-    """For each slot's code: the clk_i edge's delay after its ck0 edge, folded into one period, and the
-    clk_ib edge's delay after that clk_i edge."""
-    rise_i = crossings(time, clk_i, vdd / 2)
-    rise_i = rise_i[np.interp(rise_i + 1e-12, time, clk_i) > vdd / 2]
-    rise_ib = crossings(time, clk_ib, vdd / 2)
-    rise_ib = rise_ib[np.interp(rise_ib + 1e-12, time, clk_ib) > vdd / 2]
+def clock_delays(time, clk_i, clk_ib, clk_e, vdd, codes):
+    """For each slot's code: the clk_i edge's delay after its ck0 edge, folded into one period, and the clk_ib and
+    clk_e edges' delays after that clk_i edge."""
+    def rising(clock):
+        edges = crossings(time, clock, vdd / 2)
+        return edges[np.interp(edges + 1e-12, time, clock) > vdd / 2]
+
+    rise_i, rise_ib, rise_e = rising(clk_i), rising(clk_ib), rising(clk_e)
     ck0_edge = PI_TCK0 + 31.25e-12
-    delays, skews = [], []
+    delays, skews, e_skews = [], [], []
     for slot, code in enumerate(codes):
         start = PI_START + slot * PI_SLOT + PI_SETTLE
         edge_i = rise_i[(rise_i > start) & (rise_i < start + PERIOD)]
@@ -348,31 +353,45 @@ def clock_delays(time, clk_i, clk_ib, vdd, codes):
         edge_ib = rise_ib[(rise_ib > edge_i[0]) & (rise_ib < edge_i[0] + PERIOD)]
         if not len(edge_ib):
             raise MeasureError(f"no clk_ib edge after clk_i for code {code} in slot {slot}")
+        edge_e = rise_e[(rise_e > edge_i[0]) & (rise_e < edge_i[0] + PERIOD / 2)]
+        if not len(edge_e):
+            raise MeasureError(f"no clk_e edge within half a period after clk_i for code {code} in slot {slot}")
         delays.append(float((edge_i[0] - ck0_edge) % PERIOD))
         skews.append(float(edge_ib[0] - edge_i[0]))
-    return delays, skews
+        e_skews.append(float(edge_e[0] - edge_i[0]))
+    return delays, skews, e_skews
 
 
-def pi_table(delays, skews, codes):
-    """Tables of clk_i and clk_ib delays after ck0 for codes 0..63, unwrapped along a walk of consecutive codes
-    that ends where it began: each step is folded into half a period either way and summed.
+def pi_table(parts):
+    """Tables of clk_i, clk_ib and clk_e delays after ck0 for codes 0..63 from the decks' walks.
 
-    Returns (clk_i table, clk_ib table, turn, repeat): turn is the whole periods that the walk moved (one for a
-    working PI, minus one for one that runs backwards), repeat what is left over."""
-    if len(delays) != len(codes) or codes[0] != codes[-1] or sorted(codes[:-1]) != list(range(CODES)):
-        raise MeasureError("the PI walk must visit every code once and end at its first")
-    steps = (np.diff(delays) + PERIOD / 2) % PERIOD - PERIOD / 2
-    unwrapped = delays[0] + np.concatenate([[0.0], np.cumsum(steps)])
-    turn = round(float(unwrapped[-1] - unwrapped[0]) / PERIOD) * PERIOD
-    repeat = float(unwrapped[-1] - unwrapped[0] - turn)
+    parts holds one (codes, delays, skews, e_skews) a deck; each deck's first code is a lead-in, and every later
+    code must follow the one before it. Each step from code k - 1 to k is taken within one deck, folded into half
+    a period either way, and the steps are summed from code 0 round to code 0 again.
+
+    Returns (clk_i table, clk_ib table, clk_e table, turn, repeat): turn is the whole periods that the 64 steps
+    moved (one for a working PI, minus one for one that runs backwards), repeat what is left over."""
+    step, delay, skew, e_skew = {}, {}, {}, {}
+    for codes, delays, skews, e_skews in parts:
+        if not len(codes) == len(delays) == len(skews) == len(e_skews) or len(codes) < 2:
+            raise MeasureError("a PI deck's codes and edges differ in number")
+        for slot in range(1, len(codes)):
+            code = codes[slot]
+            if code in step or codes[slot - 1] != (code - 1) % CODES:
+                raise MeasureError(f"the PI walk reaches code {code} twice or not from the code before it")
+            step[code] = (delays[slot] - delays[slot - 1] + PERIOD / 2) % PERIOD - PERIOD / 2
+            delay[code], skew[code], e_skew[code] = delays[slot], skews[slot], e_skews[slot]
+    if sorted(step) != list(range(CODES)):
+        raise MeasureError("the PI walk must reach every code once")
+    table_i = delay[0] + np.concatenate([[0.0], np.cumsum([step[code] for code in range(1, CODES)])])
+    closing = table_i[-1] + step[0] - table_i[0]
+    turn = round(float(closing) / PERIOD) * PERIOD
+    repeat = float(closing - turn)
     if abs(repeat) > REPEAT_LIMIT:
-        raise MeasureError(f"code {codes[0]} came back {repeat * 1e12:.2f} ps away after the walk")
-    table_i = np.zeros(CODES)
-    table_ib = np.zeros(CODES)
-    for slot, code in enumerate(codes[:-1]):
-        table_i[code] = unwrapped[slot]
-        table_ib[code] = unwrapped[slot] + skews[slot]
-    return table_i, table_ib, turn, repeat
+        raise MeasureError(f"the 64 steps of the PI walk add up to {repeat * 1e12:.2f} ps off a whole turn")
+    table_ib = table_i + np.array([skew[code] for code in range(CODES)])
+    table_e = table_i + np.array([e_skew[code] for code in range(CODES)])
+    return table_i, table_ib, table_e, turn, repeat
 
 
 def fit_check(params, time, slicer, bits):
@@ -440,13 +459,12 @@ def measure(header, netlist, folder, corner, vdd, temp):
     delay = crossing_delay(time[window], slicer[window], bits, T_START)
     chain_width, _ = eye_width(crossings(time[window], slicer[window]), origin=T_START)
 
-    delays, skews = [], []
+    parts = []
     for index, codes in enumerate(PI_PARTS):
-        clocks = read_table(Path(folder) / f"pi{index}.dat", ["v(clk_i)", "v(clk_ib)"])
-        part_delays, part_skews = clock_delays(clocks["time"], clocks["v(clk_i)"], clocks["v(clk_ib)"], vdd, codes)
-        delays += part_delays
-        skews += part_skews
-    table_i, table_ib, turn, repeat = pi_table(delays, skews, sum(PI_PARTS, []))
+        clocks = read_table(Path(folder) / f"pi{index}.dat", ["v(clk_i)", "v(clk_ib)", "v(clk_e)"])
+        parts.append((codes, *clock_delays(clocks["time"], clocks["v(clk_i)"], clocks["v(clk_ib)"],
+                                           clocks["v(clk_e)"], vdd, codes)))
+    table_i, table_ib, table_e, turn, repeat = pi_table(parts)
 
     params = {
         "corner": corner, "vdd_v": vdd, "temp_c": temp,
@@ -456,7 +474,8 @@ def measure(header, netlist, folder, corner, vdd, temp):
                     "limit_v": [large["la_limit_v"]] * 3,
                     "pole_hz": [small[f"la_pole{k}_hz"] for k in (1, 2, 3)], "knee": TANH_KNEE},
         "delay_s": delay,
-        "pi": {"clk_i_s": [float(v) for v in table_i], "clk_ib_s": [float(v) for v in table_ib], "turn_s": turn},
+        "pi": {"clk_i_s": [float(v) for v in table_i], "clk_ib_s": [float(v) for v in table_ib],
+               "clk_e_s": [float(v) for v in table_e], "turn_s": turn},
         "noise": {"slicer_rms_v": small["noise_total_v"], "input_rms_a": small["noise_band_v"] / small["zt_ohm"],
                   "zt_ohm": small["zt_ohm"]},
         "offsets_v": [0.0, 0.0, 0.0],
@@ -494,6 +513,8 @@ def measure(header, netlist, folder, corner, vdd, temp):
         "pi_step_max_ps": float(np.max(np.diff(table_i))) * 1e12,
         "d1_skew_min_ps": float(skew.min()) * 1e12,
         "d1_skew_max_ps": float(skew.max()) * 1e12,
+        "e_skew_min_ps": float(np.min(table_e - table_i)) * 1e12,
+        "e_skew_max_ps": float(np.max(table_e - table_i)) * 1e12,
     }
     return params, figures
 

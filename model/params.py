@@ -36,6 +36,7 @@ SCHEMA = {
     "delay_s": (float, None),
     "pi.clk_i_s": (list, CODES),
     "pi.clk_ib_s": (list, CODES),
+    "pi.clk_e_s": (list, CODES),
     "pi.turn_s": (float, None),
     "noise.slicer_rms_v": (float, None),
     "noise.input_rms_a": (float, None),

@@ -8,14 +8,16 @@ from .prbs import LENGTH
 
 def instants(params, code, count, slicer="d0"):
     """Nominal sampling instants of count successive clock periods at a code (absolute seconds)."""
-    table = params["pi.clk_i_s"] if slicer == "d0" else params["pi.clk_ib_s"]
+    table = {"d0": params["pi.clk_i_s"], "d1": params["pi.clk_ib_s"], "e": params["pi.clk_e_s"]}[slicer]
     return CK0_EDGE + np.arange(count) * PERIOD + table[code]
 
 
-def error_level(signal, times):
-    """The level the search settles to: the median of the d0 = 1 samples."""
+def error_level(signal, times, error_times=None):
+    """The level the search settles to: the median, over the d0 = 1 samples, of the error slicer's samples
+    (taken at error_times, the same instants when None)."""
     values = signal(times)
-    ones = values[values > 0]
+    errors = values if error_times is None else signal(error_times)
+    ones = errors[values > 0]
     if not len(ones):
         raise ValueError("no d0 = 1 sample: no error level")
     return float(np.median(ones))
@@ -31,20 +33,25 @@ def votes(d0, d1, e):
 
 def scurve(params, signal, noise_v=0.0, rj_s=0.0, repeats=1, seed=1):
     """Mean vote at each of the 64 codes, over whole PRBS periods (127 clock periods cover every bit on
-    both data slicers). The error level is the one the search settles to at that code."""
+    both data slicers). The error slicer samples at clk_e, which carries clk_i's jitter; the error level is the
+    one the search settles to at that code."""
     rng = np.random.default_rng(seed)
     count = LENGTH * repeats
     curve = np.zeros(CODES)
     for code in range(CODES):
         t0 = instants(params, code, count, "d0")
         t1 = instants(params, code, count, "d1")
-        level = error_level(signal, t0[:LENGTH])
-        v0 = signal(t0 + rng.normal(0, rj_s, count) if rj_s else t0)
+        te = instants(params, code, count, "e")
+        level = error_level(signal, t0[:LENGTH], te[:LENGTH])
+        jitter0 = rng.normal(0, rj_s, count) if rj_s else 0.0
+        v0 = signal(t0 + jitter0)
+        ve = signal(te + jitter0)
         v1 = signal(t1 + rng.normal(0, rj_s, count) if rj_s else t1)
         if noise_v:
             v0 = v0 + rng.normal(0, noise_v, count)
             v1 = v1 + rng.normal(0, noise_v, count)
-        z = votes(v0 > 0, v1 > 0, v0 > level)
+            ve = ve + rng.normal(0, noise_v, count)
+        z = votes(v0 > 0, v1 > 0, ve > level)
         curve[code] = z.mean() if len(z) else 0.0
     return curve
 

@@ -30,7 +30,8 @@ def rough():
         "limiter": {"gain": [1.435] * 3, "limit_v": [0.239] * 3, "pole_hz": [5e9] * 3, "knee": 2.5},
         "delay_s": 436.25e-12,
         "pi": {"clk_i_s": [625e-12 + code * 15.625e-12 for code in range(64)],
-               "clk_ib_s": [1125e-12 + code * 15.625e-12 for code in range(64)], "turn_s": 1e-9},
+               "clk_ib_s": [1125e-12 + code * 15.625e-12 for code in range(64)],
+               "clk_e_s": [625e-12 + code * 15.625e-12 for code in range(64)], "turn_s": 1e-9},
         "noise": {"slicer_rms_v": 1.7e-3, "input_rms_a": 0.478e-6, "zt_ohm": 3.55e3},
         "offsets_v": [0.0, 0.0, 0.0],
         "lsb_v": [1e-3, 1e-3, 5e-3],
@@ -244,6 +245,20 @@ def test_scurve_is_early_before_its_zero_and_late_after(params):
     assert curve[int(np.floor(zero)) - 4] < 0 < curve[int(np.ceil(zero)) + 4]
 
 
+def test_a_later_error_clock_moves_the_zero_earlier(tmp_path):
+    """The loop closes through the error samples: clk_e 62.5 ps after clk_i (four codes) puts the data slicers'
+    zero about four codes earlier."""
+    from model.scurve import nearest, scurve, zeros
+    from model.waveform import SlicerInput
+    raw = rough()
+    plain = save_params(raw, tmp_path / "plain.json", "test")
+    raw["pi"]["clk_e_s"] = [value + 62.5e-12 for value in raw["pi"]["clk_i_s"]]
+    skewed = save_params(raw, tmp_path / "skewed.json", "test")
+    zero = nearest(zeros(scurve(plain, SlicerInput(plain)), 1e-9), 21)
+    moved = nearest(zeros(scurve(skewed, SlicerInput(skewed)), 1e-9), zero)
+    assert zero - moved == pytest.approx(4, abs=1.0)
+
+
 def test_scurve_zeros_follow_the_pi_direction():
     from model.scurve import zeros
     curve = np.sin(2 * np.pi * (np.arange(64) - 10.5) / 32)
@@ -363,36 +378,50 @@ def test_eye_width_is_the_lane_benchs():
 
 # block measurements
 
+def walk(delays, skew=505e-12, e_skew=65e-12):
+    """The four decks' parts of a walk whose clk_i delay at code k is delays[k] (k = 0 ... 63), each deck led in
+    by the code before its first, as model.measure runs them."""
+    parts = []
+    for first in (0, 16, 32, 48):
+        codes = [(first - 1) % 64] + list(range(first, first + 16))
+        parts.append((codes, [delays[code] % PERIOD for code in codes], [skew] * 17, [e_skew] * 17))
+    return parts
+
+
 def test_pi_table_unwraps_a_walk_across_the_period():
     from model.measure import pi_table
-    codes = list(range(64)) + [0]
     true = 700e-12 + np.arange(65) * 15.625e-12
-    delays = list(true % PERIOD)
-    table_i, table_ib, turn, repeat = pi_table(delays, [505e-12] * 65, codes)
+    table_i, table_ib, table_e, turn, repeat = pi_table(walk(list(true)))
     assert turn == pytest.approx(PERIOD)
+    assert repeat == pytest.approx(0.0, abs=1e-15)
     assert np.allclose(table_i, true[:64], atol=1e-16)
     assert np.max(np.abs(np.diff(table_i))) < 20e-12
     assert np.allclose(table_ib - table_i, 505e-12)
+    assert np.allclose(table_e - table_i, 65e-12)
 
 
 def test_pi_table_of_a_backwards_pi():
     from model.measure import pi_table
-    codes = list(range(64)) + [0]
-    delays = list((300e-12 - np.arange(65) * 15.625e-12) % PERIOD)
-    table_i, _, turn, _ = pi_table(delays, [500e-12] * 65, codes)
+    table_i, _, _, turn, _ = pi_table(walk(list(300e-12 - np.arange(65) * 15.625e-12)))
     assert turn == pytest.approx(-PERIOD)
     assert np.all(np.diff(table_i) < 0)
 
 
 def test_pi_table_refuses_a_bad_walk():
     from model.measure import MeasureError, pi_table
-    codes = list(range(64)) + [0]
-    delays = list((np.arange(65) * 15.625e-12) % PERIOD)
-    delays[-1] += 10e-12
+    delays = list(700e-12 + np.arange(65) * 15.625e-12)
+    parts = walk(delays)
+    codes, values, skews, e_skews = parts[3]
+    parts[3] = (codes, values[:-1] + [values[-1] + 10e-12], skews, e_skews)
+    with pytest.raises(MeasureError, match="whole turn"):
+        pi_table(parts)
     with pytest.raises(MeasureError):
-        pi_table(delays, [500e-12] * 65, codes)
+        pi_table(walk(delays)[:3])
+    parts = walk(delays)
+    codes, values, skews, e_skews = parts[1]
+    parts[1] = ([codes[0]] + codes[2:], [values[0]] + values[2:], skews[1:], e_skews[1:])
     with pytest.raises(MeasureError):
-        pi_table(delays[:-1], [500e-12] * 64, codes[:-1])
+        pi_table(parts)
 
 
 def test_clock_delays_of_known_edges():
@@ -406,11 +435,16 @@ def test_clock_delays_of_known_edges():
     clk_i = np.where(((time - ck0 - shift) % PERIOD) < PERIOD / 2, vdd, 0.0)
     shift_ib = np.array(delays)[np.clip(((time - 510e-12 - measure.PI_START) // measure.PI_SLOT).astype(int), 0, 2)]
     clk_ib = np.where(((time - ck0 - shift_ib - 510e-12) % PERIOD) < PERIOD / 2, vdd, 0.0)
-    found, skews = measure.clock_delays(time, clk_i, clk_ib, vdd, [0, 1, 2])
+    shift_e = np.array(delays)[np.clip(((time - 65e-12 - measure.PI_START) // measure.PI_SLOT).astype(int), 0, 2)]
+    clk_e = np.where(((time - ck0 - shift_e - 65e-12) % PERIOD) < PERIOD / 2, vdd, 0.0)
+    found, skews, e_skews = measure.clock_delays(time, clk_i, clk_ib, clk_e, vdd, [0, 1, 2])
     assert found == pytest.approx(delays, abs=1.5e-12)
     assert skews == pytest.approx([510e-12] * 3, abs=1.5e-12)
+    assert e_skews == pytest.approx([65e-12] * 3, abs=1.5e-12)
     with pytest.raises(measure.MeasureError):
-        measure.clock_delays(time, np.zeros_like(time), clk_ib, vdd, [0, 1, 2])
+        measure.clock_delays(time, np.zeros_like(time), clk_ib, clk_e, vdd, [0, 1, 2])
+    with pytest.raises(measure.MeasureError):
+        measure.clock_delays(time, clk_i, clk_ib, np.zeros_like(time), vdd, [0, 1, 2])
 
 
 def test_fit_pulse_recovers_a_known_pulse():

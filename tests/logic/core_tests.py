@@ -8,16 +8,22 @@ from cocotb.triggers import FallingEdge, Timer
 
 from harness import CYCLE_NS, OUTPUTS, Loop, resolved
 from model.lane import LaneModel
-from model.params import load_params
+from model.params import UI, load_params
 from wires import code_spread, code_step, unwrap
 
 PI_STEP_S = 15.625e-12
 LOCK_LIMIT_US = 20
 LOCK_CYCLES = int(LOCK_LIMIT_US * 1000 / CYCLE_NS)
 
-# A data delay that puts the eye centre of the typical case near code 0, where the PI stays during the level
-# search. At the edge of the eye the d0 = 1 samples split in two groups and the level can rest in the gap.
-EYE_AT_ZERO = 9
+def eye_at_zero(parameters):
+    """The data delay, in PI codes, that puts the eye centre of a case at the error slicer's instant at code 0,
+    where the PI stays during the level search. At the edge of the eye the d0 = 1 samples split in two groups and
+    the level can rest in the gap."""
+    from model.report import lane_eye
+    from model.waveform import SlicerInput
+    _, centre, _ = lane_eye(parameters, SlicerInput(parameters))
+    late = (parameters["pi.clk_e_s"][0] - centre) % UI
+    return int(round(late / PI_STEP_S)) % int(round(UI / PI_STEP_S))
 
 STATE = {"start": 0, "cal": 1, "level": 2, "acquire": 3, "track": 4, "sync": 5, "locked": 6, "stopped": 7}
 
@@ -345,13 +351,15 @@ class Ramp:
 
 @cocotb.test()
 async def level_ramping_swing(dut):
-    """A swing that grows by 125 %/us moves the level's median about 7 codes every 64 beats: the level's own
-    pass test fails before the level reaches the end of its range (DR-12)."""
+    """A swing that grows by 125 %/us moves the level's median about 11 codes every 64 beats with the error slicer
+    at the eye centre, and carries it to the top of the error DAC in about four windows. Every window fails the
+    level's own pass test, and with a time-out of three windows the search fails before the level reaches the end
+    of its range (DR-12)."""
     ramp = Ramp(1.25e6)
-    loop = Loop(dut, model(swing_scale=ramp, data_delay_s=EYE_AT_ZERO * PI_STEP_S))
+    loop = Loop(dut, model(swing_scale=ramp, data_delay_s=eye_at_zero(params()) * PI_STEP_S))
     loop.hooks.append(lambda loop, r: setattr(ramp, "armed", ramp.armed or r.state == "level"))
     await loop.reset()
-    loop.write("timeout_level", 4)
+    loop.write("timeout_level", 3)
     record = await loop.run(LOCK_CYCLES, until=lambda r: r.retries == 1)
     assert record.retries == 1 and record.failed_state == "level", f"{record.state}, {record.failed_state}"
     levels = [r.lev_e for r in loop.records if r.state == "level"]

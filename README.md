@@ -10,14 +10,15 @@ SystemVerilog, and a bit-by-bit numpy model built from the blocks' own runs trai
  bench                                       rx_top
  PRBS7 Iph ─► pd_model ─► in ─► TIA ─► S2D ─► LA1 ─► LA2 ─► LA3 ─┬─► slicer d0 (clk_i)  ─► DES4 ─► d0[3:0]
  (transit pole, Cj, Rs,         (RGCAF)  ▲       ▲               ├─► slicer d1 (clk_ib) ─► DES4 ─► d1[3:0]
-  bondwire, pad)                 RC copy └─DCOC──┘ (from LA3)    └─► slicer e  (clk_i)  ─► DES4 ─► e[3:0]
+  bondwire, pad)                 RC copy └─DCOC──┘ (from LA3)    └─► slicer e  (clk_e)  ─► DES4 ─► e[3:0]
  ck0 ck90 ck180 ck270 ─50 Ω─► CLKBUF I,Q ─► PI ─► C2C ×2 ─► clk_i, clk_ib ─► DIV4 ─► clk250, load strobes
+                                                            clk_ib ─► EDLY (one inverter) ─► clk_e
  iref 50 µA ─► BIAS ─► nb lines to every block      th[15:0], pol_i/q ─► PI      trims, level ─► slicer DACs
  rx_core (SystemVerilog, clk250): word[15:0] at 125 MHz, PRBS7, offset calibration, level search, MM CDR, sequencer
 ```
 
 `rx_top` (`lane/rx_top.spice`) holds `rx_bias`, `rx_clkbuf` and `rx_lane`; `rx_lane` holds the TIA, S2D, three LA
-stages with DCOC, three slicers, PI, two C2C, DIV4 and three DES4. Ports, levels and the PI code table are in
+stages with DCOC, three slicers, PI, two C2C, the error slicer's clock inverter EDLY, DIV4 and three DES4. Ports, levels and the PI code table are in
 `doc/interfaces.md`, the model in `doc/model.md`.
 
 ## Results
@@ -53,9 +54,10 @@ high, fast ff/1.89 V/−40 °C with R and C low.
 | logic tests against the typical model case | 2 of 14 fail | | | 0 failures, ≥ 6 tests | RTL in Icarus, `logic` |
 
 The timing margin misses at fast, and two logic tests fail, for one reason: the sign-sign Mueller–Muller loop
-locks late in the eye, 0.2 UI after the centre at fast, where the postcursor puts the detector's zero. The three
-LA stages compress the signal 2.3 to 3.9 dB, so the S-curve is flat near the centre and a vote bias can't pull the
-lock point in without dither (`doc/attempts/timing_margin.md`). Everything not met and every part not built yet
+locks late in the eye, 0.2 UI after the centre at fast, where the postcursor puts the detector's zero. At fast the TIA is
+damped and the photodiode's transit pole leaves a postcursor tail; the sign-sign S-curve is a step there, so a vote
+bias can't pull the lock point in without dither, and a zero that cancels the tail leaves the detector too little
+ISI to hold the code (`doc/attempts/timing_margin.md`, four attempts). Everything not met and every part not built yet
 stands in `signoff/pending`, which CI prints. The front end at the crossed corners (ss cold, ff hot, resistors and
 capacitors against the transistors) is tabled in `doc/corners.md`.
 

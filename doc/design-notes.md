@@ -245,14 +245,27 @@ S2D steered its tail. Remade from the `lane` run at tt with the present netlists
 locked code spans 4 codes at start phase 24 against the test's 2) and `walk_128_codes` (with the data drifting
 earlier at 10 codes/µs the loop slips one UI and travels 109 codes instead of 128). Both follow from the lock
 point, 0.14 UI after the eye centre on this case: the rare excursions reach the steep part of the S-curve near the
-falling edge, and a lag on top of the offset carries the sample over it. No setting of the loop fixed it, and the
-two failures stay listed.
+falling edge, and a lag on top of the offset carries the sample over it. No setting of the loop fixed it; both
+pass since the error slicer's clock is delayed (below).
 
 **The timing margin misses at fast.** The model bench reads 0.143 UI at fast against 0.15, with 0.200 at tt and
 0.285 at slow. The loop locks 0.19 to 0.23 UI after the eye centre at fast, and the vote bias, a longer window and a
-smaller dead zone only traded lock offset for dither (`doc/attempts/timing_margin.md`). The fast corner is worst
-because the LA's gain is highest when cold and the chain compresses 3.9 dB, which flattens the S-curve near the
-centre. The fix belongs in the post-amplifier.
+smaller dead zone only traded lock offset for dither (`doc/attempts/timing_margin.md`). We first took the
+chain's compression (3.9 dB at fast) for the cause; scaling the model's LA limit up to tenfold left the S-curve's
+zero where it was. The cause is the pulse's postcursor: at fast the TIA is damped and the photodiode's 813 MHz
+transit pole leaves a tail of 0.09 of the peak one UI on, so the step-shaped S-curve changes sign 0.2 UI after the
+centre. A zero in the S2D that cancels the tail opened the eye but left the detector too little ISI, and the code
+wandered over 9 to 13 codes (attempt 4); it was not kept.
+
+**Fix: the error slicer samples a fixed delay after the data slicers.** The loop closes through the error
+samples, so it holds them at the S-curve's step wherever d0 and d1 sample; a delay on the error slicer's clock moves
+the data slicers that much earlier. The delay wanted falls from about 104 ps at fast to 17 ps at slow, while a CMOS
+delay grows from fast to slow, so only its spread could be chosen. Two inverters on clk_i gave 61 / 77 / 98 ps at
+fast / tt / slow in the lane's clock path, and the data slicers then locked 0.16 to 0.20 UI early at slow
+(margin 0.098 UI). One inverter on clk_ib, whose falling edge comes from the same crossing as clk_i's rising edge,
+gives 45 / 62 / 77 ps and 0.189 / 0.305 / 0.185 UI of margin at fast / tt / slow (`rx_edly`, attempt 5). The
+error slicer's decision now reaches its DES4 up to 78 ps later; its shift edge comes 500 ps after the slicer's
+clock, over 200 ps after the slowest decision time that `slicertime` read at the crossings (230 ps).
 
 **The PI polarity fault crashed the model bench instead of failing its row.** With the Q side inverted, two start
 phases still reached `locked` with the code wandering over most of the 64 codes, and their histogram, passed
@@ -263,4 +276,18 @@ unit test passes all 64 codes inline.
 **The PI polarity fault stops the slow corner's measurement.** With the Q side inverted, the PI walk of the model's
 measurement comes back 4.2 ps away from code 0 at slow, over the 3 ps that the measurement accepts as settled, so
 the model bench gives no lock time there. At tt and fast the fault fails `lock_time` as it should (no lock within
-40 µs from six of eight start phases). The fault stays listed until the slow run reports a figure.
+40 µs from six of eight start phases). The closing step 63 to 0 crossed from the last deck to the first, and each
+deck's first code carries its own start-up history. Each deck now begins with a lead-in at the code before its
+first, so every step of the walk, 63 to 0 included, is taken within one deck, and the check is that the 64 steps
+add up to a whole turn within 3 ps: they close within 1.6 / 2.5 / 0.7 ps at tt / slow / fast. What is left is
+the clock path's memory: a code read after a walk of 16 codes and the same code read as a lead-in after the start
+differ by up to about 0.7 ps at slow. A second lead-in slot, tried to let the start-up settle, made it 2.9 ps at
+slow and was dropped. The fault's walk at slow closes within 1.0 ps, and the model bench at slow with the fault reads no lock within
+40 µs from two of eight start phases, so `lock_time` fails there too.
+
+**`level_ramping_swing` failed once the error slicer moved.** The test held the PI at code 0 with a data delay of
+9 codes, picked by hand on an older case, and the error samples at the new clk_e landed near the eye's edge,
+where the d0 = 1 samples split in two groups and the level rested in the gap instead of following the ramp. The
+delay is now computed from the case so that the error slicer's instant at code 0 is the eye centre. There the
+median moves about 11 codes a window, so the level reached the top of the DAC just as the four-window time-out
+ended; the test's time-out is now three windows, inside which every window fails its pass test.

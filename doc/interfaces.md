@@ -66,8 +66,11 @@ code moves one unit. At codes 0, 16, 32 and 48 one side carries no unit, and its
 logic flips it in an update of its own at that code, so every update toggles exactly one wire. Every change of
 the code, a retry or a register override included, walks one code per clk250 cycle.
 
-`clk_i` is `rx_c2c` on (`op`, `on`) and `clk_ib` is a second `rx_c2c` on (`on`, `op`). The data slicer d0 and
-the error slicer sample on `clk_i`, d1 on `clk_ib`. DIV4 is two `rx_div2` in cascade from `clk_i`; it gives
+`clk_i` is `rx_c2c` on (`op`, `on`) and `clk_ib` is a second `rx_c2c` on (`on`, `op`). The data slicer d0
+samples on `clk_i`, d1 on `clk_ib`, and the error slicer on `clk_e`, which `rx_edly` (one inverter) makes from
+`clk_ib`: clk_ib falls where clk_i rises, so clk_e rises an inverter delay after clk_i. The MM loop settles the
+error samples where the pulse's postcursor equals its precursor, so the data slicers sit that delay earlier, nearer
+the eye centre (DR-14). DIV4 is two `rx_div2` in cascade from `clk_i`; it gives
 `clk250` and `ld`. `rx_div2` toggles `q` on each rising edge of `clk` (`clkb` its complement) and holds `q` low
 while `rst` is high. The lane's `rst` is the power-on reset of the clock path; it is never driven from the logic's
 `rst_n`, so clk250 runs while the logic is held in reset.

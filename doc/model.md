@@ -31,15 +31,16 @@ and a large one close to a clip at L.
 ## Beat model
 
 `LaneModel.beat(pi_code, trim_d0, trim_d1, lev_e, cal)` advances one clk250 cycle. It samples four clk_i edges
-(d0 and e) and four clk_ib edges (d1) at the phase of the code it is given and returns the decisions of the beat
+(d0), four clk_e edges (e) and four clk_ib edges (d1) at the phase of the code it is given and returns the decisions of the beat
 taken two calls earlier (`des_latency_beats`, the DES4's latency). The PI phase is carried unwrapped: stepping
 from one code to the next adds the measured step between them, so 64 steps up move the sampling instant by
 exactly 1 ns and a beat lasts 4 ns plus the phase moved in it (DR-15). A slicer decides 1 when
 v + offset > (code − 64) · lsb. With `cal` set the slicers see no signal, only their offsets and the noise.
 
-Noise and jitter are drawn from a seeded generator. The noise is the corner's rms at the slicer input, shared by
-d0 and e (one instant) and drawn afresh for d1. The random jitter (6 ps rms by default) moves each clock edge, and
-sinusoidal jitter moves the data. `noise=False` turns both off.
+Noise and jitter are drawn from a seeded generator. The noise is the corner's rms at the slicer input, drawn afresh
+for each slicer (the error slicer samples a clock delay after d0, so sharing d0's draw would be optimistic). The
+random jitter (6 ps rms by default) moves each clk_i and clk_ib edge, clk_e carries clk_i's, and sinusoidal jitter
+moves the data. `noise=False` turns both off.
 
 ## Parameters
 
@@ -52,7 +53,7 @@ sinusoidal jitter moves the data. `noise=False` turns both off.
 | `limiter.gain`, `limiter.pole_hz` | each LA stage's gain at 100 MHz and −3 dB frequency | `.ac` of the chain |
 | `limiter.limit_v`, `limiter.knee` | limit (half the limited swing) and knee | DC sweep of one stage, fit to the chain's transient |
 | `delay_s` | mean zero crossing of the slicer input after the photocurrent's bit edges | chain's PRBS transient |
-| `pi.clk_i_s`, `pi.clk_ib_s`, `pi.turn_s` | rising edge of clk_i and clk_ib after ck0 for codes 0 to 63, unwrapped, and the phase moved by a walk of 64 codes | clock path with the lane's clock load |
+| `pi.clk_i_s`, `pi.clk_ib_s`, `pi.clk_e_s`, `pi.turn_s` | rising edge of clk_i, clk_ib and clk_e after ck0 for codes 0 to 63, unwrapped, and the phase moved by a walk of 64 codes | clock path with the lane's clock load |
 | `noise.slicer_rms_v` | rms noise at the slicer input, 10 Hz to 40 GHz | `.noise` of the chain |
 | `noise.input_rms_a`, `noise.zt_ohm` | input-referred noise, DC to 1.5 GHz, and the transimpedance at 100 MHz | `.noise` and `.ac` of the chain |
 | `offsets_v`, `lsb_v`, `des_latency_beats` | slicer offsets (zero on a schematic without mismatch), trim steps, DES4 latency | the interface rules |
@@ -70,7 +71,7 @@ as `rx_lane` and `rx_top` do. Three run at once, one thread each.
 | `chain_tran` | photodiode network, bias, TIA, S2D, three LA stages, DCOC, 20 fF wires and the three slicers (clock low), 100 PRBS7 bits | pulse response, delay, the chain's eye and swing for the check |
 | `chain_ac` | the same chain at the 60.39 µA operating point, `.ac` and two `.noise` runs (default solver) | stage gains and poles, noise |
 | `la` | one LA stage into another, driven about its own common mode | limit |
-| `pi0` to `pi3` | `rx_clkbuf` with rx_top's 40 fF wires, `rx_pi`, two `rx_c2c`, the three slicers, DIV4 and the three DES4 as clock loads, 16 codes each at 2 ns a code | clk_i and clk_ib after ck0 per code |
+| `pi0` to `pi3` | `rx_clkbuf` with rx_top's 40 fF wires, `rx_pi`, two `rx_c2c`, `rx_edly`, the three slicers, DIV4 and the three DES4 as clock loads; 16 codes each at 2 ns a code after a lead-in at the code before, so every step of the walk, 63 to 0 included, is taken within one deck | clk_i, clk_ib and clk_e after ck0 per code |
 
 A run that fails, a measure that is missing or a walk of 64 codes that does not come back to its start (within
 3 ps) stops the command with a non-zero exit.

@@ -1,7 +1,7 @@
 # Timing margin at the fast corner
 
 The specification asks for at least 0.15 UI of timing margin at an estimated BER of 1e-12 with 6 ps rms of random
-jitter, on the model, at every corner. With the loop's default settings the model bench reads 0.20 UI at tt and
+jitter, on the model, at every corner. Before attempt 5, with the loop's default settings, the model bench read 0.20 UI at tt and
 0.29 UI at slow, but 0.143 UI at fast (the worst of the eight start phases, 0.149 from start phase 0). The margin
 is lost to the lock point: the sign-sign Mueller-Muller loop settles 0.19 to 0.23 UI after the eye centre at fast
 (0.09 to 0.15 UI at tt), which is the postcursor shift of DR-14.
@@ -51,12 +51,72 @@ Three fresh beats a window, or a dead zone of 2, with the bias that suited each.
 The settings that reach 0.15 UI at fast do so by at most 5 thousandths of a UI, with the locked code spread over
 up to 11 codes at some start phases, so we kept the defaults.
 
+## Attempt 4: a zero in the S2D against the photodiode's transit pole
+
+The step response of the front end explains the late lock better than the LA's compression does. The fitted pulse
+at the S2D output (model bench measurements, schematic, fast / tt / slow) has a postcursor h1 of 0.089 / 0.056 /
+0.015 of its peak against a precursor of 0.007 / 0.007 / 0.015: at fast the TIA is damped (its input impedance is
+flat near 50 ohm to 2 GHz, ngspice AC of the model's chain deck), so the photodiode's 813 MHz transit pole leaves a
+tail, while at slow the TIA peaks and cancels it. The sign-sign detector's S-curve is a step: without noise the
+mean vote is -0.5 up to code 58 and +0.5 from code 59 at fast, flat on either side, so the loop sits where h1 =
+h-1, 0.2 UI after the eye centre. Scaling the model's LA limit by 1.5, 2, 3 and 10 at fast (the limiter made
+nearly linear) left the zero at 0.208 UI, so the LA's compression does not set it; that reading of attempts 1 to 3,
+first written below, was wrong.
+
+A capacitor across the S2D's 670 ohm degeneration (both pairs, an ideal capacitor in a copy of the netlist) puts a
+zero near the transit pole. The chain transient of the model's measurement was rerun with it, the pulse refitted,
+and the rest of each corner's parameters kept; margins below are from `model.report` at the S-curve zero without
+dither, then from the eight start phases of `tests/logic/train.py` with the loop's defaults.
+
+| capacitor | fast: zero, margin | tt: zero, margin | slow: zero, margin |
+|---|---|---|---|
+| none | 0.210 UI, 0.195 | 0.138, 0.266 | 0.034, 0.357 |
+| 0.15 pF | | 0.097, 0.301 | -0.075, 0.288 |
+| 0.2 pF | 0.229, 0.190 | -0.050, 0.336 | -0.117, 0.257 |
+| 0.25 pF | 0.203, 0.186 | -0.114, 0.282 | -0.138, 0.221 |
+| 0.3 pF | 0.127, 0.294 | -0.153, 0.247 | -0.155, 0.227 |
+| 0.35 pF | -0.047, 0.347 | | |
+| 0.45 pF | -0.153, 0.244 | | |
+
+The zero opens the eye (0.95 to 0.98 UI at fast) and cuts the postcursor to under 0.01 of the peak at fast, but it
+also takes away the ISI the detector reads: the zero jumps by 0.1 to 0.3 UI between neighbouring capacitor values,
+and in training with 0.3 pF the locked code wandered over 9 to 13 codes at fast. Worst of eight start phases with
+0.3 pF: 0.129 UI at fast, 0.154 at tt and 0.135 at slow, below the 0.143 / 0.200 / 0.285 without it. The capacitor
+was not kept.
+
+## Attempt 5: the error slicer's clock delayed
+
+The loop settles the error samples at the S-curve's step, so the step can't be moved, but the data slicers can be
+moved away from it. `rx_edly` clocks the error slicer from clk_ib through one inverter: clk_ib falls where clk_i
+rises, so clk_e rises one inverter delay after clk_i. The loop then holds the error samples where it did before,
+and d0 and d1 sample that delay earlier.
+
+First a model emulation (the error samples taken a fixed time after d0 in `model/lane.py`, on a copy, with the
+block runs of attempt 4's baseline): a 40 ps delay gave 0.202 / 0.268 / 0.234 UI at fast / tt / slow, 70 ps gave
+0.265 / 0.332 / 0.194. The delay wanted is the S-curve zero's offset, about 104 / 69 / 17 ps at fast / tt / slow,
+while a CMOS delay grows the other way; the margin holds while the lock offset stays within about 0.12 UI, so the
+delay must be at least about 45 ps at fast and at most about 75 ps at slow.
+
+Two inverters on clk_i (3/6 um then 10/20 um) measured 61 / 77 / 98 ps in the lane's clock path (model bench's
+PI decks, schematic): 0.245 / 0.303 UI at fast / tt but 0.098 UI at slow, where the data slicers locked 0.16 to
+0.20 UI early. One inverter on clk_ib (2.5/5 um), whose delay spreads less over the corners, measured 45 to 47 /
+61 to 64 / 75 to 78 ps:
+
+| corner | delay clk_e - clk_i | lock offset (start 0) | lock time, worst of 8 | margin, worst of 8 |
+|---|---|---|---|---|
+| tt | 61 to 64 ps | +0.010 UI | 4.41 us | 0.305 UI |
+| slow | 75 to 78 ps | -0.138 UI | 3.84 us | 0.185 UI |
+| fast | 45 to 47 ps | +0.102 UI | 4.68 us | 0.189 UI |
+
+(`signoff sim signoff/rx.toml model --corner C` on the schematic netlists, with the loop's defaults.) The row is
+met at every corner, and kept.
+
 ## What the attempts show
 
-A bias can only move the lock point along the S-curve, and over most of the eye the S-curve is nearly flat: the
-three LA stages compress the signal by 2.3 dB at tt and 3.9 dB at fast (`post`), so the d = 1 samples near the
-centre sit on the limited level and their errors carry little timing. The S-curve is steep only where the next
-falling edge starts, 0.2 UI after the centre at fast, and a biased lock point further in wanders. The fast corner is
-the worst because the LA's gain rises when cold (2.6 dB a stage at fast against 1.2 at tt), so it compresses most.
-The fix lies in the post-amplifier (DR-3's budget of 1 dB of compression, with a gain that holds over temperature),
-not in the loop's settings. Until then the row stays open with its best figure, 0.143 UI at fast with the defaults.
+The sign-sign detector's S-curve is a step at the point where the pulse's postcursor equals its precursor, and at
+fast the photodiode's transit pole, left uncancelled by a damped TIA, puts that point 0.2 UI after the eye centre.
+A vote bias can't move a step by less than a whole vote a window, so attempts 1 to 3 traded lock offset for
+dither; a zero that cancels the tail (attempt 4) centres the eye but leaves the detector too little ISI to hold
+the code. After attempts 1 to 3 we wrote that the LA's compression flattened the S-curve; scaling the model's
+limit showed that it does not move the zero. Delaying the error slicer's clock (attempt 5) leaves the loop's
+lock point where the detector puts it and moves the data slicers toward the eye centre, which met the row.
