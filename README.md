@@ -36,14 +36,15 @@ high, fast ff/1.89 V/−40 °C with R and C low.
 | figure | tt | slow | fast | limit | source, bench |
 |---|---|---|---|---|---|
 | PRBS7 errors / bits compared, whole transistor lane at the logic's codes | 0 / 144 | 0 / 136 | 0 / 144 | 0 / ≥ 127 | schematic, `lane` |
-| eye width at the data slicer input, transistors | 0.971 UI | 0.980 UI | 0.974 UI | ≥ 0.5 UI at slow | schematic, `lane` |
-| eye width, model / agreement with the transistors | 0.945 UI / 2.6 % | 0.956 UI / 2.4 % | 0.950 UI / 2.5 % | ≤ 20 % | model, `lane` |
-| eye centre after ck0, model / transistors | 372 / 380 ps | 423 / 432 ps | 323 / 330 ps | | model, schematic, `lane` |
-| energy per bit, bias + clock buffers + lane | 7.56 pJ/bit (15.1 mW) | 6.76 | 8.31 | ≤ 50 at tt | schematic, `lane` |
-| lock from reset, worst of eight start phases | 4.75 µs | 4.00 µs | 4.82 µs | ≤ 20 µs | model with the RTL, `model` |
-| timing margin at BER 1e-12, worst of eight start phases | 0.200 UI | 0.285 UI | **0.143 UI** | ≥ 0.15 UI | model with the RTL, `model` |
-| lock point after the eye centre (S-curve zero) | 0.137 UI | 0.034 UI | 0.208 UI | plan ±2 codes | model, `model` |
-| locked code, peak to peak over 2048 beats | ≤ 4 codes | ≤ 4 codes | ≤ 4 codes | plan ≤ 2 | model with the RTL, `model` |
+| eye width at the data slicer input, transistors | 0.969 UI | 0.983 UI | 0.974 UI | ≥ 0.5 UI at slow | schematic, `lane` |
+| eye width, model / agreement with the transistors | 0.945 UI / 2.5 % | 0.956 UI / 2.7 % | 0.950 UI / 2.5 % | ≤ 20 % | model, `lane` |
+| eye centre after ck0, model / transistors | 372 / 380 ps | 423 / 431 ps | 323 / 330 ps | | model, schematic, `lane` |
+| energy per bit, bias + clock buffers + lane | 7.61 pJ/bit (15.2 mW) | 6.80 | 8.38 | ≤ 50 at tt | schematic, `lane` |
+| lock from reset, worst of eight start phases | 4.41 µs | 3.84 µs | 4.68 µs | ≤ 20 µs | model with the RTL, `model` |
+| timing margin at BER 1e-12, worst of eight start phases | 0.305 UI | 0.185 UI | 0.189 UI | ≥ 0.15 UI | model with the RTL, `model` |
+| error slicer's clock after the data slicer's (`rx_edly`) | 62 ps | 77 ps | 46 ps | | schematic, `model` |
+| lock point after the eye centre (S-curve zero) | 0.019 UI | −0.122 UI | 0.111 UI | plan ±2 codes (0.06 UI) | model, `model` |
+| locked code, peak to peak over 2048 beats, worst of eight | 6 codes | 3 codes | 6 codes | plan ≤ 2 | model with the RTL, `model` |
 | 0.3 UIpp of 1 MHz jitter: errors / bits | 0 / 6400 | 0 / 6400 | 0 / 6400 | stretch 0 / ≥ 6000 | model with the RTL, `model` |
 | sensitivity at BER 1e-12 | 16.9 µApp | 17.6 µApp | 15.6 µApp | | model, `model` |
 | input-referred noise, DC to 1.5 GHz | 0.556 µA | 0.643 µA | 0.490 µA | ≤ 1.2 at slow | schematic, `noise` |
@@ -51,13 +52,13 @@ high, fast ff/1.89 V/−40 °C with R and C low.
 | TIA bandwidth into the S2D, transit pole out | 2.21 GHz | 1.72 GHz | 2.86 GHz | ≥ 1.5 GHz | schematic, `tia` |
 | data slicer offset after trim, worst of 30 mismatch samples | 1.73 mV | | | ≤ 12 mV | schematic, `slicer` |
 | interpolator INL / DNL over 64 codes | 2.63° / 0.29 | 4.66° / 0.36 | 3.57° / 0.27 | INL ≤ 15° at slow | schematic, `pi` |
-| logic tests against the typical model case | 2 of 14 fail | | | 0 failures, ≥ 6 tests | RTL in Icarus, `logic` |
+| logic tests against the typical model case | 14 of 14 pass | | | 0 failures, ≥ 6 tests | RTL in Icarus, `logic` |
 
-The timing margin misses at fast, and two logic tests fail, for one reason: the sign-sign Mueller–Muller loop
-locks late in the eye, 0.2 UI after the centre at fast, where the postcursor puts the detector's zero. At fast the TIA is
-damped and the photodiode's transit pole leaves a postcursor tail; the sign-sign S-curve is a step there, so a vote
-bias can't pull the lock point in without dither, and a zero that cancels the tail leaves the detector too little
-ISI to hold the code (`doc/attempts/timing_margin.md`, four attempts). Everything not met and every part not built yet
+The sign-sign Mueller–Muller loop settles its error samples where the pulse's postcursor equals its precursor,
+0.03 to 0.21 UI after the eye centre over the corners, because at fast the TIA is damped and the photodiode's
+transit pole leaves a tail. The error slicer therefore samples one inverter delay after the data slicers
+(`rx_edly`), and d0 and d1 sit that much nearer the centre (`doc/attempts/timing_margin.md`, five attempts).
+Everything not met and every part not built yet
 stands in `signoff/pending`, which CI prints. The front end at the crossed corners (ss cold, ff hot, resistors and
 capacitors against the transistors) is tabled in `doc/corners.md`.
 
