@@ -43,7 +43,8 @@ First review
        the worst lock time being the ``lock_time`` row. Every start locks at its first attempt with no checker
        error, in at most 4.41 µs at tt, 3.84 µs at slow and 4.68 µs at fast. The plan's "within ±2 codes of the
        eye centre" is met at tt (0.01 UI) and missed at slow (0.14 UI early) and fast (0.10 UI late), open as
-       ``cdr_lock_point``. The patch restoring the old order was not built.
+       ``cdr_lock_point``. The fault ``old_order`` (the sequencer acquiring before the level search) fails the
+       ``logic`` bench: ``lock_from_reset`` and ``level_ramping_swing`` fail with it.
    * - DR-3
      - A hard-limited post-amplifier leaves the d = 1 samples on the rail over about 0.3 UI, so the MM detector
        is blind there and the loop parks at a wall.

@@ -101,39 +101,40 @@ the S-curve is the median of the d0 = 1 samples at each code, which is where the
 
 ## Figures by corner
 
-Each corner's parameters come from `signoff sim signoff/rx.toml modelparams --corner C` on the schematic netlists
-(the tt file is `tests/cases/model_tt.json`, written by `make case`), and the figures from
-`python3 -m model.report`. The margin is given with no dither at two codes, the one nearest the eye centre and the
-one nearest the plain S-curve zero. The lock point and dither of the real loop, with its vote bias, come from the
-logic's run against the model, which is not part of these runs. The transistor figures in brackets are the lane
-bench's from the README.
+Each corner's parameters come from `signoff sim signoff/rx.toml model --corner C` on the schematic netlists (the
+tt file is `tests/cases/model_tt.json`, written by `make case`), and the figures from `python3 -m model.report`.
+The margin is given with no dither at two codes, the one nearest the eye centre and the one nearest the plain
+S-curve zero. The lock point and dither of the real loop come from the logic's run against the model, which is
+not part of these runs. The transistor figures in brackets are the lane bench's from the README.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| eye width at the slicer input, model (lane) | 0.897 (0.939) UI | 0.892 (0.928) UI | 0.905 (0.936) UI |
-| eye width of the transistor chain run | 0.938 UI | 0.927 UI | 0.936 UI |
-| eye centre after ck0, model (lane) | 447.5 (455.6) ps | 19.3 (28.1) ps | 389.0 (395.3) ps |
-| code nearest the eye centre | 21 | 49 | 56 |
-| slicer-input swing, model (chain run) | 290 (288) mVppd | 303 (303) mVppd | 351 (350) mVppd |
-| rms of the model against the chain run | 3.7 mV | 4.1 mV | 4.3 mV |
-| fitted knee (rms with a tanh knee of 2.5) | 2.94 (8.0 mV) | 2.86 (7.7 mV) | 3.26 (15.1 mV) |
-| S-curve zero, noise off / on | 25.62 / 25.62 | 52.50 / 52.46 | 62.20 / 62.40 |
-| S-curve zero after the eye centre | 0.161 UI | 0.107 UI | 0.174 UI |
-| margin at the eye-centre code / at the zero's code | 0.357 / 0.186 UI (21 / 26) | 0.331 / 0.266 UI (50 / 52) | 0.348 / 0.198 UI (56 / 62) |
-| noise over slope, at the zero's code | 0.053 UI | 0.055 UI | 0.051 UI |
-| d1 skew, clk_ib − clk_i − 500 ps, over 64 codes | −9.0 to −1.1 ps | −11.6 to 0.0 ps | −7.0 to 0.5 ps |
-| sensitivity at BER 1e-12 | 18.6 µApp | 20.5 µApp | 15.3 µApp |
-| noise at the slicer, 10 Hz to 40 GHz | 2.42 mV | 2.60 mV | 3.18 mV |
-| input-referred noise to 1.5 GHz, transimpedance at 100 MHz | 0.478 µA, 3.55 kΩ | 0.515 µA, 3.87 kΩ | 0.445 µA, 4.89 kΩ |
-| PI code 0 after ck0, step range, repeat of code 0 | 619.9 ps, 11.4 to 18.5 ps, 1.2 ps | 751.7 ps, 8.1 to 19.8 ps, 0.1 ps | 497.5 ps, 11.8 to 19.9 ps, 0.8 ps |
+| eye width at the slicer input, model (lane) | 0.945 (0.969) UI | 0.956 (0.983) UI | 0.950 (0.974) UI |
+| eye width of the transistor chain run | 0.968 UI | 0.984 UI | 0.974 UI |
+| eye centre after ck0, model (lane) | 372.1 (380.2) ps | 422.7 (431.5) ps | 323.2 (330.1) ps |
+| code nearest the eye centre | 49 | 10 | 21 |
+| slicer-input swing, model (chain run) | 293 (288) mVppd | 306 (305) mVppd | 352 (351) mVppd |
+| rms of the model against the chain run | 4.2 mV | 4.8 mV | 4.8 mV |
+| fitted knee (rms with a tanh knee of 2.5) | 2.95 (9.1 mV) | 2.88 (9.2 mV) | 3.27 (16.6 mV) |
+| error slicer's clock after clk_i (`rx_edly`), over 64 codes | 60.5 to 63.7 ps | 75.0 to 78.2 ps | 44.9 to 47.5 ps |
+| S-curve zero, noise off / on | 49.27 / 49.28 | 7.03 / 7.22 | 23.82 / 23.68 |
+| S-curve zero after the eye centre (data slicer's phase) | 0.019 UI | −0.122 UI | 0.111 UI |
+| margin at the eye-centre code / at the zero's code | 0.375 / 0.375 UI (49 / 49) | 0.379 / 0.265 UI (10 / 7) | 0.375 / 0.268 UI (21 / 24) |
+| noise over slope, at the zero's code | 0.046 UI | 0.050 UI | 0.043 UI |
+| d1 skew, clk_ib − clk_i − 500 ps, over 64 codes | −1.3 to 6.6 ps | −2.7 to 8.7 ps | −0.7 to 6.6 ps |
+| sensitivity at BER 1e-12 | 16.9 µApp | 17.6 µApp | 15.6 µApp |
+| noise at the slicer, 10 Hz to 40 GHz | 3.11 mV | 3.49 mV | 4.05 mV |
+| input-referred noise to 1.5 GHz, transimpedance at 100 MHz | 0.556 µA, 3.57 kΩ | 0.643 µA, 3.89 kΩ | 0.490 µA, 4.90 kΩ |
+| PI code 0 after ck0, step range, closure of the 64 steps | 615.0 ps, 10.5 to 18.4 ps, −1.6 ps | 745.0 ps, 8.6 to 19.9 ps, −2.5 ps | 493.3 ps, 11.8 to 19.8 ps, −0.7 ps |
 | 7.03 σ of 6 ps rms RJ | 0.084 UI | 0.084 UI | 0.084 UI |
 
 The sensitivity assumes the corner's noise at the slicer and 6 ps rms random jitter, and no dither. The model's
-eye centre sits 6 to 9 ps before the lane's at every corner; note that the chain run holds the slicers' clock
+eye centre sits 7 to 9 ps before the lane's at every corner; note that the chain run holds the slicers' clock
 low, so its slicer input carries no kickback.
 
-The block runs cost 21 to 23 CPU minutes and about 10 minutes of wall time a corner, three ngspice processes at a
-time: `chain_tran` 119 to 128 s, `pi0` to `pi3` 258 to 336 s each, `chain_ac` 2 to 7 s and `la` 1 to 3 s. The
+The block runs cost 21 to 25 CPU minutes and 10 to 12 minutes of wall time a corner, three ngspice processes at a
+time: `chain_tran` 118 to 123 s, `pi0` to `pi3` 280 to 357 s each, `chain_ac` 2 to 5 s and `la` 1 to 2 s (on a
+loaded machine). The
 report takes about 4 s.
 
 ## Planted fault: the PI's Q polarity wired backwards
