@@ -144,4 +144,7 @@ measured at tt, the PI table falls instead of rising: code 0 at 619.1 ps, code 1
 118.7 ps, code 48 at −131.0 ps, steps −18.7 to −9.5 ps, 64 steps = −1000 ps. The rest of the parameters are those
 of the good circuit. The logic's training run from start phase 0 against these parameters stops after three
 retries with the PRBS sync failed, while against the good tt parameters it locks in 3.48 µs at codes 57 to 59
-with no checker error over 16384 bits. The fault therefore fails the lock time.
+with no checker error over 16384 bits. The fault therefore fails the lock time: in signoff's fault run at commit
+bdbda65 the `model` bench failed `lock_time` at every corner. CI now aims the fault at the shorter `pi` bench,
+whose sweep at slow counts 0 codes a cycle instead of 64 with the Q side inverted (`pi_codes`, 2.5 minutes against
+about 20 for the model at three corners).
