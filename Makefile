@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 LANE_RUN = build/signoff/rx.sim.lane/spec/lane/$(CORNER)
 
-.PHONY: lane test unit signoff pending pd clean case bathtub model-report rtl-check logic training-trace
+.PHONY: lane test unit signoff pending pd clean case bathtub model-report rtl-check logic training-trace layout layout-plot
 
 # The lane at one corner (tt unless CORNER is given), its figures and its eye
 lane:
@@ -69,6 +69,17 @@ training-trace:
 	$(PYTHON) tests/logic/train.py --params $(MODEL_CASE) --start 24 --trace build/logic/trace_tt.csv
 	$(PYTHON) tests/logic/plot_trace.py build/logic/trace_tt.csv doc/plots/training_tt.png \
 	  "Training from reset: train.py --start 24 at tt, RTL in Icarus" --case $(MODEL_CASE)
+
+# The TIA's layout, drawn by Magic from the kit's device generators
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	rm -f build/layout/rx_tia.gds
+	$(MAGIC) layout/rx_tia.tcl </dev/null
+	test -s build/layout/rx_tia.gds
+
+layout-plot: layout
+	klayout -zz -rd gds=build/layout/rx_tia.gds -rd png=doc/plots/layout_tia.png -r layout/plot.py
 
 clean:
 	rm -rf build
