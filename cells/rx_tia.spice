@@ -13,7 +13,7 @@ XR2 vdd fb vss sky130_fd_pr__res_high_po_0p35 l=3 $ 3.9 kohm: booster gain gm2 R
 XM3 in out vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ subthreshold at vsg 0.7 V: gm3 R1 near 0.1, kept small so that Z_T moves under 10 % from 10 to 110 uA
 
 * input sink and its bias filter
-XMS in nbf vss vss sky130_fd_pr__nfet_01v8 L=1 W=3.7 nf=1 m=8 ad=1.07 as=1.07 pd=7.98 ps=7.98 $ 7.4 units of 50 uA (355 uA from the bias line), over 3 x the 110 uA peak; sets out near 1.1 V
+XMS in nbf vss vss sky130_fd_pr__nfet_01v8 L=1 W=29.6 nf=8 ad=4.29 as=5.37 pd=31.92 ps=39.9 $ 7.4 units of 50 uA (355 uA from the bias line), over 3 x the 110 uA peak; sets out near 1.1 V
 XRF nb nbf vss sky130_fd_pr__res_xhigh_po_0p35 l=15 $ 110 kohm: with CF and the sink gate a 1.5 MHz pole on bias line noise
 XCF nbf vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF
 

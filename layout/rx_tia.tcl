@@ -108,6 +108,11 @@ foreach {name where} $ports {
     incr n
 }
 
+# Write the GDS before the DRC check: once Magic has loaded its DRC CIF style, GDS output loses the resistor
+# implants (RPM, URPM), and the resistors then extract as generic poly.
+file mkdir build/layout
+gds write build/layout/rx_tia.gds
+
 select top cell
 drc style drc(full)
 drc check
@@ -115,6 +120,4 @@ drc catchup
 puts "rx_tia: Magic DRC [drc list count total] errors"
 foreach {why boxes} [drc listall why] { puts "  $why ([llength $boxes])" }
 
-file mkdir build/layout
-gds write build/layout/rx_tia.gds
 quit -noprompt
