@@ -2,7 +2,7 @@
 import klayout.db as db
 import klayout.lay as lay
 
-# gds, png and title come from klayout -rd
+# gds and png come from klayout -rd
 layers = {  # GDS layer/datatype: name, colour
     (64, 20): ("nwell", 0xa0a0ff), (65, 20): ("diff", 0x40c040), (66, 20): ("poly", 0xff4040),
     (67, 20): ("li", 0x9050ff), (68, 20): ("met1", 0x4080ff), (69, 20): ("met2", 0xff80c0),

@@ -36,8 +36,8 @@ device CF sky130_fd_pr__cap_mim_m3_1 {w 20 l 20} -31.0 8 h
 device RF sky130_fd_pr__res_xhigh_po_0p35 {l 15} -18.6 8.5
 device MS sky130_fd_pr__nfet_01v8 {w 3.7 l 1 nf 8 topc 1 botc 0 viagb 100} -11.15 -1.3
 device R2 sky130_fd_pr__res_high_po_0p35 {l 3} -3.7 0
-device M2 sky130_fd_pr__nfet_01v8 {w 10 l 0.15 nf 6} 0 0
-device M1 sky130_fd_pr__nfet_01v8 {w 8 l 0.15 nf 2} 4 0
+device M2 sky130_fd_pr__nfet_01v8 {w 10 l 0.15 nf 6 viagb 100} 0 0
+device M1 sky130_fd_pr__nfet_01v8 {w 8 l 0.15 nf 2 viagb 100} 4 0
 device M3 sky130_fd_pr__pfet_01v8 {w 1 l 0.15 nf 1 topc 1 botc 0 viagb 100} 7.2 -0.8
 device R1 sky130_fd_pr__res_high_po_0p35 {l 1.5} 10.1 0
 
@@ -80,6 +80,13 @@ rect metal1 7.085 -0.275 7.315 1.15
 via via1 7.2 1.0
 rect metal1 6.865 -2.4 7.095 -1.48
 via via1 6.98 -2.2
+
+# guard rings of the booster and the input device strapped to vss
+rect metal2 -1.6 -5.945 -1.3 -2.85
+via via1 -1.45 -5.785
+rect metal2 1.5 -3.15 4.55 -2.85
+rect metal2 4.25 -4.945 4.55 -2.85
+via via1 4.4 -4.785
 
 # load resistors
 via via1 10.1 1.0
