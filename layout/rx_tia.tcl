@@ -36,8 +36,8 @@ device CF sky130_fd_pr__cap_mim_m3_1 {w 20 l 20} -31.0 8 h
 device RF sky130_fd_pr__res_xhigh_po_0p35 {l 15} -18.6 8.5
 device MS sky130_fd_pr__nfet_01v8 {w 3.7 l 1 nf 8 topc 1 botc 0 viagb 100} -11.15 -1.3
 device R2 sky130_fd_pr__res_high_po_0p35 {l 3} -3.7 0
-device M2 sky130_fd_pr__nfet_01v8 {w 10 l 0.15 nf 6 viagb 100} 0 0
-device M1 sky130_fd_pr__nfet_01v8 {w 8 l 0.15 nf 2 viagb 100} 4 0
+device M2 sky130_fd_pr__nfet_01v8 {w 10 l 0.15 nf 6 viagb 100 viasrc -50} 0 0
+device M1 sky130_fd_pr__nfet_01v8 {w 8 l 0.15 nf 2 viagb 100 viasrc -50} 4 0
 device M3 sky130_fd_pr__pfet_01v8 {w 1 l 0.15 nf 1 topc 1 botc 0 viagb 100} 7.2 -0.8
 device R1 sky130_fd_pr__res_high_po_0p35 {l 1.5} 10.1 0
 
