@@ -29,9 +29,10 @@ proc device {name kind params x y {orient 0}} {
 }
 
 load rx_tia -silent
-snap internal
 
 # devices, left to right: bias filter, sink, booster load, booster, input, feedback, load
+# On M2 and M1 the generator's source side is our drain. viasrc -50 puts metal1 on the upper half of each drain
+# only, which cuts its coupling to the full-length source straps; the lower half is carried by local interconnect.
 device CF sky130_fd_pr__cap_mim_m3_1 {w 20 l 20} -31.0 8 h
 device RF sky130_fd_pr__res_xhigh_po_0p35 {l 15} -18.6 8.5
 device MS sky130_fd_pr__nfet_01v8 {w 3.7 l 1 nf 8 topc 1 botc 0 viagb 100} -11.15 -1.3
