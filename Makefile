@@ -14,13 +14,14 @@ lane:
 
 # What CI runs: unit tests of the project's own measurements, the logic's synthesis, then the whole sign-off and
 # the open list
-test: unit rtl-check signoff pending
+test: unit rtl-check layout signoff pending
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
 	$(SIGNOFF) run signoff/rx.toml
+	$(SIGNOFF) run signoff/tia.toml
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -17,7 +17,4 @@ XMS in nbf vss vss sky130_fd_pr__nfet_01v8 L=1 W=29.6 nf=8 ad=4.29 as=5.37 pd=31
 XRF nb nbf vss sky130_fd_pr__res_xhigh_po_0p35 l=15 $ 110 kohm: with CF and the sink gate a 1.5 MHz pole on bias line noise
 XCF nbf vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF
 
-* wire loads
-Cwin in vss 5f $ wire load
-Cwout out vss 5f $ wire load
 .ends rx_tia

@@ -175,7 +175,9 @@ Second review
      - The ``tia`` bench loads the TIA with the real S2D; the TIA is retuned with its layout.
      - Locked row ``tia_bandwidth`` on the ``tia`` bench, loaded by the S2D and one LA stage: 2.21 / 1.72 /
        2.86 GHz at tt / slow / fast on the schematic, because the reworked S2D loads the TIA with 14 fF instead of
-       45 to 55 fF. At ss, −40 °C it reads 1.41 GHz (``tia_cold_bandwidth``). The extracted layout comes next.
+       45 to 55 fF. On the drawn TIA's capacitance-only extraction the same row reads 2.08 / 1.61 / 2.74 GHz
+       (``signoff/tia.toml`` and ``signoff/rx.toml``), and 1.32 GHz at ss, 1.71 V, −40 °C (1.41 on the
+       schematic, open as ``tia_cold_bandwidth``).
    * - DR-18
      - The DES4 load strobe's half-cycle setup falls to 110 ps at ss, 1.71 V, −40 °C.
      - medium

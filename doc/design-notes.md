@@ -69,6 +69,25 @@ not mended yet.
 failed and sampled past the end of its own run. It now counts sign changes in the judged window first, then reads
 exactly that many crossings, and its run covers every sample.
 
+## TIA layout
+
+**The first extraction read 243 ohm of transimpedance and 5 GHz.** The poly resistors came out of the GDS as
+generic poly, because once Magic has loaded its DRC style its GDS output drops the resistor implants (RPM and
+URPM). The script now writes the GDS before it runs the DRC.
+
+**Magic's full rules found via and metal enclosures, a metal3 area and the MIM's spacing.** via.5a, met2.5 and
+via2.4a were cleared with larger metal pads round each via, met3.6 with a 0.5 um metal3 pad, and capm.11 (1.34 um
+from the MIM to unrelated metal3) by moving the capacitor 0.5 um left.
+
+**Shortening the drain metal opened vss straps.** On M1 and M2 the generator's source side is the drain as we wire
+it, so the parameter that trims the drain metal is `viasrc`, not `viadrn`.
+
+**The extraction lost 7 % of bandwidth at slow, mostly on fb.** The schematic estimated 5 fF on in and on out and
+nothing on the booster's output fb, which carries 12 fF drawn. Metal1 on the upper half of M1's and M2's drains
+only took fb to vss from 11.3 to 9.0 fF and in to out from 2.75 to 2.09 fF, and the bandwidth at slow from 1.58
+to 1.61 GHz (`signoff run signoff/tia.toml`, extracted); taking fb's wiring out of the netlist altogether would
+give 1.74 GHz. The row holds at every corner, and the cold crossing (1.32 GHz at ss, 1.71 V, −40 °C) stays listed.
+
 ## Post-amplifier
 
 **S2D did not fit a 0.8 V input.** A regular-threshold pair needs about 0.75 V of Vgs and a tail straight from `nb`

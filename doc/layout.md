@@ -73,10 +73,10 @@ bandwidth is 1.32 GHz (1.06 GHz at 10 uA), against 1.41 GHz on the schematic.
 
 ## Checks
 
-DRC is clean in Magic's full rules and in the kit's KLayout deck. The extraction matches the schematic in LVS
-once the schematic's two ideal wire-load capacitors (Cwin and Cwout) are taken out, since LVS refuses ideal
-elements. While they remain, the `lvs` check fails on them, and the planted fault that LVS should catch
-(`tia_booster_via`) cannot be shown to turn a pass into a fail. The other planted fault (`tia_out_track_width`)
-is caught by DRC.
+`signoff run signoff/tia.toml` passes: DRC is clean in Magic's full rules and in the kit's KLayout deck, the
+extraction matches the schematic in LVS, and both planted faults are caught (`tia_booster_via`, a via left out on
+the booster's drain, by LVS; `tia_out_track_width`, a 0.1 um metal2 track on out, by DRC). The schematic lost its
+two wire-load estimates (5 fF on in and on out) when the lane moved to the extraction, since LVS refuses ideal
+elements and the extraction carries the real wiring.
 
 Antenna rules, resistance extraction and mismatch are not checked here.
