@@ -8,8 +8,9 @@ below names the test or run that shows the fix and what it gave.
 
 Runs are ``signoff sim signoff/rx.toml BENCH --corner C`` on the schematics with estimated wire loads. The cocotb
 tests are the ``logic`` bench on the typical model case. The ``model`` figures come from that bench at each
-corner, and the training sweeps of ``doc/attempts/timing_margin.md`` used the same parameters. No block is drawn yet, so no figure here comes from an
-extracted layout. tt / slow / fast are the locked corners (tt 1.8 V 27 °C; ss 1.71 V 85 °C with R and C high; ff
+corner, and the training sweeps of ``doc/attempts/timing_margin.md`` used the same parameters. These figures were
+taken before the TIA was drawn, on schematics alone; the row of DR-17 also gives the drawn TIA's, from its
+capacitance-only extraction. tt / slow / fast are the locked corners (tt 1.8 V 27 °C; ss 1.71 V 85 °C with R and C high; ff
 1.89 V −40 °C with R and C low).
 
 First review

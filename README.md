@@ -71,11 +71,12 @@ capacitors against the transistors) is tabled in `doc/corners.md`.
 | command | what it does |
 |---|---|
 | `make lane` | the lane at tt: the blocks measured, the logic trained on their model, then PRBS7 through the photodiode network and every transistor block at the codes found; figures on stdout, the eye at the slicer input in `doc/plots/eye_tt.png` (`make lane CORNER=slow` for another corner; about 25 minutes on one corner) |
-| `make test` | what CI runs: the unit tests of the project's own measurements, the logic's synthesis check, `signoff run signoff/rx.toml` at every corner, then the open list |
+| `make test` | what CI runs: the unit tests of the project's own measurements, the logic's synthesis check, the TIA's layout (`make layout`), `signoff run signoff/rx.toml` at every corner and `signoff run signoff/tia.toml`, then the open list |
 
 Block benches run one at a time with `signoff sim signoff/rx.toml BENCH --corner tt|slow|fast`; the benches are
 listed in `signoff/rx.toml`. `make logic` runs the cocotb tests, `make rtl-check` synthesises `rx_core` in Yosys,
-`make case` remakes the typical model case (the committed one is from `make case MODEL_BENCH=lane`), and `make bathtub` and `make training-trace` draw the plots.
+`make case` remakes the typical model case, `make layout` draws the TIA into `build/layout/rx_tia.gds` (`doc/layout.md`),
+and `make bathtub`, `make training-trace` and `make layout-plot` draw the plots.
 
 ## Tools
 
@@ -84,6 +85,8 @@ listed in `signoff/rx.toml`. `make logic` runs the cocotb tests, `make rtl-check
   (`signoff/rx.limits.toml`). Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all
   that failed stands in `signoff/pending`.
 - Icarus Verilog 13 and Yosys (with `read_slang`) from the machine; cocotb 2 from PyPI.
+- Magic with the kit's device generators draws the TIA; signoff runs Magic, Netgen and KLayout for its DRC, LVS and
+  extraction.
 - Python 3 with numpy, pytest and cocotb; matplotlib only for the plots. `.ci/run` installs them in a virtual
   environment.
 
@@ -97,5 +100,6 @@ listed in `signoff/rx.toml`. `make logic` runs the cocotb tests, `make rtl-check
 | `rtl/` | `rx_core` and its modules, one a file |
 | `model/` | the bit-by-bit model, one function a file, and its block measurements |
 | `tests/` | unit tests of the measurements and the model, the cocotb bench of the logic (`tests/logic/`), the typical model case (`tests/cases/`), planted faults |
-| `signoff/` | configuration, locked limits, open items |
+| `layout/` | the TIA's Magic script and its plot |
+| `signoff/` | configurations (`rx.toml` for the slice, `tia.toml` for the drawn TIA), locked limits, open items |
 | `doc/` | interfaces, model, design notes, review table, crossed corners, attempts, plots |

@@ -16,6 +16,7 @@ says otherwise. Logic levels are 0 and vdd.
 | `rx_clkbuf` | `vdd vss ck0 ck90 ck180 ck270 ip in qp qn nb` |
 | `rx_pi` | `vdd vss ip in qp qn th15 … th0 pol_i pol_q op on nb` |
 | `rx_c2c` | `vdd vss inp inn out` |
+| `rx_edly` | `vdd vss clkb clk_e` |
 | `rx_div2` | `vdd vss clk clkb q qb rst` |
 | `rx_des4` | `vdd vss din clk1g ld clk250 q3 q2 q1 q0` |
 

@@ -145,6 +145,7 @@ measured at tt, the PI table falls instead of rising: code 0 at 619.1 ps, code 1
 of the good circuit. The logic's training run from start phase 0 against these parameters stops after three
 retries with the PRBS sync failed, while against the good tt parameters it locks in 3.48 µs at codes 57 to 59
 with no checker error over 16384 bits. The fault therefore fails the lock time: in signoff's fault run at commit
-bdbda65 the `model` bench failed `lock_time` at every corner. CI now aims the fault at the shorter `pi` bench,
-whose sweep at slow counts 0 codes a cycle instead of 64 with the Q side inverted (`pi_codes`, 2.5 minutes against
-about 20 for the model at three corners).
+bdbda65 the `model` bench failed `lock_time` at every corner. The fault stays aimed at the model's row, since the
+specification asks that one circuit fault move a row of the model. The `pi` bench shows it too, and sooner: its
+sweep at slow counts 0 codes a cycle instead of 64 with the Q side inverted (`pi_codes`, 2.5 minutes against about
+20 for the model at three corners).
