@@ -152,8 +152,10 @@ Second review
        slicers (45 / 62 / 77 ps at fast / tt / slow), so the loop holds the error samples at the step and d0 and
        d1 sit that much earlier.
      - ``model`` prints the S-curve zero, the eye centre, the locked code and each margin term at every corner.
-       Margin, worst of eight starts: 0.305 / 0.185 / 0.189 UI at tt / slow / fast, against 0.15 (0.200 / 0.285 /
-       0.143 before ``rx_edly``). Five attempts are recorded in ``doc/attempts/timing_margin.md``.
+       Margin, worst of eight starts: 0.305 / 0.185 / 0.189 UI at tt / slow / fast with the schematic TIA, against
+       0.15 (0.200 / 0.285 / 0.143 before ``rx_edly``). On the TIA's extraction slow falls to 0.108 UI, because the
+       delay grows at slow where the zero moves earlier, so the row is open again (``signoff/pending``). Five
+       attempts and the extraction's run are recorded in ``doc/attempts/timing_margin.md``.
    * - DR-15
      - A PI table folded into one period has a 1 ns step, so the model repeats or skips bits where the hardware
        does not.

@@ -286,6 +286,12 @@ gives 45 / 62 / 77 ps and 0.189 / 0.305 / 0.185 UI of margin at fast / tt / slow
 error slicer's decision now reaches its DES4 up to 78 ps later; its shift edge comes 500 ps after the slicer's
 clock, over 200 ps after the slowest decision time that `slicertime` read at the crossings (230 ps).
 
+**On the TIA's extraction the slow corner's margin fell to 0.108 UI.** The extracted TIA peaks 1.72 dB at slow,
+which pulls the S-curve's zero to about 8 ps before the eye centre, and the 77 ps that `rx_edly` gives at slow then
+leaves d0 0.15 to 0.19 UI early. Fast still wants about 105 ps. An inverter's delay rises from fast to slow, the
+wrong way for this, so the next step is a delay that holds near 50 ps (a current-starved stage fed from the bias).
+The row is listed with its figure until then.
+
 **The PI polarity fault crashed the model bench instead of failing its row.** With the Q side inverted, two start
 phases still reached `locked` with the code wandering over most of the 64 codes, and their histogram, passed
 inline to the model's report, was longer than a file name may be. The report took it for a path and stopped on the

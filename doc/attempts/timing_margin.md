@@ -111,6 +111,16 @@ PI decks, schematic): 0.245 / 0.303 UI at fast / tt but 0.098 UI at slow, where 
 (`signoff sim signoff/rx.toml model --corner C` on the schematic netlists, with the loop's defaults.) The row is
 met at every corner, and kept.
 
+## On the TIA's extraction
+
+With the lane on the drawn TIA's capacitance-only extraction (CI's `signoff run`, the `model` bench), the row fails
+again at slow: 0.108 UI, worst of eight start phases (0.124 to 0.175 for the others), with the data slicers locked
+0.15 to 0.19 UI early. tt reads 0.274 and fast 0.195 UI. The extracted TIA peaks more at slow (1.72 dB) and the
+S-curve's zero there moves to about 8 ps before the eye centre, so the 77 ps of `rx_edly` at slow is too much,
+while fast still wants about 105 ps. A delay that holds near 50 ps over the corners (a current-starved stage fed
+from the bias, whose current does not follow the process) would leave both ends within about 0.12 UI of the
+centre. It is not built yet, and the row is listed again with this figure.
+
 ## What the attempts show
 
 The sign-sign detector's S-curve is a step at the point where the pulse's postcursor equals its precursor, and at

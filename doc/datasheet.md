@@ -1,0 +1,76 @@
+# schedsampler-rx datasheet
+
+schedsampler-rx is the receive slice of a 2 GBd NRZ optical module receiver on SKY130 (1.8 V ± 5 %, −40 to
+85 °C). It takes the photodiode's current and gives 16-bit words at 125 MHz. The lane is half-rate: two StrongARM
+data slicers sample the post-amplifier's output on the two edges of a 1 GHz clock, and a third slicer compares the
+same signal against an error level. A current-mode phase interpolator places that clock in 64 steps of 15.6 ps,
+and a baud-rate Mueller–Muller CDR in the logic (`rx_core`) steers it from the slicer decisions alone. The logic
+also calibrates the data slicers' offsets, searches the error level and checks a PRBS7.
+
+The analog blocks are hand-written SPICE on the kit's devices. The TIA is drawn (`layout/rx_tia.tcl`) and every
+figure below that involves it uses its capacitance-only extraction. The other analog blocks are schematics with
+estimated wire loads.
+
+## Signal path
+
+| block | cell | what it does |
+|---|---|---|
+| TIA | `rx_tia` | regulated-cascode common-gate input with a common-source booster and active feedback, about 2.2 kΩ |
+| S2D | `rx_s2d` | TIA output against its own low-pass copy (τ ≈ 2.6 µs), so it follows the average photocurrent; `cal` steers its tail to a copy pair |
+| LA | `rx_la_stage` ×3 | resistor-loaded pairs with a replica that holds the limited swing near 480 mVppd |
+| DCOC | `rx_dcoc` | offset loop from the last LA stage back to the first (110 kHz) |
+| slicers | `rx_slicer` ×3 | StrongARM with a 7-bit trim DAC, 1 mV steps for d0 and d1, 5 mV for the error level |
+| clock buffer | `rx_clkbuf` | I and Q from the four 1 GHz quarter phases, near-sinusoidal |
+| PI | `rx_pi` | 16 thermometer units between I and Q and two polarity bits, 64 codes a cycle |
+| C2C | `rx_c2c` ×2 | CML to CMOS, `clk_i` and `clk_ib` |
+| EDLY | `rx_edly` | one inverter from `clk_ib`, so the error slicer samples 45 to 78 ps after d0 |
+| DIV4 | `rx_div2` ×2 | 250 MHz word clock and load strobes |
+| DES4 | `rx_des4` ×3 | 1:4 per stream, 8 data bits a 250 MHz cycle |
+| logic | `rx_core` | sequencer, offset calibration, level search, MM CDR, PRBS7, registers, 16-bit word |
+
+The error slicer samples one inverter delay after the data slicers. The sign-sign MM loop settles its error
+samples where the pulse's postcursor equals its precursor, which lies up to 0.21 UI after the eye centre at the
+fast corner, so the data slicers then sit that much nearer the centre (design notes, "Fix: the error slicer
+samples a fixed delay after the data slicers").
+
+## Pins
+
+`rx_top` (`lane/rx_top.spice`):
+
+| pin | dir | function |
+|---|---|---|
+| `vdd`, `vss` | supply | 1.8 V ± 5 % |
+| `iref` | in | 50 µA reference current |
+| `ck0`, `ck90`, `ck180`, `ck270` | in | quarter phases of 1 GHz |
+| `in` | in | photodiode current (60 µA average, 100 µApp at test) |
+| `rst` | in | power-on reset of the clock path, high |
+| `cal` | in | S2D calibration, from the logic |
+| `th15` … `th0`, `pi_pol_i`, `pi_pol_q` | in | PI code, from the logic |
+| `trim_d0_6` … `trim_d0_0`, `trim_d1_6` … `trim_d1_0`, `lev_e6` … `lev_e0` | in | slicer DAC codes, offset binary, from the logic |
+| `d0_3` … `d0_0`, `d1_3` … `d1_0`, `e_3` … `e_0` | out | DES4 outputs to the logic, bit 0 oldest |
+| `clk250` | out | word clock to the logic |
+
+`rx_core`'s ports and its register map (23 registers: overrides, the level seed, the CDR's vote bias and window,
+time-outs, status, present codes, error count) are in `doc/interfaces.md`, "Logic" and "Registers".
+
+## Training
+
+After `rst_n` is released, the sequencer calibrates both data slicers' offsets with `cal` set (binary search,
+pass window of ±4 trim codes), searches the error level with the PI held (sign-sign on the d0 = 1 samples), lets
+the CDR acquire while the level still adapts, tracks with a dead zone and an integral path, and waits for the
+PRBS7 checker to sync before it raises `locked`. Every state has its own pass test and a time-out; a failure walks
+the PI 16 codes on and retries, up to three times, and `status` names the failed state. The states and their
+tests are in `doc/interfaces.md`, "Training".
+
+![Training from reset at tt](plots/training_tt.png)
+
+## Results
+
+RESULTS_TABLE
+
+## Plots
+
+![Channel loss of the photodiode network](plots/channel_loss.png)
+![Slicer input at tt](plots/eye_tt.png)
+![Bathtub at tt](plots/bathtub_tt.png)
+![TIA layout](plots/layout_tia.png)
