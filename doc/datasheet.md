@@ -66,7 +66,57 @@ tests are in `doc/interfaces.md`, "Training".
 
 ## Results
 
-RESULTS_TABLE
+Conditions: 2 Gb/s PRBS7, 100 µApp about 60 µA, corners tt (1.8 V, 27 °C), slow (ss, 1.71 V, 85 °C, R and C
+high) and fast (ff, 1.89 V, −40 °C, R and C low). Transistor figures come from the CI run of
+`signoff run signoff/rx.toml` at commit c89bfb7 with the TIA's extraction in every bench that holds it, and the
+other blocks as schematics. Model figures are estimates from the numpy model built from the same corner's block
+runs, with 6 ps rms of random jitter and the noise it measured.
+
+| figure | tt | slow | fast | source |
+|---|---|---|---|---|
+| PRBS7 errors / bits after training | 0 / 144 | 0 / 136 | 0 / 144 | transistors, `lane` |
+| eye width at the data slicer input | 0.971 UI | 0.961 UI | 0.977 UI | transistors, `lane` |
+| sensitivity at BER 1e-12 (estimate) | 15.8 µApp | 16.9 µApp | 15.1 µApp | model, `model` |
+| input-referred noise, DC to 1.5 GHz | 0.575 µA rms | 0.653 µA rms | 0.500 µA rms | transistors, `noise` |
+| transimpedance to the slicer input, 100 MHz | 3.57 kΩ | 3.90 kΩ | 4.90 kΩ | transistors, `noise` |
+| TIA bandwidth into the S2D | 2.08 GHz | 1.61 GHz | 2.74 GHz | extracted TIA, `tia` |
+| lock from reset, worst of eight start phases | 4.19 µs | 3.83 µs | 4.16 µs | model with the RTL, `model` |
+| timing margin at BER 1e-12, worst of eight start phases | 0.274 UI | 0.108 UI (limit 0.15, open) | 0.195 UI | model with the RTL, `model` |
+| 0.3 UIpp sinusoidal jitter at 1 MHz: errors / bits | 0 / 6400 | 0 / 6400 | 0 / 6400 | model with the RTL, `model` |
+| energy per bit (bias, clock buffers, lane) | 7.60 pJ/bit | 6.80 pJ/bit | 8.37 pJ/bit | transistors, `lane` |
+| data slicer offset after trim, 30 mismatch samples | 1.73 mV | | | schematic, `slicer` |
+| interpolator INL over 64 codes | 2.62° | 4.66° | 3.59° | schematic, `pi` |
+
+### Power by block at tt
+
+The lane and its clock path draw 15.2 mW at tt (`lane`). The block figures below are supply currents from each
+block's own bench at tt (`signoff sim signoff/rx.toml BENCH --corner tt` on the same sources), times 1.8 V.
+
+| block | current | power | bench, netlist |
+|---|---|---|---|
+| TIA | 0.37 mA | 0.67 mW | `tia`, extracted |
+| S2D, three LA stages, DCOC | 2.55 mA | 4.58 mW | `post`, schematic |
+| three slicers | 0.61 mA | 1.09 mW | `slicertime` (one data, one error slicer), schematic |
+| clock buffer | 1.16 mA | 2.09 mW | `pi`, schematic |
+| PI | 1.84 mA | 3.31 mW | `pi`, schematic |
+| two C2C | 0.99 mA | 1.78 mW | `pi`, schematic |
+| DIV4 | 0.14 mA | 0.25 mW | `des`, schematic |
+| three DES4 | 0.21 mA | 0.37 mW | `des`, schematic |
+
+The logic's power is not given yet: it comes from the OpenROAD flow, which is not part of this tree yet.
+
+### Area
+
+| block | area | source |
+|---|---|---|
+| TIA | 1317 µm² | drawn layout (`signoff run signoff/tia.toml`) |
+| rest of the lane and clock path | about 46 000 µm² | estimate |
+| logic | not given yet | the OpenROAD flow is not part of this tree yet |
+
+The estimate sums each device's footprint from its schematic size (gate and contacted diffusion for a transistor,
+body and heads for a resistor, plate and border for a MIM capacitor) and scales it by 2.0, the ratio of the drawn
+TIA's area to its own device footprint. The DCOC's capacitors (about 11 800 µm²) and the three slicers' DACs
+(about 15 400 µm²) are the largest parts.
 
 ## Plots
 
