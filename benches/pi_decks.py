@@ -67,7 +67,7 @@ Xcib vdd_cib 0 on op clk_ib rx_c2c
 {second}
 * lane clock loads, estimates until the loads are drawn
 Cslicer_d0 clk_i 0 15f $ estimate: StrongARM clock input
-Cedly clk_ib 0 8f $ estimate: rx_edly input (7.5 um of gate), which clocks the error slicer
+Cedly clk_ib 0 14f $ estimate: rx_edly input (13.5 um of gate), which clocks the error slicer
 Cdes_d1 clk_i 0 10f $ estimate: rx_des4 clk1g
 Cdiv clk_i 0 10f $ estimate: first rx_div2 clk
 Cslicer_d1 clk_ib 0 15f $ estimate: StrongARM clock input

@@ -143,7 +143,7 @@ Xdiv_b vdd 0 div1 div1_b div2 clk250 rst rx_div2
 
 * lane loads, estimates until the loads are drawn
 Cslicer_d0 clk_i 0 15f $ estimate: StrongARM clock input
-Cedly clk_ib 0 8f $ estimate: rx_edly input (7.5 um of gate), which clocks the error slicer
+Cedly clk_ib 0 14f $ estimate: rx_edly input (13.5 um of gate), which clocks the error slicer
 Cdes_d1 clk_i 0 10f $ estimate: rx_des4 clk1g
 Cslicer_d1 clk_ib 0 15f $ estimate: StrongARM clock input
 Cdes_d0 clk_ib 0 10f $ estimate: rx_des4 clk1g

@@ -149,13 +149,14 @@ Second review
      - A signed bias register on each window's vote sum, its default set on the model. Built, it could not move
        the zero: the sign-sign S-curve is a step, and a bias moved the lock point only with more dither, so its
        default is 0. The fix kept is ``rx_edly``: the error slicer samples one inverter delay after the data
-       slicers (45 / 62 / 77 ps at fast / tt / slow), so the loop holds the error samples at the step and d0 and
-       d1 sit that much earlier.
+       slicers, so the loop holds the error samples at the step and d0 and d1 sit that much earlier. On the TIA's
+       extraction the inverter was made faster (1.5/12 um, 25 to 28 / 37 to 40 / 46 to 49 ps at fast / tt / slow).
      - ``model`` prints the S-curve zero, the eye centre, the locked code and each margin term at every corner.
        Margin, worst of eight starts: 0.305 / 0.185 / 0.189 UI at tt / slow / fast with the schematic TIA, against
-       0.15 (0.200 / 0.285 / 0.143 before ``rx_edly``). On the TIA's extraction slow falls to 0.108 UI, because the
-       delay grows at slow where the zero moves earlier, so the row is open again (``signoff/pending``). Five
-       attempts and the extraction's run are recorded in ``doc/attempts/timing_margin.md``.
+       0.15 (0.200 / 0.285 / 0.143 before ``rx_edly``). On the TIA's extraction slow fell to 0.108 UI with the
+       first inverter (45 / 62 / 77 ps). With the faster one, 0.320 / 0.213 / 0.183 UI at tt / slow / fast
+       (``model`` bench at each corner, TIA extracted). Six attempts are recorded in
+       ``doc/attempts/timing_margin.md``.
    * - DR-15
      - A PI table folded into one period has a 1 ns step, so the model repeats or skips bits where the hardware
        does not.

@@ -289,8 +289,18 @@ clock, over 200 ps after the slowest decision time that `slicertime` read at the
 **On the TIA's extraction the slow corner's margin fell to 0.108 UI.** The extracted TIA peaks 1.72 dB at slow,
 which pulls the S-curve's zero to about 8 ps before the eye centre, and the 77 ps that `rx_edly` gives at slow then
 leaves d0 0.15 to 0.19 UI early. Fast still wants about 105 ps. An inverter's delay rises from fast to slow, the
-wrong way for this, so the next step is a delay that holds near 50 ps (a current-starved stage fed from the bias).
-The row is listed with its figure until then.
+wrong way for this.
+
+**A current-starved delay spread as much as an inverter.** Fed from the PI's bias line, an NMOS-starved inverter
+with a driver behind it took 191 to 257 ps, since its slow ramp also slowed the driver into the slicer's clock input,
+and a PMOS-starved pull-up that drives the slicer directly needed 24 um devices to come near 50 ps (54 / 69 / 80 ps
+at fast / tt / slow). At that strength the series switch takes most of the delay and the spread is back.
+
+**Fix: a faster inverter.** Scanning a fixed error-clock delay in the model on the extraction's block runs showed
+that fast keeps its margin from 25 ps up and slow wants under 50 ps. `rx_edly` is now 1.5/12 um: the weak NMOS raises
+the trip point, so the PMOS starts early on clk_ib's falling edge. It gives 25 to 28 / 37 to 40 / 46 to 49 ps and
+0.183 / 0.320 / 0.213 UI of margin at fast / tt / slow (`model` bench, TIA extracted, attempt 6). Its falling edge
+is slow (100 ps at slow), which only resets the slicer and gives the e DES4 more hold.
 
 **The PI polarity fault crashed the model bench instead of failing its row.** With the Q side inverted, two start
 phases still reached `locked` with the code wandering over most of the 64 codes, and their histogram, passed

@@ -117,9 +117,44 @@ With the lane on the drawn TIA's capacitance-only extraction (CI's `signoff run`
 again at slow: 0.108 UI, worst of eight start phases (0.124 to 0.175 for the others), with the data slicers locked
 0.15 to 0.19 UI early. tt reads 0.274 and fast 0.195 UI. The extracted TIA peaks more at slow (1.72 dB) and the
 S-curve's zero there moves to about 8 ps before the eye centre, so the 77 ps of `rx_edly` at slow is too much,
-while fast still wants about 105 ps. A delay that holds near 50 ps over the corners (a current-starved stage fed
-from the bias, whose current does not follow the process) would leave both ends within about 0.12 UI of the
-centre. It is not built yet, and the row is listed again with this figure.
+while fast still wants about 105 ps.
+
+## Attempt 6: a shorter error-clock delay, chosen on the extraction's block runs
+
+We first scanned the delay in the model alone: the block runs of the three corners on the extraction
+(`signoff sim signoff/rx.toml modelparams --corner C`), with clk_e set to clk_i plus a fixed delay on a copy of the
+parameters, trained from the eight start phases.
+
+| delay | fast | tt | slow |
+|---|---|---|---|
+| 20 ps | 0.161 UI | 0.295 UI | 0.236 UI |
+| 30 ps | 0.186 | 0.321 | 0.248 |
+| 40 ps | 0.191 | 0.290 | 0.238 |
+| 50 ps | 0.192 | 0.272 | 0.176 |
+| 60 ps | 0.243 | 0.291 | 0.176 |
+| 70 ps | | 0.228 | 0.137 |
+
+Fast holds its margin from 25 ps up, so only slow bounds the delay, and the scan asks for under about 50 ps there.
+A delay that holds near 50 ps over the corners would suit both ends, so we tried a current-starved stage fed from
+the PI's bias line, whose current doesn't follow the process. Measured from clk_i to clk_e in the model's PI deck
+(two codes, schematic), an NMOS-starved inverter followed by a driver gave 191 / 217 / 257 ps at fast / tt / slow,
+because its slow ramp also slows the driver into the slicer's 35 fF clock input. A PMOS-starved pull-up driving the
+slicer directly gave 103 / 120 / 129 ps with 16 um devices and 54 / 69 / 80 ps with 24 um devices and twice the
+reference current. The spread falls as the stage gets stronger, because the switch in series takes a growing share
+of the delay, and at the size that reaches 50 ps it spreads about as much as a plain inverter.
+
+A plain inverter made faster does the job. Inverters of 4/8 um and 6/12 um measured 33 / 45 / 58 ps and
+27 / 39 / 50 ps. A weak NMOS with a strong PMOS (1.5/12 um) has a high trip point, so it starts on clk_ib's falling
+edge sooner, and measured 24 / 35 / 46 ps; its slow falling edge (100 ps at slow) only resets the slicer. In the
+model bench (`signoff sim signoff/rx.toml model --corner C`, TIA extracted, every other block schematic):
+
+| corner | delay clk_e - clk_i | lock offset (start 0) | lock time, worst of 8 | margin, worst of 8 |
+|---|---|---|---|---|
+| tt | 37 to 40 ps | +0.005 UI | 3.82 us | 0.320 UI |
+| slow | 46 to 49 ps | -0.110 UI | 4.10 us | 0.213 UI |
+| fast | 25 to 28 ps | +0.149 UI | 4.44 us | 0.183 UI |
+
+The row is met at every corner, and the 1.5/12 um inverter is kept.
 
 ## What the attempts show
 
@@ -129,4 +164,5 @@ A vote bias can't move a step by less than a whole vote a window, so attempts 1 
 dither; a zero that cancels the tail (attempt 4) centres the eye but leaves the detector too little ISI to hold
 the code. After attempts 1 to 3 we wrote that the LA's compression flattened the S-curve; scaling the model's
 limit showed that it does not move the zero. Delaying the error slicer's clock (attempt 5) leaves the loop's
-lock point where the detector puts it and moves the data slicers toward the eye centre, which met the row.
+lock point where the detector puts it and moves the data slicers toward the eye centre, which met the row. Once
+the TIA was drawn, the zero at slow moved to the eye centre, and the delay was cut to what slow allows (attempt 6).
