@@ -139,9 +139,12 @@ Second review
        4 codes.
      - medium
      - Discard the votes of the L beats after each move, then sum a few fresh beats.
-     - cocotb ``loop_latency`` measures L = 5 on the RTL, and ``lock_from_reset`` holds the code within 2 codes
-       over its last 1000 cycles. ``model``: the locked code spans up to 6 codes at tt and fast and 3 at slow over
-       2048 beats (worst of eight starts), against 2 (``cdr_dither``).
+     - cocotb ``loop_latency`` measures L = 5 on the RTL. ``lock_from_reset`` checks the 2-code budget over the
+       1000 cycles after lock and fails on the typical case made on the TIA's extraction (3 codes from start
+       phase 24, listed in ``signoff/pending``). ``model``: the locked code spans up to 4 / 4 / 5 codes at tt /
+       slow / fast over 2048 beats (worst of eight starts), against 2 (``cdr_dither``). The stale votes are gone;
+       what is left is the S-curve's width with noise, and three attempts on the loop filter
+       (``doc/attempts/cdr_dither.md``) kept none.
    * - DR-14
      - The postcursor puts the sign-sign S-curve's zero 0.11 to 0.18 UI after the eye centre, leaving 0.14 UI of
        margin at fast.

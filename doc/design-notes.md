@@ -302,6 +302,14 @@ the trip point, so the PMOS starts early on clk_ib's falling edge. It gives 25 t
 0.183 / 0.320 / 0.213 UI of margin at fast / tt / slow (`model` bench, TIA extracted, attempt 6). Its falling edge
 is slow (100 ps at slow), which only resets the slicer and gives the e DES4 more hold.
 
+**`lock_from_reset` failed on the typical case made on the TIA's extraction.** The case was remade from the
+`model` bench's tt run once the TIA was drawn and `rx_edly` made faster, and from start phase 24 the locked code
+then wandered over 7 to 10 against the test's 2-code budget. It is not the stale-vote cycle of DR-13. A trace shows
+one-code moves every 0.1 to 2.5 us, and the model's S-curve with noise rises over about four codes about its zero,
+so a one-code bang-bang step wanders there. Shorter dead zones made it wider, and a longer filter, a weaker or no
+integral path did not bring it to 2 codes at every corner (`doc/attempts/cdr_dither.md`). The test stays in and
+is listed.
+
 **The PI polarity fault crashed the model bench instead of failing its row.** With the Q side inverted, two start
 phases still reached `locked` with the code wandering over most of the 64 codes, and their histogram, passed
 inline to the model's report, was longer than a file name may be. The report took it for a path and stopped on the
