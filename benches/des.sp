@@ -507,8 +507,8 @@ let load_setup_ps = vecmin(load_su) * 1e12
 let load_hold_ps = vecmin(load_ho) * 1e12
 echo "load_setup_ps = $&load_setup_ps"
 echo "load_hold_ps = $&load_hold_ps"
-let bs = vector(5)
-let bh = vector(5)
+let bs = vector(7)
+let bh = vector(7)
 let bs[0] = din_setup_ps
 let bh[0] = din_hold_ps
 let bs[1] = ld_setup_ps
@@ -519,6 +519,10 @@ let bs[3] = pq_setup_ps
 let bh[3] = pq_hold_ps
 let bs[4] = qlogic_setup_ps
 let bh[4] = qlogic_hold_ps
+let bs[5] = shift_setup_ps
+let bh[5] = shift_hold_ps
+let bs[6] = load_setup_ps
+let bh[6] = load_hold_ps
 let setup_ps = vecmin(bs)
 let hold_ps = vecmin(bh)
 echo "setup_ps = $&setup_ps"

@@ -38,10 +38,10 @@ XM25 f3s ckb f3s_kn vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=
 XM26 f3s_kn f3sb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave keeper, off while writing
 XM27 s3 f3sb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.64 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ drives the hold delay
 XM28 s3 f3sb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the hold delay
-XM29 s3a s3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold delay for the same-edge path
-XM30 s3a s3 vss vss sky130_fd_pr__nfet_01v8 L=0.25 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold delay for the same-edge path
-XM31 s3d s3a vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold delay for the same-edge path
-XM32 s3d s3a vss vss sky130_fd_pr__nfet_01v8 L=0.25 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold delay for the same-edge path
+XM29 s3a s3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold delay for the same-edge path
+XM30 s3a s3 vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold delay for the same-edge path
+XM31 s3d s3a vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold delay for the same-edge path
+XM32 s3d s3a vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold delay for the same-edge path
 XM33 f2dn s3d vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.64 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ input buffer, isolates D from the pass gate
 XM34 f2dn s3d vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ input buffer, isolates D from the pass gate
 XM35 f2dn ckb f2m vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master pass gate, minimum
@@ -62,10 +62,10 @@ XM49 f2s ckb f2s_kn vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=
 XM50 f2s_kn f2sb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave keeper, off while writing
 XM51 s2 f2sb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.64 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ drives the hold delay
 XM52 s2 f2sb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the hold delay
-XM53 s2a s2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold delay for the same-edge path
-XM54 s2a s2 vss vss sky130_fd_pr__nfet_01v8 L=0.25 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold delay for the same-edge path
-XM55 s2d s2a vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold delay for the same-edge path
-XM56 s2d s2a vss vss sky130_fd_pr__nfet_01v8 L=0.25 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold delay for the same-edge path
+XM53 s2a s2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold delay for the same-edge path
+XM54 s2a s2 vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold delay for the same-edge path
+XM55 s2d s2a vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold delay for the same-edge path
+XM56 s2d s2a vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold delay for the same-edge path
 XM57 f1dn s2d vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.64 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ input buffer, isolates D from the pass gate
 XM58 f1dn s2d vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ input buffer, isolates D from the pass gate
 XM59 f1dn ckb f1m vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master pass gate, minimum
@@ -86,10 +86,10 @@ XM73 f1s ckb f1s_kn vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=
 XM74 f1s_kn f1sb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave keeper, off while writing
 XM75 s1 f1sb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.64 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ drives the hold delay
 XM76 s1 f1sb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the hold delay
-XM77 s1a s1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold delay for the same-edge path
-XM78 s1a s1 vss vss sky130_fd_pr__nfet_01v8 L=0.25 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold delay for the same-edge path
-XM79 s1d s1a vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold delay for the same-edge path
-XM80 s1d s1a vss vss sky130_fd_pr__nfet_01v8 L=0.25 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold delay for the same-edge path
+XM77 s1a s1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold delay for the same-edge path
+XM78 s1a s1 vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold delay for the same-edge path
+XM79 s1d s1a vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold delay for the same-edge path
+XM80 s1d s1a vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold delay for the same-edge path
 XM81 f0dn s1d vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.64 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ input buffer, isolates D from the pass gate
 XM82 f0dn s1d vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ input buffer, isolates D from the pass gate
 XM83 f0dn ckb f0m vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master pass gate, minimum
@@ -110,12 +110,14 @@ XM97 f0s ckb f0s_kn vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=
 XM98 f0s_kn f0sb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave keeper, off while writing
 XM99 s0 f0sb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.64 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ drives the hold delay
 XM100 s0 f0sb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the hold delay
-XM101 s0a s0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold delay for the same-edge path
-XM102 s0a s0 vss vss sky130_fd_pr__nfet_01v8 L=0.25 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold delay for the same-edge path
-XM103 s0d s0a vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold delay for the same-edge path
-XM104 s0d s0a vss vss sky130_fd_pr__nfet_01v8 L=0.25 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold delay for the same-edge path
+XM101 s0a s0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold delay for the same-edge path
+XM102 s0a s0 vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold delay for the same-edge path
+XM103 s0d s0a vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold delay for the same-edge path
+XM104 s0d s0a vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold delay for the same-edge path
 
 * ld sampled on clk1g falling
+* The slave's pfet and keeper nfet take clk1g itself rather than ck, so ldf starts one clock stage earlier and
+* meets clk1g rising at ss, 1.71 V, -40 C. The master still closes on ck, so ld is sampled where it was.
 XM105 fldn ld vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.64 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ input buffer, isolates D from the pass gate
 XM106 fldn ld vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ input buffer, isolates D from the pass gate
 XM107 fldn ck flm vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master pass gate, minimum
@@ -127,15 +129,21 @@ XM112 flm ck flm_kp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=
 XM113 flm ckb flm_kn vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master keeper, off while writing
 XM114 flm_kn flmb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master keeper, off while writing
 XM115 flmb ckb fls vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave pass gate, minimum
-XM116 flmb ck fls vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave pass gate, minimum
+XM116 flmb clk1g fls vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave pass gate, minimum; opens on clk1g falling with no clock stage
 XM117 flsb fls vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.64 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ slave inverter, drives keeper and buffer
 XM118 flsb fls vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave inverter, drives keeper and buffer
 XM119 fls_kp flsb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave keeper, off while writing
 XM120 fls ckb fls_kp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave keeper, off while writing
-XM121 fls ck fls_kn vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave keeper, off while writing
+XM121 fls clk1g fls_kn vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave keeper, off on clk1g falling with the pass gate
 XM122 fls_kn flsb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave keeper, off while writing
-XM123 ldf flsb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ drives the clock gate
-XM124 ldf flsb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.64 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ drives the clock gate
+* Two stages hold ldf back to 130 ps and more after clk1g falling at ff, 1.89 V, -40 C. Their widths are
+* skewed so that both ldf edges arrive within a few ps of each other at ss, 1.71 V, -40 C.
+XM291 ldd1 flsb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ldf delay, narrow pull-up so ldf rising (the early edge) is held back
+XM292 ldd1 flsb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.55 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ ldf delay, wider pull-down for ldf falling (the late edge)
+XM293 ldd2 ldd1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ ldf delay, wider pull-up for ldf falling (the late edge)
+XM294 ldd2 ldd1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ldf delay, minimum pull-down so ldf rising is held back
+XM123 ldf ldd2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ drives the clock gate
+XM124 ldf ldd2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.64 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ drives the clock gate
 Cldf ldf vss 2f $ wire load
 
 * load clock, clk1g gated by ldf
