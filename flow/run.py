@@ -1,0 +1,85 @@
+#!/usr/bin/env python3
+"""Lay out rx_core with the stock OpenROAD flow, then time, check and compare the routed block."""
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+FLOW = Path(__file__).resolve().parent
+ROOT = FLOW.parent
+sys.path.insert(0, str(FLOW))
+import reports  # noqa: E402
+
+WORK = ROOT / "build" / "flow"
+RESULTS = WORK / "results" / "sky130hd" / "rx_core" / "base"
+REPORTS = WORK / "reports" / "sky130hd" / "rx_core" / "base"
+LVS = WORK / "lvs"
+PDK = Path(os.environ["PDK_ROOT"])
+FLOW_HOME = Path(os.environ["FLOW_HOME"])
+LIBS = PDK / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
+CORNER_LIBS = {
+    "slow": LIBS / "sky130_fd_sc_hd__ss_100C_1v60.lib",
+    "fast": LIBS / "sky130_fd_sc_hd__ff_n40C_1v95.lib",
+    "typical": LIBS / "sky130_fd_sc_hd__tt_025C_1v80.lib",
+}
+
+
+def run(name, command, **environment):
+    log = WORK / f"{name}.log"
+    print(f"{name}: {' '.join(str(part) for part in command)}", file=sys.stderr, flush=True)
+    with open(log, "w") as stream:
+        result = subprocess.run([str(part) for part in command], cwd=ROOT, stdout=stream,
+                                stderr=subprocess.STDOUT, env={**os.environ, **environment})
+    if result.returncode != 0:
+        sys.exit(f"{name} failed (exit {result.returncode}), see {log.relative_to(ROOT)}")
+    return log.read_text()
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--keep", action="store_true", help="reuse the last run's steps that are up to date")
+    arguments = parser.parse_args()
+
+    if not arguments.keep and WORK.exists():
+        shutil.rmtree(WORK)
+    LVS.mkdir(parents=True, exist_ok=True)
+
+    make = ["make", "-f", FLOW_HOME / "Makefile", f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={WORK}",
+            f"NUM_CORES={os.environ.get('FLOW_CORES', '2')}"]
+    run("flow", make)
+    run("drc", make + ["drc"])
+
+    # one library corner a session, with the routed parasitics
+    figures = {}
+    for corner, library in CORNER_LIBS.items():
+        extra = {"POWERED_NETLIST": str(LVS / "rx_core_powered.v")} if corner == "typical" else {}
+        text = run(f"sta_{corner}", ["openroad", "-no_init", "-no_splash", "-exit", FLOW / "final.tcl"],
+                   STA_LIB=str(library), RESULTS_DIR=str(RESULTS), **extra)
+        figures[corner] = text
+
+    run("extract", ["magic", "-dnull", "-noconsole", "-rcfile", PDK / "sky130A/libs.tech/magic/sky130A.magicrc",
+                    FLOW / "extract.tcl"], LVS_GDS=str(RESULTS / "6_final.gds"), LVS_DIR=str(LVS))
+    run("lvs", ["netgen", "-batch", "source", FLOW / "lvs.tcl"], LVS_DIR=str(LVS))
+
+    try:
+        setup = min(reports.worst_slack(figures[corner], "max") for corner in ("slow", "fast"))
+        hold = min(reports.worst_slack(figures[corner], "min") for corner in ("slow", "fast"))
+        area = reports.design_area(figures["typical"])
+        power = reports.total_power(figures["typical"])
+        drc = reports.drc_count((REPORTS / "6_drc.lyrdb").read_text())
+        lvs = reports.lvs_errors((LVS / "lvs.json").read_text(), (LVS / "lvs.rpt").read_text())
+    except (reports.ReportError, OSError) as error:
+        sys.exit(f"flow: {error}")
+
+    print(f"setup_slack_ns = {setup:.4f}")
+    print(f"hold_slack_ns = {hold:.4f}")
+    print(f"drc_errors = {drc}")
+    print(f"lvs_errors = {lvs}")
+    print(f"area_um2 = {area:.1f}")
+    print(f"power_mw = {power * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,90 @@
+"""Tests of flow/reports.py on report text from OpenROAD, KLayout and Netgen."""
+
+import json
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "flow"))
+import reports  # noqa: E402
+
+SLACKS = """read_db build/flow/results/6_final.odb
+worst slack max -1.2500
+worst slack min 0.0815
+"""
+
+AREA = "Design area 34387 um^2 53% utilization.\n"
+
+POWER = """Group                    Internal    Switching      Leakage        Total
+                            Power        Power        Power        Power (Watts)
+------------------------------------------------------------------------
+Sequential           4.095898e-03 3.346574e-04 7.997210e-06 4.438553e-03  26.9%
+Combinational        5.949611e-03 6.115943e-03 1.512032e-05 1.208067e-02  73.1%
+Clock                0.000000e+00 0.000000e+00 0.000000e+00 0.000000e+00   0.0%
+------------------------------------------------------------------------
+Total                1.004552e-02 6.450601e-03 2.311772e-05 1.651923e-02 100.0%
+                            60.8%        39.0%         0.1%
+"""
+
+DRC = """<?xml version="1.0" encoding="utf-8"?>
+<report-database>
+ <categories><category><name>m1.2</name></category></categories>
+ <cells><cell><name>rx_core</name></cell></cells>
+ <items>
+  <item><category>'m1.2'</category><cell>rx_core</cell><values><value>edge-pair: (0,0;1,0)/(0,1;1,1)</value></values></item>
+  <item><category>'m1.2'</category><cell>rx_core</cell><values><value>edge-pair: (5,0;6,0)/(5,1;6,1)</value></values></item>
+  <item><category>'li.3'</category><cell>rx_core</cell><values><value>edge-pair: (9,0;9,1)/(8,0;8,1)</value></values></item>
+ </items>
+</report-database>
+"""
+
+DRC_CLEAN = """<?xml version="1.0" encoding="utf-8"?>
+<report-database><categories/><cells/><items/></report-database>
+"""
+
+
+def test_slacks_each_kind():
+    assert reports.worst_slack(SLACKS, "max") == pytest.approx(-1.25)
+    assert reports.worst_slack(SLACKS, "min") == pytest.approx(0.0815)
+
+
+def test_slack_missing_or_twice():
+    with pytest.raises(reports.ReportError):
+        reports.worst_slack("worst slack max -1.25\n", "min")
+    with pytest.raises(reports.ReportError):
+        reports.worst_slack("worst slack max -1.25\nworst slack max 0.3\n", "max")
+    with pytest.raises(reports.ReportError):
+        reports.worst_slack("worst slack max INF\n", "max")
+
+
+def test_area():
+    assert reports.design_area(AREA) == pytest.approx(34387)
+    with pytest.raises(reports.ReportError):
+        reports.design_area("Design area um^2 53% utilization.\n")
+
+
+def test_power_total_row():
+    assert reports.total_power(POWER) == pytest.approx(1.651923e-02)
+
+
+def test_power_garbled():
+    with pytest.raises(reports.ReportError):
+        reports.total_power(POWER.replace("Total                1.0", "Tota"))
+    # a total that is not the sum of its columns (one column read as the total)
+    with pytest.raises(reports.ReportError):
+        reports.total_power(POWER.replace("2.311772e-05 1.651923e-02", "2.311772e-05 1.004552e-02"))
+
+
+def test_drc_markers():
+    assert reports.drc_count(DRC) == 3
+    assert reports.drc_count(DRC_CLEAN) == 0
+
+
+def test_drc_garbled():
+    with pytest.raises(reports.ReportError):
+        reports.drc_count(DRC[: len(DRC) // 2])
+    with pytest.raises(reports.ReportError):
+        reports.drc_count("<report><items/></report>")
+    with pytest.raises(reports.ReportError):
+        reports.drc_count("")
