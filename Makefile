@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 LANE_RUN = build/signoff/rx.sim.lane/spec/lane/$(CORNER)
 
-.PHONY: lane test unit signoff pending pd clean case bathtub model-report rtl-check logic training-trace
+.PHONY: lane test unit signoff pending pd clean case bathtub model-report rtl-check logic training-trace flow
 
 # The lane at one corner (tt unless CORNER is given), its figures and its eye
 lane:
@@ -58,6 +58,10 @@ rtl-check:
 	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -p "read_slang -D SYNTHESIS $(RTL) --top rx_core; synth -top rx_core; \
 	  select -assert-none t:\$$dlatch* t:\$$_DLATCH*; check -assert; stat"
 	@echo "rtl-check: rx_core synthesises with no latch"
+
+# The logic laid out by the stock OpenROAD flow, timed at the library's slow and fast corners, with DRC and LVS
+flow:
+	$(PYTHON) flow/run.py
 
 # The logic's cocotb tests against the typical model case
 logic:

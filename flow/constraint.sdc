@@ -18,11 +18,15 @@ set reg_inputs [get_ports {addr[*] wdata[*] we}]
 set_input_delay -clock clk250 -max 2.0 $reg_inputs
 set_input_delay -clock clk250 -min 0.2 $reg_inputs
 
-# rst_n is asynchronous and released through rx_reset_sync
-set_false_path -from [get_ports rst_n]
+# rst_n is asynchronous and only reaches rx_reset_sync, which releases it on clk250. Its assertion keeps a bound of
+# one period and no hold check.
+set_input_delay -clock clk250 0.0 [get_ports rst_n]
+set_max_delay $period -ignore_clock_latency -from [get_ports rst_n]
+set_false_path -hold -from [get_ports rst_n]
 
-# Every output leaves a register. The analog and the readout get half a cycle, and no hold requirement.
-set_output_delay -clock clk250 -max 2.0 [all_outputs]
+# Every output leaves a register. The analog and the readout get the last quarter of the cycle, and no hold
+# requirement.
+set_output_delay -clock clk250 -max 1.0 [all_outputs]
 set_output_delay -clock clk250 -min 0.0 [all_outputs]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs -no_clocks]

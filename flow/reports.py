@@ -59,10 +59,14 @@ def lvs_errors(json_text, report_text):
     if not isinstance(circuits, list) or not circuits:
         raise ReportError("LVS JSON: no circuits")
 
+    # Netgen also writes entries holding only the pins of a cell it matched without devices
+    if not all(isinstance(circuit, dict) for circuit in circuits):
+        raise ReportError("LVS JSON: an entry is not an object")
+    if not any("name" in circuit and "devices" in circuit for circuit in circuits):
+        raise ReportError("LVS JSON: no circuit compared")
+
     errors = 0
     for circuit in circuits:
-        if not isinstance(circuit, dict) or "name" not in circuit:
-            raise ReportError("LVS JSON: circuit without a name")
         if "devices" in circuit:
             layout, source = circuit["devices"]
             counts = {}
