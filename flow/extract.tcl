@@ -6,7 +6,6 @@ gds read $gds
 load rx_core
 select top cell
 
-extract path $out
 extract do local
 extract no all
 extract all

@@ -26,11 +26,11 @@ CORNER_LIBS = {
 }
 
 
-def run(name, command, **environment):
+def run(name, command, cwd=ROOT, **environment):
     log = WORK / f"{name}.log"
     print(f"{name}: {' '.join(str(part) for part in command)}", file=sys.stderr, flush=True)
     with open(log, "w") as stream:
-        result = subprocess.run([str(part) for part in command], cwd=ROOT, stdout=stream,
+        result = subprocess.run([str(part) for part in command], cwd=cwd, stdout=stream,
                                 stderr=subprocess.STDOUT, env={**os.environ, **environment})
     if result.returncode != 0:
         sys.exit(f"{name} failed (exit {result.returncode}), see {log.relative_to(ROOT)}")
@@ -59,8 +59,9 @@ def main():
                    STA_LIB=str(library), RESULTS_DIR=str(RESULTS), **extra)
         figures[corner] = text
 
+    # Magic writes its .ext files where it runs
     run("extract", ["magic", "-dnull", "-noconsole", "-rcfile", PDK / "sky130A/libs.tech/magic/sky130A.magicrc",
-                    FLOW / "extract.tcl"], LVS_GDS=str(RESULTS / "6_final.gds"), LVS_DIR=str(LVS))
+                    FLOW / "extract.tcl"], cwd=LVS, LVS_GDS=str(RESULTS / "6_final.gds"), LVS_DIR=str(LVS))
     run("lvs", ["netgen", "-batch", "source", FLOW / "lvs.tcl"], LVS_DIR=str(LVS))
 
     try:
