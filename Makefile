@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 LANE_RUN = build/signoff/rx.sim.lane/spec/lane/$(CORNER)
 
-.PHONY: lane test unit signoff pending pd clean case bathtub model-report rtl-check logic training-trace flow
+.PHONY: lane test unit signoff pending pd clean case bathtub model-report rtl-check logic training-trace flow flow-plot
 
 # The lane at one corner (tt unless CORNER is given), its figures and its eye
 lane:
@@ -62,6 +62,11 @@ rtl-check:
 # The logic laid out by the stock OpenROAD flow, timed at the library's slow and fast corners, with DRC and LVS
 flow:
 	$(PYTHON) flow/run.py
+
+# The routed logic from the last flow run
+flow-plot:
+	klayout -zz -r flow/layout_png.py -rd gds=build/flow/results/sky130hd/rx_core/base/6_final.gds \
+	  -rd lyp=$(FLOW_HOME)/platforms/sky130hd/sky130hd.lyp -rd png=doc/plots/layout_logic.png
 
 # The logic's cocotb tests against the typical model case
 logic:

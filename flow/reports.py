@@ -25,6 +25,13 @@ def worst_slack(text, kind):
     return float(_one(rf"^worst slack {kind} {NUMBER}\s*$", text, f"worst slack {kind}"))
 
 
+def worst_corner_slack(texts, kind):
+    """The smaller worst slack of several corners' reports."""
+    if not texts:
+        raise ReportError("no corner timed")
+    return min(worst_slack(text, kind) for text in texts)
+
+
 def design_area(text):
     """Cell area in um^2 from report_design_area."""
     return float(_one(rf"^Design area {NUMBER} um\^2 {NUMBER}% utilization\.\s*$", text, "design area")[0])

@@ -65,8 +65,9 @@ def main():
     run("lvs", ["netgen", "-batch", "source", FLOW / "lvs.tcl"], LVS_DIR=str(LVS))
 
     try:
-        setup = min(reports.worst_slack(figures[corner], "max") for corner in ("slow", "fast"))
-        hold = min(reports.worst_slack(figures[corner], "min") for corner in ("slow", "fast"))
+        timed = [figures["slow"], figures["fast"]]
+        setup = reports.worst_corner_slack(timed, "max")
+        hold = reports.worst_corner_slack(timed, "min")
         area = reports.design_area(figures["typical"])
         power = reports.total_power(figures["typical"])
         drc = reports.drc_count((REPORTS / "6_drc.lyrdb").read_text())

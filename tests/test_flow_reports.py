@@ -58,6 +58,18 @@ def test_slack_missing_or_twice():
         reports.worst_slack("worst slack max INF\n", "max")
 
 
+def test_worst_of_corners_either_order():
+    slow = "worst slack max -0.4000\nworst slack min 0.3000\n"
+    fast = "worst slack max 1.2000\nworst slack min 0.0200\n"
+    for texts in ([slow, fast], [fast, slow]):
+        assert reports.worst_corner_slack(texts, "max") == pytest.approx(-0.4)
+        assert reports.worst_corner_slack(texts, "min") == pytest.approx(0.02)
+    with pytest.raises(reports.ReportError):
+        reports.worst_corner_slack([slow, "worst slack max 1.2\n"], "min")
+    with pytest.raises(reports.ReportError):
+        reports.worst_corner_slack([], "max")
+
+
 def test_area():
     assert reports.design_area(AREA) == pytest.approx(34387)
     with pytest.raises(reports.ReportError):
@@ -88,3 +100,52 @@ def test_drc_garbled():
         reports.drc_count("<report><items/></report>")
     with pytest.raises(reports.ReportError):
         reports.drc_count("")
+
+
+def lvs_json(top_source_nets=120, bad_pins=False, extra=None):
+    top = {
+        "name": ["rx_core", "rx_core"],
+        "devices": [[["sky130_fd_sc_hd__buf_2", 12], ["sky130_fd_sc_hd__dfrtp_1", 4]],
+                    [["sky130_fd_sc_hd__dfrtp_1", 4], ["sky130_fd_sc_hd__buf_2", 12]]],
+        "nets": [120, top_source_nets],
+        "badnets": [],
+        "badelements": [],
+        "pins": [["clk250", "rst_n", "VPWR"],
+                 ["clk250", "(no matching pin)" if bad_pins else "rst_n", "vpwr"]],
+    }
+    circuits = [{"pins": [["1", "2"], ["1", "2"]]}, top]
+    if extra:
+        circuits.append(extra)
+    return json.dumps(circuits)
+
+
+MATCH = "Circuit 1 contains 16 devices, Circuit 2 contains 16 devices.\n\nFinal result: Circuits match uniquely.\n.\n"
+NO_MATCH = "Final result: Netlists do not match.\n"
+
+
+def test_lvs_match():
+    assert reports.lvs_errors(lvs_json(), MATCH) == 0
+
+
+def test_lvs_mismatches_counted():
+    assert reports.lvs_errors(lvs_json(top_source_nets=118), NO_MATCH) == 2
+    assert reports.lvs_errors(lvs_json(bad_pins=True), NO_MATCH) == 1
+    swapped = {"name": ["inner", "inner"], "devices": [[["sky130_fd_sc_hd__inv_1", 3]], [["sky130_fd_sc_hd__inv_2", 3]]],
+               "nets": [5, 5], "badnets": [["a", "b"]], "badelements": [], "pins": [[], []]}
+    assert reports.lvs_errors(lvs_json(extra=swapped), NO_MATCH) == 7
+
+
+def test_lvs_verdict_must_agree():
+    with pytest.raises(reports.ReportError):
+        reports.lvs_errors(lvs_json(), NO_MATCH)
+    with pytest.raises(reports.ReportError):
+        reports.lvs_errors(lvs_json(top_source_nets=118), MATCH)
+
+
+def test_lvs_garbled():
+    with pytest.raises(reports.ReportError):
+        reports.lvs_errors(lvs_json()[:-20], MATCH)
+    with pytest.raises(reports.ReportError):
+        reports.lvs_errors(json.dumps([{"pins": [["1"], ["1"]]}]), MATCH)
+    with pytest.raises(reports.ReportError):
+        reports.lvs_errors(lvs_json(), "LVS Done.\n")
