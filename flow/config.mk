@@ -21,6 +21,11 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(SC_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(SC_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
+# The platform's cell GDS draws these four with a poly contact that Magic's full deck flags (licon.8a). The kit's
+# own GDS of them is clean, but the flow streams the platform's.
+export DONT_USE_CELLS += sky130_fd_sc_hd__a2111oi_0 sky130_fd_sc_hd__buf_16 \
+	sky130_fd_sc_hd__clkdlybuf4s15_1 sky130_fd_sc_hd__clkdlybuf4s18_1
+
 # floorplan
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60

@@ -57,6 +57,11 @@ def drc_count(text):
     return len(root.findall("items/item"))
 
 
+def magic_drc_count(text):
+    """Errors in Magic's 'drc count total' line."""
+    return int(_one(r"^Total DRC errors found: (\d+)\s*$", text, "Magic DRC total"))
+
+
 def lvs_errors(json_text, report_text):
     """Mismatches in Netgen's JSON result, checked against the final line of its report."""
     try:

@@ -18,6 +18,7 @@ REPORTS = WORK / "reports" / "sky130hd" / "rx_core" / "base"
 LVS = WORK / "lvs"
 PDK = Path(os.environ["PDK_ROOT"])
 FLOW_HOME = Path(os.environ["FLOW_HOME"])
+MAGICRC = PDK / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
 LIBS = PDK / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
 CORNER_LIBS = {
     "slow": LIBS / "sky130_fd_sc_hd__ss_100C_1v60.lib",
@@ -50,6 +51,8 @@ def main():
             f"NUM_CORES={os.environ.get('FLOW_CORES', '2')}"]
     run("flow", make)
     run("drc", make + ["drc"])
+    magic_drc = run("magic_drc", ["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, FLOW / "drc.tcl"], cwd=WORK,
+                    DRC_GDS=str(RESULTS / "6_final.gds"))
 
     # one library corner a session, with the routed parasitics
     figures = {}
@@ -60,8 +63,8 @@ def main():
         figures[corner] = text
 
     # Magic writes its .ext files where it runs
-    run("extract", ["magic", "-dnull", "-noconsole", "-rcfile", PDK / "sky130A/libs.tech/magic/sky130A.magicrc",
-                    FLOW / "extract.tcl"], cwd=LVS, LVS_GDS=str(RESULTS / "6_final.gds"), LVS_DIR=str(LVS))
+    run("extract", ["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, FLOW / "extract.tcl"], cwd=LVS,
+        LVS_GDS=str(RESULTS / "6_final.gds"), LVS_DIR=str(LVS))
     run("lvs", ["netgen", "-batch", "source", FLOW / "lvs.tcl"], LVS_DIR=str(LVS))
 
     try:
@@ -70,7 +73,7 @@ def main():
         hold = reports.worst_corner_slack(timed, "min")
         area = reports.design_area(figures["typical"])
         power = reports.total_power(figures["typical"])
-        drc = reports.drc_count((REPORTS / "6_drc.lyrdb").read_text())
+        drc = reports.drc_count((REPORTS / "6_drc.lyrdb").read_text()) + reports.magic_drc_count(magic_drc)
         lvs = reports.lvs_errors((LVS / "lvs.json").read_text(), (LVS / "lvs.rpt").read_text())
     except (reports.ReportError, OSError) as error:
         sys.exit(f"flow: {error}")

@@ -102,6 +102,26 @@ def test_drc_garbled():
         reports.drc_count("")
 
 
+MAGIC_DRC = """Loading DRC CIF style.
+Total DRC errors found: 242
+rule 242 poly overlap of poly contact < 0.08um in one direction (licon.8a)
+"""
+
+
+def test_magic_drc():
+    assert reports.magic_drc_count(MAGIC_DRC) == 242
+    assert reports.magic_drc_count("Total DRC errors found: 0\n") == 0
+
+
+def test_magic_drc_garbled():
+    with pytest.raises(reports.ReportError):
+        reports.magic_drc_count("Loading DRC CIF style.\n")
+    with pytest.raises(reports.ReportError):
+        reports.magic_drc_count("Total DRC errors found: \n")
+    with pytest.raises(reports.ReportError):
+        reports.magic_drc_count(MAGIC_DRC + MAGIC_DRC)
+
+
 def lvs_json(top_source_nets=120, bad_pins=False, extra=None):
     top = {
         "name": ["rx_core", "rx_core"],
