@@ -98,6 +98,6 @@ the PRBS7 checker and the offset calibration need their counts and compares regi
 flow setting doesn't close it: mapping the adders without the platform's full adder cells gave the same slack after
 synthesis (−16.92 against −16.96 ns at slow).
 
-Thirty outputs also miss at slow (`lev_e`, `status`, `err_count`, `word_clk`, `locked`, `trim_d0[6]`, `trim_d1[6]`, by
+Thirty-one outputs also miss at slow (`lev_e`, `status`, `err_count`, `word_clk`, `locked`, `trim_d0[6]`, `trim_d1[6]`, by
 up to 0.64 ns). The clock reaches their registers about 1.1 ns after the port, which leaves 1.8 ns for the register
 and the port buffer against the 1.0 ns output delay.
