@@ -27,7 +27,7 @@ th = " ".join(f"th{j}" for j in range(15, -1, -1))
 tstop = T0 + ncode*D
 
 # clock-input loads in fF, the largest of tt, slow and fast from benches/clock_loads.sp
-LOAD = {"slicer": 34.5, "des4": 6.6, "div2": 3.2, "edly": 9.5}
+LOAD = {"slicer": 34.5, "des4": 6.6, "div2": 3.2, "edly": 15.7}
 CLK_I = [("Cslicer_d0", "slicer"), ("Cdes_d1", "des4"), ("Cdiv", "div2")]
 CLK_IB = [("Cslicer_d1", "slicer"), ("Cedly", "edly"), ("Cdes_d0", "des4"), ("Cdes_e", "des4")]
 WIRE = 40   # fF, rx_top's wire from the clock buffer to a lane, on each of ip, in, qp, qn

@@ -141,13 +141,13 @@ Xcib vdd 0 on op clk_ib rx_c2c
 Xdiv_a vdd 0 clk_i clk_ib div1 div1_b rst rx_div2
 Xdiv_b vdd 0 div1 div1_b div2 clk250 rst rx_div2
 
-* lane loads, estimates until the loads are drawn
-Cslicer_d0 clk_i 0 15f $ estimate: StrongARM clock input
-Cedly clk_ib 0 14f $ estimate: rx_edly input (13.5 um of gate), which clocks the error slicer
-Cdes_d1 clk_i 0 10f $ estimate: rx_des4 clk1g
-Cslicer_d1 clk_ib 0 15f $ estimate: StrongARM clock input
-Cdes_d0 clk_ib 0 10f $ estimate: rx_des4 clk1g
-Cdes_e clk_ib 0 10f $ estimate: rx_des4 clk1g
+* lane loads: clock inputs measured by clock_loads.sp, the rest estimates until drawn
+Cslicer_d0 clk_i 0 34.5f $ measured: rx_slicer clk
+Cedly clk_ib 0 15.7f $ measured: rx_edly input, which clocks the error slicer
+Cdes_d1 clk_i 0 6.6f $ measured: rx_des4 clk1g
+Cslicer_d1 clk_ib 0 34.5f $ measured: rx_slicer clk
+Cdes_d0 clk_ib 0 6.6f $ measured: rx_des4 clk1g
+Cdes_e clk_ib 0 6.6f $ measured: rx_des4 clk1g
 Cld_d1 div1 0 2f $ estimate: rx_des4 ld input
 Cld_d0e div2 0 4f $ estimate: two rx_des4 ld inputs
 Cdes_250 clk250 0 12f $ estimate: three rx_des4 clk250 inputs

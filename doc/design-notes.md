@@ -150,6 +150,22 @@ The pairs went to 0.84 µm and the steering switches to 2 µm.
 restore on the C2C's AC coupling. The bench now starts from a switched operating point and steps the codes in one
 transient.
 
+**The clock benches carried guessed loads (DR-19).** The pi, pi2 and pistep decks loaded clk_i and clk_ib with
+estimates (15 fF for a slicer's clock input). `benches/clock_loads.sp` now measures the charge each clock input
+draws on a full edge at the lane's edge rate: 34.2 fF for the slicer, 6.5 for a DES4's clk1g, 3.2 for the first
+DIV2 and 15.7 for `rx_edly` (1.5/12 um), at tt on the schematic. The slicer draws twice the guess. The decks now
+carry these loads and 40 fF of wire from the buffer to each lane, and pi2 a second lane's loads and wires. The
+buffer's tails went from 12 to 14 units of 50 uA so that its swing with two interpolators holds the 300 mVppd
+budget at slow (327 mVppd, pi2 at slow).
+
+**The DES4's load strobe had 110 ps of setup at ss, 1.71 V, -40 C (DR-18).** The ld latch's slave opened on the
+local clock, one inverter after clk1g, so ldf reached the shift flip-flops' clock gate late at the cold slow
+crossing. The slave's pass gate and keeper now take clk1g itself, and two skewed inverters after the slave hold
+ldf back far enough for hold at ff, 1.89 V, -40 C while its two edges arrive together at the slow crossing. The
+hold delays of the same-edge paths went from L = 0.25 to 0.35 um. `des` is now a row at every corner at -40 and
+85 C: at slow and -40 C the strobe has 210 ps of setup and the worst flip-flop setup is 152 ps, with no bit in
+error.
+
 ## Lane bench
 
 **The first lane deck floated its ground.** The instance of `rx_top` was written from its port list, so its `vss`
