@@ -103,7 +103,10 @@ block's own bench at tt (`signoff sim signoff/rx.toml BENCH --corner tt` on the 
 | DIV4 | 0.14 mA | 0.25 mW | `des`, schematic |
 | three DES4 | 0.21 mA | 0.37 mW | `des`, schematic |
 
-The logic's power is not given yet: it comes from the OpenROAD flow, which is not part of this tree yet.
+The logic (`rx_core`, laid out by the OpenROAD flow, `doc/flow.md`) draws 26.3 mW at 250 MHz by OpenSTA at the
+typical library with its default switching activity (`flow`, the routed netlist). That
+activity is not the lane's, so the figure is an estimate, and it is reported beside the lane's energy per bit,
+not in it.
 
 ### Area
 
@@ -111,7 +114,7 @@ The logic's power is not given yet: it comes from the OpenROAD flow, which is no
 |---|---|---|
 | TIA | 1317 µm² | drawn layout (`signoff run signoff/tia.toml`) |
 | rest of the lane and clock path | about 46 000 µm² | estimate |
-| logic | not given yet | the OpenROAD flow is not part of this tree yet |
+| logic | 38 334 µm² of cells in a 255.8 × 253.0 µm core | routed layout (`flow`) |
 
 The estimate sums each device's footprint from its schematic size (gate and contacted diffusion for a transistor,
 body and heads for a resistor, plate and border for a MIM capacitor) and scales it by 2.0, the ratio of the drawn
@@ -123,4 +126,6 @@ TIA's area to its own device footprint. The DCOC's capacitors (about 11 800 µm�
 ![Channel loss of the photodiode network](plots/channel_loss.png)
 ![Slicer input at tt](plots/eye_tt.png)
 ![Bathtub at tt](plots/bathtub_tt.png)
+![Training from reset at tt](plots/training_tt.png)
 ![TIA layout](plots/layout_tia.png)
+![Routed logic](plots/layout_logic.png)
