@@ -188,16 +188,19 @@ Second review
    * - DR-18
      - The DES4 load strobe's half-cycle setup falls to 110 ps at ss, 1.71 V, −40 °C.
      - medium
-     - A faster ld flop and driver, or a latch-based gate, and every boundary flop in the ``des`` summary.
-     - Comes with the flow work: ``des`` as a row at every corner with ``at = {temp = [-40, 85]}``. Listed in
-       ``signoff/pending``.
+     - The ld latch's slave opens on clk1g itself, one stage earlier, and two skewed inverters hold ldf back for
+       hold at ff cold; every boundary flop is in the ``des`` summary.
+     - Rows ``des_errors`` and ``des_ld_setup`` (at least 130 ps) at every corner at −40 and 85 °C. At slow and
+       −40 °C: 210 ps of strobe setup, 152 ps worst flop setup, 0 errors (``des``, schematic).
    * - DR-19
      - The clock benches carry lighter loads than the lane, and the buffer swing at slow with two PI loads is
        296 mVppd.
      - low
-     - Benches carry the measured clock-input loads and wires.
-     - Comes with the flow work: ``pi2`` at three corners. Listed in ``signoff/pending``. The model's PI table
-       is measured with the lane's own clock load.
+     - Benches carry the measured clock-input loads and wires; the buffer's tails went from 12 to 14 units.
+     - ``clockloads`` measures each clock input's charge (slicer 34.2 fF, DES4 6.5, DIV2 3.2, ``rx_edly``
+       15.7 at tt); pi, pi2 and pistep carry those loads and 40 fF of wire a lane. Row ``pi2_buffer_swing``
+       (at least 300 mVppd, two interpolators) at every corner: 364 / 327 / 390 mVppd at tt / slow / fast
+       (``pi2``, schematic). The model's PI table is measured with the lane's own clock load.
 
 Cases from the reading against the specification
 ------------------------------------------------
