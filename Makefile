@@ -47,7 +47,7 @@ model-report:
 bathtub:
 	$(PYTHON) -m model.plot $(MODEL_CASE) doc/plots/bathtub_tt.png \
 	  --code $${CODE:-$$($(PYTHON) -m model.report $(MODEL_CASE) --no-sensitivity | sed -n 's/^code = //p')} \
-	  $${HISTOGRAM:+--histogram $$HISTOGRAM} --title "Bathtub, model from the tt block runs, schematic"
+	  $${HISTOGRAM:+--histogram $$HISTOGRAM} --title "Bathtub, model from the tt block runs, TIA extracted"
 
 # The logic: lint in Icarus, then synthesis in Yosys, which fails on any latch or structural problem
 RTL = $(addprefix rtl/,rx_reset_sync.sv rx_word.sv rx_prbs7.sv rx_offset_cal.sv rx_level.sv rx_cdr.sv \

@@ -30,22 +30,22 @@ of random jitter. Transistor runs have no noise or jitter, so the lane's 136 to 
 The TIA is drawn (`layout/rx_tia.tcl`, `doc/layout.md`), and every bench below that holds it simulates its capacitance-only
 extraction; the other blocks are schematics with estimated wire loads.
 
-Runs: the CI run `signoff run signoff/rx.toml` at commit c89bfb7 (clean clone, empty HOME; verdict `SIGNOFF OPEN`),
+Runs: the CI run `signoff run signoff/rx.toml` at commit 8526c89 (clean clone, empty HOME; verdict `SIGNOFF OPEN`),
 and `signoff sim signoff/rx.toml BENCH --corner C` on the same sources where marked. tt is tt/1.8 V/27 °C, slow
 ss/1.71 V/85 °C with R and C high, fast ff/1.89 V/−40 °C with R and C low.
 
 | figure | tt | slow | fast | limit | source, bench |
 |---|---|---|---|---|---|
 | PRBS7 errors / bits compared, whole transistor lane at the logic's codes | 0 / 144 | 0 / 136 | 0 / 144 | 0 / ≥ 127 | TIA extracted, `lane` |
-| eye width at the data slicer input, transistors | 0.971 UI | 0.961 UI | 0.977 UI | ≥ 0.5 UI at slow | TIA extracted, `lane` |
-| eye width, model / agreement with the transistors | 0.950 UI / 2.2 % | 0.939 UI / 2.4 % | 0.952 UI / 2.5 % | ≤ 20 % | model, `lane` |
+| eye width at the data slicer input, transistors | 0.971 UI | 0.962 UI | 0.975 UI | ≥ 0.5 UI at slow | TIA extracted, `lane` |
+| eye width, model / agreement with the transistors | 0.950 UI / 2.1 % | 0.939 UI / 2.4 % | 0.952 UI / 2.4 % | ≤ 20 % | model, `lane` |
 | eye centre after ck0, model / transistors | 377 / 384 ps | 432 / 441 ps | 324 / 331 ps | | model, TIA extracted, `lane` |
-| energy per bit, bias + clock buffers + lane | 7.60 pJ/bit (15.2 mW) | 6.80 | 8.37 | ≤ 50 at tt | TIA extracted, `lane` |
-| lock from reset, worst of eight start phases | 4.19 µs | 3.83 µs | 4.16 µs | ≤ 20 µs | model with the RTL, `model` |
-| timing margin at BER 1e-12, worst of eight start phases | 0.274 UI | **0.108 UI** | 0.195 UI | ≥ 0.15 UI | model with the RTL, `model` |
-| error slicer's clock after the data slicer's (`rx_edly`) | 61 to 64 ps | 75 to 78 ps | 45 to 47 ps | | TIA extracted, `model` |
-| lock point after the eye centre (S-curve zero) | −0.030 UI | −0.164 UI | 0.099 UI | plan ±2 codes (0.06 UI) | model, `model` |
-| locked code, peak to peak over 2048 beats, worst of eight | 4 codes | 5 codes | 6 codes | plan ≤ 2 | model with the RTL, `model` |
+| energy per bit, bias + clock buffers + lane | 7.62 pJ/bit (15.2 mW) | 6.81 | 8.40 | ≤ 50 at tt | TIA extracted, `lane` |
+| lock from reset, worst of eight start phases | 3.82 µs | 4.10 µs | 4.44 µs | ≤ 20 µs | model with the RTL, `model` |
+| timing margin at BER 1e-12, worst of eight start phases | 0.320 UI | 0.213 UI | 0.183 UI | ≥ 0.15 UI | model with the RTL, `model` |
+| error slicer's clock after the data slicer's (`rx_edly`) | 37 to 40 ps | 46 to 49 ps | 25 to 28 ps | | TIA extracted, `model` |
+| lock point after the eye centre (S-curve zero) | 0.001 UI | −0.101 UI | 0.149 UI | plan ±2 codes (0.06 UI) | model, `model` |
+| locked code, peak to peak over 2048 beats, worst of eight | 4 codes | 4 codes | 5 codes | plan ≤ 2 | model with the RTL, `model` |
 | 0.3 UIpp of 1 MHz jitter: errors / bits | 0 / 6400 | 0 / 6400 | 0 / 6400 | stretch 0 / ≥ 6000 | model with the RTL, `model` |
 | sensitivity at BER 1e-12 | 15.8 µApp | 16.9 µApp | 15.1 µApp | | model, `model` |
 | input-referred noise, DC to 1.5 GHz | 0.575 µA | 0.653 µA | 0.500 µA | ≤ 1.2 at slow | TIA extracted, `noise` |
@@ -53,15 +53,16 @@ ss/1.71 V/85 °C with R and C high, fast ff/1.89 V/−40 °C with R and C low.
 | TIA bandwidth into the S2D, transit pole out | 2.08 GHz | 1.61 GHz | 2.74 GHz | ≥ 1.5 GHz | TIA extracted, `tia` |
 | data slicer offset after trim, worst of 30 mismatch samples | 1.73 mV | | | ≤ 12 mV | schematic, `slicer` |
 | interpolator INL / DNL over 64 codes | 2.62° / 0.27 | 4.66° / 0.36 | 3.59° / 0.29 | INL ≤ 15° at slow | schematic, `pi` |
-| logic tests against the typical model case | 14 of 14 pass | | | 0 failures, ≥ 6 tests | RTL in Icarus, `logic` |
+| logic tests against the typical model case | **13 of 14 pass** | | | 0 failures, ≥ 6 tests | RTL in Icarus, `logic` |
 | TIA layout: DRC, LVS, area | clean, match, 1317 µm² | | | | `signoff run signoff/tia.toml` |
 
 The sign-sign Mueller–Muller loop settles its error samples where the pulse's postcursor equals its precursor,
-which lies 0.21 UI after the eye centre at fast (the TIA is damped there and the photodiode's transit pole leaves a
+which lies 0.2 UI after the eye centre at fast (the TIA is damped there and the photodiode's transit pole leaves a
 tail) and near the centre at slow. The error slicer therefore samples one inverter delay after the data slicers
-(`rx_edly`), and d0 and d1 sit that much nearer the centre. With the schematic TIA this met the timing margin at
-every corner (0.305 / 0.185 / 0.189 UI); on the TIA's extraction the zero moves earlier at slow while the
-inverter's delay is largest there, and slow reads 0.108 UI (`doc/attempts/timing_margin.md`). Everything not met
+(`rx_edly`), and d0 and d1 sit that much nearer the centre. The inverter is kept fast (1.5/12 um) because on the
+TIA's extraction the zero at slow falls on the eye centre (`doc/attempts/timing_margin.md`). The test that fails is
+`lock_from_reset`, whose locked code spreads over 3 codes against the plan's 2-code dither budget; three attempts
+on the loop filter did not bring the spread down (`doc/attempts/cdr_dither.md`). Everything not met
 and every part not built yet stands in `signoff/pending`, which CI prints. The front end at the crossed corners
 (ss cold, ff hot, resistors and capacitors against the transistors) is tabled in `doc/corners.md`.
 

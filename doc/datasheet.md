@@ -68,29 +68,31 @@ tests are in `doc/interfaces.md`, "Training".
 
 Conditions: 2 Gb/s PRBS7, 100 µApp about 60 µA, corners tt (1.8 V, 27 °C), slow (ss, 1.71 V, 85 °C, R and C
 high) and fast (ff, 1.89 V, −40 °C, R and C low). Transistor figures come from the CI run of
-`signoff run signoff/rx.toml` at commit c89bfb7 with the TIA's extraction in every bench that holds it, and the
+`signoff run signoff/rx.toml` at commit 8526c89 with the TIA's extraction in every bench that holds it, and the
 other blocks as schematics. Model figures are estimates from the numpy model built from the same corner's block
 runs, with 6 ps rms of random jitter and the noise it measured.
 
 | figure | tt | slow | fast | source |
 |---|---|---|---|---|
 | PRBS7 errors / bits after training | 0 / 144 | 0 / 136 | 0 / 144 | transistors, `lane` |
-| eye width at the data slicer input | 0.971 UI | 0.961 UI | 0.977 UI | transistors, `lane` |
+| eye width at the data slicer input | 0.971 UI | 0.962 UI | 0.975 UI | transistors, `lane` |
 | sensitivity at BER 1e-12 (estimate) | 15.8 µApp | 16.9 µApp | 15.1 µApp | model, `model` |
 | input-referred noise, DC to 1.5 GHz | 0.575 µA rms | 0.653 µA rms | 0.500 µA rms | transistors, `noise` |
 | transimpedance to the slicer input, 100 MHz | 3.57 kΩ | 3.90 kΩ | 4.90 kΩ | transistors, `noise` |
 | TIA bandwidth into the S2D | 2.08 GHz | 1.61 GHz | 2.74 GHz | extracted TIA, `tia` |
-| lock from reset, worst of eight start phases | 4.19 µs | 3.83 µs | 4.16 µs | model with the RTL, `model` |
-| timing margin at BER 1e-12, worst of eight start phases | 0.274 UI | 0.108 UI (limit 0.15, open) | 0.195 UI | model with the RTL, `model` |
+| lock from reset, worst of eight start phases | 3.82 µs | 4.10 µs | 4.44 µs | model with the RTL, `model` |
+| timing margin at BER 1e-12, worst of eight start phases | 0.320 UI | 0.213 UI | 0.183 UI | model with the RTL, `model` |
 | 0.3 UIpp sinusoidal jitter at 1 MHz: errors / bits | 0 / 6400 | 0 / 6400 | 0 / 6400 | model with the RTL, `model` |
-| energy per bit (bias, clock buffers, lane) | 7.60 pJ/bit | 6.80 pJ/bit | 8.37 pJ/bit | transistors, `lane` |
+| energy per bit (bias, clock buffers, lane) | 7.62 pJ/bit | 6.81 pJ/bit | 8.40 pJ/bit | transistors, `lane` |
 | data slicer offset after trim, 30 mismatch samples | 1.73 mV | | | schematic, `slicer` |
 | interpolator INL over 64 codes | 2.62° | 4.66° | 3.59° | schematic, `pi` |
 
 ### Power by block at tt
 
 The lane and its clock path draw 15.2 mW at tt (`lane`). The block figures below are supply currents from each
-block's own bench at tt (`signoff sim signoff/rx.toml BENCH --corner tt` on the same sources), times 1.8 V.
+block's own bench at tt (`signoff sim signoff/rx.toml BENCH --corner tt` at commit c89bfb7), times 1.8 V. Since
+then only the error slicer's clock inverter changed, which the `pi` bench loads with 8 fF there and 14 fF now; the
+`pi` figures were not run again.
 
 | block | current | power | bench, netlist |
 |---|---|---|---|
