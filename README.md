@@ -75,12 +75,13 @@ and every part not built yet stands in `signoff/pending`, which CI prints. The f
 | command | what it does |
 |---|---|
 | `make lane` | the lane at tt: the blocks measured, the logic trained on their model, then PRBS7 through the photodiode network and every transistor block at the codes found; figures on stdout, the eye at the slicer input in `doc/plots/eye_tt.png` (`make lane CORNER=slow` for another corner; about 25 minutes on one corner) |
-| `make test` | what CI runs: the unit tests of the project's own measurements, the logic's synthesis check, the TIA's layout (`make layout`), `signoff run signoff/rx.toml` at every corner and `signoff run signoff/tia.toml`, then the open list |
+| `make test` | what CI runs: the unit tests of the project's own measurements, the logic's synthesis check, the TIA's layout (`make layout`), `signoff run signoff/rx.toml` at every corner (the logic's flow included) and `signoff run signoff/tia.toml`, then the open list |
 
 Block benches run one at a time with `signoff sim signoff/rx.toml BENCH --corner tt|slow|fast`; the benches are
 listed in `signoff/rx.toml`. `make logic` runs the cocotb tests, `make rtl-check` synthesises `rx_core` in Yosys,
 `make case` remakes the typical model case, `make layout` draws the TIA into `build/layout/rx_tia.gds` (`doc/layout.md`),
-and `make bathtub`, `make training-trace` and `make layout-plot` draw the plots.
+`make flow` lays out `rx_core` through the stock OpenROAD flow and times, checks and compares it (`doc/flow.md`),
+and `make bathtub`, `make training-trace`, `make layout-plot` and `make flow-plot` draw the plots.
 
 ## Tools
 
@@ -91,6 +92,8 @@ and `make bathtub`, `make training-trace` and `make layout-plot` draw the plots.
 - Icarus Verilog 13 and Yosys (with `read_slang`) from the machine; cocotb 2 from PyPI.
 - Magic with the kit's device generators draws the TIA; signoff runs Magic, Netgen and KLayout for its DRC, LVS and
   extraction.
+- The stock OpenROAD flow under `$FLOW_HOME` (sky130hd) lays out the logic; Magic extracts it and Netgen compares
+  it, since the flow's own `make lvs` fails as installed.
 - Python 3 with numpy, pytest and cocotb; matplotlib only for the plots. `.ci/run` installs them in a virtual
   environment.
 
@@ -105,5 +108,6 @@ and `make bathtub`, `make training-trace` and `make layout-plot` draw the plots.
 | `model/` | the bit-by-bit model, one function a file, and its block measurements |
 | `tests/` | unit tests of the measurements and the model, the cocotb bench of the logic (`tests/logic/`), the typical model case (`tests/cases/`), planted faults |
 | `layout/` | the TIA's Magic script and its plot |
+| `flow/` | the OpenROAD flow's configuration and constraints for `rx_core`, its run script, DRC and LVS scripts |
 | `signoff/` | configurations (`rx.toml` for the slice, `tia.toml` for the drawn TIA), locked limits, open items |
-| `doc/` | interfaces, model, design notes, review table, crossed corners, attempts, plots |
+| `doc/` | datasheet, interfaces, model, logic layout, design notes, review table, crossed corners, attempts, plots |
