@@ -190,8 +190,9 @@ Second review
      - medium
      - The ld latch's slave opens on clk1g itself, one stage earlier, and two skewed inverters hold ldf back for
        hold at ff cold; every boundary flop is in the ``des`` summary.
-     - Rows ``des_errors`` and ``des_ld_setup`` (at least 130 ps) at every corner at −40 and 85 °C. At slow and
-       −40 °C: 210 ps of strobe setup, 152 ps worst flop setup, 0 errors (``des``, schematic).
+     - Rows ``des_errors`` and ``des_ld_setup`` (at least 130 ps) at every corner at −40 and 85 °C, met in CI at
+       1e9a39f: strobe setup 210 ps at worst (slow, −40 °C), worst flop setup 152 ps and hold 164 ps over the six
+       runs, 0 errors (``des``, schematic).
    * - DR-19
      - The clock benches carry lighter loads than the lane, and the buffer swing at slow with two PI loads is
        296 mVppd.
@@ -200,7 +201,7 @@ Second review
      - ``clockloads`` measures each clock input's charge (slicer 34.2 fF, DES4 6.5, DIV2 3.2, ``rx_edly``
        15.7 at tt); pi, pi2 and pistep carry those loads and 40 fF of wire a lane. Row ``pi2_buffer_swing``
        (at least 300 mVppd, two interpolators) at every corner: 364 / 327 / 390 mVppd at tt / slow / fast
-       (``pi2``, schematic). The model's PI table is measured with the lane's own clock load.
+       (``pi2``, schematic, CI at 1e9a39f). The model's PI table is measured with the lane's own clock load.
 
 Cases from the reading against the specification
 ------------------------------------------------

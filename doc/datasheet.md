@@ -68,7 +68,7 @@ tests are in `doc/interfaces.md`, "Training".
 
 Conditions: 2 Gb/s PRBS7, 100 µApp about 60 µA, corners tt (1.8 V, 27 °C), slow (ss, 1.71 V, 85 °C, R and C
 high) and fast (ff, 1.89 V, −40 °C, R and C low). Transistor figures come from the CI run of
-`signoff run signoff/rx.toml` at commit 8526c89 with the TIA's extraction in every bench that holds it, and the
+`signoff run signoff/rx.toml` at commit 1e9a39f with the TIA's extraction in every bench that holds it, and the
 other blocks as schematics. Model figures are estimates from the numpy model built from the same corner's block
 runs, with 6 ps rms of random jitter and the noise it measured.
 
@@ -80,33 +80,36 @@ runs, with 6 ps rms of random jitter and the noise it measured.
 | input-referred noise, DC to 1.5 GHz | 0.575 µA rms | 0.653 µA rms | 0.500 µA rms | transistors, `noise` |
 | transimpedance to the slicer input, 100 MHz | 3.57 kΩ | 3.90 kΩ | 4.90 kΩ | transistors, `noise` |
 | TIA bandwidth into the S2D | 2.08 GHz | 1.61 GHz | 2.74 GHz | extracted TIA, `tia` |
-| lock from reset, worst of eight start phases | 3.82 µs | 4.10 µs | 4.44 µs | model with the RTL, `model` |
-| timing margin at BER 1e-12, worst of eight start phases | 0.320 UI | 0.213 UI | 0.183 UI | model with the RTL, `model` |
+| lock from reset, worst of eight start phases | 3.81 µs | 3.81 µs | 4.34 µs | model with the RTL, `model` |
+| timing margin at BER 1e-12, worst of eight start phases | 0.310 UI | 0.222 UI | 0.164 UI | model with the RTL, `model` |
 | 0.3 UIpp sinusoidal jitter at 1 MHz: errors / bits | 0 / 6400 | 0 / 6400 | 0 / 6400 | model with the RTL, `model` |
-| energy per bit (bias, clock buffers, lane) | 7.62 pJ/bit | 6.81 pJ/bit | 8.40 pJ/bit | transistors, `lane` |
+| energy per bit (bias, clock buffers, lane) | 7.80 pJ/bit | 6.95 pJ/bit | 8.58 pJ/bit | transistors, `lane` |
 | data slicer offset after trim, 30 mismatch samples | 1.73 mV | | | schematic, `slicer` |
-| interpolator INL over 64 codes | 2.62° | 4.66° | 3.59° | schematic, `pi` |
+| interpolator INL over 64 codes | 2.43° | 4.16° | 3.43° | schematic, `pi` |
+| clock buffer swing, two interpolators and two lanes' loads | 364 mVppd | 327 mVppd | 390 mVppd | schematic, `pi2` |
+| DES4 load strobe setup, worse of −40 and 85 °C | 290 ps | 210 ps | 340 ps | schematic, `des` |
+| logic after routing: setup / hold slack, worse of the slow and fast libraries | −14.57 ns (limit 0, open) / +0.093 ns | | | routed layout, `flow` |
 
 ### Power by block at tt
 
-The lane and its clock path draw 15.2 mW at tt (`lane`). The block figures below are supply currents from each
-block's own bench at tt (`signoff sim signoff/rx.toml BENCH --corner tt` at commit c89bfb7), times 1.8 V. Since
-then only the error slicer's clock inverter changed, which the `pi` bench loads with 8 fF there and 14 fF now; the
-`pi` figures were not run again.
+The lane and its clock path draw 15.6 mW at tt (`lane`). The block figures below are supply currents from each
+block's own bench at tt, times 1.8 V. The `pi` and `des` figures come from the CI run above (`des` runs at −40 and
+85 °C only), the others from `signoff sim signoff/rx.toml BENCH --corner tt` at commit c89bfb7, whose sources for
+those blocks have not changed since.
 
 | block | current | power | bench, netlist |
 |---|---|---|---|
 | TIA | 0.37 mA | 0.67 mW | `tia`, extracted |
 | S2D, three LA stages, DCOC | 2.55 mA | 4.58 mW | `post`, schematic |
 | three slicers | 0.61 mA | 1.09 mW | `slicertime` (one data, one error slicer), schematic |
-| clock buffer | 1.16 mA | 2.09 mW | `pi`, schematic |
-| PI | 1.84 mA | 3.31 mW | `pi`, schematic |
-| two C2C | 0.99 mA | 1.78 mW | `pi`, schematic |
-| DIV4 | 0.14 mA | 0.25 mW | `des`, schematic |
-| three DES4 | 0.21 mA | 0.37 mW | `des`, schematic |
+| clock buffer | 1.35 mA | 2.42 mW | `pi`, schematic |
+| PI | 1.83 mA | 3.30 mW | `pi`, schematic |
+| two C2C | 1.04 mA | 1.88 mW | `pi`, schematic |
+| DIV4 | 0.14 mA | 0.25 to 0.26 mW | `des` at −40 and 85 °C, schematic |
+| three DES4 | 0.20 to 0.21 mA | 0.37 to 0.39 mW | `des` at −40 and 85 °C, schematic |
 
 The logic (`rx_core`, laid out by the OpenROAD flow, `doc/flow.md`) draws 26.3 mW at 250 MHz by OpenSTA at the
-typical library with its default switching activity (`flow`, the routed netlist). That
+typical library with its default switching activity (`flow` in the CI run above, the routed netlist). That
 activity is not the lane's, so the figure is an estimate, and it is reported beside the lane's energy per bit,
 not in it.
 
@@ -116,7 +119,7 @@ not in it.
 |---|---|---|
 | TIA | 1317 µm² | drawn layout (`signoff run signoff/tia.toml`) |
 | rest of the lane and clock path | about 46 000 µm² | estimate |
-| logic | 38 334 µm² of cells in a 255.8 × 253.0 µm core | routed layout (`flow`) |
+| logic | 38 334 µm² of cells in a 255.8 × 253.0 µm core | routed layout (`flow` in the CI run above) |
 
 The estimate sums each device's footprint from its schematic size (gate and contacted diffusion for a transistor,
 body and heads for a resistor, plate and border for a MIM capacitor) and scales it by 2.0, the ratio of the drawn
