@@ -42,10 +42,12 @@ First review
        with the level seeded from a register.
      - ``model``: ``rx_core`` in cocotb against each corner's model from eight start phases (0, 8 … 56 codes),
        the worst lock time being the ``lock_time`` row. Every start locks at its first attempt with no checker
-       error, in at most 4.41 µs at tt, 3.84 µs at slow and 4.68 µs at fast. The plan's "within ±2 codes of the
-       eye centre" is met at tt (0.01 UI) and missed at slow (0.14 UI early) and fast (0.10 UI late), open as
-       ``cdr_lock_point``. The fault ``old_order`` (the sequencer acquiring before the level search) fails the
-       ``logic`` bench: ``lock_from_reset`` and ``level_ramping_swing`` fail with it.
+       error, in at most 3.82 µs at tt, 4.10 µs at slow and 4.44 µs at fast (CI at 8526c89). The plan's "within
+       ±2 codes of the eye centre" is met at tt (0.005 UI) and missed at slow (0.11 UI early) and fast (0.15 UI
+       late), open as ``cdr_lock_point``. The fault ``old_order`` (the sequencer acquiring before the level
+       search) failed ``lock_from_reset`` and ``level_ramping_swing`` in CI at c89bfb7. Since ``lock_from_reset``
+       fails without it (the dither budget), its row can't catch it, and the fault is listed in
+       ``signoff/pending``.
    * - DR-3
      - A hard-limited post-amplifier leaves the d = 1 samples on the rail over about 0.3 UI, so the MM detector
        is blind there and the loop parks at a wall.

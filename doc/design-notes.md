@@ -310,6 +310,11 @@ so a one-code bang-bang step wanders there. Shorter dead zones made it wider, an
 integral path did not bring it to 2 codes at every corner (`doc/attempts/cdr_dither.md`). The test stays in and
 is listed.
 
+**Two logic faults could no longer be caught.** `mm_sign` and `old_order` are aimed at the `logic` bench's
+`logic_failures` row, and with `lock_from_reset` failing on its own that row fails with or without them, so
+signoff refused to count them as caught. They are listed in `signoff/pending` until the test passes again; no
+fault was moved to another row.
+
 **The PI polarity fault crashed the model bench instead of failing its row.** With the Q side inverted, two start
 phases still reached `locked` with the code wandering over most of the 64 codes, and their histogram, passed
 inline to the model's report, was longer than a file name may be. The report took it for a path and stopped on the
