@@ -42,9 +42,9 @@ First review
        with the level seeded from a register.
      - ``model``: ``rx_core`` in cocotb against each corner's model from eight start phases (0, 8 … 56 codes),
        the worst lock time being the ``lock_time`` row. Every start locks at its first attempt with no checker
-       error, in at most 3.82 µs at tt, 4.10 µs at slow and 4.44 µs at fast (CI at 8526c89). The plan's "within
-       ±2 codes of the eye centre" is met at tt (0.005 UI) and missed at slow (0.11 UI early) and fast (0.15 UI
-       late), open as ``cdr_lock_point``. The fault ``old_order`` (the sequencer acquiring before the level
+       error, in at most 3.81 µs at tt, 3.81 µs at slow and 4.34 µs at fast (CI at 1e9a39f). The plan's "within
+       ±2 codes of the eye centre" is met at tt (0.008 UI early) and missed at slow (0.11 UI early) and fast
+       (0.14 UI late), open as ``cdr_lock_point``. The fault ``old_order`` (the sequencer acquiring before the level
        search) failed ``lock_from_reset`` and ``level_ramping_swing`` in CI at c89bfb7. Since ``lock_from_reset``
        fails without it (the dither budget), its row can't catch it, and the fault is listed in
        ``signoff/pending``.
@@ -143,8 +143,8 @@ Second review
      - Discard the votes of the L beats after each move, then sum a few fresh beats.
      - cocotb ``loop_latency`` measures L = 5 on the RTL. ``lock_from_reset`` checks the 2-code budget over the
        1000 cycles after lock and fails on the typical case made on the TIA's extraction (3 codes from start
-       phase 24, listed in ``signoff/pending``). ``model``: the locked code spans up to 4 / 4 / 5 codes at tt /
-       slow / fast over 2048 beats (worst of eight starts), against 2 (``cdr_dither``). The stale votes are gone;
+       phase 24, listed in ``signoff/pending``). ``model``: the locked code spans up to 3 / 3 / 6 codes at tt /
+       slow / fast over 2048 beats (worst of eight starts, CI at 1e9a39f), against 2 (``cdr_dither``). The stale votes are gone;
        what is left is the S-curve's width with noise, and three attempts on the loop filter
        (``doc/attempts/cdr_dither.md``) kept none.
    * - DR-14

@@ -1,7 +1,8 @@
 # CDR dither in lock
 
 The plan budgets the locked code's spread at 2 codes peak to peak. The `model` bench reads up to 4 / 4 / 5 codes
-at tt / slow / fast (the worst of eight start phases over the 2048 beats after lock), and the `lock_from_reset`
+at tt / slow / fast (the worst of eight start phases over the 2048 beats after lock; 3 / 3 / 6 in CI at 1e9a39f,
+after the clock buffer's tails were raised), and the `lock_from_reset`
 cocotb test, which checks the same budget over 1000 beats from three start phases on the typical case, reads 3
 codes (7 to 10) from start phase 24 on the case made on the TIA's extraction. The budget has no row of its own, but
 the test counts in `logic_failures`.
