@@ -87,3 +87,19 @@ error DAC ±320 mV. None of them is a limit of the specification at its locked c
 
 Not run at the crossings: `slicer` (offset after trim, a mismatch row at tt), `pi2` and `pistep` (the `pi` bench
 stands for the clock path), `tianoise` (`noise` covers the front end) and the whole lane.
+
+## Since then
+
+Two blocks changed after the runs above, and each was run again at the crossings that matter to it.
+
+- **DES4** (DR-18). `des` is now a row at every locked corner at −40 and 85 °C, so ss cold is one of its runs. In
+  the CI run at 1e9a39f, at slow and −40 °C the load strobe has 210 ps of setup and the worst boundary flop 152 ps,
+  with no bit in error.
+- **`rx_edly`** (the 1.5/12 um error-clock inverter). We ran `signoff sim signoff/rx.toml modelparams` at the two
+  transistor crossings, whose PI decks carry the lane's clock path and loads. At ff hot
+  (`--corner fast --at temp=85 --at vdd=1.71`) clk_e comes 31.8 to 35.2 ps after clk_i, inside the 25 to 50 ps
+  that the locked corners span. At ss cold (`--corner slow --at temp=-40`) the bench stopped: the model's check
+  found the 64 PI steps adding up to 5.88 ps off a whole turn, against the 3 ps it allows, so no model was built
+  there. Read from the same decks, clk_e comes 41.3 to 48.4 ps after clk_i and clk_ib 492 to 516 ps. The PI at
+  ss cold was already the weakest crossing (INL 6.83°, clk_i duty 48.84 %), and the model's walk closure there is
+  listed in `signoff/pending`.
