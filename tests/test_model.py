@@ -506,3 +506,20 @@ def test_sinusoidal_jitter_moves_the_data(params):
     t = np.array([250e-9])
     assert lane._jitter(t[0]) == pytest.approx(0.15 * UI * np.sin(2 * np.pi * 1e6 * 250e-9))
     assert lane._sample(t)[0] == pytest.approx(still.signal(t - lane._jitter(t[0]))[0])
+
+
+# sensitivity sweep
+
+def test_ber_falls_as_the_swing_grows(params):
+    from model.sweep import ber_against_swing
+    rows = ber_against_swing(params, scales=(0.02, 0.1, 0.3), noise_v=2e-3)
+    bers = [ber for _, ber, _ in rows]
+    assert [round(swing * 1e6, 3) for swing, _, _ in rows] == [2.0, 10.0, 30.0]
+    assert bers[0] > bers[1] > bers[2]
+    assert bers[0] > 1e-2 and bers[2] < 1e-20
+
+
+def test_sweep_refuses_a_swing_beyond_full_scale(params):
+    from model.sweep import ber_against_swing
+    with pytest.raises(ValueError):
+        ber_against_swing(params, scales=(0.5, 1.5))

@@ -87,6 +87,7 @@ Block benches run one at a time with `signoff sim signoff/rx.toml BENCH --corner
 listed in `signoff/rx.toml`. `make logic` runs the cocotb tests, `make rtl-check` synthesises `rx_core` in Yosys,
 `make case` remakes the typical model case, `make layout` draws the TIA into `build/layout/rx_tia.gds` (`doc/layout.md`),
 `make flow` lays out `rx_core` through the stock OpenROAD flow and times, checks and compares it (`doc/flow.md`),
+`make sensitivity-sweep CORNER=C` prints the model's estimated BER against input swing (`doc/sweeps.md`),
 and `make bathtub`, `make training-trace`, `make layout-plot` and `make flow-plot` draw the plots.
 
 ## Tools
