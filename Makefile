@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 LANE_RUN = build/signoff/rx.sim.lane/spec/lane/$(CORNER)
 
-.PHONY: lane test unit signoff pending pd clean case bathtub model-report rtl-check logic training-trace layout layout-plot flow flow-plot sensitivity-sweep
+.PHONY: lane test unit signoff pending pd clean case bathtub model-report rtl-check logic training-trace layout layout-plot flow flow-plot sensitivity-sweep jtol
 
 # The lane at one corner (tt unless CORNER is given), its figures and its eye
 lane:
@@ -48,6 +48,11 @@ sensitivity-sweep:
 	$(SIGNOFF) sim signoff/rx.toml modelparams --corner $(CORNER)
 	$(PYTHON) -m model.sweep build/signoff/rx.sim.modelparams/spec/modelparams/$(CORNER)/params.json \
 	  --source "modelparams, $(CORNER)"
+
+# Jitter tolerance of the logic on the model of one corner (CORNER), from a fresh modelparams run
+jtol:
+	$(SIGNOFF) sim signoff/rx.toml modelparams --corner $(CORNER)
+	$(PYTHON) benches/jtol.py --params build/signoff/rx.sim.modelparams/spec/modelparams/$(CORNER)/params.json
 
 # CODE and HISTOGRAM are the locked code and its histogram from a training run (default: the S-curve zero)
 bathtub:

@@ -36,7 +36,9 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--params", required=True, help="the corner's model parameters (JSON)")
     parser.add_argument("--start", type=int, required=True, help="start phase: data delay in PI codes")
-    parser.add_argument("--sj", action="store_true", help="then track 0.3 UIpp of 1 MHz sinusoidal jitter")
+    parser.add_argument("--sj", action="store_true", help="then track sinusoidal jitter for three periods")
+    parser.add_argument("--sj-uipp", type=float, default=0.3, help="its amplitude, UI peak to peak")
+    parser.add_argument("--sj-hz", type=float, default=1e6, help="its frequency")
     parser.add_argument("--trace", help="CSV of state and codes against time")
     parser.add_argument("--work", help="build and run folder (default: one of its own under build/logic)")
     options = parser.parse_args()
@@ -47,7 +49,8 @@ def main():
     result_file = work / "train.json"
     result_file.unlink(missing_ok=True)
     environment = {"RX_PARAMS": str(Path(options.params).resolve()), "RX_START": str(options.start),
-                   "RX_SJ": "1" if options.sj else "0", "RX_RESULT": str(result_file)}
+                   "RX_SJ": "1" if options.sj else "0", "RX_SJ_UIPP": repr(options.sj_uipp),
+                   "RX_SJ_HZ": repr(options.sj_hz), "RX_RESULT": str(result_file)}
     if options.trace:
         environment["RX_TRACE"] = str(Path(options.trace).resolve())
 

@@ -70,10 +70,13 @@ async def train(dut):
 
     # sinusoidal jitter
     if os.environ.get("RX_SJ") == "1":
-        lane.sj = SJ
+        amplitude = float(os.environ.get("RX_SJ_UIPP", SJ[0]))
+        frequency = float(os.environ.get("RX_SJ_HZ", SJ[1]))
+        beats = max(SJ_BEATS, round(3 / frequency / (CYCLE_NS * 1e-9)))
+        lane.sj = (amplitude, frequency)
         errors_before = loop.records[-1].err_count
-        await loop.run(SJ_BEATS)
-        jittered = loop.records[-SJ_BEATS:]
+        await loop.run(beats)
+        jittered = loop.records[-beats:]
         result.update(sj_errors=jittered[-1].err_count - errors_before,
                       sj_bits=8 * sum(r.sync for r in jittered),
                       sj_code_pp=code_spread([r.code for r in jittered])[2])

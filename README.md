@@ -88,6 +88,7 @@ listed in `signoff/rx.toml`. `make logic` runs the cocotb tests, `make rtl-check
 `make case` remakes the typical model case, `make layout` draws the TIA into `build/layout/rx_tia.gds` (`doc/layout.md`),
 `make flow` lays out `rx_core` through the stock OpenROAD flow and times, checks and compares it (`doc/flow.md`),
 `make sensitivity-sweep CORNER=C` prints the model's estimated BER against input swing (`doc/sweeps.md`),
+`make jtol CORNER=C` prints the logic's jitter tolerance on the model (`doc/sweeps.md`),
 and `make bathtub`, `make training-trace`, `make layout-plot` and `make flow-plot` draw the plots.
 
 ## Tools

@@ -69,7 +69,53 @@ Estimated BER against input swing, fast (model bench in the CI run at 1e9a39f); 
 | 50.0 | 2.06e-122 | 292 |
 | 100.0 | below 1e-300 | 266 |
 
+## Jitter tolerance
+
+`rx_core` in Icarus trains on the model of a corner from start phase 0, tracks for 2048 beats, and then sees
+sinusoidal jitter on the data for three periods of its frequency (at least 800 beats), with the model's noise
+and 6 ps rms of random jitter (`benches/jtol.py`, one `tests/logic/train.py --sj` run a point). A run passes with
+no PRBS7 checker error and every bit compared. The checker's count restarts when it falls out of sync, so a run
+that lost beats fails even when it shows no error. The tolerance is the largest amplitude below the first run
+that fails. `make jtol CORNER=C` measures the blocks and prints the table. The tables below were made by
+`benches/jtol.py` on the parameters that the `model` bench measured in the CI run at 1e9a39f, and are pasted as it
+printed them.
+
+### tt
+
+| frequency | errors / bits at 0.3 | 0.5 | 1 | 2 | 4 | 8 UIpp | tolerance (UIpp) |
+|---|---|---|---|---|---|---|---|
+| 0.1 MHz | 0 / 60000 | 0 / 60000 | 0 / 60000 | 0 / 57816 | 0 / 55424 | 6 / 52832 | 1 |
+| 0.3 MHz | 0 / 20000 | 0 / 20000 | 0 / 19376 | 0 / 17880 | 0 / 16232 | 18 / 13856 | 0.5 |
+| 1 MHz | 0 / 6400 | 0 / 6400 | 0 / 5160 | 0 / 4736 | 0 / 3192 | 12 / 1504 | 0.5 |
+| 3 MHz | 0 / 6400 | 0 / 6400 | 21 / 4120 | 12 / 2208 | 17 / 912 | 24 / 96 | 0.5 |
+| 10 MHz | 0 / 6400 | 0 / 6400 | 19 / 1400 | 14 / 88 | 13 / 72 | 13 / 64 | 0.5 |
+
+### slow
+
+| frequency | errors / bits at 0.3 | 0.5 | 1 | 2 | 4 | 8 UIpp | tolerance (UIpp) |
+|---|---|---|---|---|---|---|---|
+| 0.1 MHz | 0 / 60000 | 0 / 60000 | 0 / 59872 | 6 / 57360 | 8 / 55240 | 0 / 52088 | 0.5 |
+| 0.3 MHz | 0 / 20000 | 0 / 20000 | 0 / 19296 | 0 / 17744 | 0 / 16192 | 17 / 13160 | 0.5 |
+| 1 MHz | 0 / 6400 | 0 / 6400 | 8 / 5392 | 0 / 4592 | 0 / 3160 | 14 / 1528 | 0.5 |
+| 3 MHz | 0 / 6400 | 1 / 6168 | 17 / 4080 | 18 / 1864 | 17 / 664 | 17 / 56 | 0.3 |
+| 10 MHz | 0 / 6400 | 2 / 6400 | 9 / 696 | 15 / 72 | 14 / 64 | 13 / 56 | 0.3 |
+
+### fast
+
+| frequency | errors / bits at 0.3 | 0.5 | 1 | 2 | 4 | 8 UIpp | tolerance (UIpp) |
+|---|---|---|---|---|---|---|---|
+| 0.1 MHz | 0 / 60000 | 0 / 60000 | 0 / 60000 | 0 / 57456 | 0 / 56016 | 0 / 52232 | 1 |
+| 0.3 MHz | 0 / 20000 | 0 / 20000 | 0 / 19440 | 0 / 18616 | 0 / 16880 | 0 / 13800 | 0.5 |
+| 1 MHz | 0 / 6400 | 0 / 6400 | 0 / 5440 | 0 / 4736 | 0 / 3192 | 14 / 1504 | 0.5 |
+| 3 MHz | 0 / 6400 | 0 / 6400 | 12 / 3968 | 17 / 2048 | 16 / 672 | 18 / 56 | 0.5 |
+| 10 MHz | 0 / 6400 | 0 / 6400 | 9 / 888 | 12 / 64 | 14 / 56 | 17 / 56 | 0.5 |
+
+The loop holds 0.5 UIpp from 0.3 to 10 MHz at tt and fast, and 0.3 UIpp at 3 and 10 MHz at slow, where
+0.5 UIpp gave one and two errors. Above 1 UIpp the checker falls out of sync even where no error is counted: a
+phase that wanders over more than a UI moves the sampled bits by whole bits, which the PRBS7 checker takes as a
+loss of sync and relocks. At 10 MHz and above 0.5 UIpp the jitter moves faster than one code a window can follow.
+The specification's stretch rows ask for 0.3 UIpp at 1 MHz, which passes at every corner.
+
 ## Not built yet
 
-Jitter tolerance (sinusoidal jitter amplitude against frequency, on the model with the RTL) and the crossed corners
-as a make target are not built yet; the crossed corners were run by hand (`doc/corners.md`).
+The crossed corners as a make target is not built yet; the crossings were run by hand (`doc/corners.md`).
