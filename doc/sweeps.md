@@ -111,9 +111,10 @@ printed them.
 | 10 MHz | 0 / 6400 | 0 / 6400 | 9 / 888 | 12 / 64 | 14 / 56 | 17 / 56 | 0.5 |
 
 The loop holds 0.5 UIpp from 0.3 to 10 MHz at tt and fast, and 0.3 UIpp at 3 and 10 MHz at slow, where
-0.5 UIpp gave one and two errors. Above 1 UIpp the checker falls out of sync even where no error is counted: a
-phase that wanders over more than a UI moves the sampled bits by whole bits, which the PRBS7 checker takes as a
-loss of sync and relocks. At 10 MHz and above 0.5 UIpp the jitter moves faster than one code a window can follow.
+0.5 UIpp gave one and two errors. From 1 UIpp up the checker falls out of sync in most runs even where no error
+is counted. We read this as the tracking lag letting the sampling instant slip across a bit boundary, which the
+half-rate lane and the PRBS7 checker see as a lost bit; it has not been checked further. At 10 MHz, 1 UIpp moves
+the phase up to 16 ps a nanosecond, while the loop moves one code (15.6 ps) every five or six beats of 4 ns.
 The specification's stretch rows ask for 0.3 UIpp at 1 MHz, which passes at every corner.
 
 ## Not built yet
