@@ -118,4 +118,4 @@ and `make bathtub`, `make training-trace`, `make layout-plot` and `make flow-plo
 | `layout/` | the TIA's Magic script and its plot |
 | `flow/` | the OpenROAD flow's configuration and constraints for `rx_core`, its run script, DRC and LVS scripts |
 | `signoff/` | configurations (`rx.toml` for the slice, `tia.toml` for the drawn TIA), locked limits, open items |
-| `doc/` | datasheet, interfaces, model, logic layout, design notes, review table, crossed corners, attempts, plots |
+| `doc/` | datasheet, interfaces, model, logic layout, design notes, review table, crossed corners, sweeps, attempts, plots |
