@@ -71,7 +71,7 @@ as `rx_lane` and `rx_top` do. Three run at once, one thread each.
 | `chain_tran` | photodiode network, bias, TIA, S2D, three LA stages, DCOC, 20 fF wires and the three slicers (clock low), 100 PRBS7 bits | pulse response, delay, the chain's eye and swing for the check |
 | `chain_ac` | the same chain at the 60.39 µA operating point, `.ac` and two `.noise` runs (default solver) | stage gains and poles, noise |
 | `la` | one LA stage into another, driven about its own common mode | limit |
-| `pi0` to `pi3` | `rx_clkbuf` with rx_top's 40 fF wires, `rx_pi`, two `rx_c2c`, `rx_edly`, the three slicers, DIV4 and the three DES4 as clock loads; 16 codes each at 2 ns a code after a lead-in at the code before, so every step of the walk, 63 to 0 included, is taken within one deck | clk_i, clk_ib and clk_e after ck0 per code |
+| `pi0` to `pi3` | `rx_clkbuf` with rx_top's 40 fF wires, `rx_pi`, two `rx_c2c`, `rx_edly` and the three slicers, with DIV4 and the three DES4 as their measured clock-input charge (the `clockloads` bench, 3.2 and 6.6 fF, as in the `pi` bench); 16 codes each at 2 ns a code after a lead-in at the code before, so every step of the walk, 63 to 0 included, is taken within one deck | clk_i, clk_ib and clk_e after ck0 per code |
 
 A run that fails, a measure that is missing or a walk of 64 codes that does not come back to its start (within
 3 ps) stops the command with a non-zero exit.
