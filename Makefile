@@ -1,25 +1,45 @@
 # schedsampler-rx: the receive slice
-PYTHON ?= python3
 SIGNOFF ?= signoff
 CORNER ?= tt
 LANE_RUN = build/signoff/rx.sim.lane/spec/lane/$(CORNER)
 
+# Python environment in build/venv. Its bin goes first on PATH because signoff's bench commands call python3.
+VENV = $(CURDIR)/build/venv
+PACKAGES = numpy==2.5.5 pytest==9.2.0 cocotb==2.1.0 matplotlib==3.11.2
+PYTHON = python3
+export PATH := $(VENV)/bin:$(PATH)
+
 .PHONY: lane test unit signoff pending pd clean case bathtub model-report rtl-check logic training-trace layout layout-plot flow flow-plot sensitivity-sweep jtol
 
-# The lane at one corner (tt unless CORNER is given), its figures and its eye
-lane:
+# Set-up: the environment is remade only when the machine's Python or the package list has changed
+VENV_STAMP = $(VENV)/packages.txt
+VENV_WANTED := $(shell /usr/bin/python3 -V 2>&1) $(PACKAGES)
+ifneq ($(VENV_WANTED),$(shell cat $(VENV_STAMP) 2>/dev/null))
+.PHONY: $(VENV_STAMP)
+endif
+
+.PHONY: setup
+setup: $(VENV_STAMP)
+
+$(VENV_STAMP):
+	/usr/bin/python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check $(PACKAGES)
+	echo '$(VENV_WANTED)' >$@
+
+# The lane at one corner (tt unless CORNER is given), its figures and its eye. The lane simulates the drawn TIA.
+lane: setup layout
 	$(SIGNOFF) sim signoff/rx.toml lane --corner $(CORNER)
 	$(PYTHON) benches/lane.py --plot-eye $(LANE_RUN)/lane.dat doc/plots/eye_$(CORNER).png \
-	  "Slicer input, lane bench, $(CORNER), schematic"
+	  "Slicer input, lane bench, $(CORNER), TIA extracted"
 
 # What CI runs: unit tests of the project's own measurements, the logic's synthesis, then the whole sign-off and
 # the open list
-test: unit rtl-check layout signoff pending
+test: setup unit rtl-check layout signoff pending
 
-unit:
+unit: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: setup layout
 	$(SIGNOFF) run signoff/rx.toml
 	$(SIGNOFF) run signoff/tia.toml
 
@@ -28,7 +48,7 @@ pending:
 	@cat signoff/pending
 
 # Photodiode fixture: channel-loss plot
-pd:
+pd: setup
 	$(PYTHON) benches/pd_check.py --plot doc/plots/channel_loss.png
 
 # Model: the tt case file from the block runs under signoff, its figures, and its bathtub
@@ -36,26 +56,32 @@ MODEL_BENCH ?= modelparams
 MODEL_RUN = build/signoff/rx.sim.$(MODEL_BENCH)/spec/$(MODEL_BENCH)/tt
 MODEL_CASE = tests/cases/model_tt.json
 
-case:
+case: setup layout
 	$(SIGNOFF) sim signoff/rx.toml $(MODEL_BENCH) --corner tt
 	$(PYTHON) -m model.case $(MODEL_RUN)/params.json $(MODEL_CASE) $(MODEL_BENCH)
 
-model-report:
+model-report: setup
 	$(PYTHON) -m model.report $(MODEL_CASE)
 
 # Estimated BER against input swing on the model of one corner (CORNER), from a fresh modelparams run
-sensitivity-sweep:
+sensitivity-sweep: setup layout
 	$(SIGNOFF) sim signoff/rx.toml modelparams --corner $(CORNER)
 	$(PYTHON) -m model.sweep build/signoff/rx.sim.modelparams/spec/modelparams/$(CORNER)/params.json \
 	  --source "modelparams, $(CORNER)"
 
 # Jitter tolerance of the logic on the model of one corner (CORNER), from a fresh modelparams run
-jtol:
+jtol: setup layout
 	$(SIGNOFF) sim signoff/rx.toml modelparams --corner $(CORNER)
 	$(PYTHON) benches/jtol.py --params build/signoff/rx.sim.modelparams/spec/modelparams/$(CORNER)/params.json
 
+# Each block's shortest bench at four crossings of the locked corners, against its budgets (doc/corners.md).
+# Outside CI: about 25 minutes on two cores.
+.PHONY: crossed-corners
+crossed-corners: setup layout
+	$(PYTHON) benches/crossed_corners.py --jobs 2 --signoff $(SIGNOFF)
+
 # CODE and HISTOGRAM are the locked code and its histogram from a training run (default: the S-curve zero)
-bathtub:
+bathtub: setup
 	$(PYTHON) -m model.plot $(MODEL_CASE) doc/plots/bathtub_tt.png \
 	  --code $${CODE:-$$($(PYTHON) -m model.report $(MODEL_CASE) --no-sensitivity | sed -n 's/^code = //p')} \
 	  $${HISTOGRAM:+--histogram $$HISTOGRAM} --title "Bathtub, model from the tt block runs, TIA extracted"
@@ -72,7 +98,7 @@ rtl-check:
 	@echo "rtl-check: rx_core synthesises with no latch"
 
 # The logic laid out by the stock OpenROAD flow, timed at the library's slow and fast corners, with DRC and LVS
-flow:
+flow: setup
 	$(PYTHON) flow/run.py
 
 # The routed logic from the last flow run
@@ -81,11 +107,11 @@ flow-plot:
 	  -rd lyp=$(FLOW_HOME)/platforms/sky130hd/sky130hd.lyp -rd png=doc/plots/layout_logic.png
 
 # The logic's cocotb tests against the typical model case
-logic:
+logic: setup
 	$(PYTHON) tests/logic/run.py
 
 # One training run from start phase 24 on the typical model case, and its plot
-training-trace:
+training-trace: setup
 	mkdir -p build/logic
 	$(PYTHON) tests/logic/train.py --params $(MODEL_CASE) --start 24 --trace build/logic/trace_tt.csv
 	$(PYTHON) tests/logic/plot_trace.py build/logic/trace_tt.csv doc/plots/training_tt.png \

@@ -52,9 +52,9 @@ ss/1.71 V/85 °C with R and C high, fast ff/1.89 V/−40 °C with R and C low.
 | midband transimpedance to the slicer input (100 MHz) | 3.57 kΩ | 3.90 kΩ | 4.90 kΩ | | TIA extracted, `noise` |
 | TIA bandwidth into the S2D, transit pole out | 2.08 GHz | 1.61 GHz | 2.74 GHz | ≥ 1.5 GHz | TIA extracted, `tia` |
 | data slicer offset after trim, worst of 30 mismatch samples | 1.73 mV | | | ≤ 12 mV | schematic, `slicer` |
-| interpolator INL / DNL over 64 codes | 2.43° / 0.27 | 4.16° / 0.33 | 3.43° / 0.26 |
+| interpolator INL / DNL over 64 codes | 2.43° / 0.27 | 4.16° / 0.33 | 3.43° / 0.26 | INL ≤ 15° at slow | schematic, `pi` |
 | clock buffer swing with two interpolators and two lanes' loads | 364 mVppd | 327 mVppd | 390 mVppd | plan ≥ 300 | schematic, `pi2` |
-| DES4: load strobe setup / errors, worse of −40 and 85 °C | 290 ps / 0 | 210 ps / 0 | 340 ps / 0 | ≥ 130 ps / 0 | schematic, `des` | INL ≤ 15° at slow | schematic, `pi` |
+| DES4: load strobe setup / errors, worse of −40 and 85 °C | 290 ps / 0 | 210 ps / 0 | 340 ps / 0 | ≥ 130 ps / 0 | schematic, `des` |
 | logic tests against the typical model case | **13 of 14 pass** | | | 0 failures, ≥ 6 tests | RTL in Icarus, `logic` |
 | TIA layout: DRC, LVS, area | clean, match, 1317 µm² | | | | `signoff run signoff/tia.toml` |
 | logic layout: setup / hold slack (worse of slow and fast libraries), DRC, LVS | **−14.57 ns** / +0.093 ns, clean, match | | | ≥ 0 ns, 0, 0 | routed `rx_core`, `flow` |
@@ -83,8 +83,16 @@ and every part not built yet stands in `signoff/pending`, which CI prints. The f
 | `make lane` | the lane at tt: the blocks measured, the logic trained on their model, then PRBS7 through the photodiode network and every transistor block at the codes found; figures on stdout, the eye at the slicer input in `doc/plots/eye_tt.png` (`make lane CORNER=slow` for another corner; about 25 minutes on one corner) |
 | `make test` | what CI runs: the unit tests of the project's own measurements, the logic's synthesis check, the TIA's layout (`make layout`), `signoff run signoff/rx.toml` at every corner (the logic's flow included) and `signoff run signoff/tia.toml`, then the open list |
 
-Block benches run one at a time with `signoff sim signoff/rx.toml BENCH --corner tt|slow|fast`; the benches are
-listed in `signoff/rx.toml`. `make logic` runs the cocotb tests, `make rtl-check` synthesises `rx_core` in Yosys,
+Both commands set up their own Python first (`make setup`). It makes a virtual environment of the machine's
+`/usr/bin/python3` in `build/venv` and installs numpy, pytest, cocotb and matplotlib from PyPI at the versions
+pinned in the `Makefile`. It does so on the first run, and again only when that list or the machine's Python has
+changed. Every step of the `Makefile` runs with `build/venv/bin` first on `PATH`, because signoff's bench commands
+call `python3` and need cocotb and numpy from there. `make lane` draws the TIA's layout first as well, since the
+lane simulates its extraction.
+
+Block benches run one at a time with `signoff sim signoff/rx.toml BENCH --corner tt|slow|fast`, after `make setup`
+and `make layout` and with `build/venv/bin` first on `PATH` (`export PATH=$PWD/build/venv/bin:$PATH`); the benches
+are listed in `signoff/rx.toml`. `make logic` runs the cocotb tests, `make rtl-check` synthesises `rx_core` in Yosys,
 `make case` remakes the typical model case, `make layout` draws the TIA into `build/layout/rx_tia.gds` (`doc/layout.md`),
 `make flow` lays out `rx_core` through the stock OpenROAD flow and times, checks and compares it (`doc/flow.md`),
 `make sensitivity-sweep CORNER=C` prints the model's estimated BER against input swing (`doc/sweeps.md`),
@@ -102,8 +110,9 @@ and `make bathtub`, `make training-trace`, `make layout-plot` and `make flow-plo
   extraction.
 - The stock OpenROAD flow under `$FLOW_HOME` (sky130hd) lays out the logic; Magic extracts it and Netgen compares
   it, since the flow's own `make lvs` fails as installed.
-- Python 3 with numpy, pytest and cocotb; matplotlib only for the plots. `.ci/run` installs them in a virtual
-  environment.
+- The machine's Python 3 with its `venv` module (Debian's `python3-venv`), and numpy, pytest, cocotb and
+  matplotlib from PyPI in `build/venv` (`make setup`). `.ci/run` installs the Debian packages, then runs
+  `make setup` and `make test`.
 
 ## Tree
 
