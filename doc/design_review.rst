@@ -174,8 +174,9 @@ Second review
      - high
      - The switch leaves the signal path: ``cal`` steers the input pair's tail between the signal device and a
        copy device.
-     - ``frontend`` rows at every corner with ``at = {temp = [-40, 85]}``, driven by the real TIA: eye width
-       0.97 to 0.98 UI and opening 119 mV or more at every corner and crossing in ``doc/corners.md``. The old S2D
+     - ``frontend`` rows at every corner with ``at = {temp = [-40, 85]}``, driven by the real TIA, met in CI (eye
+       width at least 0.75 UI, opening at least 45 mV). ``make crossed-corners`` (TIA
+       extracted) reads 0.940 to 0.986 UI and 124.9 mV or more at the four crossings of ``doc/corners.md``. The old S2D
        at ss, −40 °C closes the eye (0.43 kΩ at 1 GHz). The swing and transimpedance rows miss the plan's budgets
        when hot, and are open.
    * - DR-17

@@ -69,8 +69,9 @@ TIA's extraction the zero at slow falls on the eye centre (`doc/attempts/timing_
 on the loop filter did not bring the spread down (`doc/attempts/cdr_dither.md`). The logic is laid out through the stock
 OpenROAD flow (`doc/flow.md`): hold, DRC and LVS are met, and setup misses by 14.6 ns at the slow library, because
 the CDR's decision and several counters take one clk250 cycle in the RTL. Everything not met
-and every part not built yet stands in `signoff/pending`, which CI prints. The front end at the crossed corners
-(ss cold, ff hot, resistors and capacitors against the transistors) is tabled in `doc/corners.md`.
+and every part not built yet stands in `signoff/pending`, which CI prints. Each block's shortest bench at the crossed
+corners (ss cold, ff hot, resistors and capacitors against the transistors) is run by `make crossed-corners`, and
+its results are in `doc/corners.md`.
 
 ![Slicer input at tt](doc/plots/eye_tt.png)
 ![Training from reset at tt](doc/plots/training_tt.png)
@@ -96,7 +97,8 @@ are listed in `signoff/rx.toml`. `make logic` runs the cocotb tests, `make rtl-c
 `make case` remakes the typical model case, `make layout` draws the TIA into `build/layout/rx_tia.gds` (`doc/layout.md`),
 `make flow` lays out `rx_core` through the stock OpenROAD flow and times, checks and compares it (`doc/flow.md`),
 `make sensitivity-sweep CORNER=C` prints the model's estimated BER against input swing (`doc/sweeps.md`),
-`make jtol CORNER=C` prints the logic's jitter tolerance on the model (`doc/sweeps.md`),
+`make jtol CORNER=C` prints the logic's jitter tolerance on the model (`doc/sweeps.md`), `make crossed-corners`
+runs each block's shortest bench at four crossed corners (`doc/corners.md`, about 25 minutes on two cores),
 and `make bathtub`, `make training-trace`, `make layout-plot` and `make flow-plot` draw the plots.
 
 ## Tools

@@ -166,6 +166,10 @@ hold delays of the same-edge paths went from L = 0.25 to 0.35 um. `des` is now a
 85 C: at slow and -40 C the strobe has 210 ps of setup and the worst flip-flop setup is 152 ps, with no bit in
 error.
 
+**clk_ib sits 511.6 ps after clk_i at ss, 1.71 V, −40 °C.** `make crossed-corners` found it at the cold slow
+crossing, against 500 ± 10 ps, beside the clk_i duty of 48.78 %. Neither has been mended yet, and both are listed
+together as `c2c_duty_cold`.
+
 ## Lane bench
 
 **The first lane deck floated its ground.** The instance of `rx_top` was written from its port list, so its `vss`
@@ -207,6 +211,15 @@ the transistors did, which was an artefact. Every figure of the model now comes 
 as clock loads make each time point about ten times dearer than the clock path alone, and their subcircuit
 expansion alone takes about 50 s. The 64 codes now run in four decks, three at a time, at 2 ns a code with a 10 ps
 step ceiling.
+
+**The model's block runs took most of CI's time.** Every `model` and `lane` run, and every run of the
+`pi_q_polarity` fault, measures the corner's blocks, and the four PI decks were 470 to 516 CPU s each at tt, nine
+times over in a CI run. Nearly all of that went into the DIV4 and the three DES4, which only load the clocks. The
+decks now carry them as their measured clock-input charge, as the `pi` bench does, and keep the slicers and
+`rx_edly` as cells. At tt a deck fell to 140 CPU s and the model bench from 18 to 5 minutes of wall time. No code's
+clk_i or clk_ib edge moved by more than 0.17 ps, nor clk_e by more than 0.54 ps, and the lock time stayed
+3.812 us. The worst start's margin read 0.327 UI against 0.310, which is the spread of the 2048-beat histograms,
+not of the clocks.
 
 **The last code of each PI deck had no clk_ib edge.** The clk_ib edge of a late code lands up to 0.5 ns after the
 slot, and the decks stopped at the slot's end. They now run 0.6 ns longer.
@@ -355,3 +368,11 @@ where the d0 = 1 samples split in two groups and the level rested in the gap ins
 delay is now computed from the case so that the error slicer's instant at code 0 is the eye centre. There the
 median moves about 11 codes a window, so the level reached the top of the DAC just as the four-window time-out
 ended; the test's time-out is now three windows, inside which every window fails its pass test.
+
+## Set-up
+
+**`make lane` failed on a fresh clone in two ways.** The machine's `python3` has numpy but neither cocotb nor
+matplotlib, and only `.ci/run` built the virtual environment. Then the lane bench stopped with "there is no file
+build/layout/rx_tia.gds", because only `make test` drew the TIA. `make setup` now builds `build/venv` (remade only
+when the machine's Python or the pinned list changes), every target that runs Python or signoff depends on it with
+the environment first on `PATH`, and `lane` and the other targets that simulate the TIA depend on `layout`.

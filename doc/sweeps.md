@@ -117,6 +117,7 @@ half-rate lane and the PRBS7 checker see as a lost bit; it has not been checked 
 the phase up to 16 ps a nanosecond, while the loop moves one code (15.6 ps) every five or six beats of 4 ns.
 The specification's stretch rows ask for 0.3 UIpp at 1 MHz, which passes at every corner.
 
-## Not built yet
+## Crossed corners
 
-The crossed corners as a make target is not built yet; the crossings were run by hand (`doc/corners.md`).
+`make crossed-corners` runs each block's shortest bench at four crossings of the locked corners and tables every
+figure against its budget. Its results, misses included, are in `doc/corners.md`.
