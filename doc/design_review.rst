@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed twice by reading and by working concrete cases through it: once before any circuit existed
-(DR-1 to DR-11), and again after the first lane carried data on transistors (DR-12 to DR-19). A separate reading
+The plan was reviewed by reading and by working concrete cases through it: before any circuit existed (DR-1 to
+DR-11), after the first lane carried data on transistors (DR-12 to DR-19), and after the lane trained itself on its
+model (DR-20 to DR-25). A separate reading
 of the plan against the specification found three more cases. Each finding was fixed in the plan, and every row
 below names the test or run that shows the fix and what it gave.
 
@@ -205,6 +206,51 @@ Second review
        15.7 at tt); pi, pi2 and pistep carry those loads and 40 fF of wire a lane. Row ``pi2_buffer_swing``
        (at least 300 mVppd, two interpolators) at every corner: 364 / 327 / 390 mVppd at tt / slow / fast
        (``pi2``, schematic, CI at 1e9a39f). The model's PI table is measured with the lane's own clock load.
+
+Third review
+------------
+
+The third round read the trained lane against its logic and model. DR-20 and DR-25 are fixed in ``rx_core``;
+DR-21 to DR-24 (the DCOC's settling during calibration, the dither term at BER 1e-12, the settled offset and the
+front end at 15 µApp) are not fixed yet and are the next work on the lane. Figures are from the ``logic`` bench
+(cocotb on Icarus against the typical model case ``tests/cases/model_tt.json``) on the pipelined RTL.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 22 39
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its result
+   * - DR-20
+     - Once trained, random traffic makes the PRBS7 checker lose sync, and the sequencer times out in sync,
+       retries three times and stops with the CDR off.
+     - high
+     - The checker's sync gates only the first ``locked`` after reset or ``restart``. In service ``locked``
+       falls, and training restarts from the level search with the PI where it is, only on a loss of signal
+       (the level window's counts of d0 = 1 and d0 = 0 samples above the level, or the level at an end) or a
+       loss of lock (``lol_windows`` windows in a row whose net move exceeds ``lol_net`` codes). Control bit 3
+       (PRBS test mode) makes the checker's loss of sync count too. Definitions and reasons in the interfaces
+       description, "Service".
+     - cocotb ``service_random_traffic``: 100 µs of fixed-seed random traffic after lock with the data phase
+       drifting 8 codes, ``locked`` held, no retry or restart, the code moved 8 → 17, 0 errors in 199 872 bits
+       of the recovered words. ``loss_of_signal``: with the swing at zero ``locked`` falls after 0.36 µs (test
+       limit 1 µs); 60 µs dark without a stop or a retry; the light's return retrains (level, acquire, track,
+       locked) in 0.84 µs and the lane stays locked. ``loss_of_lock``: with ``lol_net`` = 0 a drift trips it
+       after 1.22 µs, and the lane relocks in 2.18 µs. ``prbs_test_lock_falls_with_sync``: in PRBS test mode
+       the checker's loss of sync drops ``locked``. All pass.
+   * - DR-25
+     - A register override stops training: an overridden trim fails its calibration, and with the PI
+       overridden the window statistics add unapplied steps, so acquisition times out.
+     - medium
+     - An overridden trim passes its calibration at once (with both overridden the cal state ends at once);
+       with the PI overridden every decision counts as no step, so training goes on around the held code.
+     - cocotb ``override_trims``: with ``trim_d0`` overridden training locks after 4.17 µs; with both trims
+       overridden the cal state lasts 3 cycles and the lane locks after 1.55 µs. ``override_pi``: with the PI
+       held on an open eye training locks there, and held at the crossing it ends stopped with sync as the failed
+       state. Both pass.
 
 Cases from the reading against the specification
 ------------------------------------------------

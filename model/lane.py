@@ -5,7 +5,6 @@ import math
 import numpy as np
 
 from .params import CK0_EDGE, CODES, PERIOD, T_START, UI
-from .prbs import LENGTH, prbs7
 from .waveform import SlicerInput
 
 BEAT_EDGES = 4
@@ -17,7 +16,7 @@ class LaneModel:
     unwrapped, so a beat lasts 4 ns plus the phase moved in it."""
 
     def __init__(self, params, seed=1, data_delay_s=0.0, noise=True, rj_rms_s=6e-12,
-                 offsets_v=(0.0, 0.0, 0.0), swing_scale=1.0, sj=None):
+                 offsets_v=(0.0, 0.0, 0.0), swing_scale=1.0, sj=None, bits=None):
         self.params = params
         self.data_delay = float(data_delay_s)
         self.noise_v = params["noise.slicer_rms_v"] if noise else 0.0
@@ -28,12 +27,9 @@ class LaneModel:
         self.sj = sj
         self.rng = np.random.default_rng(seed)
 
-        if callable(swing_scale):
-            self.signal = SlicerInput(params)
-            self.scale = swing_scale
-        else:
-            self.signal = SlicerInput(params, float(swing_scale))
-            self.scale = None
+        self.swing_scale = swing_scale
+        self.scale = swing_scale if callable(swing_scale) else None
+        self.carry(bits)
 
         self.table_i = list(params["pi.clk_i_s"])
         self.table_ib = list(params["pi.clk_ib_s"])
@@ -43,6 +39,14 @@ class LaneModel:
         self.wraps = 0
         self.beat_index = 0
         self.pipeline = [([0] * 4, [0] * 4, [0] * 4) for _ in range(self.latency)]
+
+    def carry(self, bits=None):
+        """Send a repeated bit pattern from now on (None: the PRBS7), for example model.waveform.random_traffic().
+        The PI phase, the data delay and the decisions in flight are kept."""
+        if callable(self.swing_scale):
+            self.signal = SlicerInput(self.params, bits=bits)
+        else:
+            self.signal = SlicerInput(self.params, float(self.swing_scale), bits)
 
     # PI phase
 
@@ -128,13 +132,13 @@ class LaneModel:
         return self.pipeline.pop(0)
 
     def bits_sent(self, beat_index):
-        """The PRBS bits whose eye centres lie nearest the nominal d0 and d1 instants of a beat: (d0, d1)."""
+        """The pattern's bits whose eye centres lie nearest the nominal d0 and d1 instants of a beat: (d0, d1)."""
         instants_i, instants_ib = self.sample_instants(beat_index)
         delay = self.params["delay_s"] + self.data_delay
-        period_bits = prbs7(LENGTH)
+        period_bits = self.signal.bits
 
         def bits_at(instants):
             index = np.floor((instants - T_START - delay) / UI).astype(int)
-            return [int(period_bits[k % LENGTH]) for k in index]
+            return [int(period_bits[k % len(period_bits)]) for k in index]
 
         return bits_at(instants_i), bits_at(instants_ib)

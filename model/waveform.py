@@ -8,6 +8,14 @@ from .limiter import limiter
 from .params import T_START, UI
 from .prbs import LENGTH, amplitudes, prbs7
 
+LEAD_BITS = 256
+TRAFFIC_BITS = 1 << 14
+
+
+def random_traffic(count=TRAFFIC_BITS, seed=1):
+    """A fixed-seed random bit pattern, which SlicerInput repeats as it does the PRBS7 (16384 bits, 8.2 us)."""
+    return np.random.default_rng(seed).integers(0, 2, count)
+
 
 def chain(params, amplitude, count):
     """Slicer input on a grid of dt from the first bit's edge."""
@@ -19,30 +27,35 @@ def chain(params, amplitude, count):
 
 
 class SlicerInput:
-    """The PRBS7's slicer input in steady state, v(t) at absolute time t.
+    """The slicer input in steady state for a repeated bit pattern (the PRBS7 unless bits are given), v(t) at
+    absolute time t.
 
-    Bit k of the PRBS starts at T_START + k UI at the photocurrent source and repeats every 127 bits. The waveform
-    is moved so that its mean crossing lies the measured delay after the bit edges; the move is the one found at
-    full swing, so that a smaller swing keeps the chain's own change of delay."""
+    Bit k of the pattern starts at T_START + k UI at the photocurrent source and repeats with the pattern. The
+    waveform is moved so that the PRBS7's mean crossing lies the measured delay after the bit edges; the move is the
+    one found at full swing, so that a smaller swing keeps the chain's own change of delay, and another pattern
+    keeps the PRBS7's timing."""
 
-    def __init__(self, params, scale=1.0):
+    def __init__(self, params, scale=1.0, bits=None):
         self.dt = params["frontend.dt_s"]
         self.per_ui = int(round(UI / self.dt))
-        self.period = LENGTH * UI
-        self.bits = prbs7(LENGTH)
+        self.bits = prbs7(LENGTH) if bits is None else np.asarray(bits, dtype=int)
+        self.period = len(self.bits) * UI
         self.delay = params["delay_s"]
-        self.values = self._period(params, scale)
-        self.shift = params["delay_s"] - self._raw_delay(self._period(params, 1.0) if scale != 1.0 else self.values)
+        self.values = self._period(params, scale, self.bits)
+        prbs = prbs7(LENGTH)
+        reference = self.values if bits is None and scale == 1.0 else self._period(params, 1.0, prbs)
+        self.shift = params["delay_s"] - self._raw_delay(reference, prbs)
 
-    def _period(self, params, scale):
-        periods = 3
-        amplitude = amplitudes(prbs7(LENGTH * periods), scale)
-        signal = chain(params, amplitude, LENGTH * periods * self.per_ui)
-        return signal[-LENGTH * self.per_ui:]
+    def _period(self, params, scale, bits):
+        """One period, after a lead of the pattern's own tail (two PRBS7 periods) that settles the chain."""
+        lead = min(2 * len(bits), LEAD_BITS)
+        stream = np.concatenate([np.take(bits, np.arange(-lead, 0), mode="wrap"), bits])
+        signal = chain(params, amplitudes(stream, scale), len(stream) * self.per_ui)
+        return signal[-len(bits) * self.per_ui:]
 
-    def _raw_delay(self, values):
+    def _raw_delay(self, values, bits):
         time = np.arange(len(values) + 1) * self.dt
-        return crossing_delay(time, np.append(values, values[0]), self.bits, first_edge=0.0)
+        return crossing_delay(time, np.append(values, values[0]), bits, first_edge=0.0)
 
     def __call__(self, t):
         """v at absolute times t (seconds)."""

@@ -1,22 +1,22 @@
-// Baud-rate Mueller-Muller CDR. Each d0 = 1 sample votes z = (2e - 1)(d1[i] - d1[i-1]); z > 0 means we sample
-// late and the code goes down. After every PI update the votes still in the pipeline (taken at the old code) are
-// skipped, a few fresh beats are summed with a signed bias, and the sum's sign gives one proportional step of one
-// code (while tracking, only a sum beyond a small dead zone moves). The bias is in quarter votes: its fraction is
-// carried from window to window, so the mean bias can sit between whole votes. A small integral path adds an occasional
-// extra step. The PI is driven through a walker that moves one
-// code a clk250 cycle and flips a polarity only in an update of its own, at that side's zero weight.
+// Baud-rate Mueller-Muller CDR in three clk250 stages. The first registers each beat's vote, where a d0 = 1 sample
+// votes z = (2e - 1)(d1[i] - d1[i-1]) and z > 0 means we sample late. The second skips the beats still in flight
+// after a PI update, sums a few fresh ones against thresholds that already hold the bias and the earlier beats of
+// the window, and registers the decision. The third walks the PI one control wire a cycle, with an occasional
+// extra step from a small integral path, and keeps the statistics of each window of 16 decisions.
 module rx_cdr (
     input  logic        clk250,
     input  logic        rst_n,
     input  logic        run,
     input  logic        integral_en,
-    input  logic [3:0]  d0,
+    input  logic [3:0]  des_d0,
+    input  logic [3:0]  des_d1,
+    input  logic [3:0]  des_e,
     input  logic [3:0]  d1,
-    input  logic [3:0]  e,
     input  logic [7:0]  bias,
     input  logic [1:0]  fresh_beats,
     input  logic [2:0]  stale_beats,
     input  logic [1:0]  dead_zone,
+    input  logic [6:0]  lol_net,
     input  logic        jump,
     input  logic        override_en,
     input  logic [5:0]  override_code,
@@ -26,116 +26,564 @@ module rx_cdr (
     output logic [5:0]  code,
     output logic        walking,
     output logic        window_done,
-    output logic [6:0]  window_net,
-    output logic [6:0]  window_spread,
+    output logic        window_settled,
+    output logic        window_steady,
+    output logic        window_runaway,
     output logic [5:0]  integral
 );
 
     localparam int WINDOW_DECISIONS = 16;
-    localparam int DRIFT_BITS = 9;
+    localparam int DRIFT_BITS = 10;
+    localparam int EXTRA_DRIFT = 1 << (DRIFT_BITS - 1);
+    localparam int SETTLED_NET = 2;
 
-    // votes of one beat
-    logic              d1_last;
-    logic signed [3:0] beat_vote;
-
-    always_comb begin
-        logic previous;
-        beat_vote = '0;
-        for (int i = 0; i < 4; i++) begin
-            previous = (i == 0) ? d1_last : d1[i - 1];
-            if (d0[i] && d1[i] != previous)
-                beat_vote = (e[i] == d1[i]) ? beat_vote + 4'sd1 : beat_vote - 4'sd1;
-        end
-    end
-
-    // vote window
-    logic [2:0]        skip;
-    logic [1:0]        fresh;
-    logic signed [5:0] sum;
-    logic signed [9:0] total;
-    logic signed [9:0] zone;
-    logic              last_fresh;
-    logic signed [2:0] step;
-    logic              decided;
-
-    // bias: whole votes for this window, the remaining quarters carried to the next
-    logic signed [9:0] bias_sum, bias_whole;
-    logic [1:0]        bias_quarters;
-
-    assign bias_sum   = 10'($signed(bias)) + 10'($signed({1'b0, bias_quarters}));
-    assign bias_whole = bias_sum >>> 2;
-    assign last_fresh = run && skip == 0 && fresh == fresh_beats - 2'd1;
-    assign total      = 10'(sum) + 10'(beat_vote) + bias_whole;
-
-    // integral path
-    logic signed [5:0]            integral_next;
-    logic signed [DRIFT_BITS:0]   drift, drift_sum;
-    logic signed [1:0]            direction;
-    logic signed [1:0]            extra;
-
-    // the dead zone applies once the loop tracks, so that acquisition walks out of a flat S-curve quickly
-    assign zone      = integral_en ? $signed({8'd0, dead_zone}) : 10'sd0;
-    assign direction = (total > zone) ? -2'sd1 : (total < -zone) ? 2'sd1 : 2'sd0;
-
-    always_comb begin
-        integral_next = $signed(integral);
-        if (direction > 0 && integral_next != 6'sd31)
-            integral_next = integral_next + 6'sd1;
-        else if (direction < 0 && integral_next != -6'sd32)
-            integral_next = integral_next - 6'sd1;
-        drift_sum = drift + (DRIFT_BITS + 1)'(integral_next);
-        extra     = '0;
-        if (integral_en && drift_sum >= (1 <<< (DRIFT_BITS - 1)))
-            extra = 2'sd1;
-        else if (integral_en && drift_sum <= -(1 <<< (DRIFT_BITS - 1)))
-            extra = -2'sd1;
-    end
-
-    // PI walker
-    logic [5:0] target, target_now, distance, next_code;
-    logic       moving, up;
-    logic       next_pol_i, next_pol_q, flip_i, flip_q;
-
-    assign target_now = override_en ? override_code : target + 6'($signed(step)) + (jump ? 6'd16 : 6'd0);
-    assign distance   = target_now - code;
-    assign moving     = distance != 0;
-    assign up         = !distance[5];
-    assign next_code  = up ? code + 6'd1 : code - 6'd1;
-
-    // polarities of the next code; a side at zero weight there keeps its own
-    assign next_pol_i = next_code[5] ^ next_code[4];
-    assign next_pol_q = next_code[5];
-    assign flip_i     = pi_pol_i != next_pol_i && !(next_code[3:0] == 0 && next_code[4]);
-    assign flip_q     = pi_pol_q != next_pol_q && !(next_code[3:0] == 0 && !next_code[4]);
-
-    function automatic logic [15:0] thermometer(input logic [5:0] phase_code);
-        logic [4:0] units;
-        units = phase_code[4] ? 5'd16 - {1'b0, phase_code[3:0]} : {1'b0, phase_code[3:0]};
-        for (int j = 0; j < 16; j++)
-            thermometer[j] = j < units;
-    endfunction
-
-    assign walking = moving || step != 0;
+    // stage 1: the beat's votes. Each sample's vote is registered on entry, beside the input register (d1 holds
+    // the beat before, whose last d1 is the first sample's predecessor), and the sum a cycle later.
+    logic [3:0]        voting, late;
+    logic [8:0]        vote_is, vote_taken, vote_left;
 
     always_ff @(posedge clk250 or negedge rst_n) begin
         if (!rst_n) begin
-            code     <= '0;
-            pi_th    <= '0;
-            pi_pol_i <= 1'b0;
-            pi_pol_q <= 1'b0;
-            target   <= '0;
+            voting <= '0;
+            late   <= '0;
         end else begin
-            target <= target_now;
-            if (moving) begin
-                if (flip_i)
-                    pi_pol_i <= ~pi_pol_i;
-                else if (flip_q)
-                    pi_pol_q <= ~pi_pol_q;
-                else begin
-                    code  <= next_code;
-                    pi_th <= thermometer(next_code);
-                end
+            for (int i = 0; i < 4; i++) begin
+                voting[i] <= des_d0[i] && des_d1[i] != ((i == 0) ? d1[3] : des_d1[i - 1]);
+                late[i]   <= des_e[i] == des_d1[i];
             end
+        end
+    end
+
+    // The sum as one bit of nine (vote_is[j] for a vote of j - 4), with two copies for the window's sums, cleared
+    // while the loop is off, so that the decision's copy drives less: vote_taken for the compares above, and its
+    // complement vote_left for those below (a copy of its own, which synthesis does not merge with the first;
+    // each drives 33 compares). vote_left resets to 0 like the rest, a value never read, since the window takes
+    // votes only with the loop on and both copies are refreshed each cycle. Each pair of samples gives a vote of -2 ... 2 as one bit of five, and the two
+    // pairs combine by the bits whose values add up.
+    logic [4:0] pair_is [2];
+
+    always_comb
+        for (int k = 0; k < 2; k++) begin
+            logic early_a, late_a, early_b, late_b, two_up, one_up, one_down, two_down;
+            late_a     = voting[2 * k] && late[2 * k];
+            early_a    = voting[2 * k] && !late[2 * k];
+            late_b     = voting[2 * k + 1] && late[2 * k + 1];
+            early_b    = voting[2 * k + 1] && !late[2 * k + 1];
+            two_up     = late_a && late_b;
+            one_up     = (late_a && !voting[2 * k + 1]) || (late_b && !voting[2 * k]);
+            one_down   = (early_a && !voting[2 * k + 1]) || (early_b && !voting[2 * k]);
+            two_down   = early_a && early_b;
+            pair_is[k] = {two_up, one_up, !(two_up || one_up || one_down || two_down), one_down, two_down};
+        end
+
+    always_ff @(posedge clk250 or negedge rst_n) begin
+        if (!rst_n) begin
+            vote_is    <= 9'b000010000;
+            vote_taken <= '0;
+            vote_left  <= '0;
+        end else begin
+            for (int j = 0; j < 9; j++) begin
+                logic hit;
+                hit = 1'b0;
+                for (int a = 0; a < 5; a++)
+                    if (j - a >= 0 && j - a < 5)
+                        hit = hit || (pair_is[0][a] && pair_is[1][j - a]);
+                vote_is[j]    <= hit;
+                vote_taken[j] <= hit && run;
+                vote_left[j]  <= !(hit && run);
+            end
+        end
+    end
+
+    // Window thresholds: the window decides down when its votes exceed the dead zone minus the bias, and up when
+    // they fall below minus both. The bias is in quarter votes, and its whole votes with q quarters carried are
+    // (bias >> 2) plus one when bias[1:0] + q reaches 4, so each threshold takes one of two values kept in
+    // registers. They depend only on registers, so they are registered in steps and may lag a write by a few
+    // cycles.
+    logic signed [6:0] zone, whole, high_plain, high_less, low_plain, low_less;
+
+    function automatic logic carried(input logic [1:0] fraction, input logic [1:0] quarters_in);
+        return ({1'b0, fraction} + {1'b0, quarters_in}) >= 3'd4;
+    endfunction
+
+    always_ff @(posedge clk250 or negedge rst_n) begin
+        if (!rst_n) begin
+            zone       <= '0;
+            whole      <= '0;
+            high_plain <= '0;
+            high_less  <= '0;
+            low_plain  <= '0;
+            low_less   <= '0;
+        end else begin
+            // the dead zone applies once the loop tracks, so that acquisition walks out of a flat S-curve quickly
+            zone       <= integral_en ? $signed({5'd0, dead_zone}) : 7'sd0;
+            whole      <= 7'($signed(bias) >>> 2);
+            high_plain <= zone - whole;
+            high_less  <= zone - whole - 7'sd1;
+            low_plain  <= -zone - whole;
+            low_less   <= -zone - whole - 7'sd1;
+        end
+    end
+
+    // stage 2: window and decision
+    localparam int REACH = 16;
+    localparam int SPAN = 2 * REACH + 1;
+
+    logic [2:0]        skip, first_skip;
+    logic [1:0]        fresh, last_fresh;
+    logic              skipping, final_beat, first_final, one_fresh;
+    logic [1:0]        quarters, quarters_next;
+    logic [SPAN - 1:0] above_plain, above_less, below_plain, below_less;
+    logic [SPAN - 1:0] above, below, above_base, below_base, above_base_next, below_base_next;
+    logic              base_carried, next_carried;
+    logic              decided, decide_down, decide_up;
+    logic              updating;
+    logic signed [1:0] up_extra, down_extra, none_extra;
+    logic              up_plus, up_minus, down_plus, down_minus, none_plus, none_minus;
+    logic              step_up, step_down, step_double, stepping, step_forward, same;
+    logic signed [1:0] extra;
+
+    // The window's thresholds are kept as compares: above[x + REACH] says whether the votes of the window so far,
+    // plus x, exceed the dead zone less the bias, and below[] whether they fall short of minus both. Each fresh
+    // beat shifts the compares by its vote, and the last beat reads them at its own vote. A window of at most four
+    // beats sums -16 ... 16 votes, so every compare that a last beat can read stays inside the span, and what the
+    // shift brings in from beyond it is never read.
+    function automatic logic [SPAN - 1:0] exceeding(input logic signed [6:0] threshold);
+        for (int x = -REACH; x <= REACH; x++)
+            exceeding[x + REACH] = 7'(x) > threshold;
+    endfunction
+
+    function automatic logic [SPAN - 1:0] short_of(input logic signed [6:0] threshold);
+        for (int x = -REACH; x <= REACH; x++)
+            short_of[x + REACH] = 7'(x) < threshold;
+    endfunction
+
+    // moved by a vote of v - 4, with beyond brought in from outside the span
+    function automatic logic [SPAN - 1:0] moved(input logic [SPAN - 1:0] compares, input logic [8:0] taken,
+                                               input logic beyond);
+        for (int x = 0; x < SPAN; x++) begin
+            moved[x] = 1'b0;
+            for (int v = 0; v < 9; v++) begin
+                logic bit_there;
+                if (x + v - 4 < 0)
+                    bit_there = !beyond;
+                else if (x + v - 4 >= SPAN)
+                    bit_there = beyond;
+                else
+                    bit_there = compares[x + v - 4];
+                moved[x] = moved[x] || (taken[v] && bit_there);
+            end
+        end
+    endfunction
+
+    always_ff @(posedge clk250 or negedge rst_n) begin
+        if (!rst_n) begin
+            above_plain <= exceeding(7'sd0);
+            above_less  <= exceeding(7'sd0);
+            below_plain <= short_of(7'sd0);
+            below_less  <= short_of(7'sd0);
+        end else begin
+            above_plain <= exceeding(high_plain);
+            above_less  <= exceeding(high_less);
+            below_plain <= short_of(low_plain);
+            below_less  <= short_of(low_less);
+        end
+    end
+
+    // A decision's outputs are up_value when the window falls short of minus the thresholds, else down_value when
+    // it exceeds them, else none_value. The three values come from registers, so each of the nine compares that
+    // the last beat's vote may read picks its own value first, and the vote then selects one of the nine: the
+    // vote register's one-hot select is the last gate before the decision's registers.
+    function automatic logic chosen(input logic up_value, input logic down_value, input logic none_value);
+        chosen = 1'b0;
+        for (int j = 0; j < 9; j++)
+            chosen = chosen || (vote_is[j] && (below[REACH + j - 4] ? up_value :
+                                               above[REACH + j - 4] ? down_value : none_value));
+    endfunction
+
+    // the thresholds with the quarters carried now and after the next decision, chosen by a register of one bit
+    // so that the choice made at a decision has no fan-out
+    assign above_base      = base_carried ? above_less : above_plain;
+    assign below_base      = base_carried ? below_less : below_plain;
+    assign above_base_next = next_carried ? above_less : above_plain;
+    assign below_base_next = next_carried ? below_less : below_plain;
+
+    // The window's counts are compared with the registers ahead of time: skipping and final_beat say how the beat
+    // now in the vote register counts
+    always_ff @(posedge clk250 or negedge rst_n) begin
+        if (!rst_n) begin
+            first_skip     <= '0;
+            last_fresh     <= '0;
+            first_final    <= 1'b0;
+            one_fresh      <= 1'b0;
+        end else begin
+            first_skip  <= (stale_beats == 0) ? 3'd0 : stale_beats - 3'd1;
+            last_fresh  <= fresh_beats - 2'd1;
+            one_fresh   <= fresh_beats == 2'd1;
+            first_final <= stale_beats <= 3'd1 && fresh_beats == 2'd1;
+        end
+    end
+
+    always_ff @(posedge clk250 or negedge rst_n) begin
+        if (!rst_n) begin
+            skip           <= '0;
+            fresh          <= '0;
+            skipping       <= 1'b0;
+            final_beat     <= 1'b0;
+            quarters       <= '0;
+            quarters_next  <= '0;
+            base_carried   <= 1'b0;
+            next_carried   <= 1'b0;
+            above          <= exceeding(7'sd0);
+            below          <= short_of(7'sd0);
+            decided        <= 1'b0;
+            decide_down    <= 1'b0;
+            decide_up      <= 1'b0;
+            step_up        <= 1'b0;
+            step_down      <= 1'b0;
+            step_double    <= 1'b0;
+            stepping       <= 1'b0;
+            step_forward   <= 1'b0;
+            extra          <= '0;
+        end else begin
+            decided     <= 1'b0;
+            decide_down <= 1'b0;
+            decide_up   <= 1'b0;
+            step_up     <= 1'b0;
+            step_down   <= 1'b0;
+            step_double <= 1'b0;
+            stepping    <= 1'b0;
+            extra       <= '0;
+
+            quarters_next  <= quarters + bias[1:0];
+            base_carried   <= carried(bias[1:0], quarters);
+            next_carried   <= carried(bias[1:0], quarters_next);
+
+            // After a PI update the beat in the vote register and the next stale_beats - 1 were sampled before it
+            if (!run || updating) begin
+                skip           <= first_skip;
+                skipping       <= first_skip != 0;
+                fresh          <= '0;
+                final_beat     <= first_final;
+                above          <= above_base;
+                below          <= below_base;
+            end else if (skipping) begin
+                skip       <= skip - 3'd1;
+                skipping   <= skip[2:1] != 0;
+                final_beat <= skip == 3'd1 && one_fresh;
+            end else if (!final_beat) begin
+                fresh          <= fresh + 2'd1;
+                final_beat     <= fresh + 2'd1 == last_fresh;
+                above          <= moved(above, vote_taken, 1'b1);
+                below          <= moved(below, ~vote_left, 1'b0);
+            end else if (!decided) begin
+                // The integral path takes a cycle to update after a decision, so one-beat windows decide at most
+                // every second beat
+                fresh          <= '0;
+                final_beat     <= one_fresh;
+                decided        <= 1'b1;
+                decide_down    <= chosen(1'b0, 1'b1, 1'b0);
+                decide_up      <= chosen(1'b1, 1'b0, 1'b0);
+                extra          <= {chosen(up_extra[1], down_extra[1], none_extra[1]),
+                                   chosen(up_extra[0], down_extra[0], none_extra[0])};
+                step_up        <= chosen(!up_minus, 1'b0, none_plus);
+                step_down      <= chosen(1'b0, !down_plus, none_minus);
+                stepping       <= !override_en && chosen(!up_minus, !down_plus, none_plus || none_minus);
+                step_double    <= chosen(up_plus, down_minus, 1'b0);
+                step_forward   <= chosen(same, !same, none_plus == same);
+                quarters       <= quarters_next;
+                quarters_next  <= quarters_next + bias[1:0];
+                base_carried   <= next_carried;
+                above          <= above_base_next;
+                below          <= below_base_next;
+            end
+        end
+    end
+
+    // Integral path. It counts the decisions' directions (saturating), adds that count to a drift register each
+    // decision, and takes one extra step of the code each time the drift passes 512 either way. The register
+    // ahead holds the drift plus the count, twice the drift plus twice the count, and thrice the drift plus
+    // three times the count (added up in the cycles between two decisions), so that the update after a decision
+    // is a small add, and so are the flags that give the next decision's extra step for each of its directions
+    // (extra_up_high: a decision up takes an extra step up, and so on).
+    logic signed [DRIFT_BITS:0] ahead, twice, thrice;
+    logic                       full_up, full_down;
+    logic signed [1:0]          change;
+    logic                       extra_up_high, extra_up_low, extra_none_high, extra_none_low;
+    logic                       extra_down_high, extra_down_low;
+
+    // A small signed number added to the drift, without a long carry: the low three bits add, the next three take
+    // one of two sums, and the top five one of three values
+    function automatic logic signed [DRIFT_BITS:0] plus_small(input logic signed [DRIFT_BITS:0] value,
+                                                              input logic signed [6:0] delta);
+        logic [3:0]              low, middle, middle_carried;
+        logic [DRIFT_BITS - 6:0] top;
+        logic                    carry;
+        low            = {1'b0, value[2:0]} + {1'b0, delta[2:0]};
+        middle         = {1'b0, value[5:3]} + {1'b0, delta[5:3]};
+        middle_carried = {1'b0, value[5:3]} + {1'b0, delta[5:3]} + 4'd1;
+        if (low[3])
+            middle = middle_carried;
+        carry = middle[3];
+        top   = value[DRIFT_BITS:6];
+        if (carry && !delta[6])
+            top = top + 1'b1;
+        else if (!carry && delta[6])
+            top = top - 1'b1;
+        return {top, middle[2:0], low[2:0]};
+    endfunction
+
+    // Whether twice + offset - 512 taken reaches 512 or -512 (the drift stays within 600 of zero, so a step of
+    // 512 either way leaves one of the two out of reach), from compares of twice with constants
+    function automatic logic [1:0] reaches(input logic signed [DRIFT_BITS:0] value, input logic signed [2:0] offset,
+                                           input logic signed [1:0] taken);
+        logic [6:0] high, low, above_zero, below_zero;
+        logic [2:0] index;
+        index = 3'(offset + 3'sd3);
+        for (int k = 0; k < 7; k++) begin
+            high[k]       = value >= EXTRA_DRIFT - (k - 3);
+            low[k]        = value <= -EXTRA_DRIFT - (k - 3);
+            above_zero[k] = value >= -(k - 3);
+            below_zero[k] = value <= -(k - 3);
+        end
+        case (taken)
+            2'sd1:   return {1'b0, below_zero[index]};
+            -2'sd1:  return {above_zero[index], 1'b0};
+            default: return {high[index], low[index]};
+        endcase
+    endfunction
+
+    assign change = (decide_up && !full_up) ? 2'sd1 : (decide_down && !full_down) ? -2'sd1 : 2'sd0;
+
+    // What a decision writes into the integral path, for each of the three changes it may make (index: change
+    // + 1). Each is made from registers alone, in parallel, so that the decision only selects one of three.
+    logic signed [5:0]          counted_of [3];
+    logic                       room_up_of [3], room_down_of [3];
+    logic signed [DRIFT_BITS:0] twice_of [3];
+    logic [1:0]                 up_of [3], none_of [3], down_of [3];
+    logic [1:0]                 changed;
+
+    always_comb
+        for (int k = 0; k < 3; k++) begin
+            logic signed [1:0] c;
+            c               = 2'(k - 1);
+            counted_of[k]   = integral + 6'(c);
+            room_up_of[k]   = !((integral == 6'sd31 && c == 0) || (integral == 6'sd30 && c == 2'sd1));
+            room_down_of[k] = !((integral == -6'sd32 && c == 0) || (integral == -6'sd31 && c == -2'sd1));
+            twice_of[k]     = plus_small(thrice, 7'(3 * c)) - ((DRIFT_BITS + 1)'(extra) <<< (DRIFT_BITS - 1));
+            up_of[k]        = reaches(twice, 3'(2 * c) + (room_up_of[k] ? 3'sd1 : 3'sd0), extra);
+            none_of[k]      = reaches(twice, 3'(2 * c), extra);
+            down_of[k]      = reaches(twice, 3'(2 * c) - (room_down_of[k] ? 3'sd1 : 3'sd0), extra);
+        end
+
+    assign changed = (decide_up && !full_up) ? 2'd2 : (decide_down && !full_down) ? 2'd0 : 2'd1;
+
+    // A decision's extra step for each direction, known before the decision, so that the decision only chooses.
+    // The step is the direction plus the extra step (up_minus: a decision up takes an extra step down and does not
+    // move, and so on).
+    assign up_plus    = extra_up_high;
+    assign up_minus   = !extra_up_high && extra_up_low;
+    assign down_plus  = extra_down_high;
+    assign down_minus = !extra_down_high && extra_down_low;
+    assign none_plus  = extra_none_high;
+    assign none_minus = !extra_none_high && extra_none_low;
+    assign up_extra   = up_plus ? 2'sd1 : up_minus ? -2'sd1 : 2'sd0;
+    assign down_extra = down_plus ? 2'sd1 : down_minus ? -2'sd1 : 2'sd0;
+    assign none_extra = none_plus ? 2'sd1 : none_minus ? -2'sd1 : 2'sd0;
+
+    always_ff @(posedge clk250 or negedge rst_n) begin
+        if (!rst_n) begin
+            integral        <= '0;
+            full_up         <= 1'b0;
+            full_down       <= 1'b0;
+            ahead           <= '0;
+            twice           <= '0;
+            thrice          <= '0;
+            extra_up_high   <= 1'b0;
+            extra_up_low    <= 1'b0;
+            extra_none_high <= 1'b0;
+            extra_none_low  <= 1'b0;
+            extra_down_high <= 1'b0;
+            extra_down_low  <= 1'b0;
+        end else if (!integral_en) begin
+            integral        <= '0;
+            full_up         <= 1'b0;
+            full_down       <= 1'b0;
+            ahead           <= '0;
+            twice           <= '0;
+            thrice          <= '0;
+            extra_up_high   <= 1'b0;
+            extra_up_low    <= 1'b0;
+            extra_none_high <= 1'b0;
+            extra_none_low  <= 1'b0;
+            extra_down_high <= 1'b0;
+            extra_down_low  <= 1'b0;
+        end else begin
+            thrice <= plus_small(twice, 7'($signed(integral)));
+            if (decided) begin
+                // ahead becomes twice + 2 change - 512 extra; the next decision adds its own direction to it
+                integral  <= counted_of[changed];
+                full_up   <= !room_up_of[changed];
+                full_down <= !room_down_of[changed];
+                ahead     <= plus_small(twice, 7'(2 * change)) -
+                             ((DRIFT_BITS + 1)'(extra) <<< (DRIFT_BITS - 1));
+                {extra_up_high, extra_up_low}     <= up_of[changed];
+                {extra_none_high, extra_none_low} <= none_of[changed];
+                {extra_down_high, extra_down_low} <= down_of[changed];
+                // ahead + the new count, from thrice as ahead is from twice
+                twice     <= twice_of[changed];
+            end
+        end
+    end
+
+    // stage 3: PI walker. A queued walk (the second code of a step, a retry's jump or an override) moves first;
+    // otherwise a decision starts one.
+    logic [5:0]        queued, override_distance, override_size;
+    logic              queued_up, override_up, override_some, jump_pending;
+    logic [3:0]        updated;
+    logic [3:0]        override_low;
+    logic [2:0]        override_high;
+    logic              queuing;
+    logic [5:0]        queued_next;
+    logic              want, full, empty, forward, queued_forward;
+    logic              same_next, queued_up_next;
+    logic              flip_i, flip_q, add_unit, remove_unit, unit_move;
+    logic              override_ready;
+
+
+    assign full  = pi_th[15];
+    assign empty = !pi_th[0];
+
+    always_comb begin
+        // forward: the walk's direction is the one that adds a unit in this quadrant
+        want    = queuing || stepping;
+        forward = queuing ? queued_forward : step_forward;
+
+        // A side at zero weight takes the polarity of the quadrant ahead in an update of its own
+        flip_i      = 1'b0;
+        flip_q      = 1'b0;
+        add_unit    = 1'b0;
+        remove_unit = 1'b0;
+        if (want) begin
+            if (full)
+                {flip_i, remove_unit} = forward ? 2'b10 : 2'b01;
+            else if (empty)
+                {add_unit, flip_q} = forward ? 2'b10 : 2'b01;
+            else
+                {add_unit, remove_unit} = forward ? 2'b10 : 2'b01;
+        end
+        unit_move = add_unit || remove_unit;
+        updating  = want;
+
+        same_next = same ^ (flip_i || flip_q);
+        if (queuing)
+            queued_up_next = queued_up;
+        else if (stepping)
+            queued_up_next = step_up;
+        else if (override_ready)
+            queued_up_next = override_up;
+        else if (jump_pending && !override_en)
+            queued_up_next = 1'b1;
+        else
+            queued_up_next = queued_up;
+    end
+
+    // The code that the PI wires select, as in the decoder table of the interfaces; a side at zero weight may have
+    // either polarity
+    function automatic logic [5:0] wires_code(input logic [15:0] units, input logic pol_i, input logic pol_q);
+        logic [4:0] on_q;
+        on_q = '0;
+        for (int j = 0; j < 16; j++)
+            if (units[j])
+                on_q = 5'(j + 1);
+        if (!pol_i && on_q != 5'd16 && (!pol_q || on_q == 0))
+            return 6'(on_q);
+        else if ((pol_i || on_q == 5'd16) && !pol_q && on_q != 0)
+            return 6'd32 - 6'(on_q);
+        else if (pol_i && on_q != 5'd16 && (pol_q || on_q == 0))
+            return 6'd32 + 6'(on_q);
+        else
+            return 6'(7'd64 - 7'(on_q));
+    endfunction
+
+    // An override's walk is sized from a code that has not moved for four cycles, since the code is read back
+    // from the wires a cycle late
+    assign override_ready = override_en && !queuing && updated == 4'b0000;
+    assign walking        = queuing || jump_pending || stepping;
+
+    always_ff @(posedge clk250 or negedge rst_n) begin
+        if (!rst_n) begin
+            code              <= '0;
+            pi_th             <= '0;
+            pi_pol_i          <= 1'b0;
+            pi_pol_q          <= 1'b0;
+            same              <= 1'b1;
+            queued_forward    <= 1'b0;
+            queued            <= '0;
+            queuing           <= 1'b0;
+            queued_up         <= 1'b0;
+            jump_pending      <= 1'b0;
+            updated           <= '0;
+            override_low      <= '0;
+            override_high     <= '0;
+            override_distance <= '0;
+            override_size     <= '0;
+            override_up       <= 1'b0;
+            override_some     <= 1'b0;
+        end else begin
+            // the override's distance, its low half and borrow first
+            updated           <= {updated[2:0], want};
+            override_low      <= {1'b0, override_code[2:0]} - {1'b0, code[2:0]};
+            override_high     <= override_code[5:3] - code[5:3];
+            override_distance <= {override_high - 3'(override_low[3]), override_low[2:0]};
+            override_size     <= override_distance[5] ? -override_distance : override_distance;
+            override_up       <= !override_distance[5];
+            override_some     <= override_distance != 0;
+
+            // same says whether the polarities are equal, kept beside them, and queued_forward whether the queued
+            // walk goes forward
+            queued_forward <= queued_up_next == same_next;
+            if (flip_i)
+                pi_pol_i <= ~pi_pol_i;
+            if (flip_q)
+                pi_pol_q <= ~pi_pol_q;
+            if (flip_i || flip_q)
+                same <= ~same;
+            if (add_unit)
+                pi_th <= {pi_th[14:0], 1'b1};
+            if (remove_unit)
+                pi_th <= {1'b0, pi_th[15:1]};
+
+            // the code, read back from the wires a cycle later
+            code <= wires_code(pi_th, pi_pol_i, pi_pol_q);
+
+            if (jump)
+                jump_pending <= 1'b1;
+
+            // queuing says whether queued is nonzero, kept beside it
+            if (queuing) begin
+                if (unit_move) begin
+                    queued  <= queued - 6'd1;
+                    queuing <= queued[5:1] != 0;
+                end
+            end else if (stepping) begin
+                queued    <= {4'd0, step_double && !unit_move, !(step_double ^ unit_move)};
+                queuing   <= step_double || !unit_move;
+                queued_up <= step_up;
+            end else if (override_ready) begin
+                queued    <= override_size;
+                queuing   <= override_some;
+                queued_up <= override_up;
+            end else if (jump_pending && !override_en) begin
+                queued       <= 6'd16;
+                queuing      <= 1'b1;
+                queued_up    <= 1'b1;
+                jump_pending <= 1'b0;
+            end
+
+            // a held code drops a retry's walk
+            if (override_en)
+                jump_pending <= 1'b0;
         end
     end
 
@@ -157,92 +605,104 @@ module rx_cdr (
     end
 `endif
 
-    // loop
-    always_ff @(posedge clk250 or negedge rst_n) begin
-        if (!rst_n) begin
-            d1_last  <= 1'b0;
-            skip     <= '0;
-            fresh    <= '0;
-            sum      <= '0;
-            step     <= '0;
-            integral <= '0;
-            drift    <= '0;
-            decided  <= 1'b0;
-            bias_quarters <= '0;
-        end else begin
-            d1_last <= d1[3];
-            step    <= '0;
-            decided <= 1'b0;
-
-            if (moving || !run) begin
-                skip  <= stale_beats;
-                fresh <= '0;
-                sum   <= '0;
-            end else if (skip != 0)
-                skip <= skip - 3'd1;
-            else if (!last_fresh) begin
-                fresh <= fresh + 2'd1;
-                sum   <= sum + 6'(beat_vote);
-            end else begin
-                fresh   <= '0;
-                sum     <= '0;
-                decided <= 1'b1;
-                step    <= 3'(direction) + 3'(extra);
-                bias_quarters <= bias_sum[1:0];
-                if (integral_en) begin
-                    integral <= integral_next;
-                    drift    <= drift_sum - ((DRIFT_BITS + 1)'(extra) <<< (DRIFT_BITS - 1));
-                end
-            end
-
-            if (!integral_en) begin
-                integral <= '0;
-                drift    <= '0;
-            end
-        end
-    end
-
-    // settling statistics over a window of decisions
-    logic signed [6:0] position, lowest, highest;
-    logic signed [6:0] moved, lowest_now, highest_now;
-    logic [4:0]        decisions;
-
-    assign moved       = position + 7'(step);
-    assign lowest_now  = (moved < lowest) ? moved : lowest;
-    assign highest_now = (moved > highest) ? moved : highest;
+    // Window statistics, one stage a step (decisions come at least two cycles apart, so each sum has a cycle to
+    // settle before it is committed): the position after each decision's step with its distances above the
+    // window's lowest and below its highest position, then the net move and the distances at the window's end,
+    // then the net's size, then the tests of the net and of the spread (at most 2 codes in the track state). A
+    // held PI counts every step as zero (DR-25).
+    logic [3:0]        decisions;
+    logic signed [2:0] counted_step;
+    logic              counted, first_counted, last_counted;
+    logic signed [6:0] position, net, net_size;
+    logic signed [6:0] above_lowest, below_highest;
+    logic signed [6:0] position_sum, raised, lowered;
+    logic signed [6:0] gap_low, gap_high;
+    logic              summed, last_summed, committed, last_committed, net_ready, sized, compared;
+    logic              high_greater, high_equal, low_greater, settled, steady;
 
     always_ff @(posedge clk250 or negedge rst_n) begin
         if (!rst_n) begin
-            position      <= '0;
-            lowest        <= '0;
-            highest       <= '0;
-            decisions     <= '0;
-            window_done   <= 1'b0;
-            window_net    <= '0;
-            window_spread <= '0;
+            decisions      <= '0;
+            counted        <= 1'b0;
+            counted_step   <= '0;
+            first_counted  <= 1'b0;
+            last_counted   <= 1'b0;
+            position_sum   <= '0;
+            raised         <= '0;
+            lowered        <= '0;
+            summed         <= 1'b0;
+            last_summed    <= 1'b0;
+            position       <= '0;
+            above_lowest   <= '0;
+            below_highest  <= '0;
+            committed      <= 1'b0;
+            last_committed <= 1'b0;
+            net            <= '0;
+            gap_low        <= '0;
+            gap_high       <= '0;
+            net_ready      <= 1'b0;
+            settled        <= 1'b0;
+            steady         <= 1'b0;
+            net_size       <= '0;
+            sized          <= 1'b0;
+            compared       <= 1'b0;
+            high_greater   <= 1'b0;
+            high_equal     <= 1'b0;
+            low_greater    <= 1'b0;
+            window_done    <= 1'b0;
+            window_settled <= 1'b0;
+            window_steady  <= 1'b0;
+            window_runaway <= 1'b0;
         end else begin
-            window_done <= 1'b0;
-            if (!run) begin
-                position  <= '0;
-                lowest    <= '0;
-                highest   <= '0;
+            counted      <= decided && run;
+            counted_step <= override_en ? 3'sd0 : 3'(extra) + (decide_down ? -3'sd1 : decide_up ? 3'sd1 : 3'sd0);
+            if (!run)
                 decisions <= '0;
-            end else if (decided) begin
-                if (decisions == WINDOW_DECISIONS - 1) begin
-                    window_done   <= 1'b1;
-                    window_net    <= moved;
-                    window_spread <= highest_now - lowest_now;
-                    position      <= '0;
-                    lowest        <= '0;
-                    highest       <= '0;
-                    decisions     <= '0;
-                end else begin
-                    position  <= moved;
-                    lowest    <= lowest_now;
-                    highest   <= highest_now;
-                    decisions <= decisions + 5'd1;
-                end
+            else if (decided)
+                decisions <= decisions + 4'd1;
+            first_counted <= decisions == 0;
+            last_counted  <= decisions == WINDOW_DECISIONS - 1;
+
+            summed      <= counted && run;
+            last_summed <= last_counted;
+            if (counted) begin
+                position_sum <= (first_counted ? 7'sd0 : position) + 7'(counted_step);
+                raised       <= (first_counted ? 7'sd0 : above_lowest) + 7'(counted_step);
+                lowered      <= (first_counted ? 7'sd0 : below_highest) - 7'(counted_step);
             end
+
+            committed      <= summed && run;
+            last_committed <= last_summed;
+            if (summed) begin
+                position      <= position_sum;
+                above_lowest  <= raised[6] ? 7'sd0 : raised;
+                below_highest <= lowered[6] ? 7'sd0 : lowered;
+            end
+
+            net_ready <= committed && last_committed && run;
+            if (committed && last_committed) begin
+                net      <= position;
+                gap_low  <= above_lowest;
+                gap_high <= below_highest;
+            end
+
+            sized    <= net_ready && run;
+            net_size <= net[6] ? -net : net;
+
+            // the runaway compare in two halves, a cycle each
+            compared     <= sized && run;
+            high_greater <= net_size[6:4] > lol_net[6:4];
+            high_equal   <= net_size[6:4] == lol_net[6:4];
+            low_greater  <= net_size[3:0] > lol_net[3:0];
+            // the spread is the sum of the two distances, which are never negative
+            settled      <= net_size <= SETTLED_NET;
+            steady       <= (gap_low == 0 && gap_high <= 2) || (gap_low == 1 && gap_high <= 1) ||
+                            (gap_low == 2 && gap_high == 0);
+
+            window_done    <= compared;
+            window_settled <= settled;
+            window_steady  <= steady;
+            window_runaway <= high_greater || (high_equal && low_greater);
         end
     end
 

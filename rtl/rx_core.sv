@@ -1,6 +1,6 @@
 // Logic of the receive slice on clk250. The deserialiser outputs are registered once, then feed the word
 // assembly, the PRBS7 checker, the offset calibration, the level search and the CDR, which the sequencer runs
-// in turn. Every analog control leaves a register.
+// in turn. Every analog control leaves a register, and so does every other output.
 module rx_core #(
     parameter logic [6:0] LEVEL_SEED = 7'd88,
     parameter logic [7:0] VOTE_BIAS  = 8'd0
@@ -27,10 +27,6 @@ module rx_core #(
     input  logic        we,
     output logic [7:0]  rdata
 );
-
-    // Beats from a control change to the first decision that saw it in the logic's input register: the
-    // deserialiser's two, its capture edge and that register.
-    localparam int STALE_BEATS = 3;
 
     logic reset_n;
 
@@ -64,7 +60,7 @@ module rx_core #(
         end
 
     // registers
-    logic       restart, reg_clear_count, loopback;
+    logic       restart, reg_clear_count, loopback, prbs_test;
     logic       override_pi, override_trim_d0, override_trim_d1, override_lev_e;
     logic [5:0] pi_code_set;
     logic [6:0] trim_d0_set, trim_d1_set, lev_e_set, level_seed;
@@ -73,15 +69,20 @@ module rx_core #(
     logic [2:0] stale_beats;
     logic [1:0] dead_zone;
     logic [7:0] timeout_cal, timeout_level, timeout_acquire, timeout_track, timeout_sync;
+    logic [7:0] los_ones, los_zeros;
+    logic [6:0] lol_net;
+    logic [3:0] lol_windows;
 
     // block outputs
     logic       cal_start, cal_done, cal_pass_d0, cal_pass_d1;
-    logic       level_adapt, level_load_seed, level_window_pass, level_at_end;
+    logic       level_adapt, level_load_seed, level_done, level_pass, level_at_end;
+    logic       level_lost_empty, level_lost_dark;
     logic       cdr_run, cdr_integral, jump, walking;
-    logic       cdr_window_done;
-    logic [6:0] cdr_window_net, cdr_window_spread;
+    logic       cdr_window_done, cdr_settled, cdr_steady, cdr_runaway;
     logic [5:0] pi_code, integral;
     logic       prbs_sync, seq_clear_count;
+    logic       in_service, no_signal;
+    logic [7:0] restarts;
 
     rx_regs #(
         .LEVEL_SEED (LEVEL_SEED),
@@ -96,6 +97,7 @@ module rx_core #(
         .restart          (restart),
         .clear_count      (reg_clear_count),
         .loopback         (loopback),
+        .prbs_test        (prbs_test),
         .override_pi      (override_pi),
         .override_trim_d0 (override_trim_d0),
         .override_trim_d1 (override_trim_d1),
@@ -114,6 +116,10 @@ module rx_core #(
         .timeout_acquire  (timeout_acquire),
         .timeout_track    (timeout_track),
         .timeout_sync     (timeout_sync),
+        .los_ones         (los_ones),
+        .los_zeros        (los_zeros),
+        .lol_net          (lol_net),
+        .lol_windows      (lol_windows),
         .status           (status),
         .pi_code          (pi_code),
         .trim_d0          (trim_d0),
@@ -124,42 +130,52 @@ module rx_core #(
         .cal_pass_d1      (cal_pass_d1),
         .prbs_sync        (prbs_sync),
         .locked           (locked),
+        .no_signal        (no_signal),
+        .in_service       (in_service),
+        .restarts         (restarts),
         .integral         (integral)
     );
 
     rx_seq u_seq (
-        .clk250            (clk250),
-        .rst_n             (reset_n),
-        .restart           (restart),
-        .timeout_cal       (timeout_cal),
-        .timeout_level     (timeout_level),
-        .timeout_acquire   (timeout_acquire),
-        .timeout_track     (timeout_track),
-        .timeout_sync      (timeout_sync),
-        .cal_done          (cal_done),
-        .cal_pass          (cal_pass_d0 && cal_pass_d1),
-        .level_window_pass (level_window_pass),
-        .level_at_end      (level_at_end),
-        .cdr_window_done   (cdr_window_done),
-        .cdr_window_net    (cdr_window_net),
-        .cdr_window_spread (cdr_window_spread),
-        .walking           (walking),
-        .prbs_sync         (prbs_sync),
-        .cal               (cal),
-        .cal_start         (cal_start),
-        .level_adapt       (level_adapt),
-        .level_load_seed   (level_load_seed),
-        .cdr_run           (cdr_run),
-        .cdr_integral      (cdr_integral),
-        .jump              (jump),
-        .locked            (locked),
-        .clear_count       (seq_clear_count),
-        .status            (status)
+        .clk250           (clk250),
+        .rst_n            (reset_n),
+        .restart          (restart),
+        .prbs_test        (prbs_test),
+        .timeout_cal      (timeout_cal),
+        .timeout_level    (timeout_level),
+        .timeout_acquire  (timeout_acquire),
+        .timeout_track    (timeout_track),
+        .timeout_sync     (timeout_sync),
+        .lol_windows      (lol_windows),
+        .cal_done         (cal_done),
+        .cal_pass         (cal_pass_d0 && cal_pass_d1),
+        .level_done       (level_done),
+        .level_pass       (level_pass),
+        .level_lost_empty (level_lost_empty),
+        .level_lost_dark  (level_lost_dark),
+        .level_at_end     (level_at_end),
+        .cdr_window_done  (cdr_window_done),
+        .cdr_settled      (cdr_settled),
+        .cdr_steady       (cdr_steady),
+        .cdr_runaway      (cdr_runaway),
+        .walking          (walking),
+        .prbs_sync        (prbs_sync),
+        .cal              (cal),
+        .cal_start        (cal_start),
+        .level_adapt      (level_adapt),
+        .level_load_seed  (level_load_seed),
+        .cdr_run          (cdr_run),
+        .cdr_integral     (cdr_integral),
+        .jump             (jump),
+        .locked           (locked),
+        .clear_count      (seq_clear_count),
+        .in_service       (in_service),
+        .no_signal        (no_signal),
+        .restarts         (restarts),
+        .status           (status)
     );
 
-    rx_offset_cal #(
-        .STALE_BEATS (STALE_BEATS)
-    ) u_offset_cal (
+    rx_offset_cal u_offset_cal (
         .clk250           (clk250),
         .rst_n            (reset_n),
         .start            (cal_start),
@@ -185,10 +201,17 @@ module rx_core #(
         .seed          (level_seed),
         .override_en   (override_lev_e),
         .override_code (lev_e_set),
+        .des_d0        (des_d0),
+        .des_e         (des_e),
         .d0            (d0),
         .e             (e),
+        .los_ones      (los_ones),
+        .los_zeros     (los_zeros),
         .lev_e         (lev_e),
-        .window_pass   (level_window_pass),
+        .window_done   (level_done),
+        .window_pass   (level_pass),
+        .lost_empty    (level_lost_empty),
+        .lost_dark     (level_lost_dark),
         .at_end        (level_at_end)
     );
 
@@ -197,13 +220,15 @@ module rx_core #(
         .rst_n         (reset_n),
         .run           (cdr_run),
         .integral_en   (cdr_integral),
-        .d0            (d0),
+        .des_d0        (des_d0),
+        .des_d1        (des_d1),
+        .des_e         (des_e),
         .d1            (d1),
-        .e             (e),
         .bias          (vote_bias),
         .fresh_beats   (fresh_beats),
         .stale_beats   (stale_beats),
         .dead_zone     (dead_zone),
+        .lol_net       (lol_net),
         .jump          (jump),
         .override_en   (override_pi),
         .override_code (pi_code_set),
@@ -212,9 +237,10 @@ module rx_core #(
         .pi_pol_q      (pi_pol_q),
         .code          (pi_code),
         .walking       (walking),
-        .window_done   (cdr_window_done),
-        .window_net    (cdr_window_net),
-        .window_spread (cdr_window_spread),
+        .window_done    (cdr_window_done),
+        .window_settled (cdr_settled),
+        .window_steady  (cdr_steady),
+        .window_runaway (cdr_runaway),
         .integral      (integral)
     );
 

@@ -1,9 +1,10 @@
 // Offset calibration of both data slicers at once, with cal = 1 so that they see only their offset and noise.
 // A 7-step binary search keeps each trial bit when the majority of 256 decisions (64 beats) is ones. The code
 // then passes when the majority is ones at code - 4 and zeros at code + 4 and the code is not 0 or 127: a 1 mV
-// trim step can't land the threshold on the offset, so a one-code window would fail good parts.
+// trim step can't land the threshold on the offset, so a one-code window would fail good parts. An overridden
+// slicer keeps its code and passes at once.
 module rx_offset_cal #(
-    parameter int STALE_BEATS = 3
+    parameter int SETTLE_BEATS = 4
 ) (
     input  logic       clk250,
     input  logic       rst_n,
@@ -24,9 +25,6 @@ module rx_offset_cal #(
     localparam int MEASURE_BEATS = 64;
     localparam int WINDOW = 4;
 
-    // the trim codes leave through one more register than the decisions' pipeline counts
-    localparam logic [2:0] SETTLE_BEATS = 3'(STALE_BEATS + 1);
-
     typedef enum logic [1:0] {IDLE, SEARCH, CHECK_LOW, CHECK_HIGH} phase_t;
 
     phase_t     phase;
@@ -35,11 +33,11 @@ module rx_offset_cal #(
     logic [6:0] trial_d0, trial_d1;
     logic [2:0] settle;
     logic [5:0] beat;
+    logic       deciding;
+    logic [2:0] beat_ones_d0, beat_ones_d1;
     logic [8:0] ones_d0, ones_d1;
-    logic [8:0] total_d0, total_d1;
     logic       majority_d0, majority_d1;
     logic       low_ones_d0, low_ones_d1;
-    logic       measured;
 
     function automatic logic [2:0] count_ones(input logic [3:0] bits);
         return {2'b00, bits[0]} + {2'b00, bits[1]} + {2'b00, bits[2]} + {2'b00, bits[3]};
@@ -57,14 +55,10 @@ module rx_offset_cal #(
         return code != 7'd0 && code != 7'd127;
     endfunction
 
-    // ones counted over the measurement, this beat's included
-    assign total_d0    = ones_d0 + {6'd0, count_ones(d0)};
-    assign total_d1    = ones_d1 + {6'd0, count_ones(d1)};
-    assign majority_d0 = total_d0 > 9'd128;
-    assign majority_d1 = total_d1 > 9'd128;
-    assign measured    = phase != IDLE && settle == 0 && beat == MEASURE_BEATS - 1;
+    // more than half of 256
+    assign majority_d0 = ones_d0[8] || (ones_d0[7] && ones_d0[6:0] != 0);
+    assign majority_d1 = ones_d1[8] || (ones_d1[7] && ones_d1[6:0] != 0);
 
-    // trial codes of each phase
     always_comb begin
         case (phase)
             SEARCH: begin
@@ -88,12 +82,25 @@ module rx_offset_cal #(
 
     always_ff @(posedge clk250 or negedge rst_n) begin
         if (!rst_n) begin
+            beat_ones_d0 <= '0;
+            beat_ones_d1 <= '0;
+        end else begin
+            beat_ones_d0 <= count_ones(d0);
+            beat_ones_d1 <= count_ones(d1);
+        end
+    end
+
+    // The trim registers take a new trial the edge after it is set, and the decisions of the next SETTLE_BEATS
+    // beats in the count register were taken at the old code.
+    always_ff @(posedge clk250 or negedge rst_n) begin
+        if (!rst_n) begin
             phase       <= IDLE;
             bit_index   <= '0;
             result_d0   <= 7'd64;
             result_d1   <= 7'd64;
             settle      <= '0;
             beat        <= '0;
+            deciding    <= 1'b0;
             ones_d0     <= '0;
             ones_d1     <= '0;
             low_ones_d0 <= 1'b0;
@@ -102,32 +109,31 @@ module rx_offset_cal #(
             pass_d0     <= 1'b0;
             pass_d1     <= 1'b0;
         end else begin
-            done <= 1'b0;
+            done     <= 1'b0;
+            deciding <= 1'b0;
 
-            if (start) begin
+            if (start && override_d0 && override_d1) begin
+                phase   <= IDLE;
+                done    <= 1'b1;
+                pass_d0 <= 1'b1;
+                pass_d1 <= 1'b1;
+            end else if (start) begin
                 phase     <= SEARCH;
                 bit_index <= 3'd6;
                 result_d0 <= '0;
                 result_d1 <= '0;
-                settle    <= SETTLE_BEATS;
+                settle    <= 3'(SETTLE_BEATS + 1);
                 beat      <= '0;
                 ones_d0   <= '0;
                 ones_d1   <= '0;
                 pass_d0   <= 1'b0;
                 pass_d1   <= 1'b0;
             end else if (phase != IDLE) begin
-                // The decisions of the first beats after a trial code changes were taken at the old code
-                if (settle != 0)
-                    settle <= settle - 3'd1;
-                else if (!measured) begin
-                    beat    <= beat + 6'd1;
-                    ones_d0 <= total_d0;
-                    ones_d1 <= total_d1;
-                end else begin
+                if (deciding) begin
+                    settle  <= 3'(SETTLE_BEATS + 1);
                     beat    <= '0;
                     ones_d0 <= '0;
                     ones_d1 <= '0;
-                    settle  <= SETTLE_BEATS;
 
                     case (phase)
                         SEARCH: begin
@@ -146,12 +152,19 @@ module rx_offset_cal #(
                             phase       <= CHECK_HIGH;
                         end
                         default: begin
-                            pass_d0 <= low_ones_d0 && !majority_d0 && code_inside(result_d0);
-                            pass_d1 <= low_ones_d1 && !majority_d1 && code_inside(result_d1);
+                            pass_d0 <= override_d0 || (low_ones_d0 && !majority_d0 && code_inside(result_d0));
+                            pass_d1 <= override_d1 || (low_ones_d1 && !majority_d1 && code_inside(result_d1));
                             done    <= 1'b1;
                             phase   <= IDLE;
                         end
                     endcase
+                end else if (settle != 0)
+                    settle <= settle - 3'd1;
+                else begin
+                    beat     <= beat + 6'd1;
+                    ones_d0  <= ones_d0 + {6'd0, beat_ones_d0};
+                    ones_d1  <= ones_d1 + {6'd0, beat_ones_d1};
+                    deciding <= beat == MEASURE_BEATS - 1;
                 end
             end
         end

@@ -1,7 +1,8 @@
 // PRBS7 (x^7 + x^6 + 1) generator and self-synchronising checker, eight bits a beat.
 // The checker seeds its reference from the received bits and declares sync after 16 error-free beats.
 // In sync the reference runs free, so every wrong bit counts once; four errored beats in a block of 16
-// drop sync and the checker seeds again.
+// drop sync and the checker seeds again. The comparison is registered, so the sync decisions and the
+// count run one and two beats behind it.
 module rx_prbs7 (
     input  logic        clk250,
     input  logic        rst_n,
@@ -54,22 +55,33 @@ module rx_prbs7 (
         end
     end
 
-    // checker
-    logic [7:0]  checked;
-    logic [6:0]  reference;
-    logic [7:0]  expected;
-    logic [7:0]  mismatch;
-    logic [3:0]  beat_errors;
-    logic [4:0]  good_beats;
-    logic [3:0]  block_beats;
-    logic [2:0]  bad_beats;
-    logic [16:0] count_sum;
+    // comparison
+    logic [7:0] checked, expected, mismatch;
+    logic [6:0] reference;
+    logic       compared_in_sync, reference_empty;
+    logic       errored;
 
-    assign checked     = loopback ? pattern : received;
-    assign expected    = next_bits(reference);
-    assign mismatch    = checked ^ expected;
-    assign beat_errors = count_ones(mismatch);
-    assign count_sum   = {1'b0, err_count} + {13'd0, beat_errors};
+    assign checked  = loopback ? pattern : received;
+    assign expected = next_bits(reference);
+
+    always_ff @(posedge clk250 or negedge rst_n) begin
+        if (!rst_n) begin
+            mismatch         <= '0;
+            errored          <= 1'b0;
+            compared_in_sync <= 1'b0;
+            reference_empty  <= 1'b0;
+        end else begin
+            mismatch         <= checked ^ expected;
+            errored          <= (checked ^ expected) != 8'h00;
+            compared_in_sync <= prbs_sync;
+            reference_empty  <= reference == 7'h00;
+        end
+    end
+
+    // sync, on the comparison of the beat before
+    logic [4:0] good_beats;
+    logic [3:0] block_beats;
+    logic [2:0] bad_beats;
 
     always_ff @(posedge clk250 or negedge rst_n) begin
         if (!rst_n) begin
@@ -80,7 +92,7 @@ module rx_prbs7 (
             bad_beats   <= '0;
         end else if (!prbs_sync) begin
             reference <= history_after(checked);
-            if (mismatch != 8'h00 || reference == 7'h00)
+            if (compared_in_sync || errored || reference_empty)
                 good_beats <= '0;
             else if (good_beats == SYNC_BEATS - 1) begin
                 prbs_sync   <= 1'b1;
@@ -92,24 +104,54 @@ module rx_prbs7 (
         end else begin
             reference   <= history_after(expected);
             block_beats <= block_beats + 4'd1;
-            if (mismatch != 8'h00 && bad_beats == LOSS_BEATS - 1) begin
+            if (errored && bad_beats == LOSS_BEATS - 1) begin
                 prbs_sync <= 1'b0;
                 reference <= history_after(checked);
             end else if (block_beats == 4'd15)
-                bad_beats <= (mismatch != 8'h00) ? 3'd1 : 3'd0;
-            else if (mismatch != 8'h00)
+                bad_beats <= errored ? 3'd1 : 3'd0;
+            else if (errored)
                 bad_beats <= bad_beats + 3'd1;
         end
     end
 
-    // error counter, saturating
+    // Error counter, saturating, two beats behind the comparison. A beat adds at most 8 to the low nibble, whose
+    // carry steps the twelve bits above; those keep their successor and whether they are full in registers beside
+    // them, so that no carry ripples through sixteen bits in one cycle. After a carry the nibble holds at most 7,
+    // so the next carry is two beats away at least, and the successor takes two cycles: the low half first.
+    logic [3:0]  beat_errors;
+    logic [4:0]  nibble_sum;
+    logic [11:0] upper_next;
+    logic        upper_full, low_carry, stepping_upper;
+
+    assign nibble_sum = {1'b0, err_count[3:0]} + {1'b0, beat_errors};
+
     always_ff @(posedge clk250 or negedge rst_n) begin
-        if (!rst_n)
-            err_count <= '0;
-        else if (clear_count)
-            err_count <= '0;
-        else if (prbs_sync)
-            err_count <= count_sum[16] ? 16'hffff : count_sum[15:0];
+        if (!rst_n) begin
+            beat_errors    <= '0;
+            err_count      <= '0;
+            upper_next     <= 12'd1;
+            upper_full     <= 1'b0;
+            low_carry      <= 1'b0;
+            stepping_upper <= 1'b0;
+        end else begin
+            beat_errors    <= compared_in_sync ? count_ones(mismatch) : 4'd0;
+            stepping_upper <= 1'b0;
+            if (clear_count) begin
+                err_count  <= '0;
+                upper_next <= 12'd1;
+                upper_full <= 1'b0;
+            end else if (nibble_sum[4] && upper_full)
+                err_count <= 16'hffff;
+            else if (nibble_sum[4]) begin
+                err_count      <= {upper_next, nibble_sum[3:0]};
+                upper_full     <= upper_next == 12'hfff;
+                {low_carry, upper_next[5:0]} <= {1'b0, upper_next[5:0]} + 7'd1;
+                stepping_upper <= 1'b1;
+            end else
+                err_count[3:0] <= nibble_sum[3:0];
+            if (stepping_upper && !clear_count)
+                upper_next[11:6] <= upper_next[11:6] + 6'(low_carry);
+        end
     end
 
 endmodule

@@ -1,4 +1,6 @@
-// Register file: controls, overrides, time-outs and read-back
+// Register file: controls, overrides, time-outs and read-back. The port is registered on entry, a write's target
+// is decoded into a register of its own before it is written, and a read selects within a bank of eight
+// registers, then among the banks, a cycle each.
 module rx_regs #(
     parameter logic [6:0] LEVEL_SEED = 7'd88,
     parameter logic [7:0] VOTE_BIAS  = 8'd0
@@ -13,6 +15,7 @@ module rx_regs #(
     output logic        restart,
     output logic        clear_count,
     output logic        loopback,
+    output logic        prbs_test,
     output logic        override_pi,
     output logic        override_trim_d0,
     output logic        override_trim_d1,
@@ -31,6 +34,10 @@ module rx_regs #(
     output logic [7:0]  timeout_acquire,
     output logic [7:0]  timeout_track,
     output logic [7:0]  timeout_sync,
+    output logic [7:0]  los_ones,
+    output logic [7:0]  los_zeros,
+    output logic [6:0]  lol_net,
+    output logic [3:0]  lol_windows,
 
     input  logic [7:0]  status,
     input  logic [5:0]  pi_code,
@@ -42,6 +49,9 @@ module rx_regs #(
     input  logic        cal_pass_d1,
     input  logic        prbs_sync,
     input  logic        locked,
+    input  logic        no_signal,
+    input  logic        in_service,
+    input  logic [7:0]  restarts,
     input  logic [5:0]  integral
 );
 
@@ -60,6 +70,8 @@ module rx_regs #(
     localparam logic [5:0] TIMEOUT_ACQUIRE = 6'h0b;
     localparam logic [5:0] TIMEOUT_TRACK   = 6'h0c;
     localparam logic [5:0] TIMEOUT_SYNC    = 6'h0d;
+    localparam logic [5:0] LOS_ONES        = 6'h0e;
+    localparam logic [5:0] LOS_ZEROS       = 6'h0f;
     localparam logic [5:0] STATUS          = 6'h10;
     localparam logic [5:0] PI_CODE         = 6'h11;
     localparam logic [5:0] TRIM_D0         = 6'h12;
@@ -69,12 +81,47 @@ module rx_regs #(
     localparam logic [5:0] ERR_COUNT_HIGH  = 6'h16;
     localparam logic [5:0] FLAGS           = 6'h17;
     localparam logic [5:0] INTEGRAL        = 6'h18;
+    localparam logic [5:0] RESTARTS        = 6'h19;
+    localparam logic [5:0] LOL_NET         = 6'h20;
+    localparam logic [5:0] LOL_WINDOWS     = 6'h21;
+
+    // port, registered on entry
+    logic [5:0] address;
+    logic [7:0] data;
+    logic       write;
+
+    always_ff @(posedge clk250 or negedge rst_n) begin
+        if (!rst_n) begin
+            address <= '0;
+            data    <= '0;
+            write   <= 1'b0;
+        end else begin
+            address <= addr;
+            data    <= wdata;
+            write   <= we;
+        end
+    end
+
+    // the write's target, one bit an address
+    logic [63:0] target;
+    logic [7:0]  written;
+
+    always_ff @(posedge clk250 or negedge rst_n) begin
+        if (!rst_n) begin
+            target  <= '0;
+            written <= '0;
+        end else begin
+            target  <= write ? 64'd1 << address : 64'd0;
+            written <= data;
+        end
+    end
 
     always_ff @(posedge clk250 or negedge rst_n) begin
         if (!rst_n) begin
             restart          <= 1'b0;
             clear_count      <= 1'b0;
             loopback         <= 1'b0;
+            prbs_test        <= 1'b0;
             override_pi      <= 1'b0;
             override_trim_d0 <= 1'b0;
             override_trim_d1 <= 1'b0;
@@ -86,69 +133,113 @@ module rx_regs #(
             level_seed       <= LEVEL_SEED;
             vote_bias        <= VOTE_BIAS;
             fresh_beats      <= 2'd2;
-            stale_beats      <= 3'd3;
+            stale_beats      <= 3'd5;
             dead_zone        <= 2'd3;
             timeout_cal      <= 8'd12;
             timeout_level    <= 8'd8;
             timeout_acquire  <= 8'd16;
             timeout_track    <= 8'd8;
             timeout_sync     <= 8'd4;
+            los_ones         <= 8'd0;
+            los_zeros        <= 8'd7;
+            lol_net          <= 7'd12;
+            lol_windows      <= 4'd4;
         end else begin
-            restart     <= we && addr == CONTROL && wdata[0];
-            clear_count <= we && addr == CONTROL && wdata[1];
-            if (we) begin
-                case (addr)
-                    CONTROL:         loopback <= wdata[2];
-                    OVERRIDE:        {override_lev_e, override_trim_d1, override_trim_d0, override_pi} <= wdata[3:0];
-                    PI_CODE_SET:     pi_code_set <= wdata[5:0];
-                    TRIM_D0_SET:     trim_d0_set <= wdata[6:0];
-                    TRIM_D1_SET:     trim_d1_set <= wdata[6:0];
-                    LEV_E_SET:       lev_e_set <= wdata[6:0];
-                    LEVEL_SEED_REG:  level_seed <= wdata[6:0];
-                    VOTE_BIAS_REG:   vote_bias <= wdata;
-                    CDR_CONFIG:      {dead_zone, stale_beats, fresh_beats} <= wdata[6:0];
-                    TIMEOUT_CAL:     timeout_cal <= wdata;
-                    TIMEOUT_LEVEL:   timeout_level <= wdata;
-                    TIMEOUT_ACQUIRE: timeout_acquire <= wdata;
-                    TIMEOUT_TRACK:   timeout_track <= wdata;
-                    TIMEOUT_SYNC:    timeout_sync <= wdata;
-                    default: ;
-                endcase
-            end
+            restart     <= target[CONTROL] && written[0];
+            clear_count <= target[CONTROL] && written[1];
+            if (target[CONTROL])
+                {prbs_test, loopback} <= written[3:2];
+            if (target[OVERRIDE])
+                {override_lev_e, override_trim_d1, override_trim_d0, override_pi} <= written[3:0];
+            if (target[PI_CODE_SET])
+                pi_code_set <= written[5:0];
+            if (target[TRIM_D0_SET])
+                trim_d0_set <= written[6:0];
+            if (target[TRIM_D1_SET])
+                trim_d1_set <= written[6:0];
+            if (target[LEV_E_SET])
+                lev_e_set <= written[6:0];
+            if (target[LEVEL_SEED_REG])
+                level_seed <= written[6:0];
+            if (target[VOTE_BIAS_REG])
+                vote_bias <= written;
+            if (target[CDR_CONFIG])
+                {dead_zone, stale_beats, fresh_beats} <= written[6:0];
+            if (target[TIMEOUT_CAL])
+                timeout_cal <= written;
+            if (target[TIMEOUT_LEVEL])
+                timeout_level <= written;
+            if (target[TIMEOUT_ACQUIRE])
+                timeout_acquire <= written;
+            if (target[TIMEOUT_TRACK])
+                timeout_track <= written;
+            if (target[TIMEOUT_SYNC])
+                timeout_sync <= written;
+            if (target[LOS_ONES])
+                los_ones <= written;
+            if (target[LOS_ZEROS])
+                los_zeros <= written;
+            if (target[LOL_NET])
+                lol_net <= written[6:0];
+            if (target[LOL_WINDOWS])
+                lol_windows <= written[3:0];
         end
     end
 
-    // read-back, one cycle after the address
+    // read-back: each bank of eight registers, then the bank
+    logic [7:0] readable [64];
+    logic [7:0] bank [8];
+    logic [2:0] bank_address;
+    logic [7:0] count_low, count_high, integral_byte;
+
+    assign count_low     = err_count[7:0];
+    assign count_high    = err_count[15:8];
+    assign integral_byte = {{2{integral[5]}}, integral};
+
+    always_comb begin
+        for (int a = 0; a < 64; a++)
+            readable[a] = '0;
+        readable[CONTROL]         = {4'd0, prbs_test, loopback, 2'd0};
+        readable[OVERRIDE]        = {4'd0, override_lev_e, override_trim_d1, override_trim_d0, override_pi};
+        readable[PI_CODE_SET]     = {2'd0, pi_code_set};
+        readable[TRIM_D0_SET]     = {1'b0, trim_d0_set};
+        readable[TRIM_D1_SET]     = {1'b0, trim_d1_set};
+        readable[LEV_E_SET]       = {1'b0, lev_e_set};
+        readable[LEVEL_SEED_REG]  = {1'b0, level_seed};
+        readable[VOTE_BIAS_REG]   = vote_bias;
+        readable[CDR_CONFIG]      = {1'b0, dead_zone, stale_beats, fresh_beats};
+        readable[TIMEOUT_CAL]     = timeout_cal;
+        readable[TIMEOUT_LEVEL]   = timeout_level;
+        readable[TIMEOUT_ACQUIRE] = timeout_acquire;
+        readable[TIMEOUT_TRACK]   = timeout_track;
+        readable[TIMEOUT_SYNC]    = timeout_sync;
+        readable[LOS_ONES]        = los_ones;
+        readable[LOS_ZEROS]       = los_zeros;
+        readable[STATUS]          = status;
+        readable[PI_CODE]         = {2'd0, pi_code};
+        readable[TRIM_D0]         = {1'b0, trim_d0};
+        readable[TRIM_D1]         = {1'b0, trim_d1};
+        readable[LEV_E]           = {1'b0, lev_e};
+        readable[ERR_COUNT_LOW]   = count_low;
+        readable[ERR_COUNT_HIGH]  = count_high;
+        readable[FLAGS]           = {2'd0, in_service, no_signal, locked, prbs_sync, cal_pass_d1, cal_pass_d0};
+        readable[INTEGRAL]        = integral_byte;
+        readable[RESTARTS]        = restarts;
+        readable[LOL_NET]         = {1'b0, lol_net};
+        readable[LOL_WINDOWS]     = {4'd0, lol_windows};
+    end
+
     always_ff @(posedge clk250 or negedge rst_n) begin
-        if (!rst_n)
-            rdata <= '0;
-        else begin
-            case (addr)
-                CONTROL:         rdata <= {5'd0, loopback, 2'd0};
-                OVERRIDE:        rdata <= {4'd0, override_lev_e, override_trim_d1, override_trim_d0, override_pi};
-                PI_CODE_SET:     rdata <= {2'd0, pi_code_set};
-                TRIM_D0_SET:     rdata <= {1'b0, trim_d0_set};
-                TRIM_D1_SET:     rdata <= {1'b0, trim_d1_set};
-                LEV_E_SET:       rdata <= {1'b0, lev_e_set};
-                LEVEL_SEED_REG:  rdata <= {1'b0, level_seed};
-                VOTE_BIAS_REG:   rdata <= vote_bias;
-                CDR_CONFIG:      rdata <= {1'b0, dead_zone, stale_beats, fresh_beats};
-                TIMEOUT_CAL:     rdata <= timeout_cal;
-                TIMEOUT_LEVEL:   rdata <= timeout_level;
-                TIMEOUT_ACQUIRE: rdata <= timeout_acquire;
-                TIMEOUT_TRACK:   rdata <= timeout_track;
-                TIMEOUT_SYNC:    rdata <= timeout_sync;
-                STATUS:          rdata <= status;
-                PI_CODE:         rdata <= {2'd0, pi_code};
-                TRIM_D0:         rdata <= {1'b0, trim_d0};
-                TRIM_D1:         rdata <= {1'b0, trim_d1};
-                LEV_E:           rdata <= {1'b0, lev_e};
-                ERR_COUNT_LOW:   rdata <= err_count[7:0];
-                ERR_COUNT_HIGH:  rdata <= err_count[15:8];
-                FLAGS:           rdata <= {4'd0, locked, prbs_sync, cal_pass_d1, cal_pass_d0};
-                INTEGRAL:        rdata <= {{2{integral[5]}}, integral};
-                default:         rdata <= '0;
-            endcase
+        if (!rst_n) begin
+            bank_address <= '0;
+            rdata        <= '0;
+            for (int b = 0; b < 8; b++)
+                bank[b] <= '0;
+        end else begin
+            bank_address <= address[5:3];
+            for (int b = 0; b < 8; b++)
+                bank[b] <= readable[{b[2:0], address[2:0]}];
+            rdata <= bank[bank_address];
         end
     end
 

@@ -1,23 +1,31 @@
 // Training sequencer: offset calibration, level search with the PI held, CDR acquisition with the level still
-// adapting, tracking with the integral path on, then PRBS sync and locked. Every state ends on its own pass test
-// or on its time-out (register value x 64 clk250 cycles). A failure retries up to three times, each time walking
-// the PI 16 codes on and seeding the level afresh, then the sequencer stops and status keeps the failed state.
+// adapting, tracking with the integral path on, then PRBS sync and locked, each state ending on its own pass test
+// or on its time-out (register value x 64 clk250 cycles). A failure retries up to three times, walking the PI 16
+// codes on and seeding the level afresh, and then stops. Once locked the lane is in service: only a loss of signal
+// or of lock (or, in PRBS test mode, of the checker's sync) drops locked and trains again from the level search,
+// with no retry counted, and a dark lane waits there.
 module rx_seq (
     input  logic       clk250,
     input  logic       rst_n,
     input  logic       restart,
+    input  logic       prbs_test,
     input  logic [7:0] timeout_cal,
     input  logic [7:0] timeout_level,
     input  logic [7:0] timeout_acquire,
     input  logic [7:0] timeout_track,
     input  logic [7:0] timeout_sync,
+    input  logic [3:0] lol_windows,
     input  logic       cal_done,
     input  logic       cal_pass,
-    input  logic       level_window_pass,
+    input  logic       level_done,
+    input  logic       level_pass,
+    input  logic       level_lost_empty,
+    input  logic       level_lost_dark,
     input  logic       level_at_end,
     input  logic       cdr_window_done,
-    input  logic [6:0] cdr_window_net,
-    input  logic [6:0] cdr_window_spread,
+    input  logic       cdr_settled,
+    input  logic       cdr_steady,
+    input  logic       cdr_runaway,
     input  logic       walking,
     input  logic       prbs_sync,
     output logic       cal,
@@ -29,6 +37,9 @@ module rx_seq (
     output logic       jump,
     output logic       locked,
     output logic       clear_count,
+    output logic       in_service,
+    output logic       no_signal,
+    output logic [7:0] restarts,
     output logic [7:0] status
 );
 
@@ -42,67 +53,88 @@ module rx_seq (
     localparam logic [2:0] STOPPED = 3'd7;
 
     localparam int RETRIES = 3;
-    localparam int MAX_NET = 2;
-    localparam int MAX_SPREAD = 2;
 
-    logic [2:0]  state, resume, failed_state;
-    logic [1:0]  retries;
-    logic [13:0] elapsed;
-    logic [7:0]  timeout;
-    logic        timed_out;
-    logic        passed, failed;
-    logic [6:0]  net_size;
+    logic [2:0] state, resume, failed_state;
+    logic [7:0] in_state;
+    logic [1:0] retries;
+    logic [5:0] prescale;
+    logic [7:0] units;
+    logic       entered, loading, expired;
+    logic [7:0] limit;
+    logic       passed, failed, lost, runaway_lost, resynced, ready;
+    logic [3:0] runaways;
+    logic       runaway_limit, restarted;
 
-    always_comb begin
-        case (state)
-            CAL:     timeout = timeout_cal;
-            LEVEL:   timeout = timeout_level;
-            ACQUIRE: timeout = timeout_acquire;
-            TRACK:   timeout = timeout_track;
-            SYNC:    timeout = timeout_sync;
-            default: timeout = 8'hff;
-        endcase
-    end
+    // the events of a state, registered
+    logic       pass_event, fail_event, loss_event, resync_event, ready_event, window_event, runaway_event;
+    logic       current;
 
-    assign timed_out = elapsed >= {timeout, 6'd0};
-    assign net_size  = cdr_window_net[6] ? -cdr_window_net : cdr_window_net;
+    function automatic logic [7:0] timeout_of(input logic [7:0] one_hot);
+        return ({8{one_hot[CAL]}} & timeout_cal) | ({8{one_hot[LEVEL]}} & timeout_level) |
+               ({8{one_hot[ACQUIRE]}} & timeout_acquire) | ({8{one_hot[TRACK]}} & timeout_track) |
+               ({8{one_hot[SYNC]}} & timeout_sync) |
+               ({8{one_hot[START] || one_hot[LOCKED] || one_hot[STOPPED]}} & 8'hff);
+    endfunction
+
+    assign runaway_lost  = cdr_window_done && cdr_runaway && runaway_limit;
+    assign resynced      = prbs_test && !prbs_sync;
+    assign ready         = !walking && !jump;
+
+    // Signal loss: no d0 = 1 sample above a level that has settled, or d0 = 0 samples above it, which no eye
+    // allows. The level search itself judges only the second, since it may start above a small signal.
+    assign lost = (in_state[LEVEL] && level_done && level_lost_dark) ||
+                  ((in_state[ACQUIRE] || in_state[TRACK] || in_state[SYNC]) && level_done &&
+                   (level_lost_dark || level_lost_empty)) ||
+                  (in_state[LOCKED] && (level_at_end || (level_done && (level_lost_dark || level_lost_empty))));
 
     // pass and fail tests of the state
-    always_comb begin
-        passed = 1'b0;
-        failed = 1'b0;
-        case (state)
-            CAL: begin
-                passed = cal_done && cal_pass;
-                failed = (cal_done && !cal_pass) || timed_out;
-            end
-            LEVEL: begin
-                passed = level_window_pass;
-                failed = level_at_end || timed_out;
-            end
-            ACQUIRE: begin
-                passed = cdr_window_done && net_size <= MAX_NET;
-                failed = level_at_end || timed_out;
-            end
-            TRACK: begin
-                passed = cdr_window_done && net_size <= MAX_NET && cdr_window_spread <= MAX_SPREAD;
-                failed = level_at_end || timed_out;
-            end
-            SYNC: begin
-                passed = prbs_sync;
-                failed = level_at_end || timed_out;
-            end
-            default: ;
-        endcase
+    assign passed = (in_state[CAL] && cal_done && cal_pass) ||
+                    (in_state[LEVEL] && level_done && level_pass) ||
+                    (in_state[ACQUIRE] && cdr_window_done && cdr_settled) ||
+                    (in_state[TRACK] && cdr_window_done && cdr_settled && cdr_steady) ||
+                    (in_state[SYNC] && prbs_sync);
+    assign failed = (in_state[CAL] && ((cal_done && !cal_pass) || expired)) ||
+                    (in_state[LEVEL] && (level_at_end || (expired && !lost))) ||
+                    ((in_state[ACQUIRE] || in_state[TRACK] || in_state[SYNC]) && (level_at_end || expired));
+
+    always_ff @(posedge clk250 or negedge rst_n) begin
+        if (!rst_n) begin
+            pass_event    <= 1'b0;
+            fail_event    <= 1'b0;
+            loss_event    <= 1'b0;
+            resync_event  <= 1'b0;
+            ready_event   <= 1'b0;
+            window_event  <= 1'b0;
+            runaway_event <= 1'b0;
+        end else begin
+            pass_event    <= passed;
+            fail_event    <= failed;
+            loss_event    <= lost || (in_state[LOCKED] && runaway_lost);
+            resync_event  <= resynced;
+            ready_event   <= ready;
+            window_event  <= cdr_window_done;
+            runaway_event <= cdr_runaway;
+        end
     end
+
+    // An event acts once, in the state that judged it: every change of state sets entered for a cycle, and the
+    // time-out starts afresh two cycles later
+    assign current = !entered;
 
     always_ff @(posedge clk250 or negedge rst_n) begin
         if (!rst_n) begin
             state           <= START;
+            in_state        <= 8'd1 << START;
             resume          <= CAL;
             failed_state    <= START;
             retries         <= '0;
-            elapsed         <= '0;
+            prescale        <= '0;
+            units           <= '0;
+            limit           <= '0;
+            entered         <= 1'b0;
+            loading         <= 1'b0;
+            expired         <= 1'b0;
+            runaways        <= '0;
             cal             <= 1'b0;
             cal_start       <= 1'b0;
             level_adapt     <= 1'b0;
@@ -112,45 +144,98 @@ module rx_seq (
             jump            <= 1'b0;
             locked          <= 1'b0;
             clear_count     <= 1'b0;
+            in_service      <= 1'b0;
+            no_signal       <= 1'b0;
+            restarts        <= '0;
+            restarted       <= 1'b0;
+            runaway_limit   <= 1'b0;
         end else begin
-            cal_start       <= 1'b0;
+            cal_start <= 1'b0;
+            restarted <= 1'b0;
+
+            // the count of runaway windows against its register, and the restart count, a cycle late
+            runaway_limit <= lol_windows != 0 && runaways >= lol_windows - 4'd1;
+            if (restarted && restarts != 8'hff)
+                restarts <= restarts + 8'd1;
             level_load_seed <= 1'b0;
             jump            <= 1'b0;
             clear_count     <= 1'b0;
-            elapsed         <= (elapsed == 14'h3fff) ? elapsed : elapsed + 14'd1;
+            entered         <= 1'b0;
+
+            // time-out: a down count in units of 64 cycles, loaded two cycles after a state is entered from the
+            // state's register, which is picked the cycle before
+            prescale <= prescale + 6'd1;
+            loading  <= entered;
+            limit    <= timeout_of(in_state);
+            if (loading) begin
+                prescale <= '0;
+                units    <= limit;
+                expired  <= limit == 0;
+            end else if (prescale == 6'd63 && units != 0) begin
+                units   <= units - 8'd1;
+                expired <= units == 8'd1;
+            end
+
+            if (level_done)
+                no_signal <= lost;
 
             if (restart) begin
                 state        <= START;
+                in_state     <= 8'd1 << START;
                 resume       <= CAL;
                 failed_state <= START;
                 retries      <= '0;
+                entered      <= 1'b1;
+                expired      <= 1'b0;
                 cal          <= 1'b0;
                 level_adapt  <= 1'b0;
                 cdr_run      <= 1'b0;
                 cdr_integral <= 1'b0;
                 locked       <= 1'b0;
-            end else if (failed) begin
+                in_service   <= 1'b0;
+                no_signal    <= 1'b0;
+                restarts     <= '0;
+            end else if (current && fail_event) begin
                 failed_state <= state;
-                elapsed      <= '0;
+                entered      <= 1'b1;
+                expired      <= 1'b0;
                 cal          <= 1'b0;
                 level_adapt  <= 1'b0;
                 cdr_run      <= 1'b0;
                 cdr_integral <= 1'b0;
-                if (retries == RETRIES)
-                    state <= STOPPED;
-                else begin
+                if (retries == RETRIES) begin
+                    state    <= STOPPED;
+                    in_state <= 8'd1 << STOPPED;
+                end else begin
                     retries         <= retries + 2'd1;
                     jump            <= 1'b1;
                     level_load_seed <= 1'b1;
                     resume          <= (state == CAL) ? CAL : LEVEL;
                     state           <= START;
+                    in_state        <= 8'd1 << START;
                 end
-            end else begin
+            end else if (current && loss_event) begin
+                // train again from the level search, with the PI where it is
+                entered         <= 1'b1;
+                expired         <= 1'b0;
+                level_load_seed <= 1'b1;
+                level_adapt     <= 1'b1;
+                cdr_run         <= 1'b0;
+                cdr_integral    <= 1'b0;
+                state           <= LEVEL;
+                in_state        <= 8'd1 << LEVEL;
+                if (state == LOCKED) begin
+                    locked    <= 1'b0;
+                    restarted <= 1'b1;
+                end
+            end else if (current) begin
                 case (state)
                     START:
-                        if (!walking && !jump) begin
-                            elapsed <= '0;
-                            state   <= resume;
+                        if (ready_event) begin
+                            entered  <= 1'b1;
+                            expired  <= 1'b0;
+                            state    <= resume;
+                            in_state <= 8'd1 << resume;
                             if (resume == CAL) begin
                                 cal       <= 1'b1;
                                 cal_start <= 1'b1;
@@ -158,43 +243,71 @@ module rx_seq (
                                 level_adapt <= 1'b1;
                         end
                     CAL:
-                        if (passed) begin
-                            elapsed         <= '0;
+                        if (pass_event) begin
+                            entered         <= 1'b1;
+                            expired         <= 1'b0;
                             cal             <= 1'b0;
                             level_load_seed <= 1'b1;
                             level_adapt     <= 1'b1;
                             state           <= LEVEL;
+                            in_state        <= 8'd1 << LEVEL;
                         end
                     LEVEL:
-                        if (passed) begin
-                            elapsed <= '0;
-                            cdr_run <= 1'b1;
-                            state   <= ACQUIRE;
+                        if (pass_event) begin
+                            entered  <= 1'b1;
+                            expired  <= 1'b0;
+                            cdr_run  <= 1'b1;
+                            state    <= ACQUIRE;
+                            in_state <= 8'd1 << ACQUIRE;
                         end
                     ACQUIRE:
-                        if (passed) begin
-                            elapsed      <= '0;
+                        if (pass_event) begin
+                            entered      <= 1'b1;
+                            expired      <= 1'b0;
                             cdr_integral <= 1'b1;
                             state        <= TRACK;
+                            in_state     <= 8'd1 << TRACK;
                         end
                     TRACK:
-                        if (passed) begin
-                            elapsed <= '0;
-                            state   <= SYNC;
+                        if (pass_event) begin
+                            entered <= 1'b1;
+                            expired <= 1'b0;
+                            if (in_service && !prbs_test) begin
+                                locked   <= 1'b1;
+                                retries  <= '0;
+                                runaways <= '0;
+                                state    <= LOCKED;
+                                in_state <= 8'd1 << LOCKED;
+                            end else begin
+                                state    <= SYNC;
+                                in_state <= 8'd1 << SYNC;
+                            end
                         end
                     SYNC:
-                        if (passed) begin
-                            locked      <= 1'b1;
-                            clear_count <= 1'b1;
-                            retries     <= '0;
-                            state       <= LOCKED;
+                        if (pass_event) begin
+                            entered  <= 1'b1;
+                            expired  <= 1'b0;
+                            locked   <= 1'b1;
+                            retries  <= '0;
+                            runaways <= '0;
+                            state    <= LOCKED;
+                            in_state <= 8'd1 << LOCKED;
+                            if (!in_service) begin
+                                in_service  <= 1'b1;
+                                clear_count <= 1'b1;
+                            end
                         end
-                    LOCKED:
-                        if (!prbs_sync) begin
-                            elapsed <= '0;
-                            locked  <= 1'b0;
-                            state   <= SYNC;
+                    LOCKED: begin
+                        if (window_event)
+                            runaways <= runaway_event ? runaways + 4'd1 : 4'd0;
+                        if (resync_event) begin
+                            entered  <= 1'b1;
+                            expired  <= 1'b0;
+                            locked   <= 1'b0;
+                            state    <= SYNC;
+                            in_state <= 8'd1 << SYNC;
                         end
+                    end
                     default: ;
                 endcase
             end

@@ -9,6 +9,7 @@ from cocotb.triggers import FallingEdge, Timer
 from harness import CYCLE_NS, OUTPUTS, Loop, resolved
 from model.lane import LaneModel
 from model.params import UI, load_params
+from model.waveform import random_traffic
 from wires import code_spread, code_step, unwrap
 
 PI_STEP_S = 15.625e-12
@@ -25,7 +26,23 @@ def eye_at_zero(parameters):
     late = (parameters["pi.clk_e_s"][0] - centre) % UI
     return int(round(late / PI_STEP_S)) % int(round(UI / PI_STEP_S))
 
+def crossing_code(parameters, data_delay_s):
+    """The PI code whose d0 instant lies nearest the crossing between two eyes, for a data delay."""
+    from model.report import centre_code, lane_eye
+    from model.waveform import SlicerInput
+    _, centre, _ = lane_eye(parameters, SlicerInput(parameters))
+    return centre_code(parameters, centre + data_delay_s + UI / 2)
+
 STATE = {"start": 0, "cal": 1, "level": 2, "acquire": 3, "track": 4, "sync": 5, "locked": 6, "stopped": 7}
+ORDER = ["start", "cal", "level", "acquire", "track", "sync", "locked"]
+LOCK_STARTS = (0, 24, 44)
+TRACK_BEATS = 1000
+DITHER_BUDGET = 2
+
+# control register bits
+RESTART, CLEAR_COUNT, LOOPBACK, PRBS_TEST = 0x01, 0x02, 0x04, 0x08
+# flags register bits
+FLAG_SYNC, FLAG_LOCKED, FLAG_NO_SIGNAL, FLAG_IN_SERVICE = 0x04, 0x08, 0x10, 0x20
 
 
 def params():
@@ -45,6 +62,52 @@ async def lock(loop, cycles=LOCK_CYCLES):
     assert record.locked, (f"no lock in {cycles} cycles: state {record.state}, failed {record.failed_state}, "
                            f"retries {record.retries}, code {record.code}, lev_e {record.lev_e}")
     return record
+
+
+def states_since(loop, start):
+    """The states that the records from index start went through, each once in the order they came."""
+    states = []
+    for r in loop.records[start:]:
+        if not states or states[-1] != r.state:
+            states.append(r.state)
+    return states
+
+
+class Light:
+    """Swing scale of the photocurrent: 1 while the light is on, 0 while it is off."""
+
+    def __init__(self):
+        self.on = True
+
+    def __call__(self, t):
+        return 1.0 if self.on else 0.0
+
+
+class WordCheck:
+    """Collects word at each rising edge of word_clk, and counts its bits against a repeated pattern."""
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.words = []
+        self.clock = 0
+
+    def __call__(self, loop, record):
+        clock = int(self.dut.word_clk.value)
+        if clock and not self.clock:
+            self.words.append(int(self.dut.word.value))
+        self.clock = clock
+
+    def errors(self, pattern, skip_words=8, align_bits=96):
+        """(bit errors, bits compared) of the words after skip_words, aligned on their first align_bits."""
+        bits = [(word >> j) & 1 for word in self.words[skip_words:] for j in range(16)]
+        period = len(pattern)
+        cyclic = list(pattern) * 2
+        head = bits[:align_bits]
+        offsets = [k for k in range(period) if cyclic[k:k + align_bits] == head]
+        if len(offsets) != 1:
+            raise AssertionError(f"the received words align with the pattern at {len(offsets)} places, not one")
+        errors = sum(bit != pattern[(offsets[0] + k) % period] for k, bit in enumerate(bits))
+        return errors, len(bits)
 
 
 def prbs_bits(count, state=0x7F):
@@ -123,12 +186,14 @@ async def reset_with_clock_stopped(dut):
 # registers
 
 DEFAULTS = {"control": 0, "override": 0, "pi_code_set": 0, "trim_d0_set": 64, "trim_d1_set": 64,
-            "lev_e_set": 64, "level_seed": 88, "vote_bias": 0, "cdr_config": 0x6E, "timeout_cal": 12,
-            "timeout_level": 8, "timeout_acquire": 16, "timeout_track": 8, "timeout_sync": 4}
+            "lev_e_set": 64, "level_seed": 88, "vote_bias": 0, "cdr_config": 0x76, "timeout_cal": 12,
+            "timeout_level": 8, "timeout_acquire": 16, "timeout_track": 8, "timeout_sync": 4, "los_ones": 0,
+            "los_zeros": 7, "lol_net": 12, "lol_windows": 4}
 
-WRITTEN = {"control": 0x04, "pi_code_set": 0x2A, "trim_d0_set": 0x35, "trim_d1_set": 0x4B, "lev_e_set": 0x71,
+WRITTEN = {"control": 0x0C, "pi_code_set": 0x2A, "trim_d0_set": 0x35, "trim_d1_set": 0x4B, "lev_e_set": 0x71,
            "level_seed": 0x5C, "vote_bias": 0xFD, "cdr_config": 0x13, "timeout_cal": 0x81,
-           "timeout_level": 0x42, "timeout_acquire": 0x24, "timeout_track": 0x18, "timeout_sync": 0x99}
+           "timeout_level": 0x42, "timeout_acquire": 0x24, "timeout_track": 0x18, "timeout_sync": 0x99,
+           "los_ones": 0x03, "los_zeros": 0xA5, "lol_net": 0x2B, "lol_windows": 0x09}
 
 
 @cocotb.test()
@@ -154,6 +219,7 @@ async def registers(dut):
     await loop.run(60)
     assert loop.records[-1].code == 0x2A and await loop.read("pi_code") == 0x2A
     assert await loop.read("status") == int(dut.status.value)
+    assert await loop.read("restarts") == 0 and not await loop.read("flags") & (FLAG_LOCKED | FLAG_IN_SERVICE)
     no_wire_faults(loop)
 
     # restart from the top of the sequence
@@ -258,26 +324,41 @@ async def pi_walk_one_wire(dut):
 
 @cocotb.test()
 async def lock_from_reset(dut):
-    """Reset to locked through every state in order, from three start phases, then track without errors."""
-    for start in (0, 24, 44):
+    """Reset to locked through every state in order within 20 us, from three start phases, then 1000 beats of
+    tracking with locked held and no checker error."""
+    for start in LOCK_STARTS:
         loop = Loop(dut, model(seed=start + 1, data_delay_s=start * PI_STEP_S))
         await loop.reset()
         record = await lock(loop)
-        states = []
-        for r in loop.records[loop.release_cycle:]:
-            if not states or states[-1] != r.state:
-                states.append(r.state)
-        assert states == ["start", "cal", "level", "acquire", "track", "sync", "locked"], states
+        states = states_since(loop, loop.release_cycle)
+        assert states == ORDER, states
         assert record.retries == 0 and record.failed_state == "start"
         lock_us = loop.since_release(record)
-        await loop.run(1000)
-        low, high, spread, histogram = code_spread([r.code for r in loop.records[-1000:]])
-        dut._log.info(f"start {start}: lock {lock_us:.2f} us, codes {low}..{high} {histogram}")
+        await loop.run(TRACK_BEATS)
+        dut._log.info(f"start {start}: lock {lock_us:.2f} us")
         assert lock_us <= LOCK_LIMIT_US
-        assert all(r.locked for r in loop.records[-1000:]), "locked fell while tracking"
-        assert loop.records[-1].err_count == 0
-        assert spread <= 2, f"locked code spreads over {spread} codes"
+        assert all(r.locked for r in loop.records[-TRACK_BEATS:]), "locked fell while tracking"
+        assert all(r.sync for r in loop.records[-TRACK_BEATS:]), "the checker lost sync while tracking"
+        assert loop.records[-1].err_count == 0, f"{loop.records[-1].err_count} checker errors while tracking"
         no_wire_faults(loop)
+
+
+@cocotb.test()
+async def dither_in_lock(dut):
+    """The plan's dither budget: the locked code spans at most 2 codes peak to peak over 1000 beats after lock,
+    from the three start phases of lock_from_reset. The bench counts this test apart from the others."""
+    worst = 0
+    for start in LOCK_STARTS:
+        loop = Loop(dut, model(seed=start + 1, data_delay_s=start * PI_STEP_S))
+        await loop.reset()
+        await lock(loop)
+        await loop.run(TRACK_BEATS)
+        low, high, spread, histogram = code_spread([r.code for r in loop.records[-TRACK_BEATS:]])
+        dut._log.info(f"start {start}: codes {low}..{high} {histogram}")
+        worst = max(worst, spread)
+    with open(os.environ.get("RX_DITHER_FILE", os.devnull), "w") as handle:
+        handle.write(f"{worst}\n")
+    assert worst <= DITHER_BUDGET, f"locked code spreads over {worst} codes"
 
 
 @cocotb.test()
@@ -370,13 +451,15 @@ async def level_ramping_swing(dut):
 
 @cocotb.test()
 async def loop_latency(dut):
-    """Beats from a data phase step to the PI code's move (DR-9, DR-13). The step lands one beat after a PI
-    move, so the next window's last fresh beat is the first to see it. The dead zone is off, so that the votes
-    of that one beat can move the code; it does not change the pipeline."""
+    """Beats from a data phase step to the PI code's move (DR-9, DR-13): two in the DES4, one to the input
+    register, then the vote, the decision and the PI registers. The step lands one beat after a PI move, so the
+    next window's last fresh beat is the first to see it. The dead zone is off, so that the votes of that one
+    beat can move the code; it does not change the pipeline."""
     lane = model(noise=False)
     loop = Loop(dut, lane)
     await loop.reset()
-    loop.write("cdr_config", 0x0E)
+    config = await loop.read("cdr_config")
+    loop.write("cdr_config", config & 0x1F)
     await lock(loop)
     await loop.run(200)
     latencies = []
@@ -397,7 +480,7 @@ async def loop_latency(dut):
     dut._log.info(f"loop latency L = {latency} beats, seen {sorted(latencies)}")
     with open(os.environ.get("RX_LATENCY_FILE", os.devnull), "w") as handle:
         handle.write(f"{latency}\n")
-    assert latency == 5, f"latency {latency} beats, the pipeline gives 5"
+    assert latency == 6, f"latency {latency} beats, the pipeline gives 6"
 
 
 @cocotb.test()
@@ -419,7 +502,8 @@ async def walk_128_codes(dut):
     records = loop.records[start:]
     positions = unwrap([r.code for r in records])
     peak = positions.index(max(positions))
-    dut._log.info(f"code travelled {max(positions) - positions[0]} up and {max(positions) - positions[-1]} down")
+    dut._log.info(f"code travelled {max(positions) - positions[0]} up and {max(positions) - positions[-1]} down; "
+                  f"states {states_since(loop, start)}")
     assert max(positions) - positions[0] >= 128 and max(positions) - positions[peak:][-1] >= 128
     assert all(r.locked and r.sync for r in records), "lock or sync lost during the walk"
     assert records[-1].err_count == 0, f"{records[-1].err_count} checker errors"
@@ -427,18 +511,225 @@ async def walk_128_codes(dut):
 
 
 @cocotb.test()
-async def lock_falls_with_sync(dut):
-    """locked falls within a few beats when the checker loses sync, and comes back once the data does."""
+async def prbs_test_lock_falls_with_sync(dut):
+    """In service the checker's sync does not hold locked: decisions forced to 1 leave it high. In PRBS test mode
+    locked falls within a few beats when the checker loses sync, and comes back once the data does, and err_count
+    keeps the errors of the loss."""
     lane = model(seed=11)
     loop = Loop(dut, lane)
     await loop.reset()
     await lock(loop)
     await loop.run(200)
     lane.offsets = [1.0, 1.0, 0.0]
+    await loop.run(300)
+    assert all(r.locked for r in loop.records[-300:]), "locked fell on the checker's sync outside PRBS test mode"
+    assert not loop.records[-1].sync
+    lane.offsets = [0.0, 0.0, 0.0]
+    await loop.run(100)
+    assert loop.records[-1].sync and loop.records[-1].locked
+
+    loop.write("control", PRBS_TEST | CLEAR_COUNT)
+    await loop.settle_writes()
+    await loop.run(100)
+    assert loop.records[-1].locked and loop.records[-1].err_count == 0
+    lane.offsets = [1.0, 1.0, 0.0]
     record = await loop.run(20, until=lambda r: not r.locked)
-    assert not record.locked, "locked held while every decision was 1"
+    assert not record.locked, "locked held while every decision was 1 in PRBS test mode"
     assert record.state == "sync"
     lane.offsets = [0.0, 0.0, 0.0]
     record = await loop.run(200, until=lambda r: r.locked)
     assert record.locked, f"no lock again: state {record.state}, failed {record.failed_state}"
+    assert record.err_count > 0, "err_count lost the errors of the loss in PRBS test mode"
+    assert await loop.read("restarts") == 0
+    no_wire_faults(loop)
+
+
+# service (DR-20)
+
+@cocotb.test()
+async def service_random_traffic(dut):
+    """After lock on the PRBS7, 100 us of fixed-seed random traffic (not the PRBS7) while the data phase drifts 8
+    codes: locked held, no retraining, the code follows the drift, and every word matches the traffic."""
+    lane = model(seed=25, data_delay_s=24 * PI_STEP_S)
+    loop = Loop(dut, lane)
+    await loop.reset()
+    await lock(loop)
+    await loop.run(200)
+    start_code = loop.records[-1].code
+    traffic = random_traffic()
+    lane.carry(traffic)
+    words = WordCheck(dut)
+    loop.hooks.append(words)
+    beats = int(100_000 / CYCLE_NS)
+    drift = 8 * PI_STEP_S / beats
+    first = len(loop.records)
+    for _ in range(beats):
+        lane.data_delay += drift
+        await loop.step()
+    records = loop.records[first:]
+    errors, bits = words.errors(traffic)
+    moved = code_step(start_code, records[-1].code)
+    dut._log.info(f"{bits} bits of random traffic, {errors} errors; code {start_code} -> {records[-1].code}")
+    assert all(r.locked for r in records), "locked fell on random traffic"
+    assert all(r.state == "locked" and r.retries == 0 for r in records), "training restarted on random traffic"
+    assert not any(r.sync for r in records[100:]), "the checker found the PRBS7 in random traffic"
+    assert await loop.read("restarts") == 0
+    assert abs(moved - 8) <= 3, f"the code moved {moved} for a drift of 8 codes"
+    assert errors == 0 and bits >= 190_000, f"{errors} errors in {bits} bits"
+    no_wire_faults(loop)
+
+
+LOSS_LIMIT_US = 1.0
+DARK_US = 60
+
+
+@cocotb.test()
+async def loss_of_signal(dut):
+    """In service on random traffic, the photocurrent's swing set to zero makes locked fall within 1 us. The
+    lane stays dark for 60 us, longer than every time-out of training and its retries added up (49 us at the
+    register defaults), and waits in the level search without stopping. When the light returns it trains again
+    and locks within 20 us, with no register write."""
+    light = Light()
+    lane = model(seed=5, data_delay_s=24 * PI_STEP_S, swing_scale=light)
+    loop = Loop(dut, lane)
+    await loop.reset()
+    await lock(loop)
+    lane.carry(random_traffic())
+    await loop.run(500)
+    assert loop.records[-1].locked
+
+    light.on = False
+    dark = len(loop.records)
+    record = await loop.run(int(LOSS_LIMIT_US * 1000 / CYCLE_NS), until=lambda r: not r.locked)
+    assert not record.locked, f"locked held {LOSS_LIMIT_US} us after the light went off"
+    fell_us = (record.cycle - loop.records[dark].cycle) * CYCLE_NS / 1000
+    await loop.run(int(DARK_US * 1000 / CYCLE_NS) - (len(loop.records) - dark))
+    in_dark = loop.records[dark:]
+    assert not any(r.locked for r in in_dark[len(in_dark) // 10:]), "locked in the dark"
+    assert all(r.state != "stopped" and r.retries == 0 for r in in_dark), "training stopped or retried in the dark"
+    assert loop.records[-1].state == "level"
+    assert await loop.read("flags") & FLAG_NO_SIGNAL
+
+    light.on = True
+    back = loop.cycle
+    record = await lock(loop)
+    back_us = (record.cycle - back) * CYCLE_NS / 1000
+    dut._log.info(f"locked fell {fell_us:.2f} us after the light went off, came back {back_us:.2f} us after it "
+                  f"returned; states {states_since(loop, dark)}")
+    assert back_us <= LOCK_LIMIT_US
+    assert states_since(loop, dark) == ["locked", "level", "acquire", "track", "locked"]
+    # held for longer than the sync state's time-out, which a retraining in service skips
+    await loop.run(500)
+    assert all(r.locked and r.state == "locked" and r.retries == 0 for r in loop.records[-500:]), \
+        "the retrained lane did not stay locked"
+    assert await loop.read("restarts") == 1
+    assert not await loop.read("flags") & FLAG_NO_SIGNAL
+    no_wire_faults(loop)
+
+
+RUNAWAY_LIMIT_US = 5.0
+
+
+@cocotb.test()
+async def loss_of_lock(dut):
+    """In service, with the loss-of-lock test's net move set to 0 codes (lol_net), a data phase drifting 0.04
+    code a beat, which the loop follows at one or two codes a window, trips it after four windows in a row:
+    locked falls within 5 us, on that test and not on the loss of signal. Once the phase holds still again the
+    lane trains again and locks, with no further register write. At the default of 12 codes the same drift
+    keeps the lock (walk_128_codes)."""
+    lane = model(seed=13, data_delay_s=24 * PI_STEP_S)
+    loop = Loop(dut, lane)
+    await loop.reset()
+    await lock(loop)
+    lane.carry(random_traffic())
+    loop.write("lol_net", 0)
+    await loop.settle_writes()
+    await loop.run(500)
+    assert loop.records[-1].locked
+
+    begin = len(loop.records)
+    for _ in range(int(RUNAWAY_LIMIT_US * 1000 / CYCLE_NS)):
+        lane.data_delay += 0.04 * PI_STEP_S
+        record = await loop.step()
+        if not record.locked:
+            break
+    fell_us = (record.cycle - loop.records[begin].cycle) * CYCLE_NS / 1000
+    assert not record.locked, f"locked held {RUNAWAY_LIMIT_US} us while the code kept moving"
+    assert not await loop.read("flags") & FLAG_NO_SIGNAL, "the drift was taken for a loss of signal"
+    back = loop.cycle
+    record = await lock(loop)
+    back_us = (record.cycle - back) * CYCLE_NS / 1000
+    dut._log.info(f"locked fell {fell_us:.2f} us into the drift and came back {back_us:.2f} us after it")
+    assert back_us <= LOCK_LIMIT_US
+    await loop.run(500)
+    assert all(r.locked and r.state == "locked" and r.retries == 0 for r in loop.records[-500:]), \
+        "the retrained lane did not stay locked"
+    assert await loop.read("restarts") == 1
+    no_wire_faults(loop)
+
+
+# overrides (DR-25)
+
+@cocotb.test()
+async def override_trims(dut):
+    """An overridden trim passes its calibration at once while the other slicer still calibrates; with both
+    overridden the calibration ends at once. Training then locks."""
+    for override, name in ((0x02, "trim_d0"), (0x06, "both trims")):
+        loop = Loop(dut, model(seed=3, data_delay_s=24 * PI_STEP_S))
+        await loop.reset()
+        loop.write("trim_d0_set", 64)
+        loop.write("trim_d1_set", 64)
+        loop.write("override", override)
+        loop.write("control", RESTART)
+        await loop.settle_writes()
+        begin = len(loop.records)
+        record = await lock(loop)
+        records = loop.records[begin:]
+        in_cal = sum(r.state == "cal" for r in records)
+        dut._log.info(f"{name} overridden: {in_cal} cycles in cal, lock after {len(records) * CYCLE_NS / 1000:.2f} us")
+        assert all(r.trim_d0 == 64 for r in records), "an overridden trim moved"
+        assert states_since(loop, begin)[-5:] == ORDER[2:] and record.retries == 0
+        assert await loop.read("flags") & 0x03 == 0x03
+        if override == 0x06:
+            assert all(r.trim_d1 == 64 for r in records) and in_cal <= 4, "calibration did not end at once"
+        else:
+            assert any(r.trim_d1 != 64 for r in records) and in_cal > 500, "the other slicer did not calibrate"
+        no_wire_faults(loop)
+
+
+@cocotb.test()
+async def override_pi(dut):
+    """With the PI held two codes from where the loop locks, the window statistics count no step, so training
+    goes on around the held code and locks there. Held at the crossing between two eyes, the checker can't sync:
+    training ends stopped, with sync as the failed state."""
+    delay = 24 * PI_STEP_S
+    loop = Loop(dut, model(seed=9, data_delay_s=delay))
+    await loop.reset()
+    await lock(loop)
+    await loop.run(500)
+    found = max(set(r.code for r in loop.records[-500:]), key=[r.code for r in loop.records[-500:]].count)
+
+    held = (found + 2) % 64
+    loop.write("pi_code_set", held)
+    loop.write("override", 0x01)
+    loop.write("control", RESTART)
+    await loop.settle_writes()
+    begin = len(loop.records)
+    record = await lock(loop)
+    assert record.code == held and record.retries == 0, f"locked at code {record.code}, retries {record.retries}"
+    await loop.run(500)
+    assert all(r.code == held and r.locked for r in loop.records[-500:])
+
+    crossing = crossing_code(params(), delay)
+    assert abs(code_step(found, crossing)) >= 10, f"the crossing at code {crossing} lies next to the lock at {found}"
+    loop.write("pi_code_set", crossing)
+    loop.write("control", RESTART)
+    await loop.settle_writes()
+    begin = len(loop.records)
+    record = await loop.run(LOCK_CYCLES, until=lambda r: r.state == "stopped")
+    dut._log.info(f"locked at {found}; held at {held}: locked; held at {crossing}: {record.state}, failed "
+                  f"{record.failed_state} after {len(loop.records[begin:]) * CYCLE_NS / 1000:.2f} us")
+    assert record.state == "stopped" and record.failed_state == "sync", f"{record.state}, {record.failed_state}"
+    assert not any(r.locked for r in loop.records[begin:])
+    assert all(r.code == crossing for r in loop.records[begin + 40:])
     no_wire_faults(loop)

@@ -18,7 +18,8 @@ REGISTERS = {
     "lev_e_set": 0x05, "level_seed": 0x06, "vote_bias": 0x07, "cdr_config": 0x08, "timeout_cal": 0x09,
     "timeout_level": 0x0A, "timeout_acquire": 0x0B, "timeout_track": 0x0C, "timeout_sync": 0x0D,
     "status": 0x10, "pi_code": 0x11, "trim_d0": 0x12, "trim_d1": 0x13, "lev_e": 0x14,
-    "err_count_low": 0x15, "err_count_high": 0x16, "flags": 0x17, "integral": 0x18,
+    "err_count_low": 0x15, "err_count_high": 0x16, "flags": 0x17, "integral": 0x18, "restarts": 0x19,
+    "los_ones": 0x0E, "los_zeros": 0x0F, "lol_net": 0x20, "lol_windows": 0x21,
 }
 
 OUTPUTS = ["pi_th", "pi_pol_i", "pi_pol_q", "trim_d0", "trim_d1", "lev_e", "cal", "word", "word_clk",
@@ -159,15 +160,18 @@ class Loop:
         self.writes.append((REGISTERS[name], value & 0xFF))
 
     async def settle_writes(self):
+        """Run until every queued write has reached its register: the port, then the write's target, are
+        registered before the write."""
         while self.writes:
             await self.step()
-        await self.step()
+        for _ in range(3):
+            await self.step()
 
     async def read(self, name):
         await self.settle_writes()
         self.dut.addr.value = REGISTERS[name]
-        await self.step()
-        await self.step()
+        for _ in range(3):
+            await self.step()
         return int(self.dut.rdata.value)
 
     # summaries

@@ -12,7 +12,8 @@ from model.params import load_params
 from wires import code_spread
 
 PI_STEP_S = 15.625e-12
-LOCK_CYCLES = int(40_000 / CYCLE_NS)
+# A start that has not locked 20 us after reset already fails the lock-time row, so the run ends soon after.
+LOCK_CYCLES = int(21_000 / CYCLE_NS)
 TRACK_BEATS = 2048
 SJ = (0.3, 1e6)
 SJ_BEATS = 800

@@ -376,3 +376,32 @@ matplotlib, and only `.ci/run` built the virtual environment. Then the lane benc
 build/layout/rx_tia.gds", because only `make test` drew the TIA. `make setup` now builds `build/venv` (remade only
 when the machine's Python or the pinned list changes), every target that runs Python or signoff depends on it with
 the environment first on `PATH`, and `lane` and the other targets that simulate the TIA depend on `layout`.
+
+## Logic layout
+
+Figures in this section come from `flow/run.py` (the `flow` bench) and from OpenROAD's timing of its routed block
+at the slow library (ss, 100 °C, 1.60 V) with the 5 % derate, unless an entry says otherwise.
+
+**The routed block missed setup by 14.6 ns.** The CDR's decision, the level search, the PRBS7 error count, the
+sequencer's time-out and the offset calibration each did a whole sum and compare in one clk250 cycle. Every module
+was pipelined (the table in `doc/flow.md`, "Closing setup"); the loop latency went from 5 to 6 beats and the
+stale-vote skip from 3 to 5 beats (`cdr_config` default 0x76), measured by the `loop_latency` test.
+
+**Synthesis at the typical library picked gates that are slow at slow.** ABC mapped OR4s and ripple carries
+through majority gates that are cheap at tt and up to 1.1 ns (an `or4_4`) and 0.65 ns a majority gate at slow.
+Synthesis now maps with the slow library and a 2.4 ns delay target; OR and NOR gates with three or four PMOS in
+series, the full adder cells, the delay buffers (which the port buffers took, half a nanosecond in front of the
+deserialiser's inputs) and the set flip-flops (0.3 ns more clock to output than the reset ones) are left out.
+
+**The decision waited for the vote before choosing its step.** After the pipelining the worst path ran from the
+window's compares through the nine-way select of the last beat's vote (`up_now`, `down_now`) and then through the
+choice of the step, its direction and its extra step: seven gates and −0.12 ns after routing. Each output of a
+decision is a choice among three values that come from registers, so each of the nine compares now picks its own
+value first, and the vote's one-hot select is the last gate before the decision's registers. The logic is the
+same (the `logic` bench's tests all give the same figures).
+
+**A retraining in service timed out as if it waited for sync.** In the track state, a lane already in service goes
+straight to locked, but the one-hot copy of the state was set to sync there too (an `else` without `begin`), so
+the sync time-out ran in the locked state and a retry followed 1 µs after every relock. The test only checked that
+`locked` rose; `loss_of_signal` and `loss_of_lock` now also hold the lane locked, in the locked state and with no
+retry, for 500 cycles after it relocks, which failed on the old RTL and passes on the mended one.

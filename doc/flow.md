@@ -13,11 +13,23 @@ The design configuration is `flow/config.mk` and the constraints are `flow/const
 |---|---|
 | platform | sky130hd |
 | RTL front end | `read_slang` with `SYNTHESIS` defined, top `rx_core`, `SYNTH_ARGS = -noabc` (the flow maps with its own ABC pass) |
+| synthesis library | the slow one (`LIB_FILES` overridden), ABC's delay target 2400 ps, no full adder cells (`ADDER_MAP_FILE` empty) |
 | corners | `slow`: `sky130_fd_sc_hd__ss_100C_1v60`, `fast`: `sky130_fd_sc_hd__ff_n40C_1v95` |
 | floorplan | `CORE_UTILIZATION = 40`, `PLACE_DENSITY = 0.60` |
 | repair margins | setup 0.05 ns, hold 0.1 ns, `TNS_END_PERCENT = 100` |
-| cells left out | `a2111oi_0`, `buf_16`, `clkdlybuf4s15_1`, `clkdlybuf4s18_1`, beside the platform's own list |
+| cells left out | `a2111oi_0`, `buf_16`, every `clkdlybuf4s*`, every `or3`, `or3b`, `or4`, `or4b`, `or4bb`, `nor4`, `nor4b` and `nor4bb`, and the flip-flops with a set input (`dfstp`, `dfsbp`, `dfbbp`, `dfbbn`), beside the platform's own list |
 | `NUM_CORES` | 2 (`FLOW_CORES` overrides it) |
+
+The flow's synthesis maps with the platform's typical library unless told otherwise. At typical an OR4 or a ripple
+carry through a few majority gates looks cheap, and ABC took them, but at the slow library, where setup is closed,
+an `or4_4` takes up to 1.1 ns and each majority gate of a carry 0.65 ns. We therefore give synthesis the slow
+library, with a delay target of the 4 ns period less the flip-flops' own delays and the 0.3 ns of margin we aim
+for, and leave out the OR and NOR gates with three or four PMOS in series. The platform's full adder cells are left
+out as well (a full adder's sum takes 1 ns at slow). A flip-flop with a set input takes 0.3 ns longer from clock
+to output than one with a reset input, so a register that resets to 1 is mapped to a reset flip-flop between two
+inverters, and ABC folds the inverters into the logic around it. The delay buffers are left out because the port
+buffers took them, which put half a nanosecond in front of the logic that the deserialiser's inputs feed. Hold is
+repaired with the `dlygate` cells instead.
 
 ## Constraints
 
@@ -28,11 +40,23 @@ Each DES4 changes `q` on the falling edge of clk250 and holds it for at least 3 
 edge (see the interface description, Deserialiser). The data inputs `des_d0`, `des_d1` and `des_e` therefore get an
 input delay of 2.5 ns max and 1.5 ns min against the rising edge at the port, so the registers must sample within
 1.5 ns either side of it. The clock tree's own latency counts against that window, because the DES4 launches from
-the same net before the tree. The register port (`addr`, `wdata`, `we`) gets 2.0 ns max and 0.2 ns min.
+the same net before the tree. The input register, and the CDR's per-sample votes and the level's pair votes that
+are registered beside it, sample at the end of the tree, about 1.3 ns after the port at slow, which leaves their gates
+about 2 ns.
 
-`rst_n` only reaches `rx_reset_sync`. It keeps a bound of one period from the port and no hold check. The outputs all
-leave registers, so they get an output delay of 1.0 ns max and 0 min, which leaves the analog and the readout the last
-quarter of the cycle.
+The register port (`addr`, `wdata`, `we`) comes from a clk250 register next to the block. It is given 1.2 ns max
+(that register's clock-to-output and wire at slow) and 0.2 ns min, and it is registered on entry behind the hold
+buffers that the fast corner asks for.
+
+`rst_n` only reaches `rx_reset_sync`. It keeps a bound of one period from the port and no hold check.
+
+Every output leaves a register, and each gets the budget of its receiver:
+
+| outputs | max, min (ns) | reason |
+|---|---|---|
+| `pi_th`, `pi_pol_i`, `pi_pol_q`, `trim_d0`, `trim_d1`, `lev_e`, `cal` | 0.0, 0.0 | static DAC levels and the PI's current switches; the CDR and the calibration discard the beats around a change, so they need only arrive within the cycle (interface description, Logic) |
+| `word`, `word_clk` | 0.0, 0.0 | `word` changes on the edge where `word_clk` falls and the readout takes it when `word_clk` rises a cycle later, so both need only arrive within the cycle |
+| `locked`, `status`, `err_count`, `rdata` | 1.0, 0.0 | taken by clk250 logic outside, which gets 1 ns for its set-up and wiring |
 
 ## Checks
 
@@ -56,48 +80,55 @@ the don't-use list, and the flow picks other delay and buffer cells.
 
 ## Results
 
-From `signoff sim signoff/rx.toml flow --corner tt`, which ran `flow/run.py` from a clean `build/flow/`. The three
-library corners time the same routed block.
+RESULTS_PLACEHOLDER
 
-| figure | slow | fast | typical | reported |
+## Closing setup
+
+The first routed block missed setup by 14.6 ns at slow, and the paths were in the RTL: the CDR's decision ran in
+one cycle from the input register through the votes, the window sum, the dead-zone compare and the integral path to
+the step, and the level search, the PRBS7 checker, the sequencer and the offset calibration each did a whole count
+and compare in one cycle. Every module now keeps to a few gates between registers, and the long sums, compares and
+decodes are either split over cycles where no loop waits for them, or done ahead of time in registers.
+
+| module | what now takes a register stage of its own |
+|---|---|
+| `rx_cdr` | each sample's vote (on entry, beside the input register); the beat's sum, as one bit of nine; the window's thresholds kept as compares that each fresh beat shifts, so that the decision is a few gates; the decision and its step; the PI walk, with the code read back from the wires a cycle later; the integral path, whose sums for the next decision are made in the cycles between decisions; the window statistics, one step a cycle |
+| `rx_level` | the beat's votes, summed by pairs (on entry); the level's neighbours and ends, beside it; the window's counts, counted down from their registers; the slow mode's sum and its sign |
+| `rx_offset_cal` | the beat's ones; the sum over 64 beats; the majority and the next trial a cycle apart |
+| `rx_prbs7` | the comparison of a beat; the sync decisions, a beat behind it; the error count, whose upper bits step a nibble's carry over two cycles |
+| `rx_seq` | every event, before the sequencer acts on it; the state also one-hot; the time-out loaded two cycles after a state is entered |
+| `rx_regs` | the port on entry; the write's target; the read, a bank of eight and then the bank |
+
+After that pipelining, three paths of `rx_cdr` still missed or nearly missed after routing, and each was
+restructured without changing what the logic does (the `logic` bench prints the same figures, lock times and codes
+before and after):
+
+- The decision and its step: the nine-way select of the last beat's vote came first and the choice of the step,
+  its direction and its extra step after it, seven gates in all (−0.12 ns at slow). Each of the nine compares now
+  picks its value first, and the vote's one-hot select is the last gate.
+- The integral path: the direction of a decision went through the carry of the drift's small add. What a decision
+  writes is now made for each of its three possible changes in parallel, from registers, and the decision only
+  selects one (−0.013 ns before).
+- The window's compares: each bit of the registered vote drove all 66 compares through three buffers, about 1 ns.
+  The compares below the thresholds now take a complemented copy of the vote register of their own (−0.057 ns
+  before).
+
+The CDR's loop gained one beat: the loop latency is 6 beats instead of 5 (interface description, Logic), and
+the stale-vote skip is 5 beats instead of 3. We measured what that costs on the model with `tests/logic/train.py`
+from the eight start phases at each corner (block runs of `modelparams`, the worst margin of the eight, from
+2048 beats of tracking each). A latency of 6 with the integral path as it was let the code slip a UI when a data
+phase ramp turned round (`walk_128_codes`, two of eight starts), so the integral path's gain was halved (its drift
+register has 10 bits instead of 9), which `doc/attempts/cdr_dither.md` had found to cost no margin.
+
+On the `model` bench (the blocks' runs at the corner, schematics with the TIA's extraction, eight start phases),
+the pipelined RTL gives:
+
+| corner | lock, worst of eight | margin, worst of eight | locked code, peak to peak | before (loop latency 5) |
 |---|---|---|---|---|
-| setup slack (ns) | −14.566 | −1.994 | −5.616 | −14.566 |
-| hold slack (ns) | 0.267 | 0.093 | 0.130 | 0.093 |
-| DRC errors, KLayout + Magic | | | | 0 + 0 |
-| LVS mismatches | | | | 0 |
-| cell area (µm²) | | | | 38 334 |
-| power (mW) | 20.5 | 30.2 | 26.3 | 26.3 |
+| tt | 5.28 µs | 0.294 UI | 5 codes | 3.81 µs, 0.310 UI |
+| slow | 4.41 µs | 0.191 UI | 5 codes | 3.80 µs, 0.222 UI |
+| fast | 4.43 µs | 0.164 UI | 4 codes | 4.34 µs, 0.164 UI |
 
-The die is 258.4 µm square and the core 255.8 × 253.0 µm, at 60 % utilisation. Netgen matched 3744 cells and 4011
-nets. No slew, capacitance or fanout violation is left at any of the three corners.
-
-![Routed rx_core, metal 1 to 5](plots/layout_logic.png)
-
-*Routed `rx_core`, metal 1 to 5 (`make flow-plot` on the GDS of the run above).*
-
-## Setup is not met
-
-Setup fails at both corners, and the paths are in the RTL, not in the flow. Before placement the worst path at slow
-is already 17 ns long, and repair gains little of it. Grouped by the register they end on, the failing endpoints at
-slow after routing are:
-
-| block | failing endpoints | worst slack (ns) | worst path |
-|---|---|---|---|
-| `u_cdr` | 92 | −14.57 | `d1[0]` input register to `step[1]`, 49 cells |
-| `u_level` | 16 | −7.61 | `d0[1]` input register to `lev_e[6]`, 33 cells |
-| `u_prbs7` | 36 | −6.34 | `d1[0]` input register to `err_count[13]`, 24 cells |
-| `u_seq` | 33 | −4.71 | `u_cdr.step[1]` to `elapsed[13]`, 20 cells |
-| `u_offset_cal` | 62 | −4.27 | `d0[1]` input register to `result_d0[3]`, 20 cells |
-| `u_regs` | 104 | −1.31 | `addr[5]` to `rdata[5]`, 12 cells |
-
-At typical, `u_cdr` (−5.62 ns), `u_level`, `u_prbs7`, `u_seq` and `u_offset_cal` fail, and at fast only `u_cdr`
-(19 endpoints, −1.99 ns). The CDR's decision runs in one cycle from the input register through the beat's votes, the
-window sum with its bias, the dead-zone compare, the integral and drift sums and their threshold, to `step`. That
-chain of about ten adders and compares has to be split over several clk250 cycles in `rx_cdr`, and the level search,
-the PRBS7 checker and the offset calibration need their counts and compares registered in the same way. A changed
-flow setting doesn't close it: mapping the adders without the platform's full adder cells gave the same slack after
-synthesis (−16.92 against −16.96 ns at slow).
-
-Thirty-one outputs also miss at slow (`lev_e`, `status`, `err_count`, `word_clk`, `locked`, `trim_d0[6]`, `trim_d1[6]`, by
-up to 0.64 ns). The clock reaches their registers about 1.1 ns after the port, which leaves 1.8 ns for the register
-and the port buffer against the 1.0 ns output delay.
+Runs: `signoff sim signoff/rx.toml model --corner C` on the pipelined RTL (before the two restructures of the
+decision and the integral path below, which change no figure of the `logic` bench). Lock stays well inside the
+20 µs and the margin above 0.15 UI at every corner; the slow corner lost 0.03 UI, the most.

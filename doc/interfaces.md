@@ -130,37 +130,53 @@ the whole 4 ns that follows, which centres it on the rising edge.
 
 ## Logic
 
-`rx_core` (`rtl/`) runs on `clk250`. Its ports are below; every analog control leaves a flip-flop and changes only
-on the rising edge of `clk250`.
+`rx_core` (`rtl/`) runs on `clk250`. Its ports are below; every output leaves a flip-flop and changes only on the
+rising edge of `clk250`.
 
 | port | dir | width | use |
 |---|---|---|---|
 | `clk250`, `rst_n` | in | 1 | clock from DIV4; reset, asserted low, asynchronous assertion |
-| `des_d0`, `des_d1`, `des_e` | in | 4 | DES4 outputs, bit 0 oldest, registered once on entry |
+| `des_d0`, `des_d1`, `des_e` | in | 4 | DES4 outputs, bit 0 oldest, registered on entry |
 | `pi_th`, `pi_pol_i`, `pi_pol_q` | out | 16, 1, 1 | PI controls, decoded as in "Clocks" |
 | `trim_d0`, `trim_d1`, `lev_e` | out | 7 | slicer DAC codes, offset binary |
 | `cal` | out | 1 | S2D calibration input |
 | `word`, `word_clk` | out | 16, 1 | two beats, `word[0]` oldest; `word` changes on the edge where `word_clk` falls |
-| `locked` | out | 1 | training done and the PRBS checker in sync |
+| `locked` | out | 1 | training done; in service until the signal or the lock is lost |
 | `status` | out | 8 | sequencer state, last failed state and retries (table below) |
-| `err_count` | out | 16 | PRBS7 bit errors since lock, saturating |
-| `addr`, `wdata`, `we`, `rdata` | in, in, in, out | 6, 8, 1, 8 | register port |
+| `err_count` | out | 16 | PRBS7 bit errors counted while the checker is in sync, saturating |
+| `addr`, `wdata`, `we`, `rdata` | in, in, in, out | 6, 8, 1, 8 | register port, registered on entry |
 
 `rst_n` clears every register at once, without a clock edge, and is released through two flip-flops on `clk250`.
-The logic therefore ignores register writes for the first two rising edges after `rst_n` rises.
+The logic therefore ignores the register port for the first two rising edges after `rst_n` rises.
 
 In one beat the bits come in the order d0[0], d1[0], d0[1] … d1[3], and the PRBS7 checker and `word` take them
-in that order. A control that changes on edge n applies from beat n, whose decisions reach the logic's input
-register on edge n + 3 (two beats in the DES4, one to the capture edge) and are counted on edge n + 4. The
-beats counted on edges n + 1 to n + 3 were therefore sampled before the change, and the offset calibration and
-the CDR skip them. From a slicer edge to the PI move that it causes takes 5 beats (`L`,
-measured by the `loop_latency` test), and the proportional path updates at most once every 6 beats with two
-fresh beats a window.
+in that order. The DES4 outputs go into the input register, and on the same edge each sample's Mueller-Muller vote
+and the beat's majority for the level search are registered beside it, straight from the ports.
+
+### Loop latency
+
+A control that changes on edge n applies from beat n. Its decisions reach the input register on edge n + 3 (two
+beats in the DES4, one to the capture edge). The CDR then sums the beat's votes into a register on edge n + 4,
+decides on edge n + 5 when it is the last fresh beat of a window, and the PI walker moves on edge n + 6. The loop
+latency from a slicer edge to the PI move is therefore L = 6 beats, as the `loop_latency` test measures. The
+level search steps on edge n + 4, from the majority registered beside the input register.
+
+After a PI update on edge n the CDR discards the beat in its vote register and the four after it, which were all
+sampled before the update (`stale_beats` = L − 1 = 5). The offset calibration counts ones in a register at the same
+stage, and after a trim change it skips the four beats sampled before it (L − 2). A window of two fresh beats then
+gives one proportional step every 7 beats at most. A window that ends without a step starts the next one at once,
+except that a one-beat window decides at most every second beat, because the integral path takes a cycle to update.
+
+The analog controls get the whole cycle to reach the DACs and the PI (see the flow description), so the first
+samples of beat n may still see a control settling. A PI step is one code (15.6 ps) and a trim step is 1 mV, which
+moves none of the CDR's decisions, and the calibration's 256-sample majority can't be turned by the one or two
+samples concerned.
 
 ### Training
 
 The sequencer steps through the states below. Each state ends on its own pass test or on its time-out, which is
-the register value times 64 cycles of `clk250` (256 ns). A value of 0 times out at once.
+the register value times 64 cycles of `clk250` (256 ns). A value of 0 times out at once. The sequencer acts a cycle
+after each event.
 
 | code | state | the PI | pass test | fails on |
 |---|---|---|---|---|
@@ -170,22 +186,68 @@ the register value times 64 cycles of `clk250` (256 ns). A value of 0 times out 
 | 3 | acquire | loop, no dead zone | 16 decisions with a net move of at most 2 codes | level at 0 or 127, time-out |
 | 4 | track | loop with dead zone and integral path | 16 decisions with a net move of at most 2 and a spread of at most 2 codes | level at 0 or 127, time-out |
 | 5 | sync | loop | PRBS checker in sync (16 error-free beats) | level at 0 or 127, time-out |
-| 6 | locked | loop | | the checker losing sync returns to sync |
+| 6 | locked | loop | | see "Service" |
 | 7 | stopped | held | | |
 
 The level adapts every beat from the level state to the acquire state, and once per 8 beats from the track state
 on. A failure in any state retries up to three times: the PI walks 16 codes on, the level is seeded again from
 `level_seed`, and training starts again at cal (after a cal failure) or at level. After the third retry the
-sequencer stops. Reaching `locked` clears the retry count and `err_count`.
+sequencer stops. The first lock after reset or `restart` needs the checker's sync, so the link must carry PRBS7
+then. It clears the retry count and `err_count` and puts the lane in service.
+
+### Service
+
+Once in service the CDR tracks whatever the traffic carries, and the checker's sync no longer bears on `locked`.
+`locked` falls, and training starts again from the level search with the PI where it is and no retry counted, only
+on a loss of signal or a loss of lock. Such a retraining goes from track straight to locked, without the sync
+state, and counts in `restarts`. In PRBS test mode (`control` bit 3) the checker's loss of sync also drops
+`locked` and returns the sequencer to the sync state, and `err_count` is then the link's bit-error count.
+
+The level search reports every 64 beats how many of them held a d0 = 1 sample above the level, and how many held a
+d0 = 0 sample above it. The signal counts as lost when
+
+- at most `los_ones` beats of a window held a d0 = 1 sample above the level (from the acquire state on; default
+  0, so a window with none). With a signal the level sits at the median of the d0 = 1 samples, so about half of
+  them lie above it and nearly every beat holds one. A window without any means that the swing has fallen well
+  below the level, as it does within one window when the light goes off. The level search itself may start above
+  a small signal, so it does not judge this.
+- more than `los_zeros` beats of a window held a d0 = 0 sample above the level (from the level state on; default
+  7). No open eye puts a zero near the median of the ones, so with a signal the count is 0. Without one the level
+  walks down into the noise, where on the typical model about two beats in three hold such a sample. This is what
+  keeps a dark lane from training on noise.
+- the level stands at 0 or 127 while locked.
+
+The loss of lock is taken from the CDR's windows of 16 decisions: `lol_windows` windows in a row (default 4) whose
+net move exceeds `lol_net` codes (default 12). In lock a window moves at most 2 codes net (the track state's own
+test), and on the typical model it moves at most 3 while tracking 0.3 UIpp of 1 MHz jitter, which reverses within
+a window or two. The loop can move 32 codes in a window, so a code that keeps running one way for 4 windows, about
+1.8 µs at one step a decision, has lost its lock point. Note that a data phase that drifts faster than the loop
+follows (beyond about 0.1 code a beat on the typical model) does not run the code away: the loop slips and its
+windows look like lock, and only the traffic can tell.
+
+On the typical model, `locked` falls about 0.4 µs after the photocurrent's swing goes to zero (the
+`loss_of_signal` test allows 1 µs). A dark lane waits in the level search: every window reseeds the level, and
+neither the time-out nor a retry is counted, so the lane never stops for want of light. When the light returns it
+trains again and locks, in about 1 µs on the typical model.
+
+### Overrides
+
+A set bit of `override` replaces that code by its `*_set` register at once. An overridden trim passes its
+calibration at once while the other slicer is still calibrated; with both overridden the cal state ends at once.
+With the PI overridden the walker goes to `pi_code_set` one code a cycle, the loop's decisions still run but move
+nothing, and the window statistics count each decision as no step, so training goes on around the held code. It
+locks where the held code samples an open eye, and otherwise the checker can't sync and training ends stopped with
+sync as the failed state.
 
 ## Registers
 
-Writes take effect on the rising edge of `clk250` where `we` is high. `rdata` gives the register at `addr` one
-cycle later. Unlisted addresses read 0.
+The register port is registered on entry. A write takes effect on the second rising edge of `clk250` after the one
+that samples `we` high, and `rdata` gives the register at `addr` on the second rising edge after the one that
+samples `addr`. Unlisted addresses read 0.
 
 | addr | name | access | bits | reset | function |
 |---|---|---|---|---|---|
-| 0x00 | `control` | W, R | 0 `restart`, 1 `clear_count`, 2 `loopback` | 0 | `restart` and `clear_count` act once when written as 1 and read as 0. `loopback` feeds the checker from the PRBS7 generator. |
+| 0x00 | `control` | W, R | 0 `restart`, 1 `clear_count`, 2 `loopback`, 3 `prbs_test` | 0 | `restart` and `clear_count` act once when written as 1 and read as 0. `loopback` feeds the checker from the PRBS7 generator. `prbs_test` makes the checker's loss of sync drop `locked` in service. |
 | 0x01 | `override` | W, R | 0 PI, 1 `trim_d0`, 2 `trim_d1`, 3 `lev_e` | 0 | a set bit replaces that code by its `*_set` register |
 | 0x02 | `pi_code_set` | W, R | 5:0 | 0 | PI code under override; the PI walks there one code a cycle, the short way round |
 | 0x03 | `trim_d0_set` | W, R | 6:0 | 64 | `trim_d0` under override |
@@ -193,12 +255,14 @@ cycle later. Unlisted addresses read 0.
 | 0x05 | `lev_e_set` | W, R | 6:0 | 64 | `lev_e` under override |
 | 0x06 | `level_seed` | W, R | 6:0 | 88 | level at the start of each level search (120 mV) |
 | 0x07 | `vote_bias` | W, R | 7:0 signed, quarter votes | 0 | added to each window's vote sum, the fraction carried to the next window; positive moves the lock point earlier |
-| 0x08 | `cdr_config` | W, R | 1:0 fresh beats, 4:2 skipped beats, 6:5 dead zone | 0x6E (2, 3, 3) | a window sum must exceed the dead zone to move the PI while tracking |
+| 0x08 | `cdr_config` | W, R | 1:0 fresh beats (0 means 4), 4:2 skipped beats, 6:5 dead zone | 0x76 (2, 5, 3) | a window sum must exceed the dead zone to move the PI while tracking |
 | 0x09 | `timeout_cal` | W, R | 7:0 | 12 | in units of 64 cycles |
 | 0x0A | `timeout_level` | W, R | 7:0 | 8 | |
 | 0x0B | `timeout_acquire` | W, R | 7:0 | 16 | |
 | 0x0C | `timeout_track` | W, R | 7:0 | 8 | |
 | 0x0D | `timeout_sync` | W, R | 7:0 | 4 | |
+| 0x0E | `los_ones` | W, R | 7:0 | 0 | loss of signal when at most this many beats of a 64-beat window hold a d0 = 1 sample above the level |
+| 0x0F | `los_zeros` | W, R | 7:0 | 7 | loss of signal when more than this many beats of a window hold a d0 = 0 sample above the level |
 | 0x10 | `status` | R | 2:0 state, 5:3 last failed state, 7:6 retries | 0 | state codes as in "Training"; cal_fail reads as state 7 with failed state 1 |
 | 0x11 | `pi_code` | R | 5:0 | 0 | present PI code |
 | 0x12 | `trim_d0` | R | 6:0 | 64 | present codes |
@@ -206,5 +270,8 @@ cycle later. Unlisted addresses read 0.
 | 0x14 | `lev_e` | R | 6:0 | 64 | |
 | 0x15 | `err_count_low` | R | 7:0 | 0 | `err_count`; read the low byte first, the two reads are not atomic |
 | 0x16 | `err_count_high` | R | 15:8 | 0 | |
-| 0x17 | `flags` | R | 0 d0 cal pass, 1 d1 cal pass, 2 checker sync, 3 `locked` | 0 | |
+| 0x17 | `flags` | R | 0 d0 cal pass, 1 d1 cal pass, 2 checker sync, 3 `locked`, 4 no signal, 5 in service | 0 | no signal is the verdict of the last level window |
 | 0x18 | `integral` | R | 7:0 signed | 0 | CDR integral path |
+| 0x19 | `restarts` | R | 7:0 | 0 | retrainings in service, saturating; cleared by reset and `restart` |
+| 0x20 | `lol_net` | W, R | 6:0 | 12 | loss of lock when a window's net move exceeds this many codes ... |
+| 0x21 | `lol_windows` | W, R | 3:0 | 4 | ... in this many windows in a row; 0 turns the test off |
