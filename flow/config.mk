@@ -36,6 +36,9 @@ export ABC_CLOCK_PERIOD_IN_PS = 2400
 export DONT_USE_CELLS += sky130_fd_sc_hd__a2111oi_0 sky130_fd_sc_hd__buf_16 \
 	sky130_fd_sc_hd__clkdlybuf4s15_1 sky130_fd_sc_hd__clkdlybuf4s18_1
 
+# A majority gate takes 0.7 to 0.8 ns at slow, and ABC chains them into carries
+export DONT_USE_CELLS += sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__maj3_2 sky130_fd_sc_hd__maj3_4
+
 # Three and four PMOS in series make these the slowest gates at slow, up to 1.1 ns for one OR4
 export DONT_USE_CELLS += $(foreach cell,or3 or3b or4 or4b or4bb nor4 nor4b nor4bb,\
 	$(foreach size,1 2 4,sky130_fd_sc_hd__$(cell)_$(size)))
@@ -59,4 +62,4 @@ export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.05
 export TNS_END_PERCENT    = 100
 
-export NUM_CORES ?= 2
+export NUM_CORES ?= 4

@@ -48,7 +48,7 @@ def main():
     LVS.mkdir(parents=True, exist_ok=True)
 
     make = ["make", "-f", FLOW_HOME / "Makefile", f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={WORK}",
-            f"NUM_CORES={os.environ.get('FLOW_CORES', '2')}"]
+            f"NUM_CORES={os.environ.get('FLOW_CORES', '4')}"]
     run("flow", make)
     run("drc", make + ["drc"])
     magic_drc = run("magic_drc", ["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, FLOW / "drc.tcl"], cwd=WORK,

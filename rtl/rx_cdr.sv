@@ -7,6 +7,7 @@ module rx_cdr (
     input  logic        clk250,
     input  logic        rst_n,
     input  logic        run,
+    input  logic        run_next,
     input  logic        integral_en,
     input  logic [3:0]  des_d0,
     input  logic [3:0]  des_d1,
@@ -137,7 +138,7 @@ module rx_cdr (
     logic [SPAN - 1:0] above, below, above_base, below_base, above_base_next, below_base_next;
     logic              base_carried, next_carried;
     logic              decided, decide_down, decide_up;
-    logic              updating;
+    logic              updating, window_live, stepping_next, queuing_next;
     logic signed [1:0] up_extra, down_extra, none_extra;
     logic              up_plus, up_minus, down_plus, down_minus, none_plus, none_minus;
     logic              step_up, step_down, step_double, stepping, step_forward, same;
@@ -194,12 +195,25 @@ module rx_cdr (
     // it exceeds them, else none_value. The three values come from registers, so each of the nine compares that
     // the last beat's vote may read picks its own value first, and the vote then selects one of the nine: the
     // vote register's one-hot select is the last gate before the decision's registers.
-    function automatic logic chosen(input logic up_value, input logic down_value, input logic none_value);
-        chosen = 1'b0;
+    function automatic logic chosen_by(input logic [8:0] vote_bits, input logic [SPAN - 1:0] shorts,
+                                       input logic [SPAN - 1:0] exceeds, input logic up_value,
+                                       input logic down_value, input logic none_value);
+        chosen_by = 1'b0;
         for (int j = 0; j < 9; j++)
-            chosen = chosen || (vote_is[j] && (below[REACH + j - 4] ? up_value :
-                                               above[REACH + j - 4] ? down_value : none_value));
+            chosen_by = chosen_by || (vote_bits[j] && (shorts[REACH + j - 4] ? up_value :
+                                                       exceeds[REACH + j - 4] ? down_value : none_value));
     endfunction
+
+    function automatic logic chosen(input logic up_value, input logic down_value, input logic none_value);
+        return chosen_by(vote_is, below, above, up_value, down_value, none_value);
+    endfunction
+
+    // A decision starts a PI step unless its extra step cancels it or the PI is held. window_live says that the
+    // loop runs and the walker does not update the PI (stage 3): it is registered from the next values of the
+    // sequencer's run and of the update's two causes, so that the window's 66 compares and counts take it from a
+    // register of their own and not through the decode of three registers and its fan-out.
+    assign stepping_next = window_live && !skipping && final_beat && !decided && !override_en &&
+                           chosen_by(vote_is, below, above, !up_minus, !down_plus, none_plus || none_minus);
 
     // the thresholds with the quarters carried now and after the next decision, chosen by a register of one bit
     // so that the choice made at a decision has no fan-out
@@ -243,6 +257,7 @@ module rx_cdr (
             step_down      <= 1'b0;
             step_double    <= 1'b0;
             stepping       <= 1'b0;
+            window_live    <= 1'b0;
             step_forward   <= 1'b0;
             extra          <= '0;
         end else begin
@@ -252,7 +267,8 @@ module rx_cdr (
             step_up     <= 1'b0;
             step_down   <= 1'b0;
             step_double <= 1'b0;
-            stepping    <= 1'b0;
+            stepping    <= stepping_next;
+            window_live <= run_next && !queuing_next && !stepping_next;
             extra       <= '0;
 
             quarters_next  <= quarters + bias[1:0];
@@ -260,7 +276,7 @@ module rx_cdr (
             next_carried   <= carried(bias[1:0], quarters_next);
 
             // After a PI update the beat in the vote register and the next stale_beats - 1 were sampled before it
-            if (!run || updating) begin
+            if (!window_live) begin
                 skip           <= first_skip;
                 skipping       <= first_skip != 0;
                 fresh          <= '0;
@@ -288,7 +304,6 @@ module rx_cdr (
                                    chosen(up_extra[0], down_extra[0], none_extra[0])};
                 step_up        <= chosen(!up_minus, 1'b0, none_plus);
                 step_down      <= chosen(1'b0, !down_plus, none_minus);
-                stepping       <= !override_en && chosen(!up_minus, !down_plus, none_plus || none_minus);
                 step_double    <= chosen(up_plus, down_minus, 1'b0);
                 step_forward   <= chosen(same, !same, none_plus == same);
                 quarters       <= quarters_next;
@@ -506,6 +521,20 @@ module rx_cdr (
             return 6'(7'd64 - 7'(on_q));
     endfunction
 
+    // queuing says whether queued is nonzero, kept beside it
+    always_comb begin
+        queuing_next = queuing;
+        if (queuing) begin
+            if (unit_move)
+                queuing_next = queued[5:1] != 0;
+        end else if (stepping)
+            queuing_next = step_double || !unit_move;
+        else if (override_ready)
+            queuing_next = override_some;
+        else if (jump_pending && !override_en)
+            queuing_next = 1'b1;
+    end
+
     // An override's walk is sized from a code that has not moved for four cycles, since the code is read back
     // from the wires a cycle late
     assign override_ready = override_en && !queuing && updated == 4'b0000;
@@ -560,23 +589,19 @@ module rx_cdr (
             if (jump)
                 jump_pending <= 1'b1;
 
-            // queuing says whether queued is nonzero, kept beside it
+            // the queued walk: its size and its direction
+            queuing <= queuing_next;
             if (queuing) begin
-                if (unit_move) begin
-                    queued  <= queued - 6'd1;
-                    queuing <= queued[5:1] != 0;
-                end
+                if (unit_move)
+                    queued <= queued - 6'd1;
             end else if (stepping) begin
                 queued    <= {4'd0, step_double && !unit_move, !(step_double ^ unit_move)};
-                queuing   <= step_double || !unit_move;
                 queued_up <= step_up;
             end else if (override_ready) begin
                 queued    <= override_size;
-                queuing   <= override_some;
                 queued_up <= override_up;
             end else if (jump_pending && !override_en) begin
                 queued       <= 6'd16;
-                queuing      <= 1'b1;
                 queued_up    <= 1'b1;
                 jump_pending <= 1'b0;
             end
@@ -588,6 +613,11 @@ module rx_cdr (
     end
 
 `ifndef SYNTHESIS
+    // the window's registered view of the loop
+    always_ff @(posedge clk250)
+        if (rst_n)
+            assert (window_live == (run && !updating)) else $error("rx_cdr: window_live differs from run and update");
+
     // one PI wire a cycle (DR-6)
     logic [17:0] wires_before;
     logic        wires_known;

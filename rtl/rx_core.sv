@@ -39,6 +39,7 @@ module rx_core #(
     // input register
     logic [3:0] d0, d1, e;
     logic [7:0] beat;
+    logic [7:0] seq_status;
 
     always_ff @(posedge clk250 or negedge reset_n) begin
         if (!reset_n) begin
@@ -77,7 +78,7 @@ module rx_core #(
     logic       cal_start, cal_done, cal_pass_d0, cal_pass_d1;
     logic       level_adapt, level_load_seed, level_done, level_pass, level_at_end;
     logic       level_lost_empty, level_lost_dark;
-    logic       cdr_run, cdr_integral, jump, walking;
+    logic       cdr_run, cdr_run_next, cdr_integral, jump, walking;
     logic       cdr_window_done, cdr_settled, cdr_steady, cdr_runaway;
     logic [5:0] pi_code, integral;
     logic       prbs_sync, seq_clear_count;
@@ -120,7 +121,7 @@ module rx_core #(
         .los_zeros        (los_zeros),
         .lol_net          (lol_net),
         .lol_windows      (lol_windows),
-        .status           (status),
+        .status           (seq_status),
         .pi_code          (pi_code),
         .trim_d0          (trim_d0),
         .trim_d1          (trim_d1),
@@ -165,6 +166,7 @@ module rx_core #(
         .level_adapt      (level_adapt),
         .level_load_seed  (level_load_seed),
         .cdr_run          (cdr_run),
+        .cdr_run_next     (cdr_run_next),
         .cdr_integral     (cdr_integral),
         .jump             (jump),
         .locked           (locked),
@@ -172,8 +174,17 @@ module rx_core #(
         .in_service       (in_service),
         .no_signal        (no_signal),
         .restarts         (restarts),
-        .status           (status)
+        .status           (seq_status)
     );
+
+    // The status port follows the sequencer a cycle late, from registers of its own: the sequencer's state
+    // registers drive its whole decode, and the port's receiver outside needs them near the edge (the register
+    // port reads the sequencer's status itself)
+    always_ff @(posedge clk250 or negedge reset_n)
+        if (!reset_n)
+            status <= '0;
+        else
+            status <= seq_status;
 
     rx_offset_cal u_offset_cal (
         .clk250           (clk250),
@@ -219,6 +230,7 @@ module rx_core #(
         .clk250        (clk250),
         .rst_n         (reset_n),
         .run           (cdr_run),
+        .run_next      (cdr_run_next),
         .integral_en   (cdr_integral),
         .des_d0        (des_d0),
         .des_d1        (des_d1),

@@ -33,6 +33,7 @@ module rx_seq (
     output logic       level_adapt,
     output logic       level_load_seed,
     output logic       cdr_run,
+    output logic       cdr_run_next,
     output logic       cdr_integral,
     output logic       jump,
     output logic       locked,
@@ -117,6 +118,16 @@ module rx_seq (
         end
     end
 
+    // The CDR runs from the level search's pass to the next failure, loss or restart. Its next value is an output
+    // too, so that the CDR can register what its window needs from it a cycle ahead.
+    always_comb begin
+        cdr_run_next = cdr_run;
+        if (restart || (!entered && (fail_event || loss_event)))
+            cdr_run_next = 1'b0;
+        else if (!entered && state == LEVEL && pass_event)
+            cdr_run_next = 1'b1;
+    end
+
     // An event acts once, in the state that judged it: every change of state sets entered for a cycle, and the
     // time-out starts afresh two cycles later
     assign current = !entered;
@@ -152,6 +163,7 @@ module rx_seq (
         end else begin
             cal_start <= 1'b0;
             restarted <= 1'b0;
+            cdr_run   <= cdr_run_next;
 
             // the count of runaway windows against its register, and the restart count, a cycle late
             runaway_limit <= lol_windows != 0 && runaways >= lol_windows - 4'd1;
@@ -189,7 +201,6 @@ module rx_seq (
                 expired      <= 1'b0;
                 cal          <= 1'b0;
                 level_adapt  <= 1'b0;
-                cdr_run      <= 1'b0;
                 cdr_integral <= 1'b0;
                 locked       <= 1'b0;
                 in_service   <= 1'b0;
@@ -201,7 +212,6 @@ module rx_seq (
                 expired      <= 1'b0;
                 cal          <= 1'b0;
                 level_adapt  <= 1'b0;
-                cdr_run      <= 1'b0;
                 cdr_integral <= 1'b0;
                 if (retries == RETRIES) begin
                     state    <= STOPPED;
@@ -220,7 +230,6 @@ module rx_seq (
                 expired         <= 1'b0;
                 level_load_seed <= 1'b1;
                 level_adapt     <= 1'b1;
-                cdr_run         <= 1'b0;
                 cdr_integral    <= 1'b0;
                 state           <= LEVEL;
                 in_state        <= 8'd1 << LEVEL;
@@ -256,7 +265,6 @@ module rx_seq (
                         if (pass_event) begin
                             entered  <= 1'b1;
                             expired  <= 1'b0;
-                            cdr_run  <= 1'b1;
                             state    <= ACQUIRE;
                             in_state <= 8'd1 << ACQUIRE;
                         end

@@ -73,6 +73,7 @@ class Loop:
         self.hooks = []
         self.release_cycle = None
         self.previous_wires = None
+        self.previous_status = None
         self.writes = []
         self.clock = None
 
@@ -83,6 +84,7 @@ class Loop:
     async def reset(self, cycles=4):
         dut = self.dut
         dut.rst_n.value = 0
+        self.previous_status = None
         dut.we.value = 0
         dut.addr.value = 0
         dut.wdata.value = 0
@@ -112,9 +114,16 @@ class Loop:
             if toggles > 1 or abs(step) > 1:
                 self.wire_faults.append(f"cycle {self.cycle}: {toggles} PI wires toggled, code moved {step}")
         self.previous_wires = wires
+        # the records take the sequencer's status, which the register port reads; the status port follows it a
+        # cycle late, from registers of its own
+        status = int(dut.seq_status.value)
+        if self.previous_status is not None and int(dut.status.value) != self.previous_status:
+            raise HarnessError(f"cycle {self.cycle}: status port {int(dut.status.value):#04x}, the sequencer's "
+                               f"a cycle before {self.previous_status:#04x}")
+        self.previous_status = status
         record = Record(cycle=self.cycle, code=code, trim_d0=int(dut.trim_d0.value),
                         trim_d1=int(dut.trim_d1.value), lev_e=int(dut.lev_e.value), cal=int(dut.cal.value),
-                        locked=int(dut.locked.value), status=int(dut.status.value),
+                        locked=int(dut.locked.value), status=status,
                         sync=int(dut.u_prbs7.prbs_sync.value), err_count=int(dut.err_count.value))
         self.records.append(record)
         return record

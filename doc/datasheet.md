@@ -50,17 +50,26 @@ samples a fixed delay after the data slicers").
 | `d0_3` … `d0_0`, `d1_3` … `d1_0`, `e_3` … `e_0` | out | DES4 outputs to the logic, bit 0 oldest |
 | `clk250` | out | word clock to the logic |
 
-`rx_core`'s ports and its register map (23 registers: overrides, the level seed, the CDR's vote bias and window,
-time-outs, status, present codes, error count) are in `doc/interfaces.md`, "Logic" and "Registers".
+`rx_core`'s ports and its register map (28 registers: control with the PRBS test mode, overrides, the level seed,
+the CDR's vote bias and window, time-outs, the loss-of-signal and loss-of-lock settings, status, present codes,
+error count, retrainings in service) are in `doc/interfaces.md`, "Logic" and "Registers".
 
 ## Training
 
 After `rst_n` is released, the sequencer calibrates both data slicers' offsets with `cal` set (binary search,
 pass window of ±4 trim codes), searches the error level with the PI held (sign-sign on the d0 = 1 samples), lets
 the CDR acquire while the level still adapts, tracks with a dead zone and an integral path, and waits for the
-PRBS7 checker to sync before it raises `locked`. Every state has its own pass test and a time-out; a failure walks
-the PI 16 codes on and retries, up to three times, and `status` names the failed state. The states and their
-tests are in `doc/interfaces.md`, "Training".
+PRBS7 checker to sync before it raises the first `locked`. Every state has its own pass test and a time-out; a
+failure walks the PI 16 codes on and retries, up to three times, and `status` names the failed state. The states
+and their tests are in `doc/interfaces.md`, "Training".
+
+Once locked the lane is in service and carries any traffic: the CDR keeps tracking, and `locked` falls, with
+training restarting from the level search, only on a loss of signal (taken from the level search's counts) or a
+loss of lock (the CDR's code running away), as `doc/interfaces.md`, "Service", defines them. On the typical model
+`locked` falls 0.36 µs after the light goes off and the lane relocks 0.84 µs after it returns; 100 µs of random
+traffic pass with `locked` held and no error in the recovered words (`logic` bench). A register bit (PRBS test
+mode) makes the checker's loss of sync drop `locked` too. An overridden trim or PI code holds its value while
+training goes on around it.
 
 ![Training from reset at tt](plots/training_tt.png)
 
@@ -80,15 +89,15 @@ runs, with 6 ps rms of random jitter and the noise it measured.
 | input-referred noise, DC to 1.5 GHz | 0.575 µA rms | 0.653 µA rms | 0.500 µA rms | transistors, `noise` |
 | transimpedance to the slicer input, 100 MHz | 3.57 kΩ | 3.90 kΩ | 4.90 kΩ | transistors, `noise` |
 | TIA bandwidth into the S2D | 2.08 GHz | 1.61 GHz | 2.74 GHz | extracted TIA, `tia` |
-| lock from reset, worst of eight start phases | 3.81 µs | 3.81 µs | 4.34 µs | model with the RTL, `model` |
-| timing margin at BER 1e-12, worst of eight start phases | 0.310 UI | 0.222 UI | 0.164 UI | model with the RTL, `model` |
+| lock from reset, worst of eight start phases | 5.28 µs | 4.41 µs | 4.43 µs | model with the pipelined RTL, `model` |
+| timing margin at BER 1e-12, worst of eight start phases | 0.294 UI | 0.191 UI | 0.164 UI | model with the pipelined RTL, `model` |
 | 0.3 UIpp sinusoidal jitter at 1 MHz: errors / bits | 0 / 6400 | 0 / 6400 | 0 / 6400 | model with the RTL, `model` |
 | energy per bit (bias, clock buffers, lane) | 7.80 pJ/bit | 6.95 pJ/bit | 8.58 pJ/bit | transistors, `lane` |
 | data slicer offset after trim, 30 mismatch samples | 1.73 mV | | | schematic, `slicer` |
 | interpolator INL over 64 codes | 2.43° | 4.16° | 3.43° | schematic, `pi` |
 | clock buffer swing, two interpolators and two lanes' loads | 364 mVppd | 327 mVppd | 390 mVppd | schematic, `pi2` |
 | DES4 load strobe setup, worse of −40 and 85 °C | 290 ps | 210 ps | 340 ps | schematic, `des` |
-| logic after routing: setup / hold slack, worse of the slow and fast libraries | −14.57 ns (limit 0, open) / +0.093 ns | | | routed layout, `flow` |
+| logic after routing: setup / hold slack, worse of the slow and fast libraries | −0.035 ns (limit 0, open) / +0.108 ns | | | routed layout, `flow` |
 
 ### Power by block at tt
 
@@ -108,8 +117,9 @@ those blocks have not changed since.
 | DIV4 | 0.14 mA | 0.25 to 0.26 mW | `des` at −40 and 85 °C, schematic |
 | three DES4 | 0.20 to 0.21 mA | 0.37 to 0.39 mW | `des` at −40 and 85 °C, schematic |
 
-The logic (`rx_core`, laid out by the OpenROAD flow, `doc/flow.md`) draws 26.3 mW at 250 MHz by OpenSTA at the
-typical library with its default switching activity (`flow` in the CI run above, the routed netlist). That
+The logic (`rx_core`, laid out by the OpenROAD flow, `doc/flow.md`) draws 37.9 mW at 250 MHz by OpenSTA at the
+typical library with its default switching activity (`flow/run.py` on the pipelined RTL, the routed netlist,
+`doc/flow.md`, "Results"). That
 activity is not the lane's, so the figure is an estimate, and it is reported beside the lane's energy per bit,
 not in it.
 
@@ -119,7 +129,7 @@ not in it.
 |---|---|---|
 | TIA | 1317 µm² | drawn layout (`signoff run signoff/tia.toml`) |
 | rest of the lane and clock path | about 46 000 µm² | estimate |
-| logic | 38 334 µm² of cells in a 255.8 × 253.0 µm core | routed layout (`flow` in the CI run above) |
+| logic | 65 259 µm² of cells in a 371.8 × 371.8 µm die | routed layout (`flow/run.py` on the pipelined RTL, `doc/flow.md`) |
 
 The estimate sums each device's footprint from its schematic size (gate and contacted diffusion for a transistor,
 body and heads for a resistor, plate and border for a MIM capacitor) and scales it by 2.0, the ratio of the drawn

@@ -405,3 +405,42 @@ straight to locked, but the one-hot copy of the state was set to sync there too 
 the sync time-out ran in the locked state and a retry followed 1 µs after every relock. The test only checked that
 `locked` rose; `loss_of_signal` and `loss_of_lock` now also hold the lane locked, in the locked state and with no
 retry, for 500 cycles after it relocks, which failed on the old RTL and passes on the mended one.
+
+**The window's 66 compares waited for the walker's update signal.** With the decision fixed, the worst path ran
+from the walker's `queuing` through the OR that makes `updating` and a tree of buffers to all 66 compares of the
+window (−0.045 ns after routing). A register of the update alone moved the miss to the sequencer's `cdr_run`
+(−0.18 ns), which the window decoded with it. The window now takes `window_live`, one register loaded from the
+next values of the sequencer's run (`cdr_run_next`, an output of `rx_seq`, which registers `cdr_run` from it) and
+of the walker's two causes (`queuing_next`, `stepping_next`); a simulation check in `rx_cdr` compares it with
+`run` and the walker's own `updating` every cycle and never fired in the `logic` bench. The compares below the
+thresholds also take a complemented copy of the vote register, so that each copy drives 33 of them.
+
+**The status port missed its output budget.** `status` came straight from the sequencer's state registers, which
+also drive the whole sequencer's decode, so after a tree of buffers it reached the port 0.115 ns too late for the
+1 ns that the readout outside is given. The port now has registers of its own and follows the sequencer a cycle
+late; the register port still reads the sequencer itself. The harness takes the sequencer's status for its
+records and checks every cycle that the port holds the value of the cycle before.
+
+**ABC built the integral path's carries from majority gates.** After the window's control was registered, the
+worst path at the clock tree (before routing) ran from the integral count through two `maj3_4` (0.70 and 0.81 ns
+at slow) into the running sum `thrice` (−0.45 ns). The majority gates are now left out as well; the same RTL then
+gave −0.065 ns there. Two ways of taking the every-cycle sum off the path were tried and dropped: updating `thrice`
+at each decision from a sum made for each of the three changes (−1.35 ns, since the count is then a variable
+operand of the small add and a select follows it), and with that operand registered a cycle ahead (−1.30 ns).
+
+**A larger repair margin made timing worse.** With the flow's setup repair margin at 0.2 ns instead of 0.05 ns,
+the global-routing repair buffered more and ended 0.11 ns worse (−0.245 against −0.136 ns before detailed routing)
+and took 240 s instead of about 100 s, so the margin stayed at 0.05 ns. ABC's delay target at 1.8 ns instead of
+2.4 ns gave the same netlist.
+
+**The flow takes half an hour.** Detailed routing of the pipelined block (about 7 700 instances) needs 45 to 58
+minutes of CPU (four threads: 19 to 26 minutes of wall time on a loaded machine); sending more of the global routes
+from met1 to met3 (a layer adjustment of 0.6 on met1) cut the first iteration's violations from 3 700 to 2 600 but
+not its time, and cost 0.24 ns of slack. The flow bench therefore runs on four threads, with a 60-minute limit;
+with two other flows on the machine it took 50 minutes.
+
+**Icarus reports false PI-wire alarms in one test.** The simulation check in `rx_cdr` that at most one PI wire
+changes a cycle prints 11 errors during `service_random_traffic`, each for a change that its own message shows as
+one wire (for example `000000111111111100 -> 000000011111111100`, for which Icarus 13 evaluates `$countones` of
+the difference as 2). The harness compares the wires itself every cycle, independently of the RTL, and finds no
+such change in that test or any other; the check's message is left as Icarus gives it.

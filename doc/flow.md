@@ -17,8 +17,8 @@ The design configuration is `flow/config.mk` and the constraints are `flow/const
 | corners | `slow`: `sky130_fd_sc_hd__ss_100C_1v60`, `fast`: `sky130_fd_sc_hd__ff_n40C_1v95` |
 | floorplan | `CORE_UTILIZATION = 40`, `PLACE_DENSITY = 0.60` |
 | repair margins | setup 0.05 ns, hold 0.1 ns, `TNS_END_PERCENT = 100` |
-| cells left out | `a2111oi_0`, `buf_16`, every `clkdlybuf4s*`, every `or3`, `or3b`, `or4`, `or4b`, `or4bb`, `nor4`, `nor4b` and `nor4bb`, and the flip-flops with a set input (`dfstp`, `dfsbp`, `dfbbp`, `dfbbn`), beside the platform's own list |
-| `NUM_CORES` | 2 (`FLOW_CORES` overrides it) |
+| cells left out | `a2111oi_0`, `buf_16`, every `clkdlybuf4s*`, every `or3`, `or3b`, `or4`, `or4b`, `or4bb`, `nor4`, `nor4b` and `nor4bb`, every `maj3`, and the flip-flops with a set input (`dfstp`, `dfsbp`, `dfbbp`, `dfbbn`), beside the platform's own list |
+| `NUM_CORES` | 4 (`FLOW_CORES` overrides it) |
 
 The flow's synthesis maps with the platform's typical library unless told otherwise. At typical an OR4 or a ripple
 carry through a few majority gates looks cheap, and ABC took them, but at the slow library, where setup is closed,
@@ -80,7 +80,19 @@ the don't-use list, and the flow picks other delay and buffer cells.
 
 ## Results
 
-RESULTS_PLACEHOLDER
+From flow/run.py on four threads in a copy of the project at this RTL and configuration (routed netlist, OpenRCX parasitics):
+
+| figure | value |
+|---|---|
+| setup slack, worse of slow and fast | **−0.035 ns** at slow (`code` read back from the PI wires; the running sum `thrice` at −0.011 ns); open, `doc/attempts/flow_setup_slack.md` |
+| hold slack, worse of slow and fast | +0.108 ns |
+| DRC (KLayout deck and Magic's full deck) | 0 |
+| LVS (Magic and Netgen) | 0 mismatches |
+| cell area | 65 259 µm² in a 371.8 × 371.8 µm die (utilisation 40 %) |
+| power at 250 MHz, typical library, default switching activity | 37.9 mW |
+| run time | 50 minutes of wall time with two other flows on the machine; 35 minutes with one (detailed routing 19 minutes, about 47 minutes of CPU) |
+
+The routed block is in `doc/plots/layout_logic.png` (`make flow-plot`).
 
 ## Closing setup
 
@@ -112,6 +124,11 @@ before and after):
 - The window's compares: each bit of the registered vote drove all 66 compares through three buffers, about 1 ns.
   The compares below the thresholds now take a complemented copy of the vote register of their own (−0.057 ns
   before).
+- The window's control: whether the window runs came from the sequencer's `cdr_run` and the walker's update
+  through a decode and a tree of buffers to the 66 compares (−0.045 to −0.18 ns). It is now one register,
+  `window_live`, loaded from the next values of both.
+- The status port: it came from the sequencer's state registers, which drive the whole sequencer (−0.115 ns
+  against the readout's 1 ns). The port has registers of its own and follows the sequencer a cycle late.
 
 The CDR's loop gained one beat: the loop latency is 6 beats instead of 5 (interface description, Logic), and
 the stale-vote skip is 5 beats instead of 3. We measured what that costs on the model with `tests/logic/train.py`

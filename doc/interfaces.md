@@ -142,7 +142,7 @@ rising edge of `clk250`.
 | `cal` | out | 1 | S2D calibration input |
 | `word`, `word_clk` | out | 16, 1 | two beats, `word[0]` oldest; `word` changes on the edge where `word_clk` falls |
 | `locked` | out | 1 | training done; in service until the signal or the lock is lost |
-| `status` | out | 8 | sequencer state, last failed state and retries (table below) |
+| `status` | out | 8 | sequencer state, last failed state and retries (table below), a cycle after the sequencer: the port has registers of its own for the readout's timing; the register `status` reads the sequencer itself |
 | `err_count` | out | 16 | PRBS7 bit errors counted while the checker is in sync, saturating |
 | `addr`, `wdata`, `we`, `rdata` | in, in, in, out | 6, 8, 1, 8 | register port, registered on entry |
 
