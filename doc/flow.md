@@ -111,7 +111,7 @@ decodes are either split over cycles where no loop waits for them, or done ahead
 | `rx_seq` | every event, before the sequencer acts on it; the state also one-hot; the time-out loaded two cycles after a state is entered |
 | `rx_regs` | the port on entry; the write's target; the read, a bank of eight and then the bank |
 
-After that pipelining, three paths of `rx_cdr` still missed or nearly missed after routing, and each was
+After that pipelining, five paths still missed or nearly missed after routing, and each was
 restructured without changing what the logic does (the `logic` bench prints the same figures, lock times and codes
 before and after):
 
@@ -146,6 +146,7 @@ the pipelined RTL gives:
 | slow | 4.41 µs | 0.191 UI | 5 codes | 3.80 µs, 0.222 UI |
 | fast | 4.43 µs | 0.164 UI | 4 codes | 4.34 µs, 0.164 UI |
 
-Runs: `signoff sim signoff/rx.toml model --corner C` on the pipelined RTL (before the two restructures of the
-decision and the integral path below, which change no figure of the `logic` bench). Lock stays well inside the
-20 µs and the margin above 0.15 UI at every corner; the slow corner lost 0.03 UI, the most.
+Runs: `signoff sim signoff/rx.toml model --corner C` on the pipelined RTL (before the restructures of the
+decision, the integral path, the window and the status port above, which change no figure of the `logic`
+bench). Lock stays well inside the 20 µs and the margin above 0.15 UI at every corner; the slow corner lost
+0.03 UI, the most.
