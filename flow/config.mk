@@ -39,8 +39,9 @@ export DONT_USE_CELLS += sky130_fd_sc_hd__a2111oi_0 sky130_fd_sc_hd__buf_16 \
 # A majority gate takes 0.7 to 0.8 ns at slow, and ABC chains them into carries
 export DONT_USE_CELLS += sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__maj3_2 sky130_fd_sc_hd__maj3_4
 
-# Three and four PMOS in series make these the slowest gates at slow, up to 1.1 ns for one OR4
-export DONT_USE_CELLS += $(foreach cell,or3 or3b or4 or4b or4bb nor4 nor4b nor4bb,\
+# Three and four PMOS in series make these the slowest gates at slow, up to 1.1 ns for one OR4 and 0.95 ns for
+# an o41a_1 (an OR4 into an AND) in the window's control
+export DONT_USE_CELLS += $(foreach cell,or3 or3b or4 or4b or4bb nor4 nor4b nor4bb o41a o41ai,\
 	$(foreach size,1 2 4,sky130_fd_sc_hd__$(cell)_$(size)))
 
 # The port buffers took delay cells, half a nanosecond in front of the logic that the deserialiser's inputs

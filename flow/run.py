@@ -5,6 +5,7 @@ import os
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 FLOW = Path(__file__).resolve().parent
@@ -27,6 +28,10 @@ CORNER_LIBS = {
 }
 
 
+class StepError(Exception):
+    """A step of the flow that exited with an error."""
+
+
 def run(name, command, cwd=ROOT, **environment):
     log = WORK / f"{name}.log"
     print(f"{name}: {' '.join(str(part) for part in command)}", file=sys.stderr, flush=True)
@@ -34,8 +39,17 @@ def run(name, command, cwd=ROOT, **environment):
         result = subprocess.run([str(part) for part in command], cwd=cwd, stdout=stream,
                                 stderr=subprocess.STDOUT, env={**os.environ, **environment})
     if result.returncode != 0:
-        sys.exit(f"{name} failed (exit {result.returncode}), see {log.relative_to(ROOT)}")
+        raise StepError(f"{name} failed (exit {result.returncode}), see {log.relative_to(ROOT)}")
     return log.read_text()
+
+
+def extract_and_compare(powered_netlist):
+    """Extract the routed GDS, then compare it with the powered netlist once the typical timing run wrote it."""
+    # Magic writes its .ext files where it runs
+    run("extract", ["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, FLOW / "extract.tcl"], cwd=LVS,
+        LVS_GDS=str(RESULTS / "6_final.gds"), LVS_DIR=str(LVS))
+    powered_netlist.result()
+    return run("lvs", ["netgen", "-batch", "source", FLOW / "lvs.tcl"], LVS_DIR=str(LVS))
 
 
 def main():
@@ -49,23 +63,30 @@ def main():
 
     make = ["make", "-f", FLOW_HOME / "Makefile", f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={WORK}",
             f"NUM_CORES={os.environ.get('FLOW_CORES', '4')}"]
-    run("flow", make)
-    run("drc", make + ["drc"])
-    magic_drc = run("magic_drc", ["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, FLOW / "drc.tcl"], cwd=WORK,
-                    DRC_GDS=str(RESULTS / "6_final.gds"))
-
-    # one library corner a session, with the routed parasitics
-    figures = {}
-    for corner, library in CORNER_LIBS.items():
-        extra = {"POWERED_NETLIST": str(LVS / "rx_core_powered.v")} if corner == "typical" else {}
-        text = run(f"sta_{corner}", ["openroad", "-no_init", "-no_splash", "-exit", FLOW / "final.tcl"],
-                   STA_LIB=str(library), RESULTS_DIR=str(RESULTS), **extra)
-        figures[corner] = text
-
-    # Magic writes its .ext files where it runs
-    run("extract", ["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, FLOW / "extract.tcl"], cwd=LVS,
-        LVS_GDS=str(RESULTS / "6_final.gds"), LVS_DIR=str(LVS))
-    run("lvs", ["netgen", "-batch", "source", FLOW / "lvs.tcl"], LVS_DIR=str(LVS))
+    try:
+        run("flow", make)
+        # The checks below only read the routed block, each with a log of its own, so they run side by side: the
+        # flow's KLayout DRC (its target finds the layout up to date) and Magic's, one timing session a library
+        # corner with the routed parasitics (the typical one also writes the powered netlist), and extraction,
+        # then LVS against that netlist
+        with ThreadPoolExecutor(max_workers=6) as pool:
+            klayout_job = pool.submit(run, "drc", make + ["drc"])
+            magic_job = pool.submit(run, "magic_drc", ["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC,
+                                                       FLOW / "drc.tcl"], cwd=WORK,
+                                    DRC_GDS=str(RESULTS / "6_final.gds"))
+            timing_jobs = {}
+            for corner, library in CORNER_LIBS.items():
+                extra = {"POWERED_NETLIST": str(LVS / "rx_core_powered.v")} if corner == "typical" else {}
+                timing_jobs[corner] = pool.submit(run, f"sta_{corner}", ["openroad", "-no_init", "-no_splash",
+                                                                         "-exit", FLOW / "final.tcl"],
+                                                  STA_LIB=str(library), RESULTS_DIR=str(RESULTS), **extra)
+            lvs_job = pool.submit(extract_and_compare, timing_jobs["typical"])
+            magic_drc = magic_job.result()
+            figures = {corner: job.result() for corner, job in timing_jobs.items()}
+            lvs_job.result()
+            klayout_job.result()
+    except StepError as error:
+        sys.exit(f"flow: {error}")
 
     try:
         timed = [figures["slow"], figures["fast"]]

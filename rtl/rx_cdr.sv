@@ -317,13 +317,16 @@ module rx_cdr (
 
     // Integral path. It counts the decisions' directions (saturating), adds that count to a drift register each
     // decision, and takes one extra step of the code each time the drift passes 512 either way. The register
-    // ahead holds the drift plus the count, twice the drift plus twice the count, and thrice the drift plus
-    // three times the count (added up in the cycles between two decisions), so that the update after a decision
-    // is a small add, and so are the flags that give the next decision's extra step for each of its directions
-    // (extra_up_high: a decision up takes an extra step up, and so on).
-    logic signed [DRIFT_BITS:0] ahead, twice, thrice;
+    // twice holds the drift plus twice the count, and thrice the drift plus three times the count (added up in the
+    // cycle after a decision), so that the update at a decision is a small add. The flags that give the next
+    // decision's extra step for each of its directions (extra_up_high: a decision up takes an extra step up, and
+    // so on) come from compares of twice registered a cycle behind it.
+    logic signed [DRIFT_BITS:0] twice, thrice;
+    // thrice's add reads copies of twice and the count of its own, held complemented so that synthesis does not
+    // merge them with the originals, which drive the compares, the decision's adds and the read-back
+    logic [DRIFT_BITS:0]        twice_copy_n;
+    logic [5:0]                 integral_copy_n;
     logic                       full_up, full_down;
-    logic signed [1:0]          change;
     logic                       extra_up_high, extra_up_low, extra_none_high, extra_none_low;
     logic                       extra_down_high, extra_down_low;
 
@@ -348,27 +351,42 @@ module rx_cdr (
         return {top, middle[2:0], low[2:0]};
     endfunction
 
+    // Compares of twice with the constants that reaches() reads, a cycle behind twice. twice changes only at a
+    // decision (or its clear), and the next decision comes two cycles later at the earliest, so every decision
+    // reads the compares of the twice it sees.
+    logic [6:0] twice_high, twice_low, twice_above_zero, twice_below_zero;
+
+    always_ff @(posedge clk250 or negedge rst_n) begin
+        if (!rst_n) begin
+            for (int k = 0; k < 7; k++) begin
+                twice_high[k]       <= 1'b0;
+                twice_low[k]        <= 1'b0;
+                twice_above_zero[k] <= 0 >= -(k - 3);
+                twice_below_zero[k] <= 0 <= -(k - 3);
+            end
+        end else begin
+            for (int k = 0; k < 7; k++) begin
+                twice_high[k]       <= twice >= EXTRA_DRIFT - (k - 3);
+                twice_low[k]        <= twice <= -EXTRA_DRIFT - (k - 3);
+                twice_above_zero[k] <= twice >= -(k - 3);
+                twice_below_zero[k] <= twice <= -(k - 3);
+            end
+        end
+    end
+
     // Whether twice + offset - 512 taken reaches 512 or -512 (the drift stays within 600 of zero, so a step of
-    // 512 either way leaves one of the two out of reach), from compares of twice with constants
-    function automatic logic [1:0] reaches(input logic signed [DRIFT_BITS:0] value, input logic signed [2:0] offset,
-                                           input logic signed [1:0] taken);
-        logic [6:0] high, low, above_zero, below_zero;
+    // 512 either way leaves one of the two out of reach), from the compares of twice with constants
+    function automatic logic [1:0] reaches(input logic [6:0] high, input logic [6:0] low,
+                                           input logic [6:0] above_zero, input logic [6:0] below_zero,
+                                           input logic signed [2:0] offset, input logic signed [1:0] taken);
         logic [2:0] index;
         index = 3'(offset + 3'sd3);
-        for (int k = 0; k < 7; k++) begin
-            high[k]       = value >= EXTRA_DRIFT - (k - 3);
-            low[k]        = value <= -EXTRA_DRIFT - (k - 3);
-            above_zero[k] = value >= -(k - 3);
-            below_zero[k] = value <= -(k - 3);
-        end
         case (taken)
             2'sd1:   return {1'b0, below_zero[index]};
             -2'sd1:  return {above_zero[index], 1'b0};
             default: return {high[index], low[index]};
         endcase
     endfunction
-
-    assign change = (decide_up && !full_up) ? 2'sd1 : (decide_down && !full_down) ? -2'sd1 : 2'sd0;
 
     // What a decision writes into the integral path, for each of the three changes it may make (index: change
     // + 1). Each is made from registers alone, in parallel, so that the decision only selects one of three.
@@ -386,9 +404,11 @@ module rx_cdr (
             room_up_of[k]   = !((integral == 6'sd31 && c == 0) || (integral == 6'sd30 && c == 2'sd1));
             room_down_of[k] = !((integral == -6'sd32 && c == 0) || (integral == -6'sd31 && c == -2'sd1));
             twice_of[k]     = plus_small(thrice, 7'(3 * c)) - ((DRIFT_BITS + 1)'(extra) <<< (DRIFT_BITS - 1));
-            up_of[k]        = reaches(twice, 3'(2 * c) + (room_up_of[k] ? 3'sd1 : 3'sd0), extra);
-            none_of[k]      = reaches(twice, 3'(2 * c), extra);
-            down_of[k]      = reaches(twice, 3'(2 * c) - (room_down_of[k] ? 3'sd1 : 3'sd0), extra);
+            up_of[k]        = reaches(twice_high, twice_low, twice_above_zero, twice_below_zero,
+                                      3'(2 * c) + (room_up_of[k] ? 3'sd1 : 3'sd0), extra);
+            none_of[k]      = reaches(twice_high, twice_low, twice_above_zero, twice_below_zero, 3'(2 * c), extra);
+            down_of[k]      = reaches(twice_high, twice_low, twice_above_zero, twice_below_zero,
+                                      3'(2 * c) - (room_down_of[k] ? 3'sd1 : 3'sd0), extra);
         end
 
     assign changed = (decide_up && !full_up) ? 2'd2 : (decide_down && !full_down) ? 2'd0 : 2'd1;
@@ -411,9 +431,9 @@ module rx_cdr (
             integral        <= '0;
             full_up         <= 1'b0;
             full_down       <= 1'b0;
-            ahead           <= '0;
             twice           <= '0;
-            thrice          <= '0;
+            twice_copy_n    <= '1;
+            integral_copy_n <= '1;
             extra_up_high   <= 1'b0;
             extra_up_low    <= 1'b0;
             extra_none_high <= 1'b0;
@@ -424,32 +444,36 @@ module rx_cdr (
             integral        <= '0;
             full_up         <= 1'b0;
             full_down       <= 1'b0;
-            ahead           <= '0;
             twice           <= '0;
-            thrice          <= '0;
+            twice_copy_n    <= '1;
+            integral_copy_n <= '1;
             extra_up_high   <= 1'b0;
             extra_up_low    <= 1'b0;
             extra_none_high <= 1'b0;
             extra_none_low  <= 1'b0;
             extra_down_high <= 1'b0;
             extra_down_low  <= 1'b0;
-        end else begin
-            thrice <= plus_small(twice, 7'($signed(integral)));
-            if (decided) begin
-                // ahead becomes twice + 2 change - 512 extra; the next decision adds its own direction to it
-                integral  <= counted_of[changed];
-                full_up   <= !room_up_of[changed];
-                full_down <= !room_down_of[changed];
-                ahead     <= plus_small(twice, 7'(2 * change)) -
-                             ((DRIFT_BITS + 1)'(extra) <<< (DRIFT_BITS - 1));
-                {extra_up_high, extra_up_low}     <= up_of[changed];
-                {extra_none_high, extra_none_low} <= none_of[changed];
-                {extra_down_high, extra_down_low} <= down_of[changed];
-                // ahead + the new count, from thrice as ahead is from twice
-                twice     <= twice_of[changed];
-            end
+        end else if (decided) begin
+            integral  <= counted_of[changed];
+            full_up   <= !room_up_of[changed];
+            full_down <= !room_down_of[changed];
+            {extra_up_high, extra_up_low}     <= up_of[changed];
+            {extra_none_high, extra_none_low} <= none_of[changed];
+            {extra_down_high, extra_down_low} <= down_of[changed];
+            twice     <= twice_of[changed];
+            twice_copy_n    <= ~twice_of[changed];
+            integral_copy_n <= ~counted_of[changed];
         end
     end
+
+    // thrice follows twice and the count a cycle behind them and has no clear of its own: integral_en, once low,
+    // stays low for far longer than a cycle (the sequencer raises it only when ACQUIRE passes, a window of
+    // decisions after LEVEL), so thrice is zero again long before a decision reads it
+    always_ff @(posedge clk250 or negedge rst_n)
+        if (!rst_n)
+            thrice <= '0;
+        else
+            thrice <= plus_small(~twice_copy_n, 7'($signed(~integral_copy_n)));
 
     // stage 3: PI walker. A queued walk (the second code of a step, a retry's jump or an override) moves first;
     // otherwise a decision starts one.
@@ -504,21 +528,34 @@ module rx_cdr (
     end
 
     // The code that the PI wires select, as in the decoder table of the interfaces; a side at zero weight may have
-    // either polarity
+    // either polarity. pi_th is a thermometer (a step adds a unit at the bottom or takes one off the top), so the
+    // count of units on, and of units off, is a few gates of its edge instead of a priority search and a subtract.
+    function automatic logic [3:0] count_low(input logic [15:0] units);
+        logic [3:0] count;
+        count[3] = units[7] && !units[15];
+        count[2] = (units[3] && !units[7]) || (units[11] && !units[15]);
+        count[1] = 1'b0;
+        for (int j = 1; j < 16; j += 4)
+            count[1] = count[1] || (units[j] && !units[j + 2]);
+        count[0] = 1'b0;
+        for (int j = 0; j < 16; j += 2)
+            count[0] = count[0] || (units[j] && !units[j + 1]);
+        return count;
+    endfunction
+
+    // quadrant 0 gives the count on, quadrant 1 32 minus it (16 plus the count off), quadrant 2 32 plus it and
+    // quadrant 3 64 minus it (48 plus the count off)
     function automatic logic [5:0] wires_code(input logic [15:0] units, input logic pol_i, input logic pol_q);
-        logic [4:0] on_q;
-        on_q = '0;
+        logic [15:0] off;
+        logic        full_on, none_on, first, second, third;
         for (int j = 0; j < 16; j++)
-            if (units[j])
-                on_q = 5'(j + 1);
-        if (!pol_i && on_q != 5'd16 && (!pol_q || on_q == 0))
-            return 6'(on_q);
-        else if ((pol_i || on_q == 5'd16) && !pol_q && on_q != 0)
-            return 6'd32 - 6'(on_q);
-        else if (pol_i && on_q != 5'd16 && (pol_q || on_q == 0))
-            return 6'd32 + 6'(on_q);
-        else
-            return 6'(7'd64 - 7'(on_q));
+            off[j] = !units[15 - j];
+        full_on = units[15];
+        none_on = !units[0];
+        first   = !pol_i && !full_on && (!pol_q || none_on);
+        second  = (pol_i || full_on) && !pol_q && !none_on;
+        third   = pol_i && !full_on && (pol_q || none_on);
+        return {!first && !second, !first && !third, (first || third) ? count_low(units) : count_low(off)};
     endfunction
 
     // queuing says whether queued is nonzero, kept beside it
@@ -618,6 +655,25 @@ module rx_cdr (
         if (rst_n)
             assert (window_live == (run && !updating)) else $error("rx_cdr: window_live differs from run and update");
 
+    // the integral path's registers read a cycle behind twice: no two decisions in a row, and thrice is zero
+    // when integral_en rises
+    logic decided_before, integral_en_before;
+
+    always_ff @(posedge clk250 or negedge rst_n) begin
+        if (!rst_n) begin
+            decided_before     <= 1'b0;
+            integral_en_before <= 1'b0;
+        end else begin
+            decided_before     <= decided;
+            integral_en_before <= integral_en;
+            assert (!(decided && decided_before)) else $error("rx_cdr: two decisions in a row");
+            assert (twice_copy_n == ~twice && integral_copy_n == ~integral)
+                else $error("rx_cdr: the sum's copies differ from twice and the count");
+            if (integral_en && !integral_en_before)
+                assert (thrice == 0) else $error("rx_cdr: thrice not cleared when the integral path starts");
+        end
+    end
+
     // one PI wire a cycle (DR-6)
     logic [17:0] wires_before;
     logic        wires_known;
@@ -641,7 +697,7 @@ module rx_cdr (
     // then the net's size, then the tests of the net and of the spread (at most 2 codes in the track state). A
     // held PI counts every step as zero (DR-25).
     logic [3:0]        decisions;
-    logic signed [2:0] counted_step;
+    logic signed [2:0] counted_step, counted_back;
     logic              counted, first_counted, last_counted;
     logic signed [6:0] position, net, net_size;
     logic signed [6:0] above_lowest, below_highest;
@@ -650,11 +706,26 @@ module rx_cdr (
     logic              summed, last_summed, committed, last_committed, net_ready, sized, compared;
     logic              high_greater, high_equal, low_greater, settled, steady;
 
+    // A step of -2 ... 2 (counted_back is the step negated, made beside it) added without a long carry: the low
+    // three bits add, and the four above take one of three values of their own, so that the step's register
+    // reaches the sum through a three-bit carry and a select
+    function automatic logic signed [6:0] plus_step(input logic signed [6:0] value, input logic signed [2:0] step);
+        logic [3:0] low, top;
+        low = {1'b0, value[2:0]} + {1'b0, step[2:0]};
+        top = value[6:3];
+        if (low[3] && !step[2])
+            top = top + 4'd1;
+        else if (!low[3] && step[2])
+            top = top - 4'd1;
+        return {top, low[2:0]};
+    endfunction
+
     always_ff @(posedge clk250 or negedge rst_n) begin
         if (!rst_n) begin
             decisions      <= '0;
             counted        <= 1'b0;
             counted_step   <= '0;
+            counted_back   <= '0;
             first_counted  <= 1'b0;
             last_counted   <= 1'b0;
             position_sum   <= '0;
@@ -686,6 +757,7 @@ module rx_cdr (
         end else begin
             counted      <= decided && run;
             counted_step <= override_en ? 3'sd0 : 3'(extra) + (decide_down ? -3'sd1 : decide_up ? 3'sd1 : 3'sd0);
+            counted_back <= override_en ? 3'sd0 : -3'(extra) - (decide_down ? -3'sd1 : decide_up ? 3'sd1 : 3'sd0);
             if (!run)
                 decisions <= '0;
             else if (decided)
@@ -696,9 +768,9 @@ module rx_cdr (
             summed      <= counted && run;
             last_summed <= last_counted;
             if (counted) begin
-                position_sum <= (first_counted ? 7'sd0 : position) + 7'(counted_step);
-                raised       <= (first_counted ? 7'sd0 : above_lowest) + 7'(counted_step);
-                lowered      <= (first_counted ? 7'sd0 : below_highest) - 7'(counted_step);
+                position_sum <= plus_step(first_counted ? 7'sd0 : position, counted_step);
+                raised       <= plus_step(first_counted ? 7'sd0 : above_lowest, counted_step);
+                lowered      <= plus_step(first_counted ? 7'sd0 : below_highest, counted_back);
             end
 
             committed      <= summed && run;

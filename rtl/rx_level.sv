@@ -82,42 +82,41 @@ module rx_level (
     end
 
     // The level steps on the beat of the input register, with no more delay than the old combinational loop: the
-    // beat's votes are summed by pairs on entry beside the input register, and the level's neighbours and ends are
-    // kept in registers beside it, so a step is a choice between registers.
+    // beat's majority is taken on entry beside the input register, and the level's neighbours and ends are kept in
+    // registers beside it, so a step is a choice between registers.
     logic [6:0] level, level_up, level_down;
     logic       at_top, at_bottom;
     logic       fast_up, fast_down, up, down;
     logic [6:0] loaded;
 
-    // each pair's vote of -2 ... 2, held as pair_up1 (vote >= 1), pair_up2 (vote = 2) and the like
-    logic [1:0] pair_up1, pair_up2, pair_down1, pair_down2;
-
+    // The beat's majority is taken on entry, beside the input register: the four samples vote as two pairs of -2 ...
+    // 2 (pair_up1: the pair's vote >= 1, pair_up2: = 2, and the like), and the pairs' sum is registered as
+    // fast_up (> 0) and fast_down (< 0). The deserialiser's inputs leave about a nanosecond of the cycle unused
+    // ahead of their registers, while the level's step fans out to its three registers and the window's counts.
     always_ff @(posedge clk250 or negedge rst_n) begin
         if (!rst_n) begin
-            pair_up1   <= '0;
-            pair_up2   <= '0;
-            pair_down1 <= '0;
-            pair_down2 <= '0;
+            fast_up   <= 1'b0;
+            fast_down <= 1'b0;
         end else begin
+            logic [1:0] pair_up1, pair_up2, pair_down1, pair_down2;
             for (int k = 0; k < 2; k++) begin
                 logic up_a, up_b, down_a, down_b;
                 up_a          = des_d0[2 * k] && des_e[2 * k];
                 up_b          = des_d0[2 * k + 1] && des_e[2 * k + 1];
                 down_a        = des_d0[2 * k] && !des_e[2 * k];
                 down_b        = des_d0[2 * k + 1] && !des_e[2 * k + 1];
-                pair_up1[k]   <= (up_a || up_b) && !down_a && !down_b;
-                pair_up2[k]   <= up_a && up_b;
-                pair_down1[k] <= (down_a || down_b) && !up_a && !up_b;
-                pair_down2[k] <= down_a && down_b;
+                pair_up1[k]   = (up_a || up_b) && !down_a && !down_b;
+                pair_up2[k]   = up_a && up_b;
+                pair_down1[k] = (down_a || down_b) && !up_a && !up_b;
+                pair_down2[k] = down_a && down_b;
             end
+            fast_up   <= (pair_up1[0] && !pair_down1[1] && !pair_down2[1]) || (pair_up2[0] && !pair_down2[1]) ||
+                         (pair_up1[1] && !pair_down1[0] && !pair_down2[0]) || (pair_up2[1] && !pair_down2[0]);
+            fast_down <= (pair_down1[0] && !pair_up1[1] && !pair_up2[1]) || (pair_down2[0] && !pair_up2[1]) ||
+                         (pair_down1[1] && !pair_up1[0] && !pair_up2[0]) || (pair_down2[1] && !pair_up2[0]);
         end
     end
 
-    // the majority, the sum of the two pairs
-    assign fast_up   = (pair_up1[0] && !pair_down1[1] && !pair_down2[1]) || (pair_up2[0] && !pair_down2[1]) ||
-                       (pair_up1[1] && !pair_down1[0] && !pair_down2[0]) || (pair_up2[1] && !pair_down2[0]);
-    assign fast_down = (pair_down1[0] && !pair_up1[1] && !pair_up2[1]) || (pair_down2[0] && !pair_up2[1]) ||
-                       (pair_down1[1] && !pair_up1[0] && !pair_up2[0]) || (pair_down2[1] && !pair_up2[0]);
     assign up        = adapt && !at_top && (slow ? slow_up : fast_up);
     assign down      = adapt && !at_bottom && (slow ? slow_down : fast_down);
     assign lev_e     = level;

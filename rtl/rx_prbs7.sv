@@ -117,38 +117,52 @@ module rx_prbs7 (
     // Error counter, saturating, two beats behind the comparison. A beat adds at most 8 to the low nibble, whose
     // carry steps the twelve bits above; those keep their successor and whether they are full in registers beside
     // them, so that no carry ripples through sixteen bits in one cycle. After a carry the nibble holds at most 7,
-    // so the next carry is two beats away at least, and the successor takes two cycles: the low half first.
+    // so the next carry is two beats away at least, and the successor takes two cycles: the low half first. The
+    // port has a register of its own, which holds the complement of the count so that synthesis keeps it apart:
+    // the count's register drives the adder, the port's the port and the read-back.
+    logic [15:0] count, count_next, port_complement;
     logic [3:0]  beat_errors;
     logic [4:0]  nibble_sum;
     logic [11:0] upper_next;
     logic        upper_full, low_carry, stepping_upper;
 
-    assign nibble_sum = {1'b0, err_count[3:0]} + {1'b0, beat_errors};
+    assign nibble_sum = {1'b0, count[3:0]} + {1'b0, beat_errors};
+    assign err_count  = ~port_complement;
+
+    always_comb begin
+        count_next = count;
+        if (clear_count)
+            count_next = '0;
+        else if (nibble_sum[4] && upper_full)
+            count_next = 16'hffff;
+        else if (nibble_sum[4])
+            count_next = {upper_next, nibble_sum[3:0]};
+        else
+            count_next[3:0] = nibble_sum[3:0];
+    end
 
     always_ff @(posedge clk250 or negedge rst_n) begin
         if (!rst_n) begin
-            beat_errors    <= '0;
-            err_count      <= '0;
-            upper_next     <= 12'd1;
-            upper_full     <= 1'b0;
-            low_carry      <= 1'b0;
-            stepping_upper <= 1'b0;
+            beat_errors     <= '0;
+            count           <= '0;
+            port_complement <= '1;
+            upper_next      <= 12'd1;
+            upper_full      <= 1'b0;
+            low_carry       <= 1'b0;
+            stepping_upper  <= 1'b0;
         end else begin
-            beat_errors    <= compared_in_sync ? count_ones(mismatch) : 4'd0;
-            stepping_upper <= 1'b0;
+            beat_errors     <= compared_in_sync ? count_ones(mismatch) : 4'd0;
+            stepping_upper  <= 1'b0;
+            count           <= count_next;
+            port_complement <= ~count_next;
             if (clear_count) begin
-                err_count  <= '0;
                 upper_next <= 12'd1;
                 upper_full <= 1'b0;
-            end else if (nibble_sum[4] && upper_full)
-                err_count <= 16'hffff;
-            else if (nibble_sum[4]) begin
-                err_count      <= {upper_next, nibble_sum[3:0]};
+            end else if (nibble_sum[4] && !upper_full) begin
                 upper_full     <= upper_next == 12'hfff;
                 {low_carry, upper_next[5:0]} <= {1'b0, upper_next[5:0]} + 7'd1;
                 stepping_upper <= 1'b1;
-            end else
-                err_count[3:0] <= nibble_sum[3:0];
+            end
             if (stepping_upper && !clear_count)
                 upper_next[11:6] <= upper_next[11:6] + 6'(low_carry);
         end

@@ -85,18 +85,21 @@ module rx_regs #(
     localparam logic [5:0] LOL_NET         = 6'h20;
     localparam logic [5:0] LOL_WINDOWS     = 6'h21;
 
-    // port, registered on entry
+    // port, registered on entry, with the read's place within a bank as one bit of eight beside the address (it
+    // selects in all eight banks, 64 eight-way selects)
     logic [5:0] address;
-    logic [7:0] data;
+    logic [7:0] data, slot;
     logic       write;
 
     always_ff @(posedge clk250 or negedge rst_n) begin
         if (!rst_n) begin
             address <= '0;
+            slot    <= 8'd1;
             data    <= '0;
             write   <= 1'b0;
         end else begin
             address <= addr;
+            slot    <= 8'd1 << addr[2:0];
             data    <= wdata;
             write   <= we;
         end
@@ -237,8 +240,13 @@ module rx_regs #(
                 bank[b] <= '0;
         end else begin
             bank_address <= address[5:3];
-            for (int b = 0; b < 8; b++)
-                bank[b] <= readable[{b[2:0], address[2:0]}];
+            for (int b = 0; b < 8; b++) begin
+                logic [7:0] picked;
+                picked = '0;
+                for (int w = 0; w < 8; w++)
+                    picked = picked | (slot[w] ? readable[8 * b + w] : 8'd0);
+                bank[b] <= picked;
+            end
             rdata <= bank[bank_address];
         end
     end

@@ -444,3 +444,22 @@ changes a cycle prints 11 errors during `service_random_traffic`, each for a cha
 one wire (for example `000000111111111100 -> 000000011111111100`, for which Icarus 13 evaluates `$countones` of
 the difference as 2). The harness compares the wires itself every cycle, independently of the RTL, and finds no
 such change in that test or any other; the check's message is left as Icarus gives it.
+
+**A function that read module signals stopped the CDR in simulation.** To shorten the decision's paths, the
+nine-way select of the last beat's vote was rewritten once as three shared direction bits, read by a function
+inside a continuous assignment, and the compares of `twice` were read by `reaches()` from module registers. Icarus
+does not re-evaluate a continuous assignment or an `always_comb` when a signal that only a called function reads
+changes, so the walker never stepped: eight of 19 logic tests failed (no lock in 5000 cycles). Synthesis was not
+affected. Every function in the RTL now takes what it reads as arguments, and the decision's registers, which
+read `vote_is`, `below` and `above` through `chosen()`, sit in an `always_ff`.
+
+**The shared direction bits made the window's control slower.** With the three direction bits, the values of
+the integral path passed only an and-or, but the compares `above` and `below` then ran through the whole select
+into `stepping_next` and `window_live`: −0.224 ns there before detailed routing, against +0.07 ns with each
+compare picking its value first. The select went back to that form.
+
+**Small RTL changes moved the worst path before detailed routing.** The PI code's decode alone (a smaller
+netlist) gave a clock slack of −0.300 ns at global routing against −0.231 ns before it, with the worst path moved
+to the level search, which the change had not touched; the level's fix then gave −0.366 ns there but −0.059 ns
+after routing. A miss of a few hundredths of a nanosecond is therefore not closed by its own path alone: the second
+round took every path within 0.15 ns of zero in the routed block, not only the worst.

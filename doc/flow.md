@@ -17,14 +17,15 @@ The design configuration is `flow/config.mk` and the constraints are `flow/const
 | corners | `slow`: `sky130_fd_sc_hd__ss_100C_1v60`, `fast`: `sky130_fd_sc_hd__ff_n40C_1v95` |
 | floorplan | `CORE_UTILIZATION = 40`, `PLACE_DENSITY = 0.60` |
 | repair margins | setup 0.05 ns, hold 0.1 ns, `TNS_END_PERCENT = 100` |
-| cells left out | `a2111oi_0`, `buf_16`, every `clkdlybuf4s*`, every `or3`, `or3b`, `or4`, `or4b`, `or4bb`, `nor4`, `nor4b` and `nor4bb`, every `maj3`, and the flip-flops with a set input (`dfstp`, `dfsbp`, `dfbbp`, `dfbbn`), beside the platform's own list |
+| cells left out | `a2111oi_0`, `buf_16`, every `clkdlybuf4s*`, every `or3`, `or3b`, `or4`, `or4b`, `or4bb`, `nor4`, `nor4b`, `nor4bb`, `o41a` and `o41ai`, every `maj3`, and the flip-flops with a set input (`dfstp`, `dfsbp`, `dfbbp`, `dfbbn`), beside the platform's own list |
 | `NUM_CORES` | 4 (`FLOW_CORES` overrides it) |
 
 The flow's synthesis maps with the platform's typical library unless told otherwise. At typical an OR4 or a ripple
 carry through a few majority gates looks cheap, and ABC took them, but at the slow library, where setup is closed,
 an `or4_4` takes up to 1.1 ns and each majority gate of a carry 0.65 ns. We therefore give synthesis the slow
 library, with a delay target of the 4 ns period less the flip-flops' own delays and the 0.3 ns of margin we aim
-for, and leave out the OR and NOR gates with three or four PMOS in series. The platform's full adder cells are left
+for, and leave out the OR and NOR gates with three or four PMOS in series, and the OR4-into-AND gates (`o41a`,
+`o41ai`), one of which took 0.95 ns in the window's control. The platform's full adder cells are left
 out as well (a full adder's sum takes 1 ns at slow). A flip-flop with a set input takes 0.3 ns longer from clock
 to output than one with a reset input, so a register that resets to 1 is mapped to a reset flip-flop between two
 inverters, and ABC folds the inverters into the logic around it. The delay buffers are left out because the port
@@ -40,7 +41,7 @@ Each DES4 changes `q` on the falling edge of clk250 and holds it for at least 3 
 edge (see the interface description, Deserialiser). The data inputs `des_d0`, `des_d1` and `des_e` therefore get an
 input delay of 2.5 ns max and 1.5 ns min against the rising edge at the port, so the registers must sample within
 1.5 ns either side of it. The clock tree's own latency counts against that window, because the DES4 launches from
-the same net before the tree. The input register, and the CDR's per-sample votes and the level's pair votes that
+the same net before the tree. The input register, and the CDR's per-sample votes and the level's majority vote that
 are registered beside it, sample at the end of the tree, about 1.3 ns after the port at slow, which leaves their gates
 about 2 ns.
 
@@ -105,15 +106,15 @@ decodes are either split over cycles where no loop waits for them, or done ahead
 | module | what now takes a register stage of its own |
 |---|---|
 | `rx_cdr` | each sample's vote (on entry, beside the input register); the beat's sum, as one bit of nine; the window's thresholds kept as compares that each fresh beat shifts, so that the decision is a few gates; the decision and its step; the PI walk, with the code read back from the wires a cycle later; the integral path, whose sums for the next decision are made in the cycles between decisions; the window statistics, one step a cycle |
-| `rx_level` | the beat's votes, summed by pairs (on entry); the level's neighbours and ends, beside it; the window's counts, counted down from their registers; the slow mode's sum and its sign |
+| `rx_level` | the beat's majority of its error votes (on entry); the level's neighbours and ends, beside it; the window's counts, counted down from their registers; the slow mode's sum and its sign |
 | `rx_offset_cal` | the beat's ones; the sum over 64 beats; the majority and the next trial a cycle apart |
-| `rx_prbs7` | the comparison of a beat; the sync decisions, a beat behind it; the error count, whose upper bits step a nibble's carry over two cycles |
+| `rx_prbs7` | the comparison of a beat; the sync decisions, a beat behind it; the error count, whose upper bits step a nibble's carry over two cycles, and its port's own register |
 | `rx_seq` | every event, before the sequencer acts on it; the state also one-hot; the time-out loaded two cycles after a state is entered |
-| `rx_regs` | the port on entry; the write's target; the read, a bank of eight and then the bank |
+| `rx_regs` | the port on entry, with the read's place in a bank as one bit of eight; the write's target; the read, a bank of eight and then the bank |
 
-After that pipelining, five paths still missed or nearly missed after routing, and each was
+After that pipelining, eleven paths still missed or nearly missed after routing, in two rounds, and each was
 restructured without changing what the logic does (the `logic` bench prints the same figures, lock times and codes
-before and after):
+before and after). The first round:
 
 - The decision and its step: the nine-way select of the last beat's vote came first and the choice of the step,
   its direction and its extra step after it, seven gates in all (−0.12 ns at slow). Each of the nine compares now
@@ -129,6 +130,28 @@ before and after):
   `window_live`, loaded from the next values of both.
 - The status port: it came from the sequencer's state registers, which drive the whole sequencer (−0.115 ns
   against the readout's 1 ns). The port has registers of its own and follows the sequencer a cycle late.
+
+That left −0.035 ns. Each change of the second round moved the placement, and with it the worst path, so the misses
+below came one after the other (worst slack after routing at slow, from `flow/run.py` in a copy of the project):
+
+- The PI code read back from the wires: a priority search over the 16 unit wires and an add of the quadrant's
+  offset (−0.035 ns). The unit wires are a thermometer (a step adds a unit at the bottom or takes one off the
+  top), so the count of units on, and of units off, is a few gates of its edge, and the quadrant picks one of the
+  two counts with its two top bits.
+- The level's step: the majority of the beat's four error votes was summed from registered pairs in the cycle of
+  the step and then fanned out to the level's three registers and its ends (−0.111 ns). The majority is now taken
+  on entry, beside the input register, where the deserialiser's inputs leave about 1 ns of the cycle unused.
+- The integral path's running sum `thrice` (−0.059 ns): its add reads complemented copies of `twice` and of the
+  count that drive nothing else; it has no clear of its own, since `integral_en`, once low, stays low for far
+  longer than the cycle `thrice` takes to follow the cleared registers; and the compares of `twice` that give the
+  next decision's extra step are registered a cycle behind `twice`, which a decision two cycles after the last
+  still reads in time. Simulation checks in `rx_cdr` assert each of these conditions every cycle.
+- The register read: the low address bit drove the 64 eight-way selects of the banks through a tree of buffers
+  (−0.005 ns). The place within a bank is registered on entry as one bit of eight, beside the address.
+- The error count's port: the count's register drove the port, its adder and the read-back (−0.073 ns before
+  detailed routing against the readout's 1 ns). The port has a register of its own, loaded with the same value.
+- The window statistics' sums of the steps (−0.000 ns): each step of −2 to 2 is added with a three-bit carry and a
+  select of the four bits above, as the integral path's small add does.
 
 The CDR's loop gained one beat: the loop latency is 6 beats instead of 5 (interface description, Logic), and
 the stale-vote skip is 5 beats instead of 3. We measured what that costs on the model with `tests/logic/train.py`

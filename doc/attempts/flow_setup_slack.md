@@ -32,11 +32,25 @@ Flow settings tried on the way, each against the run before it, and dropped:
 | the running sum `thrice` updated at each decision from a sum made for each change | −1.35 ns before detailed routing (the count becomes a variable operand of the small add) |
 | the same with the count's three sums registered a cycle ahead | −1.30 ns before detailed routing |
 
-The row stays open at −0.035 ns. The last misses lie on two paths that the pipelining left in one cycle: the code
-read back from the PI wires (a priority encode of 16 wires and an add of the quadrant) and the integral path's
-running sum (an 11-bit add of the 6-bit count every cycle). Each is needed in the cycle after it changes (the code
-by the override's walk and the window statistics, the sum by a decision two cycles after the last), so neither can
-take a second cycle without changing the loop; the next step is to keep the code as a counter beside the wires
-instead of decoding them, and to keep the sum's top bits as a carry-select beside the count. Between small RTL
-changes the placement moved the worst path by ±0.1 ns, so a figure within 0.1 ns of zero is not a margin either
-way.
+At the third attempt the row stayed open at −0.035 ns, on two paths that the pipelining had left in one cycle:
+the code read back from the PI wires and the integral path's running sum. Between small RTL changes the placement
+moved the worst path by ±0.1 ns, so a figure within 0.1 ns of zero was not a margin either way.
+
+## Fourth round
+
+Each run below starts from the one above it. The figures before detailed routing are OpenROAD's worst setup
+slack on the globally routed block with placement parasitics (a script of our own on `5_1_grt.odb`); those after
+routing are `flow/run.py`'s `setup_slack_ns`, or the same report on `6_final.odb` with the flow's SPEF where the
+run was stopped after routing. The `logic` bench printed the same lock times, codes and service results
+(failures = 0, tests = 19) on the RTL of 4a, 4b, 4d and 4e; 4f has the RTL of 4e. 4c's RTL, as it went through
+the flow, read module signals inside functions, which Icarus does not follow (design notes), and its corrected
+form was not run through the flow.
+
+| run | change | before detailed routing | after routing | worst path after routing |
+|---|---|---|---|---|
+| 4a | the code from the thermometer's edge instead of a priority search | −0.097 ns | −0.111 ns | the level's step (`level_down`) from the pair votes |
+| 4b | the level's majority taken on entry | −0.079 ns | −0.0588 ns | the running sum `thrice` |
+| 4c | `thrice` without a clear, compares of `twice` registered, the read's place in a bank one-hot, the error count's port a register of its own, and the decision's select shared as three direction bits | −0.224 ns (run stopped) | | the window's control (`window_live`) from `above` |
+| 4d | the same without the shared direction bits, and `thrice`'s add from complemented copies of `twice` and the count | 0.000 ns | −0.0004 ns | the window statistics' sum `position_sum` |
+| 4e | the window statistics' sums with a three-bit carry and a select | −0.018 ns (run stopped) | | |
+| 4f | and `o41a`, `o41ai` left out | +0.043 ns | FINAL_4F | FINALPATH_4F |
