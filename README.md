@@ -57,8 +57,8 @@ ss/1.71 V/85 °C with R and C high, fast ff/1.89 V/−40 °C with R and C low.
 | DES4: load strobe setup / errors, worse of −40 and 85 °C | 290 ps / 0 | 210 ps / 0 | 340 ps / 0 | ≥ 130 ps / 0 | schematic, `des` |
 | logic tests against the typical model case | 19 of 19 pass; the dither budget's own test fails (3 codes against 2, listed) | | | 0 failures, ≥ 6 tests | RTL in Icarus, `logic` |
 | TIA layout: DRC, LVS, area | clean, match, 1317 µm² | | | | `signoff run signoff/tia.toml` |
-| logic layout: setup / hold slack (worse of slow and fast libraries), DRC, LVS | **−0.035 ns** / +0.108 ns, clean, match | | | ≥ 0 ns, 0, 0 | routed `rx_core`, `flow` |
-| logic: cell area, power at 250 MHz (default switching activity) | 65 259 µm², 37.9 mW | | | | routed `rx_core`, `flow` |
+| logic layout: setup / hold slack (worse of slow and fast libraries), DRC, LVS | +0.053 ns / +0.107 ns, clean, match | | | ≥ 0 ns, 0, 0 | routed `rx_core`, `flow` |
+| logic: cell area, power at 250 MHz (default switching activity) | 67 221 µm², 39.2 mW | | | | routed `rx_core`, `flow` |
 
 The sign-sign Mueller–Muller loop settles its error samples where the pulse's postcursor equals its precursor,
 which lies 0.2 UI after the eye centre at fast (the TIA is damped there and the photodiode's transit pole leaves a
@@ -69,7 +69,7 @@ dither budget has a test of its own, `dither_in_lock`, which fails with 3 codes 
 bench's failures and listed; three attempts on the loop filter did not bring the spread down
 (`doc/attempts/cdr_dither.md`). Once locked, the lane stays in service on any traffic and retrains only on a loss
 of signal or of lock (`doc/interfaces.md`, "Service"). The logic is pipelined to run at 250 MHz and laid out
-through the stock OpenROAD flow (`doc/flow.md`). Hold, DRC and LVS are met after routing; setup misses by 0.035 ns at the slow library, on the PI code read back from its wires, after three recorded attempts (`doc/attempts/flow_setup_slack.md`). Everything not met
+through the stock OpenROAD flow (`doc/flow.md`). Setup (+0.053 ns at the slow library), hold, DRC and LVS are met after routing, after a second round of restructures without a change of behaviour (`doc/attempts/flow_setup_slack.md`). Everything not met
 and every part not built yet stands in `signoff/pending`, which CI prints. Each block's shortest bench at the crossed
 corners (ss cold, ff hot, resistors and capacitors against the transistors) is run by `make crossed-corners`, and
 its results are in `doc/corners.md`.

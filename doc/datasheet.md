@@ -97,7 +97,7 @@ runs, with 6 ps rms of random jitter and the noise it measured.
 | interpolator INL over 64 codes | 2.43° | 4.16° | 3.43° | schematic, `pi` |
 | clock buffer swing, two interpolators and two lanes' loads | 364 mVppd | 327 mVppd | 390 mVppd | schematic, `pi2` |
 | DES4 load strobe setup, worse of −40 and 85 °C | 290 ps | 210 ps | 340 ps | schematic, `des` |
-| logic after routing: setup / hold slack, worse of the slow and fast libraries | −0.035 ns (limit 0, open) / +0.108 ns | | | routed layout, `flow` |
+| logic after routing: setup / hold slack, worse of the slow and fast libraries | +0.053 ns / +0.107 ns | | | routed layout, `flow` |
 
 ### Power by block at tt
 
@@ -117,7 +117,7 @@ those blocks have not changed since.
 | DIV4 | 0.14 mA | 0.25 to 0.26 mW | `des` at −40 and 85 °C, schematic |
 | three DES4 | 0.20 to 0.21 mA | 0.37 to 0.39 mW | `des` at −40 and 85 °C, schematic |
 
-The logic (`rx_core`, laid out by the OpenROAD flow, `doc/flow.md`) draws 37.9 mW at 250 MHz by OpenSTA at the
+The logic (`rx_core`, laid out by the OpenROAD flow, `doc/flow.md`) draws 39.2 mW at 250 MHz by OpenSTA at the
 typical library with its default switching activity (`flow/run.py` on the pipelined RTL, the routed netlist,
 `doc/flow.md`, "Results"). That
 activity is not the lane's, so the figure is an estimate, and it is reported beside the lane's energy per bit,
@@ -129,7 +129,7 @@ not in it.
 |---|---|---|
 | TIA | 1317 µm² | drawn layout (`signoff run signoff/tia.toml`) |
 | rest of the lane and clock path | about 46 000 µm² | estimate |
-| logic | 65 259 µm² of cells in a 371.8 × 371.8 µm die | routed layout (`flow/run.py` on the pipelined RTL, `doc/flow.md`) |
+| logic | 67 221 µm² of cells in a 377.7 × 377.7 µm die | routed layout (`flow/run.py` on the pipelined RTL, `doc/flow.md`) |
 
 The estimate sums each device's footprint from its schematic size (gate and contacted diffusion for a transistor,
 body and heads for a resistor, plate and border for a MIM capacitor) and scales it by 2.0, the ratio of the drawn

@@ -437,7 +437,12 @@ and took 240 s instead of about 100 s, so the margin stayed at 0.05 ns. ABC's de
 minutes of CPU (four threads: 19 to 26 minutes of wall time on a loaded machine); sending more of the global routes
 from met1 to met3 (a layer adjustment of 0.6 on met1) cut the first iteration's violations from 3 700 to 2 600 but
 not its time, and cost 0.24 ns of slack. The flow bench therefore runs on four threads, with a 60-minute limit;
-with two other flows on the machine it took 50 minutes.
+with two other flows on the machine it took 50 minutes. The block that meets setup routes with a longer tail
+(4 258 violations after the first iteration, and a last few that took two passes): beside a CI run its detailed
+routing took 50 minutes and 129 minutes of CPU, and the whole flow 66, against the 60 that CI had given it, where
+it starts 17 minutes in. The bench's limit is now the lane's 100 minutes, and the checks after the flow (KLayout's
+and Magic's DRC, three timing sessions, extraction and LVS) run side by side instead of one after another, which
+took their part from 5.7 to 3.4 minutes on a loaded machine.
 
 **Icarus reports false PI-wire alarms in one test.** The simulation check in `rx_cdr` that at most one PI wire
 changes a cycle prints 11 errors during `service_random_traffic`, each for a change that its own message shows as

@@ -85,13 +85,13 @@ From flow/run.py on four threads in a copy of the project at this RTL and config
 
 | figure | value |
 |---|---|
-| setup slack, worse of slow and fast | **−0.035 ns** at slow (`code` read back from the PI wires; the running sum `thrice` at −0.011 ns); open, `doc/attempts/flow_setup_slack.md` |
-| hold slack, worse of slow and fast | +0.108 ns |
+| setup slack, worse of slow and fast | +0.053 ns at slow (the running sum `thrice`), `doc/attempts/flow_setup_slack.md` |
+| hold slack, worse of slow and fast | +0.107 ns |
 | DRC (KLayout deck and Magic's full deck) | 0 |
 | LVS (Magic and Netgen) | 0 mismatches |
-| cell area | 65 259 µm² in a 371.8 × 371.8 µm die (utilisation 40 %) |
-| power at 250 MHz, typical library, default switching activity | 37.9 mW |
-| run time | 50 minutes of wall time with two other flows on the machine; 35 minutes with one (detailed routing 19 minutes, about 47 minutes of CPU) |
+| cell area | 67 221 µm² in a 377.7 × 377.7 µm die (utilisation 40 %) |
+| power at 250 MHz, typical library, default switching activity | 39.2 mW |
+| run time | 66 minutes of wall time beside a CI run and, for its first 17 minutes, another flow (detailed routing 50 minutes, 129 minutes of CPU); the checks after the flow run side by side |
 
 The routed block is in `doc/plots/layout_logic.png` (`make flow-plot`).
 
@@ -150,8 +150,11 @@ below came one after the other (worst slack after routing at slow, from `flow/ru
   (−0.005 ns). The place within a bank is registered on entry as one bit of eight, beside the address.
 - The error count's port: the count's register drove the port, its adder and the read-back (−0.073 ns before
   detailed routing against the readout's 1 ns). The port has a register of its own, loaded with the same value.
-- The window statistics' sums of the steps (−0.000 ns): each step of −2 to 2 is added with a three-bit carry and a
+- The window statistics' sums of the steps (−0.0004 ns): each step of −2 to 2 is added with a three-bit carry and a
   select of the four bits above, as the integral path's small add does.
+- The window's control: an `o41a_1` (an OR4 into an AND, four PMOS in series) took 0.95 ns in `window_live`'s
+  path; the `o41a` and `o41ai` gates are left out like the OR4s. With that, the routed block meets setup by
+  +0.053 ns at slow, on the running sum `thrice`.
 
 The CDR's loop gained one beat: the loop latency is 6 beats instead of 5 (interface description, Logic), and
 the stale-vote skip is 5 beats instead of 3. We measured what that costs on the model with `tests/logic/train.py`

@@ -53,4 +53,8 @@ form was not run through the flow.
 | 4c | `thrice` without a clear, compares of `twice` registered, the read's place in a bank one-hot, the error count's port a register of its own, and the decision's select shared as three direction bits | −0.224 ns (run stopped) | | the window's control (`window_live`) from `above` |
 | 4d | the same without the shared direction bits, and `thrice`'s add from complemented copies of `twice` and the count | 0.000 ns | −0.0004 ns | the window statistics' sum `position_sum` |
 | 4e | the window statistics' sums with a three-bit carry and a select | −0.018 ns (run stopped) | | |
-| 4f | and `o41a`, `o41ai` left out | +0.043 ns | FINAL_4F | FINALPATH_4F |
+| 4f | and `o41a`, `o41ai` left out | +0.043 ns | **+0.0525 ns** | the running sum `thrice` (then the window's compares at +0.078 ns) |
+
+With 4f the row is met: +0.0525 ns at slow after routing, hold +0.1072 ns, DRC 0, LVS 0 (`flow/run.py` on four
+threads in a copy of the project at the committed RTL and flow settings, routed netlist). A margin of 0.05 ns is
+within the placement's noise, so a later RTL change can move it either way.
