@@ -91,7 +91,7 @@ From flow/run.py on four threads in a copy of the project at this RTL and config
 | LVS (Magic and Netgen) | 0 mismatches |
 | cell area | 67 221 µm² in a 377.7 × 377.7 µm die (utilisation 40 %) |
 | power at 250 MHz, typical library, default switching activity | 39.2 mW |
-| run time | 66 minutes of wall time beside a CI run and, for its first 17 minutes, another flow (detailed routing 50 minutes, 129 minutes of CPU); the checks after the flow run side by side |
+| run time | 55 minutes in the clean-clone CI run of daefa16 (detailed routing 41 minutes and 125 minutes of CPU); 66 minutes in a copy of the project beside a CI run and, for its first 17 minutes, another flow (detailed routing 50 minutes); the checks after the flow run side by side |
 
 The routed block is in `doc/plots/layout_logic.png` (`make flow-plot`).
 
