@@ -54,9 +54,23 @@ export DONT_USE_CELLS += sky130_fd_sc_hd__dfstp_1 sky130_fd_sc_hd__dfstp_2 sky13
 	sky130_fd_sc_hd__dfsbp_1 sky130_fd_sc_hd__dfsbp_2 sky130_fd_sc_hd__dfbbp_1 sky130_fd_sc_hd__dfbbn_1 \
 	sky130_fd_sc_hd__dfbbn_2
 
+# The AOI with three AND pairs has six li1 inputs about 0.48 um apart in one row. The CDR window's one-hot selects
+# took it in rows, and every region of the last violations of detailed routing held one (design notes, Logic
+# layout); the selects now take the smaller AOIs.
+export DONT_USE_CELLS += sky130_fd_sc_hd__a222oi_1
+
 # floorplan
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60
+# One site of room beside each cell, in global and in detailed placement, for the router's access to the pins of
+# neighbouring cells
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# Global routing gives met1 60 % of its tracks instead of the platform's 80 %, so that fewer signal routes run on
+# met1 over the cells' li1 pins, where the detailed router's first pass left most of its shorts. Placement keeps
+# the platform's setting.
+export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/global_route_layers.tcl
 
 # timing repair
 export HOLD_SLACK_MARGIN  = 0.1

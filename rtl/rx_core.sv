@@ -78,7 +78,7 @@ module rx_core #(
     logic       cal_start, cal_done, cal_pass_d0, cal_pass_d1;
     logic       level_adapt, level_load_seed, level_done, level_pass, level_at_end;
     logic       level_lost_empty, level_lost_dark;
-    logic       cdr_run, cdr_run_next, cdr_integral, jump, walking;
+    logic       cdr_run, cdr_run_next, cdr_integral, level_fast, jump, walking;
     logic       cdr_window_done, cdr_settled, cdr_steady, cdr_runaway;
     logic [5:0] pi_code, integral;
     logic       prbs_sync, seq_clear_count;
@@ -168,6 +168,7 @@ module rx_core #(
         .cdr_run          (cdr_run),
         .cdr_run_next     (cdr_run_next),
         .cdr_integral     (cdr_integral),
+        .level_fast       (level_fast),
         .jump             (jump),
         .locked           (locked),
         .clear_count      (seq_clear_count),
@@ -207,7 +208,7 @@ module rx_core #(
         .clk250        (clk250),
         .rst_n         (reset_n),
         .adapt         (level_adapt),
-        .slow          (cdr_integral),
+        .slow          (!level_fast),
         .load_seed     (level_load_seed),
         .seed          (level_seed),
         .override_en   (override_lev_e),

@@ -35,6 +35,10 @@ module rx_seq (
     output logic       cdr_run,
     output logic       cdr_run_next,
     output logic       cdr_integral,
+    // cdr_integral complemented, in a register of its own for the level search: cdr_integral drives the CDR's
+    // integral path across the block, and the level's step read it through buffers in the last stretch of its
+    // cycle. Held complemented so that synthesis does not merge the two registers.
+    output logic       level_fast,
     output logic       jump,
     output logic       locked,
     output logic       clear_count,
@@ -152,6 +156,7 @@ module rx_seq (
             level_load_seed <= 1'b0;
             cdr_run         <= 1'b0;
             cdr_integral    <= 1'b0;
+            level_fast      <= 1'b1;
             jump            <= 1'b0;
             locked          <= 1'b0;
             clear_count     <= 1'b0;
@@ -202,6 +207,7 @@ module rx_seq (
                 cal          <= 1'b0;
                 level_adapt  <= 1'b0;
                 cdr_integral <= 1'b0;
+                level_fast   <= 1'b1;
                 locked       <= 1'b0;
                 in_service   <= 1'b0;
                 no_signal    <= 1'b0;
@@ -213,6 +219,7 @@ module rx_seq (
                 cal          <= 1'b0;
                 level_adapt  <= 1'b0;
                 cdr_integral <= 1'b0;
+                level_fast   <= 1'b1;
                 if (retries == RETRIES) begin
                     state    <= STOPPED;
                     in_state <= 8'd1 << STOPPED;
@@ -231,6 +238,7 @@ module rx_seq (
                 level_load_seed <= 1'b1;
                 level_adapt     <= 1'b1;
                 cdr_integral    <= 1'b0;
+                level_fast      <= 1'b1;
                 state           <= LEVEL;
                 in_state        <= 8'd1 << LEVEL;
                 if (state == LOCKED) begin
@@ -273,6 +281,7 @@ module rx_seq (
                             entered      <= 1'b1;
                             expired      <= 1'b0;
                             cdr_integral <= 1'b1;
+                            level_fast   <= 1'b0;
                             state        <= TRACK;
                             in_state     <= 8'd1 << TRACK;
                         end
@@ -323,5 +332,11 @@ module rx_seq (
     end
 
     assign status = {retries, failed_state, state};
+
+`ifndef SYNTHESIS
+    always_ff @(posedge clk250)
+        if (rst_n)
+            assert (level_fast == !cdr_integral) else $error("rx_seq: level_fast differs from cdr_integral");
+`endif
 
 endmodule
