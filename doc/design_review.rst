@@ -252,6 +252,38 @@ front end at 15 µApp) are not fixed yet and are the next work on the lane. Figu
        held on an open eye training locks there, and held at the crossing it ends stopped with sync as the failed
        state. Both pass.
 
+Fifth review
+------------
+
+The fifth round read the logic at 250 MHz, the lane in service and the cost of CI. DR-31 is fixed here; the
+round's other findings are open and are the next work on the logic and the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 22 39
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its result
+   * - DR-31
+     - The flow's detailed routing spends half its time on its last 38 violations, on CI's critical path: in
+       the clean-clone CI run of e5d6c54 eight passes took the violations from 4258 to 38 in about 9 minutes,
+       and two "stubborn tiles" passes took about 10 more. The flow's rows were last in the locked limits file,
+       so the bench started 7 minutes in.
+     - medium
+     - The locked file lists the logic's and the flow's rows first. Every region of the last violations held an
+       ``a222oi_1`` (six li1 inputs about 0.48 µm apart) in the CDR window's select rows: that cell is left out,
+       every cell has one site of padding in global and detailed placement, and global routing gives met1 60 %
+       of its tracks (design notes, Logic layout). The level search reads its own copy of the sequencer's
+       integral flag, which the padding's placement made its worst path. No rule or check was eased.
+     - ``flow`` on a clean clone of 823b5e1 (four threads, routed netlist): detailed routing passes
+       2343, 686, 575, 35, 0 violations, then 15, 10, 7, 0 after the antenna repair, with no stubborn-tiles
+       pass; setup +0.0283 ns and hold +0.1073 ns at the worse library corner, DRC 0, LVS 0. The CI run's
+       figures and each bench's wall time are in ``doc/ci.md``. Sixteen other placements and routings are in
+       ``doc/attempts/flow_setup_slack.md``, fifth round.
+
 Cases from the reading against the specification
 ------------------------------------------------
 

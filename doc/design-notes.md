@@ -170,6 +170,14 @@ error.
 crossing, against 500 ± 10 ps, beside the clk_i duty of 48.78 %. Neither has been mended yet, and both are listed
 together as `c2c_duty_cold`.
 
+**The PI benches' 2 ns slots read the delays short.** To cut the `pi` and `pi2` sweeps, their slots were
+shortened to the model's 2 ns. The edges then moved by up to 3.5 ps against the 3 ns slots, because the C2C's
+input coupling settles with a time constant of about 1.6 ns after a code change. The benches keep 3 ns slots
+after a 14 ns lead-in at code 0, and save time elsewhere: KLU, and only the clocks that they measure saved. The
+same settling sets the model's own PI decks (2 ns slots, each edge read 0.8 to 1.8 ns after the change), whose
+edge still moves about 0.6 ps between 1.2 and 2.2 ns after a change; that stays open in `signoff/pending`
+(`model_pi_settling`).
+
 ## Lane bench
 
 **The first lane deck floated its ground.** The instance of `rx_top` was written from its port list, so its `vss`
@@ -377,6 +385,12 @@ build/layout/rx_tia.gds", because only `make test` drew the TIA. `make setup` no
 when the machine's Python or the pinned list changes), every target that runs Python or signoff depends on it with
 the environment first on `PATH`, and `lane` and the other targets that simulate the TIA depend on `layout`.
 
+**One unit test took 400 CPU seconds beside CI's benches.** `test_limiter_pole` convolves a long record with
+`np.convolve`, which numpy hands to OpenBLAS, and OpenBLAS starts one thread a core. Beside the sign-off runs,
+each of which holds a core, those threads fought for the same cores: 400 CPU seconds instead of 0.1. The
+Makefile sets `OPENBLAS_NUM_THREADS=1` for everything it starts, and the unit tests take 25 s instead of two
+minutes.
+
 ## Logic layout
 
 Figures in this section come from `flow/run.py` (the `flow` bench) and from OpenROAD's timing of its routed block
@@ -468,3 +482,28 @@ netlist) gave a clock slack of −0.300 ns at global routing against −0.231 ns
 to the level search, which the change had not touched; the level's fix then gave −0.366 ns there but −0.059 ns
 after routing. A miss of a few hundredths of a nanosecond is therefore not closed by its own path alone: the second
 round took every path within 0.15 ns of zero in the routed block, not only the worst.
+
+**Detailed routing spent half its time on its last 38 violations (DR-31).** In the CI run of e5d6c54 the first
+pass of detailed routing left 4258 violations, eight passes brought them to 38 in about 9 minutes, and two
+"stubborn tiles" passes took another 10 minutes for those 38. The block is not congested (global routing at
+24.7 % of its resources), and the violations were met1 shorts and spacing where pins sit close together: every
+region of the last ones held an `a222oi_1`, the AOI with six li1 inputs about 0.48 µm apart, which the CDR
+window's one-hot selects took in rows, including the rows under the port buffers at the die's top edge. Spreading
+the pins, padding only those cells, a lower or higher placement density, or padding alone each still ended in a
+stubborn pass in some placement (`doc/attempts/flow_setup_slack.md`, fifth round). Three changes together removed
+it: the `a222oi_1` is left out (the selects take smaller AOIs), every cell has one site of room on each side in
+global and detailed placement, and global routing gives met1 60 % of its tracks instead of 80 %, so that fewer
+signal routes run over the li1 pins (at 80 % met1 carried 86 mm of wire against 9 mm on met3). Detailed routing
+now ends in five passes with no stubborn pass, in 3.2 minutes instead of 19.
+
+**The level's step read the sequencer's integral flag across the block.** With the padding the worst setup path
+became the level search's step (−0.23 ns in one placement, −0.008 ns in another): `cdr_integral` drives the CDR's
+integral path, the level's mode select and more, so it reached the level's select through two buffers and took
+about 1.4 ns from its clock. The sequencer now holds a complemented copy, `level_fast`, written with it, that only
+the level reads; a simulation check asserts that the two agree. With it the level's step reads +0.05 ns in the
+committed flow.
+
+**Flip-flops without a reset did not buy the margin that their tables promised.** The copies that feed the
+running sum `thrice` were tried without their reset (the plain flip-flop's clock to output is up to 0.2 ns
+shorter on a falling output at slow, about 0.02 ns on a rising one). The path that missed rose at its output, and
+the change moved the placement, so the routed block read −0.23 ns on another path; it was not kept.

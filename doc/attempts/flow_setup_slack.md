@@ -58,3 +58,44 @@ form was not run through the flow.
 With 4f the row is met: +0.0525 ns at slow after routing, hold +0.1072 ns, DRC 0, LVS 0 (`flow/run.py` on four
 threads in a copy of the project at the committed RTL and flow settings, routed netlist). A margin of 0.05 ns is
 within the placement's noise, so a later RTL change can move it either way.
+
+## Fifth round: detailed routing without stubborn-tiles passes (DR-31)
+
+The CI run of e5d6c54 met setup by +0.053 ns, but its detailed routing left 4258, 2421, 2178, 467, 114, 86, 38 and
+38 violations in its first eight passes and then spent two "stubborn tiles" passes (about 10 minutes of wall
+time) on the last 38 (design notes, Logic layout). The runs below changed the placement or the routing to remove
+that cause, and each change moved the placement and with it the worst setup path. Every figure after routing is
+`flow/run.py`'s `setup_slack_ns` (slow library, routed parasitics) in a copy of the project; "global routing" is
+the last worst slack of the flow's own repair after global routing (placement parasitics); the violations are
+those of each pass of detailed routing, with S for a stubborn-tiles pass (the later, shorter rounds that follow
+the antenna repair included). Runs B to J ran on four threads beside other work, the rest on three or four
+threads on an otherwise idle machine; the flow gives the same figures on a rerun of the same sources (run E
+twice: −0.0056 ns, hold +0.1018 / +0.102 ns, 68 197 µm² both times).
+
+| run | change against the committed flow of e5d6c54 | passes of detailed routing | global routing | after routing | worst path after routing |
+|---|---|---|---|---|---|
+| B | pins at least 6 tracks apart (`PLACE_PINS_ARGS`) | stubborn passes, 18 violations left (run stopped) | | | |
+| C | `a222oi_1` left out | one stubborn pass, 3 violations at `a22oi` select nets | | −0.115 ns | the running sum `thrice` |
+| E | one site of padding in global and in detailed placement | 3401 1617 1391 360 100 19 11 0, then 13 0 | −0.217 ns | −0.0056 ns | `thrice`, from the copy of `twice` |
+| F | padding for the `a222oi` cells alone (a hook before detailed placement) | stubborn passes (run stopped) | | | |
+| G | padding in detailed placement alone | stubborn passes (run stopped) | | | |
+| H | E with `PLACE_DENSITY` 0.65 | no stubborn pass | | −0.0741 ns | |
+| I | E with `PLACE_DENSITY` 0.55 | one stubborn pass, 1 violation | | −0.0829 ns | |
+| J | E without routability-driven global placement | one stubborn pass, 1 violation | | −0.0103 ns | |
+| K | E, and the copies of `twice` and the count and `thrice` without a reset (the plain flip-flop's clock to output is up to 0.2 ns shorter on a falling output at slow) | 3548 1491 1416 329 99 8 7 5 5 S 0 | −0.313 ns | −0.2286 ns | the level's step (`level_down`) from the sequencer's `cdr_integral` |
+| L | E with clock-tree clusters of at most 10 sinks and 50 µm | (run stopped: the clock skew doubled, 0.52 ns against 0.24) | −0.204 ns | | |
+| M | K and L together | (run stopped) | −0.286 ns | | |
+| N | E and `a222oi_1` left out | 2654 1053 944 66 0, then 67 11 6 0 | −0.142 ns | −0.0076 ns | the level's step from `cdr_integral`, which reaches it through two buffers |
+| PE | E, and the level reads a copy of `cdr_integral` of its own (`level_fast`) | 3059 1442 1303 187 51 8 0, then 25 0 | | −0.3341 ns | |
+| PN | N with `level_fast` | 2726 976 858 24 1 1 S 0, then 111 13 15 0 and 4 0 | −0.077 ns | +0.0376 ns | the window's control (`window_live`) |
+| R1 | PN with met1 at 40 % of its tracks for global routing and placement | 2182 464 409 27 5 5 S 0, then 25 11 1 0 | −0.206 ns | −0.0716 ns | |
+| R2 | PN with met1 at 60 % for global routing and placement | 2220 794 677 73 0, then 20 1 1 0 and 13 0 | −0.263 ns | −0.1214 ns | the level's step from `level_fast` |
+| R3 | PN with met1 at 40 % and met2 at 60 % | 2002 338 316 29 0, then 67 6 10 0 | −0.213 ns | −0.1288 ns | the level's step from `level_fast` |
+| S1 | PN, met1 at 40 % for global routing only (placement as PN) | 2073 395 277 21 3 3 S 0, then 0 | −0.089 ns | +0.0450 ns | |
+| **S2** | PN, met1 at 60 % for global routing only (placement as PN) | 2343 686 575 35 0, then 15 10 7 0 | −0.125 ns | **+0.0283 ns** | the CDR's decision (`step_forward`), then the level's step (+0.05 ns) |
+
+S2 is committed (823b5e1): `a222oi_1` left out, one site of padding in both placements, met1 at 60 % of its
+tracks for global routing, and the level's own copy of the integral flag. Its detailed routing ends in five
+passes with no stubborn-tiles pass, and setup is met by +0.0283 ns, hold by +0.1073 ns, with DRC 0 and LVS 0.
+The same flow on a clean clone of that commit is the figure that the README and `doc/flow.md` give. The margin is
+again within the placement's noise: across these runs the same RTL gave −0.33 to +0.045 ns, which DR-33 takes up.
