@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan was reviewed by reading and by working concrete cases through it: before any circuit existed (DR-1 to
-DR-11), after the first lane carried data on transistors (DR-12 to DR-19), and after the lane trained itself on its
-model (DR-20 to DR-25). A separate reading
+DR-11), after the first lane carried data on transistors (DR-12 to DR-19), after the lane trained itself on its
+model (DR-20 to DR-25), and with the logic at 250 MHz and the cost of CI (DR-31 of the fifth round). A separate reading
 of the plan against the specification found three more cases. Each finding was fixed in the plan, and every row
 below names the test or run that shows the fix and what it gave.
 
@@ -280,8 +280,9 @@ round's other findings are open and are the next work on the logic and the model
        integral flag, which the padding's placement made its worst path. No rule or check was eased.
      - ``flow`` on a clean clone of 823b5e1 (four threads, routed netlist): detailed routing passes
        2343, 686, 575, 35, 0 violations, then 15, 10, 7, 0 after the antenna repair, with no stubborn-tiles
-       pass; setup +0.0283 ns and hold +0.1073 ns at the worse library corner, DRC 0, LVS 0. The CI run's
-       figures and each bench's wall time are in ``doc/ci.md``. Sixteen other placements and routings are in
+       pass; setup +0.0283 ns and hold +0.1073 ns at the worse library corner, DRC 0, LVS 0. The CI run of
+       58b4295 (clean clone, empty HOME, 8 cores) gave the same passes and figures, its detailed routing took
+       4.6 minutes and the flow bench 16.1, and the whole run 23.2 minutes (``doc/ci.md``). Sixteen other placements and routings are in
        ``doc/attempts/flow_setup_slack.md``, fifth round.
 
 Cases from the reading against the specification

@@ -493,8 +493,9 @@ the pins, padding only those cells, a lower or higher placement density, or padd
 stubborn pass in some placement (`doc/attempts/flow_setup_slack.md`, fifth round). Three changes together removed
 it: the `a222oi_1` is left out (the selects take smaller AOIs), every cell has one site of room on each side in
 global and detailed placement, and global routing gives met1 60 % of its tracks instead of 80 %, so that fewer
-signal routes run over the li1 pins (at 80 % met1 carried 86 mm of wire against 9 mm on met3). Detailed routing
-now ends in five passes with no stubborn pass, in 3.2 minutes instead of 19.
+signal routes run over the li1 pins (at 80 %, in run PN of the attempts, met1 carried 86 mm of wire against 9 mm on met3). Detailed routing
+now ends in five passes with no stubborn pass: 4.6 minutes in the CI run of 58b4295, against 19 in the CI run of
+e5d6c54.
 
 **The level's step read the sequencer's integral flag across the block.** With the padding the worst setup path
 became the level search's step (−0.23 ns in one placement, −0.008 ns in another): `cdr_integral` drives the CDR's

@@ -16,8 +16,10 @@ The design configuration is `flow/config.mk` and the constraints are `flow/const
 | synthesis library | the slow one (`LIB_FILES` overridden), ABC's delay target 2400 ps, no full adder cells (`ADDER_MAP_FILE` empty) |
 | corners | `slow`: `sky130_fd_sc_hd__ss_100C_1v60`, `fast`: `sky130_fd_sc_hd__ff_n40C_1v95` |
 | floorplan | `CORE_UTILIZATION = 40`, `PLACE_DENSITY = 0.60` |
+| placement | one site of padding on each side of every cell, in global and in detailed placement (`CELL_PAD_IN_SITES_*`) |
+| global routing | met1 at 60 % of its tracks (`flow/global_route_layers.tcl`, run before global routing), the other layers at the platform's 80 %; placement's own routing estimate keeps 80 % |
 | repair margins | setup 0.05 ns, hold 0.1 ns, `TNS_END_PERCENT = 100` |
-| cells left out | `a2111oi_0`, `buf_16`, every `clkdlybuf4s*`, every `or3`, `or3b`, `or4`, `or4b`, `or4bb`, `nor4`, `nor4b`, `nor4bb`, `o41a` and `o41ai`, every `maj3`, and the flip-flops with a set input (`dfstp`, `dfsbp`, `dfbbp`, `dfbbn`), beside the platform's own list |
+| cells left out | `a2111oi_0`, `buf_16`, every `clkdlybuf4s*`, every `or3`, `or3b`, `or4`, `or4b`, `or4bb`, `nor4`, `nor4b`, `nor4bb`, `o41a` and `o41ai`, every `maj3`, `a222oi_1`, and the flip-flops with a set input (`dfstp`, `dfsbp`, `dfbbp`, `dfbbn`), beside the platform's own list |
 | `NUM_CORES` | 4 (`FLOW_CORES` overrides it) |
 
 The flow's synthesis maps with the platform's typical library unless told otherwise. At typical an OR4 or a ripple
@@ -31,6 +33,9 @@ to output than one with a reset input, so a register that resets to 1 is mapped 
 inverters, and ABC folds the inverters into the logic around it. The delay buffers are left out because the port
 buffers took them, which put half a nanosecond in front of the logic that the deserialiser's inputs feed. Hold is
 repaired with the `dlygate` cells instead.
+
+The padding, the missing `a222oi_1` and met1's smaller share in global routing are for detailed routing (DR-31,
+"Detailed routing" below).
 
 ## Constraints
 
@@ -81,19 +86,36 @@ the don't-use list, and the flow picks other delay and buffer cells.
 
 ## Results
 
-From flow/run.py on four threads in a copy of the project at this RTL and configuration (routed netlist, OpenRCX parasitics):
+From `flow/run.py` on four threads in a clean clone of 823b5e1, alone on the machine (routed netlist, OpenRCX
+parasitics); the CI run's figures and wall time are in `doc/ci.md`:
 
 | figure | value |
 |---|---|
-| setup slack, worse of slow and fast | +0.053 ns at slow (the running sum `thrice`), `doc/attempts/flow_setup_slack.md` |
-| hold slack, worse of slow and fast | +0.107 ns |
+| setup slack, worse of slow and fast | +0.0283 ns at slow (the CDR's decision, `step_forward`), `doc/attempts/flow_setup_slack.md` |
+| hold slack, worse of slow and fast | +0.1073 ns |
 | DRC (KLayout deck and Magic's full deck) | 0 |
 | LVS (Magic and Netgen) | 0 mismatches |
-| cell area | 67 221 µm² in a 377.7 × 377.7 µm die (utilisation 40 %) |
-| power at 250 MHz, typical library, default switching activity | 39.2 mW |
-| run time | 55 minutes in the clean-clone CI run of daefa16 (detailed routing 41 minutes and 125 minutes of CPU); 66 minutes in a copy of the project beside a CI run and, for its first 17 minutes, another flow (detailed routing 50 minutes); the checks after the flow run side by side |
+| cell area | 68 015 µm² in a 377.7 × 377.7 µm die (utilisation 40 % before padding) |
+| power at 250 MHz, typical library, default switching activity | 39.7 mW |
+| detailed routing | 2343, 686, 575, 35, 0 violations in five passes, then 15, 10, 7, 0 after the antenna repair; no stubborn-tiles pass |
+| run time | 9.6 minutes for the whole bench alone on the machine, detailed routing 3.8 minutes (12.5 CPU minutes); 16.1 minutes in the CI run of 58b4295 beside seven other runs, detailed routing 4.6 minutes (`doc/ci.md`) |
 
 The routed block is in `doc/plots/layout_logic.png` (`make flow-plot`).
+
+## Detailed routing
+
+In the CI run of e5d6c54 the first pass of detailed routing left 4258 violations, and after eight passes 38 were
+left, which took two "stubborn tiles" passes and about 10 more minutes of wall time (DR-31). The block is not
+congested: global routing used 24.7 % of its resources with no overflow. The violations were met1 shorts and
+spacing at pins that sit close together, and every region of the last ones held an `a222oi_1`, whose six li1
+inputs lie about 0.48 µm apart in one row; the CDR window's one-hot selects took that cell in rows, including
+the rows under the port buffers at the die's top edge. No one change removed the stubborn passes in every
+placement (`doc/attempts/flow_setup_slack.md`, fifth round): pins spread along the edge, padding for the
+`a222oi` cells alone, padding in detailed placement alone, a density of 0.55 or 0.65, or placement without its
+routability mode each still ended in a stubborn pass or missed setup. The committed flow leaves the `a222oi_1`
+out, gives every cell one site of room on each side in both placements, and lets global routing use 60 % of
+met1's tracks instead of 80 %, so that more signal wire goes to met2 and met3 and less over the li1 pins (with
+80 %, in run PN of the attempts, met1 carried 86 mm of wire and met3 9 mm). No design rule, check or limit was changed.
 
 ## Closing setup
 
