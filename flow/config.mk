@@ -56,7 +56,7 @@ export DONT_USE_CELLS += sky130_fd_sc_hd__dfstp_1 sky130_fd_sc_hd__dfstp_2 sky13
 
 # The AOI with three AND pairs has six li1 inputs about 0.48 um apart in one row. The CDR window's one-hot selects
 # took it in rows, and every region of the last violations of detailed routing held one (design notes, Logic
-# layout); the selects now take the smaller AOIs.
+# layout); synthesis maps that logic to other cells (no a222oi in the netlist, 137 a22oi_1).
 export DONT_USE_CELLS += sky130_fd_sc_hd__a222oi_1
 
 # floorplan

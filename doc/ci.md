@@ -4,7 +4,8 @@ The CI run of commit 58b4295: `.ci/run` in a clean clone (`git clone` of the pro
 with an empty HOME, on the 8-core machine with nothing else running. It exited 0 after 1389 s (23.2 minutes):
 `signoff run signoff/rx.toml` gave `SIGNOFF OPEN` (26 of 28 spec rows met, the two open rows `frontend_swing` and
 `frontend_transimpedance` standing in `signoff/pending`; faults 4 of 4) and `signoff run signoff/tia.toml` gave
-`SIGNOFF PASS`.
+`SIGNOFF PASS`. A second clean-clone run, of 32c74f9 (docs only after 58b4295), exited 0 after 1374 s (22.9
+minutes) with every figure of `build/signoff/rx/spec/values.csv` the same, spec stage 1058 s, faults 262 s.
 
 | stage | wall time |
 |---|---|

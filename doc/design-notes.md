@@ -483,19 +483,19 @@ to the level search, which the change had not touched; the level's fix then gave
 after routing. A miss of a few hundredths of a nanosecond is therefore not closed by its own path alone: the second
 round took every path within 0.15 ns of zero in the routed block, not only the worst.
 
-**Detailed routing spent half its time on its last 38 violations (DR-31).** In the CI run of e5d6c54 the first
-pass of detailed routing left 4258 violations, eight passes brought them to 38 in about 9 minutes, and two
-"stubborn tiles" passes took another 10 minutes for those 38. The block is not congested (global routing at
-24.7 % of its resources), and the violations were met1 shorts and spacing where pins sit close together: every
-region of the last ones held an `a222oi_1`, the AOI with six li1 inputs about 0.48 µm apart, which the CDR
-window's one-hot selects took in rows, including the rows under the port buffers at the die's top edge. Spreading
-the pins, padding only those cells, a lower or higher placement density, or padding alone each still ended in a
-stubborn pass in some placement (`doc/attempts/flow_setup_slack.md`, fifth round). Three changes together removed
-it: the `a222oi_1` is left out (the selects take smaller AOIs), every cell has one site of room on each side in
-global and detailed placement, and global routing gives met1 60 % of its tracks instead of 80 %, so that fewer
-signal routes run over the li1 pins (at 80 %, in run PN of the attempts, met1 carried 86 mm of wire against 9 mm on met3). Detailed routing
-now ends in five passes with no stubborn pass: 4.6 minutes in the CI run of 58b4295, against 19 in the CI run of
-e5d6c54.
+**Detailed routing spent half its time on its last 38 violations (DR-31).** In the CI run of e5d6c54 the first pass
+of detailed routing left 4258 violations, eight passes brought them to 38 in about 9 minutes, and two "stubborn
+tiles" passes took another 10 minutes for those 38. The block is not congested (global routing at 24.7 % of its
+resources), and the violations were met1 shorts and spacing where pins sit close together: every region of the last
+ones held an `a222oi_1`, the AOI with six li1 inputs about 0.48 µm apart, which the CDR window's one-hot selects
+took in rows, including the rows under the port buffers at the die's top edge. Spreading the pins, padding only
+those cells, a lower or higher placement density, or padding alone each still ended in a stubborn pass in some
+placement (`doc/attempts/flow_setup_slack.md`, fifth round). Three changes together removed it: the `a222oi_1` is
+left out (synthesis then maps the selects to other cells; the netlist has no `a222oi` and 137 `a22oi_1`), every
+cell has one site of room on each side in global and detailed placement, and global routing gives met1 60 % of its
+tracks instead of 80 %, so that fewer signal routes run over the li1 pins (at 80 %, in run PN of the attempts, met1
+carried 86 mm of wire against 9 mm on met3). Detailed routing now ends in five passes with no stubborn pass: 4.6
+minutes in the CI run of 58b4295, against 19 in the CI run of e5d6c54.
 
 **The level's step read the sequencer's integral flag across the block.** With the padding the worst setup path
 became the level search's step (−0.23 ns in one placement, −0.008 ns in another): `cdr_integral` drives the CDR's
