@@ -75,7 +75,7 @@ module rx_core #(
     logic [3:0] lol_windows;
 
     // block outputs
-    logic       cal_start, cal_done, cal_pass_d0, cal_pass_d1;
+    logic       cal_start, cal_done, cal_pass_d0, cal_pass_d1, trim_held_d0, trim_held_d1;
     logic       level_adapt, level_load_seed, level_done, level_pass, level_at_end;
     logic       level_lost_empty, level_lost_dark;
     logic       cdr_run, cdr_run_next, cdr_integral, level_fast, jump, walking;
@@ -129,6 +129,8 @@ module rx_core #(
         .err_count        (err_count),
         .cal_pass_d0      (cal_pass_d0),
         .cal_pass_d1      (cal_pass_d1),
+        .trim_held_d0     (trim_held_d0),
+        .trim_held_d1     (trim_held_d1),
         .prbs_sync        (prbs_sync),
         .locked           (locked),
         .no_signal        (no_signal),
@@ -201,7 +203,9 @@ module rx_core #(
         .trim_d1          (trim_d1),
         .done             (cal_done),
         .pass_d0          (cal_pass_d0),
-        .pass_d1          (cal_pass_d1)
+        .pass_d1          (cal_pass_d1),
+        .held_d0          (trim_held_d0),
+        .held_d1          (trim_held_d1)
     );
 
     rx_level u_level (

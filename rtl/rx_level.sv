@@ -2,7 +2,8 @@
 // by the majority of that beat's error decisions. Once the CDR tracks, the level steps at most once in 8 beats,
 // on the sign of their summed votes. Every 64 beats a window reports whether the level held within 4 codes away
 // from 0 and 127, and how many of its beats held a d0 = 1 or a d0 = 0 sample above the level, from which the
-// sequencer judges loss of signal.
+// sequencer judges loss of signal. A window is empty only if its d0 = 1 samples exist and all sit under the
+// level, so a fill that gives d0 no ones (0101 ...) is not taken for a dark lane.
 module rx_level (
     input  logic       clk250,
     input  logic       rst_n,
@@ -28,23 +29,28 @@ module rx_level (
 
     localparam int WINDOW_BEATS = 64;
     localparam int SLOW_BEATS = 8;
+    // beats of a window with a d0 = 1 sample under the level that make it count as empty
+    localparam int BELOW_BEATS = 8;
 
     function automatic logic [2:0] count_ones(input logic [3:0] bits);
         return {2'b00, bits[0]} + {2'b00, bits[1]} + {2'b00, bits[2]} + {2'b00, bits[3]};
     endfunction
 
-    // a beat's votes for the slow mode, and whether it held a d0 = 1 or a d0 = 0 sample above the level
+    // a beat's votes for the slow mode, and whether it held a d0 = 1 sample above or under the level, or a d0 = 0
+    // sample above it
     logic signed [3:0] vote;
-    logic              one_above, zero_above;
+    logic              one_above, one_below, zero_above;
 
     always_ff @(posedge clk250 or negedge rst_n) begin
         if (!rst_n) begin
             vote       <= '0;
             one_above  <= 1'b0;
+            one_below  <= 1'b0;
             zero_above <= 1'b0;
         end else begin
             vote       <= $signed({1'b0, count_ones(d0 & e)}) - $signed({1'b0, count_ones(d0 & ~e)});
             one_above  <= (d0 & e) != 0;
+            one_below  <= (d0 & ~e) != 0;
             zero_above <= (~d0 & e) != 0;
         end
     end
@@ -172,13 +178,15 @@ module rx_level (
     end
 
     // Window of 64 beats: the level's net move (counted from the registered moves), whether it touched an end,
-    // and the beats that held a d0 = 1 or a d0 = 0 sample above the level, counted down from their registers
+    // the beats that held a d0 = 1 or a d0 = 0 sample above the level, counted down from their registers, and
+    // the beats that held a d0 = 1 sample under it, counted up to BELOW_BEATS
     logic [5:0]        beat;
     logic              moved_up, moved_down;
     logic signed [7:0] offset, final_offset;
     logic              touched_end, touched, ending, judging;
     logic [7:0]        ones_left, zeros_left;
     logic              ones_over, zeros_over;
+    logic [$clog2(BELOW_BEATS):0] ones_below;
     logic              at_end_now;
 
     assign at_end_now = at_top || at_bottom;
@@ -186,6 +194,7 @@ module rx_level (
     always_ff @(posedge clk250 or negedge rst_n) begin
         if (!rst_n) begin
             at_end       <= 1'b0;
+            ones_below   <= '0;
             beat         <= '0;
             moved_up     <= 1'b0;
             moved_down   <= 1'b0;
@@ -204,7 +213,8 @@ module rx_level (
             lost_empty   <= 1'b0;
             lost_dark    <= 1'b0;
         end else begin
-            at_end     <= at_end_now;
+            // the ends of a level that a reseed replaces
+            at_end     <= at_end_now && !load_seed;
             moved_up   <= up && !overriding && !load_seed;
             moved_down <= down && !overriding && !load_seed;
             ending     <= 1'b0;
@@ -216,6 +226,7 @@ module rx_level (
                 zeros_left <= los_zeros;
                 ones_over  <= 1'b0;
                 zeros_over <= 1'b0;
+                ones_below <= '0;
             end else begin
                 if (moved_up)
                     offset <= offset + 8'sd1;
@@ -229,6 +240,8 @@ module rx_level (
                     zeros_over <= 1'b1;
                 else if (zero_above)
                     zeros_left <= zeros_left - 8'd1;
+                if (one_below && !ones_below[$clog2(BELOW_BEATS)])
+                    ones_below <= ones_below + 1'b1;
             end
 
             if (load_seed || !adapt) begin
@@ -247,7 +260,7 @@ module rx_level (
             // the window's verdicts, a cycle after its last move is counted
             if (ending) begin
                 final_offset <= offset;
-                lost_empty   <= !ones_over;
+                lost_empty   <= !ones_over && ones_below[$clog2(BELOW_BEATS)];
                 lost_dark    <= zeros_over;
             end
             window_done <= judging && adapt && !load_seed;

@@ -2,7 +2,8 @@
 // A 7-step binary search keeps each trial bit when the majority of 256 decisions (64 beats) is ones. The code
 // then passes when the majority is ones at code - 4 and zeros at code + 4 and the code is not 0 or 127: a 1 mV
 // trim step can't land the threshold on the offset, so a one-code window would fail good parts. An overridden
-// slicer keeps its code and passes at once.
+// slicer passes at once, and its held code takes the place of its search's result, so that a release keeps it;
+// held_* says so until a calibration searches that slicer again.
 module rx_offset_cal #(
     parameter int SETTLE_BEATS = 4
 ) (
@@ -19,7 +20,9 @@ module rx_offset_cal #(
     output logic [6:0] trim_d1,
     output logic       done,
     output logic       pass_d0,
-    output logic       pass_d1
+    output logic       pass_d1,
+    output logic       held_d0,
+    output logic       held_d1
 );
 
     localparam int MEASURE_BEATS = 64;
@@ -108,6 +111,8 @@ module rx_offset_cal #(
             done        <= 1'b0;
             pass_d0     <= 1'b0;
             pass_d1     <= 1'b0;
+            held_d0     <= 1'b0;
+            held_d1     <= 1'b0;
         end else begin
             done     <= 1'b0;
             deciding <= 1'b0;
@@ -167,6 +172,14 @@ module rx_offset_cal #(
                     deciding <= beat == MEASURE_BEATS - 1;
                 end
             end
+
+            // a held code replaces the result, which its search took from decisions at the held code
+            if (override_d0)
+                result_d0 <= override_code_d0;
+            if (override_d1)
+                result_d1 <= override_code_d1;
+            held_d0 <= override_d0 || (held_d0 && !start);
+            held_d1 <= override_d1 || (held_d1 && !start);
         end
     end
 

@@ -47,6 +47,8 @@ module rx_regs #(
     input  logic [15:0] err_count,
     input  logic        cal_pass_d0,
     input  logic        cal_pass_d1,
+    input  logic        trim_held_d0,
+    input  logic        trim_held_d1,
     input  logic        prbs_sync,
     input  logic        locked,
     input  logic        no_signal,
@@ -225,7 +227,8 @@ module rx_regs #(
         readable[LEV_E]           = {1'b0, lev_e};
         readable[ERR_COUNT_LOW]   = count_low;
         readable[ERR_COUNT_HIGH]  = count_high;
-        readable[FLAGS]           = {2'd0, in_service, no_signal, locked, prbs_sync, cal_pass_d1, cal_pass_d0};
+        readable[FLAGS]           = {trim_held_d1, trim_held_d0, in_service, no_signal, locked, prbs_sync,
+                                     cal_pass_d1, cal_pass_d0};
         readable[INTEGRAL]        = integral_byte;
         readable[RESTARTS]        = restarts;
         readable[LOL_NET]         = {1'b0, lol_net};

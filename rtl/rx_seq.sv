@@ -67,6 +67,7 @@ module rx_seq (
     logic       entered, loading, expired;
     logic [7:0] limit;
     logic       passed, failed, lost, runaway_lost, resynced, ready;
+    logic       searched, level_end;
     logic [3:0] runaways;
     logic       runaway_limit, restarted;
 
@@ -85,22 +86,28 @@ module rx_seq (
     assign resynced      = prbs_test && !prbs_sync;
     assign ready         = !walking && !jump;
 
-    // Signal loss: no d0 = 1 sample above a level that has settled, or d0 = 0 samples above it, which no eye
+    // A done that comes with cal_start is the end of the search that the start replaced. The level's end flag
+    // still shows the old level on the cycle of a reseed; the level masks the cycle after it.
+    assign searched  = cal_done && !cal_start;
+    assign level_end = level_at_end && !level_load_seed;
+
+    // Signal loss: d0 = 1 samples all under a level that has settled, or d0 = 0 samples above it, which no eye
     // allows. The level search itself judges only the second, since it may start above a small signal.
     assign lost = (in_state[LEVEL] && level_done && level_lost_dark) ||
                   ((in_state[ACQUIRE] || in_state[TRACK] || in_state[SYNC]) && level_done &&
                    (level_lost_dark || level_lost_empty)) ||
-                  (in_state[LOCKED] && (level_at_end || (level_done && (level_lost_dark || level_lost_empty))));
+                  (in_state[LOCKED] && (level_end || (level_done && (level_lost_dark || level_lost_empty))));
 
-    // pass and fail tests of the state
-    assign passed = (in_state[CAL] && cal_done && cal_pass) ||
+    // pass and fail tests of the state. In service and outside PRBS test mode the track test has already
+    // passed, so sync waits for nothing.
+    assign passed = (in_state[CAL] && searched && cal_pass) ||
                     (in_state[LEVEL] && level_done && level_pass) ||
                     (in_state[ACQUIRE] && cdr_window_done && cdr_settled) ||
                     (in_state[TRACK] && cdr_window_done && cdr_settled && cdr_steady) ||
-                    (in_state[SYNC] && prbs_sync);
-    assign failed = (in_state[CAL] && ((cal_done && !cal_pass) || expired)) ||
-                    (in_state[LEVEL] && (level_at_end || (expired && !lost))) ||
-                    ((in_state[ACQUIRE] || in_state[TRACK] || in_state[SYNC]) && (level_at_end || expired));
+                    (in_state[SYNC] && (prbs_sync || (in_service && !prbs_test)));
+    assign failed = (in_state[CAL] && ((searched && !cal_pass) || expired)) ||
+                    (in_state[LEVEL] && (level_end || (expired && !lost))) ||
+                    ((in_state[ACQUIRE] || in_state[TRACK] || in_state[SYNC]) && (level_end || expired));
 
     always_ff @(posedge clk250 or negedge rst_n) begin
         if (!rst_n) begin

@@ -43,6 +43,8 @@ DITHER_BUDGET = 2
 RESTART, CLEAR_COUNT, LOOPBACK, PRBS_TEST = 0x01, 0x02, 0x04, 0x08
 # flags register bits
 FLAG_SYNC, FLAG_LOCKED, FLAG_NO_SIGNAL, FLAG_IN_SERVICE = 0x04, 0x08, 0x10, 0x20
+FLAG_HELD_D0, FLAG_HELD_D1 = 0x40, 0x80
+FLAG_TRIMS = 0xC3
 
 
 def params():
@@ -668,6 +670,83 @@ async def loss_of_lock(dut):
     no_wire_faults(loop)
 
 
+FILL_US = 20
+AFTER_FILL_BEATS = 1000
+
+
+@cocotb.test()
+async def service_alternating_fills(dut):
+    """In service, 20 us of each alternating fill, each followed by random traffic (DR-34). With [0, 1] every d0
+    sample is a zero, so neither the level nor the CDR gets a vote; with [1, 0] every d0 sample is a one and the
+    CDR gets none. The lane holds locked through both, with no retraining, and receives the random traffic after
+    each without error. The code's walk in a fill comes from the CDR's integral path and is logged, not judged."""
+    lane = model(seed=5, data_delay_s=24 * PI_STEP_S)
+    loop = Loop(dut, lane)
+    await loop.reset()
+    await lock(loop)
+    await loop.run(300)
+    beats = int(FILL_US * 1000 / CYCLE_NS)
+    traffic = random_traffic()
+    for fill, d0_word in (([0, 1], 0x0), ([1, 0], 0xF)):
+        held = loop.records[-1].code
+        lane.carry(fill * 128)
+        samples = []
+        loop.hooks = [lambda loop, r: samples.append(int(dut.d0.value))]
+        first = len(loop.records)
+        await loop.run(beats)
+        records = loop.records[first:]
+        moved = max(abs(code_step(held, r.code)) for r in records)
+
+        lane.carry(traffic)
+        words = WordCheck(dut)
+        loop.hooks = [words]
+        await loop.run(AFTER_FILL_BEATS)
+        errors, bits = words.errors(traffic)
+        fell = next((r for r in loop.records[first:] if not r.locked), None)
+        dut._log.info(f"fill {fill}: locked {'fell at cycle ' + str(fell.cycle) if fell else 'held'}, states "
+                      f"{states_since(loop, first)}, code {held} moved at most {moved} in the fill (integral "
+                      f"{dut.u_cdr.integral.value.to_signed()} after it); {errors} errors in {bits} bits after it")
+        # the CDR's holdover may walk the code away later in the fill
+        assert all(word == d0_word for word in samples[8:1000]), f"the fill {fill} did not give d0 = {d0_word:#x}"
+        assert all(r.locked and r.state == "locked" and r.retries == 0 for r in loop.records[first:]), \
+            f"locked fell or training restarted during or after the fill {fill}"
+        assert errors == 0, f"{errors} errors in {bits} bits of random traffic after the fill {fill}"
+    assert await loop.read("restarts") == 0
+    no_wire_faults(loop)
+
+
+@cocotb.test()
+async def prbs_test_cleared_in_sync(dut):
+    """In service on random traffic, PRBS test mode drops locked and puts the sequencer in sync, as it must.
+    Clearing the mode there returns the lane to service within a few cycles, with no retry and the PI where it
+    is (DR-36)."""
+    lane = model(seed=5, data_delay_s=24 * PI_STEP_S)
+    loop = Loop(dut, lane)
+    await loop.reset()
+    await lock(loop)
+    lane.carry(random_traffic())
+    await loop.run(300)
+    loop.write("control", PRBS_TEST)
+    record = await loop.run(50, until=lambda r: not r.locked)
+    assert not record.locked and record.state == "sync", f"{record.state}, locked {record.locked}"
+    await loop.run(100)
+    code = loop.records[-1].code
+
+    loop.write("control", 0)
+    written = len(loop.records)
+    record = await loop.run(int(LOCK_LIMIT_US * 1000 / CYCLE_NS), until=lambda r: r.locked)
+    cycles = len(loop.records) - written
+    records = loop.records[written:]
+    moved = max(abs(code_step(code, r.code)) for r in records)
+    dut._log.info(f"locked {cycles} cycles after the mode was cleared, states {states_since(loop, written)}, "
+                  f"retries {max(r.retries for r in records)}, code {code} moved at most {moved}")
+    assert record.locked and cycles <= 8, f"locked {record.locked} after {cycles} cycles"
+    assert all(r.retries == 0 for r in records) and moved <= 2
+    await loop.run(500)
+    assert all(r.locked and r.state == "locked" for r in loop.records[-500:])
+    no_wire_faults(loop)
+
+
 # overrides (DR-25)
 
 @cocotb.test()
@@ -733,3 +812,138 @@ async def override_pi(dut):
     assert not any(r.locked for r in loop.records[begin:])
     assert all(r.code == crossing for r in loop.records[begin + 40:])
     no_wire_faults(loop)
+
+
+@cocotb.test()
+async def override_trim_release(dut):
+    """Each trim held at 20 through training (the other slicer calibrated), then released in service: the
+    slicer keeps the held code, and the flags (pass and held) stay as they were. A restart then calibrates it
+    again, and its held flag clears (DR-38)."""
+    for override, name, held_flag in ((0x02, "trim_d0", FLAG_HELD_D0), (0x04, "trim_d1", FLAG_HELD_D1)):
+        loop = Loop(dut, model(seed=3, data_delay_s=24 * PI_STEP_S))
+        await loop.reset()
+        loop.write(f"{name}_set", 20)
+        loop.write("override", override)
+        loop.write("control", RESTART)
+        await loop.settle_writes()
+        await lock(loop)
+        await loop.run(200)
+        flags = await loop.read("flags") & FLAG_TRIMS
+        assert getattr(loop.records[-1], name) == 20 and flags == 0x03 | held_flag, f"flags {flags:#x}"
+
+        loop.write("override", 0)
+        released = len(loop.records)
+        await loop.run(300)
+        codes = sorted(set(getattr(r, name) for r in loop.records[released:]))
+        after = await loop.read("flags") & FLAG_TRIMS
+        assert all(r.locked for r in loop.records[released:])
+
+        loop.write("control", RESTART)
+        await loop.run(20, until=lambda r: r.state == "cal")
+        record = await loop.run(2000, until=lambda r: r.state != "cal")
+        again = await loop.read("flags") & FLAG_TRIMS
+        dut._log.info(f"{name} released: codes {codes}, flags {flags:#x} -> {after:#x}; calibrated again to "
+                      f"{getattr(record, name)}, flags {again:#x}")
+        assert codes == [20], f"{name} moved to {codes} on release"
+        assert after == flags, f"the flags changed from {flags:#x} to {after:#x} on release"
+        assert record.state == "level" and again == 0x03 and abs(getattr(record, name) - 64) <= 8
+
+
+# sequencer
+
+@cocotb.test()
+async def restart_after_stop_in_level(dut):
+    """Training stopped in the level search with the level at 127 (+300 mV on the error slicer). With the offset
+    removed, a restart calibrates and trains with no retry: the level's end test does not see the stopped level
+    once the search has reseeded it (DR-35)."""
+    lane = model(offsets_v=(0.0, 0.0, 0.300))
+    loop = Loop(dut, lane)
+    await loop.reset()
+    record = await loop.run(int(20_000 / CYCLE_NS), until=lambda r: r.state == "stopped")
+    assert record.state == "stopped" and record.failed_state == "level" and record.lev_e == 127
+
+    lane.offsets = [0.0, 0.0, 0.0]
+    code = record.code
+    loop.write("control", RESTART)
+    begin = len(loop.records)
+    await loop.run(20, until=lambda r: r.state == "cal")
+    record = await loop.run(LOCK_CYCLES, until=lambda r: r.locked or r.retries)
+    records = loop.records[begin:]
+    moved = max(abs(code_step(code, r.code)) for r in records if r.state in ("cal", "level"))
+    dut._log.info(f"after the restart: states {states_since(loop, begin)}, retries {record.retries}, failed "
+                  f"{record.failed_state}, code {code} moved at most {moved} before acquisition")
+    assert record.locked and record.retries == 0, f"{record.state}, {record.failed_state}, retries {record.retries}"
+    assert moved == 0
+    no_wire_faults(loop)
+
+
+@cocotb.test()
+async def level_override_at_end_in_service(dut):
+    """In service, lev_e overridden to 127 for one cycle: the level at its end is a loss of signal, and the lane
+    trains again from the level search with the PI where it is and no retry (DR-35)."""
+    loop = Loop(dut, model(seed=5, data_delay_s=24 * PI_STEP_S))
+    await loop.reset()
+    await lock(loop)
+    await loop.run(300)
+    loop.write("lev_e_set", 127)
+    await loop.settle_writes()
+    code = loop.records[-1].code
+
+    loop.write("override", 0x08)
+    loop.write("override", 0x00)
+    begin = len(loop.records)
+    await loop.run(40, until=lambda r: not r.locked)
+    record = await lock(loop)
+    records = loop.records[begin:]
+    levels = [r for r in records if r.state == "level"]
+    moved = max(abs(code_step(code, r.code)) for r in levels) if levels else None
+    dut._log.info(f"states {states_since(loop, begin)}, lev_e up to {max(r.lev_e for r in records)}, retries "
+                  f"{max(r.retries for r in records)}, code {code} moved at most {moved} in level")
+    assert max(r.lev_e for r in records) == 127 and levels, "the override did not reach lev_e or drop locked"
+    assert all(r.retries == 0 for r in records), "a retry was counted"
+    assert moved == 0, f"the PI moved {moved} codes in the level search"
+    assert states_since(loop, begin) == ["locked", "level", "acquire", "track", "locked"]
+    assert await loop.read("restarts") == 1
+
+
+@cocotb.test()
+async def restart_at_end_of_cal(dut):
+    """A restart written at each of the last cycles of a calibration, one calibration after another: each restart
+    gives one whole calibration with cal = 1, and the last one ends with trims within the pass window of the
+    first calibration's, which then hold (DR-37). The sweep covers the cycle where the sequencer re-enters cal
+    on the edge that the old search reports done."""
+    loop = Loop(dut, model(seed=3, data_delay_s=24 * PI_STEP_S))
+    met = []
+    loop.hooks.append(lambda loop, r: met.append(r.cycle) if int(dut.u_seq.cal_start.value)
+                      and int(dut.u_offset_cal.done.value) else None)
+    await loop.reset()
+    await loop.run(2000, until=lambda r: r.state == "level")
+    length = sum(r.state == "cal" for r in loop.records)
+    reference = (loop.records[-1].trim_d0, loop.records[-1].trim_d1)
+
+    loop.write("control", RESTART)
+    await loop.run(20, until=lambda r: r.state == "cal")
+    short = []
+    for lead in range(-2, 10):
+        # written lead + 3 cycles before this calibration would end
+        await loop.run(length - lead - 3)
+        if loop.records[-1].state != "cal":
+            short.append(lead)
+            await loop.run(length, until=lambda r: r.state == "level")
+        loop.write("control", RESTART)
+        await loop.run(20, until=lambda r: r.state == "start")
+        await loop.run(20, until=lambda r: r.state == "cal")
+    begin = len(loop.records)
+    record = await loop.run(2 * length, until=lambda r: r.state != "cal")
+    whole = len(loop.records) - begin
+    await loop.run(700)
+    after = loop.records[begin + whole:]
+    trims = sorted(set((r.trim_d0, r.trim_d1) for r in after))
+    dut._log.info(f"calibration {length} cycles, trims {reference}; restart met the old search's done at cycles "
+                  f"{met}; calibrations cut short after the leads {short}; last one {whole} cycles, trims {trims}")
+    assert met, "no restart met the end of a calibration"
+    assert not short, f"the calibrations after the restarts at leads {short} ended early"
+    assert whole >= length and record.state == "level" and record.cal == 0
+    assert all(r.cal == 1 for r in loop.records if r.state == "cal")
+    assert len(trims) == 1 and all(abs(a - b) <= 4 for a, b in zip(trims[0], reference)), trims
+    assert await loop.read("flags") & 0x03 == 0x03
