@@ -255,8 +255,8 @@ front end at 15 µApp) are not fixed yet and are the next work on the lane. Figu
 Fifth review
 ------------
 
-The fifth round read the logic at 250 MHz, the lane in service and the cost of CI. DR-31 is fixed here; the
-round's other findings are open and are the next work on the logic and the model.
+The fifth round read the logic at 250 MHz, the lane in service and the cost of CI. DR-31 and DR-34 to DR-38
+are fixed here. The round's other findings are open and are the next work on the logic and the model.
 
 .. list-table::
    :header-rows: 1
@@ -284,6 +284,56 @@ round's other findings are open and are the next work on the logic and the model
        58b4295 (clean clone, empty HOME, 8 cores) gave the same passes and figures, its detailed routing took
        4.6 minutes and the flow bench 16.1, and the whole run 23.2 minutes (``doc/ci.md``). Sixteen other placements and routings are in
        ``doc/attempts/flow_setup_slack.md``, fifth round.
+   * - DR-34
+     - A sustained 0101 fill in service reads as loss of signal. Typical model, seed 5, start phase 24, locked on
+       the PRBS7, then ``[0, 1]`` repeated with every d0 sample a zero: no d0 = 1 sample lies above the level,
+       ``locked`` falls at cycle 1413 and the sequencer goes round level, acquire and track 37 times while the
+       fill lasts.
+     - high
+     - The level window is empty only when at least 8 of its beats hold a d0 = 1 sample under the level and at
+       most ``los_ones`` hold one above it, so a fill with no d0 ones is a signal. The level and the CDR hold
+       while the fill gives them no votes (interfaces description, "Service").
+     - cocotb ``service_alternating_fills``: 20 µs of ``[0, 1]`` and 20 µs of ``[1, 0]``, each followed by 4 µs
+       of random traffic, hold ``locked`` with no state change, and the traffic has 0 errors in 7872 bits after
+       each. ``loss_of_signal`` still trips (0.36 µs). Passes. Open, in the CDR: its integral path keeps
+       stepping during a fill, and the code walked 10 codes in the ``[0, 1]`` fill and 32 in the ``[1, 0]`` fill.
+   * - DR-35
+     - A stale "level at an end" fails the level search just after it is entered. Training stopped in level with
+       ``lev_e`` at 127, offset removed, ``restart``: the level search fails two cycles after entry and the PI
+       walks 16 codes from 48. In service, ``lev_e_set`` = 127 with ``override`` 0x08 then 0x00: after the
+       correct loss of signal, the same failure jumps the PI 16 codes from 8.
+     - medium
+     - The level clears its end flag on the cycle after a reseed, and the sequencer does not read it during the
+       reseed.
+     - cocotb ``restart_after_stop_in_level``: the restart calibrates and locks with no retry and the PI
+       unmoved. ``level_override_at_end_in_service``: locked, level, acquire, track, locked, with no retry, the
+       PI unmoved in level and ``restarts`` = 1. Both pass.
+   * - DR-36
+     - Clearing PRBS test mode while the sequencer waits in sync does not return the lane to service. Seed 5,
+       random traffic, ``control`` = 0x08 then 0x00 100 cycles later: the sync time-out, a retry and a 16-code
+       jump follow, and the lane locks 556 cycles after the write.
+     - medium
+     - In service and outside PRBS test mode the sync state passes without the checker.
+     - cocotb ``prbs_test_cleared_in_sync``: ``locked`` returns 6 cycles after the write, with no retry and the
+       PI unmoved. Passes.
+   * - DR-37
+     - A ``restart`` one cycle before a calibration ends takes the old search's pass. Seed 3, ``restart`` at the
+       cycle that re-enters cal on the edge of the old search's done: cal lasts 2 cycles, and the new search runs
+       on live data through level and acquire, so the lane locks with ``trim_d1`` at 99 against 64 to 67.
+     - medium
+     - The sequencer ignores ``cal_done`` in the cycle of ``cal_start``, so it takes only the done of the search
+       that the present cal state started.
+     - cocotb ``restart_at_end_of_cal``: ``restart`` at each of 12 cycles around the end of a 633-cycle
+       calibration, one calibration after another, meets the old done once and gives a whole calibration with
+       ``cal`` = 1 every time. The last one ends within one code of the first and holds. Passes.
+   * - DR-38
+     - Releasing a trim override leaves a meaningless code. Seed 3, ``trim_d0_set`` = 20 held through training,
+       then released in service: ``trim_d0`` jumps 20 → 127 and ``flags`` still says that d0 passed.
+     - medium
+     - The held code replaces the search's result while the override is on, so the slicer keeps it on release.
+       ``flags`` bits 6 and 7 say that a trim was held, until a calibration searches it again.
+     - cocotb ``override_trim_release``: on release of either trim the code stays at 20 and ``flags`` stays at
+       0x43 (d0) or 0x83 (d1). A ``restart`` then calibrates it to 64 and clears the held bit. Passes.
 
 Cases from the reading against the specification
 ------------------------------------------------

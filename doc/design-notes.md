@@ -508,3 +508,71 @@ committed flow.
 running sum `thrice` were tried without their reset (the plain flip-flop's clock to output is up to 0.2 ns
 shorter on a falling output at slow, about 0.02 ns on a rising one). The path that missed rose at its output, and
 the change moved the placement, so the routed block read −0.23 ns on another path; it was not kept.
+
+## Sequencer and service
+
+The fifth review worked register writes, mode changes and traffic patterns through `rx_core` and found five
+faults of the sequencer and the blocks it runs (DR-34 to DR-38). Each was first reproduced by its cocotb test on
+the RTL of 3a7e8e3 (the logic bench's tests on the typical model case, run one at a time), and the figures after
+each fix come from the same tests on the fixed RTL.
+
+**An alternating fill read as a dark lane (DR-34).** In service on the typical model (seed 5, start phase 24), a
+fill of 0101 with d0 on the zeros gives no d0 = 1 sample at all. The level window's loss-of-signal test asked
+only for a d0 = 1 sample above the level, so it saw an empty window and `locked` fell at cycle 1413 of
+`service_alternating_fills`. The sequencer then went round level, acquire and track 37 times, because neither
+the level nor the CDR gets a vote from that fill and each passes its own test. The cause was that "no one above
+the level" can't tell a lane with no d0 ones from one whose ones all sit under the level, and only the second is
+dark (noise still gives about half the d0 samples as ones). The window now also counts its beats with a d0 = 1
+sample under the level, and it is empty only when at least 8 of them did. We chose 8 of 64 rather than one, so that
+a few decision errors during a fill can't drop the lane, while a dark lane gives about 60. This adds five
+flip-flops. The test now holds `locked` through 20 µs of each fill with no state change and receives the random
+traffic after each without error (0 in 7872 bits). `loss_of_signal` still trips, 0.36 µs after the light goes off.
+
+**The CDR's integral path walks the code during a fill.** The fill above also showed that the CDR keeps its
+integral path's rate when a pattern gives it no votes. Every decision adds the integral count to the drift
+register, so in `service_alternating_fills` the code walked 10 codes in the 20 µs of 0101 (the count stayed at
++2). The count was −6 after the traffic had pulled the code back, and the code then walked 32 codes, a whole UI,
+in the 20 µs of 1010. The lane held `locked`, and the traffic after each fill had no errors, because the loop
+found an eye again. This is left open for the rework of the integral path (DR-32). Holding the drift when a
+window has no votes would stop the walk, but it would also give up the frequency that the loop must keep through
+a fill under an offset, so the count's own residual at 0 ppm has to shrink instead.
+
+**A stale "level at an end" failed the level search on entry (DR-35).** Training stopped in the level search with
+the level at 127 (+300 mV on the error slicer). After the offset was removed and `restart` written, the
+calibration passed and the level search failed two cycles after it was entered. A retry was counted and the PI
+walked 16 codes from 48 (`restart_after_stop_in_level`). In service, an override of `lev_e` to 127 for one cycle
+caused the correct loss of signal, but the search that followed failed the same way and jumped the PI 16 codes from
+8 (`level_override_at_end_in_service`). The level's end flags are loaded with the seed on the edge after the load
+cycle, and `at_end` is registered from them a cycle later, so it still shows the old level during the load
+cycle and the one after. The sequencer's entry mask hides only the events judged in the old state. Now the level
+clears `at_end` on the cycle after a load, and the sequencer does not read it during the load. This adds no
+flip-flops. Both tests now train with no retry and the PI where it was. The same hazard had cut short the first
+attempt of `level_above_full_scale`: a loss in the level state reseeded a level at 127 and failed on the stale end
+(with `lev_e` at 87). That attempt now fails when the level really reaches 127, 65 cycles later, and the test
+passes as before.
+
+**Clearing PRBS test mode in the sync state did not return the lane to service (DR-36).** In service on random
+traffic, PRBS test mode drops `locked` and puts the sequencer in sync, as it must. When the mode was cleared there,
+the sequencer waited out the sync time-out, counted a retry, jumped the PI 16 codes and locked again 556 cycles
+after the write (`prbs_test_cleared_in_sync`). Only the track state skipped sync in service outside the test mode,
+and the sync state's own pass test was the checker alone. It now passes in service outside the test mode as well.
+`locked` returns 6 cycles after the write, with no retry and the PI unmoved.
+
+**A restart at the end of a calibration took the old search's pass (DR-37).** `restart_at_end_of_cal` writes
+`restart` at each of 12 consecutive cycles around the end of a 633-cycle calibration, one calibration after
+another. At one of them the sequencer entered cal on the edge where the old search reported done with a pass, so
+the cal state lasted 2 cycles. The search that `restart` had started then ran on live data through level and
+acquire, moving `trim_d1` 64 → 96 → 80 → 88 → 92 → 94 → 95 → 91 → 99, and the lane locked with `trim_d1` at 99, 35
+codes from the 64 to 67 that whole calibrations give. `cal_start` replaces a search on the same edge that would
+have registered its done, so the only stale done is the one in the cycle of `cal_start`. The sequencer now
+ignores `cal_done` in that cycle. Every restart of the sweep now gives one whole calibration with `cal` = 1, and
+the last one ends within one code of the first and holds.
+
+**Releasing a trim override left a meaningless code (DR-38).** With `trim_d0_set` = 20 held through training
+and released in service, `trim_d0` jumped from 20 to 127, and `flags` still said that d0 had passed
+(`override_trim_release`, seed 3). The search runs for an overridden slicer too, on decisions taken at the held
+code, which lies 44 mV from the offset, so every trial read ones and the result was 127. The held code now
+replaces the search's result while the override is on, so that a release keeps it. Two new bits of `flags` say
+that a slicer's code was held, and they stay set after the release until a calibration searches that slicer
+again. This adds two flip-flops. After a release of either trim the code stays at 20 and `flags` stays at 0x43
+(d0) or 0x83 (d1). A `restart` then calibrates the slicer to 64 and `flags` reads 0x03.

@@ -185,7 +185,7 @@ after each event.
 | 2 | level | held | a 64-beat window with a net level change of at most 4 codes, never at 0 or 127 | level at 0 or 127, time-out |
 | 3 | acquire | loop, no dead zone | 16 decisions with a net move of at most 2 codes | level at 0 or 127, time-out |
 | 4 | track | loop with dead zone and integral path | 16 decisions with a net move of at most 2 and a spread of at most 2 codes | level at 0 or 127, time-out |
-| 5 | sync | loop | PRBS checker in sync (16 error-free beats) | level at 0 or 127, time-out |
+| 5 | sync | loop | PRBS checker in sync (16 error-free beats); in service outside PRBS test mode, none | level at 0 or 127, time-out |
 | 6 | locked | loop | | see "Service" |
 | 7 | stopped | held | | |
 
@@ -201,21 +201,35 @@ Once in service the CDR tracks whatever the traffic carries, and the checker's s
 `locked` falls, and training starts again from the level search with the PI where it is and no retry counted, only
 on a loss of signal or a loss of lock. Such a retraining goes from track straight to locked, without the sync
 state, and counts in `restarts`. In PRBS test mode (`control` bit 3) the checker's loss of sync also drops
-`locked` and returns the sequencer to the sync state, and `err_count` is then the link's bit-error count.
+`locked` and returns the sequencer to the sync state, and `err_count` is then the link's bit-error count. When the
+mode is cleared while the sequencer waits there, the sync state passes at once and `locked` returns a few cycles
+after the write (6 on the typical model), with no retry: outside the test mode the lane needs nothing from the
+checker in service.
 
-The level search reports every 64 beats how many of them held a d0 = 1 sample above the level, and how many held a
-d0 = 0 sample above it. The signal counts as lost when
+A pattern that gives the loops no votes is still a signal. With an alternating fill whose ones fall on d1 (0101 …
+with d0 on the zeros) every d0 sample is a zero, so neither the level nor the CDR gets a vote, and with the fill
+the other way round (d0 on the ones) the CDR gets none. Both hold where they are and `locked` stays high. Note that
+the CDR's integral path keeps stepping the PI at the rate it last learnt, so the code walks during a long fill. In
+the `service_alternating_fills` test on the typical model it walked 10 codes in 20 µs of 0101 and 32 codes (one
+UI) in 20 µs of 1010, and the loop found the eye again as soon as the traffic had transitions.
 
-- at most `los_ones` beats of a window held a d0 = 1 sample above the level (from the acquire state on; default
-  0, so a window with none). With a signal the level sits at the median of the d0 = 1 samples, so about half of
-  them lie above it and nearly every beat holds one. A window without any means that the swing has fallen well
-  below the level, as it does within one window when the light goes off. The level search itself may start above
-  a small signal, so it does not judge this.
+The level search reports every 64 beats how many of them held a d0 = 1 sample above the level, how many held one
+under it, and how many held a d0 = 0 sample above it. The signal counts as lost when
+
+- at most `los_ones` beats of a window held a d0 = 1 sample above the level while at least 8 held one under it
+  (from the acquire state on; `los_ones` defaults to 0, so a window with none above). With a signal the level sits
+  at the median of the d0 = 1 samples, so about half of them lie above it and nearly every beat holds one. When
+  the light goes off the swing falls well below the level within one window, and the d0 = 1 samples that noise
+  still gives (about half of them) all lie under it. A fill with no d0 = 1 samples at all is therefore not a loss,
+  nor are a few decision errors in it. The level search itself may start above a small signal, so it does not
+  judge this.
 - more than `los_zeros` beats of a window held a d0 = 0 sample above the level (from the level state on; default
   7). No open eye puts a zero near the median of the ones, so with a signal the count is 0. Without one the level
   walks down into the noise, where on the typical model about two beats in three hold such a sample. This is what
   keeps a dark lane from training on noise.
-- the level stands at 0 or 127 while locked.
+- the level stands at 0 or 127 while locked. A level that has just been reseeded is judged only once the seed has
+  reached the end flags, so a search entered with the level still at an end (after a stop in the level state, or
+  after an override of `lev_e` to an end) starts afresh and does not fail at once.
 
 The loss of lock is taken from the CDR's windows of 16 decisions: `lol_windows` windows in a row (default 4) whose
 net move exceeds `lol_net` codes (default 12). In lock a window moves at most 2 codes net (the track state's own
@@ -234,6 +248,10 @@ trains again and locks, in about 1 µs on the typical model.
 
 A set bit of `override` replaces that code by its `*_set` register at once. An overridden trim passes its
 calibration at once while the other slicer is still calibrated; with both overridden the cal state ends at once.
+When a trim's override is released, its slicer keeps the held code and `flags` keeps its pass bit and its held bit
+(bits 6 and 7), so the flags still say that the code was set and not searched. The next calibration (after a retry
+in cal or a `restart`) searches that slicer again and clears its held bit. For example, with `trim_d0_set` = 20
+held through training and released in service, `trim_d0` stays at 20 and `flags` reads 0x43 until a `restart`.
 With the PI overridden the walker goes to `pi_code_set` one code a cycle, the loop's decisions still run but move
 nothing, and the window statistics count each decision as no step, so training goes on around the held code. It
 locks where the held code samples an open eye, and otherwise the checker can't sync and training ends stopped with
@@ -261,7 +279,7 @@ samples `addr`. Unlisted addresses read 0.
 | 0x0B | `timeout_acquire` | W, R | 7:0 | 16 | |
 | 0x0C | `timeout_track` | W, R | 7:0 | 8 | |
 | 0x0D | `timeout_sync` | W, R | 7:0 | 4 | |
-| 0x0E | `los_ones` | W, R | 7:0 | 0 | loss of signal when at most this many beats of a 64-beat window hold a d0 = 1 sample above the level |
+| 0x0E | `los_ones` | W, R | 7:0 | 0 | loss of signal when at most this many beats of a 64-beat window hold a d0 = 1 sample above the level, and at least 8 hold one under it |
 | 0x0F | `los_zeros` | W, R | 7:0 | 7 | loss of signal when more than this many beats of a window hold a d0 = 0 sample above the level |
 | 0x10 | `status` | R | 2:0 state, 5:3 last failed state, 7:6 retries | 0 | state codes as in "Training"; cal_fail reads as state 7 with failed state 1 |
 | 0x11 | `pi_code` | R | 5:0 | 0 | present PI code |
@@ -270,7 +288,7 @@ samples `addr`. Unlisted addresses read 0.
 | 0x14 | `lev_e` | R | 6:0 | 64 | |
 | 0x15 | `err_count_low` | R | 7:0 | 0 | `err_count`; read the low byte first, the two reads are not atomic |
 | 0x16 | `err_count_high` | R | 15:8 | 0 | |
-| 0x17 | `flags` | R | 0 d0 cal pass, 1 d1 cal pass, 2 checker sync, 3 `locked`, 4 no signal, 5 in service | 0 | no signal is the verdict of the last level window |
+| 0x17 | `flags` | R | 0 d0 cal pass, 1 d1 cal pass, 2 checker sync, 3 `locked`, 4 no signal, 5 in service, 6 `trim_d0` held, 7 `trim_d1` held | 0 | no signal is the verdict of the last level window; a held bit stays set after its override is released, until a calibration searches that slicer |
 | 0x18 | `integral` | R | 7:0 signed | 0 | CDR integral path |
 | 0x19 | `restarts` | R | 7:0 | 0 | retrainings in service, saturating; cleared by reset and `restart` |
 | 0x20 | `lol_net` | W, R | 6:0 | 12 | loss of lock when a window's net move exceeds this many codes ... |
