@@ -3,9 +3,9 @@ Design review
 
 The plan was reviewed by reading and by working concrete cases through it: before any circuit existed (DR-1 to
 DR-11), after the first lane carried data on transistors (DR-12 to DR-19), after the lane trained itself on its
-model (DR-20 to DR-25), and with the logic at 250 MHz and the cost of CI (DR-31 of the fifth round). A separate reading
-of the plan against the specification found three more cases. Each finding was fixed in the plan, and every row
-below names the test or run that shows the fix and what it gave.
+model (DR-20 to DR-25), and with the logic at 250 MHz and the cost of CI (DR-31 and DR-34 to DR-38 of the fifth
+round). A separate reading of the plan against the specification found three more cases. Each finding was fixed in
+the plan, and every row below names the test or run that shows the fix and what it gave.
 
 Runs are ``signoff sim signoff/rx.toml BENCH --corner C`` on the schematics with estimated wire loads. The cocotb
 tests are the ``logic`` bench on the typical model case. The ``model`` figures come from that bench at each
@@ -256,7 +256,9 @@ Fifth review
 ------------
 
 The fifth round read the logic at 250 MHz, the lane in service and the cost of CI. DR-31 and DR-34 to DR-38
-are fixed here. The round's other findings are open and are the next work on the logic and the model.
+are fixed here. The round's other findings are open and are the next work on the logic and the model. The results
+of DR-34 to DR-38 come from the logic bench on 4b2f182 (typical model case), and each of their tests fails on the
+RTL of 3a7e8e3 with the failing case given.
 
 .. list-table::
    :header-rows: 1

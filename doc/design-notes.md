@@ -514,7 +514,7 @@ the change moved the placement, so the routed block read −0.23 ns on another p
 The fifth review worked register writes, mode changes and traffic patterns through `rx_core` and found five
 faults of the sequencer and the blocks it runs (DR-34 to DR-38). Each was first reproduced by its cocotb test on
 the RTL of 3a7e8e3 (the logic bench's tests on the typical model case, run one at a time), and the figures after
-each fix come from the same tests on the fixed RTL.
+each fix come from the whole logic bench on 4b2f182.
 
 **An alternating fill read as a dark lane (DR-34).** In service on the typical model (seed 5, start phase 24), a
 fill of 0101 with d0 on the zeros gives no d0 = 1 sample at all. The level window's loss-of-signal test asked
