@@ -13,12 +13,14 @@ BEAT_EDGES = 4
 class LaneModel:
     """Each call samples four clk_i edges (d0), four clk_e edges (e) and four clk_ib edges (d1) at the code the logic drives,
     and returns the decisions of the beat taken des_latency_beats calls earlier. The PI phase is carried
-    unwrapped, so a beat lasts 4 ns plus the phase moved in it."""
+    unwrapped, so a beat lasts 4 ns plus the phase moved in it. With ppm the data's time base runs 1 + ppm 1e-6
+    times the bench clock's (positive: the data is faster)."""
 
     def __init__(self, params, seed=1, data_delay_s=0.0, noise=True, rj_rms_s=6e-12,
-                 offsets_v=(0.0, 0.0, 0.0), swing_scale=1.0, sj=None, bits=None):
+                 offsets_v=(0.0, 0.0, 0.0), swing_scale=1.0, sj=None, bits=None, ppm=0.0):
         self.params = params
         self.data_delay = float(data_delay_s)
+        self.rate = 1.0 + float(ppm) * 1e-6
         self.noise_v = params["noise.slicer_rms_v"] if noise else 0.0
         self.rj = float(rj_rms_s) if noise else 0.0
         self.offsets = [float(value) for value in offsets_v]
@@ -84,8 +86,12 @@ class LaneModel:
         amplitude_ui_pp, frequency = self.sj
         return amplitude_ui_pp / 2 * UI * math.sin(2 * math.pi * frequency * t)
 
+    def data_time(self, instants):
+        """The data's own time at bench instants, before jitter."""
+        return self.rate * instants - self.data_delay
+
     def _sample(self, instants):
-        data_time = instants - self.data_delay - np.array([self._jitter(t) for t in instants])
+        data_time = self.data_time(instants) - np.array([self._jitter(t) for t in instants])
         value = self.signal(data_time)
         if self.scale is not None:
             value = value * np.array([self.scale(t) for t in instants])
@@ -134,11 +140,10 @@ class LaneModel:
     def bits_sent(self, beat_index):
         """The pattern's bits whose eye centres lie nearest the nominal d0 and d1 instants of a beat: (d0, d1)."""
         instants_i, instants_ib = self.sample_instants(beat_index)
-        delay = self.params["delay_s"] + self.data_delay
         period_bits = self.signal.bits
 
         def bits_at(instants):
-            index = np.floor((instants - T_START - delay) / UI).astype(int)
+            index = np.floor((self.data_time(instants) - T_START - self.params["delay_s"]) / UI).astype(int)
             return [int(period_bits[k % len(period_bits)]) for k in index]
 
         return bits_at(instants_i), bits_at(instants_ib)

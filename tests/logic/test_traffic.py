@@ -53,3 +53,19 @@ def test_carry_switches_the_traffic_and_keeps_the_phase(params):
     decided = [lane.beat(21, 64, 64, 80, 0) for _ in range(12)]
     for index in range(2, 12):
         assert tuple(decided[index][:2]) == tuple(lane.bits_sent(6 + index - 2))
+
+
+def test_frequency_offset_runs_the_data_faster(params):
+    assert LaneModel(params).data_time(1e-6) == 1e-6
+    faster = LaneModel(params, ppm=300)
+    assert faster.data_time(1e-6) == pytest.approx(1e-6 * (1 + 300e-6), rel=1e-12)
+    # 10 000 beats (40 us) at a fixed code carry 80 000 bits and 24 more
+    assert (faster.data_time(40e-6) - faster.data_time(0.0)) / 500e-12 == pytest.approx(80_024, abs=1e-6)
+
+
+@pytest.mark.parametrize("ppm", [300, -300])
+def test_lane_recovers_the_bits_at_an_offset(params, ppm):
+    lane = LaneModel(params, noise=False, ppm=ppm)
+    decided = [lane.beat(21, 64, 64, 80, 0) for _ in range(40)]
+    for index in range(2, 40):
+        assert tuple(decided[index][:2]) == tuple(lane.bits_sent(index - 2))
