@@ -2,7 +2,8 @@
 // votes z = (2e - 1)(d1[i] - d1[i-1]) and z > 0 means we sample late. The second skips the beats still in flight
 // after a PI update, sums a few fresh ones against thresholds that already hold the bias and the earlier beats of
 // the window, and registers the decision. The third walks the PI one control wire a cycle, with an occasional
-// extra step from a small integral path, and keeps the statistics of each window of 16 decisions.
+// extra step from an integral path that carries the frequency offset, and keeps the statistics of each window of 16
+// decisions.
 module rx_cdr (
     input  logic        clk250,
     input  logic        rst_n,
@@ -139,10 +140,12 @@ module rx_cdr (
     logic              base_carried, next_carried;
     logic              decided, decide_down, decide_up;
     logic              updating, window_live, stepping_next, queuing_next;
-    logic signed [1:0] up_extra, down_extra, none_extra;
-    logic              up_plus, up_minus, down_plus, down_minus, none_plus, none_minus;
     logic              step_up, step_down, step_double, stepping, step_forward, same;
     logic signed [1:0] extra;
+    // The next decision's extra step (from the integral path below), in the forms that its selects read, each a
+    // register of its own: up and down, their complements (moves_up: a decision up still moves, as its extra step
+    // is not down; moves_down likewise), and either
+    logic              extra_up, extra_down, moves_up, moves_down, extra_any;
 
     // The window's thresholds are kept as compares: above[x + REACH] says whether the votes of the window so far,
     // plus x, exceed the dead zone less the bias, and below[] whether they fall short of minus both. Each fresh
@@ -213,7 +216,7 @@ module rx_cdr (
     // sequencer's run and of the update's two causes, so that the window's 66 compares and counts take it from a
     // register of their own and not through the decode of three registers and its fan-out.
     assign stepping_next = window_live && !skipping && final_beat && !decided && !override_en &&
-                           chosen_by(vote_is, below, above, !up_minus, !down_plus, none_plus || none_minus);
+                           chosen_by(vote_is, below, above, moves_up, moves_down, extra_any);
 
     // the thresholds with the quarters carried now and after the next decision, chosen by a register of one bit
     // so that the choice made at a decision has no fan-out
@@ -300,12 +303,11 @@ module rx_cdr (
                 decided        <= 1'b1;
                 decide_down    <= chosen(1'b0, 1'b1, 1'b0);
                 decide_up      <= chosen(1'b1, 1'b0, 1'b0);
-                extra          <= {chosen(up_extra[1], down_extra[1], none_extra[1]),
-                                   chosen(up_extra[0], down_extra[0], none_extra[0])};
-                step_up        <= chosen(!up_minus, 1'b0, none_plus);
-                step_down      <= chosen(1'b0, !down_plus, none_minus);
-                step_double    <= chosen(up_plus, down_minus, 1'b0);
-                step_forward   <= chosen(same, !same, none_plus == same);
+                extra          <= extra_up ? 2'sd1 : extra_down ? -2'sd1 : 2'sd0;
+                step_up        <= chosen(moves_up, 1'b0, extra_up);
+                step_down      <= chosen(1'b0, moves_down, extra_down);
+                step_double    <= chosen(extra_up, extra_down, 1'b0);
+                step_forward   <= chosen(same, !same, extra_up == same);
                 quarters       <= quarters_next;
                 quarters_next  <= quarters_next + bias[1:0];
                 base_carried   <= next_carried;
@@ -315,20 +317,39 @@ module rx_cdr (
         end
     end
 
-    // Integral path. It counts the decisions' directions (saturating), adds that count to a drift register each
-    // decision, and takes one extra step of the code each time the drift passes 512 either way. The register
-    // twice holds the drift plus twice the count, and thrice the drift plus three times the count (added up in the
-    // cycle after a decision), so that the update at a decision is a small add. The flags that give the next
-    // decision's extra step for each of its directions (extra_up_high: a decision up takes an extra step up, and
-    // so on) come from compares of twice registered a cycle behind it.
+    // Integral path. It counts the decisions' directions, adds the count to a drift register at each decision, and
+    // takes one extra step of the code each time the drift passes 512 either way, so a count of c carries c / 512
+    // code a decision. The count saturates at +-248, nearly half a code a decision (300 ppm takes about a quarter
+    // on the typical model). A direction moves the count by 1, or by a large step on the third and later decisions
+    // of a run the same way: 8 while acquiring, so that an offset is found within a few windows, and 4 once
+    // tracking, so that a change of the data's frequency is followed.
+    //
+    // In one window an offset can't be told from the pull-in, so while acquiring we keep the count out of the way.
+    // It starts with the first decision against the one before. It moves the code only once it is 64 or more from
+    // zero (about 140 ppm on the typical model). A window that ends where it began drops it, and so does the first
+    // decision once tracking if it is still within 64 of zero. With no offset the lane thus acquires as it would
+    // without an integral path, and the small steps start from zero.
+    //
+    // A decision's extra step comes from the drift plus the count before its own direction, so it is known ahead
+    // of the decision. The register twice holds the drift plus twice the count, and thrice the drift plus three
+    // times the count (added up in the cycle after a decision), so that the update at a decision is a small add,
+    // and the next extra step comes from compares of twice registered a cycle behind it. thrice may wrap, since
+    // only twice, which stays within 1008 of zero, is read from it.
+    localparam int COUNT_LIMIT = 248;
+    localparam int ACQUIRE_RUN_STEP = 8;
+    localparam int TRACK_RUN_STEP = 4;
+
+    logic signed [8:0]          count;
     logic signed [DRIFT_BITS:0] twice, thrice;
     // thrice's add reads copies of twice and the count of its own, held complemented so that synthesis does not
     // merge them with the originals, which drive the compares, the decision's adds and the read-back
     logic [DRIFT_BITS:0]        twice_copy_n;
-    logic [5:0]                 integral_copy_n;
-    logic                       full_up, full_down;
-    logic                       extra_up_high, extra_up_low, extra_none_high, extra_none_low;
-    logic                       extra_down_high, extra_down_low;
+    logic [8:0]                 count_copy_n;
+    logic                       hold_up, hold_down, engaged, last_up, last_down, engaging, big_up, big_down;
+    logic                       settling, count_small, idle, quiet, forget, dropping;
+    logic                       acquiring, acquiring_compared;
+
+    assign integral = count[8:3];
 
     // A small signed number added to the drift, without a long carry: the low three bits add, the next three take
     // one of two sums, and the top five one of three values
@@ -351,129 +372,198 @@ module rx_cdr (
         return {top, middle[2:0], low[2:0]};
     endfunction
 
-    // Compares of twice with the constants that reaches() reads, a cycle behind twice. twice changes only at a
-    // decision (or its clear), and the next decision comes two cycles later at the earliest, so every decision
-    // reads the compares of the twice it sees.
-    logic [6:0] twice_high, twice_low, twice_above_zero, twice_below_zero;
+    // The count added to twice in the same way, its top bits to both sums of the top five ahead of the carry
+    function automatic logic signed [DRIFT_BITS:0] plus_count(input logic signed [DRIFT_BITS:0] value,
+                                                              input logic signed [8:0] delta);
+        logic [3:0]              low, middle, middle_carried;
+        logic [DRIFT_BITS - 6:0] top, top_carried;
+        low            = {1'b0, value[2:0]} + {1'b0, delta[2:0]};
+        middle         = {1'b0, value[5:3]} + {1'b0, delta[5:3]};
+        middle_carried = {1'b0, value[5:3]} + {1'b0, delta[5:3]} + 4'd1;
+        top            = value[DRIFT_BITS:6] + (DRIFT_BITS - 5)'($signed(delta[8:6]));
+        top_carried    = value[DRIFT_BITS:6] + (DRIFT_BITS - 5)'($signed(delta[8:6])) + 1'b1;
+        if (low[3])
+            middle = middle_carried;
+        if (middle[3])
+            top = top_carried;
+        return {top, middle[2:0], low[2:0]};
+    endfunction
+
+    // Compares of twice with the constants that the next extra step reads (index: the decision's direction + 1,
+    // the offset being the count's step that way), a cycle behind twice. twice and the run flags change only at a
+    // decision (or a clear), and the next decision comes two cycles later at the earliest, so every decision reads
+    // the compares of the twice it sees. acquiring_compared is the mode they were made in, which the update takes
+    // as well.
+    logic [2:0] twice_high, twice_low, twice_above_zero, twice_below_zero;
+
+    // the count's step for a decision of index k
+    function automatic int step_of(input int k, input logic acquire, input logic big_up_, input logic big_down_);
+        int big;
+        big = acquire ? ACQUIRE_RUN_STEP : TRACK_RUN_STEP;
+        case (k)
+            2:       return big_up_ ? big : 1;
+            0:       return big_down_ ? -big : -1;
+            default: return 0;
+        endcase
+    endfunction
 
     always_ff @(posedge clk250 or negedge rst_n) begin
         if (!rst_n) begin
-            for (int k = 0; k < 7; k++) begin
+            acquiring          <= 1'b1;
+            acquiring_compared <= 1'b1;
+            for (int k = 0; k < 3; k++) begin
                 twice_high[k]       <= 1'b0;
                 twice_low[k]        <= 1'b0;
-                twice_above_zero[k] <= 0 >= -(k - 3);
-                twice_below_zero[k] <= 0 <= -(k - 3);
+                twice_above_zero[k] <= 0 >= -(k - 1);
+                twice_below_zero[k] <= 0 <= -(k - 1);
             end
         end else begin
-            for (int k = 0; k < 7; k++) begin
-                twice_high[k]       <= twice >= EXTRA_DRIFT - (k - 3);
-                twice_low[k]        <= twice <= -EXTRA_DRIFT - (k - 3);
-                twice_above_zero[k] <= twice >= -(k - 3);
-                twice_below_zero[k] <= twice <= -(k - 3);
+            acquiring          <= !integral_en;
+            acquiring_compared <= acquiring;
+            for (int k = 0; k < 3; k++) begin
+                int offset;
+                offset = step_of(k, acquiring, big_up, big_down);
+                twice_high[k]       <= twice >= EXTRA_DRIFT - offset;
+                twice_low[k]        <= twice <= -EXTRA_DRIFT - offset;
+                twice_above_zero[k] <= twice >= -offset;
+                twice_below_zero[k] <= twice <= -offset;
             end
         end
     end
 
-    // Whether twice + offset - 512 taken reaches 512 or -512 (the drift stays within 600 of zero, so a step of
-    // 512 either way leaves one of the two out of reach), from the compares of twice with constants
-    function automatic logic [1:0] reaches(input logic [6:0] high, input logic [6:0] low,
-                                           input logic [6:0] above_zero, input logic [6:0] below_zero,
-                                           input logic signed [2:0] offset, input logic signed [1:0] taken);
-        logic [2:0] index;
-        index = 3'(offset + 3'sd3);
-        case (taken)
-            2'sd1:   return {1'b0, below_zero[index]};
-            -2'sd1:  return {above_zero[index], 1'b0};
-            default: return {high[index], low[index]};
-        endcase
-    endfunction
-
-    // What a decision writes into the integral path, for each of the three changes it may make (index: change
-    // + 1). Each is made from registers alone, in parallel, so that the decision only selects one of three.
-    logic signed [5:0]          counted_of [3];
+    // What a decision writes into the integral path, for each of its three directions (index: direction + 1).
+    // Each is made from registers alone, in parallel, so that the decision only selects one of three. The next
+    // extra step is up when the drift plus the count reaches 512 and down when it reaches -512; after an extra
+    // step one of the two is out of reach, since the drift stays within 512 of zero and the count within 248. An
+    // idle count leaves the drift as it is and gives no extra step.
+    logic signed [8:0]          counted_of [3];
     logic                       room_up_of [3], room_down_of [3];
     logic signed [DRIFT_BITS:0] twice_of [3];
-    logic [1:0]                 up_of [3], none_of [3], down_of [3];
+    logic [1:0]                 next_of [3];
     logic [1:0]                 changed;
 
     always_comb
         for (int k = 0; k < 3; k++) begin
-            logic signed [1:0] c;
-            c               = 2'(k - 1);
-            counted_of[k]   = integral + 6'(c);
-            room_up_of[k]   = !((integral == 6'sd31 && c == 0) || (integral == 6'sd30 && c == 2'sd1));
-            room_down_of[k] = !((integral == -6'sd32 && c == 0) || (integral == -6'sd31 && c == -2'sd1));
-            twice_of[k]     = plus_small(thrice, 7'(3 * c)) - ((DRIFT_BITS + 1)'(extra) <<< (DRIFT_BITS - 1));
-            up_of[k]        = reaches(twice_high, twice_low, twice_above_zero, twice_below_zero,
-                                      3'(2 * c) + (room_up_of[k] ? 3'sd1 : 3'sd0), extra);
-            none_of[k]      = reaches(twice_high, twice_low, twice_above_zero, twice_below_zero, 3'(2 * c), extra);
-            down_of[k]      = reaches(twice_high, twice_low, twice_above_zero, twice_below_zero,
-                                      3'(2 * c) - (room_down_of[k] ? 3'sd1 : 3'sd0), extra);
+            int step;
+            step            = step_of(k, acquiring_compared, big_up, big_down);
+            counted_of[k]   = count + 9'(step);
+            room_up_of[k]   = count <= COUNT_LIMIT - ACQUIRE_RUN_STEP - step;
+            room_down_of[k] = count >= -COUNT_LIMIT + ACQUIRE_RUN_STEP - step;
+            twice_of[k]     = plus_small(idle ? twice : thrice, 7'(2 * step)) -
+                              ((DRIFT_BITS + 1)'(extra) <<< (DRIFT_BITS - 1));
+            if (idle)
+                next_of[k] = 2'b00;
+            else
+                case (extra)
+                    2'sd1:   next_of[k] = {1'b0, twice_below_zero[k]};
+                    -2'sd1:  next_of[k] = {twice_above_zero[k], 1'b0};
+                    default: next_of[k] = {twice_high[k], twice_low[k]};
+                endcase
         end
 
-    assign changed = (decide_up && !full_up) ? 2'd2 : (decide_down && !full_down) ? 2'd0 : 2'd1;
+    assign count_small = count[8:6] == 3'b000 || count[8:6] == 3'b111;
+    assign idle        = acquiring_compared && count_small;
+    assign dropping    = forget || (settling && !acquiring_compared && count_small);
+    assign changed     = (decide_up && !hold_up) ? 2'd2 : (decide_down && !hold_down) ? 2'd0 : 2'd1;
 
-    // A decision's extra step for each direction, known before the decision, so that the decision only chooses.
-    // The step is the direction plus the extra step (up_minus: a decision up takes an extra step down and does not
-    // move, and so on).
-    assign up_plus    = extra_up_high;
-    assign up_minus   = !extra_up_high && extra_up_low;
-    assign down_plus  = extra_down_high;
-    assign down_minus = !extra_down_high && extra_down_low;
-    assign none_plus  = extra_none_high;
-    assign none_minus = !extra_none_high && extra_none_low;
-    assign up_extra   = up_plus ? 2'sd1 : up_minus ? -2'sd1 : 2'sd0;
-    assign down_extra = down_plus ? 2'sd1 : down_minus ? -2'sd1 : 2'sd0;
-    assign none_extra = none_plus ? 2'sd1 : none_minus ? -2'sd1 : 2'sd0;
+    // hold_up and hold_down say that the next decision up or down leaves the count as it is: not engaged yet (no
+    // decision against the one before since the loop started acquiring), or no room for the largest step
+    assign engaging = engaged || !acquiring_compared || (decide_up && last_down) || (decide_down && last_up);
 
     always_ff @(posedge clk250 or negedge rst_n) begin
         if (!rst_n) begin
-            integral        <= '0;
-            full_up         <= 1'b0;
-            full_down       <= 1'b0;
-            twice           <= '0;
-            twice_copy_n    <= '1;
-            integral_copy_n <= '1;
-            extra_up_high   <= 1'b0;
-            extra_up_low    <= 1'b0;
-            extra_none_high <= 1'b0;
-            extra_none_low  <= 1'b0;
-            extra_down_high <= 1'b0;
-            extra_down_low  <= 1'b0;
-        end else if (!integral_en) begin
-            integral        <= '0;
-            full_up         <= 1'b0;
-            full_down       <= 1'b0;
-            twice           <= '0;
-            twice_copy_n    <= '1;
-            integral_copy_n <= '1;
-            extra_up_high   <= 1'b0;
-            extra_up_low    <= 1'b0;
-            extra_none_high <= 1'b0;
-            extra_none_low  <= 1'b0;
-            extra_down_high <= 1'b0;
-            extra_down_low  <= 1'b0;
-        end else if (decided) begin
-            integral  <= counted_of[changed];
-            full_up   <= !room_up_of[changed];
-            full_down <= !room_down_of[changed];
-            {extra_up_high, extra_up_low}     <= up_of[changed];
-            {extra_none_high, extra_none_low} <= none_of[changed];
-            {extra_down_high, extra_down_low} <= down_of[changed];
-            twice     <= twice_of[changed];
-            twice_copy_n    <= ~twice_of[changed];
-            integral_copy_n <= ~counted_of[changed];
+            count        <= '0;
+            hold_up      <= 1'b1;
+            hold_down    <= 1'b1;
+            engaged      <= 1'b0;
+            last_up      <= 1'b0;
+            last_down    <= 1'b0;
+            big_up       <= 1'b0;
+            big_down     <= 1'b0;
+            settling     <= 1'b1;
+            twice        <= '0;
+            twice_copy_n <= '1;
+            count_copy_n <= '1;
+            extra_up     <= 1'b0;
+            extra_down   <= 1'b0;
+            moves_up     <= 1'b1;
+            moves_down   <= 1'b1;
+            extra_any    <= 1'b0;
+        end else if (!run) begin
+            count        <= '0;
+            hold_up      <= 1'b1;
+            hold_down    <= 1'b1;
+            engaged      <= 1'b0;
+            last_up      <= 1'b0;
+            last_down    <= 1'b0;
+            big_up       <= 1'b0;
+            big_down     <= 1'b0;
+            settling     <= 1'b1;
+            twice        <= '0;
+            twice_copy_n <= '1;
+            count_copy_n <= '1;
+            extra_up     <= 1'b0;
+            extra_down   <= 1'b0;
+            moves_up     <= 1'b1;
+            moves_down   <= 1'b1;
+            extra_any    <= 1'b0;
+        end else if (decided && !override_en && dropping) begin
+            // The drop takes the place of a decision's update, so that thrice has cleared before the next one.
+            // Acquisition can leave the count 60 from zero with no offset, which steps of 1 would take thousands
+            // of decisions to undo.
+            count        <= '0;
+            settling     <= settling && acquiring_compared;
+            twice        <= '0;
+            twice_copy_n <= '1;
+            count_copy_n <= '1;
+            extra_up     <= 1'b0;
+            extra_down   <= 1'b0;
+            moves_up     <= 1'b1;
+            moves_down   <= 1'b1;
+            extra_any    <= 1'b0;
+        end else if (decided && !override_en) begin
+            // a held PI holds the integral path too, so that its release finds the count it left
+            if (!acquiring_compared)
+                settling <= 1'b0;
+            count        <= counted_of[changed];
+            hold_up      <= !room_up_of[changed] || !engaging;
+            hold_down    <= !room_down_of[changed] || !engaging;
+            engaged      <= engaging;
+            if (decide_up || decide_down) begin
+                last_up   <= decide_up;
+                last_down <= decide_down;
+                big_up    <= decide_up && last_up;
+                big_down  <= decide_down && last_down;
+            end
+            twice        <= twice_of[changed];
+            twice_copy_n <= ~twice_of[changed];
+            count_copy_n <= ~counted_of[changed];
+            extra_up     <= next_of[changed][1];
+            extra_down   <= next_of[changed][0];
+            moves_up     <= !next_of[changed][0];
+            moves_down   <= !next_of[changed][1];
+            extra_any    <= |next_of[changed];
         end
     end
 
-    // thrice follows twice and the count a cycle behind them and has no clear of its own: integral_en, once low,
-    // stays low for far longer than a cycle (the sequencer raises it only when ACQUIRE passes, a window of
-    // decisions after LEVEL), so thrice is zero again long before a decision reads it
+    // A window that ends with the code where it began, while acquiring, shows no offset: the next decision drops
+    // the count that the pull-in left
+    always_ff @(posedge clk250 or negedge rst_n)
+        if (!rst_n)
+            forget <= 1'b0;
+        else if (!run || (decided && !override_en && dropping))
+            forget <= 1'b0;
+        else if (window_done && quiet && acquiring_compared)
+            forget <= 1'b1;
+
+    // thrice follows twice and the count a cycle behind them and has no clear of its own: run, once low, stays low
+    // for far longer than a cycle (the sequencer raises it only when LEVEL passes), and a drop comes at a decision,
+    // so thrice is zero again before the next decision reads it
     always_ff @(posedge clk250 or negedge rst_n)
         if (!rst_n)
             thrice <= '0;
         else
-            thrice <= plus_small(~twice_copy_n, 7'($signed(~integral_copy_n)));
+            thrice <= plus_count(~twice_copy_n, ~count_copy_n);
 
     // stage 3: PI walker. A queued walk (the second code of a step, a retry's jump or an override) moves first;
     // otherwise a decision starts one.
@@ -656,27 +746,91 @@ module rx_cdr (
             assert (window_live == (run && !updating)) else $error("rx_cdr: window_live differs from run and update");
 
     // the integral path's registers read a cycle behind twice: no two decisions in a row, and thrice is zero
-    // when integral_en rises
-    logic decided_before, integral_en_before;
+    // when the loop starts
+    logic decided_before, run_before;
 
     always_ff @(posedge clk250 or negedge rst_n) begin
         if (!rst_n) begin
-            decided_before     <= 1'b0;
-            integral_en_before <= 1'b0;
+            decided_before <= 1'b0;
+            run_before     <= 1'b0;
         end else begin
-            decided_before     <= decided;
-            integral_en_before <= integral_en;
+            decided_before <= decided;
+            run_before     <= run;
             assert (!(decided && decided_before)) else $error("rx_cdr: two decisions in a row");
-            assert (twice_copy_n == ~twice && integral_copy_n == ~integral)
+            assert (twice_copy_n == ~twice && count_copy_n == ~count)
                 else $error("rx_cdr: the sum's copies differ from twice and the count");
-            if (integral_en && !integral_en_before)
-                assert (thrice == 0) else $error("rx_cdr: thrice not cleared when the integral path starts");
+            if (run && !run_before)
+                assert (thrice == 0) else $error("rx_cdr: thrice not cleared when the loop starts");
         end
     end
 
-    // one PI wire a cycle (DR-6)
+    // The integral path against its plain form: a decision takes the extra step that the drift plus the count
+    // gave, and the drift adds the count (unless idle) less that step. Once a decision has gone against the one
+    // before, the count takes the decision's direction while it is within 240 of zero: a step of 1, or the mode's
+    // large step for the third and later decisions of a run the same way. A quiet window while acquiring, or the
+    // first decision once tracking with the count within 64 of zero, drops the count and the drift.
+    int   plain_count, plain_drift, plain_extra, plain_last, plain_run;
+    logic plain_engaged, plain_settling;
+
+    always_ff @(posedge clk250 or negedge rst_n) begin
+        if (!rst_n || !run) begin
+            plain_count   <= 0;
+            plain_drift   <= 0;
+            plain_extra   <= 0;
+            plain_engaged <= 1'b0;
+            plain_last    <= 0;
+            plain_run     <= 0;
+            plain_settling <= 1'b1;
+        end else if (decided && !override_en && (forget || plain_settling && !acquiring_compared &&
+                     plain_count > -64 && plain_count < 64)) begin
+            assert (extra == plain_extra)
+                else $error("rx_cdr: extra step %0d, the plain integral path gives %0d", extra, plain_extra);
+            plain_count    <= 0;
+            plain_drift    <= 0;
+            plain_extra    <= 0;
+            plain_settling <= plain_settling && acquiring_compared;
+        end else if (decided && !override_en) begin
+            int   count_now, drift_now, direction, step;
+            logic idle_now;
+            if (!acquiring_compared)
+                plain_settling <= 1'b0;
+            assert (extra == plain_extra)
+                else $error("rx_cdr: extra step %0d, the plain integral path gives %0d", extra, plain_extra);
+            direction = decide_up ? 1 : decide_down ? -1 : 0;
+            step      = (direction == plain_last && plain_run >= 2) ?
+                        (acquiring_compared ? ACQUIRE_RUN_STEP : TRACK_RUN_STEP) : 1;
+            idle_now  = acquiring_compared && plain_count > -64 && plain_count < 64;
+            drift_now = plain_drift + (idle_now ? 0 : plain_count) - plain_extra * EXTRA_DRIFT;
+            count_now = plain_count;
+            if (plain_engaged && direction * plain_count <= COUNT_LIMIT - ACQUIRE_RUN_STEP)
+                count_now += direction * step;
+            plain_engaged <= plain_engaged || !acquiring_compared || (direction != 0 && direction == -plain_last);
+            if (direction != 0) begin
+                plain_run  <= (direction == plain_last) ? plain_run + 1 : 1;
+                plain_last <= direction;
+            end
+            plain_count   <= count_now;
+            plain_drift   <= drift_now;
+            plain_extra   <= idle_now ? 0 : (drift_now + count_now >= EXTRA_DRIFT) ? 1 :
+                                        (drift_now + count_now <= -EXTRA_DRIFT) ? -1 : 0;
+        end
+        if (rst_n)
+            assert (count == plain_count && extra_up == (plain_extra > 0) && extra_down == (plain_extra < 0))
+                else $error("rx_cdr: the integral path differs from its plain form");
+    end
+
+    // One PI wire a cycle (DR-6). The toggles are counted bit by bit: Icarus 13 miscounts $countones of an
+    // expression such as wires_before ^ {pi_th, ...} (2 for one changed bit, 6 for a concatenation), so the check
+    // fired on single steps and could pass a double one.
     logic [17:0] wires_before;
     logic        wires_known;
+
+    function automatic int toggled(input logic [17:0] old_wires, input logic [17:0] new_wires);
+        toggled = 0;
+        for (int j = 0; j < 18; j++)
+            if (old_wires[j] != new_wires[j])
+                toggled++;
+    endfunction
 
     always_ff @(posedge clk250 or negedge rst_n) begin
         if (!rst_n)
@@ -685,7 +839,7 @@ module rx_cdr (
             wires_known  <= 1'b1;
             wires_before <= {pi_th, pi_pol_i, pi_pol_q};
             if (wires_known)
-                assert ($countones(wires_before ^ {pi_th, pi_pol_i, pi_pol_q}) <= 1)
+                assert (toggled(wires_before, {pi_th, pi_pol_i, pi_pol_q}) <= 1)
                     else $error("rx_cdr: more than one PI control wire changed in one cycle");
         end
     end
@@ -697,11 +851,11 @@ module rx_cdr (
     // then the net's size, then the tests of the net and of the spread (at most 2 codes in the track state). A
     // held PI counts every step as zero (DR-25).
     logic [3:0]        decisions;
-    logic signed [2:0] counted_step, counted_back;
+    logic signed [2:0] counted_step, phase_step, phase_back;
     logic              counted, first_counted, last_counted;
-    logic signed [6:0] position, net, net_size;
+    logic signed [6:0] position, net, net_size, phase_position, phase_net;
     logic signed [6:0] above_lowest, below_highest;
-    logic signed [6:0] position_sum, raised, lowered;
+    logic signed [6:0] position_sum, phase_sum, raised, lowered;
     logic signed [6:0] gap_low, gap_high;
     logic              summed, last_summed, committed, last_committed, net_ready, sized, compared;
     logic              high_greater, high_equal, low_greater, settled, steady;
@@ -725,24 +879,29 @@ module rx_cdr (
             decisions      <= '0;
             counted        <= 1'b0;
             counted_step   <= '0;
-            counted_back   <= '0;
+            phase_step     <= '0;
+            phase_back     <= '0;
             first_counted  <= 1'b0;
             last_counted   <= 1'b0;
             position_sum   <= '0;
+            phase_sum      <= '0;
             raised         <= '0;
             lowered        <= '0;
             summed         <= 1'b0;
             last_summed    <= 1'b0;
             position       <= '0;
+            phase_position <= '0;
             above_lowest   <= '0;
             below_highest  <= '0;
             committed      <= 1'b0;
             last_committed <= 1'b0;
             net            <= '0;
+            phase_net      <= '0;
             gap_low        <= '0;
             gap_high       <= '0;
             net_ready      <= 1'b0;
             settled        <= 1'b0;
+            quiet          <= 1'b0;
             steady         <= 1'b0;
             net_size       <= '0;
             sized          <= 1'b0;
@@ -757,7 +916,8 @@ module rx_cdr (
         end else begin
             counted      <= decided && run;
             counted_step <= override_en ? 3'sd0 : 3'(extra) + (decide_down ? -3'sd1 : decide_up ? 3'sd1 : 3'sd0);
-            counted_back <= override_en ? 3'sd0 : -3'(extra) - (decide_down ? -3'sd1 : decide_up ? 3'sd1 : 3'sd0);
+            phase_step   <= override_en ? 3'sd0 : decide_down ? -3'sd1 : decide_up ? 3'sd1 : 3'sd0;
+            phase_back   <= override_en ? 3'sd0 : decide_down ? 3'sd1 : decide_up ? -3'sd1 : 3'sd0;
             if (!run)
                 decisions <= '0;
             else if (decided)
@@ -769,21 +929,24 @@ module rx_cdr (
             last_summed <= last_counted;
             if (counted) begin
                 position_sum <= plus_step(first_counted ? 7'sd0 : position, counted_step);
-                raised       <= plus_step(first_counted ? 7'sd0 : above_lowest, counted_step);
-                lowered      <= plus_step(first_counted ? 7'sd0 : below_highest, counted_back);
+                phase_sum    <= plus_step(first_counted ? 7'sd0 : phase_position, phase_step);
+                raised       <= plus_step(first_counted ? 7'sd0 : above_lowest, phase_step);
+                lowered      <= plus_step(first_counted ? 7'sd0 : below_highest, phase_back);
             end
 
             committed      <= summed && run;
             last_committed <= last_summed;
             if (summed) begin
-                position      <= position_sum;
+                position       <= position_sum;
+                phase_position <= phase_sum;
                 above_lowest  <= raised[6] ? 7'sd0 : raised;
                 below_highest <= lowered[6] ? 7'sd0 : lowered;
             end
 
             net_ready <= committed && last_committed && run;
             if (committed && last_committed) begin
-                net      <= position;
+                net       <= position;
+                phase_net <= phase_position;
                 gap_low  <= above_lowest;
                 gap_high <= below_highest;
             end
@@ -797,7 +960,8 @@ module rx_cdr (
             high_equal   <= net_size[6:4] == lol_net[6:4];
             low_greater  <= net_size[3:0] > lol_net[3:0];
             // the spread is the sum of the two distances, which are never negative
-            settled      <= net_size <= SETTLED_NET;
+            settled      <= phase_net >= -SETTLED_NET && phase_net <= SETTLED_NET;
+            quiet        <= net_size <= SETTLED_NET;
             steady       <= (gap_low == 0 && gap_high <= 2) || (gap_low == 1 && gap_high <= 1) ||
                             (gap_low == 2 && gap_high == 0);
 
