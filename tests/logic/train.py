@@ -10,7 +10,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 ORDER = ["lock_time_us", "retries", "pi_code", "trim_d0", "trim_d1", "lev_e", "code_min", "code_max", "code_pp",
-         "lock_lost", "checker_errors", "bits_checked", "sj_errors", "sj_bits", "sj_code_pp"]
+         "lock_lost", "checker_errors", "bits_checked", "sj_errors", "sj_bits", "sj_code_pp", "traffic_errors",
+         "traffic_bits", "traffic_lock_lost"]
 SEEN = ["state", "failed_state", "retries", "last_code", "last_trim_d0", "last_trim_d1", "last_lev_e"]
 
 
@@ -39,6 +40,9 @@ def main():
     parser.add_argument("--sj", action="store_true", help="then track sinusoidal jitter for three periods")
     parser.add_argument("--sj-uipp", type=float, default=0.3, help="its amplitude, UI peak to peak")
     parser.add_argument("--sj-hz", type=float, default=1e6, help="its frequency")
+    parser.add_argument("--ppm", type=float, default=0.0, help="the data's frequency offset (positive: faster)")
+    parser.add_argument("--traffic", type=int, default=0, metavar="BEATS",
+                        help="then this many beats of random traffic in service")
     parser.add_argument("--trace", help="CSV of state and codes against time")
     parser.add_argument("--work", help="build and run folder (default: one of its own under build/logic)")
     options = parser.parse_args()
@@ -50,7 +54,8 @@ def main():
     result_file.unlink(missing_ok=True)
     environment = {"RX_PARAMS": str(Path(options.params).resolve()), "RX_START": str(options.start),
                    "RX_SJ": "1" if options.sj else "0", "RX_SJ_UIPP": repr(options.sj_uipp),
-                   "RX_SJ_HZ": repr(options.sj_hz), "RX_RESULT": str(result_file)}
+                   "RX_SJ_HZ": repr(options.sj_hz), "RX_PPM": repr(options.ppm),
+                   "RX_TRAFFIC_BEATS": str(options.traffic), "RX_RESULT": str(result_file)}
     if options.trace:
         environment["RX_TRACE"] = str(Path(options.trace).resolve())
 

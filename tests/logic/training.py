@@ -1,4 +1,5 @@
-"""cocotb run behind train.py: rx_core from reset to lock on the model, then tracking, then optional SJ."""
+"""cocotb run behind train.py: rx_core from reset to lock on the model, then tracking, then optional SJ and random
+traffic."""
 
 import csv
 import json
@@ -9,6 +10,7 @@ import cocotb
 from harness import CYCLE_NS, Loop
 from model.lane import LaneModel
 from model.params import load_params
+from model.waveform import random_traffic
 from wires import code_spread
 
 PI_STEP_S = 15.625e-12
@@ -23,11 +25,32 @@ def modal(values):
     return max(set(values), key=values.count)
 
 
+def counted(records):
+    """Checker errors counted over a run of records; the clear at the first lock is not taken off."""
+    return sum(max(0, after.err_count - before.err_count) for before, after in zip(records, records[1:]))
+
+
+def pattern_errors(words, pattern, align_bits=96):
+    """(bit errors, bits) of 16-bit words, oldest bit first, against a repeated pattern, aligned on their first
+    align_bits; None when they align at no single place."""
+    bits = [(word >> j) & 1 for word in words for j in range(16)]
+    pattern = [int(bit) for bit in pattern]
+    period = len(pattern)
+    head = bits[:align_bits]
+    cyclic = pattern + pattern[:align_bits]
+    offsets = [k for k in range(period) if cyclic[k:k + align_bits] == head]
+    if len(offsets) != 1:
+        return None
+    errors = sum(bit != pattern[(offsets[0] + k) % period] for k, bit in enumerate(bits))
+    return errors, len(bits)
+
+
 @cocotb.test()
 async def train(dut):
     start = int(os.environ["RX_START"])
     result = {"start": start}
-    lane = LaneModel(load_params(os.environ["RX_PARAMS"]), seed=start + 1, data_delay_s=start * PI_STEP_S)
+    lane = LaneModel(load_params(os.environ["RX_PARAMS"]), seed=start + 1, data_delay_s=start * PI_STEP_S,
+                     ppm=float(os.environ.get("RX_PPM", "0")))
     loop = Loop(dut, lane)
 
     def report():
@@ -58,14 +81,13 @@ async def train(dut):
                             if after.retries > before.retries)
 
     # tracking window
-    errors_before = record.err_count
     await loop.run(TRACK_BEATS)
     window = loop.records[-TRACK_BEATS:]
     low, high, spread, histogram = code_spread([r.code for r in window])
     result.update(pi_code=modal([r.code for r in window]), trim_d0=window[-1].trim_d0,
                   trim_d1=window[-1].trim_d1, lev_e=modal([r.lev_e for r in window]), code_min=low,
                   code_max=high, code_pp=spread, histogram=histogram,
-                  checker_errors=window[-1].err_count - errors_before,
+                  checker_errors=counted(loop.records[-TRACK_BEATS - 1:]),
                   bits_checked=8 * sum(r.sync for r in window),
                   lock_lost=sum(1 for r in window if not r.locked))
 
@@ -81,6 +103,28 @@ async def train(dut):
         result.update(sj_errors=jittered[-1].err_count - errors_before,
                       sj_bits=8 * sum(r.sync for r in jittered),
                       sj_code_pp=code_spread([r.code for r in jittered])[2])
+
+    # random traffic in service, its words checked against the pattern after the first eight
+    traffic_beats = int(os.environ.get("RX_TRAFFIC_BEATS", "0"))
+    if traffic_beats:
+        traffic = random_traffic()
+        lane.carry(traffic)
+        words = []
+        clock = {"last": 0}
+
+        def capture(loop, record):
+            level = int(dut.word_clk.value)
+            if level and not clock["last"]:
+                words.append(int(dut.word.value))
+            clock["last"] = level
+
+        loop.hooks.append(capture)
+        await loop.run(traffic_beats)
+        served = loop.records[-traffic_beats:]
+        checked = pattern_errors(words[8:], traffic)
+        errors, bits = checked if checked is not None else (-1, 0)
+        result.update(traffic_errors=errors, traffic_bits=bits,
+                      traffic_lock_lost=sum(1 for r in served if not r.locked))
     result["wire_faults"] = len(loop.wire_faults)
     report()
     assert not loop.wire_faults, loop.wire_faults[:3]
