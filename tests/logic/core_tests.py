@@ -510,6 +510,64 @@ async def walk_128_codes(dut):
     no_wire_faults(loop)
 
 
+
+# frequency offset (DR-32)
+
+OFFSET_TRACK_BEATS = 2048
+OFFSET_SERVICE_BEATS = 5000
+
+
+def errors_counted(records):
+    """Checker errors counted over a run of records; the clear at the first lock is not taken off."""
+    return sum(max(0, after.err_count - before.err_count) for before, after in zip(records, records[1:]))
+
+
+async def frequency_offset(dut, ppm, start):
+    """Lock from reset with the data ppm faster than the bench clock, track the PRBS7 with no checker error, then
+    hold locked in service on random traffic with every word right."""
+    lane = model(seed=start + 1, data_delay_s=start * PI_STEP_S, ppm=ppm)
+    loop = Loop(dut, lane)
+    await loop.reset()
+    record = await lock(loop)
+    lock_us = loop.since_release(record)
+    locked_at = len(loop.records) - 1
+    await loop.run(OFFSET_TRACK_BEATS)
+    tracked = loop.records[locked_at:]
+    errors = errors_counted(tracked)
+    assert all(r.locked and r.sync for r in tracked[1:]), "locked or sync lost while tracking"
+    assert errors == 0, f"{errors} checker errors after lock"
+
+    traffic = random_traffic()
+    lane.carry(traffic)
+    words = WordCheck(dut)
+    loop.hooks.append(words)
+    first = len(loop.records)
+    await loop.run(OFFSET_SERVICE_BEATS)
+    served = loop.records[first:]
+    word_errors, bits = words.errors(traffic)
+    moved = unwrap([r.code for r in served])
+    dut._log.info(f"{ppm:+} ppm from start {start}: lock {lock_us:.2f} us, {8 * OFFSET_TRACK_BEATS} bits tracked "
+                  f"with {errors} errors, {bits} bits of traffic with {word_errors} errors, code moved "
+                  f"{moved[-1] - moved[0]} codes, integral {await loop.read('integral')}")
+    assert lock_us <= LOCK_LIMIT_US
+    assert all(r.locked and r.state == "locked" and r.retries == 0 for r in served), "locked fell on random traffic"
+    assert await loop.read("restarts") == 0
+    assert word_errors == 0 and bits >= 39_000, f"{word_errors} errors in {bits} bits of random traffic"
+    no_wire_faults(loop)
+
+
+@cocotb.test()
+async def frequency_offset_faster(dut):
+    """Data 300 ppm faster than the bench clock (about 0.077 code a beat): lock from reset, 2048 beats of PRBS7
+    with no checker error after lock, then 5000 beats of random traffic with locked held and every word right."""
+    await frequency_offset(dut, 300, 8)
+
+
+@cocotb.test()
+async def frequency_offset_slower(dut):
+    """The same with the data 300 ppm slower, from another start phase."""
+    await frequency_offset(dut, -300, 40)
+
 @cocotb.test()
 async def prbs_test_lock_falls_with_sync(dut):
     """In service the checker's sync does not hold locked: decisions forced to 1 leave it high. In PRBS test mode
