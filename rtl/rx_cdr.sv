@@ -342,11 +342,13 @@ module rx_cdr (
     logic signed [8:0]          count;
     logic signed [DRIFT_BITS:0] twice, thrice;
     // thrice's add reads copies of twice and the count of its own, held complemented so that synthesis does not
-    // merge them with the originals, which drive the compares, the decision's adds and the read-back
+    // merge them with the originals, which drive the compares, the decision's adds and the read-back. The count's
+    // copy is zero while the count is idle, so that thrice is then twice and the drift stands still; near_zero says
+    // that the count is within 64 of zero.
     logic [DRIFT_BITS:0]        twice_copy_n;
     logic [8:0]                 count_copy_n;
     logic                       hold_up, hold_down, engaged, last_up, last_down, engaging, big_up, big_down;
-    logic                       settling, count_small, idle, quiet, forget, dropping;
+    logic                       settling, near_zero, idle, quiet, forget, dropping;
     logic                       acquiring, acquiring_compared;
 
     assign integral = count[8:3];
@@ -431,13 +433,39 @@ module rx_cdr (
         end
     end
 
+    // The count after a decision of each direction, whether it is near zero and whether it leaves room for the
+    // largest step either way, registered a cycle behind the count and the run flags like the compares of twice,
+    // so that the update does not wait for a nine-bit add
+    logic signed [8:0] count_after [3];
+    logic [2:0]        near_zero_after, room_up_after, room_down_after;
+
+    always_ff @(posedge clk250 or negedge rst_n) begin
+        if (!rst_n) begin
+            for (int k = 0; k < 3; k++)
+                count_after[k] <= '0;
+            near_zero_after <= '1;
+            room_up_after   <= '1;
+            room_down_after <= '1;
+        end else
+            for (int k = 0; k < 3; k++) begin
+                logic signed [8:0] after;
+                int                step;
+                step               = step_of(k, acquiring, big_up, big_down);
+                after              = count + 9'(step);
+                count_after[k]     <= after;
+                near_zero_after[k] <= after[8:6] == 3'b000 || after[8:6] == 3'b111;
+                room_up_after[k]   <= after <= COUNT_LIMIT - ACQUIRE_RUN_STEP;
+                room_down_after[k] <= after >= -COUNT_LIMIT + ACQUIRE_RUN_STEP;
+            end
+    end
+
     // What a decision writes into the integral path, for each of its three directions (index: direction + 1).
     // Each is made from registers alone, in parallel, so that the decision only selects one of three. The next
     // extra step is up when the drift plus the count reaches 512 and down when it reaches -512; after an extra
     // step one of the two is out of reach, since the drift stays within 512 of zero and the count within 248. An
     // idle count leaves the drift as it is and gives no extra step.
     logic signed [8:0]          counted_of [3];
-    logic                       room_up_of [3], room_down_of [3];
+    logic                       room_up_of [3], room_down_of [3], near_zero_of [3];
     logic signed [DRIFT_BITS:0] twice_of [3];
     logic [1:0]                 next_of [3];
     logic [1:0]                 changed;
@@ -446,11 +474,11 @@ module rx_cdr (
         for (int k = 0; k < 3; k++) begin
             int step;
             step            = step_of(k, acquiring_compared, big_up, big_down);
-            counted_of[k]   = count + 9'(step);
-            room_up_of[k]   = count <= COUNT_LIMIT - ACQUIRE_RUN_STEP - step;
-            room_down_of[k] = count >= -COUNT_LIMIT + ACQUIRE_RUN_STEP - step;
-            twice_of[k]     = plus_small(idle ? twice : thrice, 7'(2 * step)) -
-                              ((DRIFT_BITS + 1)'(extra) <<< (DRIFT_BITS - 1));
+            counted_of[k]   = count_after[k];
+            near_zero_of[k] = near_zero_after[k];
+            room_up_of[k]   = room_up_after[k];
+            room_down_of[k] = room_down_after[k];
+            twice_of[k]     = plus_small(thrice, 7'(2 * step)) - ((DRIFT_BITS + 1)'(extra) <<< (DRIFT_BITS - 1));
             if (idle)
                 next_of[k] = 2'b00;
             else
@@ -461,9 +489,8 @@ module rx_cdr (
                 endcase
         end
 
-    assign count_small = count[8:6] == 3'b000 || count[8:6] == 3'b111;
-    assign idle        = acquiring_compared && count_small;
-    assign dropping    = forget || (settling && !acquiring_compared && count_small);
+    assign idle        = acquiring_compared && near_zero;
+    assign dropping    = forget || (settling && !acquiring_compared && near_zero);
     assign changed     = (decide_up && !hold_up) ? 2'd2 : (decide_down && !hold_down) ? 2'd0 : 2'd1;
 
     // hold_up and hold_down say that the next decision up or down leaves the count as it is: not engaged yet (no
@@ -481,6 +508,7 @@ module rx_cdr (
             big_up       <= 1'b0;
             big_down     <= 1'b0;
             settling     <= 1'b1;
+            near_zero    <= 1'b1;
             twice        <= '0;
             twice_copy_n <= '1;
             count_copy_n <= '1;
@@ -499,6 +527,7 @@ module rx_cdr (
             big_up       <= 1'b0;
             big_down     <= 1'b0;
             settling     <= 1'b1;
+            near_zero    <= 1'b1;
             twice        <= '0;
             twice_copy_n <= '1;
             count_copy_n <= '1;
@@ -513,6 +542,7 @@ module rx_cdr (
             // of decisions to undo.
             count        <= '0;
             settling     <= settling && acquiring_compared;
+            near_zero    <= 1'b1;
             twice        <= '0;
             twice_copy_n <= '1;
             count_copy_n <= '1;
@@ -526,6 +556,7 @@ module rx_cdr (
             if (!acquiring_compared)
                 settling <= 1'b0;
             count        <= counted_of[changed];
+            near_zero    <= near_zero_of[changed];
             hold_up      <= !room_up_of[changed] || !engaging;
             hold_down    <= !room_down_of[changed] || !engaging;
             engaged      <= engaging;
@@ -537,7 +568,7 @@ module rx_cdr (
             end
             twice        <= twice_of[changed];
             twice_copy_n <= ~twice_of[changed];
-            count_copy_n <= ~counted_of[changed];
+            count_copy_n <= (acquiring_compared && near_zero_of[changed]) ? '1 : ~counted_of[changed];
             extra_up     <= next_of[changed][1];
             extra_down   <= next_of[changed][0];
             moves_up     <= !next_of[changed][0];
@@ -757,7 +788,9 @@ module rx_cdr (
             decided_before <= decided;
             run_before     <= run;
             assert (!(decided && decided_before)) else $error("rx_cdr: two decisions in a row");
-            assert (twice_copy_n == ~twice && count_copy_n == ~count)
+            assert (twice_copy_n == ~twice && near_zero == (count > -64 && count < 64) &&
+                    (count_copy_n == ~count || (near_zero && count_copy_n == '1)) &&
+                    (!idle || count_copy_n == '1))
                 else $error("rx_cdr: the sum's copies differ from twice and the count");
             if (run && !run_before)
                 assert (thrice == 0) else $error("rx_cdr: thrice not cleared when the loop starts");
