@@ -12,7 +12,7 @@ export PATH := $(VENV)/bin:$(PATH)
 # long np.convolve in the unit tests took 400 CPU seconds on a loaded machine instead of 0.1.
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: lane test unit signoff pending pd clean case bathtub model-report rtl-check logic training-trace layout layout-plot flow flow-plot sensitivity-sweep jtol
+.PHONY: lane test unit signoff pending pd clean case bathtub model-report rtl-check logic training-trace layout layout-plot flow flow-plot sensitivity-sweep jtol frequency-range
 
 # Set-up: the environment is remade only when the machine's Python or the package list has changed
 VENV_STAMP = $(VENV)/packages.txt
@@ -76,6 +76,12 @@ sensitivity-sweep: setup layout
 jtol: setup layout
 	$(SIGNOFF) sim signoff/rx.toml modelparams --corner $(CORNER)
 	$(PYTHON) benches/jtol.py --params build/signoff/rx.sim.modelparams/spec/modelparams/$(CORNER)/params.json
+
+# Frequency range of the logic on the model of one corner (CORNER), from a fresh modelparams run
+frequency-range: setup layout
+	$(SIGNOFF) sim signoff/rx.toml modelparams --corner $(CORNER)
+	$(PYTHON) benches/frequency_range.py \
+	  --params build/signoff/rx.sim.modelparams/spec/modelparams/$(CORNER)/params.json
 
 # Each block's shortest bench at four crossings of the locked corners, against its budgets (doc/corners.md).
 # Outside CI: about 25 minutes on two cores.
