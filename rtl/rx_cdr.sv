@@ -788,7 +788,7 @@ module rx_cdr (
             decided_before <= decided;
             run_before     <= run;
             assert (!(decided && decided_before)) else $error("rx_cdr: two decisions in a row");
-            assert (twice_copy_n == ~twice && near_zero == (count > -64 && count < 64) &&
+            assert (twice_copy_n == ~twice && near_zero == (count >= -64 && count < 64) &&
                     (count_copy_n == ~count || (near_zero && count_copy_n == '1)) &&
                     (!idle || count_copy_n == '1))
                 else $error("rx_cdr: the sum's copies differ from twice and the count");
@@ -815,7 +815,7 @@ module rx_cdr (
             plain_run     <= 0;
             plain_settling <= 1'b1;
         end else if (decided && !override_en && (forget || plain_settling && !acquiring_compared &&
-                     plain_count > -64 && plain_count < 64)) begin
+                     plain_count >= -64 && plain_count < 64)) begin
             assert (extra == plain_extra)
                 else $error("rx_cdr: extra step %0d, the plain integral path gives %0d", extra, plain_extra);
             plain_count    <= 0;
@@ -832,7 +832,7 @@ module rx_cdr (
             direction = decide_up ? 1 : decide_down ? -1 : 0;
             step      = (direction == plain_last && plain_run >= 2) ?
                         (acquiring_compared ? ACQUIRE_RUN_STEP : TRACK_RUN_STEP) : 1;
-            idle_now  = acquiring_compared && plain_count > -64 && plain_count < 64;
+            idle_now  = acquiring_compared && plain_count >= -64 && plain_count < 64;
             drift_now = plain_drift + (idle_now ? 0 : plain_count) - plain_extra * EXTRA_DRIFT;
             count_now = plain_count;
             if (plain_engaged && direction * plain_count <= COUNT_LIMIT - ACQUIRE_RUN_STEP)
