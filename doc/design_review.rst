@@ -255,8 +255,8 @@ front end at 15 µApp) are not fixed yet and are the next work on the lane. Figu
 Fifth review
 ------------
 
-The fifth round read the logic at 250 MHz, the lane in service and the cost of CI. DR-31 is fixed here; the
-round's other findings are open and are the next work on the logic and the model.
+The fifth round read the logic at 250 MHz, the lane in service and the cost of CI. DR-31 and DR-32 are fixed here;
+the round's other findings are open and are the next work on the logic and the model.
 
 .. list-table::
    :header-rows: 1
@@ -284,6 +284,24 @@ round's other findings are open and are the next work on the logic and the model
        58b4295 (clean clone, empty HOME, 8 cores) gave the same passes and figures, its detailed routing took
        4.6 minutes and the flow bench 16.1, and the whole run 23.2 minutes (``doc/ci.md``). Sixteen other placements and routings are in
        ``doc/attempts/flow_setup_slack.md``, fifth round.
+   * - DR-32
+     - The pipelining narrowed the loop's frequency range: on the typical model ±200 ppm between the data and the
+       bench clock tracked, but at +300 ppm (start phase 8) and −300 ppm (start 40) the checker counted errors
+       after lock, and at −300 ppm in service the lane lost lock and retrained. The integral path's count stopped
+       at 31 over a drift of 512, about 0.06 code a decision against the quarter that 300 ppm takes.
+     - high
+     - The lane model has a ``ppm`` option. The integral path's count reaches ±248 (0.48 code a decision) and
+       runs from acquisition, with large steps on runs of decisions (8 acquiring, 4 tracking) and the pull-in kept
+       out of it; the acquire and track tests count the proportional steps only (``doc/interfaces.md``, Integral
+       path; four attempts in ``doc/attempts/cdr_frequency_range.md``). No limit or test was eased.
+     - cocotb ``frequency_offset_faster`` (+300 ppm, start 8) and ``frequency_offset_slower`` (−300 ppm, start 40)
+       on the typical case: no checker error in 16 384 bits after lock, ``locked`` held and 0 word errors in
+       39 872 bits of random traffic; both fail on the previous RTL. ``make frequency-range`` on the parameters of
+       the CI run at 32c74f9: +300 / −300 ppm at tt, +300 / −400 at slow, +400 / −400 at fast (``doc/sweeps.md``).
+       The ``model`` bench's training at 0 ppm on the same parameters, eight starts: lock 5.10 / 4.41 / 4.79 µs,
+       locked code 5 / 4 / 4 codes peak to peak, every lock time as before; worst margin 0.3144 / 0.2209 / 0.1631 UI
+       against 0.3127 / 0.2211 / 0.1635 before. ``logic``: 0 failures in 21 tests, ``dither_in_lock`` 4 codes
+       (3 before). ``flow``: setup +0.0185 ns at slow after routing, DRC 0, LVS 0.
 
 Cases from the reading against the specification
 ------------------------------------------------

@@ -508,3 +508,45 @@ committed flow.
 running sum `thrice` were tried without their reset (the plain flip-flop's clock to output is up to 0.2 ns
 shorter on a falling output at slow, about 0.02 ns on a rising one). The path that missed rose at its output, and
 the change moved the placement, so the routed block read −0.23 ns on another path; it was not kept.
+
+**The loop lost ±300 ppm with the pipelining (DR-32).** At 300 ppm the data moves about 0.077 PI code a clk250
+cycle, about a quarter of a code a decision. The integral path's count stopped at 31 over a drift of 512, 0.06 code
+a decision, and the proportional steps made up the rest from a phase pushed toward the eye's edge: on the typical
+case 16 and 18 checker errors after lock at +300 and −300 ppm, and the random traffic slipped a bit. The count now
+reaches ±248 (0.48 code a decision) and the path runs from acquisition (`doc/interfaces.md`, Integral path). Four
+attempts are in `doc/attempts/cdr_frequency_range.md`; the failures met on the way are below.
+
+**The window tests could not pass at a frequency offset.** The acquire and track tests asked for a net move of at
+most 2 codes in 16 decisions, the extra steps included. At 300 ppm a window of 16 decisions lasts 30 to 110
+cycles, in which the data moves 2.5 to 8 codes, so a window passed only where the loop fell behind, and the lane
+locked on a phase that then ran toward the eye's edge. The two tests now count the proportional steps alone. The
+loss-of-lock test still counts every step, so a code that runs away is still caught.
+
+**A fast integral path wound up on the pull-in.** With a count that moves by 8 a decision while acquiring, the
+pull-in of up to 16 codes after the level search left the count 40 to 100 from zero with no offset at all. At 0
+ppm the code then ran 64 codes from start phase 0, and with steps of 1 in lock it took thousands of decisions to
+undo, so the tt margin fell to 0.219 UI. While acquiring, the count now starts at the first decision against the
+one before, moves no code within 64 of zero, and is dropped by a window that ends where it began and, within 64 of
+zero, at the first decision of the track state. At 0 ppm the lane then acquires and locks exactly as before: the
+same lock times from all 24 starts of the three corners.
+
+**An early lock left the offset to the small steps.** With the count idle below 64, two of six starts at ±300 ppm
+locked in a window where the loop fell behind, and steps of 1 learned the offset too slowly to keep the checker
+clean. Steps of 4 on runs of three decisions the same way, from the track state on, learn it within a few windows,
+and at 0 ppm such runs are rare in lock.
+
+**The integral path's update missed setup by 1.09 ns, then by 0.33 ns.** The first version chose between `twice`
+and `thrice` as the drift's base from a compare of the count, in front of the add; the second zeroed the count's
+copy from a compare after its nine-bit add. Both compares now come from registers made a cycle behind the count,
+like the compares of `twice`, and the flow reads +0.0185 ns at slow after routing. The logic grew by 62
+flip-flops (1232) and to 70 118 µm², mostly the wider count and its registered successors and the second running
+sum of the window statistics.
+
+**The one-wire check fired on single steps.** In Icarus 13, `$countones(wires_before ^ {pi_th, pi_pol_i,
+pi_pol_q})` returns 2 or 6 for one changed bit, so the DR-6 assertion printed errors on correct updates in random
+traffic (two in a 5000-beat run before this work) and could pass a double one. It now counts the toggles bit by
+bit. The harness's own check of the wires, which the tests assert, was right throughout.
+
+**`train.py` read negative checker errors.** It subtracted the count at the lock record from the count at the end,
+but the first lock clears the count a cycle later, so errors counted in the sync state made the figure negative.
+It now adds the count's rises over the run, which leaves the 0 ppm figures unchanged.

@@ -167,6 +167,22 @@ stage, and after a trim change it skips the four beats sampled before it (L − 
 gives one proportional step every 7 beats at most. A window that ends without a step starts the next one at once,
 except that a one-beat window decides at most every second beat, because the integral path takes a cycle to update.
 
+### Integral path
+
+The integral path carries the frequency offset between the data and the bench clock. It counts the decisions'
+directions, adds the count to a drift at every decision, and takes one extra code step each time the drift passes
+512 either way, so a count of c moves the code c/512 of a code a decision. The count saturates at ±248, nearly half
+a code a decision. On the typical model 300 ppm takes a count of about 136, and the loop tracks at least ±300 ppm
+at every corner's model (`doc/sweeps.md`, Frequency range). A decision moves the count by 1, or by a large step on
+the third and later decisions of a run the same way: 8 while acquiring and 4 from the track state on.
+
+The path runs from the acquire state on and is cleared whenever the loop stops. While acquiring we keep it out of
+the pull-in, which a window can't tell from an offset. The count starts at the first decision against the one
+before, it moves no code until it is at least 64 from zero (about 140 ppm on the typical model), and a window whose
+code ends where it began drops it. The first decision in the track state also drops a count still within 64 of
+zero. With no offset the lane therefore acquires and locks as it would without the path. A held PI holds the path
+as well. The `integral` register reads the count's top six bits, in 1/64 code a decision.
+
 The analog controls get the whole cycle to reach the DACs and the PI (see the flow description), so the first
 samples of beat n may still see a control settling. A PI step is one code (15.6 ps) and a trim step is 1 mV, which
 moves none of the CDR's decisions, and the calibration's 256-sample majority can't be turned by the one or two
@@ -183,8 +199,8 @@ after each event.
 | 0 | start | walks (retry) | the walk is over | |
 | 1 | cal | held | both slicers: majority ones at code − 4, zeros at code + 4, code not 0 or 127 | that test, time-out |
 | 2 | level | held | a 64-beat window with a net level change of at most 4 codes, never at 0 or 127 | level at 0 or 127, time-out |
-| 3 | acquire | loop, no dead zone | 16 decisions with a net move of at most 2 codes | level at 0 or 127, time-out |
-| 4 | track | loop with dead zone and integral path | 16 decisions with a net move of at most 2 and a spread of at most 2 codes | level at 0 or 127, time-out |
+| 3 | acquire | loop and integral path, no dead zone | 16 decisions whose proportional steps move the code at most 2 codes net | level at 0 or 127, time-out |
+| 4 | track | loop with dead zone and integral path | 16 decisions whose proportional steps move at most 2 codes net and spread over at most 2 codes | level at 0 or 127, time-out |
 | 5 | sync | loop | PRBS checker in sync (16 error-free beats) | level at 0 or 127, time-out |
 | 6 | locked | loop | | see "Service" |
 | 7 | stopped | held | | |
@@ -218,11 +234,12 @@ d0 = 0 sample above it. The signal counts as lost when
 - the level stands at 0 or 127 while locked.
 
 The loss of lock is taken from the CDR's windows of 16 decisions: `lol_windows` windows in a row (default 4) whose
-net move exceeds `lol_net` codes (default 12). In lock a window moves at most 2 codes net (the track state's own
-test), and on the typical model it moves at most 3 while tracking 0.3 UIpp of 1 MHz jitter, which reverses within
-a window or two. The loop can move 32 codes in a window, so a code that keeps running one way for 4 windows, about
-1.8 µs at one step a decision, has lost its lock point. Note that a data phase that drifts faster than the loop
-follows (beyond about 0.1 code a beat on the typical model) does not run the code away: the loop slips and its
+net move, the integral path's extra steps included, exceeds `lol_net` codes (default 12). With no offset a locked
+window moves at most 2 codes net (the track state's own test), and on the typical model it moves at most 3 while
+tracking 0.3 UIpp of 1 MHz jitter, which reverses within a window or two. At 300 ppm it moves about 4 codes, all
+one way. The loop can move 32 codes in a window, so a code that keeps running one way for 4 windows, about 1.8 µs
+at one step a decision, has lost its lock point. Note that a data phase that drifts faster than the loop follows
+(beyond about 0.1 code a beat, 400 ppm, on the typical model) does not run the code away: the loop slips and its
 windows look like lock, and only the traffic can tell.
 
 On the typical model, `locked` falls about 0.4 µs after the photocurrent's swing goes to zero (the
@@ -271,7 +288,7 @@ samples `addr`. Unlisted addresses read 0.
 | 0x15 | `err_count_low` | R | 7:0 | 0 | `err_count`; read the low byte first, the two reads are not atomic |
 | 0x16 | `err_count_high` | R | 15:8 | 0 | |
 | 0x17 | `flags` | R | 0 d0 cal pass, 1 d1 cal pass, 2 checker sync, 3 `locked`, 4 no signal, 5 in service | 0 | no signal is the verdict of the last level window |
-| 0x18 | `integral` | R | 7:0 signed | 0 | CDR integral path |
+| 0x18 | `integral` | R | 7:0 signed | 0 | CDR integral path's count, in 1/64 code a decision |
 | 0x19 | `restarts` | R | 7:0 | 0 | retrainings in service, saturating; cleared by reset and `restart` |
 | 0x20 | `lol_net` | W, R | 6:0 | 12 | loss of lock when a window's net move exceeds this many codes ... |
 | 0x21 | `lol_windows` | W, R | 3:0 | 4 | ... in this many windows in a row; 0 turns the test off |

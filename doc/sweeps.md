@@ -117,6 +117,90 @@ half-rate lane and the PRBS7 checker see as a lost bit; it has not been checked 
 the phase up to 16 ps a nanosecond, while the loop moves one code (15.6 ps) every five or six beats of 4 ns.
 The specification's stretch rows ask for 0.3 UIpp at 1 MHz, which passes at every corner.
 
+## Frequency range
+
+`rx_core` in Icarus trains on the model of a corner with the data's time base a fixed number of ppm off the bench
+clock (positive: the data is faster), from start phases 8 and 40, tracks 2048 beats of PRBS7 and then carries 5000
+beats of fixed-seed random traffic in service (`benches/frequency_range.py`, one `tests/logic/train.py --ppm P
+--traffic 5000` run a point). A point passes when both starts lock within 20 us, the checker counts no error after
+lock, `locked` holds throughout and every word of the traffic is right. The range of each sign is the largest offset
+below the first point that fails. `make frequency-range CORNER=C` measures the blocks and prints the table. The
+tables below were made by `benches/frequency_range.py` on the parameters that the `model` bench measured in the CI
+run at 32c74f9, with the RTL of 194f9df, and are pasted as it printed them.
+
+Each cell gives the lock time, the checker errors after lock over the bits it compared, the traffic's word errors
+over its bits, and the beats without `locked`. Word errors near half the bits mean that the stream slipped a bit
+and every later word is misaligned; −1 / 0 means that the words aligned with the traffic nowhere. At 300 ppm the
+code moves about 0.077 code a beat, and a lock takes up to 7.3 us at tt against 3.4 to 5.1 us without an offset.
+
+### tt
+
+Frequency range, tt (model bench in the CI run at 32c74f9), RTL at 194f9df: +300 / −300 ppm.
+
+| offset (ppm) | start 8 | start 40 | passes |
+|---|---|---|---|
+| +100 | 4.15 us, 0 / 16384, 0 / 39872, 0 | 4.20 us, 0 / 16384, 0 / 39872, 0 | yes |
+| +200 | 5.59 us, 0 / 16384, 0 / 39872, 0 | 5.44 us, 0 / 16384, 0 / 39872, 0 | yes |
+| +300 | 7.33 us, 0 / 16384, 0 / 39872, 0 | 4.50 us, 0 / 16384, 0 / 39872, 0 | yes |
+| +400 | 3.40 us, 19 / 15664, 0 / 39872, 0 | 3.96 us, 27 / 15720, 0 / 39872, 0 | no |
+| +500 | 10.78 us, 0 / 16384, 12876 / 39872, 0 | 6.67 us, 0 / 16384, 13462 / 39872, 0 | no |
+| +600 | no lock in 21.0 us | 3.42 us, 73 / 14720, 18840 / 39872, 0 | no |
+| +800 | 4.93 us, 58 / 15000, 19608 / 39872, 0 | 5.49 us, 52 / 14704, 19412 / 39872, 0 | no |
+| -100 | 4.17 us, 0 / 16384, 0 / 39872, 0 | 3.84 us, 0 / 16384, 0 / 39872, 0 | yes |
+| -200 | 4.89 us, 0 / 16384, 0 / 39872, 0 | 6.89 us, 0 / 16384, 0 / 39872, 0 | yes |
+| -300 | 5.43 us, 0 / 16384, 0 / 39872, 0 | 4.15 us, 0 / 16384, 0 / 39872, 0 | yes |
+| -400 | 3.62 us, 11 / 15440, 0 / 39872, 0 | 5.02 us, 0 / 16384, 0 / 39872, 0 | no |
+| -500 | 5.56 us, 0 / 16384, 18561 / 39872, 0 | 6.23 us, 0 / 16384, 14855 / 39872, 0 | no |
+| -600 | no lock in 21.0 us | 9.18 us, 80 / 14408, 19444 / 39872, 0 | no |
+| -800 | 3.98 us, 111 / 14336, -1 / 0, 0 | 4.88 us, 105 / 14400, 19706 / 39872, 0 | no |
+
+### slow
+
+Frequency range, slow (model bench in the CI run at 32c74f9), RTL at 194f9df: +300 / −400 ppm.
+
+| offset (ppm) | start 8 | start 40 | passes |
+|---|---|---|---|
+| +100 | 3.55 us, 0 / 16384, 0 / 39872, 0 | 4.33 us, 0 / 16384, 0 / 39872, 0 | yes |
+| +200 | 4.22 us, 0 / 16384, 0 / 39872, 0 | 3.74 us, 0 / 16384, 0 / 39872, 0 | yes |
+| +300 | 5.97 us, 0 / 16384, 0 / 39872, 0 | 5.60 us, 0 / 16384, 0 / 39872, 0 | yes |
+| +400 | 3.76 us, 16 / 15632, 0 / 39872, 0 | 3.57 us, 15 / 15448, 0 / 39872, 0 | no |
+| +500 | 7.27 us, 0 / 16384, 11299 / 39872, 0 | 7.32 us, 0 / 16384, 6090 / 39872, 0 | no |
+| +600 | 10.99 us, 43 / 14824, 18669 / 39872, 0 | 8.76 us, 42 / 14472, 19025 / 39872, 0 | no |
+| +800 | 5.90 us, 53 / 14640, 19523 / 39872, 0 | 17.52 us, 86 / 14240, 20008 / 39872, 0 | no |
+| -100 | 4.33 us, 0 / 16384, 0 / 39872, 0 | 3.98 us, 0 / 16384, 0 / 39872, 0 | yes |
+| -200 | 3.94 us, 0 / 16384, 0 / 39872, 0 | 3.81 us, 0 / 16384, 0 / 39872, 0 | yes |
+| -300 | 5.44 us, 0 / 16384, 0 / 39872, 0 | 5.83 us, 0 / 16384, 0 / 39872, 0 | yes |
+| -400 | 6.21 us, 0 / 16384, 0 / 39872, 0 | 5.52 us, 0 / 16384, 0 / 39872, 0 | yes |
+| -500 | no lock in 21.0 us | 4.25 us, 47 / 14136, 19100 / 39872, 0 | no |
+| -600 | 7.18 us, 81 / 14416, 19779 / 39872, 0 | 8.84 us, 81 / 14440, 19434 / 39872, 0 | no |
+| -800 | 13.68 us, 115 / 13848, 19630 / 39872, 0 | 3.89 us, 161 / 14128, 19626 / 39872, 0 | no |
+
+### fast
+
+Frequency range, fast (model bench in the CI run at 32c74f9), RTL at 194f9df: +400 / −400 ppm.
+
+| offset (ppm) | start 8 | start 40 | passes |
+|---|---|---|---|
+| +100 | 4.02 us, 0 / 16384, 0 / 39872, 0 | 3.80 us, 0 / 16384, 0 / 39872, 0 | yes |
+| +200 | 4.08 us, 0 / 16384, 0 / 39872, 0 | 4.08 us, 0 / 16384, 0 / 39872, 0 | yes |
+| +300 | 3.87 us, 0 / 16384, 0 / 39872, 0 | 5.94 us, 0 / 16384, 0 / 39872, 0 | yes |
+| +400 | 7.26 us, 0 / 16384, 0 / 39872, 0 | 10.60 us, 0 / 16384, 0 / 39872, 0 | yes |
+| +500 | 5.34 us, 0 / 16384, 12623 / 39872, 0 | 5.05 us, 0 / 16384, 17169 / 39872, 0 | no |
+| +600 | 3.66 us, 90 / 14296, 19477 / 39872, 0 | 3.66 us, 105 / 14472, 19831 / 39872, 0 | no |
+| +800 | 9.28 us, 149 / 14272, -1 / 0, 0 | 4.26 us, 92 / 14408, 19359 / 39872, 0 | no |
+| -100 | 4.88 us, 0 / 16384, 0 / 39872, 0 | 5.44 us, 0 / 16384, 0 / 39872, 0 | yes |
+| -200 | 4.61 us, 0 / 16384, 0 / 39872, 0 | 4.89 us, 0 / 16384, 0 / 39872, 0 | yes |
+| -300 | 6.10 us, 0 / 16384, 0 / 39872, 0 | 6.03 us, 0 / 16384, 0 / 39872, 0 | yes |
+| -400 | 6.95 us, 0 / 16384, 0 / 39872, 0 | 5.40 us, 0 / 16384, 0 / 39872, 0 | yes |
+| -500 | 3.82 us, 38 / 15184, 18135 / 39872, 0 | 3.61 us, 52 / 14712, 12860 / 39872, 0 | no |
+| -600 | 8.44 us, 49 / 14576, 19187 / 39872, 0 | 3.66 us, 60 / 14696, 19544 / 39872, 0 | no |
+| -800 | 3.78 us, 74 / 14560, 19483 / 39872, 0 | 6.18 us, 47 / 14704, 19523 / 39872, 0 | no |
+
+The loop holds ±300 ppm at every corner, and ±400 ppm at fast and −400 ppm at slow. The first misses beyond the
+range come from starts that locked early, in a window where the loop fell behind before the integral path had
+learned the offset, or, from 500 ppm up, from a slip in service. Before this change (3a7e8e3) the typical case gave
+16 and 18 checker errors after lock at +300 ppm from start 8 and −300 ppm from start 40, and its traffic slipped.
+
 ## Crossed corners
 
 `make crossed-corners` runs each block's shortest bench at four crossings of the locked corners and tables every
