@@ -97,8 +97,10 @@ module rx_level (
 
     // The beat's majority is taken on entry, beside the input register: the four samples vote as two pairs of -2 ...
     // 2 (pair_up1: the pair's vote >= 1, pair_up2: = 2, and the like), and the pairs' sum is registered as
-    // fast_up (> 0) and fast_down (< 0). The deserialiser's inputs leave about a nanosecond of the cycle unused
-    // ahead of their registers, while the level's step fans out to its three registers and the window's counts.
+    // fast_up (> 0) and fast_down (< 0), which hold 0 in the slow mode. The deserialiser's inputs leave about a
+    // nanosecond of the cycle unused ahead of their registers, while the level's step fans out to its three
+    // registers and the window's counts. The mode gates the registers a cycle late, so that the step does not wait
+    // for its select. On entry to the slow mode one more beat's majority may step the level.
     always_ff @(posedge clk250 or negedge rst_n) begin
         if (!rst_n) begin
             fast_up   <= 1'b0;
@@ -116,15 +118,19 @@ module rx_level (
                 pair_down1[k] = (down_a || down_b) && !up_a && !up_b;
                 pair_down2[k] = down_a && down_b;
             end
-            fast_up   <= (pair_up1[0] && !pair_down1[1] && !pair_down2[1]) || (pair_up2[0] && !pair_down2[1]) ||
-                         (pair_up1[1] && !pair_down1[0] && !pair_down2[0]) || (pair_up2[1] && !pair_down2[0]);
-            fast_down <= (pair_down1[0] && !pair_up1[1] && !pair_up2[1]) || (pair_down2[0] && !pair_up2[1]) ||
-                         (pair_down1[1] && !pair_up1[0] && !pair_up2[0]) || (pair_down2[1] && !pair_up2[0]);
+            fast_up   <= !slow && ((pair_up1[0] && !pair_down1[1] && !pair_down2[1]) ||
+                                       (pair_up2[0] && !pair_down2[1]) ||
+                                       (pair_up1[1] && !pair_down1[0] && !pair_down2[0]) ||
+                                       (pair_up2[1] && !pair_down2[0]));
+            fast_down <= !slow && ((pair_down1[0] && !pair_up1[1] && !pair_up2[1]) ||
+                                   (pair_down2[0] && !pair_up2[1]) ||
+                                   (pair_down1[1] && !pair_up1[0] && !pair_up2[0]) ||
+                                   (pair_down2[1] && !pair_up2[0]));
         end
     end
 
-    assign up        = adapt && !at_top && (slow ? slow_up : fast_up);
-    assign down      = adapt && !at_bottom && (slow ? slow_down : fast_down);
+    assign up        = adapt && !at_top && (slow_up || fast_up);
+    assign down      = adapt && !at_bottom && (slow_down || fast_down);
     assign lev_e     = level;
 
     // the code a load takes, and its neighbours, are ready a cycle ahead, and so the override acts a cycle late

@@ -142,10 +142,11 @@ module rx_offset_cal #(
 
                     case (phase)
                         SEARCH: begin
+                            // the trial bit set on its own, not through the trial's select and its adds
                             if (majority_d0)
-                                result_d0 <= trial_d0;
+                                result_d0 <= result_d0 | (7'd1 << bit_index);
                             if (majority_d1)
-                                result_d1 <= trial_d1;
+                                result_d1 <= result_d1 | (7'd1 << bit_index);
                             if (bit_index == 0)
                                 phase <= CHECK_LOW;
                             else

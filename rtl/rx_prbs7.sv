@@ -2,7 +2,7 @@
 // The checker seeds its reference from the received bits and declares sync after 16 error-free beats.
 // In sync the reference runs free, so every wrong bit counts once; four errored beats in a block of 16
 // drop sync and the checker seeds again. The comparison is registered, so the sync decisions and the
-// count run one and two beats behind it.
+// count run one and three beats behind it.
 module rx_prbs7 (
     input  logic        clk250,
     input  logic        rst_n,
@@ -33,12 +33,8 @@ module rx_prbs7 (
         return history;
     endfunction
 
-    function automatic logic [3:0] count_ones(input logic [7:0] bits);
-        logic [3:0] total;
-        total = '0;
-        for (int j = 0; j < 8; j++)
-            total = total + {3'b000, bits[j]};
-        return total;
+    function automatic logic [2:0] count_ones(input logic [3:0] bits);
+        return {2'b00, bits[0]} + {2'b00, bits[1]} + {2'b00, bits[2]} + {2'b00, bits[3]};
     endfunction
 
     // generator
@@ -114,7 +110,7 @@ module rx_prbs7 (
         end
     end
 
-    // Error counter, saturating, two beats behind the comparison. A beat adds at most 8 to the low nibble, whose
+    // Error counter, saturating, three beats behind the comparison. A beat adds at most 8 to the low nibble, whose
     // carry steps the twelve bits above; those keep their successor and whether they are full in registers beside
     // them, so that no carry ripples through sixteen bits in one cycle. After a carry the nibble holds at most 7,
     // so the next carry is two beats away at least, and the successor takes two cycles: the low half first. The
@@ -122,6 +118,7 @@ module rx_prbs7 (
     // the count's register drives the adder, the port's the port and the read-back.
     logic [15:0] count, count_next, port_complement;
     logic [3:0]  beat_errors;
+    logic [2:0]  errors_early, errors_late;
     logic [4:0]  nibble_sum;
     logic [11:0] upper_next;
     logic        upper_full, low_carry, stepping_upper;
@@ -143,6 +140,8 @@ module rx_prbs7 (
 
     always_ff @(posedge clk250 or negedge rst_n) begin
         if (!rst_n) begin
+            errors_early    <= '0;
+            errors_late     <= '0;
             beat_errors     <= '0;
             count           <= '0;
             port_complement <= '1;
@@ -151,7 +150,10 @@ module rx_prbs7 (
             low_carry       <= 1'b0;
             stepping_upper  <= 1'b0;
         end else begin
-            beat_errors     <= compared_in_sync ? count_ones(mismatch) : 4'd0;
+            // each half of the beat counted in a cycle of its own
+            errors_early    <= compared_in_sync ? count_ones(mismatch[3:0]) : 3'd0;
+            errors_late     <= compared_in_sync ? count_ones(mismatch[7:4]) : 3'd0;
+            beat_errors     <= {1'b0, errors_early} + {1'b0, errors_late};
             stepping_upper  <= 1'b0;
             count           <= count_next;
             port_complement <= ~count_next;

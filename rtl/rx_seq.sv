@@ -1,9 +1,9 @@
 // Training sequencer: offset calibration, level search with the PI held, CDR acquisition with the level still
-// adapting, tracking with the integral path on, then PRBS sync and locked, each state ending on its own pass test
-// or on its time-out (register value x 64 clk250 cycles). A failure retries up to three times, walking the PI 16
-// codes on and seeding the level afresh, and then stops. Once locked the lane is in service: only a loss of signal
-// or of lock (or, in PRBS test mode, of the checker's sync) drops locked and trains again from the level search,
-// with no retry counted, and a dark lane waits there.
+// adapting, tracking with the dead zone on and the integral path's small steps, then PRBS sync and locked, each
+// state ending on its own pass test or on its time-out (register value x 64 clk250 cycles). A failure retries up to
+// three times, walking the PI 16 codes on and seeding the level afresh, and then stops. Once locked the lane is in
+// service: only a loss of signal or of lock (or, in PRBS test mode, of the checker's sync) drops locked and trains
+// again from the level search, with no retry counted, and a dark lane waits there.
 module rx_seq (
     input  logic       clk250,
     input  logic       rst_n,
@@ -35,9 +35,10 @@ module rx_seq (
     output logic       cdr_run,
     output logic       cdr_run_next,
     output logic       cdr_integral,
-    // cdr_integral complemented, in a register of its own for the level search: cdr_integral drives the CDR's
-    // integral path across the block, and the level's step read it through buffers in the last stretch of its
-    // cycle. Held complemented so that synthesis does not merge the two registers.
+    // cdr_integral (the CDR tracks: dead zone and the integral path's tracking gain) complemented, in a register of
+    // its own for the level search: cdr_integral drives the CDR's window and integral path across the block, and the
+    // level's step read it through buffers in the last stretch of its cycle. Held complemented so that synthesis does
+    // not merge the two registers.
     output logic       level_fast,
     output logic       jump,
     output logic       locked,
