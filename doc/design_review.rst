@@ -256,7 +256,7 @@ Fifth review
 ------------
 
 The fifth round read the logic at 250 MHz, the lane in service and the cost of CI. DR-31, DR-32 and DR-34
-to DR-38 are fixed here. The round's other findings are open and are the next work on the logic and the
+to DR-38 are fixed here, and DR-33's budget is listed. The round's other findings are open and are the next work on the logic and the
 model. The results of DR-34 to DR-38 come from the logic bench on 4b2f182 (typical model case), and each of
 their tests fails on the RTL of 3a7e8e3 with the failing case given.
 
@@ -304,6 +304,17 @@ their tests fails on the RTL of 3a7e8e3 with the failing case given.
        locked code 5 / 4 / 4 codes peak to peak, every lock time as before; worst margin 0.3144 / 0.2209 / 0.1631 UI
        against 0.3127 / 0.2211 / 0.1635 before. ``logic``: 0 failures in 21 tests, ``dither_in_lock`` 4 codes
        (3 before). ``flow``: setup +0.0185 ns at slow after routing, DRC 0, LVS 0.
+   * - DR-33
+     - The logic met setup by less than its placement noise, and the plan's slack budget was not listed: +0.053 ns
+       at slow after routing against the plan's 0.3 ns, while small RTL changes moved the slack by tenths of a
+       nanosecond.
+     - medium
+     - The budget is listed in ``signoff/pending`` (``logic_setup_slack``) while it reads short. The RTL of DR-32
+       and DR-34 to DR-38 went through ten flow runs (``doc/attempts/flow_setup_slack.md``, sixth round); the
+       paths that failed were moved (the calibration's trial, the checker's error count, the level's mode select),
+       which took about 1400 µm² out. No logic was removed for size beyond that.
+     - ``flow/run.py`` on 835dd01: setup +0.0571 ns and hold +0.101 ns at the worse library, DRC 0, LVS 0,
+       69 697 µm², 42.5 mW, no stubborn-tiles pass; −0.144 to +0.057 ns across the runs of this round.
    * - DR-34
      - A sustained 0101 fill in service reads as loss of signal. Typical model, seed 5, start phase 24, locked on
        the PRBS7, then ``[0, 1]`` repeated with every d0 sample a zero: no d0 = 1 sample lies above the level,

@@ -618,3 +618,18 @@ bit. The harness's own check of the wires, which the tests assert, was right thr
 **`train.py` read negative checker errors.** It subtracted the count at the lock record from the count at the end,
 but the first lock clears the count a cycle later, so errors counted in the sync state made the figure negative.
 It now adds the count's rises over the run, which leaves the 0 ppm figures unchanged.
+
+## Setup after DR-32 and DR-34 to DR-38
+
+**The merged RTL missed setup by 0.025 ns.** Each change met setup alone (+0.0185 and +0.0674 ns), but together
+the worst path ran from the calibration's `result_d0` through the trial's select (with its ±4 adds) and the new
+override select back into `result_d0`. The search now sets its trial bit straight into the result, without the
+shared trial select.
+
+**Then the window statistics, the checker and the level took turns.** The next placement put the worst path in
+the window statistics' `position_sum` (−0.144 ns), and then in the level's step from `level_fast` through the
+select between the slow and fast majorities (−0.060 ns), beside the checker's eight-bit error count. The checker
+now counts each half of a beat's errors in a cycle of its own (`err_count` follows a beat later), and the level's
+fast majority is cleared by the mode when it is registered, so that the step only ORs two registers. Writing
+`plus_step` as an explicit carry select gave the same netlist, since synthesis restructures it anyway. The last
+run met setup by +0.0571 ns, again within the placement's noise (`doc/attempts/flow_setup_slack.md`).

@@ -99,3 +99,30 @@ tracks for global routing, and the level's own copy of the integral flag. Its de
 passes with no stubborn-tiles pass, and setup is met by +0.0283 ns, hold by +0.1073 ns, with DRC 0 and LVS 0.
 The same flow on a clean clone of that commit is the figure that the README and `doc/flow.md` give. The margin is
 again within the placement's noise: across these runs the same RTL gave −0.33 to +0.045 ns, which DR-33 takes up.
+
+## Sixth round: the RTL of DR-32 and DR-34 to DR-38 (DR-33)
+
+The integral path of DR-32 and the sequencer and service fixes of DR-34 to DR-38 changed the RTL again. Each run
+below is `flow/run.py` on the RTL named, with the flow settings of 823b5e1 unchanged, on three or four threads beside
+other work (the figures do not depend on it). "Stubborn" says whether detailed routing ran a stubborn-tiles pass.
+
+| run | RTL | setup after routing | hold | stubborn | worst path after routing |
+|---|---|---|---|---|---|
+| A1 | the first integral path of DR-32 alone | −1.02 ns | +0.100 ns | yes, one | the count into `twice` through the idle select |
+| A2 | and the count's near-zero flag registered | −0.33 ns | | | |
+| A3 | and the count after each direction registered a cycle behind the count (194f9df) | +0.0185 ns | +0.096 ns | | `rx_prbs7` |
+| B | DR-34 to DR-38 alone (4b2f182) | +0.0674 ns | +0.100 ns | yes, one of 9 s | |
+| M1 | both merged | −0.0252 ns | +0.095 ns | yes, one | the calibration's `result_d0` through the trial's select and the override's |
+| M2 | M1, the search's trial bit set on its own | −0.144 ns | +0.095 ns | no | the window statistics' `position_sum` |
+| M3 | M2, the checker's error count by half beats | −0.0597 ns | +0.104 ns | yes, 2 violations through many passes | the level's step from `level_fast` through the mode's select |
+| M4 | M3 with `plus_step` written as a carry select | the same netlist as M3 | | | |
+| M5 | M2, the level's fast majority gated by the mode a cycle early, the error count as before | +0.0259 ns | +0.096 ns | no | |
+| **M6** | M3 and the level's gate of M5 (835dd01) | **+0.0571 ns** | +0.101 ns | no | |
+
+M6 is committed: setup +0.0571 ns and hold +0.101 ns at the worse library, DRC 0, LVS 0, 69 697 µm², 42.5 mW, with
+detailed routing at 2222, 662, 580, 49, 0 violations and then 9, 2, 0 after the antenna repair. The same RTL gave
+−0.144 to +0.057 ns as single paths were moved, which is the placement noise that DR-33 names, and no run reached
+the plan's 0.3 ns. The budget stays listed in `signoff/pending` (`logic_setup_slack`). The calibration's change took
+about 700 µm² out (M1 to M2) and the level's gate about as much (M3 to M6), while the integral path of DR-32 and
+the fixes of DR-34 to DR-38 added about 70 flip-flops (1242 in all against 1170, Yosys's generic synthesis). Making the logic smaller where it is largest, the CDR's window (six 33-bit compare
+vectors) and the register file, is the way to a real margin and was not attempted here.
