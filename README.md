@@ -30,48 +30,50 @@ of random jitter. Transistor runs have no noise or jitter, so the lane's 136 to 
 The TIA is drawn (`layout/rx_tia.tcl`, `doc/layout.md`), and every bench below that holds it simulates its capacitance-only
 extraction; the other blocks are schematics with estimated wire loads.
 
-Runs: every figure below comes from one run, the CI run of commit 58b4295 (`.ci/run` in a clean clone with an
-empty HOME on 8 cores, 23.2 minutes, verdict `SIGNOFF OPEN` for `rx` with the two frontend rows of
+Runs: every figure below comes from one run, the CI run of commit 4ad123e (`.ci/run` in a clean clone with an
+empty HOME on 8 cores, 22.9 minutes, verdict `SIGNOFF OPEN` for `rx` with the two frontend rows of
 `signoff/pending`, `SIGNOFF PASS` for `tia`); the run column names it for each row, with the bench and the netlist
 (TIA extracted, or schematic). Each bench's wall time in that run is in `doc/ci.md`. tt is tt/1.8 V/27 °C, slow
 ss/1.71 V/85 °C with R and C high, fast ff/1.89 V/−40 °C with R and C low.
 
 | figure | tt | slow | fast | limit | run: netlist, bench |
 |---|---|---|---|---|---|
-| PRBS7 errors / bits compared, whole transistor lane at the logic's codes | 0 / 144 | 0 / 136 | 0 / 144 | 0 / ≥ 127 | CI 58b4295: TIA extracted, `lane` |
-| eye width at the data slicer input, transistors | 0.971 UI | 0.962 UI | 0.975 UI | ≥ 0.5 UI at slow | CI 58b4295: TIA extracted, `lane` |
-| eye width, model / agreement with the transistors | 0.950 UI / 2.1 % | 0.938 UI / 2.5 % | 0.952 UI / 2.4 % | ≤ 20 % | CI 58b4295: model, `lane` |
-| eye centre after ck0, model / transistors | 377 / 384 ps | 432 / 441 ps | 324 / 331 ps | | CI 58b4295: model, TIA extracted, `lane` |
-| energy per bit, bias + clock buffers + lane | 7.80 pJ/bit (15.6 mW) | 6.95 | 8.58 | ≤ 50 at tt | CI 58b4295: TIA extracted, `lane` |
-| lock from reset, worst of eight start phases | 5.10 µs | 4.41 µs | 4.79 µs | ≤ 20 µs | CI 58b4295: model with the pipelined RTL, `model` |
-| timing margin at BER 1e-12, worst of eight start phases | 0.313 UI | 0.221 UI | 0.163 UI | ≥ 0.15 UI | CI 58b4295: model with the pipelined RTL, `model` |
-| error slicer's clock after the data slicer's (`rx_edly`) | 37 to 40 ps | 46 to 50 ps | 25 to 28 ps | | CI 58b4295: TIA extracted, `model` |
-| lock point after the eye centre (S-curve zero) | 0.001 UI | −0.115 UI | 0.143 UI | plan ±2 codes (0.06 UI) | CI 58b4295: model, `model` |
-| locked code, peak to peak over 2048 beats, worst of eight | 5 codes | 4 codes | 4 codes | plan ≤ 2 | CI 58b4295: model with the pipelined RTL, `model` |
-| 0.3 UIpp of 1 MHz jitter: errors / bits | 0 / 6400 | 0 / 6400 | 0 / 6400 | stretch 0 / ≥ 6000 | CI 58b4295: model with the RTL, `model` |
-| sensitivity at BER 1e-12 | 15.8 µApp | 16.9 µApp | 15.1 µApp | | CI 58b4295: model, `model` |
-| input-referred noise, DC to 1.5 GHz | 0.575 µA | 0.653 µA | 0.500 µA | ≤ 1.2 at slow | CI 58b4295: TIA extracted, `noise` |
-| midband transimpedance to the slicer input (100 MHz) | 3.57 kΩ | 3.90 kΩ | 4.90 kΩ | | CI 58b4295: TIA extracted, `noise` |
-| TIA bandwidth into the S2D, transit pole out | 2.08 GHz | 1.61 GHz | 2.74 GHz | ≥ 1.5 GHz | CI 58b4295: TIA extracted, `tia` |
-| data slicer offset after trim, worst of 30 mismatch samples | 1.73 mV | | | ≤ 12 mV | CI 58b4295: schematic, `slicer` |
-| interpolator INL / DNL over 64 codes | 2.47° / 0.28 | 4.19° / 0.33 | 3.44° / 0.26 | INL ≤ 15° at slow | CI 58b4295: schematic, `pi` |
-| clock buffer swing with two interpolators and two lanes' loads | 364 mVppd | 327 mVppd | 390 mVppd | plan ≥ 300 | CI 58b4295: schematic, `pi2` |
-| DES4: load strobe setup / errors, worse of −40 and 85 °C | 290 ps / 0 | 210 ps / 0 | 340 ps / 0 | ≥ 130 ps / 0 | CI 58b4295: schematic, `des` |
-| logic tests against the typical model case | 19 of 19 pass; the dither budget's own test fails (3 codes against 2, listed) | | | 0 failures, ≥ 6 tests | CI 58b4295: RTL in Icarus, `logic` |
-| TIA layout: DRC, LVS, area | clean, match, 1317 µm² | | | | CI 58b4295: `signoff run signoff/tia.toml` |
-| logic layout: setup / hold slack (worse of slow and fast libraries), DRC, LVS | +0.028 ns / +0.107 ns, clean, match | | | ≥ 0 ns, 0, 0 | CI 58b4295: routed `rx_core`, `flow` |
-| logic: cell area, power at 250 MHz (default switching activity) | 68 015 µm², 39.7 mW | | | | CI 58b4295: routed `rx_core`, `flow` |
+| PRBS7 errors / bits compared, whole transistor lane at the logic's codes | 0 / 144 | 0 / 136 | 0 / 144 | 0 / ≥ 127 | CI 4ad123e: TIA extracted, `lane` |
+| eye width at the data slicer input, transistors | 0.971 UI | 0.962 UI | 0.975 UI | ≥ 0.5 UI at slow | CI 4ad123e: TIA extracted, `lane` |
+| eye width, model / agreement with the transistors | 0.950 UI / 2.1 % | 0.938 UI / 2.5 % | 0.952 UI / 2.4 % | ≤ 20 % | CI 4ad123e: model, `lane` |
+| eye centre after ck0, model / transistors | 377 / 384 ps | 432 / 441 ps | 324 / 331 ps | | CI 4ad123e: model, TIA extracted, `lane` |
+| energy per bit, bias + clock buffers + lane | 7.80 pJ/bit (15.6 mW) | 6.95 | 8.58 | ≤ 50 at tt | CI 4ad123e: TIA extracted, `lane` |
+| lock from reset, worst of eight start phases | 5.10 µs | 4.39 µs | 4.79 µs | ≤ 20 µs | CI 4ad123e: model with the RTL, `model` |
+| timing margin at BER 1e-12, worst of eight start phases | 0.327 UI | 0.204 UI | 0.163 UI | ≥ 0.15 UI | CI 4ad123e: model with the RTL, `model` |
+| error slicer's clock after the data slicer's (`rx_edly`) | 37 to 40 ps | 46 to 50 ps | 25 to 28 ps | | CI 4ad123e: TIA extracted, `model` |
+| lock point after the eye centre (S-curve zero) | 0.001 UI | −0.115 UI | 0.143 UI | plan ±2 codes (0.06 UI) | CI 4ad123e: model, `model` |
+| locked code, peak to peak over 2048 beats, worst of eight | 4 codes | 4 codes | 4 codes | plan ≤ 2 | CI 4ad123e: model with the RTL, `model` |
+| frequency offset tracked with no error after lock, data faster / slower | +300 / −300 ppm | +300 / −400 ppm | +400 / −400 ppm | plan ±300 ppm | CI 4ad123e's model parameters: model with the RTL, `benches/frequency_range.py` (`doc/sweeps.md`) |
+| 0.3 UIpp of 1 MHz jitter: errors / bits | 0 / 6400 | 0 / 6400 | 0 / 6400 | stretch 0 / ≥ 6000 | CI 4ad123e: model with the RTL, `model` |
+| sensitivity at BER 1e-12 | 15.8 µApp | 16.9 µApp | 15.1 µApp | | CI 4ad123e: model, `model` |
+| input-referred noise, DC to 1.5 GHz | 0.575 µA | 0.653 µA | 0.500 µA | ≤ 1.2 at slow | CI 4ad123e: TIA extracted, `noise` |
+| midband transimpedance to the slicer input (100 MHz) | 3.57 kΩ | 3.90 kΩ | 4.90 kΩ | | CI 4ad123e: TIA extracted, `noise` |
+| TIA bandwidth into the S2D, transit pole out | 2.08 GHz | 1.61 GHz | 2.74 GHz | ≥ 1.5 GHz | CI 4ad123e: TIA extracted, `tia` |
+| data slicer offset after trim, worst of 30 mismatch samples | 1.73 mV | | | ≤ 12 mV | CI 4ad123e: schematic, `slicer` |
+| interpolator INL / DNL over 64 codes | 2.47° / 0.28 | 4.19° / 0.33 | 3.44° / 0.26 | INL ≤ 15° at slow | CI 4ad123e: schematic, `pi` |
+| clock buffer swing with two interpolators and two lanes' loads | 364 mVppd | 327 mVppd | 390 mVppd | plan ≥ 300 | CI 4ad123e: schematic, `pi2` |
+| DES4: load strobe setup / errors, worse of −40 and 85 °C | 290 ps / 0 | 210 ps / 0 | 340 ps / 0 | ≥ 130 ps / 0 | CI 4ad123e: schematic, `des` |
+| logic tests against the typical model case | 27 of 27 pass; the dither budget's own test fails (4 codes against 2, listed) | | | 0 failures, ≥ 6 tests | CI 4ad123e: RTL in Icarus, `logic` |
+| TIA layout: DRC, LVS, area | clean, match, 1317 µm² | | | | CI 4ad123e: `signoff run signoff/tia.toml` |
+| logic layout: setup / hold slack (worse of slow and fast libraries), DRC, LVS | +0.057 ns / +0.101 ns, clean, match | | | ≥ 0 ns, 0, 0 | CI 4ad123e: routed `rx_core`, `flow` |
+| logic: cell area, power at 250 MHz (default switching activity) | 69 697 µm², 42.5 mW | | | | CI 4ad123e: routed `rx_core`, `flow` |
 
 The sign-sign Mueller–Muller loop settles its error samples where the pulse's postcursor equals its precursor,
 which lies 0.2 UI after the eye centre at fast (the TIA is damped there and the photodiode's transit pole leaves a
 tail) and near the centre at slow. The error slicer therefore samples one inverter delay after the data slicers
 (`rx_edly`), and d0 and d1 sit that much nearer the centre. The inverter is kept fast (1.5/12 um) because on the
 TIA's extraction the zero at slow falls on the eye centre (`doc/attempts/timing_margin.md`). The plan's 2-code
-dither budget has a test of its own, `dither_in_lock`, which fails with 3 codes and is printed apart from the
+dither budget has a test of its own, `dither_in_lock`, which fails with 4 codes and is printed apart from the
 bench's failures and listed; three attempts on the loop filter did not bring the spread down
 (`doc/attempts/cdr_dither.md`). Once locked, the lane stays in service on any traffic and retrains only on a loss
-of signal or of lock (`doc/interfaces.md`, "Service"). The logic is pipelined to run at 250 MHz and laid out
-through the stock OpenROAD flow (`doc/flow.md`). Setup (+0.028 ns at the slow library), hold, DRC and LVS are met after routing, and detailed routing ends without a stubborn-tiles pass (`doc/flow.md`, `doc/attempts/flow_setup_slack.md`). Everything not met
+of signal or of lock (`doc/interfaces.md`, "Service"). Alternating fills hold `locked`, and the loop's integral path tracks ±300 ppm between the data and the
+bench clock at every corner's model (`doc/sweeps.md`). The logic is pipelined to run at 250 MHz and laid out
+through the stock OpenROAD flow (`doc/flow.md`). Setup (+0.057 ns at the slow library, short of the plan's 0.3 ns, listed), hold, DRC and LVS are met after routing, and detailed routing ends without a stubborn-tiles pass (`doc/flow.md`, `doc/attempts/flow_setup_slack.md`). Everything not met
 and every part not built yet stands in `signoff/pending`, which CI prints. Each block's shortest bench at the crossed
 corners (ss cold, ff hot, resistors and capacitors against the transistors) is run by `make crossed-corners`, and
 its results are in `doc/corners.md`.

@@ -1,17 +1,16 @@
 # CI run and its wall times
 
-The CI run of commit 58b4295: `.ci/run` in a clean clone (`git clone` of the project beside the shared folder),
-with an empty HOME, on the 8-core machine with nothing else running. It exited 0 after 1389 s (23.2 minutes):
-`signoff run signoff/rx.toml` gave `SIGNOFF OPEN` (26 of 28 spec rows met, the two open rows `frontend_swing` and
-`frontend_transimpedance` standing in `signoff/pending`; faults 4 of 4) and `signoff run signoff/tia.toml` gave
-`SIGNOFF PASS`. A second clean-clone run, of 32c74f9 (docs only after 58b4295), exited 0 after 1374 s (22.9
-minutes) with every figure of `build/signoff/rx/spec/values.csv` the same, spec stage 1058 s, faults 262 s.
+The CI run of commit 4ad123e: `.ci/run` in a clean clone (`git clone` of the project beside the shared folder),
+with an empty HOME, on the 8-core machine with nothing else running. It exited 0 after about 1371 s (22.9
+minutes): `signoff run signoff/rx.toml` gave `SIGNOFF OPEN` (26 of 28 spec rows met, the two open rows
+`frontend_swing` and `frontend_transimpedance` standing in `signoff/pending`; faults 4 of 4) and
+`signoff run signoff/tia.toml` gave `SIGNOFF PASS`. The earlier runs of 58b4295 and 32c74f9 took 1389 and 1374 s.
 
 | stage | wall time |
 |---|---|
-| apt packages, `make setup` (virtual environment, packages from PyPI), unit tests (170 pass, 13 s), `rtl-check`, `make layout` | about 0.7 minutes |
-| `signoff run signoff/rx.toml`, spec stage (every bench below, eight at a time) | 1055 s (17.6 minutes) |
-| `signoff run signoff/rx.toml`, faults stage (four planted faults side by side) | 279 s (4.7 minutes) |
+| apt packages, `make setup` (virtual environment, packages from PyPI), unit tests (173 pass, 13 s), `rtl-check`, `make layout` | about 0.7 minutes |
+| `signoff run signoff/rx.toml`, spec stage (every bench below, eight at a time) | 999 s (16.7 minutes) |
+| `signoff run signoff/rx.toml`, faults stage (four planted faults side by side) | 313 s (5.2 minutes) |
 | `signoff run signoff/tia.toml` | about 20 s |
 
 Each bench's wall time, from the first to the last file that signoff wrote into its run folder
@@ -20,29 +19,29 @@ runs started together; each later one started as a slot came free.
 
 | bench | corner | started at | wall time |
 |---|---|---|---|
-| `flow` | (library slow and fast) | 0.0 min | 16.1 min |
-| `lane` | tt / slow / fast | 0.0 min | 16.5 / 15.8 / 17.6 min |
-| `model` | tt / slow / fast | 0.0 min | 6.8 / 6.8 / 7.6 min |
-| `logic` | (typical model case) | 0.0 min | 5.9 min |
-| `noise` | tt / slow / fast | 5.9 to 6.0 min | under 0.1 min each |
-| `tia` | tt / slow / fast | 6.1 to 6.5 min | 0.2 / 0.3 / 0.3 min |
-| `slicer` | tt, 30 mismatch samples | 6.7 to 7.8 min | 0.1 to 0.2 min each, 1.1 min for the 30 |
-| `pi` | tt / slow / fast | 7.8 min | 1.8 / 1.7 / 1.7 min |
-| `pi2` | tt / slow / fast | 7.8 to 9.6 min | 3.9 / 3.6 / 3.5 min |
-| `des` | tt, slow, fast at −40 and 85 °C | 9.6 to 13.1 min | 1.1 to 1.4 min each |
-| `frontend` | tt, slow, fast at −40 and 85 °C | 13.1 to 14.4 min | 1.1 to 1.2 min each |
+| `flow` | (library slow and fast) | 0.0 min | 15.7 min |
+| `lane` | tt / slow / fast | 0.0 min | 15.2 / 14.5 / 16.6 min |
+| `model` | tt / slow / fast | 0.0 min | 7.1 / 6.8 / 7.4 min |
+| `logic` | (typical model case, 27 tests and the dither test) | 0.0 min | 7.9 min |
+| `noise` | tt / slow / fast | 6.8 to 6.9 min | under 0.1 min each |
+| `tia` | tt / slow / fast | 7.0 to 7.3 min | 0.1 to 0.2 min each |
+| `slicer` | tt, 30 mismatch samples | 7.3 to 8.0 min | 0.1 min each |
+| `pi` | tt / slow / fast | 8.0 min | 1.7 / 1.7 / 1.6 min |
+| `pi2` | tt / slow / fast | 8.0 to 9.7 min | 3.5 / 3.7 / 3.5 min |
+| `des` | tt, slow, fast at −40 and 85 °C | 9.7 to 12.9 min | 1.0 to 1.2 min each |
+| `frontend` | tt, slow, fast at −40 and 85 °C | 13.1 to 14.1 min | 0.9 to 1.2 min each |
 
 | planted fault | wall time |
 |---|---|
-| `mm_sign` | 1.6 min |
-| `old_order` | 2.2 min |
-| `pi_q_polarity` (reruns the model's block runs at three corners) | 4.6 min |
-| `slicer_code_reversed` | 1.3 min |
+| `mm_sign` | 3.4 min |
+| `old_order` | 3.3 min |
+| `pi_q_polarity` (reruns the model's block runs at three corners) | 5.2 min |
+| `slicer_code_reversed` | 1.1 min |
 
-The critical path is the `lane` bench at fast (17.6 minutes). The `flow` bench took 16.1 minutes beside the
-other seven runs: global placement 3.6 minutes, global routing 1.9, detailed routing 4.6 (11 CPU minutes), with
-2343, 686, 575, 35 and 0 violations in five passes and 15, 10, 7, 0 after the antenna repair, and no
-stubborn-tiles pass (its log, `build/flow/logs/sky130hd/rx_core/base/5_2_route.log`). In the review's CI run of
+The critical path is the `lane` bench at fast (16.6 minutes). The `flow` bench took 15.7 minutes beside the
+other seven runs, detailed routing 4.5 of them, with 2222, 662, 580, 49 and 0 violations in five passes and 9, 2,
+0 after the antenna repair, and no stubborn-tiles pass (its log, `build/flow/logs/sky130hd/rx_core/base/5_2_route.log`).
+The `logic` bench grew from 5.9 to 7.9 minutes with the eight tests of DR-32 and DR-34 to DR-38. In the review's CI run of
 e5d6c54 the same bench took 32 minutes, 19 of them in detailed routing.
 
 Not run in CI: the benches that no locked row reads (`modelparams`, `pd`, `tianoise`, `la`, `post`, `pistep`,

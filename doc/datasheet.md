@@ -77,7 +77,7 @@ training goes on around it.
 
 Conditions: 2 Gb/s PRBS7, 100 µApp about 60 µA, corners tt (1.8 V, 27 °C), slow (ss, 1.71 V, 85 °C, R and C
 high) and fast (ff, 1.89 V, −40 °C, R and C low). Every figure in this table comes from the CI run of commit
-58b4295 (`.ci/run` in a clean clone, `signoff run signoff/rx.toml`), with the TIA's extraction in every bench that
+4ad123e (`.ci/run` in a clean clone, `signoff run signoff/rx.toml`), with the TIA's extraction in every bench that
 holds it and the other blocks as schematics. Model figures are estimates from the numpy model built from the same corner's block
 runs, with 6 ps rms of random jitter and the noise it measured.
 
@@ -89,15 +89,16 @@ runs, with 6 ps rms of random jitter and the noise it measured.
 | input-referred noise, DC to 1.5 GHz | 0.575 µA rms | 0.653 µA rms | 0.500 µA rms | transistors, `noise` |
 | transimpedance to the slicer input, 100 MHz | 3.57 kΩ | 3.90 kΩ | 4.90 kΩ | transistors, `noise` |
 | TIA bandwidth into the S2D | 2.08 GHz | 1.61 GHz | 2.74 GHz | extracted TIA, `tia` |
-| lock from reset, worst of eight start phases | 5.10 µs | 4.41 µs | 4.79 µs | model with the pipelined RTL, `model` |
-| timing margin at BER 1e-12, worst of eight start phases | 0.313 UI | 0.221 UI | 0.163 UI | model with the pipelined RTL, `model` |
+| lock from reset, worst of eight start phases | 5.10 µs | 4.39 µs | 4.79 µs | model with the RTL, `model` |
+| timing margin at BER 1e-12, worst of eight start phases | 0.327 UI | 0.204 UI | 0.163 UI | model with the RTL, `model` |
+| frequency offset tracked with no error after lock, data faster / slower | +300 / −300 ppm | +300 / −400 ppm | +400 / −400 ppm | model with the RTL, `benches/frequency_range.py` on this run's model parameters (`doc/sweeps.md`) |
 | 0.3 UIpp sinusoidal jitter at 1 MHz: errors / bits | 0 / 6400 | 0 / 6400 | 0 / 6400 | model with the RTL, `model` |
 | energy per bit (bias, clock buffers, lane) | 7.80 pJ/bit | 6.95 pJ/bit | 8.58 pJ/bit | transistors, `lane` |
 | data slicer offset after trim, 30 mismatch samples | 1.73 mV | | | schematic, `slicer` |
 | interpolator INL over 64 codes | 2.47° | 4.19° | 3.44° | schematic, `pi` |
 | clock buffer swing, two interpolators and two lanes' loads | 364 mVppd | 327 mVppd | 390 mVppd | schematic, `pi2` |
 | DES4 load strobe setup, worse of −40 and 85 °C | 290 ps | 210 ps | 340 ps | schematic, `des` |
-| logic after routing: setup / hold slack, worse of the slow and fast libraries | +0.028 ns / +0.107 ns | | | routed layout, `flow` |
+| logic after routing: setup / hold slack, worse of the slow and fast libraries | +0.057 ns / +0.101 ns | | | routed layout, `flow` |
 
 ### Power by block at tt
 
@@ -117,8 +118,8 @@ those blocks have not changed since.
 | DIV4 | 0.14 mA | 0.25 to 0.26 mW | `des` at −40 and 85 °C, schematic |
 | three DES4 | 0.20 to 0.21 mA | 0.37 to 0.39 mW | `des` at −40 and 85 °C, schematic |
 
-The logic (`rx_core`, laid out by the OpenROAD flow, `doc/flow.md`) draws 39.7 mW at 250 MHz by OpenSTA at the
-typical library with its default switching activity (`flow` bench in the CI run of 58b4295, the routed netlist,
+The logic (`rx_core`, laid out by the OpenROAD flow, `doc/flow.md`) draws 42.5 mW at 250 MHz by OpenSTA at the
+typical library with its default switching activity (`flow` bench in the CI run of 4ad123e, the routed netlist,
 `doc/flow.md`, "Results"). That
 activity is not the lane's, so the figure is an estimate, and it is reported beside the lane's energy per bit,
 not in it.
@@ -129,7 +130,7 @@ not in it.
 |---|---|---|
 | TIA | 1317 µm² | drawn layout (`signoff run signoff/tia.toml`) |
 | rest of the lane and clock path | about 46 000 µm² | estimate |
-| logic | 68 015 µm² of cells in a 377.7 × 377.7 µm die | routed layout (`flow` bench in the CI run of 58b4295, `doc/flow.md`) |
+| logic | 69 697 µm² of cells in a 381.1 × 381.1 µm die | routed layout (`flow` bench in the CI run of 4ad123e, `doc/flow.md`) |
 
 The estimate sums each device's footprint from its schematic size (gate and contacted diffusion for a transistor,
 body and heads for a resistor, plate and border for a MIM capacitor) and scales it by 2.0, the ratio of the drawn

@@ -86,19 +86,20 @@ the don't-use list, and the flow picks other delay and buffer cells.
 
 ## Results
 
-From `flow/run.py` on four threads in a clean clone of 823b5e1, alone on the machine (routed netlist, OpenRCX
-parasitics); the CI run's figures and wall time are in `doc/ci.md`:
+From the `flow` bench in the CI run of 4ad123e (`flow/run.py` on four threads beside seven other runs; routed
+netlist, OpenRCX parasitics). The same sources gave the same figures alone on the machine; the earlier rounds'
+runs are in `doc/attempts/flow_setup_slack.md`.
 
 | figure | value |
 |---|---|
-| setup slack, worse of slow and fast | +0.0283 ns at slow (the CDR's decision, `step_forward`), `doc/attempts/flow_setup_slack.md` |
-| hold slack, worse of slow and fast | +0.1073 ns |
+| setup slack, worse of slow and fast | +0.0571 ns at slow, short of the plan's 0.3 ns (listed as `logic_setup_slack`) |
+| hold slack, worse of slow and fast | +0.101 ns |
 | DRC (KLayout deck and Magic's full deck) | 0 |
 | LVS (Magic and Netgen) | 0 mismatches |
-| cell area | 68 015 µm² in a 377.7 × 377.7 µm die (utilisation 40 % before padding) |
-| power at 250 MHz, typical library, default switching activity | 39.7 mW |
-| detailed routing | 2343, 686, 575, 35, 0 violations in five passes, then 15, 10, 7, 0 after the antenna repair; no stubborn-tiles pass |
-| run time | 9.6 minutes for the whole bench alone on the machine, detailed routing 3.8 minutes (12.5 CPU minutes); 16.1 minutes in the CI run of 58b4295 beside seven other runs, detailed routing 4.6 minutes (`doc/ci.md`) |
+| cell area | 69 697 µm² in a 381.1 × 381.1 µm die (utilisation 40 % before padding) |
+| power at 250 MHz, typical library, default switching activity | 42.5 mW |
+| detailed routing | 2222, 662, 580, 49, 0 violations in five passes, then 9, 2, 0 after the antenna repair; no stubborn-tiles pass |
+| run time | 15.7 minutes for the whole bench in the CI run, detailed routing 4.5 minutes (`doc/ci.md`) |
 
 The routed block is in `doc/plots/layout_logic.png` (`make flow-plot`).
 

@@ -78,7 +78,7 @@ no PRBS7 checker error and every bit compared. The checker's count restarts when
 that lost beats fails even when it shows no error. The tolerance is the largest amplitude below the first run
 that fails. `make jtol CORNER=C` measures the blocks and prints the table. The tables below were made by
 `benches/jtol.py` on the parameters that the `model` bench measured in the CI run at 1e9a39f, and are pasted as it
-printed them.
+printed them. They come from the RTL before the integral path of DR-32 and were not run again with it.
 
 ### tt
 
@@ -126,7 +126,7 @@ beats of fixed-seed random traffic in service (`benches/frequency_range.py`, one
 lock, `locked` holds throughout and every word of the traffic is right. The range of each sign is the largest offset
 below the first point that fails. `make frequency-range CORNER=C` measures the blocks and prints the table. The
 tables below were made by `benches/frequency_range.py` on the parameters that the `model` bench measured in the CI
-run at 32c74f9, with the RTL of 194f9df, and are pasted as it printed them.
+run of 4ad123e, with the RTL of that commit, and are pasted as it printed them.
 
 Each cell gives the lock time, the checker errors after lock over the bits it compared, the traffic's word errors
 over its bits, and the beats without `locked`. Word errors near half the bits mean that the stream slipped a bit
@@ -135,49 +135,49 @@ code moves about 0.077 code a beat, and a lock takes up to 7.3 us at tt against 
 
 ### tt
 
-Frequency range, tt (model bench in the CI run at 32c74f9), RTL at 194f9df: +300 / −300 ppm.
+Frequency range, tt (model bench in the CI run of 4ad123e), RTL at 4ad123e: +300 / −300 ppm.
 
 | offset (ppm) | start 8 | start 40 | passes |
 |---|---|---|---|
 | +100 | 4.15 us, 0 / 16384, 0 / 39872, 0 | 4.20 us, 0 / 16384, 0 / 39872, 0 | yes |
-| +200 | 5.59 us, 0 / 16384, 0 / 39872, 0 | 5.44 us, 0 / 16384, 0 / 39872, 0 | yes |
-| +300 | 7.33 us, 0 / 16384, 0 / 39872, 0 | 4.50 us, 0 / 16384, 0 / 39872, 0 | yes |
-| +400 | 3.40 us, 19 / 15664, 0 / 39872, 0 | 3.96 us, 27 / 15720, 0 / 39872, 0 | no |
-| +500 | 10.78 us, 0 / 16384, 12876 / 39872, 0 | 6.67 us, 0 / 16384, 13462 / 39872, 0 | no |
-| +600 | no lock in 21.0 us | 3.42 us, 73 / 14720, 18840 / 39872, 0 | no |
+| +200 | 5.59 us, 0 / 16384, 0 / 39872, 0 | 5.46 us, 0 / 16384, 0 / 39872, 0 | yes |
+| +300 | 7.31 us, 0 / 16384, 0 / 39872, 0 | 4.50 us, 0 / 16384, 0 / 39872, 0 | yes |
+| +400 | 3.40 us, 19 / 15664, 0 / 39872, 0 | 3.96 us, 15 / 15560, 0 / 39872, 0 | no |
+| +500 | 10.79 us, 0 / 16384, 12876 / 39872, 0 | 6.64 us, 0 / 16384, 16022 / 39872, 0 | no |
+| +600 | no lock in 21.0 us | 3.82 us, 57 / 14824, -1 / 0, 0 | no |
 | +800 | 4.93 us, 58 / 15000, 19608 / 39872, 0 | 5.49 us, 52 / 14704, 19412 / 39872, 0 | no |
 | -100 | 4.17 us, 0 / 16384, 0 / 39872, 0 | 3.84 us, 0 / 16384, 0 / 39872, 0 | yes |
-| -200 | 4.89 us, 0 / 16384, 0 / 39872, 0 | 6.89 us, 0 / 16384, 0 / 39872, 0 | yes |
-| -300 | 5.43 us, 0 / 16384, 0 / 39872, 0 | 4.15 us, 0 / 16384, 0 / 39872, 0 | yes |
-| -400 | 3.62 us, 11 / 15440, 0 / 39872, 0 | 5.02 us, 0 / 16384, 0 / 39872, 0 | no |
-| -500 | 5.56 us, 0 / 16384, 18561 / 39872, 0 | 6.23 us, 0 / 16384, 14855 / 39872, 0 | no |
+| -200 | 4.89 us, 0 / 16384, 0 / 39872, 0 | 6.72 us, 0 / 16384, 0 / 39872, 0 | yes |
+| -300 | 5.70 us, 0 / 16384, 0 / 39872, 0 | 4.17 us, 0 / 16384, 0 / 39872, 0 | yes |
+| -400 | 3.62 us, 11 / 15440, 0 / 39872, 0 | 5.29 us, 0 / 16384, 0 / 39872, 0 | no |
+| -500 | 5.84 us, 0 / 16384, 18837 / 39872, 0 | 6.57 us, 0 / 16384, 16464 / 39872, 0 | no |
 | -600 | no lock in 21.0 us | 9.18 us, 80 / 14408, 19444 / 39872, 0 | no |
-| -800 | 3.98 us, 111 / 14336, -1 / 0, 0 | 4.88 us, 105 / 14400, 19706 / 39872, 0 | no |
+| -800 | 3.98 us, 111 / 14336, -1 / 0, 0 | 4.88 us, 116 / 14560, 19320 / 39872, 0 | no |
 
 ### slow
 
-Frequency range, slow (model bench in the CI run at 32c74f9), RTL at 194f9df: +300 / −400 ppm.
+Frequency range, slow (model bench in the CI run of 4ad123e), RTL at 4ad123e: +300 / −400 ppm.
 
 | offset (ppm) | start 8 | start 40 | passes |
 |---|---|---|---|
-| +100 | 3.55 us, 0 / 16384, 0 / 39872, 0 | 4.33 us, 0 / 16384, 0 / 39872, 0 | yes |
+| +100 | 3.55 us, 0 / 16384, 0 / 39872, 0 | 4.35 us, 0 / 16384, 0 / 39872, 0 | yes |
 | +200 | 4.22 us, 0 / 16384, 0 / 39872, 0 | 3.74 us, 0 / 16384, 0 / 39872, 0 | yes |
 | +300 | 5.97 us, 0 / 16384, 0 / 39872, 0 | 5.60 us, 0 / 16384, 0 / 39872, 0 | yes |
 | +400 | 3.76 us, 16 / 15632, 0 / 39872, 0 | 3.57 us, 15 / 15448, 0 / 39872, 0 | no |
-| +500 | 7.27 us, 0 / 16384, 11299 / 39872, 0 | 7.32 us, 0 / 16384, 6090 / 39872, 0 | no |
-| +600 | 10.99 us, 43 / 14824, 18669 / 39872, 0 | 8.76 us, 42 / 14472, 19025 / 39872, 0 | no |
-| +800 | 5.90 us, 53 / 14640, 19523 / 39872, 0 | 17.52 us, 86 / 14240, 20008 / 39872, 0 | no |
-| -100 | 4.33 us, 0 / 16384, 0 / 39872, 0 | 3.98 us, 0 / 16384, 0 / 39872, 0 | yes |
+| +500 | 7.27 us, 0 / 16384, 11299 / 39872, 0 | 7.34 us, 0 / 16384, 6716 / 39872, 1064 | no |
+| +600 | 10.99 us, 43 / 14920, 19395 / 39872, 0 | 8.76 us, 42 / 14472, 19025 / 39872, 0 | no |
+| +800 | 5.90 us, 53 / 14640, 19523 / 39872, 0 | 17.52 us, 87 / 14240, 20008 / 39872, 0 | no |
+| -100 | 4.33 us, 0 / 16384, 0 / 39872, 0 | 4.00 us, 0 / 16384, 0 / 39872, 0 | yes |
 | -200 | 3.94 us, 0 / 16384, 0 / 39872, 0 | 3.81 us, 0 / 16384, 0 / 39872, 0 | yes |
-| -300 | 5.44 us, 0 / 16384, 0 / 39872, 0 | 5.83 us, 0 / 16384, 0 / 39872, 0 | yes |
-| -400 | 6.21 us, 0 / 16384, 0 / 39872, 0 | 5.52 us, 0 / 16384, 0 / 39872, 0 | yes |
-| -500 | no lock in 21.0 us | 4.25 us, 47 / 14136, 19100 / 39872, 0 | no |
+| -300 | 5.45 us, 0 / 16384, 0 / 39872, 0 | 5.83 us, 0 / 16384, 0 / 39872, 0 | yes |
+| -400 | 6.21 us, 0 / 16384, 0 / 39872, 0 | 5.50 us, 0 / 16384, 0 / 39872, 0 | yes |
+| -500 | no lock in 21.0 us | 4.25 us, 48 / 14496, 19311 / 39872, 0 | no |
 | -600 | 7.18 us, 81 / 14416, 19779 / 39872, 0 | 8.84 us, 81 / 14440, 19434 / 39872, 0 | no |
-| -800 | 13.68 us, 115 / 13848, 19630 / 39872, 0 | 3.89 us, 161 / 14128, 19626 / 39872, 0 | no |
+| -800 | 13.68 us, 115 / 13848, 19630 / 39872, 0 | 3.89 us, 160 / 14128, 19641 / 39872, 0 | no |
 
 ### fast
 
-Frequency range, fast (model bench in the CI run at 32c74f9), RTL at 194f9df: +400 / −400 ppm.
+Frequency range, fast (model bench in the CI run of 4ad123e), RTL at 4ad123e: +400 / −400 ppm.
 
 | offset (ppm) | start 8 | start 40 | passes |
 |---|---|---|---|
@@ -185,16 +185,16 @@ Frequency range, fast (model bench in the CI run at 32c74f9), RTL at 194f9df: +4
 | +200 | 4.08 us, 0 / 16384, 0 / 39872, 0 | 4.08 us, 0 / 16384, 0 / 39872, 0 | yes |
 | +300 | 3.87 us, 0 / 16384, 0 / 39872, 0 | 5.94 us, 0 / 16384, 0 / 39872, 0 | yes |
 | +400 | 7.26 us, 0 / 16384, 0 / 39872, 0 | 10.60 us, 0 / 16384, 0 / 39872, 0 | yes |
-| +500 | 5.34 us, 0 / 16384, 12623 / 39872, 0 | 5.05 us, 0 / 16384, 17169 / 39872, 0 | no |
-| +600 | 3.66 us, 90 / 14296, 19477 / 39872, 0 | 3.66 us, 105 / 14472, 19831 / 39872, 0 | no |
-| +800 | 9.28 us, 149 / 14272, -1 / 0, 0 | 4.26 us, 92 / 14408, 19359 / 39872, 0 | no |
+| +500 | 5.34 us, 0 / 16384, 12623 / 39872, 0 | 5.04 us, 0 / 16384, 17192 / 39872, 0 | no |
+| +600 | 3.66 us, 90 / 14296, 19477 / 39872, 0 | 3.66 us, 105 / 14504, 19742 / 39872, 0 | no |
+| +800 | 9.28 us, 149 / 14272, -1 / 0, 0 | 4.52 us, 90 / 14600, 19339 / 39872, 0 | no |
 | -100 | 4.88 us, 0 / 16384, 0 / 39872, 0 | 5.44 us, 0 / 16384, 0 / 39872, 0 | yes |
-| -200 | 4.61 us, 0 / 16384, 0 / 39872, 0 | 4.89 us, 0 / 16384, 0 / 39872, 0 | yes |
-| -300 | 6.10 us, 0 / 16384, 0 / 39872, 0 | 6.03 us, 0 / 16384, 0 / 39872, 0 | yes |
+| -200 | 4.80 us, 0 / 16384, 0 / 39872, 0 | 4.91 us, 0 / 16384, 0 / 39872, 0 | yes |
+| -300 | 6.12 us, 0 / 16384, 0 / 39872, 0 | 6.03 us, 0 / 16384, 0 / 39872, 0 | yes |
 | -400 | 6.95 us, 0 / 16384, 0 / 39872, 0 | 5.40 us, 0 / 16384, 0 / 39872, 0 | yes |
-| -500 | 3.82 us, 38 / 15184, 18135 / 39872, 0 | 3.61 us, 52 / 14712, 12860 / 39872, 0 | no |
-| -600 | 8.44 us, 49 / 14576, 19187 / 39872, 0 | 3.66 us, 60 / 14696, 19544 / 39872, 0 | no |
-| -800 | 3.78 us, 74 / 14560, 19483 / 39872, 0 | 6.18 us, 47 / 14704, 19523 / 39872, 0 | no |
+| -500 | 3.82 us, 38 / 15184, 18135 / 39872, 0 | 3.61 us, 44 / 14904, 17755 / 39872, 0 | no |
+| -600 | 8.44 us, 50 / 14600, 19333 / 39872, 0 | 3.64 us, 66 / 14656, 18651 / 39872, 0 | no |
+| -800 | 3.78 us, 74 / 14560, 19483 / 39872, 0 | 5.53 us, 63 / 14440, 19022 / 39872, 0 | no |
 
 The loop holds ±300 ppm at every corner, and ±400 ppm at fast and −400 ppm at slow. The first misses beyond the
 range come from starts that locked early, in a window where the loop fell behind before the integral path had
