@@ -120,6 +120,14 @@ reference made of a vdd share and an `nb` share. The limited swing is 478 / 493 
 with a limit near 115 mV and gm/Id near 10, gm·RL is only about 1.2, which leaves no room for degeneration. The
 plan's ≤ 1 dB at 300 to 400 mVppd is not met with three such stages; it stays open.
 
+**The slicer-input swing at 15 µApp is short when hot (DR-24).** The `frontend` bench now also sends its bits at
+15 µApp, from the operating point at that run's own mean, and samples them at that run's own eye centre. At tt it
+gives a sample spread of 68.1 mVppd at −40 °C but 41.8 mVppd at 85 °C, with openings of 60.4 and 37.5 mV, against
+the plan's 45 mVppd. The cause is the one the review measured: each LA stage's replica holds the limited swing,
+and its small-signal gain follows the pair's overdrive, so it drops when hot. There is no fix yet. The review's fix
+is a stage gain held over temperature and the resistor corner. The slow and fast corners were not run for this
+note.
+
 ## Slicer
 
 **Decision time was 376 ps at slow.** The NAND SR latch drove the output load directly. A wider tail and input
