@@ -25,14 +25,15 @@ CHAIN_LEAD = 1e-9
 # A 10 ps step ceiling takes half the steps of a 5 ps one. At tt it moved the delay by 0.4 ps and no pulse tap by
 # more than 0.14 mV (fit residual 5.8 mV), and a 2.5 ps ceiling reads 0.1 ps less delay than 5 ps.
 CHAIN_STEP = 10e-12
-# The lead-in is set by the C2C input coupling, which settles from the operating point with about 1.5 ns: after
-# 10 ns clk_i still moves 0.24 ps a period. A code's edge settles as slowly, so shorter slots move the table (read
-# 0.7 ns after the change, clk_i came 2 to 5 ps early at tt).
-PI_START, PI_SLOT, PI_SETTLE = 10e-9, 2.0e-9, 0.8e-9
-# Each deck walks 16 codes after a lead-in at the code before its first, so that every step of the walk,
-# 63 to 0 included, is measured within one deck.
-PI_PARTS = [[63] + list(range(0, 16)), [15] + list(range(16, 32)), [31] + list(range(32, 48)),
-            [47] + list(range(48, 64))]
+# A code change kicks the C2C input coupling, and clk_i settles from it over about 5 ns at ss, 1.71 V, -40 C
+# (4.5 ps off the settled delay 1.8 ns after the change, 1 ps at 3.8 ns). Each code is read in the last period of
+# its slot, which ends 0.2 ns before the next change so that the clk_ib edge after it still carries the code. The
+# start from the operating point also moves the PI bias line, which leaves the lead-in code 0.4 ps off at 20 ns.
+PI_START, PI_SLOT = 22e-9, 5.0e-9
+PI_SETTLE = PI_SLOT - 1.2e-9
+# Each deck walks its codes after a lead-in at the code before its first, so that every step of the walk,
+# 63 to 0 included, is measured within one deck. Three decks of 21 or 22 codes run side by side.
+PI_PARTS = [[63] + list(range(0, 21)), [20] + list(range(21, 42)), [41] + list(range(42, 64))]
 PI_TCK0 = -0.4e-9
 PI_TAIL = 0.6e-9
 WORKERS = 3
@@ -351,30 +352,37 @@ def fit_pulse(time, signal, bits):
 
 
 def clock_delays(time, clk_i, clk_ib, clk_e, vdd, codes):
-    """For each slot's code: the clk_i edge's delay after its ck0 edge, folded into one period, and the clk_ib and
-    clk_e edges' delays after that clk_i edge."""
+    """For each slot's code: the clk_i edge's delay after its ck0 edge, folded into one period, the clk_ib and
+    clk_e edges' delays after that clk_i edge, and how far the clk_i delay moved over the period before."""
     def rising(clock):
         edges = crossings(time, clock, vdd / 2)
         return edges[np.interp(edges + 1e-12, time, clock) > vdd / 2]
 
+    def folded(edge):
+        return float((edge - ck0_edge) % PERIOD)
+
     rise_i, rise_ib, rise_e = rising(clk_i), rising(clk_ib), rising(clk_e)
     ck0_edge = PI_TCK0 + 31.25e-12
-    delays, skews, e_skews = [], [], []
+    delays, skews, e_skews, moves = [], [], [], []
     for slot, code in enumerate(codes):
         start = PI_START + slot * PI_SLOT + PI_SETTLE
         edge_i = rise_i[(rise_i > start) & (rise_i < start + PERIOD)]
         if not len(edge_i):
             raise MeasureError(f"no clk_i edge for code {code} in slot {slot}")
+        before = rise_i[(rise_i > edge_i[0] - 1.5 * PERIOD) & (rise_i < edge_i[0] - PERIOD / 2)]
+        if len(before) != 1:
+            raise MeasureError(f"no single clk_i edge a period before the one read for code {code} in slot {slot}")
         edge_ib = rise_ib[(rise_ib > edge_i[0]) & (rise_ib < edge_i[0] + PERIOD)]
         if not len(edge_ib):
             raise MeasureError(f"no clk_ib edge after clk_i for code {code} in slot {slot}")
         edge_e = rise_e[(rise_e > edge_i[0]) & (rise_e < edge_i[0] + PERIOD / 2)]
         if not len(edge_e):
             raise MeasureError(f"no clk_e edge within half a period after clk_i for code {code} in slot {slot}")
-        delays.append(float((edge_i[0] - ck0_edge) % PERIOD))
+        delays.append(folded(edge_i[0]))
         skews.append(float(edge_ib[0] - edge_i[0]))
         e_skews.append(float(edge_e[0] - edge_i[0]))
-    return delays, skews, e_skews
+        moves.append((folded(edge_i[0]) - folded(before[0]) + PERIOD / 2) % PERIOD - PERIOD / 2)
+    return delays, skews, e_skews, moves
 
 
 def pi_table(parts):
@@ -474,11 +482,13 @@ def measure(header, netlist, folder, corner, vdd, temp):
     delay = crossing_delay(time[window], slicer[window], bits, T_START)
     chain_width, _ = eye_width(crossings(time[window], slicer[window]), origin=T_START)
 
-    parts = []
+    parts, moves = [], []
     for index, codes in enumerate(PI_PARTS):
         clocks = read_table(Path(folder) / f"pi{index}.dat", ["v(clk_i)", "v(clk_ib)", "v(clk_e)"])
-        parts.append((codes, *clock_delays(clocks["time"], clocks["v(clk_i)"], clocks["v(clk_ib)"],
-                                           clocks["v(clk_e)"], vdd, codes)))
+        *edges, moved = clock_delays(clocks["time"], clocks["v(clk_i)"], clocks["v(clk_ib)"], clocks["v(clk_e)"],
+                                     vdd, codes)
+        parts.append((codes, *edges))
+        moves += moved
     table_i, table_ib, table_e, turn, repeat = pi_table(parts)
 
     params = {
@@ -523,6 +533,7 @@ def measure(header, netlist, folder, corner, vdd, temp):
         "zt_ohm": small["zt_ohm"],
         "pi_turn_ps": turn * 1e12,
         "pi_repeat_ps": repeat * 1e12,
+        "pi_settle_max_ps": float(np.max(np.abs(moves))) * 1e12,
         "pi_code0_ps": table_i[0] * 1e12,
         "pi_step_min_ps": float(np.min(np.diff(table_i))) * 1e12,
         "pi_step_max_ps": float(np.max(np.diff(table_i))) * 1e12,

@@ -379,13 +379,11 @@ def test_eye_width_is_the_lane_benchs():
 # block measurements
 
 def walk(delays, skew=505e-12, e_skew=65e-12):
-    """The four decks' parts of a walk whose clk_i delay at code k is delays[k] (k = 0 ... 63), each deck led in
-    by the code before its first, as model.measure runs them."""
-    parts = []
-    for first in (0, 16, 32, 48):
-        codes = [(first - 1) % 64] + list(range(first, first + 16))
-        parts.append((codes, [delays[code] % PERIOD for code in codes], [skew] * 17, [e_skew] * 17))
-    return parts
+    """The decks' parts of a walk whose clk_i delay at code k is delays[k] (k = 0 ... 63), each deck led in by the
+    code before its first, as model.measure runs them."""
+    from model.measure import PI_PARTS
+    return [(codes, [delays[code] % PERIOD for code in codes], [skew] * len(codes), [e_skew] * len(codes))
+            for codes in PI_PARTS]
 
 
 def test_pi_table_unwraps_a_walk_across_the_period():
@@ -411,12 +409,12 @@ def test_pi_table_refuses_a_bad_walk():
     from model.measure import MeasureError, pi_table
     delays = list(700e-12 + np.arange(65) * 15.625e-12)
     parts = walk(delays)
-    codes, values, skews, e_skews = parts[3]
-    parts[3] = (codes, values[:-1] + [values[-1] + 10e-12], skews, e_skews)
+    codes, values, skews, e_skews = parts[-1]
+    parts[-1] = (codes, values[:-1] + [values[-1] + 10e-12], skews, e_skews)
     with pytest.raises(MeasureError, match="whole turn"):
         pi_table(parts)
     with pytest.raises(MeasureError):
-        pi_table(walk(delays)[:3])
+        pi_table(walk(delays)[:-1])
     parts = walk(delays)
     codes, values, skews, e_skews = parts[1]
     parts[1] = ([codes[0]] + codes[2:], [values[0]] + values[2:], skews[1:], e_skews[1:])
@@ -437,14 +435,76 @@ def test_clock_delays_of_known_edges():
     clk_ib = np.where(((time - ck0 - shift_ib - 510e-12) % PERIOD) < PERIOD / 2, vdd, 0.0)
     shift_e = np.array(delays)[np.clip(((time - 65e-12 - measure.PI_START) // measure.PI_SLOT).astype(int), 0, 2)]
     clk_e = np.where(((time - ck0 - shift_e - 65e-12) % PERIOD) < PERIOD / 2, vdd, 0.0)
-    found, skews, e_skews = measure.clock_delays(time, clk_i, clk_ib, clk_e, vdd, [0, 1, 2])
+    found, skews, e_skews, moves = measure.clock_delays(time, clk_i, clk_ib, clk_e, vdd, [0, 1, 2])
     assert found == pytest.approx(delays, abs=1.5e-12)
     assert skews == pytest.approx([510e-12] * 3, abs=1.5e-12)
     assert e_skews == pytest.approx([65e-12] * 3, abs=1.5e-12)
+    assert moves == pytest.approx([0.0] * 3, abs=1.5e-12)
     with pytest.raises(measure.MeasureError):
         measure.clock_delays(time, np.zeros_like(time), clk_ib, clk_e, vdd, [0, 1, 2])
     with pytest.raises(measure.MeasureError):
         measure.clock_delays(time, clk_i, clk_ib, np.zeros_like(time), vdd, [0, 1, 2])
+
+
+def settling_clocks(amplitude, tau, stop=None, lag=0.5e-9):
+    """clk_i, clk_ib and clk_e of the first deck's walk, in which each code's clk_i delay settles from its change
+    as amplitude * exp(-t / tau) above the settled delay, 300 ps + 15.625 ps a code. A change reaches an edge
+    lag after it, as through the C2C."""
+    from model import measure
+    codes = measure.PI_PARTS[0]
+    settled = {code: 300e-12 + 15.625e-12 * (code if code < 32 else code - 64) for code in codes}
+    changes = np.array([0.0] + [measure.PI_START + slot * measure.PI_SLOT for slot in range(1, len(codes))])
+    stop = stop or measure.PI_START + len(codes) * measure.PI_SLOT + measure.PI_TAIL
+    ck0 = measure.PI_TCK0 + 31.25e-12
+    rises = []
+    for nominal in ck0 + np.arange(1, int(stop / PERIOD)) * PERIOD:
+        slot = np.searchsorted(changes, nominal + 300e-12 - lag, side="right") - 1
+        since = nominal + 300e-12 - changes[slot]
+        rises.append(nominal + settled[codes[slot]] + amplitude * np.exp(-since / tau))
+    rises = np.array(rises)
+
+    def wave(edges, ramp=10e-12):
+        points = [(0.0, 0.0)]
+        for edge in edges[edges + PERIOD / 2 + ramp < stop]:
+            points += [(edge - ramp, 0.0), (edge + ramp, 1.8), (edge + PERIOD / 2 - ramp, 1.8),
+                       (edge + PERIOD / 2 + ramp, 0.0)]
+        points.append((stop, 0.0))
+        time, level = np.array(points).T
+        return time, level
+
+    waves = [wave(rises), wave(rises + 505e-12), wave(rises + 65e-12)]
+    time = np.unique(np.concatenate([points for points, _ in waves]))
+    return (codes, settled, time, *[np.interp(time, points, level) for points, level in waves])
+
+
+def test_clock_delays_read_each_code_settled():
+    from model import measure
+    tau = 1.4e-9
+    codes, settled, time, clk_i, clk_ib, clk_e = settling_clocks(5e-12, tau)
+    delays, skews, e_skews, moves = measure.clock_delays(time, clk_i, clk_ib, clk_e, 1.8, codes)
+    excess = np.array(delays) - np.array([settled[code] for code in codes])
+
+    # each walked code read 3.5 to 4.8 ns after its change, where 5 ps has settled to 0.16 to 0.41 ps
+    assert abs(excess[0]) < 0.01e-12
+    assert np.all(excess[1:] > 0.15e-12) and np.all(excess[1:] < 0.42e-12)
+    assert moves == pytest.approx(list(excess * (1 - np.exp(PERIOD / tau))), abs=0.01e-12)
+    assert skews == pytest.approx([505e-12] * len(codes), abs=0.01e-12)
+    assert e_skews == pytest.approx([65e-12] * len(codes), abs=0.01e-12)
+
+
+def test_clock_delays_refuse_a_short_or_broken_record():
+    from model import measure
+    codes, _, time, clk_i, clk_ib, clk_e = settling_clocks(5e-12, 1.4e-9)
+    short = time < measure.PI_START + (len(codes) - 1) * measure.PI_SLOT + measure.PI_SETTLE
+    with pytest.raises(measure.MeasureError, match="no clk_i edge"):
+        measure.clock_delays(time[short], clk_i[short], clk_ib[short], clk_e[short], 1.8, codes)
+
+    # one clk_i pulse lost in the period before the edge read for slot 5
+    start = measure.PI_START + 5 * measure.PI_SLOT + measure.PI_SETTLE
+    lost = (time > start - PERIOD) & (time < start - 0.1e-9)
+    broken = np.where(lost, 0.0, clk_i)
+    with pytest.raises(measure.MeasureError, match="a period before"):
+        measure.clock_delays(time, broken, clk_ib, clk_e, 1.8, codes)
 
 
 def test_fit_pulse_recovers_a_known_pulse():

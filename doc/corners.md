@@ -177,4 +177,12 @@ at the two transistor crossings, whose PI decks carry the lane's clock path and 
 35.2 ps after clk_i, inside the 25 to 50 ps that the locked corners span. At ss cold the bench stopped: the
 model's check found the 64 PI steps adding up to 5.88 ps off a whole turn, against the 3 ps that it allows, so no
 model was built there. Read from the same decks, clk_e came 41.3 to 48.4 ps after clk_i and clk_ib 492 to 516 ps.
-That closure is listed in `signoff/pending` (`pi_walk_cold`).
+That closure was listed in the pending items as `pi_walk_cold`.
+
+The fault was in the measurement, not in the clock path. The decks read each code 0.8 to 1.8 ns after its change,
+before clk_i had settled from the kick that the change gives the C2C input coupling, and read each deck's lead-in
+code 10.8 ns after the start, while the start-up still held it 0.5 to 2.9 ps late (design notes, Model). With
+5 ns a code, each read in its slot's last period, and a 22 ns lead-in, `modelparams` completes at ss cold: the
+walk closes within −0.48 ps, clk_e comes 42.4 to 47.7 ps after clk_i, clk_ib − clk_i − 500 ps is 2.1 to 6.4 ps,
+and no code's clk_i edge moved more than 1.41 ps over the period before it was read (`signoff sim
+signoff/rx.toml modelparams --corner slow --at temp=-40`, schematic clock path).

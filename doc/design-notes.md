@@ -240,6 +240,29 @@ before the first code, and code 0 repeats within 1.2 ps at tt and 0.1 ps at slow
 **Figures echoed after a `.noise` run were empty.** `$&name` reads the current plot, and the `.noise` analysis had
 made a new one. The chain's small-signal deck now prints its `.ac` figures before the noise runs.
 
+**The PI walk did not close at ss, 1.71 V, −40 °C.** There `modelparams` stopped with the 64 steps 6.20 ps off a
+whole turn, against the 3 ps that the measurement accepts. The clock path was not at fault, but the decks read it
+too soon. A code change kicks the C2C input coupling, and clk_i settles from it over about 5 ns at that crossing.
+1.8 ns after the change an edge sat up to 4.5 ps off its settled delay, early for codes 17 to 44 and late for 48
+to 11, and 1 ps off at 3.8 ns. The 2 ns slots read each code 0.8 to 1.8 ns after its change. Worse, each deck read
+its lead-in code 10.8 ns after the start, while the start-up was still settling (the PI's bias line still moved
+20 ns in), and those four codes read 0.5 to 2.9 ps late. We took the settled delays from reference decks with 8 ns
+slots and a 16 ns lead-in. Against them the lead-ins gave −7.2 ps of the closure and the decks' last codes
++0.9 ps, and the 2 ns table lay −10.3 to +5.8 ps off the settled one at ss cold and −4.5 to +2.3 ps at tt
+(`model_pi_settling`). A longer lead-in alone would have closed the walk but left codes read up to 6.7 ps off.
+
+Each code now gets 5 ns and is read in its slot's last period, 3.8 to 4.8 ns after its change, and the lead-in
+code 25.8 ns after the start. Three decks of 21 or 22 codes replace the four of 16 so that they run side by side.
+The walk closes within −0.48 ps at ss cold and −0.22 / −0.91 / +0.24 ps at tt / slow / fast, and the table lies
+−1.36 to +0.91 ps off the reference at ss cold and −0.18 to +0.26 ps at tt. The run prints `pi_settle_max_ps`,
+the most that a code's edge moved over the period before it was read: 1.41 ps at ss cold and 0.25 / 0.42 /
+0.14 ps at tt / slow / fast. At tt the clk_i table moved by −2.0 to +4.7 ps (most at codes 36 to 41), and the d1
+skew went from 0.2 to 8.1 ps to 3.4 to 4.8 ps. What is left of the closure is memory. A code reached by a walk of
+16 codes sat 0.3 ps below the same code held from the start for 18 ns after the walk stopped. The PI decks now
+take 2.2 times the CPU time, 222 to 242 s each at tt. The closures, tables and settling figures come from `signoff
+sim signoff/rx.toml modelparams` at each corner, and the reference and the memory from the model's own decks run
+by hand at ss cold and tt with longer slots under signoff's start-up file (schematic clock path in every run).
+
 ## Logic
 
 Figures in this section come from `tests/logic/run.py` and `tests/logic/train.py` on the model case

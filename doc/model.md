@@ -71,7 +71,7 @@ as `rx_lane` and `rx_top` do. Three run at once, one thread each.
 | `chain_tran` | photodiode network, bias, TIA, S2D, three LA stages, DCOC, 20 fF wires and the three slicers (clock low), 100 PRBS7 bits from 1 ns (KLU, 10 ps step ceiling) | pulse response, delay, the chain's eye and swing for the check |
 | `chain_ac` | the same chain at the 60.39 µA operating point, `.ac` and two `.noise` runs (default solver) | stage gains and poles, noise |
 | `la` | one LA stage into another, driven about its own common mode | limit |
-| `pi0` to `pi3` | `rx_clkbuf` with rx_top's 40 fF wires, `rx_pi`, two `rx_c2c`, `rx_edly` and the three slicers, with DIV4 and the three DES4 as their measured clock-input charge (the `clockloads` bench, 3.2 and 6.6 fF, as in the `pi` bench); 16 codes each at 2 ns a code after a 10 ns lead-in at the code before, so every step of the walk, 63 to 0 included, is taken within one deck (KLU) | clk_i, clk_ib and clk_e after ck0 per code |
+| `pi0` to `pi2` | `rx_clkbuf` with rx_top's 40 fF wires, `rx_pi`, two `rx_c2c`, `rx_edly` and the three slicers, with DIV4 and the three DES4 as their measured clock-input charge (the `clockloads` bench, 3.2 and 6.6 fF, as in the `pi` bench); 21 or 22 codes each at 5 ns a code, each read 3.8 to 4.8 ns after its change, after a 22 ns lead-in at the code before, so every step of the walk, 63 to 0 included, is taken within one deck (KLU) | clk_i, clk_ib and clk_e after ck0 per code, and how far each code's clk_i edge still moved over the period before it was read |
 
 A run that fails, a measure that is missing or a walk of 64 codes that does not come back to its start (within
 3 ps) stops the command with a non-zero exit.
@@ -128,15 +128,25 @@ not part of these runs. The transistor figures in brackets are the lane bench's 
 | PI code 0 after ck0, step range, closure of the 64 steps | 615.0 ps, 10.5 to 18.4 ps, −1.6 ps | 745.0 ps, 8.6 to 19.9 ps, −2.5 ps | 493.3 ps, 11.8 to 19.8 ps, −0.7 ps |
 | 7.03 σ of 6 ps rms RJ | 0.084 UI | 0.084 UI | 0.084 UI |
 
+The d1 skew and PI rows come from the earlier 2 ns PI decks. With the 5 ns decks, `signoff sim signoff/rx.toml
+modelparams` puts code 0 at 610.2 / 740.4 / 489.4 ps after ck0, the steps at 11.8 to 17.5 / 10.4 to 19.3 /
+11.8 to 19.5 ps, the closure at −0.22 / −0.91 / +0.24 ps and the d1 skew at 3.4 to 4.8 / 3.8 to 5.5 / 2.0 to
+7.1 ps at tt / slow / fast (schematic clock path). The model's other figures have not been run again on the new
+tables.
+
 The sensitivity assumes the corner's noise at the slicer and 6 ps rms random jitter, and no dither. The model's
 eye centre sits 7 to 9 ps before the lane's at every corner; note that the chain run holds the slicers' clock
 low, so its slicer input carries no kickback.
 
 The block runs cost 11 to 15 CPU minutes and 5 to 8 minutes of wall time a corner, three ngspice processes at a
-time: `chain_tran` 89 to 101 s, `pi0` to `pi3` 129 to 205 s each, `chain_ac` 4 to 14 s and `la` 2 to 3 s
-(`signoff sim signoff/rx.toml model` at the three corners at commit bdde6c5, load average 8 to 16). The PI
-decks are most of it. Their 10 ns lead-in and 2 ns slots are what the C2C input coupling needs to settle: one
-period a code moved the table by 2 to 5 ps at tt. The report takes about 4 s.
+time: `chain_tran` 89 to 101 s, four PI decks of 16 codes at 2 ns 129 to 205 s each, `chain_ac` 4 to 14 s and `la`
+2 to 3 s (`signoff sim signoff/rx.toml model` at the three corners at commit bdde6c5, load average 8 to 16). The PI
+decks are most of it. A code change kicks the C2C input coupling, from which clk_i settles over about 5 ns at
+ss, 1.71 V, −40 °C, so the decks now give each code 5 ns and read it in the slot's last period, and lead in for
+22 ns (design notes, Model). The three decks took 222 to 242 CPU s each at tt, 181 to 202 s at slow, 206 to 228 s
+at fast and 190 to 194 s at ss cold, where the four 2 ns decks had taken 69 to 88 s at tt; `modelparams` took 346 to
+380 s of wall time instead of 201 s at tt (`signoff sim signoff/rx.toml modelparams`, pinned to two cores,
+schematic clock path). The report takes about 4 s.
 
 ## Planted fault: the PI's Q polarity wired backwards
 
