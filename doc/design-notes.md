@@ -58,12 +58,11 @@ own noise now falls below 1.5 GHz (`tianoise`, the TIA alone at tt / slow: 0.500
 1.41 GHz at 60 µA and 1.12 GHz at 10 µA, below the 1.5 GHz budget, while the locked corners hold it. It stays open
 for the TIA's retune with its layout.
 
-**The post-amplifier's gain follows temperature and the resistor corner.** At the crossed corners an LA
-stage has −0.8 dB of gain at ss with low resistors and 85 °C, and 4.4 dB at ff with high resistors and −40 °C. The
-replica sets tail current times load, so the gain is gm/Id times a fixed voltage, and gm/Id falls when hot and at
-high current density. Hot, the front end gives 119 to 144 mV of eye opening and 1.5 to 1.9 kΩ, half of the plan's
-swing at the slicer input. Cold, the chain compresses 4 to 7.4 dB and the limited swing reaches 551 mVppd. This is
-not mended yet.
+**The post-amplifier's gain followed temperature and the resistor corner.** At the crossed corners an LA stage
+had −0.8 dB of gain at ss with low resistors and 85 °C, and 4.4 dB at ff with high resistors and −40 °C. The replica
+set tail current times load, so the gain was gm/Id times a fixed voltage, and gm/Id falls when hot and at high
+current density. Hot, the front end gave 1.5 to 1.9 kΩ. The stage now holds its gain with a loop of its own (see
+"Post-amplifier" below and `doc/attempts/la_gain.md`).
 
 **The front-end bench first ended its crossing search on a failed measure.** It read crossings until a `meas`
 failed and sampled past the end of its own run. It now counts sign changes in the judged window first, then reads
@@ -120,13 +119,45 @@ reference made of a vdd share and an `nb` share. The limited swing is 478 / 493 
 with a limit near 115 mV and gm/Id near 10, gm·RL is only about 1.2, which leaves no room for degeneration. The
 plan's ≤ 1 dB at 300 to 400 mVppd is not met with three such stages; it stays open.
 
-**The slicer-input swing at 15 µApp is short when hot (DR-24).** The `frontend` bench now also sends its bits at
-15 µApp, from the operating point at that run's own mean, and samples them at that run's own eye centre. At tt it
-gives a sample spread of 68.1 mVppd at −40 °C but 41.8 mVppd at 85 °C, with openings of 60.4 and 37.5 mV, against
-the plan's 45 mVppd. The cause is the one the review measured: each LA stage's replica holds the limited swing,
-and its small-signal gain follows the pair's overdrive, so it drops when hot. There is no fix yet. The review's fix
-is a stage gain held over temperature and the resistor corner. The slow and fast corners were not run for this
-note.
+**The slicer-input swing at 15 µApp was short when hot (DR-24).** The `frontend` bench now also sends its bits at
+15 µApp, from the operating point at that run's own mean, and samples them at that run's own eye centre. With the
+previous LA it gave 68.1 mVppd at tt −40 °C but 41.8 mVppd at 85 °C, against the plan's 45 mVppd. The gain loop
+below brings it to 68 mVppd or more at every corner.
+
+**The gain now has a loop of its own, and the swing keeps its replica.** Gain and limited swing can't both be held
+by one tail current, because their ratio is gm/Id, which moves with temperature. Each stage now has a narrow pair
+(low gm/Id) and a wide pair (high gm/Id) on the same loads. The swing loop sets the sum of the two tails, and a gain
+loop moves current into the wide pair until a half-size replica's step equals a reference. The reference is 12/18
+of the replica's input step (a ratio of like resistors) plus a share that doesn't follow the resistor corner, so
+the gain is lower where the TIA's transimpedance is high (high resistors, low supply). Figures and the attempts
+before it are in `doc/attempts/la_gain.md`.
+
+**A gain loop on the tail current locked up.** Holding gm·R with the tail had a second operating point. With the
+tail at its largest the replica's outputs fell near 0.7 V, the error amplifier's inputs went below threshold, and its
+pull-up held the tail on. The kept loop drives the wide pair's tail through a degenerated transconductor (XM2 with
+XRS2), which bounds that current, so the replica keeps its headroom.
+
+**PMOS |Vth| is 1.1 V at −40 °C.** An NMOS-input error amplifier with a PMOS mirror load had its diode node near
+0.4 V, below its own source. The gain amplifier therefore has a PMOS current source as its only load, and its output
+drives an NMOS transconductor, not a PMOS gate.
+
+**A triode degeneration device had no range.** Between split tails it sits 0.77 V above the substrate, where its
+threshold is 0.89 V at tt −40 °C. With its gate at vdd it was still 500 Ω or more, and the stage stayed below unity.
+
+**The gain loop first amplified mismatch.** Twelve mismatch samples at tt gave stage gains of 0.87 to 2.14. The error
+amplifier's inputs were shifted by sink currents through 70 kΩ, and a quarter-size replica's offset was a large part
+of its input step. The replica's gain at that step is a large-signal gain, so an error there moves the wide pair's
+share more than the small-signal gain needs. The shift is now 40 kΩ on both inputs. The sinks are 3.36/8 µm and the
+error pair 16/4 µm, the replica is half size, and its step is about 170 mV. Over 30 samples at tt the spread is
+6.9 % rms a stage, against 3.4 % for the previous cell (`doc/attempts/la_gain.md`). It is not held to a budget.
+
+**ngspice applies no temperature coefficient to xhigh_po.** The kit gives the body a TC near −2.5e-3/K, but on a
+resistor whose value is an expression. A 147 kΩ xhigh_po read the same at −40, 27 and 85 °C, while high_po moved
++6 %. The gain reference's Ic resistor is high_po for that reason. The swing reference still uses xhigh_po in a
+divider, where the ratio holds either way, but its XMX share would fall hot on silicon, which simulation doesn't show.
+
+**The chain compresses more.** The gain now sits further above the limited swing, about 480 mVppd, so that the
+slicer-input swing reaches 300 mVppd at the weakest corner. The plan's 1 dB stays open (`la_compression`).
 
 ## Slicer
 
