@@ -55,7 +55,7 @@ XMRTB tb gb vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58
 
 * replica input: dv below the stage's input level
 XRCM vdd ip vss sky130_fd_pr__res_high_po_0p35 L=12 mult=1 $ 12 kohm: ip near the stage's own input level
-XR1_1 ip i1 vss sky130_fd_pr__res_high_po_0p35 L=0.5 mult=1 $ dv: 18 units of 1.45 kohm at 5.3 uA, about 136 mV
+XR1_1 ip i1 vss sky130_fd_pr__res_high_po_0p35 L=0.5 mult=1 $ dv: 18 units at 6.5 uA, about 170 mV at tt
 XR1_2 i1 i2 vss sky130_fd_pr__res_high_po_0p35 L=0.5 mult=1
 XR1_3 i2 i3 vss sky130_fd_pr__res_high_po_0p35 L=0.5 mult=1
 XR1_4 i3 i4 vss sky130_fd_pr__res_high_po_0p35 L=0.5 mult=1
@@ -73,7 +73,7 @@ XR1_15 i14 i15 vss sky130_fd_pr__res_high_po_0p35 L=0.5 mult=1
 XR1_16 i15 i16 vss sky130_fd_pr__res_high_po_0p35 L=0.5 mult=1
 XR1_17 i16 i17 vss sky130_fd_pr__res_high_po_0p35 L=0.5 mult=1
 XR1_18 i17 in vss sky130_fd_pr__res_high_po_0p35 L=0.5 mult=1
-XMI0 in nb vss vss sky130_fd_pr__nfet_01v8 L=8 W=3.36 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ 5.3 uA; 27 um2 so the three sinks match to about 1 %
+XMI0 in nb vss vss sky130_fd_pr__nfet_01v8 L=8 W=3.36 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ 6.5 uA; 27 um2 so the three sinks match to about 1 %
 
 * gain reference: x equals y when rp - rn = (I1 + Ic) x R2
 * The constant share comes from Ic, a current (vdd - Vgs)/XRR whose drop across R2 does not follow the resistor
@@ -90,7 +90,7 @@ XR2_9 x8 x9 vss sky130_fd_pr__res_high_po_0p35 L=0.5 mult=1
 XR2_10 x9 x10 vss sky130_fd_pr__res_high_po_0p35 L=0.5 mult=1
 XR2_11 x10 x11 vss sky130_fd_pr__res_high_po_0p35 L=0.5 mult=1
 XR2_12 x11 xa vss sky130_fd_pr__res_high_po_0p35 L=0.5 mult=1
-XRSX xa x vss sky130_fd_pr__res_high_po_0p35 L=40 mult=1 $ 40 kohm with I1: shifts x by about 0.2 V for the error amplifier's headroom
+XRSX xa x vss sky130_fd_pr__res_high_po_0p35 L=40 mult=1 $ 40 kohm with I1: shifts x by about 0.26 V for the error amplifier's headroom
 XRSY rn y vss sky130_fd_pr__res_high_po_0p35 L=40 mult=1 $ matches XRSX
 XRSD rn xd vss sky130_fd_pr__res_high_po_0p35 L=40 mult=1 $ loads rn with Ic as XMCS loads rp
 XMI1 x nb vss vss sky130_fd_pr__nfet_01v8 L=8 W=3.36 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ I1, matches XMI0
@@ -103,7 +103,7 @@ XMCT xd cd vss vss sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 
 * gain error amplifier
 XMGA o1 x eg vss sky130_fd_pr__nfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ NMOS inputs at about 1.3 V; 64 um2 for about 1 mV offset
 XMGB vdd y eg vss sky130_fd_pr__nfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches XMGA
-XMGT eg nb vss vss sky130_fd_pr__nfet_01v8 L=8 W=3.36 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 m=2 $ 10.6 uA tail
+XMGT eg nb vss vss sky130_fd_pr__nfet_01v8 L=8 W=3.36 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 m=2 $ 13 uA tail
 XMPN pd nb vss vss sky130_fd_pr__nfet_01v8 L=8 W=3.36 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ half the tail, for the pull-up
 XMPD pd pd vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ PMOS diode
 XMPS o1 pd vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pull-up equal to half the tail: o1 rises when x is below y
@@ -112,7 +112,7 @@ XCG o1 vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 0.2 pF, dominant pole of the g
 * wide-pair tail bias
 * PMOS gates sit near 0.4 V when cold, too low for an NMOS amplifier's output, so o1 drives the PMOS mirror
 * through XM2. XRS2 bounds the wide pair's current, so the loop can't lock up with the replica starved of headroom.
-XM2 p2 o1 s2 vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ transconductor, about 0.15 mS with XRS2
+XM2 p2 o1 s2 vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ transconductor, about 0.12 mS with XRS2
 XRS2 s2 vss vss sky130_fd_pr__res_high_po_0p35 L=6 mult=1 $ 6.7 kohm
 XMQD p2 p2 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ PMOS diode
 XMQS gb p2 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1 into XMDB

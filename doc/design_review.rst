@@ -211,8 +211,9 @@ Third review
 ------------
 
 The third round read the trained lane against its logic and model. DR-20 and DR-25 are fixed in ``rx_core``;
-DR-21 to DR-24 (the DCOC's settling during calibration, the dither term at BER 1e-12, the settled offset and the
-front end at 15 µApp) are not fixed yet and are the next work on the lane. Figures are from the ``logic`` bench
+DR-24 (the front end at 15 µApp and the post-amplifier's gain when hot) is fixed in ``rx_la_stage``. DR-21 to DR-23
+(the DCOC's settling during calibration, the dither term at BER 1e-12 and the settled offset) are not fixed yet and
+are the next work on the lane. Figures are from the ``logic`` bench
 (cocotb on Icarus against the typical model case ``tests/cases/model_tt.json``) on the pipelined RTL.
 
 .. list-table::
@@ -241,6 +242,20 @@ front end at 15 µApp) are not fixed yet and are the next work on the lane. Figu
        locked) in 0.84 µs and the lane stays locked. ``loss_of_lock``: with ``lol_net`` = 0 a drift trips it
        after 1.22 µs, and the lane relocks in 2.18 µs. ``prbs_test_lock_falls_with_sync``: in PRBS test mode
        the checker's loss of sync drops ``locked``. All pass.
+   * - DR-24
+     - The 15 µApp budget was read only at 100 µApp, and each LA stage's gain fell when hot and at the low
+       resistor corner, because its replica held only the limited swing (I·R), so the gain followed gm/Id.
+       ``frontend`` read 251 mVppd and 2.93 kΩ at tt 85 °C, and 179 mVppd and 1.92 kΩ at fast 85 °C.
+     - high
+     - Each stage has a narrow and a wide pair on one load. The swing loop holds the sum of their tails times R,
+       and a gain loop moves current into the wide pair until a half-size replica's step equals a reference
+       (12/18 of its input step, plus a share that doesn't follow the resistor corner). ``frontend`` also runs
+       15 µApp (extinction ratio 11, its own operating point and eye centre). The plan's 0.25 UI margin budget is
+       listed while it misses.
+     - ``frontend`` at tt, slow and fast at −40 and 85 °C (``signoff sim``, TIA extracted, commit ac7ed19):
+       320 to 356 mVppd at the slicer input, 4.76 to 6.67 kΩ, 68.6 to 99.0 mVppd at 15 µApp (row
+       ``frontend_swing_15``), at most 3.29 mV with cal = 1. The limited swing reads 458 / 496 / 481 mVppd
+       at fast / slow / tt (``la``). Mismatch and the attempts before it are in ``doc/attempts/la_gain.md``.
    * - DR-25
      - A register override stops training: an overridden trim fails its calibration, and with the PI
        overridden the window statistics add unapplied steps, so acquisition times out.

@@ -30,29 +30,35 @@ of random jitter. Transistor runs have no noise or jitter, so the lane's 136 to 
 The TIA is drawn (`layout/rx_tia.tcl`, `doc/layout.md`), and every bench below that holds it simulates its capacitance-only
 extraction; the other blocks are schematics with estimated wire loads.
 
-Runs: every figure below comes from one run, the CI run of commit 4ad123e (`.ci/run` in a clean clone with an
-empty HOME on 8 cores, 22.9 minutes, verdict `SIGNOFF OPEN` for `rx` with the two frontend rows of
-`signoff/pending`, `SIGNOFF PASS` for `tia`); the run column names it for each row, with the bench and the netlist
-(TIA extracted, or schematic). Each bench's wall time in that run is in `doc/ci.md`. tt is tt/1.8 V/27 °C, slow
-ss/1.71 V/85 °C with R and C high, fast ff/1.89 V/−40 °C with R and C low.
+Runs: the figures of the blocks that DR-24 changed (the LA stage, and with it the front end, the model, the lane
+and the timing margin) come from `signoff sim signoff/rx.toml BENCH --corner C` runs of commit ac7ed19, one bench at
+one corner, whose cells are those of this commit ("sim ac7ed19" in the run column). The rest come from the CI run of
+commit 4ad123e (`.ci/run` in a clean clone with an empty HOME on 8 cores, 22.9 minutes), whose benches hold none of
+the changed cells. Each row names its run, bench and netlist (TIA extracted, or schematic). Each bench's wall time
+is in `doc/ci.md`. tt is tt/1.8 V/27 °C, slow ss/1.71 V/85 °C with R and C high, fast ff/1.89 V/−40 °C with R and C
+low.
 
 | figure | tt | slow | fast | limit | run: netlist, bench |
 |---|---|---|---|---|---|
-| PRBS7 errors / bits compared, whole transistor lane at the logic's codes | 0 / 144 | 0 / 136 | 0 / 144 | 0 / ≥ 127 | CI 4ad123e: TIA extracted, `lane` |
-| eye width at the data slicer input, transistors | 0.971 UI | 0.962 UI | 0.975 UI | ≥ 0.5 UI at slow | CI 4ad123e: TIA extracted, `lane` |
-| eye width, model / agreement with the transistors | 0.950 UI / 2.1 % | 0.938 UI / 2.5 % | 0.952 UI / 2.4 % | ≤ 20 % | CI 4ad123e: model, `lane` |
-| eye centre after ck0, model / transistors | 377 / 384 ps | 432 / 441 ps | 324 / 331 ps | | CI 4ad123e: model, TIA extracted, `lane` |
-| energy per bit, bias + clock buffers + lane | 7.80 pJ/bit (15.6 mW) | 6.95 | 8.58 | ≤ 50 at tt | CI 4ad123e: TIA extracted, `lane` |
-| lock from reset, worst of eight start phases | 5.10 µs | 4.39 µs | 4.79 µs | ≤ 20 µs | CI 4ad123e: model with the RTL, `model` |
-| timing margin at BER 1e-12, worst of eight start phases | 0.327 UI | 0.204 UI | 0.163 UI | ≥ 0.15 UI | CI 4ad123e: model with the RTL, `model` |
-| error slicer's clock after the data slicer's (`rx_edly`) | 37 to 40 ps | 46 to 50 ps | 25 to 28 ps | | CI 4ad123e: TIA extracted, `model` |
-| lock point after the eye centre (S-curve zero) | 0.001 UI | −0.115 UI | 0.143 UI | plan ±2 codes (0.06 UI) | CI 4ad123e: model, `model` |
-| locked code, peak to peak over 2048 beats, worst of eight | 4 codes | 4 codes | 4 codes | plan ≤ 2 | CI 4ad123e: model with the RTL, `model` |
-| frequency offset tracked with no error after lock, data faster / slower | +300 / −300 ppm | +300 / −400 ppm | +400 / −400 ppm | plan ±300 ppm | CI 4ad123e's model parameters: model with the RTL, `benches/frequency_range.py` (`doc/sweeps.md`) |
-| 0.3 UIpp of 1 MHz jitter: errors / bits | 0 / 6400 | 0 / 6400 | 0 / 6400 | stretch 0 / ≥ 6000 | CI 4ad123e: model with the RTL, `model` |
-| sensitivity at BER 1e-12 | 15.8 µApp | 16.9 µApp | 15.1 µApp | | CI 4ad123e: model, `model` |
-| input-referred noise, DC to 1.5 GHz | 0.575 µA | 0.653 µA | 0.500 µA | ≤ 1.2 at slow | CI 4ad123e: TIA extracted, `noise` |
-| midband transimpedance to the slicer input (100 MHz) | 3.57 kΩ | 3.90 kΩ | 4.90 kΩ | | CI 4ad123e: TIA extracted, `noise` |
+| PRBS7 errors / bits compared, whole transistor lane at the logic's codes | 0 / 144 | 0 / 144 | 0 / 144 | 0 / ≥ 127 | sim ac7ed19: TIA extracted, `lane` |
+| eye width at the data slicer input, transistors | 0.969 UI | 0.962 UI | 0.974 UI | ≥ 0.5 UI at slow | sim ac7ed19: TIA extracted, `lane` |
+| eye width, model / agreement with the transistors | 0.945 UI / 2.5 % | 0.936 UI / 2.7 % | 0.947 UI / 2.7 % | ≤ 20 % | sim ac7ed19: model, `lane` |
+| eye centre after ck0, model / transistors | 443 / 450 ps | 8 / 16 ps | 383 / 389 ps | | sim ac7ed19: model, TIA extracted, `lane` |
+| energy per bit, bias + clock buffers + lane | 8.70 pJ/bit (17.4 mW) | 7.71 | 9.65 | ≤ 50 at tt | sim ac7ed19: TIA extracted, `lane` |
+| lock from reset, worst of eight start phases | 4.17 µs | 4.64 µs | 4.44 µs | ≤ 20 µs | sim ac7ed19: model with the RTL, `lane` (tt), `model` (slow, fast) |
+| timing margin at BER 1e-12, worst of eight start phases | 0.258 UI | 0.257 UI | 0.223 UI | ≥ 0.15 UI; plan ≥ 0.25 UI, listed | sim ac7ed19: model with the RTL, `lane` (tt), `model` (slow, fast) |
+| error slicer's clock after the data slicer's (`rx_edly`) | 37 to 40 ps | 47 to 50 ps | 25 to 28 ps | | sim ac7ed19: TIA extracted, `lane`, `model` |
+| lock point after the eye centre (S-curve zero) | −0.002 UI | −0.080 UI | 0.114 UI | plan ±2 codes (0.06 UI) | sim ac7ed19: model, `lane`, `model` |
+| locked code, peak to peak over 2048 beats, worst of eight | 7 codes | 4 codes | 7 codes | plan ≤ 2 | sim ac7ed19: model with the RTL, `lane`, `model` |
+| frequency offset tracked with no error after lock, data faster / slower | +300 / −300 ppm | +300 / −400 ppm | +400 / −400 ppm | plan ±300 ppm | CI 4ad123e's model parameters, before the LA of DR-24 (not rerun): model with the RTL, `benches/frequency_range.py` (`doc/sweeps.md`) |
+| 0.3 UIpp of 1 MHz jitter: errors / bits | 0 / 6400 | 0 / 6400 | 0 / 6400 | stretch 0 / ≥ 6000 | sim ac7ed19: model with the RTL, `lane`, `model` |
+| sensitivity at BER 1e-12 (best phase, no dither) | 14.2 µApp | 15.8 µApp | 13.1 µApp | | sim ac7ed19: model, `lane`, `model` |
+| input-referred noise, DC to 1.5 GHz | 0.528 µA | 0.594 µA | 0.468 µA | ≤ 1.2 at slow | sim 8c04bf4: TIA extracted, `noise` |
+| midband transimpedance to the slicer input (100 MHz) | 5.61 kΩ | 4.93 kΩ | 6.62 kΩ | | sim 8c04bf4: TIA extracted, `noise` |
+| front end at −40 / 85 °C: slicer-input swing at 100 µApp | 344 / 330 mVppd | 332 / 320 mVppd | 356 / 341 mVppd | 300 to 400 | sim ac7ed19: TIA extracted, `frontend` |
+| front end at −40 / 85 °C: transimpedance at 100 MHz | 6.67 / 4.88 kΩ | 6.38 / 4.93 kΩ | 6.62 / 4.76 kΩ | ≥ 3 kΩ | sim ac7ed19: TIA extracted, `frontend` |
+| front end at −40 / 85 °C: slicer-input swing at 15 µApp | 92.7 / 69.2 mVppd | 99.0 / 71.7 mVppd | 92.9 / 68.6 mVppd | ≥ 45 | sim ac7ed19: TIA extracted, `frontend` |
+| one LA stage: limited swing / small-signal gain | 481 mVppd / 2.39 dB | 496 mVppd / 1.78 dB | 458 mVppd / 3.25 dB | plan ≤ 500 | sim 8c04bf4: schematic, `la` |
 | TIA bandwidth into the S2D, transit pole out | 2.08 GHz | 1.61 GHz | 2.74 GHz | ≥ 1.5 GHz | CI 4ad123e: TIA extracted, `tia` |
 | data slicer offset after trim, worst of 30 mismatch samples | 1.73 mV | | | ≤ 12 mV | CI 4ad123e: schematic, `slicer` |
 | interpolator INL / DNL over 64 codes | 2.47° / 0.28 | 4.19° / 0.33 | 3.44° / 0.26 | INL ≤ 15° at slow | CI 4ad123e: schematic, `pi` |
@@ -68,9 +74,16 @@ which lies 0.2 UI after the eye centre at fast (the TIA is damped there and the 
 tail) and near the centre at slow. The error slicer therefore samples one inverter delay after the data slicers
 (`rx_edly`), and d0 and d1 sit that much nearer the centre. The inverter is kept fast (1.5/12 um) because on the
 TIA's extraction the zero at slow falls on the eye centre (`doc/attempts/timing_margin.md`). The plan's 2-code
-dither budget has a test of its own, `dither_in_lock`, which fails with 4 codes and is printed apart from the
-bench's failures and listed; three attempts on the loop filter did not bring the spread down
-(`doc/attempts/cdr_dither.md`). Once locked, the lane stays in service on any traffic and retrains only on a loss
+dither budget has a test of its own, `dither_in_lock`, which fails with 4 codes on the typical case and is printed
+apart from the bench's failures and listed; three attempts on the loop filter did not bring the spread down
+(`doc/attempts/cdr_dither.md`). The typical case predates the present LA, on whose model the locked code spans up
+to 7 codes (listed as `model_case_tt` and `cdr_dither`).
+
+Each LA stage holds its gain as well as its limited swing over temperature and the resistor corner (DR-24). A
+narrow and a wide pair share one load, a replica loop holds the sum of their tails times R, and a gain loop moves
+current into the wide pair until a half-size replica's step equals a reference that is mostly a ratio of like
+resistors (`doc/attempts/la_gain.md`). The front end meets its swing, transimpedance and 15 µApp rows at every
+corner at −40 and 85 °C. The chain compresses 4 to 6 dB at 100 µApp, against the plan's 1 dB (listed). Once locked, the lane stays in service on any traffic and retrains only on a loss
 of signal or of lock (`doc/interfaces.md`, "Service"). Alternating fills hold `locked`, and the loop's integral path tracks ±300 ppm between the data and the
 bench clock at every corner's model (`doc/sweeps.md`). The logic is pipelined to run at 250 MHz and laid out
 through the stock OpenROAD flow (`doc/flow.md`). Setup (+0.057 ns at the slow library, short of the plan's 0.3 ns, listed), hold, DRC and LVS are met after routing, and detailed routing ends without a stubborn-tiles pass (`doc/flow.md`, `doc/attempts/flow_setup_slack.md`). Everything not met

@@ -17,7 +17,7 @@ estimated wire loads.
 |---|---|---|
 | TIA | `rx_tia` | regulated-cascode common-gate input with a common-source booster and active feedback, about 2.2 kΩ |
 | S2D | `rx_s2d` | TIA output against its own low-pass copy (τ ≈ 2.6 µs), so it follows the average photocurrent; `cal` steers its tail to a copy pair |
-| LA | `rx_la_stage` ×3 | resistor-loaded pairs with a replica that holds the limited swing near 480 mVppd |
+| LA | `rx_la_stage` ×3 | a narrow and a wide resistor-loaded pair on one load; a replica loop holds the limited swing near 480 mVppd and a gain loop holds the gain near 2.4 dB a stage over temperature and the resistor corner |
 | DCOC | `rx_dcoc` | offset loop from the last LA stage back to the first (110 kHz) |
 | slicers | `rx_slicer` ×3 | StrongARM with a 7-bit trim DAC, 1 mV steps for d0 and d1, 5 mV for the error level |
 | clock buffer | `rx_clkbuf` | I and Q from the four 1 GHz quarter phases, near-sinusoidal |
@@ -76,24 +76,27 @@ training goes on around it.
 ## Results
 
 Conditions: 2 Gb/s PRBS7, 100 µApp about 60 µA, corners tt (1.8 V, 27 °C), slow (ss, 1.71 V, 85 °C, R and C
-high) and fast (ff, 1.89 V, −40 °C, R and C low). Every figure in this table comes from the CI run of commit
-4ad123e (`.ci/run` in a clean clone, `signoff run signoff/rx.toml`), with the TIA's extraction in every bench that
-holds it and the other blocks as schematics. Model figures are estimates from the numpy model built from the same corner's block
-runs, with 6 ps rms of random jitter and the noise it measured.
+high) and fast (ff, 1.89 V, −40 °C, R and C low). Figures of the front end, model and lane come from
+`signoff sim signoff/rx.toml BENCH --corner C` runs of commit ac7ed19 (noise of 8c04bf4, with the same cells), which
+hold the LA stage of DR-24. The TIA, clock path, slicer, DES4 and logic figures come from the CI run of commit 4ad123e
+(`.ci/run` in a clean clone, `signoff run signoff/rx.toml`), whose benches hold none of the changed cells. Every
+bench that holds the TIA uses its extraction, and the other blocks are schematics. Model figures are estimates from
+the numpy model built from the same corner's block runs, with 6 ps rms of random jitter and the noise it measured.
 
 | figure | tt | slow | fast | source |
 |---|---|---|---|---|
-| PRBS7 errors / bits after training | 0 / 144 | 0 / 136 | 0 / 144 | transistors, `lane` |
-| eye width at the data slicer input | 0.971 UI | 0.962 UI | 0.975 UI | transistors, `lane` |
-| sensitivity at BER 1e-12 (estimate) | 15.8 µApp | 16.9 µApp | 15.1 µApp | model, `model` |
-| input-referred noise, DC to 1.5 GHz | 0.575 µA rms | 0.653 µA rms | 0.500 µA rms | transistors, `noise` |
-| transimpedance to the slicer input, 100 MHz | 3.57 kΩ | 3.90 kΩ | 4.90 kΩ | transistors, `noise` |
+| PRBS7 errors / bits after training | 0 / 144 | 0 / 144 | 0 / 144 | transistors, `lane` (sim ac7ed19) |
+| eye width at the data slicer input | 0.969 UI | 0.962 UI | 0.974 UI | transistors, `lane` (sim ac7ed19) |
+| sensitivity at BER 1e-12 (estimate, best phase, no dither) | 14.2 µApp | 15.8 µApp | 13.1 µApp | model, `lane` / `model` (sim ac7ed19) |
+| input-referred noise, DC to 1.5 GHz | 0.528 µA rms | 0.594 µA rms | 0.468 µA rms | transistors, `noise` (sim 8c04bf4) |
+| transimpedance to the slicer input, 100 MHz | 5.61 kΩ | 4.93 kΩ | 6.62 kΩ | transistors, `noise` (sim 8c04bf4) |
+| slicer-input swing at 100 / 15 µApp, worse of −40 and 85 °C | 330 / 69.2 mVppd | 320 / 71.7 mVppd | 341 / 68.6 mVppd | transistors, `frontend` (sim ac7ed19) |
 | TIA bandwidth into the S2D | 2.08 GHz | 1.61 GHz | 2.74 GHz | extracted TIA, `tia` |
-| lock from reset, worst of eight start phases | 5.10 µs | 4.39 µs | 4.79 µs | model with the RTL, `model` |
-| timing margin at BER 1e-12, worst of eight start phases | 0.327 UI | 0.204 UI | 0.163 UI | model with the RTL, `model` |
-| frequency offset tracked with no error after lock, data faster / slower | +300 / −300 ppm | +300 / −400 ppm | +400 / −400 ppm | model with the RTL, `benches/frequency_range.py` on this run's model parameters (`doc/sweeps.md`) |
-| 0.3 UIpp sinusoidal jitter at 1 MHz: errors / bits | 0 / 6400 | 0 / 6400 | 0 / 6400 | model with the RTL, `model` |
-| energy per bit (bias, clock buffers, lane) | 7.80 pJ/bit | 6.95 pJ/bit | 8.58 pJ/bit | transistors, `lane` |
+| lock from reset, worst of eight start phases | 4.17 µs | 4.64 µs | 4.44 µs | model with the RTL, `lane` / `model` (sim ac7ed19) |
+| timing margin at BER 1e-12, worst of eight start phases | 0.258 UI | 0.257 UI | 0.223 UI | model with the RTL, `lane` / `model` (sim ac7ed19) |
+| frequency offset tracked with no error after lock, data faster / slower | +300 / −300 ppm | +300 / −400 ppm | +400 / −400 ppm | model with the RTL, `benches/frequency_range.py` on the model parameters of the CI run of 4ad123e, before the LA of DR-24 (`doc/sweeps.md`) |
+| 0.3 UIpp sinusoidal jitter at 1 MHz: errors / bits | 0 / 6400 | 0 / 6400 | 0 / 6400 | model with the RTL, `lane` / `model` (sim ac7ed19) |
+| energy per bit (bias, clock buffers, lane) | 8.70 pJ/bit | 7.71 pJ/bit | 9.65 pJ/bit | transistors, `lane` (sim ac7ed19) |
 | data slicer offset after trim, 30 mismatch samples | 1.73 mV | | | schematic, `slicer` |
 | interpolator INL over 64 codes | 2.47° | 4.19° | 3.44° | schematic, `pi` |
 | clock buffer swing, two interpolators and two lanes' loads | 364 mVppd | 327 mVppd | 390 mVppd | schematic, `pi2` |
@@ -102,15 +105,15 @@ runs, with 6 ps rms of random jitter and the noise it measured.
 
 ### Power by block at tt
 
-The lane and its clock path draw 15.6 mW at tt (`lane`). The block figures below are supply currents from each
+The lane and its clock path draw 17.4 mW at tt (`lane`, sim ac7ed19). The block figures below are supply currents from each
 block's own bench at tt, times 1.8 V. The `pi` and `des` figures come from the CI run above (`des` runs at −40 and
-85 °C only), the others from `signoff sim signoff/rx.toml BENCH --corner tt` at commit c89bfb7, whose sources for
+85 °C only), the S2D, LA and DCOC row from `signoff sim` of `post` at 8c04bf4, the others from `signoff sim signoff/rx.toml BENCH --corner tt` at commit c89bfb7, whose sources for
 those blocks have not changed since.
 
 | block | current | power | bench, netlist |
 |---|---|---|---|
 | TIA | 0.37 mA | 0.67 mW | `tia`, extracted |
-| S2D, three LA stages, DCOC | 2.55 mA | 4.58 mW | `post`, schematic |
+| S2D, three LA stages, DCOC | 3.55 mA | 6.39 mW | `post`, schematic (sim 8c04bf4) |
 | three slicers | 0.61 mA | 1.09 mW | `slicertime` (one data, one error slicer), schematic |
 | clock buffer | 1.35 mA | 2.42 mW | `pi`, schematic |
 | PI | 1.83 mA | 3.30 mW | `pi`, schematic |
@@ -129,7 +132,7 @@ not in it.
 | block | area | source |
 |---|---|---|
 | TIA | 1317 µm² | drawn layout (`signoff run signoff/tia.toml`) |
-| rest of the lane and clock path | about 46 000 µm² | estimate |
+| rest of the lane and clock path | about 46 000 µm² | estimate, made before the LA of DR-24, which adds a 0.2 pF capacitor, a replica and a second pair to each stage; not redone |
 | logic | 69 697 µm² of cells in a 381.1 × 381.1 µm die | routed layout (`flow` bench in the CI run of 4ad123e, `doc/flow.md`) |
 
 The estimate sums each device's footprint from its schematic size (gate and contacted diffusion for a transistor,

@@ -159,6 +159,14 @@ divider, where the ratio holds either way, but its XMX share would fall hot on s
 **The chain compresses more.** The gain now sits further above the limited swing, about 480 mVppd, so that the
 slicer-input swing reaches 300 mVppd at the weakest corner. The plan's 1 dB stays open (`la_compression`).
 
+**The compression widens the loop's dither.** With the new stage the model's locked code spans up to 7 codes at tt
+and fast (4 before), and the timing margin at tt fell from 0.327 to 0.258 UI, while slow and fast rose to 0.257 and
+0.223 UI (`lane --corner tt`, `model --corner slow` and `fast` at ac7ed19). On hybrid model cases `train.py --start 24`
+gives 2 codes with the old LA's parameters and 7 or 8 with the new, whatever the PI table. The chain's noise at the
+slicer follows the small-signal gain (3.9 mV against 3.1 mV), while the slopes that the Mueller–Muller votes use
+are compressed, so the noisy S-curve is flatter beside its zero. A typical case remade from these runs also fails
+three logic tests in service, so the committed case is kept and the remade one is listed (`model_case_tt`).
+
 ## Slicer
 
 **Decision time was 376 ps at slow.** The NAND SR latch drove the output load directly. A wider tail and input
