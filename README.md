@@ -32,11 +32,11 @@ extraction; the other blocks are schematics with estimated wire loads.
 
 Runs: the figures of the blocks that DR-24 changed (the LA stage, and with it the front end, the model, the lane
 and the timing margin) come from `signoff sim signoff/rx.toml BENCH --corner C` runs of commit ac7ed19, one bench at
-one corner, whose cells are those of this commit ("sim ac7ed19" in the run column). The rest come from the CI run of
-commit 4ad123e (`.ci/run` in a clean clone with an empty HOME on 8 cores, 22.9 minutes), whose benches hold none of
-the changed cells. Each row names its run, bench and netlist (TIA extracted, or schematic). Each bench's wall time
-is in `doc/ci.md`. tt is tt/1.8 V/27 °C, slow ss/1.71 V/85 °C with R and C high, fast ff/1.89 V/−40 °C with R and C
-low.
+one corner ("sim ac7ed19" in the run column), and the CI run of commit 6879867 gave every one of its row figures
+again. That run (`.ci/run` in a clean clone with an empty HOME on 8 cores, 37.8 minutes) ends `SIGNOFF PASS` for
+`rx` and for `tia`. The rest come from the CI run of commit 4ad123e, whose benches hold none of the changed cells.
+Each row names its run, bench and netlist (TIA extracted, or schematic). Each bench's wall time is in `doc/ci.md`.
+tt is tt/1.8 V/27 °C, slow ss/1.71 V/85 °C with R and C high, fast ff/1.89 V/−40 °C with R and C low.
 
 | figure | tt | slow | fast | limit | run: netlist, bench |
 |---|---|---|---|---|---|

@@ -1,17 +1,19 @@
 # CI run and its wall times
 
-The CI run of commit 4ad123e: `.ci/run` in a clean clone (`git clone` of the project beside the shared folder),
-with an empty HOME, on the 8-core machine with nothing else running. It exited 0 after about 1371 s (22.9
-minutes): `signoff run signoff/rx.toml` gave `SIGNOFF OPEN` (26 of 28 spec rows met, the two open rows
-`frontend_swing` and `frontend_transimpedance` standing in `signoff/pending`; faults 4 of 4) and
-`signoff run signoff/tia.toml` gave `SIGNOFF PASS`. The earlier runs of 58b4295 and 32c74f9 took 1389 and 1374 s.
+The CI run of commit 6879867: `.ci/run` in a clean clone (`git clone` of the project beside a copy of the shared
+folder), with an empty HOME, on the 8-core machine with nothing else running. It exited 0 after 2267 s (37.8
+minutes): `signoff run signoff/rx.toml` gave `SIGNOFF PASS` (29 of 29 spec rows, faults 4 of 4) and
+`signoff run signoff/tia.toml` gave `SIGNOFF PASS`. The runs of 4ad123e and 8f29b7b took 1371 and 1369 s. The plan's
+budget for the whole of CI is 40 minutes, so this run leaves 2.2 minutes. Two changes made it longer. The model's PI
+decks now read each code settled (2.2 times their CPU time, six times a run), and the `frontend` bench also runs
+15 µApp.
 
 | stage | wall time |
 |---|---|
-| apt packages, `make setup` (virtual environment, packages from PyPI), unit tests (173 pass, 13 s), `rtl-check`, `make layout` | about 0.7 minutes |
-| `signoff run signoff/rx.toml`, spec stage (every bench below, eight at a time) | 999 s (16.7 minutes) |
-| `signoff run signoff/rx.toml`, faults stage (four planted faults side by side) | 313 s (5.2 minutes) |
-| `signoff run signoff/tia.toml` | about 20 s |
+| apt packages, `make setup` (virtual environment, packages from PyPI), unit tests (180 pass, 11 s), `rtl-check`, `make layout` | about 0.7 minutes |
+| `signoff run signoff/rx.toml`, spec stage (every bench below, eight at a time) | 1668 s (27.8 minutes) |
+| `signoff run signoff/rx.toml`, faults stage (four planted faults side by side) | 540 s (9.0 minutes) |
+| `signoff run signoff/tia.toml` | about 30 s |
 
 Each bench's wall time, from the first to the last file that signoff wrote into its run folder
 (`build/signoff/rx/spec/BENCH/CORNER`), with the minute of the spec stage at which it started. The first eight
@@ -19,26 +21,33 @@ runs started together; each later one started as a slot came free.
 
 | bench | corner | started at | wall time |
 |---|---|---|---|
-| `flow` | (library slow and fast) | 0.0 min | 15.7 min |
-| `lane` | tt / slow / fast | 0.0 min | 15.2 / 14.5 / 16.6 min |
-| `model` | tt / slow / fast | 0.0 min | 7.1 / 6.8 / 7.4 min |
-| `logic` | (typical model case, 27 tests and the dither test) | 0.0 min | 7.9 min |
-| `noise` | tt / slow / fast | 6.8 to 6.9 min | under 0.1 min each |
-| `tia` | tt / slow / fast | 7.0 to 7.3 min | 0.1 to 0.2 min each |
-| `slicer` | tt, 30 mismatch samples | 7.3 to 8.0 min | 0.1 min each |
-| `pi` | tt / slow / fast | 8.0 min | 1.7 / 1.7 / 1.6 min |
-| `pi2` | tt / slow / fast | 8.0 to 9.7 min | 3.5 / 3.7 / 3.5 min |
-| `des` | tt, slow, fast at −40 and 85 °C | 9.7 to 12.9 min | 1.0 to 1.2 min each |
-| `frontend` | tt, slow, fast at −40 and 85 °C | 13.1 to 14.1 min | 0.9 to 1.2 min each |
+| `flow` | (library slow and fast) | 0.0 min | 22.2 min |
+| `lane` | tt / slow / fast | 0.0 min | 25.5 / 24.6 / 27.8 min |
+| `model` | tt / slow / fast | 0.0 min | 14.6 / 14.0 / 15.2 min |
+| `logic` | (typical model case, 27 tests and the dither test) | 0.0 min | 11.6 min |
+| `noise` | tt / slow / fast | 11.6 to 11.8 min | 0.1 to 0.3 min each |
+| `tia` | tt / slow / fast | 12.1 to 12.8 min | 0.3 to 0.4 min each |
+| `slicer` | tt, 30 mismatch samples | 13.2 to 14.9 min | 0.1 to 0.2 min each |
+| `pi` | tt / slow / fast | 14.9 to 15.1 min | 2.3 / 2.4 / 2.3 min |
+| `pi2` | tt / slow / fast | 15.2 to 17.3 min | 5.2 / 4.6 / 4.7 min |
+| `des` | tt, slow, fast at −40 and 85 °C | 17.4 to 21.9 min | 1.2 to 1.9 min each |
+| `frontend` | tt, slow, fast at −40 and 85 °C (100 and 15 µApp) | 22.0 to 24.4 min | 2.3 to 2.8 min each |
 
 | planted fault | wall time |
 |---|---|
-| `mm_sign` | 3.4 min |
-| `old_order` | 3.3 min |
-| `pi_q_polarity` (reruns the model's block runs at three corners) | 5.2 min |
+| `mm_sign` | 3.7 min |
+| `old_order` | 3.6 min |
+| `pi_q_polarity` (reruns the model's block runs at three corners) | 9.0 min |
 | `slicer_code_reversed` | 1.1 min |
 
-The critical path is the `lane` bench at fast (16.6 minutes). The `flow` bench took 15.7 minutes beside the
+The critical path is the `lane` bench at fast (27.8 minutes). At the start the six `model` and `lane` runs each
+start three PI decks at once, beside the flow's threads and the logic, so every one of them runs slower than it
+does alone (the `lane` at tt took 15.2 minutes in the CI run of 4ad123e, with the same start). The CPU time per bench was not
+recorded in this run. Bringing the lane's and the PI decks' cost down is the next CI work (DR-55).
+
+## Earlier runs
+
+In the run of 4ad123e the critical path was the `lane` bench at fast (16.6 minutes). The `flow` bench took 15.7 minutes beside the
 other seven runs, detailed routing 4.5 of them, with 2222, 662, 580, 49 and 0 violations in five passes and 9, 2,
 0 after the antenna repair, and no stubborn-tiles pass (its log, `build/flow/logs/sky130hd/rx_core/base/5_2_route.log`).
 The `logic` bench grew from 5.9 to 7.9 minutes with the eight tests of DR-32 and DR-34 to DR-38. In the review's CI run of

@@ -78,7 +78,7 @@ training goes on around it.
 Conditions: 2 Gb/s PRBS7, 100 µApp about 60 µA, corners tt (1.8 V, 27 °C), slow (ss, 1.71 V, 85 °C, R and C
 high) and fast (ff, 1.89 V, −40 °C, R and C low). Figures of the front end, model and lane come from
 `signoff sim signoff/rx.toml BENCH --corner C` runs of commit ac7ed19 (noise of 8c04bf4, with the same cells), which
-hold the LA stage of DR-24. The TIA, clock path, slicer, DES4 and logic figures come from the CI run of commit 4ad123e
+hold the LA stage of DR-24; the CI run of commit 6879867 (`SIGNOFF PASS`) gave the same row figures. The TIA, clock path, slicer, DES4 and logic figures come from the CI run of commit 4ad123e
 (`.ci/run` in a clean clone, `signoff run signoff/rx.toml`), whose benches hold none of the changed cells. Every
 bench that holds the TIA uses its extraction, and the other blocks are schematics. Model figures are estimates from
 the numpy model built from the same corner's block runs, with 6 ps rms of random jitter and the noise it measured.
