@@ -54,13 +54,14 @@ pending:
 pd: setup
 	$(PYTHON) benches/pd_check.py --plot doc/plots/channel_loss.png
 
-# Model: the tt case file from the block runs under signoff, its figures, and its bathtub
+# Model: a corner's case file from the block runs under signoff (make case CORNER=slow), its figures, and its
+# bathtub. The logic tests read the three committed cases.
 MODEL_BENCH ?= modelparams
-MODEL_RUN = build/signoff/rx.sim.$(MODEL_BENCH)/spec/$(MODEL_BENCH)/tt
-MODEL_CASE = tests/cases/model_tt.json
+MODEL_RUN = build/signoff/rx.sim.$(MODEL_BENCH)/spec/$(MODEL_BENCH)/$(CORNER)
+MODEL_CASE = tests/cases/model_$(CORNER).json
 
 case: setup layout
-	$(SIGNOFF) sim signoff/rx.toml $(MODEL_BENCH) --corner tt
+	$(SIGNOFF) sim signoff/rx.toml $(MODEL_BENCH) --corner $(CORNER)
 	$(PYTHON) -m model.case $(MODEL_RUN)/params.json $(MODEL_CASE) $(MODEL_BENCH)
 
 model-report: setup
@@ -77,11 +78,10 @@ jtol: setup layout
 	$(SIGNOFF) sim signoff/rx.toml modelparams --corner $(CORNER)
 	$(PYTHON) benches/jtol.py --params build/signoff/rx.sim.modelparams/spec/modelparams/$(CORNER)/params.json
 
-# Frequency range of the logic on the model of one corner (CORNER), from a fresh modelparams run
-frequency-range: setup layout
-	$(SIGNOFF) sim signoff/rx.toml modelparams --corner $(CORNER)
-	$(PYTHON) benches/frequency_range.py \
-	  --params build/signoff/rx.sim.modelparams/spec/modelparams/$(CORNER)/params.json
+# Frequency range of the logic from eight start phases on the committed model case of every corner, or of CORNER
+# alone when it is given. Outside CI: about 35 CPU minutes a corner, on three cores.
+frequency-range: setup
+	$(PYTHON) benches/frequency_range.py $(if $(filter file,$(origin CORNER)),,--corner $(CORNER))
 
 # Each block's shortest bench at four crossings of the locked corners, against its budgets (doc/corners.md).
 # Outside CI: about 25 minutes on two cores.
@@ -96,8 +96,8 @@ bathtub: setup
 	  $${HISTOGRAM:+--histogram $$HISTOGRAM} --title "Bathtub, model from the tt block runs, TIA extracted"
 
 # The logic: lint in Icarus, then synthesis in Yosys, which fails on any latch or structural problem
-RTL = $(addprefix rtl/,rx_reset_sync.sv rx_word.sv rx_prbs7.sv rx_offset_cal.sv rx_level.sv rx_cdr.sv \
-	rx_seq.sv rx_regs.sv rx_core.sv)
+RTL = $(addprefix rtl/,rx_reset_sync.sv rx_word.sv rx_prbs7.sv rx_offset_cal.sv rx_level.sv rx_cdr_votes.sv \
+	rx_cdr_filter.sv rx_cdr_coast.sv rx_pi_walker.sv rx_cdr_stats.sv rx_cdr.sv rx_seq.sv rx_regs.sv rx_core.sv)
 
 rtl-check:
 	mkdir -p build/rtl
@@ -115,7 +115,8 @@ flow-plot:
 	klayout -zz -r flow/layout_png.py -rd gds=build/flow/results/sky130hd/rx_core/base/6_final.gds \
 	  -rd lyp=$(FLOW_HOME)/platforms/sky130hd/sky130hd.lyp -rd png=doc/plots/layout_logic.png
 
-# The logic's cocotb tests against the typical model case
+# The logic's cocotb tests against the typical model case (the frequency offsets on all three), as three
+# simulations side by side
 logic: setup
 	$(PYTHON) tests/logic/run.py
 

@@ -327,9 +327,14 @@ their tests fails on the RTL of 3a7e8e3 with the failing case given.
      - The budget is listed in ``signoff/pending`` (``logic_setup_slack``) while it reads short. The RTL of DR-32
        and DR-34 to DR-38 went through ten flow runs (``doc/attempts/flow_setup_slack.md``, sixth round); the
        paths that failed were moved (the calibration's trial, the checker's error count, the level's mode select),
-       which took about 1400 µm² out. No logic was removed for size beyond that.
+       which took about 1400 µm² out. No logic was removed for size beyond that. The loop of DR-49 to DR-60
+       missed setup in ten runs of the seventh round; in the eighth the gear's second set of window compares
+       gave way to a running sum (the same decisions), and the registers read in a known cycle became plain
+       flip-flops.
      - ``flow/run.py`` on 835dd01: setup +0.0571 ns and hold +0.101 ns at the worse library, DRC 0, LVS 0,
        69 697 µm², 42.5 mW, no stubborn-tiles pass; −0.144 to +0.057 ns across the runs of this round.
+       ``flow/run.py`` on 3a40a07 (the loop of DR-49 to DR-60): setup +0.0081 ns, hold +0.107 ns, DRC 0, LVS 0,
+       88 320 µm², 50.1 mW; −0.41 to +0.008 ns across the runs of the eighth round.
    * - DR-34
      - A sustained 0101 fill in service reads as loss of signal. Typical model, seed 5, start phase 24, locked on
        the PRBS7, then ``[0, 1]`` repeated with every d0 sample a zero: no d0 = 1 sample lies above the level,
@@ -380,6 +385,106 @@ their tests fails on the RTL of 3a7e8e3 with the failing case given.
        ``flags`` bits 6 and 7 say that a trim was held, until a calibration searches it again.
      - cocotb ``override_trim_release``: on release of either trim the code stays at 20 and ``flags`` stays at
        0x43 (d0) or 0x83 (d1). A ``restart`` then calibrates it to 64 and clears the held bit. Passes.
+
+Seventh and eighth reviews
+--------------------------
+
+The seventh round ran the loop of DR-32 and DR-34 to DR-38 at limits and traffic patterns, and the eighth fixed its
+rules for lock, holdover and evidence (the plan's §5, "Lock, holdover and evidence"). The loop was split by
+function (``rx_cdr_votes``, ``rx_cdr_filter``, ``rx_cdr_coast``, ``rx_pi_walker``, ``rx_cdr_stats`` under
+``rx_cdr``) while it changed. The results below are the ``logic`` bench on 4c87380 (three Icarus simulations, the
+typical, slow and fast model cases) and eight trainings a corner on the ``model`` bench's own parameters at
+4c87380 (``train.py`` and ``model.report`` as the bench runs them). Where the loop departs from the plan's rules it
+is said in the row, and the attempts are in ``doc/attempts/loop_holdover.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 22 39
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its result
+   * - DR-49
+     - ``locked`` rose before the count held the offset: at −300 ppm from start 24 on the typical model, 4 checker
+       errors after lock; on the fast model two of three starts counted errors.
+     - high
+     - While the loop lags, every decision moves the count a whole step by the side its vote sum leans. The lag
+       needs the last 16 decisions' steps to net two codes or more and those of the 16 before them too (one set
+       took a pull-in after a fill for a rate). ``track`` passes after a streak of windows with evidence spanning
+       200 beats, each netting at most 2 codes and at most 3 over the streak.
+     - ``frequency_offset_tt``, ``_slow``, ``_fast``: ±300 ppm from starts 8, 24, 40 and 56 on each case, 24
+       trainings: lock in 4.8 to 11.0 µs and 0 checker errors in 16 384 bits counted from the record where
+       ``locked`` rises, in every run. Passes.
+   * - DR-50
+     - The holdover through a fill coasted on the count of the moment: at +300 ppm the fills walked 4 and 11 UI
+       and slipped the traffic by whole bits.
+     - high
+     - In holdover the window stands still and the code coasts on a rate per beat (``rx_cdr_coast``), a copy of
+       the count's sum over 128 beats, seeded at the tracking pass and reloaded in service.
+     - ``service_alternating_fills`` at 0 ppm: 20 µs of [0, 1] and of [1, 0] from 300 beats after lock walk 3.6
+       and 4.9 codes, ``locked`` held, the fill and the traffic after it received where they were. Passes. At
+       ±300 ppm (``_faster``, ``_slower``) the copy is as far off the rate as the count at lock, up to 12 %, and a
+       20 µs fill needs 1.6 %: the sample reaches the eye's edge after about 1500 beats and ``locked`` falls.
+       Fails, listed in ``signoff/pending``.
+   * - DR-51
+     - A retraining in service passed level, acquire and track with no vote and claimed ``locked`` blind.
+     - high
+     - One phase-evidence signal decides whether a window may pass or time out: a level, acquire or track window
+       without it neither passes nor times out.
+     - ``relock_only_with_phase`` at +300 ppm: after 10 µs dark, 10 µs of [0, 1], [1, 0] or 1100 give no
+       ``locked``, no state change and no retry while they last; then the lane relocks within 20 µs with no checker
+       error. Passes.
+   * - DR-52
+     - A period-4 pattern held ``locked`` while the sample wandered 0.6 UI with bit errors.
+     - high
+     - Votes of one kind are no evidence, so 1100 puts the loop in holdover with the level.
+     - ``service_period_four_patterns``: 40 µs of 1100 and of 0011 in service walk 1.1 and 0.9 codes with no bit
+       error and ``locked`` held. Passes.
+   * - DR-53
+     - The RTL's checks printed ``ERROR`` and passed; the fill test did not judge walk or stream position; the
+       frequency tests ran two starts.
+     - high
+     - Each module with checks counts them in ``sim_errors``, and the harness fails the test in which the count
+       rose. The fill tests align the stream once and judge the walk against the data's phase. Four starts in CI,
+       eight in ``make frequency-range``.
+     - The planted fault ``integral_lag_step`` (a lagging decision moves the count by 2) fails the logic bench
+       through the plain form's check (``faults`` in CI). A scratch test forcing the count after lock logged 329
+       ``ERROR`` lines and failed. ``make frequency-range`` was not run for this review.
+   * - DR-56
+     - Learning from every decision would make the count noisy and cost margin.
+     - medium
+     - Whole steps only while the loop lags; otherwise a stepping decision moves the count 1/2 and one inside the
+       dead zone leaves it. The plan's fraction below the dead zone (1/8, and 1/32 tried) settles the count where
+       the decisions lean equally both ways, not where the steps net zero, and cost 0.022 UI at fast.
+     - Count at 0 ppm, tt, eight starts, 20 000 beats after lock (``benches/frequency_range.py --count-spread``):
+       0.56 rms, largest peak to peak 4, the code 0.81 rms and 6 peak to peak, against 2.95, 22, 1.04 and 7 on
+       ef9195f. Worst-of-eight margin: 0.319 / 0.256 / 0.224 UI at tt / slow / fast against 0.258 / 0.257 / 0.223
+       before; slow reads 0.0015 UI lower.
+   * - DR-58
+     - An evidence test on one window calls half of PRBS7 phase-free, and one-kind votes counted as evidence.
+     - high
+     - Evidence is votes of both kinds within the last 32 beats, one signal for holdover, the windows and the
+       streak.
+     - Every frequency test counts 0 cycles of holdover on PRBS7 and random traffic; ``service_random_traffic``
+       (100 µs of random traffic) shows none. ``loop_flags_in_service`` reads evidence and holdover back. Passes.
+   * - DR-59
+     - The holdover copy was wrong at lock, stale after a relock or a frequency step, and per decision.
+     - high
+     - A rate per beat, seeded at each tracking pass, reloaded when a block leaves it by more than 32 (of 65 536 a
+       code), frozen in holdover and under a PI override; a holdover longer than ``holdover_limit`` drops
+       ``locked``.
+     - ``holdover_limit_drops_lock``: with the limit at 2 µs a 10 µs fill drops ``locked`` and the lane relocks
+       on PRBS7. Passes. ``service_fill_after_frequency_step`` (+300 to −300 ppm, then a fill 40 µs later) drops
+       ``locked`` 2.2 µs into the fill: the copy is as far off as the count. Fails, listed.
+   * - DR-60
+     - The held level with the old loss-of-signal test dropped ``locked`` on a 1010 fill.
+     - medium
+     - Without evidence the level stands still and a window that held gives no "empty" verdict; the zeros-above
+       test and the level at an end still trip a dark lane.
+     - ``service_alternating_fills`` (0 ppm) holds ``locked`` through [1, 0] and [0, 1]; ``loss_of_signal`` still
+       drops it 0.36 µs after the light goes off. Pass.
 
 Cases from the reading against the specification
 ------------------------------------------------

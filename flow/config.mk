@@ -7,7 +7,8 @@ FLOW_DIR := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
 PROJECT_DIR := $(abspath $(FLOW_DIR)/..)
 
 export VERILOG_FILES = $(addprefix $(PROJECT_DIR)/rtl/,rx_reset_sync.sv rx_word.sv rx_prbs7.sv rx_offset_cal.sv \
-	rx_level.sv rx_cdr.sv rx_seq.sv rx_regs.sv rx_core.sv)
+	rx_level.sv rx_cdr_votes.sv rx_cdr_filter.sv rx_cdr_coast.sv rx_pi_walker.sv rx_cdr_stats.sv rx_cdr.sv \
+	rx_seq.sv rx_regs.sv rx_core.sv)
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 
 

@@ -73,13 +73,16 @@ module rx_core #(
     logic [7:0] los_ones, los_zeros;
     logic [6:0] lol_net;
     logic [3:0] lol_windows;
+    logic [7:0] holdover_limit;
 
     // block outputs
     logic       cal_start, cal_done, cal_pass_d0, cal_pass_d1, trim_held_d0, trim_held_d1;
     logic       level_adapt, level_load_seed, level_done, level_pass, level_at_end;
     logic       level_lost_empty, level_lost_dark;
     logic       cdr_run, cdr_run_next, cdr_integral, level_fast, jump, walking;
-    logic       cdr_window_done, cdr_settled, cdr_steady, cdr_runaway;
+    logic       cdr_window_done, cdr_settled, cdr_steady, cdr_runaway, cdr_evident, cdr_streak, cdr_seed;
+    logic       evidence, holdover, lagging, rate_valid;
+    logic [7:0] rate;
     logic [5:0] pi_code, integral;
     logic       prbs_sync, seq_clear_count;
     logic       in_service, no_signal;
@@ -121,6 +124,7 @@ module rx_core #(
         .los_zeros        (los_zeros),
         .lol_net          (lol_net),
         .lol_windows      (lol_windows),
+        .holdover_limit   (holdover_limit),
         .status           (seq_status),
         .pi_code          (pi_code),
         .trim_d0          (trim_d0),
@@ -136,7 +140,12 @@ module rx_core #(
         .no_signal        (no_signal),
         .in_service       (in_service),
         .restarts         (restarts),
-        .integral         (integral)
+        .integral         (integral),
+        .evidence         (evidence),
+        .holdover         (holdover),
+        .lagging          (lagging),
+        .rate_valid       (rate_valid),
+        .rate             (rate)
     );
 
     rx_seq u_seq (
@@ -150,6 +159,7 @@ module rx_core #(
         .timeout_track    (timeout_track),
         .timeout_sync     (timeout_sync),
         .lol_windows      (lol_windows),
+        .holdover_limit   (holdover_limit),
         .cal_done         (cal_done),
         .cal_pass         (cal_pass_d0 && cal_pass_d1),
         .level_done       (level_done),
@@ -161,6 +171,10 @@ module rx_core #(
         .cdr_settled      (cdr_settled),
         .cdr_steady       (cdr_steady),
         .cdr_runaway      (cdr_runaway),
+        .cdr_evident      (cdr_evident),
+        .cdr_streak       (cdr_streak),
+        .evidence         (evidence),
+        .holdover         (holdover),
         .walking          (walking),
         .prbs_sync        (prbs_sync),
         .cal              (cal),
@@ -170,6 +184,7 @@ module rx_core #(
         .cdr_run          (cdr_run),
         .cdr_run_next     (cdr_run_next),
         .cdr_integral     (cdr_integral),
+        .cdr_seed         (cdr_seed),
         .level_fast       (level_fast),
         .jump             (jump),
         .locked           (locked),
@@ -213,6 +228,7 @@ module rx_core #(
         .rst_n         (reset_n),
         .adapt         (level_adapt),
         .slow          (!level_fast),
+        .hold          (!evidence),
         .load_seed     (level_load_seed),
         .seed          (level_seed),
         .override_en   (override_lev_e),
@@ -237,6 +253,7 @@ module rx_core #(
         .run           (cdr_run),
         .run_next      (cdr_run_next),
         .integral_en   (cdr_integral),
+        .seed          (cdr_seed),
         .des_d0        (des_d0),
         .des_d1        (des_d1),
         .des_e         (des_e),
@@ -253,12 +270,19 @@ module rx_core #(
         .pi_pol_i      (pi_pol_i),
         .pi_pol_q      (pi_pol_q),
         .code          (pi_code),
-        .walking       (walking),
+        .walking        (walking),
+        .evidence       (evidence),
+        .holdover       (holdover),
+        .lagging        (lagging),
+        .rate_valid     (rate_valid),
+        .rate           (rate),
         .window_done    (cdr_window_done),
         .window_settled (cdr_settled),
         .window_steady  (cdr_steady),
         .window_runaway (cdr_runaway),
-        .integral      (integral)
+        .window_evident (cdr_evident),
+        .window_streak  (cdr_streak),
+        .integral       (integral)
     );
 
     rx_prbs7 u_prbs7 (
@@ -278,5 +302,11 @@ module rx_core #(
         .word     (word),
         .word_clk (word_clk)
     );
+
+`ifndef SYNTHESIS
+    int sim_errors;
+
+    assign sim_errors = u_seq.sim_errors + u_cdr.sim_errors;
+`endif
 
 endmodule

@@ -3,12 +3,15 @@
 // on the sign of their summed votes. Every 64 beats a window reports whether the level held within 4 codes away
 // from 0 and 127, and how many of its beats held a d0 = 1 or a d0 = 0 sample above the level, from which the
 // sequencer judges loss of signal. A window is empty only if its d0 = 1 samples exist and all sit under the
-// level, so a fill that gives d0 no ones (0101 ...) is not taken for a dark lane.
+// level, so a fill that gives d0 no ones (0101 ...) is not taken for a dark lane. Without phase evidence (hold) the
+// level stands still, and a window that held neither passes nor calls itself empty; the zeros above the level
+// and the level at an end still tell a dark lane.
 module rx_level (
     input  logic       clk250,
     input  logic       rst_n,
     input  logic       adapt,
     input  logic       slow,
+    input  logic       hold,
     input  logic       load_seed,
     input  logic [6:0] seed,
     input  logic       override_en,
@@ -39,16 +42,22 @@ module rx_level (
     // a beat's votes for the slow mode, and whether it held a d0 = 1 sample above or under the level, or a d0 = 0
     // sample above it
     logic signed [3:0] vote;
+    logic [2:0]        votes_up, votes_down;
     logic              one_above, one_below, zero_above;
 
     always_ff @(posedge clk250 or negedge rst_n) begin
         if (!rst_n) begin
             vote       <= '0;
+            votes_up   <= '0;
+            votes_down <= '0;
             one_above  <= 1'b0;
             one_below  <= 1'b0;
             zero_above <= 1'b0;
         end else begin
-            vote       <= $signed({1'b0, count_ones(d0 & e)}) - $signed({1'b0, count_ones(d0 & ~e)});
+            // the slow mode's vote a cycle later, which its eight-beat sum does not notice
+            votes_up   <= count_ones(d0 & e);
+            votes_down <= count_ones(d0 & ~e);
+            vote       <= $signed({1'b0, votes_up}) - $signed({1'b0, votes_down});
             one_above  <= (d0 & e) != 0;
             one_below  <= (d0 & ~e) != 0;
             zero_above <= (~d0 & e) != 0;
@@ -129,8 +138,8 @@ module rx_level (
         end
     end
 
-    assign up        = adapt && !at_top && (slow_up || fast_up);
-    assign down      = adapt && !at_bottom && (slow_down || fast_down);
+    assign up        = adapt && !hold && !at_top && (slow_up || fast_up);
+    assign down      = adapt && !hold && !at_bottom && (slow_down || fast_down);
     assign lev_e     = level;
 
     // the code a load takes, and its neighbours, are ready a cycle ahead, and so the override acts a cycle late
@@ -189,7 +198,7 @@ module rx_level (
     logic [5:0]        beat;
     logic              moved_up, moved_down;
     logic signed [7:0] offset, final_offset;
-    logic              touched_end, touched, ending, judging;
+    logic              touched_end, touched, ending, judging, held, held_window;
     logic [7:0]        ones_left, zeros_left;
     logic              ones_over, zeros_over;
     logic [$clog2(BELOW_BEATS):0] ones_below;
@@ -208,6 +217,8 @@ module rx_level (
             final_offset <= '0;
             touched_end  <= 1'b0;
             touched      <= 1'b0;
+            held         <= 1'b0;
+            held_window  <= 1'b0;
             ones_left    <= '0;
             zeros_left   <= '0;
             ones_over    <= 1'b0;
@@ -253,24 +264,28 @@ module rx_level (
             if (load_seed || !adapt) begin
                 beat        <= '0;
                 touched_end <= 1'b0;
+                held        <= 1'b0;
             end else if (beat == WINDOW_BEATS - 1) begin
                 beat        <= '0;
                 touched_end <= 1'b0;
                 touched     <= touched_end || at_end_now;
+                held        <= 1'b0;
+                held_window <= held || hold;
                 ending      <= 1'b1;
             end else begin
                 beat        <= beat + 6'd1;
                 touched_end <= touched_end || at_end_now;
+                held        <= held || hold;
             end
 
             // the window's verdicts, a cycle after its last move is counted
             if (ending) begin
                 final_offset <= offset;
-                lost_empty   <= !ones_over && ones_below[$clog2(BELOW_BEATS)];
+                lost_empty   <= !ones_over && ones_below[$clog2(BELOW_BEATS)] && !held_window;
                 lost_dark    <= zeros_over;
             end
             window_done <= judging && adapt && !load_seed;
-            window_pass <= final_offset >= -8'sd4 && final_offset <= 8'sd4 && !touched;
+            window_pass <= final_offset >= -8'sd4 && final_offset <= 8'sd4 && !touched && !held_window;
         end
     end
 

@@ -110,33 +110,25 @@ module rx_prbs7 (
         end
     end
 
-    // Error counter, saturating, three beats behind the comparison. A beat adds at most 8 to the low nibble, whose
-    // carry steps the twelve bits above; those keep their successor and whether they are full in registers beside
-    // them, so that no carry ripples through sixteen bits in one cycle. After a carry the nibble holds at most 7,
-    // so the next carry is two beats away at least, and the successor takes two cycles: the low half first. The
-    // port has a register of its own, which holds the complement of the count so that synthesis keeps it apart:
-    // the count's register drives the adder, the port's the port and the read-back.
-    logic [15:0] count, count_next, port_complement;
+    // Error counter, saturating. A beat adds at most 8 to the low nibble, whose carry steps the twelve bits above;
+    // those keep their successor and whether they are full in registers beside them, so that no carry ripples
+    // through sixteen bits in one cycle. After a carry the nibble holds at most 7, so the next carry is two beats
+    // away at least: the carry is registered, the upper bits take their successor a cycle later, and the successor
+    // and the full flag follow a cycle after that. The port has a register of its own, which holds the complement
+    // of the count so that synthesis keeps it apart, and pairs the upper bits' next value with the low nibble
+    // before it, so that it reads a whole count four beats behind the comparison.
+    logic [15:0] count, port_complement;
+    logic [11:0] upper_after;
     logic [3:0]  beat_errors;
     logic [2:0]  errors_early, errors_late;
     logic [4:0]  nibble_sum;
-    logic [11:0] upper_next;
-    logic        upper_full, low_carry, stepping_upper;
+    logic [11:0] upper_next, upper_successor;
+    logic        upper_full, upper_top, carried;
 
     assign nibble_sum = {1'b0, count[3:0]} + {1'b0, beat_errors};
     assign err_count  = ~port_complement;
 
-    always_comb begin
-        count_next = count;
-        if (clear_count)
-            count_next = '0;
-        else if (nibble_sum[4] && upper_full)
-            count_next = 16'hffff;
-        else if (nibble_sum[4])
-            count_next = {upper_next, nibble_sum[3:0]};
-        else
-            count_next[3:0] = nibble_sum[3:0];
-    end
+    assign upper_after = clear_count ? 12'd0 : carried ? upper_next : count[15:4];
 
     always_ff @(posedge clk250 or negedge rst_n) begin
         if (!rst_n) begin
@@ -146,27 +138,28 @@ module rx_prbs7 (
             count           <= '0;
             port_complement <= '1;
             upper_next      <= 12'd1;
+            upper_successor <= 12'd2;
             upper_full      <= 1'b0;
-            low_carry       <= 1'b0;
-            stepping_upper  <= 1'b0;
+            upper_top       <= 1'b0;
+            carried         <= 1'b0;
         end else begin
             // each half of the beat counted in a cycle of its own
             errors_early    <= compared_in_sync ? count_ones(mismatch[3:0]) : 3'd0;
             errors_late     <= compared_in_sync ? count_ones(mismatch[7:4]) : 3'd0;
             beat_errors     <= {1'b0, errors_early} + {1'b0, errors_late};
-            stepping_upper  <= 1'b0;
-            count           <= count_next;
-            port_complement <= ~count_next;
+            count[3:0]      <= clear_count ? 4'd0 : (nibble_sum[4] && upper_full) ? 4'hf : nibble_sum[3:0];
+            count[15:4]     <= upper_after;
+            port_complement <= clear_count ? '1 : ~{upper_after, count[3:0]};
+            carried         <= nibble_sum[4] && !upper_full && !clear_count;
+            upper_successor <= upper_next + 12'd1;
+            upper_top       <= upper_next == 12'hfff;
             if (clear_count) begin
                 upper_next <= 12'd1;
                 upper_full <= 1'b0;
-            end else if (nibble_sum[4] && !upper_full) begin
-                upper_full     <= upper_next == 12'hfff;
-                {low_carry, upper_next[5:0]} <= {1'b0, upper_next[5:0]} + 7'd1;
-                stepping_upper <= 1'b1;
+            end else if (carried) begin
+                upper_next <= upper_successor;
+                upper_full <= upper_top;
             end
-            if (stepping_upper && !clear_count)
-                upper_next[11:6] <= upper_next[11:6] + 6'(low_carry);
         end
     end
 

@@ -38,6 +38,7 @@ module rx_regs #(
     output logic [7:0]  los_zeros,
     output logic [6:0]  lol_net,
     output logic [3:0]  lol_windows,
+    output logic [7:0]  holdover_limit,
 
     input  logic [7:0]  status,
     input  logic [5:0]  pi_code,
@@ -54,7 +55,12 @@ module rx_regs #(
     input  logic        no_signal,
     input  logic        in_service,
     input  logic [7:0]  restarts,
-    input  logic [5:0]  integral
+    input  logic [5:0]  integral,
+    input  logic        evidence,
+    input  logic        holdover,
+    input  logic        lagging,
+    input  logic        rate_valid,
+    input  logic [7:0]  rate
 );
 
     // addresses
@@ -84,8 +90,11 @@ module rx_regs #(
     localparam logic [5:0] FLAGS           = 6'h17;
     localparam logic [5:0] INTEGRAL        = 6'h18;
     localparam logic [5:0] RESTARTS        = 6'h19;
+    localparam logic [5:0] LOOP_FLAGS      = 6'h1a;
+    localparam logic [5:0] RATE            = 6'h1b;
     localparam logic [5:0] LOL_NET         = 6'h20;
     localparam logic [5:0] LOL_WINDOWS     = 6'h21;
+    localparam logic [5:0] HOLDOVER_LIMIT  = 6'h22;
 
     // port, registered on entry, with the read's place within a bank as one bit of eight beside the address (it
     // selects in all eight banks, 64 eight-way selects)
@@ -143,12 +152,13 @@ module rx_regs #(
             timeout_cal      <= 8'd12;
             timeout_level    <= 8'd8;
             timeout_acquire  <= 8'd16;
-            timeout_track    <= 8'd8;
+            timeout_track    <= 8'd32;
             timeout_sync     <= 8'd4;
             los_ones         <= 8'd0;
             los_zeros        <= 8'd7;
             lol_net          <= 7'd12;
             lol_windows      <= 4'd4;
+            holdover_limit   <= 8'd48;
         end else begin
             restart     <= target[CONTROL] && written[0];
             clear_count <= target[CONTROL] && written[1];
@@ -188,6 +198,8 @@ module rx_regs #(
                 lol_net <= written[6:0];
             if (target[LOL_WINDOWS])
                 lol_windows <= written[3:0];
+            if (target[HOLDOVER_LIMIT])
+                holdover_limit <= written;
         end
     end
 
@@ -233,6 +245,9 @@ module rx_regs #(
         readable[RESTARTS]        = restarts;
         readable[LOL_NET]         = {1'b0, lol_net};
         readable[LOL_WINDOWS]     = {4'd0, lol_windows};
+        readable[HOLDOVER_LIMIT]  = holdover_limit;
+        readable[LOOP_FLAGS]      = {4'd0, rate_valid, lagging, holdover, evidence};
+        readable[RATE]            = rate;
     end
 
     always_ff @(posedge clk250 or negedge rst_n) begin

@@ -3,7 +3,9 @@
 // state ending on its own pass test or on its time-out (register value x 64 clk250 cycles). A failure retries up to
 // three times, walking the PI 16 codes on and seeding the level afresh, and then stops. Once locked the lane is in
 // service: only a loss of signal or of lock (or, in PRBS test mode, of the checker's sync) drops locked and trains
-// again from the level search, with no retry counted, and a dark lane waits there.
+// again from the level search, with no retry counted, and a dark lane waits there. The level, acquire and track
+// states wait without phase evidence (their time-outs stand still), track passes only on the CDR's streak, and in
+// service a holdover longer than its limit counts as a loss.
 module rx_seq (
     input  logic       clk250,
     input  logic       rst_n,
@@ -15,6 +17,7 @@ module rx_seq (
     input  logic [7:0] timeout_track,
     input  logic [7:0] timeout_sync,
     input  logic [3:0] lol_windows,
+    input  logic [7:0] holdover_limit,
     input  logic       cal_done,
     input  logic       cal_pass,
     input  logic       level_done,
@@ -26,6 +29,10 @@ module rx_seq (
     input  logic       cdr_settled,
     input  logic       cdr_steady,
     input  logic       cdr_runaway,
+    input  logic       cdr_evident,
+    input  logic       cdr_streak,
+    input  logic       evidence,
+    input  logic       holdover,
     input  logic       walking,
     input  logic       prbs_sync,
     output logic       cal,
@@ -35,6 +42,7 @@ module rx_seq (
     output logic       cdr_run,
     output logic       cdr_run_next,
     output logic       cdr_integral,
+    output logic       cdr_seed,
     // cdr_integral (the CDR tracks: dead zone and the integral path's tracking gain) complemented, in a register of
     // its own for the level search: cdr_integral drives the CDR's window and integral path across the block, and the
     // level's step read it through buffers in the last stretch of its cycle. Held complemented so that synthesis does
@@ -71,6 +79,8 @@ module rx_seq (
     logic       searched, level_end;
     logic [3:0] runaways;
     logic       runaway_limit, restarted;
+    logic       counting, held_too_long;
+    logic [7:0] hold_prescale, hold_units;
 
     // the events of a state, registered
     logic       pass_event, fail_event, loss_event, resync_event, ready_event, window_event, runaway_event;
@@ -103,8 +113,8 @@ module rx_seq (
     // passed, so sync waits for nothing.
     assign passed = (in_state[CAL] && searched && cal_pass) ||
                     (in_state[LEVEL] && level_done && level_pass) ||
-                    (in_state[ACQUIRE] && cdr_window_done && cdr_settled) ||
-                    (in_state[TRACK] && cdr_window_done && cdr_settled && cdr_steady) ||
+                    (in_state[ACQUIRE] && cdr_window_done && cdr_settled && cdr_evident) ||
+                    (in_state[TRACK] && cdr_window_done && cdr_streak) ||
                     (in_state[SYNC] && (prbs_sync || (in_service && !prbs_test)));
     assign failed = (in_state[CAL] && ((searched && !cal_pass) || expired)) ||
                     (in_state[LEVEL] && (level_end || (expired && !lost))) ||
@@ -122,7 +132,7 @@ module rx_seq (
         end else begin
             pass_event    <= passed;
             fail_event    <= failed;
-            loss_event    <= lost || (in_state[LOCKED] && runaway_lost);
+            loss_event    <= lost || (in_state[LOCKED] && (runaway_lost || held_too_long));
             resync_event  <= resynced;
             ready_event   <= ready;
             window_event  <= cdr_window_done;
@@ -153,6 +163,11 @@ module rx_seq (
             retries         <= '0;
             prescale        <= '0;
             units           <= '0;
+            counting        <= 1'b1;
+            hold_prescale   <= '0;
+            hold_units      <= '0;
+            held_too_long   <= 1'b0;
+            cdr_seed        <= 1'b0;
             limit           <= '0;
             entered         <= 1'b0;
             loading         <= 1'b0;
@@ -176,7 +191,20 @@ module rx_seq (
         end else begin
             cal_start <= 1'b0;
             restarted <= 1'b0;
+            cdr_seed  <= 1'b0;
             cdr_run   <= cdr_run_next;
+            counting  <= evidence || !(in_state[LEVEL] || in_state[ACQUIRE] || in_state[TRACK]);
+
+            // holdover in service, in units of 256 cycles against its limit
+            if (!holdover || !in_state[LOCKED]) begin
+                hold_prescale <= '0;
+                hold_units    <= '0;
+            end else begin
+                hold_prescale <= hold_prescale + 8'd1;
+                if (hold_prescale == 8'hff && hold_units != 8'hff)
+                    hold_units <= hold_units + 8'd1;
+            end
+            held_too_long <= holdover_limit != 0 && hold_units >= holdover_limit;
 
             // the count of runaway windows against its register, and the restart count, a cycle late
             runaway_limit <= lol_windows != 0 && runaways >= lol_windows - 4'd1;
@@ -189,14 +217,15 @@ module rx_seq (
 
             // time-out: a down count in units of 64 cycles, loaded two cycles after a state is entered from the
             // state's register, which is picked the cycle before
-            prescale <= prescale + 6'd1;
+            if (counting)
+                prescale <= prescale + 6'd1;
             loading  <= entered;
             limit    <= timeout_of(in_state);
             if (loading) begin
                 prescale <= '0;
                 units    <= limit;
                 expired  <= limit == 0;
-            end else if (prescale == 6'd63 && units != 0) begin
+            end else if (counting && prescale == 6'd63 && units != 0) begin
                 units   <= units - 8'd1;
                 expired <= units == 8'd1;
             end
@@ -295,8 +324,9 @@ module rx_seq (
                         end
                     TRACK:
                         if (pass_event) begin
-                            entered <= 1'b1;
-                            expired <= 1'b0;
+                            entered  <= 1'b1;
+                            expired  <= 1'b0;
+                            cdr_seed <= 1'b1;
                             if (in_service && !prbs_test) begin
                                 locked   <= 1'b1;
                                 retries  <= '0;
@@ -342,9 +372,14 @@ module rx_seq (
     assign status = {retries, failed_state, state};
 
 `ifndef SYNTHESIS
+    int sim_errors = 0;
+
     always_ff @(posedge clk250)
         if (rst_n)
-            assert (level_fast == !cdr_integral) else $error("rx_seq: level_fast differs from cdr_integral");
+            assert (level_fast == !cdr_integral) else begin
+                $error("rx_seq: level_fast differs from cdr_integral");
+                sim_errors++;
+            end
 `endif
 
 endmodule

@@ -1,20 +1,17 @@
-"""cocotb tests of rx_core, most of them against the lane model of tests/cases/model_tt.json."""
+"""cocotb tests of rx_core, most of them against the lane model of the case in RX_PARAMS."""
 
 import os
 
-import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, Timer
 
-from harness import CYCLE_NS, OUTPUTS, Loop, resolved
-from model.lane import LaneModel
-from model.params import UI, load_params
+from checks import (LOCK_CYCLES, LOCK_LIMIT_US, PI_STEP_S, Light, Stream, carry, lock, model, no_wire_faults, params,
+                    states_since)
+from harness import CYCLE_NS, OUTPUTS, Loop, Watch, logic_test, resolved
+from model.params import UI
 from model.waveform import random_traffic
 from wires import code_spread, code_step, unwrap
 
-PI_STEP_S = 15.625e-12
-LOCK_LIMIT_US = 20
-LOCK_CYCLES = int(LOCK_LIMIT_US * 1000 / CYCLE_NS)
 
 def eye_at_zero(parameters):
     """The data delay, in PI codes, that puts the eye centre of a case at the error slicer's instant at code 0,
@@ -26,12 +23,14 @@ def eye_at_zero(parameters):
     late = (parameters["pi.clk_e_s"][0] - centre) % UI
     return int(round(late / PI_STEP_S)) % int(round(UI / PI_STEP_S))
 
+
 def crossing_code(parameters, data_delay_s):
     """The PI code whose d0 instant lies nearest the crossing between two eyes, for a data delay."""
     from model.report import centre_code, lane_eye
     from model.waveform import SlicerInput
     _, centre, _ = lane_eye(parameters, SlicerInput(parameters))
     return centre_code(parameters, centre + data_delay_s + UI / 2)
+
 
 STATE = {"start": 0, "cal": 1, "level": 2, "acquire": 3, "track": 4, "sync": 5, "locked": 6, "stopped": 7}
 ORDER = ["start", "cal", "level", "acquire", "track", "sync", "locked"]
@@ -45,71 +44,6 @@ RESTART, CLEAR_COUNT, LOOPBACK, PRBS_TEST = 0x01, 0x02, 0x04, 0x08
 FLAG_SYNC, FLAG_LOCKED, FLAG_NO_SIGNAL, FLAG_IN_SERVICE = 0x04, 0x08, 0x10, 0x20
 FLAG_HELD_D0, FLAG_HELD_D1 = 0x40, 0x80
 FLAG_TRIMS = 0xC3
-
-
-def params():
-    return load_params(os.environ["RX_PARAMS"])
-
-
-def model(**options):
-    return LaneModel(params(), **options)
-
-
-def no_wire_faults(loop):
-    assert not loop.wire_faults, "PI updates that moved more than one wire: " + "; ".join(loop.wire_faults[:4])
-
-
-async def lock(loop, cycles=LOCK_CYCLES):
-    record = await loop.run(cycles, until=lambda r: r.locked)
-    assert record.locked, (f"no lock in {cycles} cycles: state {record.state}, failed {record.failed_state}, "
-                           f"retries {record.retries}, code {record.code}, lev_e {record.lev_e}")
-    return record
-
-
-def states_since(loop, start):
-    """The states that the records from index start went through, each once in the order they came."""
-    states = []
-    for r in loop.records[start:]:
-        if not states or states[-1] != r.state:
-            states.append(r.state)
-    return states
-
-
-class Light:
-    """Swing scale of the photocurrent: 1 while the light is on, 0 while it is off."""
-
-    def __init__(self):
-        self.on = True
-
-    def __call__(self, t):
-        return 1.0 if self.on else 0.0
-
-
-class WordCheck:
-    """Collects word at each rising edge of word_clk, and counts its bits against a repeated pattern."""
-
-    def __init__(self, dut):
-        self.dut = dut
-        self.words = []
-        self.clock = 0
-
-    def __call__(self, loop, record):
-        clock = int(self.dut.word_clk.value)
-        if clock and not self.clock:
-            self.words.append(int(self.dut.word.value))
-        self.clock = clock
-
-    def errors(self, pattern, skip_words=8, align_bits=96):
-        """(bit errors, bits compared) of the words after skip_words, aligned on their first align_bits."""
-        bits = [(word >> j) & 1 for word in self.words[skip_words:] for j in range(16)]
-        period = len(pattern)
-        cyclic = list(pattern) * 2
-        head = bits[:align_bits]
-        offsets = [k for k in range(period) if cyclic[k:k + align_bits] == head]
-        if len(offsets) != 1:
-            raise AssertionError(f"the received words align with the pattern at {len(offsets)} places, not one")
-        errors = sum(bit != pattern[(offsets[0] + k) % period] for k, bit in enumerate(bits))
-        return errors, len(bits)
 
 
 def prbs_bits(count, state=0x7F):
@@ -140,7 +74,7 @@ class PatternSource:
 
 # reset
 
-@cocotb.test()
+@logic_test
 async def reset_with_clock_stopped(dut):
     """Every output is known while rst_n is low with clk250 stopped, at power-up and after running."""
     dut.clk250.value = 0
@@ -189,22 +123,29 @@ async def reset_with_clock_stopped(dut):
 
 DEFAULTS = {"control": 0, "override": 0, "pi_code_set": 0, "trim_d0_set": 64, "trim_d1_set": 64,
             "lev_e_set": 64, "level_seed": 88, "vote_bias": 0, "cdr_config": 0x76, "timeout_cal": 12,
-            "timeout_level": 8, "timeout_acquire": 16, "timeout_track": 8, "timeout_sync": 4, "los_ones": 0,
-            "los_zeros": 7, "lol_net": 12, "lol_windows": 4}
+            "timeout_level": 8, "timeout_acquire": 16, "timeout_track": 32, "timeout_sync": 4, "los_ones": 0,
+            "los_zeros": 7, "lol_net": 12, "lol_windows": 4, "holdover_limit": 48}
 
 WRITTEN = {"control": 0x0C, "pi_code_set": 0x2A, "trim_d0_set": 0x35, "trim_d1_set": 0x4B, "lev_e_set": 0x71,
            "level_seed": 0x5C, "vote_bias": 0xFD, "cdr_config": 0x13, "timeout_cal": 0x81,
            "timeout_level": 0x42, "timeout_acquire": 0x24, "timeout_track": 0x18, "timeout_sync": 0x99,
-           "los_ones": 0x03, "los_zeros": 0xA5, "lol_net": 0x2B, "lol_windows": 0x09}
+           "los_ones": 0x03, "los_zeros": 0xA5, "lol_net": 0x2B, "lol_windows": 0x09, "holdover_limit": 0x05}
+# read-only, before training: no evidence, no holdover, not lagging, no rate copy yet
+READ_ONLY = {"loop_flags": 0, "rate": 0}
 
 
-@cocotb.test()
+@logic_test
 async def registers(dut):
-    """Defaults, write and read back, overrides reaching the outputs, read-only registers, restart."""
+    """Defaults, write and read back, overrides reaching the outputs, read-only registers, restart. The loop's
+    flags and its holdover rate read 0 before training and ignore writes (DR-58, DR-59)."""
     loop = Loop(dut)
     await loop.reset()
     for name, value in DEFAULTS.items():
         assert await loop.read(name) == value, f"{name} resets to {await loop.read(name):#x}, not {value:#x}"
+    for name, value in READ_ONLY.items():
+        assert await loop.read(name) == value, f"{name} reads {await loop.read(name):#x} before training"
+        loop.write(name, 0xFF)
+        assert await loop.read(name) == value, f"{name} reads {await loop.read(name):#x} after a write of 0xff"
     for name, value in WRITTEN.items():
         loop.write(name, value)
     for name, value in WRITTEN.items():
@@ -236,7 +177,7 @@ async def registers(dut):
 
 # PRBS7 and the word
 
-@cocotb.test()
+@logic_test
 async def prbs_checker_injected_errors(dut):
     """Sync on clean PRBS7, count injected errors exactly, lose and regain sync, loop back, clear the count."""
     source = PatternSource(2000)
@@ -277,7 +218,7 @@ async def prbs_checker_injected_errors(dut):
     assert loop.records[-1].sync == 1 and loop.records[-1].err_count == 0
 
 
-@cocotb.test()
+@logic_test
 async def word_assembly(dut):
     """word holds 16 consecutive bits, oldest in bit 0, stable around the rising edge of word_clk."""
     source = PatternSource(400)
@@ -304,7 +245,7 @@ async def word_assembly(dut):
 
 # PI walk
 
-@cocotb.test()
+@logic_test
 async def pi_walk_one_wire(dut):
     """Register overrides walk the PI one code a cycle, across every quadrant boundary both ways, with one
     control wire toggling per update (DR-6)."""
@@ -324,7 +265,7 @@ async def pi_walk_one_wire(dut):
 
 # training against the model
 
-@cocotb.test()
+@logic_test
 async def lock_from_reset(dut):
     """Reset to locked through every state in order within 20 us, from three start phases, then 1000 beats of
     tracking with locked held and no checker error."""
@@ -345,7 +286,7 @@ async def lock_from_reset(dut):
         no_wire_faults(loop)
 
 
-@cocotb.test()
+@logic_test
 async def dither_in_lock(dut):
     """The plan's dither budget: the locked code spans at most 2 codes peak to peak over 1000 beats after lock,
     from the three start phases of lock_from_reset. The bench counts this test apart from the others."""
@@ -363,7 +304,7 @@ async def dither_in_lock(dut):
     assert worst <= DITHER_BUDGET, f"locked code spreads over {worst} codes"
 
 
-@cocotb.test()
+@logic_test
 async def forced_first_failure(dut):
     """A first attempt forced to fail (acquire time-out of 64 cycles) retries 16 codes on and locks in 20 us."""
     loop = Loop(dut, model(seed=7))
@@ -381,7 +322,7 @@ async def forced_first_failure(dut):
     no_wire_faults(loop)
 
 
-@cocotb.test()
+@logic_test
 async def offset_beyond_trim(dut):
     """+80 mV on the d0 slicer, beyond the +-64 mV trim: cal_fail after every retry, never locked (DR-5)."""
     loop = Loop(dut, model(offsets_v=(0.080, 0.0, 0.0)))
@@ -393,7 +334,7 @@ async def offset_beyond_trim(dut):
     dut._log.info(f"stopped after {loop.since_release(record):.2f} us")
 
 
-@cocotb.test()
+@logic_test
 async def offset_half_step(dut):
     """Offsets half-way between trim codes with 1 mV rms noise pass at the first attempt (second review)."""
     lane = model(offsets_v=(0.0205, -0.0305, 0.0))
@@ -406,7 +347,7 @@ async def offset_half_step(dut):
     await lock(loop, LOCK_CYCLES - (loop.cycle - loop.release_cycle))
 
 
-@cocotb.test()
+@logic_test
 async def level_above_full_scale(dut):
     """+300 mV of offset on the error slicer puts the level that the search needs past the DAC's full scale at
     every phase, as an untrimmed offset on top of a high swing would: level_fail after every retry (DR-4)."""
@@ -432,7 +373,7 @@ class Ramp:
         return 1.0 if self.start is None else 1.0 + self.per_second * (t - self.start)
 
 
-@cocotb.test()
+@logic_test
 async def level_ramping_swing(dut):
     """A swing that grows by 125 %/us moves the level's median about 11 codes every 64 beats with the error slicer
     at the eye centre, and carries it to the top of the error DAC in about four windows. Every window fails the
@@ -451,7 +392,7 @@ async def level_ramping_swing(dut):
     dut._log.info(f"level moved {levels[1]} -> {levels[-1]} in the first attempt")
 
 
-@cocotb.test()
+@logic_test
 async def loop_latency(dut):
     """Beats from a data phase step to the PI code's move (DR-9, DR-13): two in the DES4, one to the input
     register, then the vote, the decision and the PI registers. The step lands one beat after a PI move, so the
@@ -485,7 +426,7 @@ async def loop_latency(dut):
     assert latency == 6, f"latency {latency} beats, the pipeline gives 6"
 
 
-@cocotb.test()
+@logic_test
 async def walk_128_codes(dut):
     """The data phase drifts 2 ns one way and back on a clean eye: the code follows 128 codes each way through
     the wrap with no checker error and without losing lock (DR-15)."""
@@ -513,64 +454,7 @@ async def walk_128_codes(dut):
 
 
 
-# frequency offset (DR-32)
-
-OFFSET_TRACK_BEATS = 2048
-OFFSET_SERVICE_BEATS = 5000
-
-
-def errors_counted(records):
-    """Checker errors counted over a run of records; the clear at the first lock is not taken off."""
-    return sum(max(0, after.err_count - before.err_count) for before, after in zip(records, records[1:]))
-
-
-async def frequency_offset(dut, ppm, start):
-    """Lock from reset with the data ppm faster than the bench clock, track the PRBS7 with no checker error, then
-    hold locked in service on random traffic with every word right."""
-    lane = model(seed=start + 1, data_delay_s=start * PI_STEP_S, ppm=ppm)
-    loop = Loop(dut, lane)
-    await loop.reset()
-    record = await lock(loop)
-    lock_us = loop.since_release(record)
-    locked_at = len(loop.records) - 1
-    await loop.run(OFFSET_TRACK_BEATS)
-    tracked = loop.records[locked_at:]
-    errors = errors_counted(tracked)
-    assert all(r.locked and r.sync for r in tracked[1:]), "locked or sync lost while tracking"
-    assert errors == 0, f"{errors} checker errors after lock"
-
-    traffic = random_traffic()
-    lane.carry(traffic)
-    words = WordCheck(dut)
-    loop.hooks.append(words)
-    first = len(loop.records)
-    await loop.run(OFFSET_SERVICE_BEATS)
-    served = loop.records[first:]
-    word_errors, bits = words.errors(traffic)
-    moved = unwrap([r.code for r in served])
-    dut._log.info(f"{ppm:+} ppm from start {start}: lock {lock_us:.2f} us, {8 * OFFSET_TRACK_BEATS} bits tracked "
-                  f"with {errors} errors, {bits} bits of traffic with {word_errors} errors, code moved "
-                  f"{moved[-1] - moved[0]} codes, integral {await loop.read('integral')}")
-    assert lock_us <= LOCK_LIMIT_US
-    assert all(r.locked and r.state == "locked" and r.retries == 0 for r in served), "locked fell on random traffic"
-    assert await loop.read("restarts") == 0
-    assert word_errors == 0 and bits >= 39_000, f"{word_errors} errors in {bits} bits of random traffic"
-    no_wire_faults(loop)
-
-
-@cocotb.test()
-async def frequency_offset_faster(dut):
-    """Data 300 ppm faster than the bench clock (about 0.077 code a beat): lock from reset, 2048 beats of PRBS7
-    with no checker error after lock, then 5000 beats of random traffic with locked held and every word right."""
-    await frequency_offset(dut, 300, 8)
-
-
-@cocotb.test()
-async def frequency_offset_slower(dut):
-    """The same with the data 300 ppm slower, from another start phase."""
-    await frequency_offset(dut, -300, 40)
-
-@cocotb.test()
+@logic_test
 async def prbs_test_lock_falls_with_sync(dut):
     """In service the checker's sync does not hold locked: decisions forced to 1 leave it high. In PRBS test mode
     locked falls within a few beats when the checker loses sync, and comes back once the data does, and err_count
@@ -606,36 +490,45 @@ async def prbs_test_lock_falls_with_sync(dut):
 
 # service (DR-20)
 
-@cocotb.test()
+@logic_test
 async def service_random_traffic(dut):
     """After lock on the PRBS7, 100 us of fixed-seed random traffic (not the PRBS7) while the data phase drifts 8
-    codes: locked held, no retraining, the code follows the drift, and every word matches the traffic."""
+    codes: locked held, no retraining, the code follows the drift, and every word matches the traffic at the
+    place it first aligned. Neither the PRBS7 nor the traffic ever puts the loop in holdover (DR-58)."""
     lane = model(seed=25, data_delay_s=24 * PI_STEP_S)
     loop = Loop(dut, lane)
+    stream = Stream(dut)
+    holdover = Watch(dut, "u_cdr.holdover")
+    loop.hooks += [stream, holdover]
     await loop.reset()
-    await lock(loop)
+    locked = await lock(loop)
     await loop.run(200)
     start_code = loop.records[-1].code
     traffic = random_traffic()
-    lane.carry(traffic)
-    words = WordCheck(dut)
-    loop.hooks.append(words)
+    carry(lane, traffic)
     beats = int(100_000 / CYCLE_NS)
     drift = 8 * PI_STEP_S / beats
     first = len(loop.records)
+    sent = loop.cycle
     for _ in range(beats):
         lane.data_delay += drift
         await loop.step()
+    loop.check_simulation()
     records = loop.records[first:]
-    errors, bits = words.errors(traffic)
+    stream.align(traffic, sent, sent + 200)
+    errors, bits = stream.errors(traffic, sent, loop.cycle)
     moved = code_step(start_code, records[-1].code)
-    dut._log.info(f"{bits} bits of random traffic, {errors} errors; code {start_code} -> {records[-1].code}")
+    held = holdover.between(locked.cycle, loop.cycle)
+    dut._log.info(f"{bits} bits of random traffic, {errors} errors; code {start_code} -> {records[-1].code}; "
+                  f"{len(held)} cycles in holdover")
     assert all(r.locked for r in records), "locked fell on random traffic"
     assert all(r.state == "locked" and r.retries == 0 for r in records), "training restarted on random traffic"
     assert not any(r.sync for r in records[100:]), "the checker found the PRBS7 in random traffic"
     assert await loop.read("restarts") == 0
     assert abs(moved - 8) <= 3, f"the code moved {moved} for a drift of 8 codes"
     assert errors == 0 and bits >= 190_000, f"{errors} errors in {bits} bits"
+    assert not holdover.missing, "the RTL has no u_cdr.holdover"
+    assert not held, f"holdover on ordinary traffic in {len(held)} cycles, the first at {held[0]}"
     no_wire_faults(loop)
 
 
@@ -643,7 +536,7 @@ LOSS_LIMIT_US = 1.0
 DARK_US = 60
 
 
-@cocotb.test()
+@logic_test
 async def loss_of_signal(dut):
     """In service on random traffic, the photocurrent's swing set to zero makes locked fall within 1 us. The
     lane stays dark for 60 us, longer than every time-out of training and its retries added up (49 us at the
@@ -654,7 +547,7 @@ async def loss_of_signal(dut):
     loop = Loop(dut, lane)
     await loop.reset()
     await lock(loop)
-    lane.carry(random_traffic())
+    carry(lane, random_traffic())
     await loop.run(500)
     assert loop.records[-1].locked
 
@@ -690,7 +583,7 @@ async def loss_of_signal(dut):
 RUNAWAY_LIMIT_US = 5.0
 
 
-@cocotb.test()
+@logic_test
 async def loss_of_lock(dut):
     """In service, with the loss-of-lock test's net move set to 0 codes (lol_net), a data phase drifting 0.04
     code a beat, which the loop follows at one or two codes a window, trips it after four windows in a row:
@@ -701,7 +594,7 @@ async def loss_of_lock(dut):
     loop = Loop(dut, lane)
     await loop.reset()
     await lock(loop)
-    lane.carry(random_traffic())
+    carry(lane, random_traffic())
     loop.write("lol_net", 0)
     await loop.settle_writes()
     await loop.run(500)
@@ -728,52 +621,7 @@ async def loss_of_lock(dut):
     no_wire_faults(loop)
 
 
-FILL_US = 20
-AFTER_FILL_BEATS = 1000
-
-
-@cocotb.test()
-async def service_alternating_fills(dut):
-    """In service, 20 us of each alternating fill, each followed by random traffic (DR-34). With [0, 1] every d0
-    sample is a zero, so neither the level nor the CDR gets a vote; with [1, 0] every d0 sample is a one and the
-    CDR gets none. The lane holds locked through both, with no retraining, and receives the random traffic after
-    each without error. The code's walk in a fill comes from the CDR's integral path and is logged, not judged."""
-    lane = model(seed=5, data_delay_s=24 * PI_STEP_S)
-    loop = Loop(dut, lane)
-    await loop.reset()
-    await lock(loop)
-    await loop.run(300)
-    beats = int(FILL_US * 1000 / CYCLE_NS)
-    traffic = random_traffic()
-    for fill, d0_word in (([0, 1], 0x0), ([1, 0], 0xF)):
-        held = loop.records[-1].code
-        lane.carry(fill * 128)
-        samples = []
-        loop.hooks = [lambda loop, r: samples.append(int(dut.d0.value))]
-        first = len(loop.records)
-        await loop.run(beats)
-        records = loop.records[first:]
-        moved = max(abs(code_step(held, r.code)) for r in records)
-
-        lane.carry(traffic)
-        words = WordCheck(dut)
-        loop.hooks = [words]
-        await loop.run(AFTER_FILL_BEATS)
-        errors, bits = words.errors(traffic)
-        fell = next((r for r in loop.records[first:] if not r.locked), None)
-        dut._log.info(f"fill {fill}: locked {'fell at cycle ' + str(fell.cycle) if fell else 'held'}, states "
-                      f"{states_since(loop, first)}, code {held} moved at most {moved} in the fill (integral "
-                      f"{dut.u_cdr.integral.value.to_signed()} after it); {errors} errors in {bits} bits after it")
-        # the CDR's holdover may walk the code away later in the fill
-        assert all(word == d0_word for word in samples[8:1000]), f"the fill {fill} did not give d0 = {d0_word:#x}"
-        assert all(r.locked and r.state == "locked" and r.retries == 0 for r in loop.records[first:]), \
-            f"locked fell or training restarted during or after the fill {fill}"
-        assert errors == 0, f"{errors} errors in {bits} bits of random traffic after the fill {fill}"
-    assert await loop.read("restarts") == 0
-    no_wire_faults(loop)
-
-
-@cocotb.test()
+@logic_test
 async def prbs_test_cleared_in_sync(dut):
     """In service on random traffic, PRBS test mode drops locked and puts the sequencer in sync, as it must.
     Clearing the mode there returns the lane to service within a few cycles, with no retry and the PI where it
@@ -782,7 +630,7 @@ async def prbs_test_cleared_in_sync(dut):
     loop = Loop(dut, lane)
     await loop.reset()
     await lock(loop)
-    lane.carry(random_traffic())
+    carry(lane, random_traffic())
     await loop.run(300)
     loop.write("control", PRBS_TEST)
     record = await loop.run(50, until=lambda r: not r.locked)
@@ -807,7 +655,7 @@ async def prbs_test_cleared_in_sync(dut):
 
 # overrides (DR-25)
 
-@cocotb.test()
+@logic_test
 async def override_trims(dut):
     """An overridden trim passes its calibration at once while the other slicer still calibrates; with both
     overridden the calibration ends at once. Training then locks."""
@@ -834,7 +682,7 @@ async def override_trims(dut):
         no_wire_faults(loop)
 
 
-@cocotb.test()
+@logic_test
 async def override_pi(dut):
     """With the PI held two codes from where the loop locks, the window statistics count no step, so training
     goes on around the held code and locks there. Held at the crossing between two eyes, the checker can't sync:
@@ -872,7 +720,7 @@ async def override_pi(dut):
     no_wire_faults(loop)
 
 
-@cocotb.test()
+@logic_test
 async def override_trim_release(dut):
     """Each trim held at 20 through training (the other slicer calibrated), then released in service: the
     slicer keeps the held code, and the flags (pass and held) stay as they were. A restart then calibrates it
@@ -909,7 +757,7 @@ async def override_trim_release(dut):
 
 # sequencer
 
-@cocotb.test()
+@logic_test
 async def restart_after_stop_in_level(dut):
     """Training stopped in the level search with the level at 127 (+300 mV on the error slicer). With the offset
     removed, a restart calibrates and trains with no retry: the level's end test does not see the stopped level
@@ -935,7 +783,7 @@ async def restart_after_stop_in_level(dut):
     no_wire_faults(loop)
 
 
-@cocotb.test()
+@logic_test
 async def level_override_at_end_in_service(dut):
     """In service, lev_e overridden to 127 for one cycle: the level at its end is a loss of signal, and the lane
     trains again from the level search with the PI where it is and no retry (DR-35)."""
@@ -964,7 +812,7 @@ async def level_override_at_end_in_service(dut):
     assert await loop.read("restarts") == 1
 
 
-@cocotb.test()
+@logic_test
 async def restart_at_end_of_cal(dut):
     """A restart written at each of the last cycles of a calibration, one calibration after another: each restart
     gives one whole calibration with cal = 1, and the last one ends with trims within the pass window of the

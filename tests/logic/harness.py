@@ -4,6 +4,10 @@ After each rising edge the harness reads the controls that the logic drives, adv
 them, and drives the decisions that the model returns (taken two beats earlier) for capture at the next rising
 edge. Driving them at the falling edge matches the deserialiser, whose outputs change there."""
 
+import functools
+import os
+
+import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, Timer
 
@@ -19,7 +23,8 @@ REGISTERS = {
     "timeout_level": 0x0A, "timeout_acquire": 0x0B, "timeout_track": 0x0C, "timeout_sync": 0x0D,
     "status": 0x10, "pi_code": 0x11, "trim_d0": 0x12, "trim_d1": 0x13, "lev_e": 0x14,
     "err_count_low": 0x15, "err_count_high": 0x16, "flags": 0x17, "integral": 0x18, "restarts": 0x19,
-    "los_ones": 0x0E, "los_zeros": 0x0F, "lol_net": 0x20, "lol_windows": 0x21,
+    "los_ones": 0x0E, "los_zeros": 0x0F, "loop_flags": 0x1A, "rate": 0x1B, "lol_net": 0x20, "lol_windows": 0x21,
+    "holdover_limit": 0x22,
 }
 
 OUTPUTS = ["pi_th", "pi_pol_i", "pi_pol_q", "trim_d0", "trim_d1", "lev_e", "cal", "word", "word_clk",
@@ -28,6 +33,72 @@ OUTPUTS = ["pi_th", "pi_pol_i", "pi_pol_q", "trim_d0", "trim_d1", "lev_e", "cal"
 
 class HarnessError(Exception):
     pass
+
+
+def signal(dut, path):
+    """The handle at a dotted path below the top (u_cdr.holdover), or None when the RTL has no such signal."""
+    handle = dut
+    for name in path.split("."):
+        try:
+            handle = getattr(handle, name)
+        except AttributeError:
+            return None
+    return handle
+
+
+def simulation_errors(dut):
+    """How many of the RTL's simulation checks ($error) have failed since time 0; None when it keeps no count."""
+    handle = signal(dut, "sim_errors")
+    return None if handle is None else int(handle.value)
+
+
+def logic_test(function):
+    """A cocotb test that also fails when one of the RTL's own simulation checks fails while it runs, or when the
+    RTL keeps no count of them. run.py counts only the tests declared this way."""
+    @functools.wraps(function)
+    async def checked(dut):
+        # Once a test that signoff/pending does not list has failed, the bench's verdict is known: the tests
+        # after it fail at once instead of running, which keeps a planted fault's run short.
+        stop = os.environ.get("RX_STOP_FILE")
+        listed = set(filter(None, os.environ.get("RX_LISTED", "").split(",")))
+        if stop and os.path.exists(stop):
+            with open(stop) as handle:
+                first = handle.read().split()
+            raise AssertionError(f"not run: an earlier test of the bench failed ({', '.join(first)})")
+        try:
+            before = simulation_errors(dut)
+            await function(dut)
+            after = simulation_errors(dut)
+            if before is None or after is None:
+                raise AssertionError("the RTL has no sim_errors count, so its simulation checks can't fail this test")
+            if after != before:
+                raise AssertionError(f"{after - before} simulation checks of the RTL failed in this test (ERROR "
+                                     f"lines in the log)")
+        except BaseException:
+            if stop and function.__name__ not in listed:
+                with open(stop, "a") as handle:
+                    handle.write(f"{function.__name__}\n")
+            raise
+    return cocotb.test()(checked)
+
+
+class Watch:
+    """The cycles in which a 1-bit signal was high, sampled with each record; missing says the RTL has no such
+    signal, which the test must count as a failure."""
+
+    def __init__(self, dut, path):
+        self.path = path
+        self.handle = signal(dut, path)
+        self.missing = self.handle is None
+        self.high = []
+
+    def __call__(self, loop, record):
+        if self.handle is not None and int(self.handle.value):
+            self.high.append(record.cycle)
+
+    def between(self, first, last):
+        """The cycles from first up to last (not included) in which the signal was high."""
+        return [cycle for cycle in self.high if first <= cycle < last]
 
 
 def bits_of(value):
@@ -76,6 +147,7 @@ class Loop:
         self.previous_status = None
         self.writes = []
         self.clock = None
+        self.errors_before = simulation_errors(dut)
 
     def start_clock(self):
         self.clock = Clock(self.dut.clk250, CYCLE_NS, unit="ns")
@@ -161,7 +233,16 @@ class Loop:
             record = await self.step()
             if until is not None and until(record):
                 break
+        self.check_simulation()
         return record
+
+    def check_simulation(self):
+        """Raise as soon as a batch of cycles has seen one of the RTL's simulation checks fail. The test's own
+        wrapper (logic_test) fails a missing count."""
+        errors = simulation_errors(self.dut)
+        if errors is not None and self.errors_before is not None and errors != self.errors_before:
+            raise HarnessError(f"cycle {self.cycle}: {errors - self.errors_before} simulation checks of the RTL "
+                               f"failed (ERROR lines in the log)")
 
     # register port
 

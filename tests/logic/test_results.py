@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from plot_trace import read  # noqa: E402
-from run import count, declared  # noqa: E402
+from run import GROUPS, MODULES, count, declared  # noqa: E402
 from train import lines, passed  # noqa: E402
 
 RESULTS = """<testsuites><testsuite name="all">
@@ -75,7 +75,18 @@ def test_empty_or_garbled_trace_fails(tmp_path):
 
 
 def test_declared_finds_each_cocotb_test(tmp_path):
-    module = write(tmp_path, "m.py", "import cocotb\n\n@cocotb.test()\nasync def first(dut):\n    pass\n\n"
-                                      "async def helper(dut):\n    pass\n\n@cocotb.test()\nasync def second(dut):\n"
+    module = write(tmp_path, "m.py", "from harness import logic_test\n\n@logic_test\nasync def first(dut):\n"
+                                      "    pass\n\nasync def helper(dut):\n    pass\n\n@logic_test\n"
+                                      "async def second(dut):\n    pass\n\n@cocotb.test()\nasync def bare(dut):\n"
                                       "    pass\n")
-    assert declared(module) == ["first", "second"]
+    assert declared(module) == (["first", "second"], ["bare"])
+
+
+def test_every_test_runs_in_one_group():
+    names = []
+    for module in MODULES:
+        found, bare = declared(Path(__file__).resolve().parent / f"{module}.py")
+        assert not bare, f"{module} declares bare cocotb tests {bare}"
+        names += found
+    grouped = [name for group in GROUPS for name in group]
+    assert sorted(grouped) == sorted(names)

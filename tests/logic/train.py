@@ -10,8 +10,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 ORDER = ["lock_time_us", "retries", "pi_code", "trim_d0", "trim_d1", "lev_e", "code_min", "code_max", "code_pp",
-         "lock_lost", "checker_errors", "bits_checked", "sj_errors", "sj_bits", "sj_code_pp", "traffic_errors",
-         "traffic_bits", "traffic_lock_lost"]
+         "code_rms", "count_mean", "count_rms", "count_pp", "lock_lost", "checker_errors", "bits_checked",
+         "sj_errors", "sj_bits", "sj_code_pp", "traffic_errors", "traffic_bits", "traffic_lock_lost", "sim_errors"]
 SEEN = ["state", "failed_state", "retries", "last_code", "last_trim_d0", "last_trim_d1", "last_lev_e"]
 
 
@@ -43,6 +43,12 @@ def main():
     parser.add_argument("--ppm", type=float, default=0.0, help="the data's frequency offset (positive: faster)")
     parser.add_argument("--traffic", type=int, default=0, metavar="BEATS",
                         help="then this many beats of random traffic in service")
+    parser.add_argument("--track", type=int, default=2048, metavar="BEATS",
+                        help="beats of PRBS7 after lock whose code spread and checker errors are reported")
+    parser.add_argument("--count", metavar="SIGNAL", help="also report the spread of this signal over the tracking "
+                        "beats, a signed count below the top (u_cdr.u_filter.count; u_cdr.count before the CDR's "
+                        "split)")
+    parser.add_argument("--rtl", help="the folder to take the Makefile's RTL list from (default: rtl/)")
     parser.add_argument("--trace", help="CSV of state and codes against time")
     parser.add_argument("--work", help="build and run folder (default: one of its own under build/logic)")
     options = parser.parse_args()
@@ -55,14 +61,17 @@ def main():
     environment = {"RX_PARAMS": str(Path(options.params).resolve()), "RX_START": str(options.start),
                    "RX_SJ": "1" if options.sj else "0", "RX_SJ_UIPP": repr(options.sj_uipp),
                    "RX_SJ_HZ": repr(options.sj_hz), "RX_PPM": repr(options.ppm),
-                   "RX_TRAFFIC_BEATS": str(options.traffic), "RX_RESULT": str(result_file)}
+                   "RX_TRAFFIC_BEATS": str(options.traffic), "RX_RESULT": str(result_file),
+                   "RX_TRACK_BEATS": str(options.track)}
+    if options.count:
+        environment["RX_COUNT"] = options.count
     if options.trace:
         environment["RX_TRACE"] = str(Path(options.trace).resolve())
 
     import sim  # cocotb only when a simulation runs
 
-    runner = sim.build(work)
-    results = sim.run(runner, work, "training", environment=environment)
+    sim.build(work, options.rtl)
+    results = sim.run(work, work, ["training"], environment=environment)
     try:
         ok = passed(results)
         result = json.loads(result_file.read_text())
@@ -77,8 +86,8 @@ def main():
         return 0
     print("\n".join(lines(result)))
     if not ok:
-        print(f"train: the run failed after lock ({result.get('wire_faults')} PI wire faults); log in {work}",
-              file=sys.stderr)
+        print(f"train: the run failed after lock ({result.get('wire_faults')} PI wire faults, simulation checks "
+              f"failed: {result.get('sim_errors', 'not counted by the RTL')}); log in {work}", file=sys.stderr)
         return 1
     return 0
 

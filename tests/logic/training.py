@@ -3,15 +3,14 @@ traffic."""
 
 import csv
 import json
+import math
 import os
 
-import cocotb
-
-from harness import CYCLE_NS, Loop
+from harness import CYCLE_NS, Loop, logic_test, signal, simulation_errors
 from model.lane import LaneModel
 from model.params import load_params
 from model.waveform import random_traffic
-from wires import code_spread
+from wires import code_spread, unwrap
 
 PI_STEP_S = 15.625e-12
 # A start that has not locked 20 us after reset already fails the lock-time row, so the run ends soon after.
@@ -19,6 +18,10 @@ LOCK_CYCLES = int(21_000 / CYCLE_NS)
 TRACK_BEATS = 2048
 SJ = (0.3, 1e6)
 SJ_BEATS = 800
+
+
+def rms(values, about=0.0):
+    return math.sqrt(sum((value - about) ** 2 for value in values) / len(values))
 
 
 def modal(values):
@@ -45,9 +48,10 @@ def pattern_errors(words, pattern, align_bits=96):
     return errors, len(bits)
 
 
-@cocotb.test()
+@logic_test
 async def train(dut):
     start = int(os.environ["RX_START"])
+    track_beats = int(os.environ.get("RX_TRACK_BEATS", TRACK_BEATS))
     result = {"start": start}
     lane = LaneModel(load_params(os.environ["RX_PARAMS"]), seed=start + 1, data_delay_s=start * PI_STEP_S,
                      ppm=float(os.environ.get("RX_PPM", "0")))
@@ -80,16 +84,30 @@ async def train(dut):
     result["retries"] = sum(1 for before, after in zip(loop.records, loop.records[1:])
                             if after.retries > before.retries)
 
-    # tracking window
-    await loop.run(TRACK_BEATS)
-    window = loop.records[-TRACK_BEATS:]
-    low, high, spread, histogram = code_spread([r.code for r in window])
-    result.update(pi_code=modal([r.code for r in window]), trim_d0=window[-1].trim_d0,
+    # tracking window, with the integral path's count read each beat when its signal is named
+    counts = []
+    count_path = os.environ.get("RX_COUNT")
+    if count_path:
+        count = signal(dut, count_path)
+        if count is None:
+            report()
+            raise AssertionError(f"the RTL has no {count_path}")
+        loop.hooks.append(lambda loop, record: counts.append(count.value.to_signed()))
+    await loop.run(track_beats)
+    window = loop.records[-track_beats:]
+    codes = [r.code for r in window]
+    low, high, spread, histogram = code_spread(codes)
+    positions = unwrap(codes)
+    result.update(pi_code=modal(codes), trim_d0=window[-1].trim_d0,
                   trim_d1=window[-1].trim_d1, lev_e=modal([r.lev_e for r in window]), code_min=low,
-                  code_max=high, code_pp=spread, histogram=histogram,
-                  checker_errors=counted(loop.records[-TRACK_BEATS - 1:]),
+                  code_max=high, code_pp=spread, code_rms=rms(positions, sum(positions) / len(positions)),
+                  histogram=histogram, checker_errors=counted(loop.records[-track_beats - 1:]),
                   bits_checked=8 * sum(r.sync for r in window),
                   lock_lost=sum(1 for r in window if not r.locked))
+    if count_path:
+        loop.hooks.pop()
+        result.update(count_mean=sum(counts) / len(counts), count_rms=rms(counts),
+                      count_pp=max(counts) - min(counts))
 
     # sinusoidal jitter
     if os.environ.get("RX_SJ") == "1":
@@ -126,5 +144,8 @@ async def train(dut):
         result.update(traffic_errors=errors, traffic_bits=bits,
                       traffic_lock_lost=sum(1 for r in served if not r.locked))
     result["wire_faults"] = len(loop.wire_faults)
+    errors = simulation_errors(dut)
+    if errors is not None:
+        result["sim_errors"] = errors
     report()
     assert not loop.wire_faults, loop.wire_faults[:3]

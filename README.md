@@ -45,12 +45,12 @@ tt is tt/1.8 V/27 °C, slow ss/1.71 V/85 °C with R and C high, fast ff/1.89 V/�
 | eye width, model / agreement with the transistors | 0.945 UI / 2.5 % | 0.936 UI / 2.7 % | 0.947 UI / 2.7 % | ≤ 20 % | sim ac7ed19: model, `lane` |
 | eye centre after ck0, model / transistors | 443 / 450 ps | 8 / 16 ps | 383 / 389 ps | | sim ac7ed19: model, TIA extracted, `lane` |
 | energy per bit, bias + clock buffers + lane | 8.70 pJ/bit (17.4 mW) | 7.71 | 9.65 | ≤ 50 at tt | sim ac7ed19: TIA extracted, `lane` |
-| lock from reset, worst of eight start phases | 4.17 µs | 4.64 µs | 4.44 µs | ≤ 20 µs | sim ac7ed19: model with the RTL, `lane` (tt), `model` (slow, fast) |
-| timing margin at BER 1e-12, worst of eight start phases | 0.258 UI | 0.257 UI | 0.223 UI | ≥ 0.15 UI; plan ≥ 0.25 UI, listed | sim ac7ed19: model with the RTL, `lane` (tt), `model` (slow, fast) |
+| lock from reset, worst of eight start phases | 4.96 µs | 5.84 µs | 5.10 µs | ≤ 20 µs | model with the RTL at 4c87380 (b8ee6b8 trains the same): `train.py` and `model.report` on the `model` bench's params.json of a7a5cb3, as the bench runs them |
+| timing margin at BER 1e-12, worst of eight start phases | 0.319 UI | 0.256 UI | 0.224 UI | ≥ 0.15 UI; plan ≥ 0.25 UI, listed | as the row above (0.258 / 0.257 / 0.223 with the loop before the seventh review, sim ac7ed19) |
 | error slicer's clock after the data slicer's (`rx_edly`) | 37 to 40 ps | 47 to 50 ps | 25 to 28 ps | | sim ac7ed19: TIA extracted, `lane`, `model` |
 | lock point after the eye centre (S-curve zero) | −0.002 UI | −0.080 UI | 0.114 UI | plan ±2 codes (0.06 UI) | sim ac7ed19: model, `lane`, `model` |
-| locked code, peak to peak over 2048 beats, worst of eight | 7 codes | 4 codes | 7 codes | plan ≤ 2 | sim ac7ed19: model with the RTL, `lane`, `model` |
-| frequency offset tracked with no error after lock, data faster / slower | +300 / −300 ppm | +300 / −400 ppm | +400 / −400 ppm | plan ±300 ppm | CI 4ad123e's model parameters, before the LA of DR-24 (not rerun): model with the RTL, `benches/frequency_range.py` (`doc/sweeps.md`) |
+| locked code, peak to peak over 2048 beats, worst of eight | 4 codes | 3 codes | 5 codes | plan ≤ 2 | as the lock row |
+| frequency offset tracked with no error after lock, data faster / slower | +300 / −300 ppm | +300 / −400 ppm | +400 / −400 ppm | plan ±300 ppm | CI 4ad123e's model parameters, before the LA of DR-24 and the loop of the seventh review (not rerun; the logic bench's frequency tests at ±300 ppm pass on the three cases at d1b7556): model with the RTL, `benches/frequency_range.py` (`doc/sweeps.md`) |
 | 0.3 UIpp of 1 MHz jitter: errors / bits | 0 / 6400 | 0 / 6400 | 0 / 6400 | stretch 0 / ≥ 6000 | sim ac7ed19: model with the RTL, `lane`, `model` |
 | sensitivity at BER 1e-12 (best phase, no dither) | 14.2 µApp | 15.8 µApp | 13.1 µApp | | sim ac7ed19: model, `lane`, `model` |
 | input-referred noise, DC to 1.5 GHz | 0.528 µA | 0.594 µA | 0.468 µA | ≤ 1.2 at slow | sim 8c04bf4: TIA extracted, `noise` |
@@ -64,10 +64,10 @@ tt is tt/1.8 V/27 °C, slow ss/1.71 V/85 °C with R and C high, fast ff/1.89 V/�
 | interpolator INL / DNL over 64 codes | 2.47° / 0.28 | 4.19° / 0.33 | 3.44° / 0.26 | INL ≤ 15° at slow | CI 4ad123e: schematic, `pi` |
 | clock buffer swing with two interpolators and two lanes' loads | 364 mVppd | 327 mVppd | 390 mVppd | plan ≥ 300 | CI 4ad123e: schematic, `pi2` |
 | DES4: load strobe setup / errors, worse of −40 and 85 °C | 290 ps / 0 | 210 ps / 0 | 340 ps / 0 | ≥ 130 ps / 0 | CI 4ad123e: schematic, `des` |
-| logic tests against the typical model case | 27 of 27 pass; the dither budget's own test fails (4 codes against 2, listed) | | | 0 failures, ≥ 6 tests | CI 4ad123e: RTL in Icarus, `logic` |
+| logic tests against the typical, slow and fast model cases | 35 tests: 31 pass, 4 fail and are listed (the fills at ±300 ppm and after a frequency step, `level_ramping_swing`); the dither budget's own test fails (4 codes against 2, listed) | | | 0 failures, ≥ 6 tests | RTL in Icarus at 52082de, `logic` |
 | TIA layout: DRC, LVS, area | clean, match, 1317 µm² | | | | CI 4ad123e: `signoff run signoff/tia.toml` |
-| logic layout: setup / hold slack (worse of slow and fast libraries), DRC, LVS | +0.057 ns / +0.101 ns, clean, match | | | ≥ 0 ns, 0, 0 | CI 4ad123e: routed `rx_core`, `flow` |
-| logic: cell area, power at 250 MHz (default switching activity) | 69 697 µm², 42.5 mW | | | | CI 4ad123e: routed `rx_core`, `flow` |
+| logic layout: setup / hold slack (worse of slow and fast libraries), DRC, LVS | +0.0081 ns / +0.107 ns, clean, match | | | ≥ 0 ns, 0, 0 | CI 925f84e: routed `rx_core`, `flow` |
+| logic: cell area, power at 250 MHz (default switching activity) | 88 320 µm², 50.1 mW | | | | CI 925f84e: routed `rx_core`, `flow` |
 
 The sign-sign Mueller–Muller loop settles its error samples where the pulse's postcursor equals its precursor,
 which lies 0.2 UI after the eye centre at fast (the TIA is damped there and the photodiode's transit pole leaves a
@@ -76,17 +76,21 @@ tail) and near the centre at slow. The error slicer therefore samples one invert
 TIA's extraction the zero at slow falls on the eye centre (`doc/attempts/timing_margin.md`). The plan's 2-code
 dither budget has a test of its own, `dither_in_lock`, which fails with 4 codes on the typical case and is printed
 apart from the bench's failures and listed; three attempts on the loop filter did not bring the spread down
-(`doc/attempts/cdr_dither.md`). The typical case predates the present LA, on whose model the locked code spans up
-to 7 codes (listed as `model_case_tt` and `cdr_dither`).
+(`doc/attempts/cdr_dither.md`). The typical case (`tests/cases/model_tt.json`) was remade from the present cells by
+`make case`, and the slow and fast cases stand beside it for the logic's frequency tests.
 
 Each LA stage holds its gain as well as its limited swing over temperature and the resistor corner (DR-24). A
 narrow and a wide pair share one load, a replica loop holds the sum of their tails times R, and a gain loop moves
 current into the wide pair until a half-size replica's step equals a reference that is mostly a ratio of like
 resistors (`doc/attempts/la_gain.md`). The front end meets its swing, transimpedance and 15 µApp rows at every
 corner at −40 and 85 °C. The chain compresses 4 to 6 dB at 100 µApp, against the plan's 1 dB (listed). Once locked, the lane stays in service on any traffic and retrains only on a loss
-of signal or of lock (`doc/interfaces.md`, "Service"). Alternating fills hold `locked`, and the loop's integral path tracks ±300 ppm between the data and the
-bench clock at every corner's model (`doc/sweeps.md`). The logic is pipelined to run at 250 MHz and laid out
-through the stock OpenROAD flow (`doc/flow.md`). Setup (+0.057 ns at the slow library, short of the plan's 0.3 ns, listed), hold, DRC and LVS are met after routing, and detailed routing ends without a stubborn-tiles pass (`doc/flow.md`, `doc/attempts/flow_setup_slack.md`). Everything not met
+of signal or of lock (`doc/interfaces.md`, "Service"). `locked` rises only after a streak of 200 beats shows the
+frequency learnt, and at ±300 ppm between the data and the bench clock no checker error follows it from four start
+phases on the typical, slow and fast cases. Traffic without phase evidence (fills, 1100) puts the loop in holdover,
+where it coasts on the learnt rate: at 0 ppm it holds 20 µs fills and 40 µs of 1100 within 5 codes, while at
+±300 ppm a fill right after lock still walks off the eye (listed; `doc/interfaces.md`, "Phase evidence and
+holdover"). The logic is pipelined to run at 250 MHz and laid out
+through the stock OpenROAD flow (`doc/flow.md`). Setup (+0.0081 ns at the slow library, short of the plan's 0.3 ns, listed), hold, DRC and LVS are met after routing, and detailed routing ends without a stubborn-tiles pass (`doc/flow.md`, `doc/attempts/flow_setup_slack.md`). Everything not met
 and every part not built yet stands in `signoff/pending`, which CI prints. Each block's shortest bench at the crossed
 corners (ss cold, ff hot, resistors and capacitors against the transistors) is run by `make crossed-corners`, and
 its results are in `doc/corners.md`.

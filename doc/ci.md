@@ -76,3 +76,30 @@ The lock time and the margin are not smooth in the block runs' figures: nudging 
 them between the same neighbouring values (the locked code dithers between two states, and the worst of eight
 start phases picks one), so the change at tt is within that spread; at slow the margin read 0.221 UI against
 0.191 and the lock 4.41 µs as before, and at fast 0.1635 against 0.1639 UI with the lock 4.79 against 4.43 µs.
+
+## The logic bench since the seventh review
+
+The `logic` bench runs its 36 tests as three Icarus simulations side by side on one build, one thread each
+(`tests/logic/run.py`). At d1b7556, beside a flow run, they took 194, 205 and 231 CPU seconds. A failing test
+that `signoff/pending` lists under its own name runs and prints as failed, and counts in `listed_failures` instead
+of `failures`. Once any other test has failed the bench's verdict is known, and the tests after it, in every group,
+fail at once without running (`--all` runs them anyway). A planted fault's run is therefore short: at d1b7556
+`mm_sign`, `old_order` and `integral_lag_step` each failed the bench (26, 27 and 25 failures) in 27, 25 and 92 s of
+wall time, against 3.7 and 3.6 minutes for the first two in the run of 6879867.
+
+## The CI run of 925f84e, over the budget
+
+`.ci/run` in a clean clone of 925f84e (branch `loop`), with an empty HOME, on the 8-core machine with nothing
+else running, exited 0 after 2839 s (47.3 minutes). `signoff run signoff/rx.toml` gave `SIGNOFF PASS` (29 of 29
+spec rows in 1750 s, faults 5 of 5 in 1029 s) and `signoff run signoff/tia.toml` gave `SIGNOFF PASS`. That is
+7.3 minutes over the plan's 40, so this commit is not on `main`.
+
+The faults stage grew from 368 s in the run of ef9195f to 1029 s. With the fifth planted fault
+(`integral_lag_step`) signoff runs each fault with one job instead of two, and `pi_q_polarity`, whose `lock_time`
+row needs the `model` bench at all three corners, ran its corners one after the other (5.3, 5.6 and 6.6 minutes)
+instead of two at a time. Its PI decks also took 1.5 to 2.2 times the CPU seconds of the same decks in the run of
+ef9195f (306 against 142 s for the slowest at fast), on the same netlists, so part of the growth is the
+machine's. The logic faults took 8 to 81 s. The spec stage took 29.2 minutes against 19.0 for ef9195f, whose `logic`
+bench held 27 tests against 35 now; the other benches' wall times in this run were not read. The budget is listed in `signoff/pending` (`ci_time_budget`). The model bench's PI decks, three runs of about 21 codes
+each at a corner, are the stage's long pole. Splitting them into more runs would shorten it, and that was not
+done here.

@@ -58,18 +58,26 @@ error count, retrainings in service) are in `doc/interfaces.md`, "Logic" and "Re
 
 After `rst_n` is released, the sequencer calibrates both data slicers' offsets with `cal` set (binary search,
 pass window of ±4 trim codes), searches the error level with the PI held (sign-sign on the d0 = 1 samples), lets
-the CDR acquire while the level still adapts, tracks with a dead zone and an integral path, and waits for the
-PRBS7 checker to sync before it raises the first `locked`. Every state has its own pass test and a time-out; a
+the CDR acquire while the level still adapts, tracks with a dead zone and an integral path until a streak of
+200 beats shows the frequency learnt, and waits for the PRBS7 checker to sync before it raises the first `locked`. Every state has its own pass test and a time-out; a
 failure walks the PI 16 codes on and retries, up to three times, and `status` names the failed state. The states
 and their tests are in `doc/interfaces.md`, "Training".
 
 Once locked the lane is in service and carries any traffic: the CDR keeps tracking, and `locked` falls, with
 training restarting from the level search, only on a loss of signal (taken from the level search's counts) or a
 loss of lock (the CDR's code running away), as `doc/interfaces.md`, "Service", defines them. On the typical model
-`locked` falls 0.36 µs after the light goes off and the lane relocks 0.84 µs after it returns; 100 µs of random
-traffic pass with `locked` held and no error in the recovered words (`logic` bench). A register bit (PRBS test
-mode) makes the checker's loss of sync drop `locked` too. An overridden trim or PI code holds its value while
+`locked` falls 0.36 µs after the light goes off and the lane relocks 1.72 µs after it returns; 100 µs of random
+traffic pass with `locked` held and no error in the recovered words (`logic` bench at 4c87380). A register bit (PRBS
+test mode) makes the checker's loss of sync drop `locked` too. An overridden trim or PI code holds its value while
 training goes on around it.
+
+Traffic without phase evidence (fills such as 1010 and period-4 patterns such as 1100, which give the
+Mueller–Muller votes of one kind or none) puts the loop in holdover: it takes no proportional step, the level
+stands still, and the code coasts on a copy of the learnt rate (`doc/interfaces.md`, "Phase evidence and
+holdover"). On the typical model at 0 ppm, 20 µs fills walk the sample 3.6 and 4.9 codes and 40 µs of 1100 or 0011
+about one code, with `locked` held and no bit error (`logic` bench at 4c87380). At ±300 ppm the copy is only as good
+as the count at lock, up to 12 % off the rate, and a 20 µs fill right after lock walks to the eye's edge and drops
+`locked` (listed in `signoff/pending`).
 
 ![Training from reset at tt](plots/training_tt.png)
 
@@ -92,9 +100,9 @@ the numpy model built from the same corner's block runs, with 6 ps rms of random
 | transimpedance to the slicer input, 100 MHz | 5.61 kΩ | 4.93 kΩ | 6.62 kΩ | transistors, `noise` (sim 8c04bf4) |
 | slicer-input swing at 100 / 15 µApp, worse of −40 and 85 °C | 330 / 69.2 mVppd | 320 / 71.7 mVppd | 341 / 68.6 mVppd | transistors, `frontend` (sim ac7ed19) |
 | TIA bandwidth into the S2D | 2.08 GHz | 1.61 GHz | 2.74 GHz | extracted TIA, `tia` |
-| lock from reset, worst of eight start phases | 4.17 µs | 4.64 µs | 4.44 µs | model with the RTL, `lane` / `model` (sim ac7ed19) |
-| timing margin at BER 1e-12, worst of eight start phases | 0.258 UI | 0.257 UI | 0.223 UI | model with the RTL, `lane` / `model` (sim ac7ed19) |
-| frequency offset tracked with no error after lock, data faster / slower | +300 / −300 ppm | +300 / −400 ppm | +400 / −400 ppm | model with the RTL, `benches/frequency_range.py` on the model parameters of the CI run of 4ad123e, before the LA of DR-24 (`doc/sweeps.md`) |
+| lock from reset, worst of eight start phases | 4.96 µs | 5.84 µs | 5.10 µs | model with the RTL at 4c87380 (b8ee6b8 trains the same), `train.py` and `model.report` on the `model` bench's params.json of a7a5cb3 |
+| timing margin at BER 1e-12, worst of eight start phases | 0.319 UI | 0.256 UI | 0.224 UI | as the row above (0.258 / 0.257 / 0.223 UI with the loop before the seventh review, sim ac7ed19) |
+| frequency offset tracked with no error after lock, data faster / slower | +300 / −300 ppm | +300 / −400 ppm | +400 / −400 ppm | model with the RTL, `benches/frequency_range.py` on the model parameters of the CI run of 4ad123e, before the LA of DR-24 and the loop of the seventh review (not rerun; the logic bench's frequency tests at ±300 ppm pass on the three cases at d1b7556) (`doc/sweeps.md`) |
 | 0.3 UIpp sinusoidal jitter at 1 MHz: errors / bits | 0 / 6400 | 0 / 6400 | 0 / 6400 | model with the RTL, `lane` / `model` (sim ac7ed19) |
 | energy per bit (bias, clock buffers, lane) | 8.70 pJ/bit | 7.71 pJ/bit | 9.65 pJ/bit | transistors, `lane` (sim ac7ed19) |
 | data slicer offset after trim, 30 mismatch samples | 1.73 mV | | | schematic, `slicer` |
@@ -121,8 +129,8 @@ those blocks have not changed since.
 | DIV4 | 0.14 mA | 0.25 to 0.26 mW | `des` at −40 and 85 °C, schematic |
 | three DES4 | 0.20 to 0.21 mA | 0.37 to 0.39 mW | `des` at −40 and 85 °C, schematic |
 
-The logic (`rx_core`, laid out by the OpenROAD flow, `doc/flow.md`) draws 42.5 mW at 250 MHz by OpenSTA at the
-typical library with its default switching activity (`flow` bench in the CI run of 4ad123e, the routed netlist,
+The logic (`rx_core`, laid out by the OpenROAD flow, `doc/flow.md`) draws 50.1 mW at 250 MHz by OpenSTA at the
+typical library with its default switching activity (`flow` bench in the CI run of 925f84e, the routed netlist,
 `doc/flow.md`, "Results"). That
 activity is not the lane's, so the figure is an estimate, and it is reported beside the lane's energy per bit,
 not in it.
@@ -133,7 +141,7 @@ not in it.
 |---|---|---|
 | TIA | 1317 µm² | drawn layout (`signoff run signoff/tia.toml`) |
 | rest of the lane and clock path | about 46 000 µm² | estimate, made before the LA of DR-24, which adds a 0.2 pF capacitor, a replica and a second pair to each stage; not redone |
-| logic | 69 697 µm² of cells in a 381.1 × 381.1 µm die | routed layout (`flow` bench in the CI run of 4ad123e, `doc/flow.md`) |
+| logic | 88 320 µm² of cells in a 430.5 × 430.5 µm die | routed layout (`flow` bench in the CI run of 925f84e, `doc/flow.md`) |
 
 The estimate sums each device's footprint from its schematic size (gate and contacted diffusion for a transistor,
 body and heads for a resistor, plate and border for a MIM capacitor) and scales it by 2.0, the ratio of the drawn

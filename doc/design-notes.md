@@ -703,3 +703,87 @@ now counts each half of a beat's errors in a cycle of its own (`err_count` follo
 fast majority is cleared by the mode when it is registered, so that the step only ORs two registers. Writing
 `plus_step` as an explicit carry select gave the same netlist, since synthesis restructures it anyway. The last
 run met setup by +0.0571 ns, again within the placement's noise (`doc/attempts/flow_setup_slack.md`).
+
+## Lock, holdover and evidence
+
+The seventh and eighth reviews asked that `locked` come only once the frequency is learnt, that the loop hold
+through fills and period-4 patterns, and that the RTL's own checks fail a test. The attempts are in
+`doc/attempts/loop_holdover.md`. Figures below are from `rx_core` in Icarus on the typical model case.
+
+**A streak of balanced windows let an unlearnt rate through.** Each window of 16 decisions may net 2 codes, so
+four of them in a row passed with a third of 300 ppm still on the proportional path (count 40 where 140 was right).
+The streak now also sums its windows' nets and passes only with at most 3 codes over its 200 beats.
+
+**The large run step overshot.** While the loop lags, the third and later stepping decisions of a run moved the
+count by 4. The lag test remembers 16 decisions, so the count kept rising for that long after it was right and
+overshot by up to 60. A lagging decision now moves the count by one step, with no run step.
+
+**A pull-in was learnt as a rate.** After a 20 µs fill at 0 ppm the loop pulled 10 codes back in within one set of
+16 decisions. That netted two codes, so the lag test fired and the count learnt −18. The track state then timed out
+and the lane retried. The lag now needs two sets of 16 decisions in a row, each netting two codes or more one way.
+
+**The count and the proportional path shared the rate.** With fine steps only by the side of the vote sum, the
+count settles where the decisions lean equally both ways, which is not where the proportional steps net zero. At
+300 ppm the count carried 95 to 97 % of the rate. Steps of 1/32 inside the dead zone beside 1/2 for a stepping
+decision still random-walked the count, and the dead zone let the phase follow it: at fast the locked code of one
+start wandered over 8 codes and the margin fell from 0.223 to 0.201 UI. Below the lag a stepping decision now moves
+the count by 1/2 and one inside the dead zone leaves it, and the lag gear does the learning. A whole step for a
+stepping decision lost 0.03 UI at slow, and the old tracking run step of 4 below the lag lost it at every corner.
+
+**Byte-wide adds don't fit the slow corner.** The coast's first version added in bytes with registered carries.
+At the slow Liberty an 8-bit carry took about 2.8 ns of the 4 ns cycle, and the flow's CTS report showed −0.9 ns on
+the lag test's nets and −0.6 ns on the coast's copy. The coast now adds in nibbles, each a cycle behind the one
+below with its carry, and the block's sum is taken nibble by nibble as each has seen the block's last beat. The lean
+compares, first made by shifting the window's own compares by the dead zone, have registers of their own, the
+decision's doubled steps are registered a cycle behind like the count's, the lag's nets take their change a cycle
+after the history shifts, and the decision picks one of three candidates by a one-hot class. Five classes, with a
+run step while lagging, left the drift's update 0.33 ns short at slow after routing, and three classes 0.35 ns, on
+the same path: a registered step into the carry-select add and the pick. The drift's update now comes a cycle after
+the decision, from the step and extra step that it registered, and the next extra step is compared in the
+decision's cycle against the few offsets a class can have. The RTL's plain form of the integral path, unchanged,
+passes on every test, so the loop's figures are those of the one-cycle update.
+
+**The larger logic moved the worst paths into blocks that had not changed.** With the coast, the lag's history
+and a second set of the window's compares without the dead zone, `rx_core` grew from 1245 to 1738 flip-flops and
+from 67 000 to 107 000 µm². Once the drift's update met its cycle, the worst setup paths at slow after routing were
+the checker's error count (−0.25 ns), the coast's subtract (−0.20 ns) and the window's compares (−0.10 ns). The
+count's upper bits now take a registered carry, from a successor and a full flag kept in registers beside them, the coast
+subtracts from copies that shift down a nibble at a time, and the compares without the dead zone take a pair of
+vote registers of their own, so that each pair drives 33 compares as before. That left the integral path's own sums
+(−0.16 ns on `thrice`, −0.09 ns on `twice`): their top five bits were one add chosen by the carry below, and now
+each group of three bits makes both sums ahead of its carry. Two other ways were tried and not
+kept: the window without its dead zone while the loop lags (no second set of compares) locked in 17.6 µs at fast,
+−300 ppm, and left `relock_only_with_phase` without lock in 20 µs; and learning from the stepping decisions alone
+while lagging counted 17 to 38 checker errors after lock at ±300 ppm from start 8 (logic bench).
+
+**The filter still missed its cycle after routing.** With the three-bit carry selects, ten flow runs still missed
+setup at slow by 0.16 to 0.37 ns, and every worst path ran through `rx_cdr_filter`, then 680 flip-flops. Most of
+the growth was the second set of window compares: 198 flip-flops and their nine-way shifts, there only to tell
+the side the window's sum leans on without the dead zone. That side is now a seven-bit running sum that starts at
+minus the bias's threshold and adds each fresh beat's vote, read at the last beat by a compare per vote value.
+It gives the same decisions (the same trainings, bit for bit), and the filter fell to 503 flip-flops and the
+block from 102 000 to 89 000 µm². The paths left were launched by flip-flops with a reset or an enable, whose
+clock to output at slow is 0.82 to 0.93 ns on a falling edge against 0.63 ns for a plain one, so the registers
+that only matter in a known cycle now load every cycle without a reset: the drift's step, `thrice` and its
+copies, the decision's class (registered with the decision, a check in the RTL compares it with the decision and
+gear it stands for) and the beat's sums. The next extra step picks its offset first and then one compare of
+`twice`, each pair of window thresholds is a negation and a complement of one registered sum, and the checker's
+upper count takes its carry a cycle later. The runs are in the attempts on the flow's setup slack, eighth round.
+
+**The rate test read the integral register as six bits.** `loop_flags_in_service` compares the sign of the rate
+copy with that of the `integral` register, and it reported a copy of −21 against an integral of +175 at +300 ppm.
+The register holds the count's top six bits sign-extended to a byte (it read 0xEF, −17), and the test decoded it as a
+six-bit number. It now reads the signed byte, and the copy and the count agree in sign.
+
+**Icarus takes no queue as a function argument.** A check that passed the decisions' queue to a function printed
+"function argument steps type=8?!" and stopped every group of the logic bench. The sums are now made inline.
+
+**A dead zone of 0 could not hold a streak.** `loop_latency` sets the dead zone to 0, so every decision steps and
+the code spans three or four codes. The streak's windows had to be steady (spread at most 2 codes) as well as
+balanced, and the test found no lock in 20 µs. The streak now asks only for the net, which the spread doesn't
+change.
+
+**A simulation error passed its test.** The RTL's checks ended in `$error`, which Icarus prints and goes on. Each
+module with checks now counts them in `sim_errors`, `rx_core` adds them up, and the harness fails the test in which
+the count rose (and fails any test if the count is missing). The planted fault `integral_lag_step` moves the count
+by two steps while the loop lags. Only the plain form of the integral path sees it, and the logic bench fails.

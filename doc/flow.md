@@ -86,19 +86,19 @@ the don't-use list, and the flow picks other delay and buffer cells.
 
 ## Results
 
-From the `flow` bench in the CI run of 4ad123e (`flow/run.py` on four threads beside seven other runs; routed
-netlist, OpenRCX parasitics). The same sources gave the same figures alone on the machine; the earlier rounds'
+From the `flow` bench in the CI run of 925f84e (`flow/run.py` on four threads beside the other benches; routed
+netlist, OpenRCX parasitics). The same sources gave the same figures alone on the machine (run G6); the earlier rounds'
 runs are in `doc/attempts/flow_setup_slack.md`.
 
 | figure | value |
 |---|---|
-| setup slack, worse of slow and fast | +0.0571 ns at slow, short of the plan's 0.3 ns (listed as `logic_setup_slack`) |
-| hold slack, worse of slow and fast | +0.101 ns |
+| setup slack, worse of slow and fast | +0.0081 ns at slow, short of the plan's 0.3 ns (listed as `logic_setup_slack`) |
+| hold slack, worse of slow and fast | +0.107 ns |
 | DRC (KLayout deck and Magic's full deck) | 0 |
 | LVS (Magic and Netgen) | 0 mismatches |
-| cell area | 69 697 µm² in a 381.1 × 381.1 µm die (utilisation 40 % before padding) |
-| power at 250 MHz, typical library, default switching activity | 42.5 mW |
-| detailed routing | 2222, 662, 580, 49, 0 violations in five passes, then 9, 2, 0 after the antenna repair; no stubborn-tiles pass |
+| cell area | 88 320 µm² in a 430.5 × 430.5 µm die (utilisation 40 % before padding) |
+| power at 250 MHz, typical library, default switching activity | 50.1 mW |
+| detailed routing | 2972, 783, 722, 49, 0 violations in five passes, then 29, 2, 1, 0 after the antenna repair; no stubborn-tiles pass |
 | run time | 15.7 minutes for the whole bench in the CI run, detailed routing 4.5 minutes (`doc/ci.md`) |
 
 The routed block is in `doc/plots/layout_logic.png` (`make flow-plot`).
@@ -128,10 +128,10 @@ decodes are either split over cycles where no loop waits for them, or done ahead
 
 | module | what now takes a register stage of its own |
 |---|---|
-| `rx_cdr` | each sample's vote (on entry, beside the input register); the beat's sum, as one bit of nine; the window's thresholds kept as compares that each fresh beat shifts, so that the decision is a few gates; the decision and its step; the PI walk, with the code read back from the wires a cycle later; the integral path, whose sums for the next decision are made in the cycles between decisions; the window statistics, one step a cycle |
+| `rx_cdr_votes`, `rx_cdr_filter`, `rx_pi_walker`, `rx_cdr_stats`, `rx_cdr_coast` (the CDR, split by function) | each sample's vote (on entry, beside the input register); the beat's sum, as one bit of nine; the window's thresholds kept as compares that each fresh beat shifts, so that the decision is a few gates; the decision and its step; the PI walk, with the code read back from the wires a cycle later; the integral path, whose count candidates are made a cycle ahead and whose drift takes a decision's update the cycle after it; the lag's nets a cycle after the history shifts; the gear's running sum of the window against the bias, from the vote as a signed number; the decision's class, registered with the decision; the window statistics, one step a cycle; the coast's sums in nibbles, each a cycle behind the one below, and its subtract a nibble a cycle from shifting copies |
 | `rx_level` | the beat's majority of its error votes (on entry); the level's neighbours and ends, beside it; the window's counts, counted down from their registers; the slow mode's sum and its sign |
 | `rx_offset_cal` | the beat's ones; the sum over 64 beats; the majority and the next trial a cycle apart |
-| `rx_prbs7` | the comparison of a beat; the sync decisions, a beat behind it; the error count, whose upper bits step a nibble's carry over two cycles, and its port's own register |
+| `rx_prbs7` | the comparison of a beat; the sync decisions, a beat behind it; the error count, whose upper bits step a nibble's carry over two cycles from a successor and a full flag made a cycle ahead, and its port's own register |
 | `rx_seq` | every event, before the sequencer acts on it; the state also one-hot; the time-out loaded two cycles after a state is entered |
 | `rx_regs` | the port on entry, with the read's place in a bank as one bit of eight; the write's target; the read, a bank of eight and then the bank |
 
@@ -166,9 +166,9 @@ below came one after the other (worst slack after routing at slow, from `flow/ru
   on entry, beside the input register, where the deserialiser's inputs leave about 1 ns of the cycle unused.
 - The integral path's running sum `thrice` (−0.059 ns): its add reads complemented copies of `twice` and of the
   count that drive nothing else; it has no clear of its own, since `integral_en`, once low, stays low for far
-  longer than the cycle `thrice` takes to follow the cleared registers; and the compares of `twice` that give the
-  next decision's extra step are registered a cycle behind `twice`, which a decision two cycles after the last
-  still reads in time. Simulation checks in `rx_cdr` assert each of these conditions every cycle.
+  longer than the cycle `thrice` takes to follow the cleared registers. (Since the seventh review `twice` takes a
+  decision's update a cycle after it, and the compares that give the next extra step are made in the decision's
+  cycle.) Simulation checks in `rx_cdr_filter` assert each of these conditions every cycle.
 - The register read: the low address bit drove the 64 eight-way selects of the banks through a tree of buffers
   (−0.005 ns). The place within a bank is registered on entry as one bit of eight, beside the address.
 - The error count's port: the count's register drove the port, its adder and the read-back (−0.073 ns before

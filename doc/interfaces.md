@@ -169,19 +169,45 @@ except that a one-beat window decides at most every second beat, because the int
 
 ### Integral path
 
-The integral path carries the frequency offset between the data and the bench clock. It counts the decisions'
-directions, adds the count to a drift at every decision, and takes one extra code step each time the drift passes
-512 either way, so a count of c moves the code c/512 of a code a decision. The count saturates at ±248, nearly half
-a code a decision. On the typical model 300 ppm takes a count of about 136, and the loop tracks at least ±300 ppm
-at every corner's model (`doc/sweeps.md`, Frequency range). A decision moves the count by 1, or by a large step on
-the third and later decisions of a run the same way: 8 while acquiring and 4 from the track state on.
+The integral path carries the frequency offset between the data and the bench clock. It adds a count to a drift
+at every decision and takes one extra code step each time the drift passes 512 either way, so a count of c moves
+the code c/512 of a code a decision. The count saturates at ±248, nearly half a code a decision. On the typical
+model 300 ppm takes a count of about 135.
 
-The path runs from the acquire state on and is cleared whenever the loop stops. While acquiring we keep it out of
-the pull-in, which a window can't tell from an offset. The count starts at the first decision against the one
-before, it moves no code until it is at least 64 from zero (about 140 ppm on the typical model), and a window whose
-code ends where it began drops it. The first decision in the track state also drops a count still within 64 of
-zero. With no offset the lane therefore acquires and locks as it would without the path. A held PI holds the path
-as well. The `integral` register reads the count's top six bits, in 1/64 code a decision.
+While acquiring, a decision that steps the PI moves the count by 1, or by 8 on the third and later decisions of a
+run the same way. The count starts at the first decision against the one before, it moves no code until it is at
+least 64 from zero (about 140 ppm on the typical model), and a window whose code ends where it began drops it. The
+first decision in the track state also drops a count still within 64 of zero, so with no offset the lane acquires
+as it would without the path.
+
+From the track state on, the count learns with a gear. The loop lags when the proportional steps of the last 16
+decisions net two codes or more one way and those of the 16 before them did as well. While it lags, every decision
+moves the count a whole step the way its vote sum leans (the window's sum against the bias with no dead zone, kept
+as a running sum beside the window's compares). Otherwise a decision that steps the PI moves the count by 1/2, in a
+fraction bit below the count, and one inside the dead zone leaves it. A pull-in after a holdover or a phase step
+nets its codes within one set of 16 decisions, so it does not teach the count a rate. A held PI holds the path as
+well. The `integral` register reads the count's top six bits, in 1/64 code a decision.
+
+### Phase evidence and holdover
+
+Phase evidence means votes of both kinds within the last 32 beats: a d0 = 1 sample between a rising pair of
+neighbours and one between a falling pair. PRBS7 and random traffic always have it. A fill ([1, 0] or [0, 1]) and a
+period-4 pattern (1100, 0011) give one kind or none at any phase, so they can't tell the loop where the eye is.
+While the CDR runs without evidence it is in holdover:
+
+- the window stands still, so the loop takes no proportional step and the count holds;
+- the code coasts on a rate per beat, a copy of the count's sum over a block of 128 beats (the code the integral
+  path moved in that block, in 1/512 code). The copy is seeded at the tracking pass from the streak's last block
+  and reloaded in service from a block that leaves it by more than 32. Blocks are taken only with evidence and
+  without a PI override;
+- the level search stands still, and a level window that held neither passes nor gives the "empty" verdict. The
+  zeros-above test and the level at an end still run, so a dark lane, whose noise gives votes of both kinds,
+  still trips loss of signal;
+- the level, acquire and track states neither pass nor time out (their time-out counts only beats with
+  evidence), so light that returns carrying a fill or 1100 relocks only once the data carries phase.
+
+In service a holdover longer than `holdover_limit` (units of 256 cycles, default 48, about 49 µs) counts as a loss
+of signal. The default lies above the 40 µs of 1100 that the logic tests hold in service.
 
 The analog controls get the whole cycle to reach the DACs and the PI (see the flow description), so the first
 samples of beat n may still see a control settling. A PI step is one code (15.6 ps) and a trim step is 1 mV, which
@@ -198,9 +224,9 @@ after each event.
 |---|---|---|---|---|
 | 0 | start | walks (retry) | the walk is over | |
 | 1 | cal | held | both slicers: majority ones at code − 4, zeros at code + 4, code not 0 or 127 | that test, time-out |
-| 2 | level | held | a 64-beat window with a net level change of at most 4 codes, never at 0 or 127 | level at 0 or 127, time-out |
-| 3 | acquire | loop and integral path, no dead zone | 16 decisions whose proportional steps move the code at most 2 codes net | level at 0 or 127, time-out |
-| 4 | track | loop with dead zone and integral path | 16 decisions whose proportional steps move at most 2 codes net and spread over at most 2 codes | level at 0 or 127, time-out |
+| 2 | level | held | a 64-beat window with evidence and a net level change of at most 4 codes, never at 0 or 127 | level at 0 or 127, time-out |
+| 3 | acquire | loop and integral path, no dead zone | 16 decisions with evidence whose proportional steps move the code at most 2 codes net | level at 0 or 127, time-out |
+| 4 | track | loop with dead zone and integral path | a streak of windows with evidence, each of 16 decisions whose proportional steps move at most 2 codes net, spanning 200 beats with at most 3 codes net over the streak | level at 0 or 127, time-out |
 | 5 | sync | loop | PRBS checker in sync (16 error-free beats); in service outside PRBS test mode, none | level at 0 or 127, time-out |
 | 6 | locked | loop | | see "Service" |
 | 7 | stopped | held | | |
@@ -222,12 +248,12 @@ mode is cleared while the sequencer waits there, the sync state passes at once a
 after the write (6 on the typical model), with no retry: outside the test mode the lane needs nothing from the
 checker in service.
 
-A pattern that gives the loops no votes is still a signal. With an alternating fill whose ones fall on d1 (0101 …
-with d0 on the zeros) every d0 sample is a zero, so neither the level nor the CDR gets a vote, and with the fill
-the other way round (d0 on the ones) the CDR gets none. Both hold where they are and `locked` stays high. Note that
-the CDR's integral path keeps stepping the PI at the rate it last learnt, so the code walks during a long fill. In
-the `service_alternating_fills` test on the typical model it walked 10 codes in 20 µs of 0101 and 32 codes (one
-UI) in 20 µs of 1010, and the loop found the eye again as soon as the traffic had transitions.
+A pattern without phase evidence is still a signal. With an alternating fill whose ones fall on d1 (0101 … with d0
+on the zeros) every d0 sample is a zero, so neither the level nor the CDR gets a vote. With the fill the other way
+round (d0 on the ones), or with 1100, the CDR gets votes of one kind only. The loop and the level then hold in
+holdover (see "Phase evidence and holdover") and `locked` stays high, while the code coasts on the learnt rate. How
+far the sample walks in a long fill depends on how well the copy matches the data's rate; the figures are in the
+datasheet.
 
 The level search reports every 64 beats how many of them held a d0 = 1 sample above the level, how many held one
 under it, and how many held a d0 = 0 sample above it. The signal counts as lost when
@@ -243,6 +269,7 @@ under it, and how many held a d0 = 0 sample above it. The signal counts as lost 
   7). No open eye puts a zero near the median of the ones, so with a signal the count is 0. Without one the level
   walks down into the noise, where on the typical model about two beats in three hold such a sample. This is what
   keeps a dark lane from training on noise.
+- a holdover in service lasts longer than `holdover_limit`.
 - the level stands at 0 or 127 while locked. A level that has just been reseeded is judged only once the seed has
   reached the end flags, so a search entered with the level still at an end (after a stop in the level state, or
   after an override of `lev_e` to an end) starts afresh and does not fail at once.
@@ -294,7 +321,7 @@ samples `addr`. Unlisted addresses read 0.
 | 0x09 | `timeout_cal` | W, R | 7:0 | 12 | in units of 64 cycles |
 | 0x0A | `timeout_level` | W, R | 7:0 | 8 | |
 | 0x0B | `timeout_acquire` | W, R | 7:0 | 16 | |
-| 0x0C | `timeout_track` | W, R | 7:0 | 8 | |
+| 0x0C | `timeout_track` | W, R | 7:0 | 32 | the streak needs 200 beats with evidence |
 | 0x0D | `timeout_sync` | W, R | 7:0 | 4 | |
 | 0x0E | `los_ones` | W, R | 7:0 | 0 | loss of signal when at most this many beats of a 64-beat window hold a d0 = 1 sample above the level, and at least 8 hold one under it |
 | 0x0F | `los_zeros` | W, R | 7:0 | 7 | loss of signal when more than this many beats of a window hold a d0 = 0 sample above the level |
@@ -308,5 +335,8 @@ samples `addr`. Unlisted addresses read 0.
 | 0x17 | `flags` | R | 0 d0 cal pass, 1 d1 cal pass, 2 checker sync, 3 `locked`, 4 no signal, 5 in service, 6 `trim_d0` held, 7 `trim_d1` held | 0 | no signal is the verdict of the last level window; a held bit stays set after its override is released, until a calibration searches that slicer |
 | 0x18 | `integral` | R | 7:0 signed | 0 | CDR integral path's count, in 1/64 code a decision |
 | 0x19 | `restarts` | R | 7:0 | 0 | retrainings in service, saturating; cleared by reset and `restart` |
+| 0x1A | `loop_flags` | R | 0 phase evidence, 1 holdover, 2 lagging, 3 rate copy valid | 0 | the CDR's state, as in "Phase evidence and holdover" |
+| 0x1B | `rate` | R | 7:0 signed | 0 | holdover rate copy, top eight bits, in 1/256 code a beat |
 | 0x20 | `lol_net` | W, R | 6:0 | 12 | loss of lock when a window's net move exceeds this many codes ... |
 | 0x21 | `lol_windows` | W, R | 3:0 | 4 | ... in this many windows in a row; 0 turns the test off |
+| 0x22 | `holdover_limit` | W, R | 7:0 | 48 | in service, a holdover longer than this many units of 256 cycles is a loss of signal; 0 turns the test off |

@@ -126,3 +126,51 @@ the plan's 0.3 ns. The budget stays listed in `signoff/pending` (`logic_setup_sl
 about 700 µm² out (M1 to M2) and the level's gate about as much (M3 to M6), while the integral path of DR-32 and
 the fixes of DR-34 to DR-38 added about 70 flip-flops (1242 in all against 1170, Yosys's generic synthesis). Making the logic smaller where it is largest, the CDR's window (six 33-bit compare
 vectors) and the register file, is the way to a real margin and was not attempted here.
+
+## Seventh round: the loop of the seventh and eighth reviews (DR-49 to DR-60)
+
+The loop's lock, holdover and evidence rules add about 500 flip-flops (1738 against 1245 after synthesis) and take
+the routed logic from about 67 000 to 102 000 µm². Each run is `flow/run.py` with the flow settings of 823b5e1 on
+four threads, beside other work; setup is the worst slack at the slow library after routing.
+
+| run | RTL | setup | worst paths after routing |
+|---|---|---|---|
+| F1 | five count classes, the drift's update in the decision's cycle (4c87380's loop with five classes) | −0.335 ns | `twice` from the doubled step through the carry select and the pick |
+| F2 | three classes (4c87380) | −0.346 ns | the same path |
+| F3 | the drift's update a cycle after the decision (d1b7556) | −0.176 ns | `twice[10]` from `thrice`; `thrice` −0.06 ns |
+| F4 | F3 with the extra step folded into the top's values | −0.248 ns | the checker's error count (−0.25 ns), the coast's subtract (−0.20 ns), the window's compares (−0.10 ns) |
+| F5 | F4 with `SETUP_SLACK_MARGIN` 0.2 | −0.372 ns | |
+| F6 | F4, the checker's successor ahead, the coast's shifting subtract, vote copies for the second compares (52082de) | −0.162 ns | `thrice` (−0.16 ns), `twice` (−0.09 ns) |
+| F7 | F6 with `PLACE_DENSITY` 0.65 | −0.228 ns | |
+| F8 | F6 with the sums as carry selects over three bits (b8ee6b8) | −0.264 ns | the checker's upper count (−0.26 ns) |
+| F9 | F8 with `CORE_UTILIZATION` 45 | −0.214 ns | the checker's carry (−0.21 ns), the filter's next extra step (−0.18 ns) |
+| F10 | F8 with the checker's carry registered (6ecdd66, the CI run) | −0.2225 ns | |
+
+No run met setup, so the locked row `flow_setup_slack` fails on this RTL and the loop stays off `main`. Every
+run moved the worst path to another block that the growth pushed apart, while each fixed path held: the spread
+between runs of the same RTL (F6, F7) is about 0.07 ns, and the misses are 0.16 to 0.37 ns. The way forward is to
+make the logic smaller rather than to move single paths: the second set of window compares (198 flip-flops), the
+lag's 64-bit history (a count per set of 16 decisions would do) and the coast's 16-bit sums, or the clock gating
+and reset cuts that the issue on the logic's power plans.
+
+## Eighth round: a smaller filter and plain flip-flops (DR-33, DR-49 to DR-60)
+
+The seventh round's RTL missed setup by 0.16 to 0.37 ns, always in `rx_cdr_filter`, which had grown to 680
+flip-flops and 5500 cells (Yosys's generic synthesis). Each run below is `flow/run.py` with the flow settings of
+823b5e1, four threads, beside other work, on the RTL of the run before plus the change named. Every change keeps
+the loop's behaviour (except G4, below): four trainings on the typical case (starts 24 and 40 at ±300 ppm, `train.py`) gave the same
+lock times, counts and histograms as 6ea8080, with no simulation error.
+
+| run | change | setup after routing | worst paths after routing |
+|---|---|---|---|
+| G1 | the gear's lean as a running sum of the window's votes against the bias, in place of the second set of 33-bit compares (503 flip-flops and 3600 cells in the filter) | −0.198 ns | `twice` from the registered step (−0.20 ns), the vote's signed value (−0.14 ns), `thrice` (−0.14 ns) |
+| G2 | the step, the extra step, the count's copy and `thrice` in plain flip-flops that load every cycle; the vote's value added from the samples rather than encoded from the one-hot sum | −0.257 ns | the next extra step (`moves_down`, `extra_up`) from `twice` through its compares |
+| G3 | the next extra step reads the compares at the class's offset alone; `twice`'s copy in a plain flip-flop | −0.264 ns | the next extra step from the gear's flag through the class; the thresholds (`low_less`, −0.23 ns); the checker's count (−0.12 ns) |
+| G4 | the decision's class registered with the decision; each pair of thresholds a negation and a complement of one registered sum | −0.091 ns | the vote's value (−0.09 ns), then paths within 0.03 ns |
+| G5 | the checker's upper count a cycle after its registered carry, the port pairing it with the low nibble before; the threshold sums take the dead zone and the bias from their sources (in G4 they took them from registers, which put the dead zone a cycle later and moved one of the four trainings) | −0.036 ns | the window's compares below (`below[21]`) from the vote's copy |
+| G6 | the beat's sums (`vote_is`, `vote_taken`, `vote_left`, `vote_value`) in plain flip-flops | +0.0081 ns | the next extra step (`extra_any`, +0.008 ns) from `twice`, `thrice` (+0.03 ns); every other path +0.05 ns or more. Hold +0.107 ns, DRC 0, LVS 0, 88 320 µm², 50.1 mW |
+| G7 | G6 with `twice` itself a plain flip-flop that holds by loading its copy (both cleared synchronously) | −0.408 ns | `thrice` (−0.41 ns) and `twice` (−0.32 ns), through the synchronous clears that synthesis put in front of the plain flip-flops |
+
+G6 is kept (3a40a07): setup +0.0081 ns and hold +0.107 ns at the worse library after routing, DRC 0 and LVS 0. G7
+shows how little that margin is worth: one more register moved the placement, and the integral path's sums lost
+0.4 ns. The plan's 0.3 ns (DR-33) stays listed.
