@@ -32,11 +32,15 @@ CHAIN_STEP = 10e-12
 PI_START, PI_SLOT = 22e-9, 5.0e-9
 PI_SETTLE = PI_SLOT - 1.2e-9
 # Each deck walks its codes after a lead-in at the code before its first, so that every step of the walk,
-# 63 to 0 included, is measured within one deck. Three decks of 21 or 22 codes run side by side.
-PI_PARTS = [[63] + list(range(0, 21)), [20] + list(range(21, 42)), [41] + list(range(42, 64))]
+# 63 to 0 included, is measured within one deck. Six decks of 10 or 11 codes run side by side: each costs about
+# 60 % of a deck of 21 codes, since its 22 ns start is the same, so the walk's wall time falls by about 40 % for 20 %
+# more CPU time (three decks of 21 or 22 codes before, doc/ci.md).
+PI_FIRSTS = [0, 11, 22, 32, 43, 53]
+PI_PARTS = [[(first - 1) % 64] + list(range(first, last)) for first, last in zip(PI_FIRSTS, PI_FIRSTS[1:] + [64])]
 PI_TCK0 = -0.4e-9
 PI_TAIL = 0.6e-9
-WORKERS = 3
+# the PI decks and the chain's transient, the longest runs, start first, one thread each
+WORKERS = 6
 REPEAT_LIMIT = 3e-12
 TANH_KNEE = 2.5
 
