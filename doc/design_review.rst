@@ -476,8 +476,12 @@ is said in the row, and the attempts are in ``doc/attempts/loop_holdover.md``.
        code), frozen in holdover and under a PI override; a holdover longer than ``holdover_limit`` drops
        ``locked``.
      - ``holdover_limit_drops_lock``: with the limit at 2 µs a 10 µs fill drops ``locked`` and the lane relocks
-       on PRBS7. Passes. ``service_fill_after_frequency_step`` (+300 to −300 ppm, then a fill 40 µs later) drops
-       ``locked`` 2.2 µs into the fill: the copy is as far off as the count. Fails, listed.
+       on PRBS7. Passes. ``service_fill_after_frequency_step`` (+300 to −300 ppm, then a fill 40 µs later):
+       with the dead zone off while a locked loop lags, the loop relearns the count (−124 to +117 within about
+       4 800 beats, slipping 3 bits on the way, ``locked`` held) and the fill walks 4.8 codes with no bit error
+       and no slip after it (logic bench on the typical case, RTL of this change). Passes. Before it the loop
+       slipped bit after bit and the words aligned with the traffic nowhere 40 µs after the step. The fills at
+       ±300 ppm right after lock still fail, listed.
    * - DR-60
      - The held level with the old loss-of-signal test dropped ``locked`` on a 1010 fill.
      - medium

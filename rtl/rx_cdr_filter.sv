@@ -2,14 +2,16 @@
 // carries the frequency offset as an extra step now and then. After a PI update the beats still in flight are
 // skipped, the fresh ones are summed against thresholds that already hold the bias, and the last beat's vote
 // picks the decision. The integral path learns with a gear: while the loop lags, every decision moves the count a
-// whole step by the side of the vote sum it fell on, otherwise only a decision that steps the PI moves it. In
-// holdover (no phase evidence) the window stands still, so the loop takes no step and the count holds.
+// whole step by the side of the vote sum it fell on (and once locked, with the dead zone off, steps the PI that
+// way); otherwise only a decision that steps the PI moves the count. In holdover (no phase evidence) the window stands
+// still, so the loop takes no step and the count holds.
 module rx_cdr_filter (
     input  logic        clk250,
     input  logic        rst_n,
     input  logic        run,
     input  logic        run_next,
     input  logic        integral_en,
+    input  logic        locked,
     input  logic        holdover_next,
     input  logic [8:0]  vote_is,
     input  logic [8:0]  vote_taken,
@@ -51,8 +53,14 @@ module rx_cdr_filter (
     logic signed [6:0] zone_now, whole, high_plain, high_less, low_plain, low_less, middle_plain, middle_less;
     logic signed [6:0] zone_sum, zone_difference;
 
-    // the dead zone applies once the loop tracks, so that acquisition walks out of a flat S-curve quickly
-    assign zone_now = integral_en ? $signed({5'd0, dead_zone}) : 7'sd0;
+    // The dead zone applies once the loop tracks, so that acquisition walks out of a flat S-curve quickly, and
+    // not while a locked loop lags: then every decision steps the PI by the side its votes lean, the side the
+    // gear teaches the count. After a frequency step in service beyond what the proportional steps can follow
+    // inside the dead zone (a window of two beats rarely passes it), the loop otherwise slips bit after bit and
+    // learns too little to catch up. In training the dead zone stays, as the streak that passes track needs the
+    // quiet windows it gives (design notes). The lag and locked are registers, and the thresholds take them a few
+    // cycles later.
+    assign zone_now = (integral_en && !(lagging && locked)) ? $signed({5'd0, dead_zone}) : 7'sd0;
 
     function automatic logic carried(input logic [1:0] fraction_in, input logic [1:0] quarters_in);
         return ({1'b0, fraction_in} + {1'b0, quarters_in}) >= 3'd4;

@@ -253,6 +253,7 @@ module rx_core #(
         .run           (cdr_run),
         .run_next      (cdr_run_next),
         .integral_en   (cdr_integral),
+        .locked        (locked),
         .seed          (cdr_seed),
         .des_d0        (des_d0),
         .des_d1        (des_d1),

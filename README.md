@@ -45,8 +45,8 @@ tt is tt/1.8 V/27 °C, slow ss/1.71 V/85 °C with R and C high, fast ff/1.89 V/�
 | eye width, model / agreement with the transistors | 0.945 UI / 2.5 % | 0.936 UI / 2.7 % | 0.947 UI / 2.7 % | ≤ 20 % | sim ac7ed19: model, `lane` |
 | eye centre after ck0, model / transistors | 443 / 450 ps | 8 / 16 ps | 383 / 389 ps | | sim ac7ed19: model, TIA extracted, `lane` |
 | energy per bit, bias + clock buffers + lane | 8.70 pJ/bit (17.4 mW) | 7.71 | 9.65 | ≤ 50 at tt | sim ac7ed19: TIA extracted, `lane` |
-| lock from reset, worst of eight start phases | 4.96 µs | 5.84 µs | 5.10 µs | ≤ 20 µs | model with the RTL at 4c87380 (b8ee6b8 trains the same): `train.py` and `model.report` on the `model` bench's params.json of a7a5cb3, as the bench runs them |
-| timing margin at BER 1e-12, worst of eight start phases | 0.319 UI | 0.256 UI | 0.224 UI | ≥ 0.15 UI; plan ≥ 0.25 UI, listed | as the row above (0.258 / 0.257 / 0.223 with the loop before the seventh review, sim ac7ed19) |
+| lock from reset, worst of eight start phases | 4.96 µs | 5.84 µs | 5.28 µs | ≤ 20 µs | CI b0f2389: model with the RTL, `model` (the PI walk in six decks; 4.96 / 5.84 / 5.10 µs with three); the RTL of the relearning fix trains the same from the same params.json (`train.py`, `model.report`) |
+| timing margin at BER 1e-12, worst of eight start phases | 0.318 UI | 0.253 UI | 0.224 UI | ≥ 0.15 UI; plan ≥ 0.25 UI, listed | as the row above (0.319 / 0.256 / 0.224 with the PI walk in three decks; 0.258 / 0.257 / 0.223 with the loop before the seventh review, sim ac7ed19) |
 | error slicer's clock after the data slicer's (`rx_edly`) | 37 to 40 ps | 47 to 50 ps | 25 to 28 ps | | sim ac7ed19: TIA extracted, `lane`, `model` |
 | lock point after the eye centre (S-curve zero) | −0.002 UI | −0.080 UI | 0.114 UI | plan ±2 codes (0.06 UI) | sim ac7ed19: model, `lane`, `model` |
 | locked code, peak to peak over 2048 beats, worst of eight | 4 codes | 3 codes | 5 codes | plan ≤ 2 | as the lock row |
@@ -64,10 +64,10 @@ tt is tt/1.8 V/27 °C, slow ss/1.71 V/85 °C with R and C high, fast ff/1.89 V/�
 | interpolator INL / DNL over 64 codes | 2.47° / 0.28 | 4.19° / 0.33 | 3.44° / 0.26 | INL ≤ 15° at slow | CI 4ad123e: schematic, `pi` |
 | clock buffer swing with two interpolators and two lanes' loads | 364 mVppd | 327 mVppd | 390 mVppd | plan ≥ 300 | CI 4ad123e: schematic, `pi2` |
 | DES4: load strobe setup / errors, worse of −40 and 85 °C | 290 ps / 0 | 210 ps / 0 | 340 ps / 0 | ≥ 130 ps / 0 | CI 4ad123e: schematic, `des` |
-| logic tests against the typical, slow and fast model cases | 35 tests: 31 pass, 4 fail and are listed (the fills at ±300 ppm and after a frequency step, `level_ramping_swing`); the dither budget's own test fails (4 codes against 2, listed) | | | 0 failures, ≥ 6 tests | RTL in Icarus at 52082de, `logic` |
+| logic tests against the typical, slow and fast model cases | 35 tests: 31 pass, 4 fail and are listed (the fills at ±300 ppm right after lock, `level_ramping_swing`, and the dither budget's own test at 4 codes against 2) | | | 0 failures, ≥ 6 tests | RTL of the relearning fix in Icarus, `logic` (`tests/logic/run.py --all`) |
 | TIA layout: DRC, LVS, area | clean, match, 1317 µm² | | | | CI 4ad123e: `signoff run signoff/tia.toml` |
-| logic layout: setup / hold slack (worse of slow and fast libraries), DRC, LVS | +0.0081 ns / +0.107 ns, clean, match | | | ≥ 0 ns, 0, 0 | CI 925f84e: routed `rx_core`, `flow` |
-| logic: cell area, power at 250 MHz (default switching activity) | 88 320 µm², 50.1 mW | | | | CI 925f84e: routed `rx_core`, `flow` |
+| logic layout: setup / hold slack (worse of slow and fast libraries), DRC, LVS | +0.0125 ns / +0.108 ns, clean, match | | | ≥ 0 ns, 0, 0 | `flow/run.py` on the RTL of the relearning fix: routed `rx_core` |
+| logic: cell area, power at 250 MHz (default switching activity) | 87 419 µm², 48.6 mW | | | | `flow/run.py` on the RTL of the relearning fix: routed `rx_core` |
 
 The sign-sign Mueller–Muller loop settles its error samples where the pulse's postcursor equals its precursor,
 which lies 0.2 UI after the eye centre at fast (the TIA is damped there and the photodiode's transit pole leaves a

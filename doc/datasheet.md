@@ -100,8 +100,8 @@ the numpy model built from the same corner's block runs, with 6 ps rms of random
 | transimpedance to the slicer input, 100 MHz | 5.61 kΩ | 4.93 kΩ | 6.62 kΩ | transistors, `noise` (sim 8c04bf4) |
 | slicer-input swing at 100 / 15 µApp, worse of −40 and 85 °C | 330 / 69.2 mVppd | 320 / 71.7 mVppd | 341 / 68.6 mVppd | transistors, `frontend` (sim ac7ed19) |
 | TIA bandwidth into the S2D | 2.08 GHz | 1.61 GHz | 2.74 GHz | extracted TIA, `tia` |
-| lock from reset, worst of eight start phases | 4.96 µs | 5.84 µs | 5.10 µs | model with the RTL at 4c87380 (b8ee6b8 trains the same), `train.py` and `model.report` on the `model` bench's params.json of a7a5cb3 |
-| timing margin at BER 1e-12, worst of eight start phases | 0.319 UI | 0.256 UI | 0.224 UI | as the row above (0.258 / 0.257 / 0.223 UI with the loop before the seventh review, sim ac7ed19) |
+| lock from reset, worst of eight start phases | 4.96 µs | 5.84 µs | 5.28 µs | `model` bench in the CI run of b0f2389 (the PI walk in six decks; 4.96 / 5.84 / 5.10 µs with three); the RTL of the relearning fix trains the same from its params.json |
+| timing margin at BER 1e-12, worst of eight start phases | 0.318 UI | 0.253 UI | 0.224 UI | as the row above (0.319 / 0.256 / 0.224 UI with the PI walk in three decks; 0.258 / 0.257 / 0.223 UI with the loop before the seventh review, sim ac7ed19) |
 | frequency offset tracked with no error after lock, data faster / slower | +300 / −300 ppm | +300 / −400 ppm | +400 / −400 ppm | model with the RTL, `benches/frequency_range.py` on the model parameters of the CI run of 4ad123e, before the LA of DR-24 and the loop of the seventh review (not rerun; the logic bench's frequency tests at ±300 ppm pass on the three cases at d1b7556) (`doc/sweeps.md`) |
 | 0.3 UIpp sinusoidal jitter at 1 MHz: errors / bits | 0 / 6400 | 0 / 6400 | 0 / 6400 | model with the RTL, `lane` / `model` (sim ac7ed19) |
 | energy per bit (bias, clock buffers, lane) | 8.70 pJ/bit | 7.71 pJ/bit | 9.65 pJ/bit | transistors, `lane` (sim ac7ed19) |
@@ -129,8 +129,8 @@ those blocks have not changed since.
 | DIV4 | 0.14 mA | 0.25 to 0.26 mW | `des` at −40 and 85 °C, schematic |
 | three DES4 | 0.20 to 0.21 mA | 0.37 to 0.39 mW | `des` at −40 and 85 °C, schematic |
 
-The logic (`rx_core`, laid out by the OpenROAD flow, `doc/flow.md`) draws 50.1 mW at 250 MHz by OpenSTA at the
-typical library with its default switching activity (`flow` bench in the CI run of 925f84e, the routed netlist,
+The logic (`rx_core`, laid out by the OpenROAD flow, `doc/flow.md`) draws 48.6 mW at 250 MHz by OpenSTA at the
+typical library with its default switching activity (`flow/run.py` on the RTL of the relearning fix, the routed netlist,
 `doc/flow.md`, "Results"). That
 activity is not the lane's, so the figure is an estimate, and it is reported beside the lane's energy per bit,
 not in it.
@@ -141,7 +141,7 @@ not in it.
 |---|---|---|
 | TIA | 1317 µm² | drawn layout (`signoff run signoff/tia.toml`) |
 | rest of the lane and clock path | about 46 000 µm² | estimate, made before the LA of DR-24, which adds a 0.2 pF capacitor, a replica and a second pair to each stage; not redone |
-| logic | 88 320 µm² of cells in a 430.5 × 430.5 µm die | routed layout (`flow` bench in the CI run of 925f84e, `doc/flow.md`) |
+| logic | 87 419 µm² of cells in a 431.5 × 431.5 µm die | routed layout (`flow/run.py` on the RTL of the relearning fix, `doc/flow.md`) |
 
 The estimate sums each device's footprint from its schematic size (gate and contacted diffusion for a transistor,
 body and heads for a resistor, plate and border for a MIM capacitor) and scales it by 2.0, the ratio of the drawn

@@ -787,3 +787,20 @@ change.
 module with checks now counts them in `sim_errors`, `rx_core` adds them up, and the harness fails the test in which
 the count rose (and fails any test if the count is missing). The planted fault `integral_lag_step` moves the count
 by two steps while the loop lags. Only the plain form of the integral path sees it, and the logic bench fails.
+
+**The loop slipped bit after bit after a frequency step in service.** In `service_fill_after_frequency_step` the
+data steps from +300 to −300 ppm in service. The phase then runs 0.154 code a beat against the sample, and the
+count, still about −125, adds 0.07 code a beat more. With the dead zone of 3 votes, a window of two fresh beats
+rarely passes it: in the first 100 beats after the step the loop stepped once while the sample fell 15 codes
+behind. Even a step at every decision, one code per five skipped and two fresh beats, moves at most 0.14 code a
+beat. So the sample slipped one bit every 200 beats or so, the proportional steps of a slipping loop nearly
+cancel, the lag test (two sets of 16 decisions each netting two codes) held only now and then, and the count
+learnt a few units in a thousand beats: 10 000 beats after the step it read +38 of about +143, 39 230 of 79 904
+bits differed from the traffic and `locked` stayed high (trace of the typical case, scratch probe on the logic
+harness). The fix turns the dead zone off while a locked loop lags: each decision then steps by the side its
+votes lean, the side the gear already teaches the count, so once the lag holds it holds on, and the count went
+from −124 to +117 in about 4 800 beats, with three bits slipped before the lag first held. Turning it off in
+training as well stopped `loop_flags_in_service` from locking at +300 ppm, since the streak that passes track
+needs the quiet windows the dead zone gives, so it applies only once `locked` is high. The trainings at 0 ppm
+from eight starts gave the same lock times, spreads and margins at all three corners, as the lag does not hold
+there (doc/attempts/loop_holdover.md, "Relearning after a frequency step").

@@ -86,20 +86,21 @@ the don't-use list, and the flow picks other delay and buffer cells.
 
 ## Results
 
-From the `flow` bench in the CI run of 925f84e (`flow/run.py` on four threads beside the other benches; routed
-netlist, OpenRCX parasitics). The same sources gave the same figures alone on the machine (run G6); the earlier rounds'
-runs are in `doc/attempts/flow_setup_slack.md`.
+From `flow/run.py` on four threads (routed netlist, OpenRCX parasitics) on the RTL of the relearning fix (the
+dead zone off while a locked loop lags), run in a clone beside the logic bench and trainings. The flow gave the same
+figures for the same sources alone and beside CI before (run G6 and the CI run of 925f84e, +0.0081 ns); the earlier
+rounds' runs are in `doc/attempts/flow_setup_slack.md`.
 
 | figure | value |
 |---|---|
-| setup slack, worse of slow and fast | +0.0081 ns at slow, short of the plan's 0.3 ns (listed as `logic_setup_slack`) |
-| hold slack, worse of slow and fast | +0.107 ns |
+| setup slack, worse of slow and fast | +0.0125 ns, short of the plan's 0.3 ns (listed as `logic_setup_slack`; +0.0081 ns before the fix) |
+| hold slack, worse of slow and fast | +0.108 ns |
 | DRC (KLayout deck and Magic's full deck) | 0 |
 | LVS (Magic and Netgen) | 0 mismatches |
-| cell area | 88 320 µm² in a 430.5 × 430.5 µm die (utilisation 40 % before padding) |
-| power at 250 MHz, typical library, default switching activity | 50.1 mW |
-| detailed routing | 2972, 783, 722, 49, 0 violations in five passes, then 29, 2, 1, 0 after the antenna repair; no stubborn-tiles pass |
-| run time | 15.7 minutes for the whole bench in the CI run, detailed routing 4.5 minutes (`doc/ci.md`) |
+| cell area | 87 419 µm² in a 431.5 × 431.5 µm die (utilisation 40 % before padding) |
+| power at 250 MHz, typical library, default switching activity | 48.6 mW |
+| detailed routing | 3305, 943, 721, 7, 2, 2, 0 violations in seven passes, then 124, 13, 8, 0 after the antenna repair; no stubborn-tiles pass |
+| run time | about 17 minutes beside the logic bench and the trainings; 28 minutes beside the other benches in the CI run of b0f2389 (`doc/ci.md`) |
 
 The routed block is in `doc/plots/layout_logic.png` (`make flow-plot`).
 

@@ -186,7 +186,10 @@ moves the count a whole step the way its vote sum leans (the window's sum agains
 as a running sum beside the window's compares). Otherwise a decision that steps the PI moves the count by 1/2, in a
 fraction bit below the count, and one inside the dead zone leaves it. A pull-in after a holdover or a phase step
 nets its codes within one set of 16 decisions, so it does not teach the count a rate. A held PI holds the path as
-well. The `integral` register reads the count's top six bits, in 1/64 code a decision.
+well. Once `locked` is high, a lagging loop also drops its dead zone, so that every decision steps the PI the way
+its votes lean. This is what lets the loop relearn a frequency step in service: from +300 to −300 ppm the count
+went from −124 to +117 within about 4 800 beats on the typical model, the sample slipping 3 bits before the lag
+first held. In training the dead zone stays, since the track state's streak needs its quiet windows. The `integral` register reads the count's top six bits, in 1/64 code a decision.
 
 ### Phase evidence and holdover
 
@@ -280,8 +283,9 @@ window moves at most 2 codes net (the track state's own test), and on the typica
 tracking 0.3 UIpp of 1 MHz jitter, which reverses within a window or two. At 300 ppm it moves about 4 codes, all
 one way. The loop can move 32 codes in a window, so a code that keeps running one way for 4 windows, about 1.8 µs
 at one step a decision, has lost its lock point. Note that a data phase that drifts faster than the loop follows
-(beyond about 0.1 code a beat, 400 ppm, on the typical model) does not run the code away: the loop slips and its
-windows look like lock, and only the traffic can tell.
+does not run the code away: the loop slips and its windows look like lock, and only the traffic can tell. After a
+step of the data's frequency in service the loop slips so until its lag holds and the count has relearnt the rate
+(see "Integral path"); `locked` stays high meanwhile, and the stream may come out a few bits from where it was.
 
 On the typical model, `locked` falls about 0.4 µs after the photocurrent's swing goes to zero (the
 `loss_of_signal` test allows 1 µs). A dark lane waits in the level search: every window reseeds the level, and

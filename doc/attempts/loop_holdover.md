@@ -112,3 +112,21 @@ the step and the integral stayed negative. On 3a40a07, 39 230 of 79 904 bits dif
 10 000 beats after the step, and the last words aligned with it nowhere. A step of 600 ppm outruns the
 proportional steps, the loop slips, and its votes then average out and no longer teach the count. This is in the
 filter's relearning, not the copy, and is listed in `signoff/pending`.
+
+## Relearning after a frequency step
+
+`service_fill_after_frequency_step` locks at +300 ppm, steps the data to −300 ppm in service, and 40 µs later
+holds a fill. As built it failed before the fill (above). Each attempt was traced through the step with a scratch
+cocotb probe on the project's harness (typical case, seed 17, start 40, the count, lag and decisions every 100 or
+200 beats), then run through the test itself, on the RTL of 32a17f1 with the change named.
+
+| attempt | change | after the step (typical case) | the test | cost |
+|---|---|---|---|---|
+| as built | | 15 codes behind after 100 beats with one proportional step; the sample slips a bit every 200 beats or so; count −125 → +38 in 10 000 beats | fails before the fill: the last words align nowhere | |
+| 1 | while the loop lags, decide and step by the gear's side (the running vote sum against the bias) in place of the window's dead-zone compares | 3 bits slipped in the first 800 beats, then the lag held: count −124 → +126 by 6 000 beats | not run | puts the running sum's compares into the step's own path, which the routed filter had no slack for; replaced by 2, which gives the same decisions through the registered thresholds |
+| 2 | the dead zone off while the loop lags | 3 bits slipped, count −124 → +117 by 4 800 beats, `locked` held | passes: the fill walks 4.8 codes, no error, no slip | the logic bench failed `loop_flags_in_service`: no lock in 5000 cycles at +300 ppm, track timed out once, as its streak needs the quiet windows |
+| 3 | 2, only while `locked` is high | as 2 | passes, as 2 | none found: the logic bench (`--all`) gave 0 failures; eight starts at 0 ppm on each corner's model bench params.json (CI run of b0f2389) gave the same lock times, spreads and margins, and at ±300 ppm the same trainings with no checker error after lock; flow/run.py +0.0125 ns setup, +0.108 ns hold |
+
+Attempt 3 is kept. The three bits slipped after the step are not judged: the proportional steps cannot follow
+0.154 code a beat (at most one code per seven beats), so the sample falls half a UI behind before the lag holds.
+Holding the bits through such a step would take a faster lag test or double steps, and was not tried.
