@@ -2,14 +2,18 @@
 """Model and lane benches: the blocks measured at the corner, the logic trained on their model, then the lane.
 
 The `model` stage measures the blocks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, builds the bit-by-bit model,
-and runs rx_core against it in cocotb from eight start phases. The `lane` stage goes on to the corner's whole
+and runs rx_core against it in cocotb from eight start phases. The `lane` stage takes the same measurement (shared
+with the model bench's run at the corner, see shared_measure), trains from start phase 0 alone, and goes on to the corner's whole
 transistor deck at the static codes the logic found (PI code, trims, error level), compares the bits read out of
 the three DES4 in the logic's reassembly order with the PRBS7, and sets the model's eye width beside the
 transistors'. Figures go to stdout as "name = number", everything else to $SIGNOFF_DIR.
 """
 
 import argparse
+import fcntl
+import hashlib
 import os
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -318,16 +322,21 @@ def need(figures, names, source):
     return [figures[name] for name in names]
 
 
-def train(folder, params):
+def train(folder, params, first_only=False):
     """rx_core in cocotb against the model from eight start phases; the first one goes on to the jitter run.
-    A start that never locks reports the run's length as its lock time."""
+    A start that never locks reports the run's length as its lock time. first_only (the lane bench, which needs
+    only the codes) trains from start phase 0 alone, and from the other seven only when it does not lock; the
+    model bench's rows read all eight."""
     def one(start):
         extra = ["--sj", "--trace", str(Path(folder) / "training.csv")] if start == 0 else []
         return start, run_step(["tests/logic/train.py", "--params", str(params), "--start", str(start), *extra],
                                folder, f"train_{start}")
 
+    starts = START_CODES[:1] if first_only else START_CODES
     with ThreadPoolExecutor(TRAIN_WORKERS) as pool:
-        results = dict(pool.map(one, START_CODES))
+        results = dict(pool.map(one, starts))
+        if first_only and not results[starts[0]].get("locked"):
+            results.update(pool.map(one, START_CODES[1:]))
     for start, figures in results.items():
         locked, _ = need(figures, ["locked", "lock_time_us"], f"training from start phase {start}")
         if locked:
@@ -350,13 +359,60 @@ def shifted_histogram(histogram, code, start):
     return ",".join(moved)
 
 
+# The model and lane benches measure the same blocks at the same corner, which is over a third of the CPU time of
+# the whole sign-off. The measurement is kept under a key made from everything it reads (the header, the netlist
+# less its comment lines, which name the bench, the corner's settings and the model's own code), so that the
+# second bench at a corner takes the first one's result instead of simulating the same decks again. A lock on
+# the key makes the second wait for the first; an entry is written only once its measurement has exited cleanly.
+MEASURE_CACHE = ROOT / "build" / "model-cache"
+MEASURE_SETTINGS = ["SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_SEED"]
+
+
+def measurement_key(args):
+    digest = hashlib.sha256()
+    for path in (args.header, args.netlist):
+        lines = Path(path).read_text().splitlines()
+        digest.update("\n".join(line for line in lines if not line.lstrip().startswith("*")).encode())
+    for name in MEASURE_SETTINGS:
+        digest.update(f"{name}={os.environ.get(name, '')}\n".encode())
+    for source in sorted((ROOT / "model").glob("*.py")):
+        digest.update(source.name.encode() + source.read_bytes())
+    return digest.hexdigest()[:32]
+
+
+def shared_measure(args, folder, params):
+    """The blocks' measurement at this corner (model.measure): run here, or taken from the other bench's run of
+    the same key. Either way params.json and measure.out land in this bench's folder, and measure.log says which."""
+    MEASURE_CACHE.mkdir(parents=True, exist_ok=True)
+    key = measurement_key(args)
+    entry = MEASURE_CACHE / key
+    note = Path(folder) / "measure.log"
+    with open(MEASURE_CACHE / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not (entry / "params.json").is_file() or not (entry / "measure.out").is_file():
+            measured = run_step(["-m", "model.measure", "--out", str(params)], folder, "measure")
+            staged = MEASURE_CACHE / f"{key}.part"
+            shutil.rmtree(staged, ignore_errors=True)
+            staged.mkdir()
+            shutil.copy(params, staged / "params.json")
+            shutil.copy(Path(folder) / "measure.out", staged / "measure.out")
+            (staged / "source").write_text(f"{folder}\n")
+            shutil.rmtree(entry, ignore_errors=True)
+            staged.replace(entry)
+            return measured
+    shutil.copy(entry / "params.json", params)
+    shutil.copy(entry / "measure.out", Path(folder) / "measure.out")
+    note.write_text(f"measurement {key} taken from the run in {(entry / 'source').read_text().strip()}\n")
+    return parse_figures((entry / "measure.out").read_text(), "measure")
+
+
 def model_stage(args):
     """Measure the blocks, train the logic on their model, and report the model's figures at the codes found.
     The codes are those of start phase 0, or of the first start that locked; None where none did."""
     folder = Path(args.dir)
     params = folder / "params.json"
-    measured = run_step(["-m", "model.measure", "--out", str(params)], folder, "measure")
-    results = train(folder, params)
+    measured = shared_measure(args, folder, params)
+    results = train(folder, params, first_only=args.stage == "lane")
     locked = {start: figures for start, figures in sorted(results.items()) if figures["locked"]}
     worst_start = max(results, key=lambda start: results[start]["lock_time_us"])
     figures = {

@@ -39,8 +39,8 @@ PI_FIRSTS = [0, 11, 22, 32, 43, 53]
 PI_PARTS = [[(first - 1) % 64] + list(range(first, last)) for first, last in zip(PI_FIRSTS, PI_FIRSTS[1:] + [64])]
 PI_TCK0 = -0.4e-9
 PI_TAIL = 0.6e-9
-# the PI decks and the chain's transient, the longest runs, start first, one thread each
-WORKERS = 6
+# the chain's transient and the six PI decks, the longest runs, start together, one thread each
+WORKERS = 7
 REPEAT_LIMIT = 3e-12
 TANH_KNEE = 2.5
 

@@ -194,3 +194,21 @@ def test_shifted_histogram_moves_back_by_the_start_and_wraps():
     assert lane.shifted_histogram(None, 21, 0) == "21:1"
     with pytest.raises(lane.LaneError):
         lane.shifted_histogram("20-3", 20, 0)
+
+
+# The measurement shared by the model and lane benches at a corner
+
+def test_measurement_key_follows_the_netlist_and_corner(tmp_path, monkeypatch):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* tt\n.temp 27\n")
+    args = type("Args", (), {"header": str(header), "netlist": str(netlist)})()
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    netlist.write_text("* The cells of bench model\nM1 d g s b nfet W=1\n")
+    key = lane.measurement_key(args)
+    netlist.write_text("* The cells of bench lane\nM1 d g s b nfet W=1\n")
+    assert lane.measurement_key(args) == key, "a comment line changed the key"
+    netlist.write_text("* The cells of bench lane\nM1 d s g b nfet W=1\n")
+    assert lane.measurement_key(args) != key, "a swapped gate kept the key"
+    netlist.write_text("* The cells of bench lane\nM1 d g s b nfet W=1\n")
+    monkeypatch.setenv("SIGNOFF_CORNER", "slow")
+    assert lane.measurement_key(args) != key, "another corner kept the key"

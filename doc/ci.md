@@ -103,3 +103,38 @@ machine's. The logic faults took 8 to 81 s. The spec stage took 29.2 minutes aga
 bench held 27 tests against 35 now; the other benches' wall times in this run were not read. The budget is listed in `signoff/pending` (`ci_time_budget`). The model bench's PI decks, three runs of about 21 codes
 each at a corner, are the stage's long pole. Splitting them into more runs would shorten it, and that was not
 done here.
+
+## The CI run of b0f2389, and the measurement shared by two benches
+
+`.ci/run` in a clean clone of b0f2389 (the PI walk in six decks of 10 or 11 codes on six workers instead of three
+of 21 or 22 on three), with an empty HOME, alone on the 8-core machine but for one single-threaded probe of the
+loop, exited 0 after 2715 s (45.3 minutes): `SIGNOFF PASS` for rx (spec 29 of 29 in 2042 s, faults 5 of 5 in
+617 s) and for tia. The faults stage fell from 1029 to 617 s, since `pi_q_polarity`'s model runs, one corner after
+another, now walk the PI in six decks side by side (about 175 s of measurement a corner). The spec stage grew from
+1750 to 2042 s.
+
+A process table read every 20 s through that run's spec stage adds up to about 14 400 CPU seconds, 30 minutes of
+the whole machine, so the stage was bound by the machine's throughput and not by one bench:
+
+| what | CPU s | share |
+|---|---|---|
+| the 36 PI decks of the six model measurements (three `model`, three `lane`) | 6 578 | 46 % |
+| the lane transients (three corners; the fast one cut off by the sampling window) | about 2 400 | 17 % |
+| OpenROAD in the `flow` bench | 1 725 | 12 % |
+| the `frontend` runs (six) | 955 | 7 % |
+| Icarus: the `logic` bench, the trainings and a probe of about 200 s | 914 | 6 % |
+| `pi2` (three), `des` (six), `pi` (three) | 1 433 | 10 % |
+| the chain's transient and small decks of the measurements, Magic, KLayout and the rest | 860 | 6 % |
+
+Each PI deck took about 183 CPU s there against 95 to 104 s alone at fast: under full load a process gets much
+less done per CPU second on this machine, so the stage's length follows its total work. The `model` and `lane`
+benches measured the same blocks at the same corner, from netlists that differ only in their first comment line.
+So the lane bench now shares the measurement (`benches/lane.py`, `shared_measure`): it is kept in
+`build/model-cache` under a key made from the header, the netlist less its comment lines, the corner's settings
+and the model's code, and the second bench at a corner waits on a lock for the first one's result instead of
+simulating it again. A changed netlist, as in a planted fault, makes a new key (`tests/test_lane.py`). At tt, run
+as `signoff sim signoff/rx.toml model lane --corner tt`, the model bench took the lane bench's measurement and its
+rows read the same lock time and margin as the CI run of b0f2389. The lane bench also trains from start phase 0
+alone, whose codes it runs at, and from the others only when that start does not lock; the model bench's rows
+still read all eight. The measurement's decks now start together on seven workers, so that the last PI deck no
+longer waits for the chain's transient.
