@@ -804,3 +804,12 @@ training as well stopped `loop_flags_in_service` from locking at +300 ppm, since
 needs the quiet windows the dead zone gives, so it applies only once `locked` is high. The trainings at 0 ppm
 from eight starts gave the same lock times, spreads and margins at all three corners, as the lag does not hold
 there (doc/attempts/loop_holdover.md, "Relearning after a frequency step").
+
+**Splitting the PI walk made the spec stage longer.** Six decks of 10 or 11 codes in place of three of 21 or 22
+cut `pi_q_polarity`'s serial model runs from 1029 to 617 s of the faults stage, but the spec stage grew from 1750
+to 2042 s in the CI run of b0f2389. Each deck repeats the 22 ns start, so the walk costs about 25 % more CPU
+time, and in the spec stage six model measurements ran at once beside the flow, the logic and the block benches:
+the machine was full, each PI deck took about 183 CPU s against about 100 alone, and the lane transients, which
+wait for their measurement, started 19 minutes in. The cause is the stage's total work, and nearly half of it was
+the same measurement made twice at each corner, once by the `model` bench and once by the `lane` bench. The fix
+shares it between the two benches (`doc/ci.md`).
