@@ -1,5 +1,33 @@
 # CI run and its wall times
 
+## The CI run of 73a0a81
+
+`.ci/run` in a clean clone of 73a0a81 (branch `loop`: the loop of DR-49 to DR-60 with the relearning fix, the PI
+walk in six decks, and the measurement shared by the `model` and `lane` benches), with an empty HOME, on the
+8-core machine with nothing else running, exited 0 after 1709 s (28.5 minutes): `signoff run signoff/rx.toml`
+gave `SIGNOFF PASS` (29 of 29 spec rows in 1251 s, faults 5 of 5 in 403 s) and `signoff run signoff/tia.toml`
+gave `SIGNOFF PASS`. At each corner one bench made the measurement and the other took it (`measure.log` in the
+run folders: the lane bench's at slow and fast, the model bench's at tt). The `logic` bench ran 35 tests with no
+failure; `dither_in_lock`, `level_ramping_swing` and the two fill tests at ±300 ppm failed and are listed.
+
+Each bench's wall time, from the first to the last file in its run folder, with the minute of the spec stage at
+which it started:
+
+| bench | corner | started at | wall time |
+|---|---|---|---|
+| `flow` | (library slow and fast) | 0.0 min | 20.8 min |
+| `lane` | tt / slow / fast | 0.0 min | 18.6 / 17.8 / 20.3 min |
+| `model` | tt / slow / fast | 0.0 min | 9.1 / 8.9 / 9.6 min |
+| `logic` | (typical, slow and fast model cases, 35 tests) | 0.0 min | 9.4 min |
+| `noise`, `tia`, `slicer` (30 samples) | | 8.9 to 10.1 min | 0.1 to 0.3 min each |
+| `pi` | tt / slow / fast | 10.1 min | 1.5 min each |
+| `pi2` | tt / slow / fast | 10.1 to 11.6 min | 3.6 / 4.0 / 3.8 min |
+| `des` | tt, slow, fast at −40 and 85 °C | 11.6 to 15.1 min | 1.0 to 1.5 min each |
+| `frontend` | tt, slow, fast at −40 and 85 °C | 15.4 to 18.3 min | 2.3 to 3.2 min each |
+
+The spec stage ended with the flow and the lane at fast, about 21 minutes in. The faults stage is
+`pi_q_polarity`'s model runs at three corners, one after the other.
+
 The CI run of commit 6879867: `.ci/run` in a clean clone (`git clone` of the project beside a copy of the shared
 folder), with an empty HOME, on the 8-core machine with nothing else running. It exited 0 after 2267 s (37.8
 minutes): `signoff run signoff/rx.toml` gave `SIGNOFF PASS` (29 of 29 spec rows, faults 4 of 4) and

@@ -86,8 +86,9 @@ the don't-use list, and the flow picks other delay and buffer cells.
 
 ## Results
 
-From `flow/run.py` on four threads (routed netlist, OpenRCX parasitics) on the RTL of the relearning fix (the
-dead zone off while a locked loop lags), run in a clone beside the logic bench and trainings. The flow gave the same
+From the `flow` bench in the CI run of 73a0a81 (routed netlist, OpenRCX parasitics; the RTL of the relearning fix,
+the dead zone off while a locked loop lags), and the same figures from `flow/run.py` on four threads in a clone
+beside the logic bench and trainings. The flow gave the same
 figures for the same sources alone and beside CI before (run G6 and the CI run of 925f84e, +0.0081 ns); the earlier
 rounds' runs are in `doc/attempts/flow_setup_slack.md`.
 
@@ -100,7 +101,7 @@ rounds' runs are in `doc/attempts/flow_setup_slack.md`.
 | cell area | 87 419 µm² in a 431.5 × 431.5 µm die (utilisation 40 % before padding) |
 | power at 250 MHz, typical library, default switching activity | 48.6 mW |
 | detailed routing | 3305, 943, 721, 7, 2, 2, 0 violations in seven passes, then 124, 13, 8, 0 after the antenna repair; no stubborn-tiles pass |
-| run time | about 17 minutes beside the logic bench and the trainings; 28 minutes beside the other benches in the CI run of b0f2389 (`doc/ci.md`) |
+| run time | 20.8 minutes beside the other benches in the CI run of 73a0a81 (28 minutes in that of b0f2389, `doc/ci.md`) |
 
 The routed block is in `doc/plots/layout_logic.png` (`make flow-plot`).
 
