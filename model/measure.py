@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from .eye import EyeError, crossing_delay, crossings, eye_width
+from .mismatch import MismatchError, s2d_offsets, slicer_offsets
 from .params import CODES, PERIOD, T_START, UI, I_MEAN, Params, ParamsError, save_params
 from .prbs import amplitudes, prbs7
 from .waveform import chain
@@ -427,7 +428,7 @@ def fit_check(params, time, slicer, bits):
     lead = 4
     amplitude = np.concatenate([np.zeros(lead), amplitudes(bits)])
     count = (lead + len(bits)) * per_ui
-    model = chain(params, amplitude, count)
+    model = chain(params, amplitude, count, params["frontend.offset_v"])
     grid = T_START - lead * UI + np.arange(count) * DT
     keep = (grid > T_START + 8 * UI) & (grid < time[-1])
     return model, grid, float(np.sqrt(np.mean((model[keep] - np.interp(grid[keep], time, slicer)) ** 2)))
@@ -460,6 +461,7 @@ def fit_knee(params, time, slicer, bits, low=1.5, high=16.0, steps=20):
 
 
 def measure(header, netlist, folder, corner, vdd, temp):
+    offsets, path = slicer_offsets(corner), s2d_offsets(corner)
     bits = prbs7(CHAIN_BITS)
     jobs = {"chain_tran": deck_chain_tran(header, netlist, bits)}
     jobs |= {f"pi{index}": deck_pi(header, netlist, codes, f"pi{index}") for index, codes in enumerate(PI_PARTS)}
@@ -507,7 +509,8 @@ def measure(header, netlist, folder, corner, vdd, temp):
                "clk_e_s": [float(v) for v in table_e], "turn_s": turn},
         "noise": {"slicer_rms_v": small["noise_total_v"], "input_rms_a": small["noise_band_v"] / small["zt_ohm"],
                   "zt_ohm": small["zt_ohm"]},
-        "offsets_v": [0.0, 0.0, 0.0],
+        "offsets_v": offsets,
+        "path": path,
         "lsb_v": [1e-3, 1e-3, 5e-3],
         "des_latency_beats": 2,
     }
@@ -581,6 +584,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (MeasureError, ParamsError, EyeError) as error:
+    except (MeasureError, ParamsError, EyeError, MismatchError) as error:
         print(f"model.measure: {error}", file=sys.stderr)
         sys.exit(1)

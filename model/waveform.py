@@ -17,10 +17,10 @@ def random_traffic(count=TRAFFIC_BITS, seed=1):
     return np.random.default_rng(seed).integers(0, 2, count)
 
 
-def chain(params, amplitude, count):
-    """Slicer input on a grid of dt from the first bit's edge."""
+def chain(params, amplitude, count, offset_v=0.0):
+    """Slicer input on a grid of dt from the first bit's edge; offset_v at the S2D output as in frontend()."""
     dt = params["frontend.dt_s"]
-    signal = frontend(params, amplitude, count)
+    signal = frontend(params, amplitude, count, offset_v)
     for gain, limit, pole in zip(params["limiter.gain"], params["limiter.limit_v"], params["limiter.pole_hz"]):
         signal = limiter(signal, dt, gain, limit, pole, params["limiter.knee"])
     return signal
@@ -72,13 +72,14 @@ class SlicerInput:
 
 
 def transient(params, bits, scale=1.0, shift=None):
-    """Slicer input for the lane's stimulus: the mean up to T_START, then bits; (time, v), time absolute."""
+    """Slicer input for the lane's stimulus: the mean up to T_START, then bits; (time, v), time absolute. Like the
+    lane bench's short transistor run it starts from the operating point, so it carries the start-up offset."""
     dt = params["frontend.dt_s"]
     per_ui = int(round(UI / dt))
     lead = 4
     amplitude = np.concatenate([np.zeros(lead), amplitudes(bits, scale)])
     count = (lead + len(bits) + 4) * per_ui
-    signal = chain(params, amplitude, count)
+    signal = chain(params, amplitude, count, params["frontend.offset_v"])
     if shift is None:
         shift = SlicerInput(params).shift
     time = T_START - lead * UI + np.arange(count) * dt + shift

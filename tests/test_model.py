@@ -583,3 +583,15 @@ def test_sweep_refuses_a_swing_beyond_full_scale(params):
     from model.sweep import ber_against_swing
     with pytest.raises(ValueError):
         ber_against_swing(params, scales=(0.5, 1.5))
+
+
+def test_mismatch_draws_are_fixed_by_name():
+    from model.mismatch import MismatchError, draw, s2d_offsets, slicer_offsets
+
+    assert draw("tt slicer d0 offset", 1.0) == draw("tt slicer d0 offset", 1.0)
+    assert draw("tt slicer d0 offset", 1.0) != draw("tt slicer d1 offset", 1.0)
+    assert slicer_offsets("tt") == slicer_offsets("tt")
+    assert len(slicer_offsets("slow")) == 3
+    assert set(s2d_offsets("fast")) == {"offset_signal_v", "offset_cal_v"}
+    with pytest.raises(MismatchError):
+        slicer_offsets("nokit")
