@@ -1,11 +1,26 @@
 * Offset correction loop: low-pass of the LA output, two-stage preamplifier, pair sinking from stage 1
-.subckt rx_dcoc vdd vss senp senn fbp fbn nb
+.subckt rx_dcoc vdd vss senp senn fbp fbn nb fast
 
 * sense low-pass
 XRFP senp fp vss sky130_fd_pr__res_xhigh_po_0p35 L=297 mult=1 $ 2.2 Mohm with 9.9 pF, pole near 7 kHz; loop gain near 14 puts the high-pass near 110 kHz
 XRFN senn fn vss sky130_fd_pr__res_xhigh_po_0p35 L=297 mult=1 $ matches XRFP
-XCFP vss fp vss vss sky130_fd_pr__nfet_01v8 L=20 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=3 $ 9.9 pF MOS capacitor, gate near 1.6 V
-XCFN vss fn vss vss sky130_fd_pr__nfet_01v8 L=20 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=3 $ matches XCFP
+XCFP vss cp vss vss sky130_fd_pr__nfet_01v8 L=20 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=3 $ 9.9 pF MOS capacitor, gate near 1.6 V
+XCFN vss cn vss vss sky130_fd_pr__nfet_01v8 L=20 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=3 $ matches XCFP
+
+* fast settle
+* With fast = 1 a shunt brings the sense pole from 7 kHz to about 60 kHz, and a resistor in series with the
+* capacitor puts a zero near 0.7 MHz that takes back the phase of the two preamplifier poles near 1.1 MHz.
+* The series resistor carries no current once the loop has settled, so releasing fast shares no charge.
+XINVN fastb fast vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter for fastb
+XINVP fastb fast vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.42 ps=2.42 $ twice the NMOS for a balanced edge
+XSHP senp fastb hp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PMOS, since the sense nodes sit near 1.5 V; a few kohm on, against 280 kohm
+XSHN senn fastb hn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XSHP
+XRHP hp fp vss sky130_fd_pr__res_xhigh_po_0p35 L=37 mult=1 $ 275 kohm, the same poly as XRFP: with it, 245 kohm and a pole near 60 kHz
+XRHN hn fn vss sky130_fd_pr__res_xhigh_po_0p35 L=37 mult=1 $ matches XRHP
+XRZP fp cp vss sky130_fd_pr__res_high_po_0p35 L=23 mult=1 $ 23 kohm with 9.9 pF: zero near 0.7 MHz, the same poly as the preamplifier loads
+XRZN fn cn vss sky130_fd_pr__res_high_po_0p35 L=23 mult=1 $ matches XRZP
+XSZP fp fast cp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ shorts XRZP in normal mode; 4 um keeps its zero above 20 MHz
+XSZN fn fast cn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XSZP
 
 * preamplifier, first stage
 XMA1 pa fp ps vss sky130_fd_pr__nfet_01v8 L=2 W=40 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 80 um2 keeps flicker noise out of the loop band; weak inversion at 10 uA
