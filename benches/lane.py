@@ -87,10 +87,11 @@ def pwl_text(points):
     return " ".join(f"{time:.6e} {value:.6e}" for time, value in points)
 
 
-def control_levels(code, trim_d0=64, trim_d1=64, level=96, cal=0):
+def control_levels(code, trim_d0=64, trim_d1=64, level=96, cal=0, dcoc_fast=0):
     """Static control levels the logic would hold: {port: 0 or 1}."""
     thermometer, pol_i, pol_q = pi_controls(code)
-    levels = {f"th{j}": thermometer[j] for j in range(16)} | {"pi_pol_i": pol_i, "pi_pol_q": pol_q, "cal": cal}
+    levels = {f"th{j}": thermometer[j] for j in range(16)} | {"pi_pol_i": pol_i, "pi_pol_q": pol_q, "cal": cal,
+                                                               "dcoc_fast": dcoc_fast}
     for name, value in (("trim_d0_", trim_d0), ("trim_d1_", trim_d1), ("lev_e", level)):
         levels |= {f"{name}{6 - index}": bit for index, bit in enumerate(code_bits(value))}
     return levels

@@ -60,7 +60,7 @@ Voff s2dq s2dp 0
 XLA1 vdd 0 s2dq s2dn o1p o1n nb rx_la_stage
 XLA2 vdd 0 o1p o1n o2p o2n nb rx_la_stage
 XLA3 vdd 0 o2p o2n vsp vsn nb rx_la_stage
-XDC vdd 0 vsp vsn o1p o1n nb rx_dcoc
+XDC vdd 0 vsp vsn o1p o1n nb 0 rx_dcoc
 
 * slicer load: estimate, three StrongARM inputs at 10 fF a side each
 Cslp vsp 0 30f

@@ -1,5 +1,5 @@
 * Receive lane: front end, post-amplifier, slicers, interpolator and deserialisers
-.subckt rx_lane vdd vss in cki_p cki_n ckq_p ckq_n nb_tia nb_s2d nb_la nb_dcoc nb_pi rst cal
+.subckt rx_lane vdd vss in cki_p cki_n ckq_p ckq_n nb_tia nb_s2d nb_la nb_dcoc nb_pi rst cal dcoc_fast
 + th15 th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 pi_pol_i pi_pol_q
 + trim_d0_6 trim_d0_5 trim_d0_4 trim_d0_3 trim_d0_2 trim_d0_1 trim_d0_0
 + trim_d1_6 trim_d1_5 trim_d1_4 trim_d1_3 trim_d1_2 trim_d1_1 trim_d1_0
@@ -12,7 +12,7 @@ Xs2d vdd vss tia_out cal s2d_p s2d_n nb_s2d rx_s2d
 Xla1 vdd vss s2d_p s2d_n la1_p la1_n nb_la rx_la_stage
 Xla2 vdd vss la1_p la1_n la2_p la2_n nb_la rx_la_stage
 Xla3 vdd vss la2_p la2_n vsp vsn nb_la rx_la_stage
-Xdcoc vdd vss vsp vsn la1_p la1_n nb_dcoc rx_dcoc
+Xdcoc vdd vss vsp vsn la1_p la1_n nb_dcoc dcoc_fast rx_dcoc
 
 * sampling clocks
 Xpi vdd vss cki_p cki_n ckq_p ckq_n th15 th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 pi_pol_i pi_pol_q pi_p pi_n nb_pi rx_pi

@@ -80,7 +80,7 @@ Xs2d vdd 0 tia_out 0 s2d_p s2d_n nb_s2d rx_s2d
 Xla1 vdd 0 s2d_p s2d_n la1_p la1_n nb_la rx_la_stage
 Xla2 vdd 0 la1_p la1_n la2_p la2_n nb_la rx_la_stage
 Xla3 vdd 0 la2_p la2_n vsp vsn nb_la rx_la_stage
-Xdcoc vdd 0 vsp vsn la1_p la1_n nb_dcoc rx_dcoc
+Xdcoc vdd 0 vsp vsn la1_p la1_n nb_dcoc 0 rx_dcoc
 Cw_vsp vsp 0 20f $ wire load, LA to three slicers, as in rx_lane
 Cw_vsn vsn 0 20f $ wire load, LA to three slicers, as in rx_lane
 Vclk clk 0 0

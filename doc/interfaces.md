@@ -11,7 +11,7 @@ says otherwise. Logic levels are 0 and vdd.
 | `rx_tia` | `vdd vss in out nb` |
 | `rx_s2d` | `vdd vss in cal outp outn nb` |
 | `rx_la_stage` | `vdd vss inp inn outp outn nb` |
-| `rx_dcoc` | `vdd vss senp senn fbp fbn nb` |
+| `rx_dcoc` | `vdd vss senp senn fbp fbn nb fast` |
 | `rx_slicer` | `vdd vss inp inn clk code6 code5 code4 code3 code2 code1 code0 q qb` (parameter `lsb`, volts) |
 | `rx_clkbuf` | `vdd vss ck0 ck90 ck180 ck270 ip in qp qn nb` |
 | `rx_pi` | `vdd vss ip in qp qn th15 … th0 pol_i pol_q op on nb` |
