@@ -166,6 +166,129 @@ def deck_chain_ac(header, netlist):
     ])
 
 
+DCOC_STEP = 15.9e-3
+DCOC_EDGE = 0.2e-6
+# The normal edge's fit ends near 5.7 us at ss, 1.71 V, 85 C, the slowest case; the fast edges settle within 1 us.
+DCOC_NORMAL_HOLD = 7e-6
+DCOC_FAST_HOLD = 2.5e-6
+DCOC_FAST_WAIT = 2e-6
+
+DCOC_FRONT = """\
+Vdd vdd 0 {{vdd}}
+Xbias vdd 0 iref nb_tia nb_s2d nb_la nb_dcoc nb_clk nb_pi rx_bias
+Xref iref 0 iref_source
+Iph 0 iph DC {mean:.6e}
+Xpd iph in 0 pd_model
+Vcal cal 0 PWL({cal})
+Vpair s2d_q s2d_p PWL({pair})
+Vfast fast 0 PWL({fast})
+Xtia vdd 0 in tia_out nb_tia rx_tia
+Xs2d vdd 0 tia_out cal s2d_p s2d_n nb_s2d rx_s2d
+Xla1 vdd 0 s2d_q s2d_n la1_p la1_n nb_la rx_la_stage
+Xla2 vdd 0 la1_p la1_n la2_p la2_n nb_la rx_la_stage
+Xla3 vdd 0 la2_p la2_n vsp vsn nb_la rx_la_stage
+Xdcoc vdd 0 vsp vsn la1_p la1_n nb_dcoc fast rx_dcoc
+Cw_vsp vsp 0 20f $ wire load, LA to three slicers, as in rx_lane
+Cw_vsn vsn 0 20f $ wire load, LA to three slicers, as in rx_lane
+Vclk clk 0 0
+Vhi hi 0 {{vdd}}
+Xslc_d0 vdd 0 vsp vsn clk hi 0 0 0 0 0 0 q0 qb0 rx_slicer lsb=1m
+Xslc_d1 vdd 0 vsp vsn clk hi 0 0 0 0 0 0 q1 qb1 rx_slicer lsb=1m
+Xslc_e vdd 0 vsp vsn clk hi 0 0 0 0 0 0 qe qbe rx_slicer lsb=5m
+"""
+
+
+def dcoc_pwl(levels, edge=50e-12):
+    """PWL text of a level (a number, or {vdd} times a number) that changes at the given instants."""
+    points = [(0.0, levels[0][1])]
+    for (_, before), (instant, after) in zip(levels, levels[1:]):
+        points += [(instant, before), (instant + edge, after)]
+    return " ".join(f"{t:.6g} {v}" for t, v in points)
+
+
+def deck_dcoc(header, netlist):
+    """The DCOC after a change of cal, light at its mean: a normal-mode rise of cal, a fall in fast mode, then a
+    fast-mode rise, each swap with the S2D pair step at the S2D output. Prints the time constants, the jump per
+    volt of step and the settled residual per volt of step."""
+    rise = DCOC_EDGE
+    fall = rise + DCOC_NORMAL_HOLD
+    again = fall + DCOC_FAST_HOLD
+    stop = again + DCOC_FAST_HOLD
+    # calon and pair set the first level of cal and of the step, so that an op finds the settled cal = 1 state
+    cal = dcoc_pwl([(0, "{vdd*calon}"), (rise, "{vdd}"), (fall, "0"), (again, "{vdd}")])
+    pair = dcoc_pwl([(0, "{pair}"), (rise, f"{DCOC_STEP:.6g}"), (fall, "0"), (again, f"{DCOC_STEP:.6g}")])
+    fast = dcoc_pwl([(0, "0"), (fall, "{vdd}"), (fall + DCOC_FAST_WAIT, "0"), (again, "{vdd}"),
+                     (again + DCOC_FAST_WAIT, "0")])
+    lines = [
+        "* model: the DCOC after a change of cal, normal and fast",
+        includes(header, netlist),
+        ".param calon=0 pair=0",
+        DCOC_FRONT.format(mean=I_MEAN, cal=cal, pair=pair, fast=fast),
+        ".options method=gear klu",
+        ".control",
+        "op",
+        "let low = v(vsp) - v(vsn)",
+        'set settled_low = "$&low"',
+        "alterparam calon = 1",
+        f"alterparam pair = {DCOC_STEP:.6g}",
+        "reset",
+        "op",
+        "let high = v(vsp) - v(vsn)",
+        'set settled_high = "$&high"',
+        f"let residual = (high - $settled_low) / {DCOC_STEP:.6g}",
+        "echo dcoc_residual = $&residual",
+        "alterparam calon = 0",
+        "alterparam pair = 0",
+        "reset",
+        f"tran 2n {stop:.6g} 0 5n",
+        "let vd = v(vsp) - v(vsn)",
+        "let err = abs(vd - $settled_high)",
+        "let fails = 0",
+    ]
+    for name, edge, hold in (("normal", rise, DCOC_NORMAL_HOLD), ("fast", again, DCOC_FAST_HOLD)):
+        lines += [
+            f"let jump_{name} = -1",
+            f"meas tran jump_{name} find vd at={edge + 50e-9:.6g}",
+            f"let e0_{name} = abs(jump_{name} - $settled_high)",
+            f"let one_{name} = e0_{name} / exp(1)",
+            f"let three_{name} = e0_{name} / exp(3)",
+            f'set one_{name} = "$&one_{name}"',
+            f'set three_{name} = "$&three_{name}"',
+            f"let ta_{name} = -1",
+            f"let tb_{name} = -1",
+            f"meas tran ta_{name} when err=$one_{name} cross=last from={edge:.6g} to={edge + hold - 10e-9:.6g}",
+            f"meas tran tb_{name} when err=$three_{name} cross=last from={edge:.6g} to={edge + hold - 10e-9:.6g}",
+            f"if (jump_{name} = -1) | (ta_{name} < 0) | (tb_{name} < 0)",
+            "  let fails = fails + 1",
+            "end",
+            f"let tau_{name} = (tb_{name} - ta_{name}) / 2",
+        ]
+    lines += [
+        "if fails > 0",
+        "  echo ERROR: a measure of the DCOC deck failed",
+        "  quit 1",
+        "end",
+        f"let gain = (jump_normal - $settled_low) / {DCOC_STEP:.6g}",
+        "echo dcoc_tau_s = $&tau_normal",
+        "echo dcoc_tau_fast_s = $&tau_fast",
+        "echo dcoc_gain = $&gain",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines)
+
+
+def dcoc_figures(report):
+    """The DCOC deck's figures for the model: {"tau_s", "tau_fast_s", "gain", "residual"}."""
+    found = echoed(report, ["dcoc_tau_s", "dcoc_tau_fast_s", "dcoc_gain", "dcoc_residual"], "dcoc")
+    figures = {"tau_s": found["dcoc_tau_s"], "tau_fast_s": found["dcoc_tau_fast_s"], "gain": found["dcoc_gain"],
+               "residual": found["dcoc_residual"]}
+    bad = [name for name, value in figures.items() if value <= 0]
+    if bad:
+        raise MeasureError(f"dcoc: {bad} not positive")
+    return figures
+
+
 def deck_la(header, netlist):
     return "\n".join([
         "* model: DC transfer of one LA stage into another",
