@@ -39,7 +39,8 @@ PMOS bias or a cascade makes it from its own `nb`.
 
 `cal = 1` on the S2D moves its tail current from the signal pair (`in` against the low-pass copy) to a copy pair (the copy on both gates), so no signal reaches its outputs. Only bias nodes pass a switch. The DCOC senses the last LA stage and
 sinks its correction current from the first LA stage's outputs (`fbp` on stage 1 `outp`, `fbn` on `outn`), so
-that a positive output offset pulls `outp` down.
+that a positive output offset pulls `outp` down. Its `fast` input (the lane's `dcoc_fast`, a logic level) widens the
+loop for the wait after each change of `cal` and is held at 0 otherwise.
 
 ## Slicers
 
