@@ -13,10 +13,10 @@ XCFN vss cn vss vss sky130_fd_pr__nfet_01v8 L=20 W=20 nf=1 ad=5.8 as=5.8 pd=40.5
 * The series resistor carries no current once the loop has settled, so releasing fast shares no charge.
 XINVN fastb fast vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter for fastb
 XINVP fastb fast vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.42 ps=2.42 $ twice the NMOS for a balanced edge
-XSHP senp fastb hp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PMOS, since the sense nodes sit near 1.5 V; a few kohm on, against 280 kohm
-XSHN senn fastb hn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XSHP
-XRHP hp fp vss sky130_fd_pr__res_xhigh_po_0p35 L=37 mult=1 $ 275 kohm, the same poly as XRFP: with it, 245 kohm and a pole near 60 kHz
-XRHN hn fn vss sky130_fd_pr__res_xhigh_po_0p35 L=37 mult=1 $ matches XRHP
+XRHP senp hp vss sky130_fd_pr__res_xhigh_po_0p35 L=37 mult=1 $ 275 kohm, the same poly as XRFP: with it, 245 kohm and a pole near 60 kHz
+XRHN senn hn vss sky130_fd_pr__res_xhigh_po_0p35 L=37 mult=1 $ matches XRHP
+XSHP hp fastb fp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PMOS, since the sense nodes sit near 1.6 V; on the fp side, so its gate edge never reaches the slicer input
+XSHN hn fastb fn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XSHP
 XRZP fp cp vss sky130_fd_pr__res_high_po_0p35 L=23 mult=1 $ 23 kohm with 9.9 pF: zero near 0.7 MHz, the same poly as the preamplifier loads
 XRZN fn cn vss sky130_fd_pr__res_high_po_0p35 L=23 mult=1 $ matches XRZP
 XSZP fp fast cp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ shorts XRZP in normal mode; 4 um keeps its zero above 20 MHz
