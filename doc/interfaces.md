@@ -11,7 +11,7 @@ says otherwise. Logic levels are 0 and vdd.
 | `rx_tia` | `vdd vss in out nb` |
 | `rx_s2d` | `vdd vss in cal outp outn nb` |
 | `rx_la_stage` | `vdd vss inp inn outp outn nb` |
-| `rx_dcoc` | `vdd vss senp senn fbp fbn nb` |
+| `rx_dcoc` | `vdd vss senp senn fbp fbn nb fast` |
 | `rx_slicer` | `vdd vss inp inn clk code6 code5 code4 code3 code2 code1 code0 q qb` (parameter `lsb`, volts) |
 | `rx_clkbuf` | `vdd vss ck0 ck90 ck180 ck270 ip in qp qn nb` |
 | `rx_pi` | `vdd vss ip in qp qn th15 … th0 pol_i pol_q op on nb` |
@@ -39,7 +39,8 @@ PMOS bias or a cascade makes it from its own `nb`.
 
 `cal = 1` on the S2D moves its tail current from the signal pair (`in` against the low-pass copy) to a copy pair (the copy on both gates), so no signal reaches its outputs. Only bias nodes pass a switch. The DCOC senses the last LA stage and
 sinks its correction current from the first LA stage's outputs (`fbp` on stage 1 `outp`, `fbn` on `outn`), so
-that a positive output offset pulls `outp` down.
+that a positive output offset pulls `outp` down. Its `fast` input (the lane's `dcoc_fast`, a logic level) widens the
+loop for the wait after each change of `cal` and is held at 0 otherwise.
 
 ## Slicers
 
