@@ -32,7 +32,7 @@ set_false_path -hold -from [get_ports rst_n]
 # arrive within the cycle. word changes on the edge where word_clk falls and the readout takes it when word_clk
 # rises a cycle later, so the two need only arrive within the cycle. The status outputs and rdata are
 # taken by clk250 logic outside, which gets 1 ns for its set-up and wiring.
-set analog_outputs [get_ports {pi_th[*] pi_pol_i pi_pol_q trim_d0[*] trim_d1[*] lev_e[*] cal}]
+set analog_outputs [get_ports {pi_th[*] pi_pol_i pi_pol_q trim_d0[*] trim_d1[*] lev_e[*] cal dcoc_fast}]
 set word_outputs [get_ports {word[*] word_clk}]
 set status_outputs [get_ports {locked status[*] err_count[*] rdata[*]}]
 set_output_delay -clock clk250 -max 0.0 $analog_outputs

@@ -17,6 +17,7 @@ module rx_core #(
     output logic [6:0]  trim_d1,
     output logic [6:0]  lev_e,
     output logic        cal,
+    output logic        dcoc_fast,
     output logic [15:0] word,
     output logic        word_clk,
     output logic        locked,
@@ -73,7 +74,7 @@ module rx_core #(
     logic [7:0] los_ones, los_zeros;
     logic [6:0] lol_net;
     logic [3:0] lol_windows;
-    logic [7:0] holdover_limit;
+    logic [7:0] holdover_limit, dcoc_wait;
 
     // block outputs
     logic       cal_start, cal_done, cal_pass_d0, cal_pass_d1, trim_held_d0, trim_held_d1;
@@ -125,6 +126,7 @@ module rx_core #(
         .lol_net          (lol_net),
         .lol_windows      (lol_windows),
         .holdover_limit   (holdover_limit),
+        .dcoc_wait        (dcoc_wait),
         .status           (seq_status),
         .pi_code          (pi_code),
         .trim_d0          (trim_d0),
@@ -160,6 +162,8 @@ module rx_core #(
         .timeout_sync     (timeout_sync),
         .lol_windows      (lol_windows),
         .holdover_limit   (holdover_limit),
+        .dcoc_wait        (dcoc_wait),
+        .trims_held       (override_trim_d0 && override_trim_d1),
         .cal_done         (cal_done),
         .cal_pass         (cal_pass_d0 && cal_pass_d1),
         .level_done       (level_done),
@@ -178,6 +182,7 @@ module rx_core #(
         .walking          (walking),
         .prbs_sync        (prbs_sync),
         .cal              (cal),
+        .dcoc_fast        (dcoc_fast),
         .cal_start        (cal_start),
         .level_adapt      (level_adapt),
         .level_load_seed  (level_load_seed),

@@ -39,6 +39,7 @@ module rx_regs #(
     output logic [6:0]  lol_net,
     output logic [3:0]  lol_windows,
     output logic [7:0]  holdover_limit,
+    output logic [7:0]  dcoc_wait,
 
     input  logic [7:0]  status,
     input  logic [5:0]  pi_code,
@@ -95,6 +96,11 @@ module rx_regs #(
     localparam logic [5:0] LOL_NET         = 6'h20;
     localparam logic [5:0] LOL_WINDOWS     = 6'h21;
     localparam logic [5:0] HOLDOVER_LIMIT  = 6'h22;
+    localparam logic [5:0] DCOC_WAIT       = 6'h23;
+
+    // The DCOC's fast-mode settling time after a change of cal, at its worst corner and temperature, with margin,
+    // in units of 16 cycles (64 ns): 24 gives 1.54 us.
+    localparam logic [7:0] DCOC_WAIT_DEFAULT = 8'd24;
 
     // port, registered on entry, with the read's place within a bank as one bit of eight beside the address (it
     // selects in all eight banks, 64 eight-way selects)
@@ -159,6 +165,7 @@ module rx_regs #(
             lol_net          <= 7'd12;
             lol_windows      <= 4'd4;
             holdover_limit   <= 8'd48;
+            dcoc_wait        <= DCOC_WAIT_DEFAULT;
         end else begin
             restart     <= target[CONTROL] && written[0];
             clear_count <= target[CONTROL] && written[1];
@@ -200,6 +207,8 @@ module rx_regs #(
                 lol_windows <= written[3:0];
             if (target[HOLDOVER_LIMIT])
                 holdover_limit <= written;
+            if (target[DCOC_WAIT])
+                dcoc_wait <= written;
         end
     end
 
@@ -246,6 +255,7 @@ module rx_regs #(
         readable[LOL_NET]         = {1'b0, lol_net};
         readable[LOL_WINDOWS]     = {4'd0, lol_windows};
         readable[HOLDOVER_LIMIT]  = holdover_limit;
+        readable[DCOC_WAIT]       = dcoc_wait;
         readable[LOOP_FLAGS]      = {4'd0, rate_valid, lagging, holdover, evidence};
         readable[RATE]            = rate;
     end

@@ -5,7 +5,9 @@
 // service: only a loss of signal or of lock (or, in PRBS test mode, of the checker's sync) drops locked and trains
 // again from the level search, with no retry counted, and a dark lane waits there. The level, acquire and track
 // states wait without phase evidence (their time-outs stand still), track passes only on the CDR's streak, and in
-// service a holdover longer than its limit counts as a loss.
+// service a holdover longer than its limit counts as a loss. Within the cal state each change of cal is followed
+// by a wait of dcoc_wait x 16 cycles with dcoc_fast high, while the DCOC settles, before the search and before the
+// level search; the cal time-out stands still through both waits.
 module rx_seq (
     input  logic       clk250,
     input  logic       rst_n,
@@ -18,6 +20,8 @@ module rx_seq (
     input  logic [7:0] timeout_sync,
     input  logic [3:0] lol_windows,
     input  logic [7:0] holdover_limit,
+    input  logic [7:0] dcoc_wait,
+    input  logic       trims_held,
     input  logic       cal_done,
     input  logic       cal_pass,
     input  logic       level_done,
@@ -36,6 +40,7 @@ module rx_seq (
     input  logic       walking,
     input  logic       prbs_sync,
     output logic       cal,
+    output logic       dcoc_fast,
     output logic       cal_start,
     output logic       level_adapt,
     output logic       level_load_seed,
@@ -81,6 +86,9 @@ module rx_seq (
     logic       runaway_limit, restarted;
     logic       counting, held_too_long;
     logic [7:0] hold_prescale, hold_units;
+    logic       no_wait, wait_over;
+    logic [3:0] wait_prescale;
+    logic [7:0] wait_units;
 
     // the events of a state, registered
     logic       pass_event, fail_event, loss_event, resync_event, ready_event, window_event, runaway_event;
@@ -97,9 +105,10 @@ module rx_seq (
     assign resynced      = prbs_test && !prbs_sync;
     assign ready         = !walking && !jump;
 
-    // A done that comes with cal_start is the end of the search that the start replaced. The level's end flag
-    // still shows the old level on the cycle of a reseed; the level masks the cycle after it.
-    assign searched  = cal_done && !cal_start;
+    // A done that comes with cal_start, or during the wait before it, is the end of the search that a restart
+    // cut short. The level's end flag still shows the old level on the cycle of a reseed; the level masks the cycle
+    // after it.
+    assign searched  = cal_done && !cal_start && !dcoc_fast;
     assign level_end = level_at_end && !level_load_seed;
 
     // Signal loss: d0 = 1 samples all under a level that has settled, or d0 = 0 samples above it, which no eye
@@ -174,6 +183,11 @@ module rx_seq (
             expired         <= 1'b0;
             runaways        <= '0;
             cal             <= 1'b0;
+            dcoc_fast       <= 1'b0;
+            no_wait         <= 1'b1;
+            wait_over       <= 1'b0;
+            wait_prescale   <= '0;
+            wait_units      <= '0;
             cal_start       <= 1'b0;
             level_adapt     <= 1'b0;
             level_load_seed <= 1'b0;
@@ -193,7 +207,20 @@ module rx_seq (
             restarted <= 1'b0;
             cdr_seed  <= 1'b0;
             cdr_run   <= cdr_run_next;
-            counting  <= evidence || !(in_state[LEVEL] || in_state[ACQUIRE] || in_state[TRACK]);
+            counting  <= (evidence || !(in_state[LEVEL] || in_state[ACQUIRE] || in_state[TRACK])) && !dcoc_fast;
+
+            // DCOC wait: a down count in units of 16 cycles, loaded from its register while no wait runs. Both
+            // trims held leave nothing to calibrate, so the cal state then ends at once as before.
+            no_wait <= dcoc_wait == 0 || trims_held;
+            if (!dcoc_fast) begin
+                wait_prescale <= '0;
+                wait_units    <= dcoc_wait;
+            end else begin
+                wait_prescale <= wait_prescale + 4'd1;
+                if (wait_prescale == 4'hf && wait_units != 0)
+                    wait_units <= wait_units - 8'd1;
+            end
+            wait_over <= dcoc_fast && wait_units == 0;
 
             // holdover in service, in units of 256 cycles against its limit
             if (!holdover || !in_state[LOCKED]) begin
@@ -242,6 +269,7 @@ module rx_seq (
                 entered      <= 1'b1;
                 expired      <= 1'b0;
                 cal          <= 1'b0;
+                dcoc_fast    <= 1'b0;
                 level_adapt  <= 1'b0;
                 cdr_integral <= 1'b0;
                 level_fast   <= 1'b1;
@@ -254,6 +282,7 @@ module rx_seq (
                 entered      <= 1'b1;
                 expired      <= 1'b0;
                 cal          <= 1'b0;
+                dcoc_fast    <= 1'b0;
                 level_adapt  <= 1'b0;
                 cdr_integral <= 1'b0;
                 level_fast   <= 1'b1;
@@ -292,15 +321,24 @@ module rx_seq (
                             in_state <= 8'd1 << resume;
                             if (resume == CAL) begin
                                 cal       <= 1'b1;
-                                cal_start <= 1'b1;
+                                cal_start <= no_wait;
+                                dcoc_fast <= !no_wait;
                             end else
                                 level_adapt <= 1'b1;
                         end
                     CAL:
-                        if (pass_event) begin
+                        // the search starts after the first wait, and the level search after the second
+                        if (dcoc_fast && wait_over && cal) begin
+                            dcoc_fast <= 1'b0;
+                            cal_start <= 1'b1;
+                        end else if (!dcoc_fast && pass_event && !no_wait) begin
+                            cal       <= 1'b0;
+                            dcoc_fast <= 1'b1;
+                        end else if (dcoc_fast ? wait_over : pass_event) begin
                             entered         <= 1'b1;
                             expired         <= 1'b0;
                             cal             <= 1'b0;
+                            dcoc_fast       <= 1'b0;
                             level_load_seed <= 1'b1;
                             level_adapt     <= 1'b1;
                             state           <= LEVEL;

@@ -60,7 +60,7 @@ Every output leaves a register, and each gets the budget of its receiver:
 
 | outputs | max, min (ns) | reason |
 |---|---|---|
-| `pi_th`, `pi_pol_i`, `pi_pol_q`, `trim_d0`, `trim_d1`, `lev_e`, `cal` | 0.0, 0.0 | static DAC levels and the PI's current switches; the CDR and the calibration discard the beats around a change, so they need only arrive within the cycle (interface description, Logic) |
+| `pi_th`, `pi_pol_i`, `pi_pol_q`, `trim_d0`, `trim_d1`, `lev_e`, `cal`, `dcoc_fast` | 0.0, 0.0 | static DAC levels, the S2D's and the DCOC's modes and the PI's current switches; the CDR and the calibration discard the beats around a change, so they need only arrive within the cycle (interface description, Logic) |
 | `word`, `word_clk` | 0.0, 0.0 | `word` changes on the edge where `word_clk` falls and the readout takes it when `word_clk` rises a cycle later, so both need only arrive within the cycle |
 | `locked`, `status`, `err_count`, `rdata` | 1.0, 0.0 | taken by clk250 logic outside, which gets 1 ns for its set-up and wiring |
 

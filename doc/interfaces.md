@@ -140,6 +140,7 @@ rising edge of `clk250`.
 | `pi_th`, `pi_pol_i`, `pi_pol_q` | out | 16, 1, 1 | PI controls, decoded as in "Clocks" |
 | `trim_d0`, `trim_d1`, `lev_e` | out | 7 | slicer DAC codes, offset binary |
 | `cal` | out | 1 | S2D calibration input |
+| `dcoc_fast` | out | 1 | DCOC fast-settle mode, high during the waits after each change of `cal` |
 | `word`, `word_clk` | out | 16, 1 | two beats, `word[0]` oldest; `word` changes on the edge where `word_clk` falls |
 | `locked` | out | 1 | training done; in service until the signal or the lock is lost |
 | `status` | out | 8 | sequencer state, last failed state and retries (table below), a cycle after the sequencer: the port has registers of its own for the readout's timing; the register `status` reads the sequencer itself |
@@ -226,13 +227,23 @@ after each event.
 | code | state | the PI | pass test | fails on |
 |---|---|---|---|---|
 | 0 | start | walks (retry) | the walk is over | |
-| 1 | cal | held | both slicers: majority ones at code − 4, zeros at code + 4, code not 0 or 127 | that test, time-out |
+| 1 | cal | held | both slicers: majority ones at code − 4, zeros at code + 4, code not 0 or 127, then the second DCOC wait | that test, time-out |
 | 2 | level | held | a 64-beat window with evidence and a net level change of at most 4 codes, never at 0 or 127 | level at 0 or 127, time-out |
 | 3 | acquire | loop and integral path, no dead zone | 16 decisions with evidence whose proportional steps move the code at most 2 codes net | level at 0 or 127, time-out |
 | 4 | track | loop with dead zone and integral path | a streak of windows with evidence, each of 16 decisions whose proportional steps move at most 2 codes net, spanning 200 beats with at most 3 codes net over the streak | level at 0 or 127, time-out |
 | 5 | sync | loop | PRBS checker in sync (16 error-free beats); in service outside PRBS test mode, none | level at 0 or 127, time-out |
 | 6 | locked | loop | | see "Service" |
 | 7 | stopped | held | | |
+
+Each change of `cal` steps the path offset, since `cal` swaps the S2D's pair, and the DCOC takes about 6.5 µs to
+remove the step in its normal mode at slow. The cal state therefore raises `cal`, waits `dcoc_wait` × 16 cycles
+with `dcoc_fast` high, and only then starts the search, so that the trims null the offset the data path will have
+once the DCOC has settled. When the search passes, `cal` falls and a second wait of the same length, again with
+`dcoc_fast` high, comes before the level search. `dcoc_fast` is high for 16 × `dcoc_wait` + 2 cycles each time and
+low at all other times. The cal time-out stands still during both waits, so it bounds the search alone. A
+`dcoc_wait` of 0 leaves out both waits, and so does an override of both trims, with which the cal state ends at
+once. A search cut short by a restart may still report its end during the next first wait, and the sequencer
+ignores it there.
 
 The level adapts every beat from the level state to the acquire state, and once per 8 beats from the track state
 on. A failure in any state retries up to three times: the PI walks 16 codes on, the level is seeded again from
@@ -344,3 +355,4 @@ samples `addr`. Unlisted addresses read 0.
 | 0x20 | `lol_net` | W, R | 6:0 | 12 | loss of lock when a window's net move exceeds this many codes ... |
 | 0x21 | `lol_windows` | W, R | 3:0 | 4 | ... in this many windows in a row; 0 turns the test off |
 | 0x22 | `holdover_limit` | W, R | 7:0 | 48 | in service, a holdover longer than this many units of 256 cycles is a loss of signal; 0 turns the test off |
+| 0x23 | `dcoc_wait` | W, R | 7:0 | 24 | each DCOC wait after a change of `cal`, in units of 16 cycles (64 ns); 0 leaves the waits out. The default, 1.54 µs, is the DCOC's fast-mode settling time at its worst corner and temperature with margin |
