@@ -8,13 +8,19 @@ from .params import CK0_EDGE, CODES, PERIOD, T_START, UI
 from .waveform import SlicerInput
 
 BEAT_EDGES = 4
+BEAT_S = BEAT_EDGES * PERIOD
 
 
 class LaneModel:
     """Each call samples four clk_i edges (d0), four clk_e edges (e) and four clk_ib edges (d1) at the code the logic drives,
     and returns the decisions of the beat taken des_latency_beats calls earlier. The PI phase is carried
     unwrapped, so a beat lasts 4 ns plus the phase moved in it. With ppm the data's time base runs 1 + ppm 1e-6
-    times the bench clock's (positive: the data is faster)."""
+    times the bench clock's (positive: the data is faster).
+
+    The path offset at the S2D output is the signal pair's with cal = 0 and the copy pair's with cal = 1. The DCOC
+    is first order: its low-passed copy y of the path offset follows it with the time constant of its mode,
+    dy/dt = (o - y) / tau, and the offset at the slicer input is k o + (G - k)(o - y), with k its settled residual
+    and G the gain from the S2D output to the slicer. y starts settled at cal = 0 and moves once a beat."""
 
     def __init__(self, params, seed=1, data_delay_s=0.0, noise=True, rj_rms_s=6e-12,
                  offsets_v=(0.0, 0.0, 0.0), swing_scale=1.0, sj=None, bits=None, ppm=0.0):
@@ -28,6 +34,14 @@ class LaneModel:
         self.latency = int(params["des_latency_beats"])
         self.sj = sj
         self.rng = np.random.default_rng(seed)
+
+        self.offset_signal = params["path.offset_signal_v"]
+        self.offset_cal = params["path.offset_cal_v"]
+        self.tau = params["dcoc.tau_s"]
+        self.tau_fast = params["dcoc.tau_fast_s"]
+        self.residual = params["dcoc.residual"]
+        self.gain = params["dcoc.gain"]
+        self.dcoc = self.offset_signal
 
         self.swing_scale = swing_scale
         self.scale = swing_scale if callable(swing_scale) else None
@@ -78,6 +92,28 @@ class LaneModel:
         """clk_e after clk_i at the present code (the error slicer's clock delay)."""
         return self.table_e[self.code] - self.table_i[self.code]
 
+    # path offset and DCOC
+
+    def path_offset(self, cal):
+        """The path offset at the S2D output."""
+        return self.offset_cal if cal else self.offset_signal
+
+    def slicer_offset(self, cal):
+        """The path offset at the slicer input, with the DCOC where it is now."""
+        offset = self.path_offset(cal)
+        return self.residual * offset + (self.gain - self.residual) * (offset - self.dcoc)
+
+    def settle(self, cal, fast):
+        """One beat of the DCOC, exactly: y moves the fraction 1 - exp(-T / tau) of the way to the path offset."""
+        tau = self.tau_fast if fast else self.tau
+        self.dcoc += (self.path_offset(cal) - self.dcoc) * -math.expm1(-BEAT_S / tau)
+
+    def residuals(self, trim_d0, trim_d1):
+        """(d0, d1): the offset at each data slicer in service, path and slicer, less its trim, in volts."""
+        path = self.slicer_offset(0)
+        return tuple(path + offset - (trim - 64) * lsb
+                     for offset, trim, lsb in zip(self.offsets[:2], (trim_d0, trim_d1), self.lsb[:2]))
+
     # sampling
 
     def _jitter(self, t):
@@ -104,7 +140,7 @@ class LaneModel:
         edges = CK0_EDGE + (BEAT_EDGES * beat_index + np.arange(BEAT_EDGES)) * PERIOD
         return edges + phase_i, edges + phase_ib
 
-    def beat(self, pi_code, trim_d0, trim_d1, lev_e, cal):
+    def beat(self, pi_code, trim_d0, trim_d1, lev_e, cal, dcoc_fast=0):
         self._move_to(int(pi_code))
         instants_i, instants_ib = self.sample_instants()
         if self.rj:
@@ -122,6 +158,11 @@ class LaneModel:
             value_i = self._sample(instants_i)
             value_ib = self._sample(instants_ib)
             value_e = self._sample(instants_e)
+        path = self.slicer_offset(cal)
+        self.settle(cal, dcoc_fast)
+        value_i = value_i + path
+        value_ib = value_ib + path
+        value_e = value_e + path
         if self.noise_v:
             value_i = value_i + self.rng.normal(0.0, self.noise_v, BEAT_EDGES)
             value_ib = value_ib + self.rng.normal(0.0, self.noise_v, BEAT_EDGES)

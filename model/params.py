@@ -44,6 +44,12 @@ SCHEMA = {
     "offsets_v": (list, 3),
     "lsb_v": (list, 3),
     "des_latency_beats": (int, None),
+    "path.offset_signal_v": (float, None),
+    "path.offset_cal_v": (float, None),
+    "dcoc.tau_s": (float, None),
+    "dcoc.tau_fast_s": (float, None),
+    "dcoc.residual": (float, None),
+    "dcoc.gain": (float, None),
 }
 
 
@@ -86,6 +92,8 @@ def _check(params):
         raise ParamsError("pi.turn_s must be a whole period or zero")
     if params["noise.slicer_rms_v"] < 0 or params["des_latency_beats"] < 0:
         raise ParamsError("noise and latency can't be negative")
+    if params["dcoc.tau_s"] <= 0 or params["dcoc.tau_fast_s"] <= 0:
+        raise ParamsError("the DCOC's time constants must be positive")
 
 
 def load_params(path):

@@ -36,6 +36,8 @@ def rough():
         "offsets_v": [0.0, 0.0, 0.0],
         "lsb_v": [1e-3, 1e-3, 5e-3],
         "des_latency_beats": 2,
+        "path": {"offset_signal_v": 0.0, "offset_cal_v": 0.0},
+        "dcoc": {"tau_s": 1.45e-6, "tau_fast_s": 0.15e-6, "residual": 1 / 7, "gain": 2.3},
     }
 
 
@@ -183,6 +185,33 @@ def test_cal_sees_only_offset(params):
     for _ in range(3):
         d0, d1, e = lane.beat(21, 75, 43, 64, 1)
     assert d0 == [0] * 4 and d1 == [1] * 4
+
+
+def test_dcoc_follows_the_pair_step(tmp_path):
+    # +4 mV with the signal pair, -6 mV with the copy pair: the step jumps by G times the step at the slicer,
+    # then settles to the residual's share of the new offset, once a beat with the mode's time constant
+    raw = rough()
+    raw["path"] = {"offset_signal_v": 0.004, "offset_cal_v": -0.006}
+    lane = LaneModel(save_params(raw, tmp_path / "params.json", "synthetic test parameters"), noise=False)
+    k, gain = 1 / 7, 2.3
+    assert lane.slicer_offset(0) == pytest.approx(k * 0.004)
+    assert lane.slicer_offset(1) == pytest.approx(k * -0.006 + (gain - k) * -0.010)
+    beats = 100
+    for _ in range(beats):
+        lane.beat(21, 64, 64, 64, 1, dcoc_fast=1)
+    left = np.exp(-beats * 4e-9 / 0.15e-6)
+    assert lane.slicer_offset(1) == pytest.approx(k * -0.006 + (gain - k) * -0.010 * left, rel=1e-9)
+    for _ in range(beats):
+        lane.beat(21, 64, 64, 64, 1)
+    left *= np.exp(-beats * 4e-9 / 1.45e-6)
+    assert lane.slicer_offset(1) == pytest.approx(k * -0.006 + (gain - k) * -0.010 * left, rel=1e-9)
+    # in cal the slicers see the offset alone: 1 mV of trim either side of it flips them
+    threshold = round(lane.slicer_offset(1) * 1e3)
+    d0, d1, _ = lane.beat(21, 64 + threshold - 2, 64 + threshold + 2, 64, 1)
+    for _ in range(2):
+        d0, d1, _ = lane.beat(21, 64 + threshold - 2, 64 + threshold + 2, 64, 1)
+    assert d0 == [1] * 4 and d1 == [0] * 4
+    assert lane.residuals(64, 64)[0] == pytest.approx(lane.slicer_offset(0))
 
 
 def test_pi_walk_is_unwrapped(params):
