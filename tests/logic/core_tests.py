@@ -37,6 +37,11 @@ ORDER = ["start", "cal", "level", "acquire", "track", "sync", "locked"]
 LOCK_STARTS = (0, 24, 44)
 TRACK_BEATS = 1000
 DITHER_BUDGET = 2
+# beats after lock at which the residual offset is read, by then with the DCOC settled even after a calibration
+# without waits
+RESIDUAL_BEATS = 2048
+# the test step at the S2D output: +4 mV with the signal pair, -6 mV with the copy pair
+TEST_STEP_V = (0.004, -0.006)
 
 # control register bits
 RESTART, CLEAR_COUNT, LOOPBACK, PRBS_TEST = 0x01, 0x02, 0x04, 0x08
@@ -88,16 +93,17 @@ async def reset_with_clock_stopped(dut):
 
     def at_reset():
         return (int(dut.locked.value) == 0 and int(dut.status.value) == 0 and int(dut.cal.value) == 0
-                and int(dut.pi_th.value) == 0 and int(dut.trim_d0.value) == 64 and int(dut.lev_e.value) == 64)
+                and int(dut.dcoc_fast.value) == 0 and int(dut.pi_th.value) == 0 and int(dut.trim_d0.value) == 64
+                and int(dut.lev_e.value) == 64)
 
     assert not unknown(), "unknown outputs at power-up without a clock: " + ", ".join(unknown())
     assert at_reset()
 
-    # run into calibration, then stop the clock and reset
+    # run into the calibration's search, then stop the clock and reset
     loop = Loop(dut, model())
     dut.rst_n.value = 1
     loop.start_clock()
-    await loop.run(200)
+    await loop.run(2000, until=lambda r: r.trim_d0 != 64)
     assert loop.records[-1].cal == 1 and loop.records[-1].trim_d0 != 64
     loop.clock.stop()
     dut.clk250.value = 0
@@ -124,12 +130,13 @@ async def reset_with_clock_stopped(dut):
 DEFAULTS = {"control": 0, "override": 0, "pi_code_set": 0, "trim_d0_set": 64, "trim_d1_set": 64,
             "lev_e_set": 64, "level_seed": 88, "vote_bias": 0, "cdr_config": 0x76, "timeout_cal": 12,
             "timeout_level": 8, "timeout_acquire": 16, "timeout_track": 32, "timeout_sync": 4, "los_ones": 0,
-            "los_zeros": 7, "lol_net": 12, "lol_windows": 4, "holdover_limit": 48}
+            "los_zeros": 7, "lol_net": 12, "lol_windows": 4, "holdover_limit": 48, "dcoc_wait": 24}
 
 WRITTEN = {"control": 0x0C, "pi_code_set": 0x2A, "trim_d0_set": 0x35, "trim_d1_set": 0x4B, "lev_e_set": 0x71,
            "level_seed": 0x5C, "vote_bias": 0xFD, "cdr_config": 0x13, "timeout_cal": 0x81,
            "timeout_level": 0x42, "timeout_acquire": 0x24, "timeout_track": 0x18, "timeout_sync": 0x99,
-           "los_ones": 0x03, "los_zeros": 0xA5, "lol_net": 0x2B, "lol_windows": 0x09, "holdover_limit": 0x05}
+           "los_ones": 0x03, "los_zeros": 0xA5, "lol_net": 0x2B, "lol_windows": 0x09, "holdover_limit": 0x05,
+           "dcoc_wait": 0x3C}
 # read-only, before training: no evidence, no holdover, not lagging, no rate copy yet
 READ_ONLY = {"loop_flags": 0, "rate": 0}
 
@@ -265,10 +272,28 @@ async def pi_walk_one_wire(dut):
 
 # training against the model
 
+def dcoc_wait_cycles(value):
+    """How long dcoc_fast stays high for a value of dcoc_wait: 16 cycles a unit, and the two in which the count's end
+    reaches the sequencer through its registers."""
+    return 16 * value + 2
+
+
+def waits(records):
+    """(first cycle, length) of each run of cycles with dcoc_fast high."""
+    runs = []
+    for r in records:
+        if r.dcoc_fast:
+            if runs and runs[-1][0] + runs[-1][1] == r.cycle:
+                runs[-1][1] += 1
+            else:
+                runs.append([r.cycle, 1])
+    return [tuple(run) for run in runs]
+
+
 @logic_test
 async def lock_from_reset(dut):
-    """Reset to locked through every state in order within 20 us, from three start phases, then 1000 beats of
-    tracking with locked held and no checker error."""
+    """Reset to locked through every state in order within 20 us, with both DCOC waits, from three start phases,
+    then 1000 beats of tracking with locked held and no checker error."""
     for start in LOCK_STARTS:
         loop = Loop(dut, model(seed=start + 1, data_delay_s=start * PI_STEP_S))
         await loop.reset()
@@ -277,13 +302,105 @@ async def lock_from_reset(dut):
         assert states == ORDER, states
         assert record.retries == 0 and record.failed_state == "start"
         lock_us = loop.since_release(record)
+        found = waits(loop.records)
         await loop.run(TRACK_BEATS)
-        dut._log.info(f"start {start}: lock {lock_us:.2f} us")
+        dut._log.info(f"start {start}: lock {lock_us:.2f} us, DCOC waits {found}")
         assert lock_us <= LOCK_LIMIT_US
+        assert [length for _, length in found] == [dcoc_wait_cycles(DEFAULTS["dcoc_wait"])] * 2, found
         assert all(r.locked for r in loop.records[-TRACK_BEATS:]), "locked fell while tracking"
         assert all(r.sync for r in loop.records[-TRACK_BEATS:]), "the checker lost sync while tracking"
         assert loop.records[-1].err_count == 0, f"{loop.records[-1].err_count} checker errors while tracking"
         no_wire_faults(loop)
+
+
+@logic_test
+async def dcoc_waits(dut):
+    """After each change of cal the sequencer waits dcoc_wait x 16 cycles with dcoc_fast high (DR-21, DR-57): cal
+    is held that long before the search starts its first trial, and the level search starts that long after cal
+    falls. dcoc_fast is high then and at no other time, through lock and 500 beats of tracking. Shown at the
+    default and, after a restart, at a written value of 10."""
+    loop = Loop(dut, model(seed=25, data_delay_s=24 * PI_STEP_S))
+    starts = Watch(dut, "u_seq.cal_start")
+    loop.hooks.append(starts)
+    assert not starts.missing, "the RTL has no u_seq.cal_start"
+    await loop.reset()
+    for value in (DEFAULTS["dcoc_wait"], 10):
+        if value != DEFAULTS["dcoc_wait"]:
+            loop.write("dcoc_wait", value)
+            loop.write("control", RESTART)
+            await loop.settle_writes()
+            await loop.run(20, until=lambda r: r.state == "start")
+        begin = len(loop.records)
+        await lock(loop)
+        await loop.run(500)
+        records = loop.records[begin:]
+        length = dcoc_wait_cycles(value)
+        rise = next(r.cycle for r in records if r.cal)
+        fall = next(r.cycle for r in records if r.cycle > rise and not r.cal)
+        level = next(r.cycle for r in records if r.state == "level")
+        found = waits(records)
+        searches = starts.between(records[0].cycle, records[-1].cycle + 1)
+        dut._log.info(f"dcoc_wait {value}: cal from cycle {rise} to {fall}, searches started at {searches}, level "
+                      f"search at {level}, dcoc_fast high {found}")
+        assert found == [(rise, length), (fall, length)], f"dcoc_fast high {found}, not {length} cycles from " \
+                                                          f"{rise} and from {fall}"
+        assert searches == [rise + length], f"the search started at {searches}, not {rise + length}"
+        assert all(r.cal for r in records if rise <= r.cycle < fall)
+        assert all(r.state == "cal" for r in records if rise <= r.cycle < fall + length)
+        assert level == fall + length, f"the level search started {level - fall} cycles after cal fell"
+    no_wire_faults(loop)
+
+
+def residual_bound(lane):
+    """The settled seventh of the pair step, and two trim steps: the search keeps the highest code under the
+    offset, and the majority's noise at its last trials may take one more."""
+    return lane.residual * abs(lane.offset_signal - lane.offset_cal) + 2 * max(lane.lsb[:2])
+
+
+async def trained_residuals(loop, lane):
+    await lock(loop)
+    await loop.run(RESIDUAL_BEATS)
+    record = loop.records[-1]
+    return [1e3 * value for value in lane.residuals(record.trim_d0, record.trim_d1)]
+
+
+@logic_test
+async def residual_after_training(dut):
+    """With the model's pair step and DCOC, the residual offset at each data slicer after training (the path's
+    settled offset in service and the slicer's own, less its trim) lies within the settled seventh of the step and
+    two trim steps, on the case's own step and on a test step of +4 mV and -6 mV at the S2D output. Without the
+    waits (dcoc_wait = 0, written in service) the search measures while the DCOC is still settling: training still
+    locks, and the residual on the test step lies beyond that bound (DR-21)."""
+    lane = model(seed=3, data_delay_s=24 * PI_STEP_S)
+    loop = Loop(dut, lane)
+    await loop.reset()
+    case = await trained_residuals(loop, lane)
+    case_bound = 1e3 * residual_bound(lane)
+    case_step = lane.offset_signal - lane.offset_cal
+
+    lane = model(seed=5, data_delay_s=8 * PI_STEP_S)
+    lane.offset_signal, lane.offset_cal = TEST_STEP_V
+    lane.dcoc = lane.offset_signal
+    loop = Loop(dut, lane)
+    await loop.reset()
+    waited = await trained_residuals(loop, lane)
+    bound = 1e3 * residual_bound(lane)
+
+    loop.write("dcoc_wait", 0)
+    loop.write("control", RESTART)
+    await loop.settle_writes()
+    await loop.run(20, until=lambda r: r.state == "start")
+    begin = len(loop.records)
+    unwaited = await trained_residuals(loop, lane)
+    assert not waits(loop.records[begin:]), "dcoc_fast rose with dcoc_wait = 0"
+    dut._log.info(f"residuals at d0, d1 (mV): case step {1e3 * case_step:+.2f} mV, "
+                  f"{case[0]:+.2f}, {case[1]:+.2f} within {case_bound:.2f}; test step {waited[0]:+.2f}, "
+                  f"{waited[1]:+.2f} within {bound:.2f}; test step without waits {unwaited[0]:+.2f}, "
+                  f"{unwaited[1]:+.2f}")
+    assert max(map(abs, case)) <= case_bound, f"residuals {case} mV on the case's step, bound {case_bound:.2f}"
+    assert max(map(abs, waited)) <= bound, f"residuals {waited} mV on the test step, bound {bound:.2f}"
+    assert max(map(abs, unwaited)) > bound, f"residuals {unwaited} mV without waits, within {bound:.2f}"
+    no_wire_faults(loop)
 
 
 @logic_test
@@ -336,9 +453,11 @@ async def offset_beyond_trim(dut):
 
 @logic_test
 async def offset_half_step(dut):
-    """Offsets half-way between trim codes with 1 mV rms noise pass at the first attempt (second review)."""
+    """Offsets half-way between trim codes with 1 mV rms noise pass at the first attempt (second review). The path
+    has no offset here, so that the slicers' own lie half-way."""
     lane = model(offsets_v=(0.0205, -0.0305, 0.0))
     lane.noise_v = 1e-3
+    lane.offset_signal = lane.offset_cal = lane.dcoc = 0.0
     loop = Loop(dut, lane)
     await loop.reset()
     record = await loop.run(LOCK_CYCLES, until=lambda r: r.state == "level" or r.retries)
@@ -814,42 +933,62 @@ async def level_override_at_end_in_service(dut):
 
 @logic_test
 async def restart_at_end_of_cal(dut):
-    """A restart written at each of the last cycles of a calibration, one calibration after another: each restart
-    gives one whole calibration with cal = 1, and the last one ends with trims within the pass window of the
-    first calibration's, which then hold (DR-37). The sweep covers the cycle where the sequencer re-enters cal
-    on the edge that the old search reports done."""
-    loop = Loop(dut, model(seed=3, data_delay_s=24 * PI_STEP_S))
+    """A restart written at each of the last cycles of a calibration's search, one calibration after another: each
+    restart gives one whole calibration, with cal = 1 up to the search's end and the second DCOC wait after it, and
+    the last one ends with trims within the pass window of the first calibration's, which then hold (DR-37). The
+    old search reports done in the first DCOC wait of the new calibration, or, with dcoc_wait = 0, on the edge that
+    the sequencer re-enters cal; the sweep covers both. Without the waits the trims would follow the DCOC as it
+    settles, so that sweep runs with no pair step."""
+    lane = model(seed=3, data_delay_s=24 * PI_STEP_S)
+    loop = Loop(dut, lane)
     met = []
-    loop.hooks.append(lambda loop, r: met.append(r.cycle) if int(dut.u_seq.cal_start.value)
-                      and int(dut.u_offset_cal.done.value) else None)
-    await loop.reset()
-    await loop.run(2000, until=lambda r: r.state == "level")
-    length = sum(r.state == "cal" for r in loop.records)
-    reference = (loop.records[-1].trim_d0, loop.records[-1].trim_d1)
 
-    loop.write("control", RESTART)
-    await loop.run(20, until=lambda r: r.state == "cal")
-    short = []
-    for lead in range(-2, 10):
-        # written lead + 3 cycles before this calibration would end
-        await loop.run(length - lead - 3)
-        if loop.records[-1].state != "cal":
-            short.append(lead)
-            await loop.run(length, until=lambda r: r.state == "level")
+    def meeting(loop, r):
+        if (int(dut.u_seq.cal_start.value) or (r.dcoc_fast and r.cal)) and int(dut.u_offset_cal.done.value):
+            met.append(r.cycle)
+
+    loop.hooks.append(meeting)
+    await loop.reset()
+    for value in (DEFAULTS["dcoc_wait"], 0):
+        if value != DEFAULTS["dcoc_wait"]:
+            lane.offset_signal = lane.offset_cal = lane.dcoc = 0.0
+            loop.write("dcoc_wait", value)
+            loop.write("control", RESTART)
+            await loop.settle_writes()
+            await loop.run(20, until=lambda r: r.state == "start")
+        first = len(loop.records)
+        met.clear()
+        await loop.run(4000, until=lambda r: r.state == "level")
+        calibration = [r for r in loop.records[first:] if r.state == "cal"]
+        length = len(calibration)
+        # cycles from the entry to cal to the search's end
+        search = sum(r.cal for r in calibration)
+        reference = (loop.records[-1].trim_d0, loop.records[-1].trim_d1)
+
         loop.write("control", RESTART)
-        await loop.run(20, until=lambda r: r.state == "start")
         await loop.run(20, until=lambda r: r.state == "cal")
-    begin = len(loop.records)
-    record = await loop.run(2 * length, until=lambda r: r.state != "cal")
-    whole = len(loop.records) - begin
-    await loop.run(700)
-    after = loop.records[begin + whole:]
-    trims = sorted(set((r.trim_d0, r.trim_d1) for r in after))
-    dut._log.info(f"calibration {length} cycles, trims {reference}; restart met the old search's done at cycles "
-                  f"{met}; calibrations cut short after the leads {short}; last one {whole} cycles, trims {trims}")
-    assert met, "no restart met the end of a calibration"
-    assert not short, f"the calibrations after the restarts at leads {short} ended early"
-    assert whole >= length and record.state == "level" and record.cal == 0
-    assert all(r.cal == 1 for r in loop.records if r.state == "cal")
-    assert len(trims) == 1 and all(abs(a - b) <= 4 for a, b in zip(trims[0], reference)), trims
-    assert await loop.read("flags") & 0x03 == 0x03
+        short = []
+        for lead in range(-2, 10):
+            # written lead + 3 cycles before this calibration's search would end
+            await loop.run(search - lead - 3)
+            if not loop.records[-1].cal:
+                short.append(lead)
+                await loop.run(length, until=lambda r: r.state == "level")
+            loop.write("control", RESTART)
+            await loop.run(20, until=lambda r: r.state == "start")
+            await loop.run(20, until=lambda r: r.state == "cal")
+        begin = len(loop.records)
+        record = await loop.run(2 * length, until=lambda r: r.state != "cal")
+        whole = len(loop.records) - begin
+        await loop.run(700)
+        after = loop.records[begin + whole:]
+        trims = sorted(set((r.trim_d0, r.trim_d1) for r in after))
+        dut._log.info(f"dcoc_wait {value}: calibration {length} cycles, search ends after {search}, trims "
+                      f"{reference}; the old search's done met the new calibration at cycles {met}; calibrations "
+                      f"cut short after the leads {short}; last one {whole} cycles, trims {trims}")
+        assert met, "no restart met the end of a calibration"
+        assert not short, f"the calibrations after the restarts at leads {short} ended early"
+        assert whole >= length and record.state == "level" and record.cal == 0
+        assert all(r.cal == 1 or r.dcoc_fast for r in loop.records[first:] if r.state == "cal")
+        assert len(trims) == 1 and all(abs(a - b) <= 4 for a, b in zip(trims[0], reference)), trims
+        assert await loop.read("flags") & 0x03 == 0x03

@@ -24,10 +24,10 @@ REGISTERS = {
     "status": 0x10, "pi_code": 0x11, "trim_d0": 0x12, "trim_d1": 0x13, "lev_e": 0x14,
     "err_count_low": 0x15, "err_count_high": 0x16, "flags": 0x17, "integral": 0x18, "restarts": 0x19,
     "los_ones": 0x0E, "los_zeros": 0x0F, "loop_flags": 0x1A, "rate": 0x1B, "lol_net": 0x20, "lol_windows": 0x21,
-    "holdover_limit": 0x22,
+    "holdover_limit": 0x22, "dcoc_wait": 0x23,
 }
 
-OUTPUTS = ["pi_th", "pi_pol_i", "pi_pol_q", "trim_d0", "trim_d1", "lev_e", "cal", "word", "word_clk",
+OUTPUTS = ["pi_th", "pi_pol_i", "pi_pol_q", "trim_d0", "trim_d1", "lev_e", "cal", "dcoc_fast", "word", "word_clk",
            "locked", "status", "err_count", "rdata"]
 
 
@@ -112,7 +112,7 @@ def resolved(handle):
 
 
 class Record:
-    __slots__ = ("cycle", "code", "trim_d0", "trim_d1", "lev_e", "cal", "locked", "status", "sync",
+    __slots__ = ("cycle", "code", "trim_d0", "trim_d1", "lev_e", "cal", "dcoc_fast", "locked", "status", "sync",
                  "err_count")
 
     def __init__(self, **values):
@@ -195,7 +195,7 @@ class Loop:
         self.previous_status = status
         record = Record(cycle=self.cycle, code=code, trim_d0=int(dut.trim_d0.value),
                         trim_d1=int(dut.trim_d1.value), lev_e=int(dut.lev_e.value), cal=int(dut.cal.value),
-                        locked=int(dut.locked.value), status=status,
+                        dcoc_fast=int(dut.dcoc_fast.value), locked=int(dut.locked.value), status=status,
                         sync=int(dut.u_prbs7.prbs_sync.value), err_count=int(dut.err_count.value))
         self.records.append(record)
         return record
@@ -214,7 +214,8 @@ class Loop:
         for hook in self.hooks:
             hook(self, record)
         if self.lane is not None:
-            d0, d1, e = self.lane.beat(record.code, record.trim_d0, record.trim_d1, record.lev_e, record.cal)
+            d0, d1, e = self.lane.beat(record.code, record.trim_d0, record.trim_d1, record.lev_e, record.cal,
+                                       record.dcoc_fast)
             d0, d1, e = bits_of(d0), bits_of(d1), bits_of(e)
         elif self.source is not None:
             d0, d1, e = self.source(self.cycle)

@@ -36,11 +36,11 @@ GROUPS = (
      "restart_at_end_of_cal"),
     ("frequency_offset_slow", "service_alternating_fills_faster", "service_period_four_patterns",
      "service_random_traffic", "loop_flags_in_service", "reset_with_clock_stopped", "registers",
-     "prbs_checker_injected_errors", "word_assembly", "pi_walk_one_wire"),
+     "prbs_checker_injected_errors", "word_assembly", "pi_walk_one_wire", "dcoc_waits"),
     ("frequency_offset_fast", "service_alternating_fills_slower", "relock_only_with_phase", "loss_of_signal",
      "loss_of_lock", "walk_128_codes", "prbs_test_lock_falls_with_sync", "prbs_test_cleared_in_sync",
      "override_trims", "override_pi", "override_trim_release", "restart_after_stop_in_level",
-     "level_override_at_end_in_service"),
+     "level_override_at_end_in_service", "residual_after_training"),
 )
 
 

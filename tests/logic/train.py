@@ -9,9 +9,12 @@ import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-ORDER = ["lock_time_us", "retries", "pi_code", "trim_d0", "trim_d1", "lev_e", "code_min", "code_max", "code_pp",
-         "code_rms", "count_mean", "count_rms", "count_pp", "lock_lost", "checker_errors", "bits_checked",
-         "sj_errors", "sj_bits", "sj_code_pp", "traffic_errors", "traffic_bits", "traffic_lock_lost", "sim_errors"]
+LOCK_TERMS = ["lock_first_wait_us", "lock_search_us", "lock_second_wait_us", "lock_level_us", "lock_acquire_us",
+              "lock_track_us", "lock_sync_us"]
+ORDER = ["lock_time_us", *LOCK_TERMS, "residual_d0_mv", "residual_d1_mv", "retries", "pi_code", "trim_d0", "trim_d1",
+         "lev_e", "code_min", "code_max", "code_pp", "code_rms", "count_mean", "count_rms", "count_pp", "lock_lost",
+         "checker_errors", "bits_checked", "sj_errors", "sj_bits", "sj_code_pp", "traffic_errors", "traffic_bits",
+         "traffic_lock_lost", "sim_errors"]
 SEEN = ["state", "failed_state", "retries", "last_code", "last_trim_d0", "last_trim_d1", "last_lev_e"]
 
 

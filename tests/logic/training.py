@@ -18,6 +18,7 @@ LOCK_CYCLES = int(21_000 / CYCLE_NS)
 TRACK_BEATS = 2048
 SJ = (0.3, 1e6)
 SJ_BEATS = 800
+LOCK_TERMS = ("first_wait", "search", "second_wait", "level", "acquire", "track", "sync")
 
 
 def rms(values, about=0.0):
@@ -26,6 +27,27 @@ def rms(values, about=0.0):
 
 def modal(values):
     return max(set(values), key=values.count)
+
+
+def lock_terms(records):
+    """The lock time term by term, in us, over the records from reset's release to lock: the cal state in its first
+    DCOC wait, its search and its second wait, then each later state. A start state (the release, a retry) counts
+    with the state after it."""
+    cycles = dict.fromkeys(LOCK_TERMS, 0)
+    waiting = 0
+    for r in records:
+        if r.state == "start":
+            waiting += 1
+            continue
+        if r.state == "cal":
+            term = ("first_wait" if r.dcoc_fast else "search") if r.cal else "second_wait"
+        elif r.state in LOCK_TERMS:
+            term = r.state
+        else:
+            raise AssertionError(f"cycle {r.cycle}: state {r.state} before lock")
+        cycles[term] += 1 + waiting
+        waiting = 0
+    return {f"lock_{name}_us": count * CYCLE_NS * 1e-3 for name, count in cycles.items()}
 
 
 def counted(records):
@@ -81,6 +103,7 @@ async def train(dut):
         raise AssertionError(f"no lock in {LOCK_CYCLES} cycles")
     result["locked"] = 1
     result["lock_time_us"] = loop.since_release(record)
+    result.update(lock_terms([r for r in loop.records if loop.release_cycle <= r.cycle < record.cycle]))
     result["retries"] = sum(1 for before, after in zip(loop.records, loop.records[1:])
                             if after.retries > before.retries)
 
@@ -104,6 +127,8 @@ async def train(dut):
                   histogram=histogram, checker_errors=counted(loop.records[-track_beats - 1:]),
                   bits_checked=8 * sum(r.sync for r in window),
                   lock_lost=sum(1 for r in window if not r.locked))
+    residual_d0, residual_d1 = lane.residuals(window[-1].trim_d0, window[-1].trim_d1)
+    result.update(residual_d0_mv=residual_d0 * 1e3, residual_d1_mv=residual_d1 * 1e3)
     if count_path:
         loop.hooks.pop()
         result.update(count_mean=sum(counts) / len(counts), count_rms=rms(counts),
