@@ -254,6 +254,8 @@ def mm_slope_at(samples, indices, sent):
 PROBES_LANE = ["v(in)", "v(xtop.xlane.vsp)", "v(xtop.xlane.vsn)", "v(xtop.xlane.tia_out)", "v(xtop.xlane.xs2d.copy)",
                "v(xtop.xlane.clk_i)", "v(clk250)", "v(ck0)", "i(vdd)"] + [f"v({name}_{j})" for name in ("d0", "d1", "e") for j in range(4)]
 START_CODES = list(range(0, 64, 8))
+LOCK_TERMS = ["lock_first_wait_us", "lock_search_us", "lock_second_wait_us", "lock_level_us", "lock_acquire_us",
+              "lock_track_us", "lock_sync_us"]
 TRAIN_WORKERS = 4
 
 
@@ -340,8 +342,8 @@ def train(folder, params, first_only=False):
     for start, figures in results.items():
         locked, _ = need(figures, ["locked", "lock_time_us"], f"training from start phase {start}")
         if locked:
-            need(figures, ["pi_code", "trim_d0", "trim_d1", "lev_e", "code_pp", "checker_errors", "bits_checked"],
-                 f"training from start phase {start}")
+            need(figures, ["pi_code", "trim_d0", "trim_d1", "lev_e", "code_pp", "checker_errors", "bits_checked",
+                           "residual_d0_mv", "residual_d1_mv", *LOCK_TERMS], f"training from start phase {start}")
     return results
 
 
@@ -418,6 +420,7 @@ def model_stage(args):
     figures = {
         "lock_time_us": results[worst_start]["lock_time_us"],
         "lock_time_worst_start": worst_start,
+        **{name: results[worst_start][name] for name in LOCK_TERMS if worst_start in locked},
         "lock_time_best_us": min(result["lock_time_us"] for result in results.values()),
         "unlocked_starts": len(results) - len(locked),
         **{f"measure_{name}": value for name, value in measured.items() if isinstance(value, float)},
@@ -447,6 +450,8 @@ def model_stage(args):
         "checker_errors": sum(result["checker_errors"] for result in locked.values()),
         "bits_checked": sum(result["bits_checked"] for result in locked.values()),
         "locked_code_spread": max(result["code_pp"] for result in locked.values()),
+        "residual_offset_mv": max(abs(result[name]) for result in locked.values()
+                                  for name in ("residual_d0_mv", "residual_d1_mv")),
         **codes,
         **{name: value for name, value in report.items() if isinstance(value, float)},
         "margin_ui": reports[worst_margin]["margin_ui"],
