@@ -43,6 +43,8 @@ RESIDUAL_BEATS = 2048
 # the test step at the S2D output: +4 mV with the signal pair, -6 mV with the copy pair
 TEST_STEP_V = (0.004, -0.006)
 
+# rx_offset_cal's phase in its last trial
+CHECK_HIGH = 3
 # control register bits
 RESTART, CLEAR_COUNT, LOOPBACK, PRBS_TEST = 0x01, 0x02, 0x04, 0x08
 # flags register bits
@@ -938,7 +940,8 @@ async def restart_at_end_of_cal(dut):
     the last one ends with trims within the pass window of the first calibration's, which then hold (DR-37). The
     old search reports done in the first DCOC wait of the new calibration, or, with dcoc_wait = 0, on the edge that
     the sequencer re-enters cal; the sweep covers both. Without the waits the trims would follow the DCOC as it
-    settles, so that sweep runs with no pair step."""
+    settles, so that sweep runs with no pair step. An old search made to fail in its last trial (+80 mV on both
+    slicers from its start) reports its end in the first wait, and no retry follows."""
     lane = model(seed=3, data_delay_s=24 * PI_STEP_S)
     loop = Loop(dut, lane)
     met = []
@@ -992,3 +995,23 @@ async def restart_at_end_of_cal(dut):
         assert all(r.cal == 1 or r.dcoc_fast for r in loop.records[first:] if r.state == "cal")
         assert len(trims) == 1 and all(abs(a - b) <= 4 for a, b in zip(trims[0], reference)), trims
         assert await loop.read("flags") & 0x03 == 0x03
+        if not value:
+            continue
+
+        # the old search's failing verdict in the first wait
+        loop.write("control", RESTART)
+        await loop.run(20, until=lambda r: r.state == "cal")
+        await loop.run(2 * length, until=lambda r: int(dut.u_offset_cal.phase.value) == CHECK_HIGH)
+        lane.offsets = [0.080, 0.080, 0.0]
+        await loop.run(60)
+        loop.write("control", RESTART)
+        await loop.run(20, until=lambda r: r.state == "start")
+        await loop.run(20, until=lambda r: r.state == "cal")
+        first = len(loop.records)
+        met.clear()
+        lane.offsets = [0.0, 0.0, 0.0]
+        record = await loop.run(2 * length, until=lambda r: r.state != "cal" or r.retries)
+        dut._log.info(f"old search failing: its done met the new calibration at cycles {met}; then {record.state}, "
+                      f"retries {record.retries}")
+        assert met and all(loop.records[cycle].dcoc_fast for cycle in met), "the old search did not end in the wait"
+        assert record.state == "level" and record.retries == 0, f"{record.state}, retries {record.retries}"
