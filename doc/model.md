@@ -30,12 +30,25 @@ and a large one close to a clip at L.
 
 ## Beat model
 
-`LaneModel.beat(pi_code, trim_d0, trim_d1, lev_e, cal)` advances one clk250 cycle. It samples four clk_i edges
+`LaneModel.beat(pi_code, trim_d0, trim_d1, lev_e, cal, dcoc_fast=0)` advances one clk250 cycle. It samples four clk_i edges
 (d0), four clk_e edges (e) and four clk_ib edges (d1) at the phase of the code it is given and returns the decisions of the beat
 taken two calls earlier (`des_latency_beats`, the DES4's latency). The PI phase is carried unwrapped: stepping
 from one code to the next adds the measured step between them, so 64 steps up move the sampling instant by
 exactly 1 ns and a beat lasts 4 ns plus the phase moved in it (DR-15). A slicer decides 1 when
-v + offset > (code − 64) · lsb. With `cal` set the slicers see no signal, only their offsets and the noise.
+v + offset > (code − 64) · lsb. With `cal` set the slicers see no signal, only the path's offset, their own
+offsets and the noise.
+
+The path offset at the S2D output is o = `path.offset_signal_v` with `cal` = 0 and `path.offset_cal_v` with
+`cal` = 1, since `cal` swaps the S2D's pair. The DCOC is first order. Its low-passed copy y of the path offset
+follows
+
+    dy/dt = (o − y) / τ,   τ = `dcoc.tau_fast_s` while `dcoc_fast` is high, `dcoc.tau_s` otherwise,
+
+and every slicer input carries the path's offset k o + (G − k)(o − y), with k the DCOC's settled residual and G
+the gain from the S2D output to the slicer. y starts settled at `cal` = 0 and moves once a beat by the exact
+exponential over 4 ns. Right after a change of `cal` the slicers see G times the pair step, and once the DCOC has
+settled k times the new offset, so a calibration that waits for the DCOC leaves a residual of k times the step in
+service, and one that does not leaves more.
 
 Noise and jitter are drawn from a seeded generator. The noise is the corner's rms at the slicer input, drawn afresh
 for each slicer (the error slicer samples a clock delay after d0, so sharing d0's draw would be optimistic). The
@@ -57,6 +70,9 @@ moves the data. `noise=False` turns both off.
 | `noise.slicer_rms_v` | rms noise at the slicer input, 10 Hz to 40 GHz | `.noise` of the chain |
 | `noise.input_rms_a`, `noise.zt_ohm` | input-referred noise, DC to 1.5 GHz, and the transimpedance at 100 MHz | `.noise` and `.ac` of the chain |
 | `offsets_v`, `lsb_v`, `des_latency_beats` | slicer offsets (zero on a schematic without mismatch), trim steps, DES4 latency | the interface rules |
+| `path.offset_signal_v`, `path.offset_cal_v` | path offset at the S2D output with the signal pair and with the copy pair | drawn per corner with fixed seeds from the S2D's mismatch spread |
+| `dcoc.tau_s`, `dcoc.tau_fast_s` | the DCOC's time constant in its normal and its fast-settle mode | the `dcoc` bench, after a change of `cal` |
+| `dcoc.residual`, `dcoc.gain` | settled residual at the slicer per volt of path offset (k), and the jump at the slicer per volt of step (G) | the `dcoc` bench |
 
 The sampling instant is the clk_i (or clk_ib) rising edge at vdd/2 at the slicer's clock pin. The StrongARM's own
 delay from that edge to its decision point is not measured, so it is left out of the instant.
