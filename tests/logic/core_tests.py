@@ -40,8 +40,9 @@ DITHER_BUDGET = 2
 # beats after lock at which the residual offset is read, by then with the DCOC settled even after a calibration
 # without waits
 RESIDUAL_BEATS = 2048
-# the test step at the S2D output: +4 mV with the signal pair, -6 mV with the copy pair
-TEST_STEP_V = (0.004, -0.006)
+# the test step at the S2D output: +8 mV with the signal pair, -12 mV with the copy pair, about the largest step
+# that the S2D's mismatch samples gave
+TEST_STEP_V = (0.008, -0.012)
 
 # rx_offset_cal's phase in its last trial
 CHECK_HIGH = 3
@@ -360,9 +361,13 @@ def residual_bound(lane):
 
 
 async def trained_residuals(loop, lane):
+    begin = len(loop.records)
     await lock(loop)
     await loop.run(RESIDUAL_BEATS)
     record = loop.records[-1]
+    level = next(r for r in loop.records[begin:] if r.state == "level")
+    loop.dut._log.info(f"states {states_since(loop, begin)}, retries {record.retries}, trims {level.trim_d0}, "
+                       f"{level.trim_d1} at the level search's start, {record.trim_d0}, {record.trim_d1} after lock")
     return [1e3 * value for value in lane.residuals(record.trim_d0, record.trim_d1)]
 
 
@@ -370,9 +375,9 @@ async def trained_residuals(loop, lane):
 async def residual_after_training(dut):
     """With the model's pair step and DCOC, the residual offset at each data slicer after training (the path's
     settled offset in service and the slicer's own, less its trim) lies within the settled seventh of the step and
-    two trim steps, on the case's own step and on a test step of +4 mV and -6 mV at the S2D output. Without the
-    waits (dcoc_wait = 0, written in service) the search measures while the DCOC is still settling: training still
-    locks, and the residual on the test step lies beyond that bound (DR-21)."""
+    two trim steps, on the case's own step and on a test step of +8 mV and -12 mV at the S2D output. Without the
+    waits (dcoc_wait = 0, written in service) the search measures while the DCOC is still settling: the codes of
+    its first search would leave a residual beyond that bound, and training still locks within 20 us (DR-21)."""
     lane = model(seed=3, data_delay_s=24 * PI_STEP_S)
     loop = Loop(dut, lane)
     await loop.reset()
@@ -388,20 +393,32 @@ async def residual_after_training(dut):
     waited = await trained_residuals(loop, lane)
     bound = 1e3 * residual_bound(lane)
 
+    searches = []
+
+    def search_end(loop, r):
+        if int(dut.u_offset_cal.done.value):
+            searches.append((int(dut.u_offset_cal.result_d0.value), int(dut.u_offset_cal.result_d1.value)))
+
     loop.write("dcoc_wait", 0)
     loop.write("control", RESTART)
     await loop.settle_writes()
     await loop.run(20, until=lambda r: r.state == "start")
     begin = len(loop.records)
+    loop.hooks.append(search_end)
     unwaited = await trained_residuals(loop, lane)
+    lock_us = (loop.records[-1 - RESIDUAL_BEATS].cycle - loop.records[begin].cycle) * CYCLE_NS / 1000
     assert not waits(loop.records[begin:]), "dcoc_fast rose with dcoc_wait = 0"
+    assert searches, "no search ended"
+    first = [1e3 * value for value in lane.residuals(*searches[0])]
     dut._log.info(f"residuals at d0, d1 (mV): case step {1e3 * case_step:+.2f} mV, "
                   f"{case[0]:+.2f}, {case[1]:+.2f} within {case_bound:.2f}; test step {waited[0]:+.2f}, "
-                  f"{waited[1]:+.2f} within {bound:.2f}; test step without waits {unwaited[0]:+.2f}, "
-                  f"{unwaited[1]:+.2f}")
+                  f"{waited[1]:+.2f} within {bound:.2f}; test step without waits: searches {searches}, the first "
+                  f"leaving {first[0]:+.2f}, {first[1]:+.2f}, after training {unwaited[0]:+.2f}, "
+                  f"{unwaited[1]:+.2f}, lock {lock_us:.2f} us after the restart")
     assert max(map(abs, case)) <= case_bound, f"residuals {case} mV on the case's step, bound {case_bound:.2f}"
     assert max(map(abs, waited)) <= bound, f"residuals {waited} mV on the test step, bound {bound:.2f}"
-    assert max(map(abs, unwaited)) > bound, f"residuals {unwaited} mV without waits, within {bound:.2f}"
+    assert min(map(abs, first)) > bound, f"the first search without waits leaves {first} mV, within {bound:.2f}"
+    assert lock_us <= LOCK_LIMIT_US, f"lock {lock_us:.2f} us after the restart without waits"
     no_wire_faults(loop)
 
 
