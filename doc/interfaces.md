@@ -355,4 +355,4 @@ samples `addr`. Unlisted addresses read 0.
 | 0x20 | `lol_net` | W, R | 6:0 | 12 | loss of lock when a window's net move exceeds this many codes ... |
 | 0x21 | `lol_windows` | W, R | 3:0 | 4 | ... in this many windows in a row; 0 turns the test off |
 | 0x22 | `holdover_limit` | W, R | 7:0 | 48 | in service, a holdover longer than this many units of 256 cycles is a loss of signal; 0 turns the test off |
-| 0x23 | `dcoc_wait` | W, R | 7:0 | 24 | each DCOC wait after a change of `cal`, in units of 16 cycles (64 ns); 0 leaves the waits out. The default, 1.54 µs, is the DCOC's fast-mode settling time at its worst corner and temperature with margin |
+| 0x23 | `dcoc_wait` | W, R | 7:0 | 24 | each DCOC wait after a change of `cal`, in units of 16 cycles (64 ns); 0 leaves the waits out. The default, 1.54 µs, is the DCOC's fast-mode settling time at its worst corner and temperature (1.04 µs to 0.5 mV at the slicer, tt at 27 °C) with 0.5 µs of margin |
