@@ -328,11 +328,14 @@ def read_table(path, names):
 def fit_pulse(time, signal, bits):
     """Pulse response p (per half-swing of photocurrent) and offset c with y(t) = sum_k a_k p(t - t_k) + c.
 
-    Solved by least squares at each phase within the UI over every UI of the record; bits before T_START are
-    at the mean (a = 0). Returns (start, pulse, offset, rms residual)."""
+    Solved by least squares at each phase within the UI over the units from PRE_TAPS before the first bit to the
+    last bit; bits before T_START are at the mean (a = 0). The record must hold the last bit's unit. Returns
+    (start, pulse, offset, rms residual)."""
     per_ui = int(round(UI / DT))
     taps = PRE_TAPS + POST_TAPS
-    units = int((time[-1] - T_START) / UI) - 1
+    units = len(bits)
+    if time[0] > T_START - PRE_TAPS * UI or time[-1] < T_START + units * UI - DT:
+        raise MeasureError(f"the record does not hold the {units} bits' units and the {PRE_TAPS} before them")
     grid = T_START + np.arange(-PRE_TAPS * per_ui, units * per_ui) * DT
     values = np.interp(grid, time, signal)
     amplitude = amplitudes(bits)

@@ -526,6 +526,45 @@ def test_fit_pulse_recovers_a_known_pulse():
     assert residual < 1e-5
 
 
+def held_record(bits, pulse, tau, after=2, offset=0.002):
+    """The chain deck's record of a known pulse: the photocurrent holds the last bit's level after it, and the
+    record runs on for after units past the last bit."""
+    from model import measure
+    from model.prbs import amplitudes
+    amplitude = amplitudes(bits)
+    held = np.concatenate([amplitude, np.full(after + measure.POST_TAPS, amplitude[-1])])
+    time = np.arange(T_START - 2e-9, T_START + (len(bits) + after) * UI + measure.DT / 2, measure.DT)
+    signal = np.full(time.size, offset)
+    for k, a in enumerate(held):
+        signal += a * np.interp(time - T_START - k * UI, tau, pulse, left=0.0, right=0.0)
+    return time, signal
+
+
+def test_fit_pulse_counts_exactly_the_bits_units():
+    from model import measure
+    bits = prbs7(100)
+    per_ui = int(round(UI / measure.DT))
+    tau = np.arange(-per_ui, 11 * per_ui) * measure.DT
+    pulse = 0.06 * np.exp(-((tau - 600e-12) / 150e-12) ** 2)
+    time, signal = held_record(bits, pulse, tau)
+    start, fitted, offset, residual = measure.fit_pulse(time, signal, bits)
+    assert np.allclose(fitted, pulse, atol=2e-5)
+    assert offset == pytest.approx(0.002, abs=1e-5)
+    assert residual < 1e-5
+
+    # a bump in the last bit's unit is fitted, one in the unit after it is not
+    last = (time >= T_START + 99 * UI) & (time < T_START + 100 * UI)
+    assert measure.fit_pulse(time, signal + np.where(last, 0.01, 0.0), bits)[3] > 5e-4
+    after = (time >= T_START + 100 * UI) & (time < T_START + 101 * UI)
+    assert measure.fit_pulse(time, signal + np.where(after, 0.01, 0.0), bits)[3] < 1e-5
+
+    # the record must hold the last bit's unit
+    ends = time <= T_START + 100 * UI - measure.DT / 2
+    assert measure.fit_pulse(time[ends], signal[ends], bits)[3] < 1e-5
+    with pytest.raises(measure.MeasureError, match="does not hold"):
+        measure.fit_pulse(time[time < T_START + 99.5 * UI], signal[time < T_START + 99.5 * UI], bits)
+
+
 def test_echoed_figures_must_all_be_there():
     from model.measure import MeasureError, echoed
     report = "la_gain1 = 1.05\nnoise = 2e-3\nother line\n"
