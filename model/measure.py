@@ -26,11 +26,15 @@ CHAIN_LEAD = 1e-9
 # more than 0.14 mV (fit residual 5.8 mV), and a 2.5 ps ceiling reads 0.1 ps less delay than 5 ps.
 CHAIN_STEP = 10e-12
 # A code change kicks the C2C input coupling, and clk_i settles from it over about 5 ns at ss, 1.71 V, -40 C
-# (4.5 ps off the settled delay 1.8 ns after the change, 1 ps at 3.8 ns). Each code is read in the last period of
-# its slot, which ends 0.2 ns before the next change so that the clk_ib edge after it still carries the code. The
-# start from the operating point also moves the PI bias line, which leaves the lead-in code 0.4 ps off at 20 ns.
-PI_START, PI_SLOT = 22e-9, 5.0e-9
-PI_SETTLE = PI_SLOT - 1.2e-9
+# (4.5 ps off the settled delay 1.8 ns after the change, 1 ps at 3.8 ns). The clk_ib lag behind clk_i settles
+# with a time constant of about 1.7 ns at tt, 0.3 ps off 4.2 ns after the change. Each code is read in the period
+# that ends UI and 0.2 ns before the next change, so that the clk_ib edge about 505 ps after the clk_i edge read
+# has left the C2C before the next change starts; the change reaches clk_ib about 250 ps after it at fast. Slots
+# of a whole number of periods put every change at the same phase of the clock, which sets the sign of the kick.
+# The start from the operating point also moves the PI bias line, which leaves the lead-in code 0.4 ps off at 20 ns.
+PI_START, PI_SLOT = 22e-9, 6e-9
+PI_LEAD = PERIOD + UI + 0.2e-9
+PI_SETTLE = PI_SLOT - PI_LEAD
 # Each deck walks its codes after a lead-in at the code before its first, so that every step of the walk,
 # 63 to 0 included, is measured within one deck. Six decks of 10 or 11 codes run side by side: each costs about
 # 60 % of a deck of 21 codes, since its 22 ns start is the same, so the walk's wall time falls by about 40 % for 20 %
@@ -38,7 +42,6 @@ PI_SETTLE = PI_SLOT - 1.2e-9
 PI_FIRSTS = [0, 11, 22, 32, 43, 53]
 PI_PARTS = [[(first - 1) % 64] + list(range(first, last)) for first, last in zip(PI_FIRSTS, PI_FIRSTS[1:] + [64])]
 PI_TCK0 = -0.4e-9
-PI_TAIL = 0.6e-9
 # the chain's transient and the six PI decks, the longest runs, start together, one thread each
 WORKERS = 7
 REPEAT_LIMIT = 3e-12
@@ -205,7 +208,7 @@ def pi_controls(code):
     return [int(j < on_q) for j in range(16)], int(quadrant in (1, 2)), int(quadrant in (2, 3))
 
 
-def pi_sources(codes, edge=50e-12):
+def pi_sources(codes, slot_time=PI_SLOT, edge=50e-12):
     levels = {}
     for slot, code in enumerate(codes):
         thermometer, pol_i, pol_q = pi_controls(code)
@@ -216,15 +219,15 @@ def pi_sources(codes, edge=50e-12):
         points = [(0.0, values[0])]
         for slot in range(1, len(values)):
             if values[slot] != values[slot - 1]:
-                start = PI_START + slot * PI_SLOT
+                start = PI_START + slot * slot_time
                 points += [(start, values[slot - 1]), (start + edge, values[slot])]
         lines.append(f"V{name} {name} 0 PWL(" + " ".join(f"{t:.6g} {{{v}*vdd}}" for t, v in points) + ")")
     return "\n".join(lines)
 
 
-def deck_pi(header, netlist, codes, name):
+def deck_pi(header, netlist, codes, name, slot_time=PI_SLOT):
     th = " ".join(f"th{j}" for j in range(15, -1, -1))
-    stop = PI_START + len(codes) * PI_SLOT + PI_TAIL
+    stop = PI_START + len(codes) * slot_time
     return "\n".join([
         f"* model: the sampling clocks at PI codes {codes[0]} to {codes[-1]} with the lane's clock load",
         includes(header, netlist),
@@ -232,7 +235,7 @@ def deck_pi(header, netlist, codes, name):
         "Xbias vdd 0 iref nb_tia nb_s2d nb_la nb_dcoc nb_clk nb_pi rx_bias",
         "Xref iref 0 iref_source",
         f"Xclk ck0 ck90 ck180 ck270 0 clk_quad tck0={PI_TCK0:.4g}",
-        pi_sources(codes),
+        pi_sources(codes, slot_time),
         "* clock path as in rx_top and rx_lane",
         "Xclkbuf vdd 0 ck0 ck90 ck180 ck270 cki_p cki_n ckq_p ckq_n nb_clk rx_clkbuf",
         "Cw_cki_p cki_p 0 40f $ wire load, clock buffer to lane, as in rx_top",
@@ -358,9 +361,12 @@ def fit_pulse(time, signal, bits):
     return -PRE_TAPS * UI, pulse, float(np.mean(offset)), float(np.sqrt(np.mean(np.square(residual))))
 
 
-def clock_delays(time, clk_i, clk_ib, clk_e, vdd, codes):
+def clock_delays(time, clk_i, clk_ib, clk_e, vdd, codes, slot_time=PI_SLOT):
     """For each slot's code: the clk_i edge's delay after its ck0 edge, folded into one period, the clk_ib and
-    clk_e edges' delays after that clk_i edge, and how far the clk_i delay moved over the period before."""
+    clk_e edges' delays after that clk_i edge, and how far the clk_i delay moved over the period before.
+
+    The clk_i edge read is the first from PI_LEAD before the slot's end; its clk_ib and clk_e edges must come
+    before the slot ends, where the next change starts."""
     def rising(clock):
         edges = crossings(time, clock, vdd / 2)
         return edges[np.interp(edges + 1e-12, time, clock) > vdd / 2]
@@ -372,7 +378,8 @@ def clock_delays(time, clk_i, clk_ib, clk_e, vdd, codes):
     ck0_edge = PI_TCK0 + 31.25e-12
     delays, skews, e_skews, moves = [], [], [], []
     for slot, code in enumerate(codes):
-        start = PI_START + slot * PI_SLOT + PI_SETTLE
+        end = PI_START + (slot + 1) * slot_time
+        start = end - PI_LEAD
         edge_i = rise_i[(rise_i > start) & (rise_i < start + PERIOD)]
         if not len(edge_i):
             raise MeasureError(f"no clk_i edge for code {code} in slot {slot}")
@@ -385,6 +392,8 @@ def clock_delays(time, clk_i, clk_ib, clk_e, vdd, codes):
         edge_e = rise_e[(rise_e > edge_i[0]) & (rise_e < edge_i[0] + PERIOD / 2)]
         if not len(edge_e):
             raise MeasureError(f"no clk_e edge within half a period after clk_i for code {code} in slot {slot}")
+        if max(edge_ib[0], edge_e[0]) >= end:
+            raise MeasureError(f"the clk_ib or clk_e edge read for code {code} comes after its slot {slot} ends")
         delays.append(folded(edge_i[0]))
         skews.append(float(edge_ib[0] - edge_i[0]))
         e_skews.append(float(edge_e[0] - edge_i[0]))

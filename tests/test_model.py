@@ -454,7 +454,7 @@ def settling_clocks(amplitude, tau, stop=None, lag=0.5e-9):
     codes = measure.PI_PARTS[0]
     settled = {code: 300e-12 + 15.625e-12 * (code if code < 32 else code - 64) for code in codes}
     changes = np.array([0.0] + [measure.PI_START + slot * measure.PI_SLOT for slot in range(1, len(codes))])
-    stop = stop or measure.PI_START + len(codes) * measure.PI_SLOT + measure.PI_TAIL
+    stop = stop or measure.PI_START + len(codes) * measure.PI_SLOT + PERIOD
     ck0 = measure.PI_TCK0 + 31.25e-12
     rises = []
     for nominal in ck0 + np.arange(1, int(stop / PERIOD)) * PERIOD:
@@ -484,9 +484,9 @@ def test_clock_delays_read_each_code_settled():
     delays, skews, e_skews, moves = measure.clock_delays(time, clk_i, clk_ib, clk_e, 1.8, codes)
     excess = np.array(delays) - np.array([settled[code] for code in codes])
 
-    # each walked code read 3.5 to 4.8 ns after its change, where 5 ps has settled to 0.16 to 0.41 ps
+    # each walked code read 4.3 to 5.3 ns after its change, where 5 ps has settled to 0.11 to 0.23 ps
     assert abs(excess[0]) < 0.01e-12
-    assert np.all(excess[1:] > 0.15e-12) and np.all(excess[1:] < 0.42e-12)
+    assert np.all(excess[1:] > 0.11e-12) and np.all(excess[1:] < 0.24e-12)
     assert moves == pytest.approx(list(excess * (1 - np.exp(PERIOD / tau))), abs=0.01e-12)
     assert skews == pytest.approx([505e-12] * len(codes), abs=0.01e-12)
     assert e_skews == pytest.approx([65e-12] * len(codes), abs=0.01e-12)
@@ -501,7 +501,9 @@ def test_clock_delays_refuse_a_short_or_broken_record():
 
     # one clk_i pulse lost in the period before the edge read for slot 5
     start = measure.PI_START + 5 * measure.PI_SLOT + measure.PI_SETTLE
-    lost = (time > start - PERIOD) & (time < start - 0.1e-9)
+    rises = crossings(time, clk_i, 0.9)
+    read = rises[(rises > start) & (np.interp(rises + 1e-12, time, clk_i) > 0.9)][0]
+    lost = (time > read - PERIOD - 0.2e-9) & (time < read - 0.3e-9)
     broken = np.where(lost, 0.0, clk_i)
     with pytest.raises(measure.MeasureError, match="a period before"):
         measure.clock_delays(time, broken, clk_ib, clk_e, 1.8, codes)
@@ -563,6 +565,80 @@ def test_fit_pulse_counts_exactly_the_bits_units():
     assert measure.fit_pulse(time[ends], signal[ends], bits)[3] < 1e-5
     with pytest.raises(measure.MeasureError, match="does not hold"):
         measure.fit_pulse(time[time < T_START + 99.5 * UI], signal[time < T_START + 99.5 * UI], bits)
+
+
+def pi_changes(codes, slot_time):
+    """The times at which the deck's control sources start each code change."""
+    from model import measure
+    changes = set()
+    for line in measure.pi_sources(codes, slot_time).splitlines():
+        values = line[line.index("PWL(") + 4:-1].split()
+        times = [float(t) for t in values[0::2]]
+        changes |= {round(t, 15) for t in times[1::2]}
+    return sorted(changes)
+
+
+@pytest.mark.parametrize("factor", [1, 2])
+def test_pi_read_windows_lie_inside_their_slots(factor):
+    from model import measure
+    slot_time = measure.PI_SLOT * factor
+    settle = slot_time - measure.PI_LEAD
+    lag = UI + 10e-12  # the largest clk_ib lag measured, UI + 8.7 ps at slow
+    assert measure.PI_SETTLE >= 3.8e-9 - 1e-15
+    for codes in measure.PI_PARTS:
+        changes = pi_changes(codes, slot_time)
+        assert changes == pytest.approx([measure.PI_START + slot * slot_time for slot in range(1, len(codes))],
+                                        abs=1e-15)
+        edges = [0.0] + changes + [measure.PI_START + len(codes) * slot_time]
+        stop = float(measure.deck_pi("h", "n", codes, "pi", slot_time).split("tran 5p ")[1].split()[0])
+        for slot in range(len(codes)):
+            opens = measure.PI_START + (slot + 1) * slot_time - measure.PI_LEAD
+            assert opens - max(edges[slot], measure.PI_START) >= settle - 1e-15
+            assert opens + PERIOD + lag < edges[slot + 1] - 0.15e-9
+            assert opens + PERIOD + lag < stop
+
+
+def test_clock_delays_read_clk_ib_before_the_next_change():
+    from model import measure
+    codes, settled, time, clk_i, _, clk_e = settling_clocks(0.0, 1e-9)
+    changes = [measure.PI_START + slot * measure.PI_SLOT for slot in range(1, len(codes))]
+
+    # as at fast: a change reaches clk_ib 250 ps after it and makes the edge 3 ps long for a nanosecond
+    rises = crossings(time, clk_i, 0.9)
+    rises = rises[np.interp(rises + 1e-12, time, clk_i) > 0.9] + 505e-12
+    for change in changes:
+        rises[(rises > change + 250e-12) & (rises < change + 1.25e-9)] += 3e-12
+    points = [(0.0, 0.0)]
+    for edge in rises[rises + PERIOD / 2 < time[-1]]:
+        points += [(edge - 10e-12, 0.0), (edge + 10e-12, 1.8), (edge + PERIOD / 2 - 10e-12, 1.8),
+                   (edge + PERIOD / 2 + 10e-12, 0.0)]
+    wave_time, wave = np.array(points + [(time[-1], 0.0)]).T
+    clk_ib = np.interp(time, wave_time, wave)
+    grid = np.union1d(time, wave_time)
+    delays, skews, _, _ = measure.clock_delays(grid, np.interp(grid, time, clk_i), np.interp(grid, time, clk_ib),
+                                               np.interp(grid, time, clk_e), 1.8, codes)
+    assert skews == pytest.approx([505e-12] * len(codes), abs=0.01e-12)
+
+
+def test_clock_delays_refuse_a_clk_ib_edge_after_its_slot():
+    from model import measure
+    vdd = 1.8
+    time = np.arange(0, measure.PI_START + 3 * measure.PI_SLOT, 1e-12)
+    ck0 = measure.PI_TCK0 + 31.25e-12
+    opens = measure.PI_START + np.arange(1, 4) * measure.PI_SLOT - measure.PI_LEAD
+    delays = (opens + 0.9e-9 - ck0) % PERIOD  # each code's clk_i edge read 0.9 ns into its window
+    slot = np.clip(((time - measure.PI_START) // measure.PI_SLOT).astype(int), 0, 2)
+    clk_i = np.where(((time - ck0 - delays[slot]) % PERIOD) < PERIOD / 2, vdd, 0.0)
+    clk_e = np.roll(clk_i, 65)
+
+    def lagging(lag):
+        late = np.clip(((time - lag - measure.PI_START) // measure.PI_SLOT).astype(int), 0, 2)
+        return np.where(((time - ck0 - delays[late] - lag) % PERIOD) < PERIOD / 2, vdd, 0.0)
+
+    skews = measure.clock_delays(time, clk_i, lagging(0.5e-9), clk_e, vdd, [0, 1, 2])[1]
+    assert skews == pytest.approx([0.5e-9] * 3, abs=1.5e-12)
+    with pytest.raises(measure.MeasureError, match="after its slot"):
+        measure.clock_delays(time, clk_i, lagging(0.9e-9), clk_e, vdd, [0, 1, 2])
 
 
 def test_echoed_figures_must_all_be_there():
