@@ -12,7 +12,7 @@ export PATH := $(VENV)/bin:$(PATH)
 # long np.convolve in the unit tests took 400 CPU seconds on a loaded machine instead of 0.1.
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: lane test unit signoff pending pd clean case bathtub model-report rtl-check logic training-trace layout layout-plot flow flow-plot sensitivity-sweep jtol frequency-range
+.PHONY: lane test unit signoff pending pd clean case bathtub model-report rtl-check logic training-trace layout layout-plot flow flow-plot sensitivity-sweep jtol pi-slots frequency-range
 
 # Set-up: the environment is remade only when the machine's Python or the package list has changed
 VENV_STAMP = $(VENV)/packages.txt
@@ -77,6 +77,12 @@ sensitivity-sweep: setup layout
 jtol: setup layout
 	$(SIGNOFF) sim signoff/rx.toml modelparams --corner $(CORNER)
 	$(PYTHON) benches/jtol.py --params build/signoff/rx.sim.modelparams/spec/modelparams/$(CORNER)/params.json
+
+# The PI walk of a fresh modelparams run (CORNER) again in slots twice as long, and the largest difference of the
+# clk_i, clk_ib and clk_e tables. Outside CI: its six decks take about 1.8 times the bench's PI CPU time.
+pi-slots: setup layout
+	$(SIGNOFF) sim signoff/rx.toml modelparams --corner $(CORNER)
+	$(PYTHON) benches/pi_slots.py build/signoff/rx.sim.modelparams/spec/modelparams/$(CORNER)
 
 # Frequency range of the logic from eight start phases on the committed model case of every corner, or of CORNER
 # alone when it is given. Outside CI: about 35 CPU minutes a corner, on three cores.
