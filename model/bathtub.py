@@ -1,5 +1,7 @@
 """Bathtub: error rate against the sampling phase, from the crossings and the jitter on each."""
 
+from functools import lru_cache
+
 import numpy as np
 
 from .eye import crossings
@@ -20,6 +22,19 @@ def erfc(x):
 def q(x):
     """Tail of the unit Gaussian above x."""
     return 0.5 * erfc(np.asarray(x, dtype=float) / np.sqrt(2))
+
+
+def above(values, sigma):
+    """Chance that each value plus Gaussian noise of rms sigma lies above zero (a plain compare when sigma is 0)."""
+    values = np.asarray(values, dtype=float)
+    return q(-values / sigma) if sigma else (values > 0).astype(float)
+
+
+@lru_cache
+def hermite(order):
+    """Gauss-Hermite nodes and weights for a mean over a unit Gaussian: E[f(x)] = sum(weights f(nodes))."""
+    nodes, weights = np.polynomial.hermite.hermgauss(order)
+    return nodes * np.sqrt(2), weights / np.sqrt(np.pi)
 
 
 def crossing_set(signal, threshold=0.0):

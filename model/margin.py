@@ -33,15 +33,18 @@ def fold(x):
 
 
 def margin(params, signal, histogram, rj_s=6e-12, noise_v=None, ber=1e-12, curves=None):
-    """Margin terms (UI unless named) of d0 and d1 with the codes of histogram {code: count}.
+    """Margin terms (UI unless named) of d0 and d1 with the codes of histogram {code: count}, or of a
+    distribution {code: share}: each code's bathtub weighted by its share.
 
-    curves, a dict, receives each slicer's bathtub as (phase after the eye centre, BER, mean phase)."""
+    The dither terms take the codes whose share reaches the BER target. curves, a dict, receives each slicer's
+    bathtub as (phase after the eye centre, BER, mean phase)."""
     if not histogram or any(not 0 <= code < CODES or count < 0 for code, count in histogram.items()):
-        raise ValueError("the histogram needs codes 0 ... 63 with counts")
+        raise ValueError("the histogram needs codes 0 ... 63 with counts or shares")
     total = sum(histogram.values())
     if total <= 0:
         raise ValueError("the histogram is empty")
     weight = {code: count / total for code, count in histogram.items() if count > 0}
+    seen = [code for code in weight if weight[code] >= ber]
     noise_v = params["noise.slicer_rms_v"] if noise_v is None else noise_v
 
     times, slopes, bits = crossing_set(signal)
@@ -83,10 +86,10 @@ def margin(params, signal, histogram, rj_s=6e-12, noise_v=None, ber=1e-12, curve
             f"lock_offset_{slicer}_ui": x_mean / UI,
             f"det_left_{slicer}_ui": (x_mean - (float(np.max(offsets)) - UI)) / UI,
             f"det_right_{slicer}_ui": (float(np.min(offsets)) - x_mean) / UI,
-            f"dither_term_{slicer}_ui": (max(phase.values()) - min(phase.values())) / 2 / UI,
+            f"dither_term_{slicer}_ui": float(np.ptp([phase[code] for code in seen])) / 2 / UI,
             f"ber_at_mean_{slicer}": at_mean,
         }
     terms["skew_d1_ps"] = (mean_phase["d1"] - mean_phase["d0"] - UI) * 1e12
-    terms["dither_pp_codes"] = float(code_span(weight))
+    terms["dither_pp_codes"] = float(code_span({code: weight[code] for code in seen}))
     terms["margin_ui"] = min(terms["margin_d0_ui"], terms["margin_d1_ui"])
     return terms

@@ -2,8 +2,11 @@
 
 import numpy as np
 
+from .bathtub import above, hermite
 from .params import CK0_EDGE, CODES, PERIOD
 from .prbs import LENGTH
+
+JITTER_ORDER = 16
 
 
 def instants(params, code, count, slicer="d0"):
@@ -54,6 +57,51 @@ def scurve(params, signal, noise_v=0.0, rj_s=0.0, repeats=1, seed=1):
         z = votes(v0 > 0, v1 > 0, ve > level)
         curve[code] = z.mean() if len(z) else 0.0
     return curve
+
+
+def sample_chances(params, signal, code, levels, noise_v=0.0, rj_s=0.0, offsets_v=(0.0, 0.0, 0.0)):
+    """Chances at each of 127 clock periods at a code (which cover every bit on both data slicers), with Gaussian
+    noise on each slicer and Gaussian random jitter: (one_high, one_low), shape (levels, periods), that d0 = 1 with
+    the error sample above or under each level (V at the slicer input), and (rising, falling), shape (periods,),
+    that the d1 samples about the d0 sample rise or fall.
+
+    d0 and e share clk_i's jitter and each d1 edge has its own, so d0 and e are averaged over the jitter together.
+    offsets_v (d0, d1, e) add to the slicer input."""
+    t0 = instants(params, code, LENGTH, "d0")
+    t1 = instants(params, code, LENGTH, "d1")
+    te = instants(params, code, LENGTH, "e")
+    nodes, weights = hermite(JITTER_ORDER) if rj_s else (np.zeros(1), np.ones(1))
+    jitter = rj_s * nodes[:, None]
+    levels = np.atleast_1d(np.asarray(levels, dtype=float))[:, None, None]
+
+    one = above(signal(t0 + jitter) + offsets_v[0], noise_v)
+    high = above(signal(te + jitter) + offsets_v[2] - levels, noise_v)
+    one_high = (one * high).transpose(0, 2, 1) @ weights
+    one_low = (one * (1 - high)).transpose(0, 2, 1) @ weights
+    next_one = weights @ above(signal(t1 + jitter) + offsets_v[1], noise_v)
+    before_one = np.roll(next_one, 1)
+    return one_high, one_low, next_one * (1 - before_one), (1 - next_one) * before_one
+
+
+def median_level(params, signal, code):
+    """The error level the search settles to at a code, with no noise."""
+    return error_level(signal, instants(params, code, LENGTH, "d0"), instants(params, code, LENGTH, "e"))
+
+
+def vote_chances(params, signal, code, noise_v=0.0, rj_s=0.0, offsets_v=(0.0, 0.0, 0.0), levels=None):
+    """(late, early): the chances of a late and of an early vote at each of 127 clock periods at a code, at each
+    error level given (shape (levels, periods)), or at the median level the search settles to (shape (periods,)),
+    which then takes up the error slicer's offset. A d0 = 0 sample casts no vote."""
+    if levels is None:
+        levels = median_level(params, signal, code) + offsets_v[2]
+        shape = (LENGTH,)
+    else:
+        shape = (len(np.atleast_1d(levels)), LENGTH)
+    one_high, one_low, rising, falling = sample_chances(params, signal, code, levels, noise_v, rj_s, offsets_v)
+    # z = (2e - 1)(d1[i] - d1[i-1]): late when e agrees with d1[i] across a change of d1
+    late = one_high * rising + one_low * falling
+    early = one_low * rising + one_high * falling
+    return late.reshape(shape), early.reshape(shape)
 
 
 def zeros(curve, turn):

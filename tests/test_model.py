@@ -259,12 +259,127 @@ def test_a_later_error_clock_moves_the_zero_earlier(tmp_path):
     assert zero - moved == pytest.approx(4, abs=1.0)
 
 
+def test_vote_chances_match_the_sampled_scurve(params):
+    """The chances of a late and an early vote, with noise and jitter, give the mean vote that the sampled S-curve
+    counts (1016 d0 samples a code, about 0.03 of standard error)."""
+    from model.scurve import sample_chances, scurve, vote_chances
+    from model.waveform import SlicerInput
+    signal = SlicerInput(params)
+    noise, jitter = 1.7e-3, 6e-12
+    sampled = scurve(params, signal, noise, jitter, repeats=8, seed=3)
+    for code in range(0, 64, 4):
+        late, early = vote_chances(params, signal, code, noise, jitter)
+        one_high, one_low, _, _ = sample_chances(params, signal, code, [0.0], noise, jitter)
+        ones = (one_high + one_low).sum()
+        assert (late - early).sum() / ones == pytest.approx(sampled[code], abs=0.1)
+
+
 def test_scurve_zeros_follow_the_pi_direction():
     from model.scurve import zeros
     curve = np.sin(2 * np.pi * (np.arange(64) - 10.5) / 32)
     assert zeros(curve, 1e-9) == pytest.approx([10.5, 42.5], abs=0.05)
     # a PI that runs backwards turns the same curve's other crossings into the stable ones
     assert sorted(zeros(curve, -1e-9)) == pytest.approx([26.5, 58.5], abs=0.05)
+
+
+# the loop's stationary distribution
+
+def test_loop_rules_are_the_rtls():
+    """The chain's rules are the registers' reset values and the filter's and level search's constants."""
+    import re
+    from model import loop
+    rtl = Path(__file__).resolve().parent.parent / "rtl"
+    registers = (rtl / "rx_regs.sv").read_text()
+    core = (rtl / "rx_core.sv").read_text()
+    filtered = (rtl / "rx_cdr_filter.sv").read_text()
+    level = (rtl / "rx_level.sv").read_text()
+
+    def found(pattern, text):
+        return int(re.search(pattern, text).group(1))
+
+    assert found(r"fresh_beats\s*<=\s*2'd(\d+)", registers) == loop.FRESH_BEATS
+    assert found(r"stale_beats\s*<=\s*3'd(\d+)", registers) == loop.STALE_BEATS
+    assert found(r"dead_zone\s*<=\s*2'd(\d+)", registers) == loop.DEAD_ZONE
+    assert found(r"VOTE_BIAS\s*=\s*8'd(\d+)", registers) == found(r"VOTE_BIAS\s*=\s*8'd(\d+)", core) == \
+        loop.VOTE_BIAS
+    assert 1 << (found(r"DRIFT_BITS\s*=\s*(\d+)", filtered) - 1) == loop.EXTRA_DRIFT
+    assert found(r"SLOW_BEATS\s*=\s*(\d+)", level) == loop.LEVEL_BEATS
+
+
+def test_stationary_vector_keeps_tiny_shares():
+    """A birth-death chain whose shares fall by 2e-4 a state, down to 1e-33: each share to 1e-9 of itself."""
+    from model.loop import stationary_vector
+    up, down, size = 1e-4, 0.5, 10
+    transitions = np.zeros((size, size))
+    for k in range(size):
+        if k + 1 < size:
+            transitions[k, k + 1] = up
+        if k > 0:
+            transitions[k, k - 1] = down
+        transitions[k, k] = 1 - transitions[k].sum()
+    expected = (up / down) ** np.arange(size)
+    assert stationary_vector(transitions) == pytest.approx(expected / expected.sum(), rel=1e-9)
+
+
+def test_a_known_chain_gives_its_shares_and_margin(params):
+    """Two codes: from 20 the loop steps up with chance a, from 21 down with chance b. The decisions' shares are
+    b / (a + b) and a / (a + b); a decision without a step is followed by 2 beats at its code, and one with a step
+    by 1 beat at the old code and 6 at the new (the walker's cycle, then 5 stale beats less the walker's, and 2
+    fresh). The margin is the one with those shares as weights."""
+    from model.loop import Chain, Rules, settle
+    from model.margin import margin
+    from model.waveform import SlicerInput
+    a, b = 0.02, 0.05
+    up, down = np.array([a, 0.0]), np.array([0.0, b])
+    positions = np.array([0, 1])
+    lock = settle(Chain((up, up), (down, down), 20, positions, Rules(), count_reach=0), 20.3,
+                  np.array([20, 21]), positions)
+    decided = np.array([b, a]) / (a + b)
+    time = 2 * decided + 5 * decided[0] * a
+    expected = time / time.sum()
+    assert lock.shares == pytest.approx(expected, rel=1e-12)
+
+    signal = SlicerInput(params)
+    found = margin(params, signal, lock.weights())
+    known = margin(params, signal, {20: expected[0], 21: expected[1]})
+    assert found["margin_ui"] == pytest.approx(known["margin_ui"], abs=1e-9)
+    assert found["lock_offset_d0_ui"] == pytest.approx(known["lock_offset_d0_ui"], abs=1e-9)
+    # the rarer code's share moves the mean phase off code 20's
+    assert known["lock_offset_d0_ui"] != pytest.approx(margin(params, signal, {20: 1})["lock_offset_d0_ui"])
+
+
+def test_a_walk_on_through_a_quadrant_boundary_takes_a_cycle_more():
+    """Codes 15, 16 and 17: at 16 (the PI at full weight on one side) a walk that goes on the way it came flips a
+    polarity first, so it holds 16 for two cycles, and a walk that turns back for one."""
+    from model.loop import Chain, Rules
+    up, down = 0.1, 0.05
+    chain = Chain((np.array([up, up, 0.0]),) * 2, (np.array([0.0, down, down]),) * 2, 16, np.array([-1, 0, 1]),
+                  Rules(), count_reach=0)
+    index = {state[:3]: i for i, state in enumerate(chain.states)}
+    came_up, came_down = chain.beats[index[(0, 0, 1)]], chain.beats[index[(0, 0, -1)]]
+    still = 2 * (1 - up - down)
+    assert came_up[1] == pytest.approx(2 * up + down + still)
+    assert came_down[1] == pytest.approx(up + 2 * down + still)
+    assert came_up.sum() == pytest.approx(8 * up + 7 * down + still)
+
+
+def test_lock_points_of_the_synthetic_corner(params):
+    """Two lock points a UI apart, each about its S-curve zero, with the chain's range far wider than its
+    spread."""
+    from model.loop import lock_points
+    from model.scurve import nearest, scurve, zeros
+    from model.waveform import SlicerInput
+    signal = SlicerInput(params)
+    locks = lock_points(params, signal)
+    zero = nearest(zeros(scurve(params, signal, 1.7e-3, 6e-12, repeats=8), 1e-9), 21)
+    assert len(locks) == 2
+    assert (locks[1].zero - locks[0].zero) % 64 == pytest.approx(32, abs=1.0)
+    for lock in locks:
+        assert sum(lock.shares) == pytest.approx(1.0)
+        assert lock.edge_share < 1e-15
+        assert 0.2 < lock.rms_codes < 3
+    nearest_lock = min(locks, key=lambda lock: abs((lock.mean_code - zero + 32) % 64 - 32))
+    assert abs((nearest_lock.mean_code - zero + 32) % 64 - 32) < 1.0
 
 
 # bathtub and margin
@@ -358,11 +473,68 @@ def test_best_ber_samples_each_bit_near_its_centre(params):
 
 
 def test_sensitivity_grows_with_noise(params):
-    from model.sensitivity import sensitivity
-    quiet, ber = sensitivity(params, noise_v=1e-3, steps=6)
-    loud, _ = sensitivity(params, noise_v=4e-3, steps=6)
+    from model.sensitivity import sensitivity_best_phase
+    quiet, ber = sensitivity_best_phase(params, noise_v=1e-3, steps=6)
+    loud, _ = sensitivity_best_phase(params, noise_v=4e-3, steps=6)
     assert ber <= 1e-12
     assert 1e-6 < quiet < loud < 100e-6
+
+
+class FlatEye:
+    """A slicer input of +-amplitude at every instant of a bit, with the PRBS7's bits and timing."""
+
+    def __init__(self, amplitude):
+        from model.prbs import LENGTH
+        self.amplitude = amplitude
+        self.bits = prbs7(LENGTH)
+        self.delay = 436.25e-12
+
+    def __call__(self, t):
+        index = np.floor((np.asarray(t) - T_START - self.delay) / UI).astype(int) % len(self.bits)
+        return self.amplitude * np.where(self.bits[index] == 1, 1.0, -1.0)
+
+
+def test_a_known_offset_moves_the_sensitivity_by_the_known_amount(params):
+    """On a flat eye of +-A s at swing fraction s, with noise sigma and an offset o on both data slicers, the 64 ones
+    and 63 zeros of the PRBS7 give BER = (64 Q((A s + o) / sigma) + 63 Q((A s - o) / sigma)) / 127 at every code.
+    The sensitivity found over a dither of two codes is the swing at which that reaches 1e-12, and 3 mV of offset
+    moves it by the swing that the closed form gives (about o / A)."""
+    from model.bathtub import q
+    from model.params import I_HIGH, I_LOW
+    from model.sensitivity import bisect, dithered_ber
+    amplitude, sigma, target = 0.2, 2e-3, 1e-12
+    weights = {20: 0.7, 21: 0.3}
+
+    def closed(scale, offset):
+        return (64 * q((amplitude * scale + offset) / sigma) + 63 * q((amplitude * scale - offset) / sigma)) / 127
+
+    def known(offset):
+        low, high = 0.0, 1.0
+        for _ in range(60):
+            middle = (low + high) / 2
+            low, high = (low, middle) if closed(middle, offset) <= target else (middle, high)
+        return high * (I_HIGH - I_LOW)
+
+    found = {}
+    for offset in (0.0, 3e-3):
+        assert dithered_ber(params, FlatEye(amplitude * 0.1), weights, sigma, 0.0, (offset, offset, 0.0)) == \
+            pytest.approx(closed(0.1, offset), rel=1e-6)
+        found[offset], ber = bisect(lambda scale: dithered_ber(params, FlatEye(amplitude * scale), weights, sigma,
+                                                               0.0, (offset, offset, 0.0)), target, 0.01, 1.0, 16)
+        assert ber <= target
+        assert found[offset] == pytest.approx(known(offset), abs=(I_HIGH - I_LOW) / 2 ** 15)
+    moved = found[3e-3] - found[0.0]
+    assert moved == pytest.approx(known(3e-3) - known(0.0), abs=(I_HIGH - I_LOW) / 2 ** 14)
+    assert moved == pytest.approx(3e-3 / amplitude * (I_HIGH - I_LOW), rel=0.1)
+
+
+def test_the_lock_point_errs_no_less_than_the_best_phase(params):
+    from model.sensitivity import best_ber, lock_ber
+    from model.waveform import SlicerInput
+    ber, lock = lock_ber(params, 0.06, noise_v=2e-3)
+    best, _ = best_ber(SlicerInput(params, 0.06), 2e-3, 6e-12)
+    assert 1e-12 < best <= ber < 1e-2
+    assert lock.rms_codes > 0.2
 
 
 # the lane bench's definition
@@ -573,10 +745,14 @@ def test_sinusoidal_jitter_moves_the_data(params):
 def test_ber_falls_as_the_swing_grows(params):
     from model.sweep import ber_against_swing
     rows = ber_against_swing(params, scales=(0.02, 0.1, 0.3), noise_v=2e-3)
-    bers = [ber for _, ber, _ in rows]
-    assert [round(swing * 1e6, 3) for swing, _, _ in rows] == [2.0, 10.0, 30.0]
+    bers = [ber for _, ber, _, _ in rows]
+    assert [round(swing * 1e6, 3) for swing, _, _, _ in rows] == [2.0, 10.0, 30.0]
     assert bers[0] > bers[1] > bers[2]
     assert bers[0] > 1e-2 and bers[2] < 1e-20
+    # the dither at the lock point costs, and the loop's BER falls with the swing as well
+    at_lock = [ber for _, _, _, ber in rows]
+    assert all(lock >= best for lock, best in zip(at_lock, bers))
+    assert at_lock[1] > at_lock[2]
 
 
 def test_sweep_refuses_a_swing_beyond_full_scale(params):
