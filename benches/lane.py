@@ -429,31 +429,34 @@ def model_stage(args):
     first = locked[first_start]
     codes = {name: int(first[name]) for name in ("pi_code", "trim_d0", "trim_d1", "lev_e")}
 
-    # The model's data carries no start delay, so each start's locked codes move back by its start phase.
+    # The model's data carries no start delay, so each start's locked codes move back by its start phase. The
+    # margin with the loop's stationary dither and the sensitivity belong to the corner, so only the first start's
+    # report takes them; every start's report gives the margin with its own histogram of locked codes.
     def one(start):
         histogram = shifted_histogram(locked[start].get("histogram"), locked[start]["pi_code"], start)
         code = (int(locked[start]["pi_code"]) - start) % 64
-        extra = [] if start == first_start else ["--no-sensitivity"]
+        extra = [] if start == first_start else ["--no-sensitivity", "--no-stationary"]
         report = run_step(["-m", "model.report", str(params), "--code", str(code), "--histogram", histogram,
                            *extra], folder, f"report_{start}")
-        need(report, ["margin_ui", "eye_width_ui", "eye_centre_ps"], "the model report")
+        wanted = ["margin_histogram_ui", "eye_width_ui", "eye_centre_ps"]
+        need(report, wanted + (["margin_ui", "sensitivity_uapp"] if start == first_start else []), "the model report")
         return start, report
 
     with ThreadPoolExecutor(TRAIN_WORKERS) as pool:
         reports = dict(pool.map(one, locked))
     report = reports[first_start]
-    worst_margin = min(reports, key=lambda start: reports[start]["margin_ui"])
+    worst_histogram = min(reports, key=lambda start: reports[start]["margin_histogram_ui"])
     figures.update({
         "checker_errors": sum(result["checker_errors"] for result in locked.values()),
         "bits_checked": sum(result["bits_checked"] for result in locked.values()),
         "locked_code_spread": max(result["code_pp"] for result in locked.values()),
         **codes,
         **{name: value for name, value in report.items() if isinstance(value, float)},
-        "margin_ui": reports[worst_margin]["margin_ui"],
-        "margin_worst_start": worst_margin,
+        "margin_histogram_ui": reports[worst_histogram]["margin_histogram_ui"],
+        "margin_histogram_worst_start": worst_histogram,
     })
     for start, result in reports.items():
-        figures[f"margin_start{start}_ui"] = result["margin_ui"]
+        figures[f"margin_histogram_start{start}_ui"] = result["margin_histogram_ui"]
     if isinstance(first.get("sj_errors"), float) and isinstance(first.get("sj_bits"), float):
         figures.update(sj_errors=first["sj_errors"], sj_bits=first["sj_bits"])
     for start, result in locked.items():
