@@ -78,19 +78,26 @@ A run that fails, a measure that is missing or a walk of 64 codes that does not 
 
 ## Figures
 
-`python3 -m model.report params.json --code C [--histogram 20:3,21:90,22:7]` prints `name = value` lines.
+`python3 -m model.report params.json --code C [--histogram 20:3,21:90,22:7] [--offsets D0,D1,E]` prints `name = value`
+lines. `--no-stationary` leaves out the margin with the loop's stationary dither and `--no-sensitivity` the two
+sensitivities; `--offsets` gives the data and error slicers' residual offsets after calibration, in volts, to the
+sensitivity at the lock point.
 
 | name | meaning |
 |---|---|
 | `eye_width_ui`, `eye_centre_ps` | eye width and centre after ck0 at the slicer input, over the lane bench's 160-bit run and window, with the lane bench's definition |
 | `scurve_zero_code`, `scurve_zero_noisy_code` | stable zero of the S-curve nearest the eye centre, noise off and on (fractional code) |
 | `scurve_zero_offset_ui` | that zero's sampling instant after the eye centre |
-| `margin_d0_ui`, `margin_d1_ui`, `margin_ui` | distance from the mean sampling phase to the nearer wall at BER 1e-12, and the smaller of the two |
+| `margin_d0_ui`, `margin_d1_ui`, `margin_ui` | distance from the mean sampling phase to the nearer wall at BER 1e-12 with the loop's stationary dither, at the worse of the two lock points, and the smaller of the two slicers |
+| `lock_points`, `lock_code`, `lock_rms_codes`, `lock_count_rms` | the lock points found (one a UI), and at the worse one the mean code, the code's rms and the integral count's rms |
+| `lock0_code`, `lock1_code`, `margin_lock0_ui`, `margin_lock1_ui` | each lock point's mean code and margin |
+| `margin_histogram_ui`, `margin_histogram_d0_ui`, `margin_histogram_d1_ui`, `dither_histogram_pp_codes` | the margin with the codes of `--histogram` (a training run's locked codes) or the one code of `--code` |
 | `det_left_*`, `det_right_*` | distance to the latest left and earliest right crossing, no jitter |
 | `rj_term_ui`, `noise_term_ui` | 7.03 σ of the random jitter, and of the noise turned into jitter by the slope at the flattest crossing |
-| `dither_term_*`, `dither_pp_codes` | half the spread of the locked codes' phases, and their peak-to-peak in codes |
+| `dither_term_*`, `dither_pp_codes` | half the spread of the phases of the codes whose share reaches 1e-12, and their peak-to-peak in codes |
 | `lock_offset_*`, `skew_d1_ps` | mean sampling phase after the eye centre, and clk_ib − clk_i − 500 ps |
-| `sensitivity_uapp` | smallest photocurrent swing whose best sampling phase reaches BER 1e-12 with the corner's noise and 6 ps rms random jitter |
+| `sensitivity_uapp` | smallest photocurrent swing at which the lane reaches BER 1e-12 at the loop's lock point, with the stationary dither at that swing (see below) |
+| `sensitivity_best_phase_uapp` | smallest photocurrent swing whose best sampling phase reaches BER 1e-12 with no dither |
 
 The bathtub adds, for every crossing of one PRBS period, the Gaussian tails of its jitter on both walls:
 
@@ -98,6 +105,126 @@ The bathtub adds, for every crossing of one PRBS period, the Gaussian tails of i
 
 with oj the crossing after the eye centre, and then averages it over the locked codes' phases. The error level in
 the S-curve is the median of the d0 = 1 samples at each code, which is where the logic's sign-sign search settles.
+
+## Stationary dither
+
+The margin at BER 1e-12 depends on codes that the loop visits a trillionth of the time, which no training run
+can count, so the model takes the code's share of time from the loop's stationary distribution (`model/loop.py`).
+The loop in lock is a Markov chain that steps at each decision of the loop filter. Its state is the code, the
+integral path's count in its fraction units, and the direction of the last walk at a quadrant boundary of the PI.
+Its rules are those of the RTL with the reset values of the registers.
+
+| rule | value | from |
+|---|---|---|
+| decision window | votes of 2 fresh beats (8 clock periods), summed with the vote bias against the dead zone | `fresh_beats`, `vote_bias`, `dead_zone` |
+| dead zone | 3 votes once tracking (it is off while a locked loop lags) | `rx_cdr_filter` |
+| vote bias | 0 quarter votes; its quarters add one more vote to that share of the decisions | `vote_bias` |
+| proportional step | one code down when the window's sum with the bias exceeds the dead zone, up when it falls below minus it | `rx_cdr_filter` |
+| integral path | the count moves one fraction unit (half a count) with each proportional step; an extra code step with chance count / 512 a decision | `rx_cdr_filter` |
+| time between decisions | 2 beats without a step; with one, a walker cycle a code (one more for a polarity flip when a walk goes on through a quadrant boundary), then 4 more stale beats and 2 fresh | `stale_beats`, `rx_pi_walker` |
+| error level | steps once in 8 beats by the sign of its d0 = 1 samples' votes, which were taken before its last step | `rx_level` |
+
+A window's vote sum is the convolution of each clock period's chance of a late, an early or no vote, from the
+noisy S-curve at that code (the corner's noise on each slicer, 6 ps rms random jitter shared by d0 and e, its own
+on each d1 edge), averaged over the window's 127 alignments on the PRBS7. The error level moves faster than the
+code (a step at most every 8 beats, against a code step about every 250), so at each code we take the level's own
+stationary spread over its 5 mV codes and average the window's sum over it. Because each level step follows the
+level before the last, that spread is wider than a plain sign-sign search would give, as in the RTL.
+
+The chain's stationary distribution over decisions comes from state reduction without subtraction (Grassmann,
+Taksar and Heyman), which keeps shares of 1e-30 to their relative precision, and each code's share of time from
+the beats spent at it after each decision. The loop's drift at a code is its chance of a step down less that of a
+step up. The chain runs over the basin of one stable zero of the drift, bounded by the unstable zeros either side,
+and the report takes the lock point in each UI that is nearest the eye centre. The
+margin weights each code's bathtub by its share, down to shares of 1e-15.
+
+The chain leaves out what it can't hold as a state of a few hundred values: the gear's whole steps of the count
+and the dead zone's release while the loop lags (they depend on the last 32 decisions, and at 0 ppm in lock the
+RTL never lagged in 524 288 beats from four starts at tt and 131 072 at slow and fast), the pattern's memory from
+one window to the next, the sharing of a d1 sample between two votes, holdover (PRBS7 always carries phase
+evidence) and a frequency offset. The extra steps, and the bias's carried quarters, are taken with the chance they
+have at each decision, where the RTL's drift register and quarter count space them; the drift's cancellation
+while the count changes sign makes the RTL take fewer extra steps near zero count (3.6e-4 a decision at tt against
+the chain's 6e-4).
+
+The integral path sets the distribution's far tails. Once a run of proportional steps has left the count at, say,
+−2, extra steps walk the code further out with no vote against it until proportional steps bring the count back,
+so at tt the shares fall about 30 times a code beyond four codes, where the votes alone give hundreds to thousands
+of times. Without the extra steps the tt case's margin would read 0.289 UI instead of 0.220.
+
+### Check against the RTL
+
+`tests/logic/train.py --params tests/cases/model_C.json --start 0 --track 16384` gives the locked code's histogram
+over 16 384 beats after lock. The code steps about once in 250 beats, so such a window holds some 65 steps, and
+its shares below a few per cent are a handful of visits. We ran the same training run from start 0 for 131 072
+beats as well (the harness's Loop in a scratch cocotb module, which also recorded the lag, the count, the level,
+the decisions and the extra steps). The table gives each code's share of time about the chain's centre code (53,
+46 and 60).
+
+| corner | source | −4 | −3 | −2 | −1 | 0 | +1 | +2 | +3 | +4 | mean code | rms (codes) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | chain | 7.4e-05 | 0.0015 | 0.021 | 0.19 | 0.54 | 0.23 | 0.018 | 7.4e-04 | 1.8e-05 | 53.03 | 0.77 |
+| tt | RTL, 131 072 beats | 2.5e-04 | 0.0052 | 0.020 | 0.20 | 0.52 | 0.24 | 0.013 | 1.6e-04 | 0 | 53.01 | 0.79 |
+| tt | RTL, 16 384 beats | 0 | 0.014 | 0.047 | 0.30 | 0.48 | 0.15 | 0.0059 | 0 | 0 | 52.72 | 0.85 |
+| slow | chain | 5.2e-05 | 0.0019 | 0.040 | 0.42 | 0.46 | 0.066 | 0.0053 | 2.3e-04 | 5.9e-06 | 45.57 | 0.71 |
+| slow | RTL, 131 072 beats | 0 | 2.5e-04 | 0.037 | 0.42 | 0.48 | 0.060 | 0.0034 | 0 | 0 | 45.58 | 0.68 |
+| slow | RTL, 16 384 beats | 0 | 0 | 0.016 | 0.39 | 0.47 | 0.10 | 0.014 | 0 | 0 | 45.71 | 0.73 |
+| fast | chain | 3.2e-04 | 0.0042 | 0.038 | 0.24 | 0.50 | 0.20 | 0.019 | 9.4e-04 | 2.8e-05 | 59.91 | 0.84 |
+| fast | RTL, 131 072 beats | 0 | 6.0e-04 | 0.033 | 0.24 | 0.50 | 0.21 | 0.013 | 2.0e-04 | 0 | 59.93 | 0.80 |
+| fast | RTL, 16 384 beats | 0 | 0 | 0.072 | 0.21 | 0.57 | 0.15 | 0.0023 | 0 | 0 | 59.80 | 0.79 |
+
+The chain's mean code lies within 0.03 code of the long runs' and its rms within 5 %, and the count's rms is 0.48
+/ 0.41 / 0.52 against the long runs' 0.50 / 0.36 / 0.50 at tt / slow / fast. The shares at three codes out, one to
+five visits in the long runs, agree within a factor of eight, the chain's the larger except on tt's early side,
+where it is 3.5 times smaller. The error level's spread agrees as well: at tt the chain puts 15 / 32 / 33 / 19 % of the time at level
+codes 95 to 98 and the long run 13 / 33 / 36 / 18 %. No run lagged, nor entered holdover, in 131 072 beats at any
+corner, nor in 131 072 beats from each of starts 8, 24 and 40 at tt. Those three starts lock 0.5 code from start 0
+in the model's codes, since a start phase delays the data by whole steps of 15.625 ps where the PI's steps are
+uneven, so only start 0 is compared with the chain.
+
+## Sensitivity
+
+The sensitivity is the smallest photocurrent swing at which the lane reaches BER 1e-12 where the loop samples. At
+each trial swing the model builds the slicer input at that swing, finds its lock points and their stationary
+distributions as above, and averages each code's BER over the distribution. A code's BER is the mean of d0's and
+d1's, since each carries half the bits, and each slicer's is every PRBS7 bit's sample against the slicer's Gaussian
+noise, averaged over the random jitter, with the residual offset after calibration added at the slicer input
+(`--offsets`, zero by default). The worse of the two lock points counts, and a swing whose noisy S-curve has no
+stable zero counts as a BER of one half. A bisection from 1 to 100 µApp finds the swing to 0.1 µApp.
+
+`model.sensitivity.lock_ber(params, scale)` gives the estimate at one swing (a fraction of the full 100 µApp), and
+`sensitivity(params, target=1e-4)` the swing for another rate, such as one that a logic run can count. The
+best-phase figure (`sensitivity_best_phase_uapp`) keeps the earlier definition: the best sampling phase over a UI,
+with no dither and no offset.
+
+A run of the same harness at 8.73 µApp (the swing where the estimate with no offset is 1e-4) from start 0 counted
+146 checker errors in 524 288 bits, 2.8e-4, and one at 9.0 µApp 74 in 524 288, 1.4e-4. Both data trims calibrate
+to code 63 on the model's zero offsets, a threshold 1 mV under zero, and with that residual at both data slicers
+the estimate is 2.4e-4 and 1.3e-4. At 8.73 µApp from start 24 the code walked 310 codes in the first 4 700
+beats after `locked` rose before it settled, so a logic test at that swing is best run from start 0.
+
+### On the committed cases
+
+`python3 -m model.report tests/cases/model_C.json --code C0 --histogram H`, with the locked code (`pi_code`) and
+the 16 384-beat histogram of `train.py --start 0` on the same case. The cases predate the issue on the settled offset
+and the calibration, so these figures move when the cases are remade.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| margin with the stationary dither (`margin_ui`) | 0.220 UI | 0.138 UI | 0.138 UI |
+| margin with the training run's histogram (`margin_histogram_ui`) | 0.290 UI | 0.262 UI | 0.232 UI |
+| codes whose share reaches 1e-12 | 17 | 15 | 18 |
+| lock point after the eye centre, d0 | −0.005 UI | −0.090 UI | +0.111 UI |
+| margin with no extra steps of the integral path | 0.289 UI | 0.233 UI | 0.215 UI |
+| sensitivity at the lock point (`sensitivity_uapp`) | 15.1 µApp | 21.6 µApp | 14.0 µApp |
+| sensitivity at the best phase (`sensitivity_best_phase_uapp`) | 14.2 µApp | 15.8 µApp | 13.1 µApp |
+| swing for BER 1e-4 at the lock point, no offset / 1 mV at both data slicers | 8.73 / 9.22 µApp | | |
+| sensitivity at the lock point with 1 mV / 3 mV at both data slicers | 15.6 / 16.5 µApp | | |
+
+At slow and fast the lock point sits 0.09 and 0.11 UI off the eye centre, and with the far tails that the
+integral path gives, the margin misses the specification's 0.15 UI there. The vote bias can't bring both back, as
+it moves both lock points the same way. A count that moves by an eighth with each proportional step (three
+fraction bits, as the plan's gear has it) gives the model 0.287 / 0.232 / 0.203 UI.
 
 ## Figures by corner
 
