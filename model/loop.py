@@ -1,11 +1,11 @@
 """The CDR in lock as a Markov chain, and the stationary distribution of its code.
 
-The chain steps once a decision of the loop filter. Its state is the code, the integral path's count, the
+The chain steps once a decision of the loop filter. Its state is the code, the integral path's count and the
 direction of the last walk at a quadrant boundary of the PI (a walk on through it flips a polarity first, which
-takes a cycle of its own) and the bias's quarter count. A decision sums the fresh beats' votes, drawn from the noisy
-S-curve's chances at that code, against the dead zone and the bias; the proportional step moves the code and half
-a unit of the count, and the count adds an extra step of the code with the chance count / 512. The time spent at
-each code between decisions follows the walker and the stale beats as built.
+takes a cycle of its own). A decision sums the fresh beats' votes, drawn from the noisy S-curve's chances at that
+code, against the dead zone and the bias; the proportional step moves the code and the count by one fraction unit
+(half a count as built), and the count adds an extra step of the code with the chance count / 512. The time spent
+at each code between decisions follows the walker and the stale beats as built.
 
 The error level is taken as fast beside the code (it steps at most once in 8 beats, the code about once in 250):
 at each code the level's own chain on its 5 mV codes gives its spread, and a window's votes are averaged over it.
@@ -13,8 +13,8 @@ at each code the level's own chain on its 5 mV codes gives its spread, and a win
 Left out: the gear's whole count steps and the dead zone's release while the loop lags (they depend on the last 32
 decisions; in lock at 0 ppm the RTL does not lag), the pattern's memory from one window to the next and the votes'
 sharing of d1 samples (each window's sum is averaged over the PRBS7's alignments), holdover (PRBS7 always carries
-phase evidence), a frequency offset, and the extra steps' regular spacing (each decision takes one with the chance
-that the count gives)."""
+phase evidence), a frequency offset, and the regular spacing of the extra steps and of the bias's carried quarters
+(each decision takes one with the chance that the count, or the bias, gives)."""
 
 from dataclasses import dataclass
 
@@ -24,7 +24,7 @@ from .bathtub import crossing_set
 from .eye import eye_width
 from .margin import fold
 from .params import CK0_EDGE, CODES, UI
-from .scurve import median_level, nearest, sample_chances, vote_chances, zeros
+from .scurve import median_level, nearest, sample_chances, vote_split, zeros
 
 # rx_regs' reset values, and the constants of rx_cdr_filter and rx_level
 FRESH_BEATS = 2
@@ -32,6 +32,7 @@ STALE_BEATS = 5
 DEAD_ZONE = 3
 VOTE_BIAS = 0
 EXTRA_DRIFT = 512
+FRACTION_BITS = 1
 LEVEL_BEATS = 8
 BEAT_PERIODS = 4
 QUADRANT = 16
@@ -45,11 +46,13 @@ WEIGHT_FLOOR = 1e-15
 @dataclass(frozen=True)
 class Rules:
     """The loop's registers: beats summed a decision, stale beats after a walk, dead zone in votes, and the vote
-    bias in quarter votes (positive moves the lock point earlier)."""
+    bias in quarter votes (positive moves the lock point earlier); and the count's fraction bits below its whole
+    units, by one of which a proportional step moves it."""
     fresh_beats: int = FRESH_BEATS
     stale_beats: int = STALE_BEATS
     dead_zone: int = DEAD_ZONE
     bias: int = VOTE_BIAS
+    fraction_bits: int = FRACTION_BITS
 
 
 @dataclass
@@ -130,8 +133,7 @@ def window_table(params, signal, codes, noise_v, rj_s, offsets_v, fresh_beats):
         middle = round((median_level(params, signal, code) + offsets_v[2]) / lsb)
         levels = (middle + np.arange(-LEVEL_REACH, LEVEL_REACH + 1)) * lsb
         one_high, one_low, rising, falling = sample_chances(params, signal, code, levels, noise_v, rj_s, offsets_v)
-        late = one_high * rising + one_low * falling
-        early = one_low * rising + one_high * falling
+        late, early = vote_split(one_high, one_low, rising, falling)
         table.append(level_shares(one_high, one_low) @ window_sums(late, early, periods))
     return np.array(table)
 
@@ -160,25 +162,25 @@ def stationary_vector(transitions):
     share[0] = 1.0
     for k in range(1, len(a)):
         share[k] = share[:k] @ a[:k, k]
+        # rescaled as it goes, since the first state may hold a share far below the largest
+        if share[k] > 1e100:
+            share[:k + 1] /= share[k]
     return share / share.sum()
 
 
 class Chain:
-    """The loop's chain between decisions about a centre code: its states (position, count in half units,
-    arrival, quarters), their transitions, and the beats spent at each position after a decision from each state.
+    """The loop's chain between decisions about a centre code: its states (position, count in fraction units,
+    arrival), their transitions, and the beats spent at each position after a decision from each state.
 
-    up[carry] and down[carry] are the decision chances at each position, with the bias's quarters carried or not.
-    A proportional step moves the position and the count, an extra step the position alone. The count stops at
-    count_reach half units either way, as the RTL's stops at 248."""
+    up and down are the decision chances at each position. A proportional step moves the position and the count,
+    an extra step the position alone. The count stops at count_reach fraction units either way, as the RTL's stops
+    at 248 whole units."""
 
     def __init__(self, up, down, centre, positions, rules=Rules(), count_reach=COUNT_REACH):
-        quarters = rules.bias & 3
-        quarter_states = sorted({(k * quarters) % 4 for k in range(4)})
         lowest, highest = int(positions[0]), int(positions[-1])
         boundary = {p for p in positions if (centre + p) % QUADRANT == 0}
-        self.states = [(p, h, arrival, quarter)
-                       for p in positions for h in range(-count_reach, count_reach + 1)
-                       for arrival in ((-1, 1) if p in boundary else (0,)) for quarter in quarter_states]
+        self.states = [(p, h, arrival) for p in positions for h in range(-count_reach, count_reach + 1)
+                       for arrival in ((-1, 1) if p in boundary else (0,))]
         index = {state: i for i, state in enumerate(self.states)}
         self.transitions = np.zeros((len(self.states), len(self.states)))
         self.beats = np.zeros((len(self.states), len(positions)))
@@ -188,13 +190,11 @@ class Chain:
         def arrived(p, direction):
             return direction if p in boundary else 0
 
-        for i, (p, h, arrival, quarter) in enumerate(self.states):
-            carry = int(quarter + quarters >= 4)
-            later = (quarter + quarters) % 4
-            count = h >> 1
+        for i, (p, h, arrival) in enumerate(self.states):
+            count = h >> rules.fraction_bits
             extra = int(np.sign(count))
             extra_chance = min(abs(count) / EXTRA_DRIFT, 1.0)
-            step_up, step_down = up[carry][p - lowest], down[carry][p - lowest]
+            step_up, step_down = up[p - lowest], down[p - lowest]
             for proportional, chance in ((1, step_up), (-1, step_down), (0, 1 - step_up - step_down)):
                 for added, added_chance in ((extra, extra_chance), (0, 1 - extra_chance)):
                     weight = chance * added_chance
@@ -203,7 +203,7 @@ class Chain:
                     move = proportional + added
                     h_after = min(max(h + proportional, -count_reach), count_reach)
                     if move == 0:
-                        self.transitions[i, index[(p, h_after, arrival, later)]] += weight
+                        self.transitions[i, index[(p, h_after, arrival)]] += weight
                         self.beats[i, p - lowest] += weight * plain
                         continue
                     # the walk: a cycle a code, and one more to flip a polarity on through a boundary
@@ -215,62 +215,41 @@ class Chain:
                         here = min(max(here + direction, lowest), highest)
                         coming = direction
                     self.beats[i, here - lowest] += weight * after_walk
-                    self.transitions[i, index[(here, h_after, arrived(here, direction), later)]] += weight
+                    self.transitions[i, index[(here, h_after, arrived(here, direction))]] += weight
 
 
-def vote_table(params, signal, noise_v=None, rj_s=6e-12, offsets_v=(0.0, 0.0, 0.0)):
-    """(late, early), each 64 codes by 127 clock periods, at the median error level: the noisy S-curve's vote
-    chances (the corner's noise unless noise_v is given)."""
-    noise_v = params["noise.slicer_rms_v"] if noise_v is None else noise_v
-    chances = np.array([vote_chances(params, signal, code, noise_v, rj_s, offsets_v) for code in range(CODES)])
-    return chances[:, 0], chances[:, 1]
+def stable_zeros(drift):
+    """Stable zeros of the loop's drift at the 64 codes (the chance of a step down less that of a step up, or the
+    mean vote) as fractional codes. The loop steps the code down on late votes whichever way the PI turns, so a zero
+    is stable where the drift rises through zero as the code rises."""
+    return zeros(drift, 1.0)
 
 
-def stable_zeros(late, early):
-    """The noisy S-curve's stable zeros as fractional codes. The loop steps the code down on late votes whichever
-    way the PI turns, so a zero is stable where the mean vote rises through zero as the code rises."""
-    return zeros((late - early).sum(axis=1), 1.0)
-
-
-def basin(curve, centre, reach=REACH):
-    """(lowest, highest) positions about a centre code over which the S-curve leads back to it: the mean vote is
-    early below the centre and late above it, up to reach codes either way. Beyond lies the next lock point's."""
+def basin(drift, centre, reach=REACH):
+    """(lowest, highest) positions about a centre code over which the drift leads back to it: up below the centre
+    and down above it, up to reach codes either way. Beyond lies the next lock point's."""
     lowest = 0
-    while lowest < reach and curve[(centre - lowest - 1) % CODES] <= 0:
+    while lowest < reach and drift[(centre - lowest - 1) % CODES] <= 0:
         lowest += 1
     highest = 0
-    while highest < reach and curve[(centre + highest + 1) % CODES] >= 0:
+    while highest < reach and drift[(centre + highest + 1) % CODES] >= 0:
         highest += 1
     return -lowest, highest
 
 
-def lock_point(params, signal, zero, curve, noise_v=None, rj_s=6e-12, offsets_v=(0.0, 0.0, 0.0), rules=Rules(),
-               reach=REACH):
-    """The stationary distribution of the code about a stable zero of the S-curve (mean votes at the 64 codes)."""
-    noise_v = params["noise.slicer_rms_v"] if noise_v is None else noise_v
-    centre = int(round(zero)) % CODES
-    lowest, highest = basin(curve, centre, reach)
-    positions = np.arange(lowest, highest + 1)
-    codes = (centre + positions) % CODES
-    sums = window_table(params, signal, codes, noise_v, rj_s, offsets_v, rules.fresh_beats)
-    up, down = zip(*(decisions(sums, rules.dead_zone, (rules.bias >> 2) + carry) for carry in (0, 1)))
-
-    return settle(Chain(up, down, centre, positions, rules), zero, codes, positions)
-
-
-def settle(chain, zero, codes, positions):
+def settle(chain, zero, codes, positions, rules=Rules()):
     """The chain's stationary distribution as a lock point: each position's share of time."""
     share = stationary_vector(chain.transitions)
     time = share[:, None] * chain.beats
     time /= time.sum()
 
     # the count's spread over time, as a check against the RTL's, and the share at the ends of its range
-    halves = np.array([state[1] for state in chain.states])
-    count = halves >> 1
+    units = np.array([state[1] for state in chain.states])
+    count = units >> rules.fraction_bits
     spent = time.sum(axis=1)
     count_mean = float(spent @ count)
     count_rms = float(np.sqrt(spent @ (count - count_mean) ** 2))
-    count_edge = float(spent[np.abs(halves) == np.abs(halves).max()].sum()) if halves.any() else 0.0
+    count_edge = float(spent[np.abs(units) == np.abs(units).max()].sum()) if units.any() else 0.0
     return Lock(zero, codes, positions, time.sum(axis=0), count_rms, count_edge)
 
 
@@ -284,14 +263,29 @@ def eye_codes(params, signal):
     return first, int(other[np.argmin(distance[other])])
 
 
-def lock_points(params, signal, noise_v=None, rj_s=6e-12, offsets_v=(0.0, 0.0, 0.0), rules=Rules()):
-    """The stationary distribution at the noisy S-curve's stable zero nearest the eye centre in each UI (two, which
-    start phases reach alike). At a small swing the noisy S-curve may cross zero near the eye's edges as well,
-    with a shallow basin that the loop's dither leaves."""
-    late, early = vote_table(params, signal, noise_v, rj_s, offsets_v)
-    found = stable_zeros(late, early)
+def lock_points(params, signal, noise_v=None, rj_s=6e-12, offsets_v=(0.0, 0.0, 0.0), rules=Rules(),
+                reach=REACH):
+    """The stationary distribution of the code about the stable zero of the loop's drift nearest the eye centre in
+    each UI (two, which start phases reach alike). At a small swing the drift may cross zero near the eye's edges
+    as well, with a shallow basin that the loop's dither leaves."""
+    noise_v = params["noise.slicer_rms_v"] if noise_v is None else noise_v
+    sums = window_table(params, signal, range(CODES), noise_v, rj_s, offsets_v, rules.fresh_beats)
+    # the bias in whole votes, with its quarters carried into one more vote as often as they add up to one
+    carried = (rules.bias & 3) / 4
+    (up, down), (up_carried, down_carried) = (decisions(sums, rules.dead_zone, (rules.bias >> 2) + carry)
+                                              for carry in (0, 1))
+    up = (1 - carried) * up + carried * up_carried
+    down = (1 - carried) * down + carried * down_carried
+    drift = down - up
+    found = stable_zeros(drift)
     if not found:
         return []
-    curve = (late - early).sum(axis=1)
-    chosen = sorted({nearest(found, code) for code in eye_codes(params, signal)})
-    return [lock_point(params, signal, zero, curve, noise_v, rj_s, offsets_v, rules) for zero in chosen]
+    locks = []
+    for zero in sorted({nearest(found, code) for code in eye_codes(params, signal)}):
+        centre = int(round(zero)) % CODES
+        lowest, highest = basin(drift, centre, reach)
+        positions = np.arange(lowest, highest + 1)
+        codes = (centre + positions) % CODES
+        chain = Chain(up[codes], down[codes], centre, positions, rules)
+        locks.append(settle(chain, zero, codes, positions, rules))
+    return locks

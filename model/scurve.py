@@ -88,20 +88,10 @@ def median_level(params, signal, code):
     return error_level(signal, instants(params, code, LENGTH, "d0"), instants(params, code, LENGTH, "e"))
 
 
-def vote_chances(params, signal, code, noise_v=0.0, rj_s=0.0, offsets_v=(0.0, 0.0, 0.0), levels=None):
-    """(late, early): the chances of a late and of an early vote at each of 127 clock periods at a code, at each
-    error level given (shape (levels, periods)), or at the median level the search settles to (shape (periods,)),
-    which then takes up the error slicer's offset. A d0 = 0 sample casts no vote."""
-    if levels is None:
-        levels = median_level(params, signal, code) + offsets_v[2]
-        shape = (LENGTH,)
-    else:
-        shape = (len(np.atleast_1d(levels)), LENGTH)
-    one_high, one_low, rising, falling = sample_chances(params, signal, code, levels, noise_v, rj_s, offsets_v)
-    # z = (2e - 1)(d1[i] - d1[i-1]): late when e agrees with d1[i] across a change of d1
-    late = one_high * rising + one_low * falling
-    early = one_low * rising + one_high * falling
-    return late.reshape(shape), early.reshape(shape)
+def vote_split(one_high, one_low, rising, falling):
+    """(late, early): the chances of a late and of an early vote from sample_chances'. z = (2e - 1)(d1[i] - d1[i-1])
+    is late when e agrees with d1[i] across a change of d1; a d0 = 0 sample casts no vote."""
+    return one_high * rising + one_low * falling, one_low * rising + one_high * falling
 
 
 def zeros(curve, turn):

@@ -262,15 +262,15 @@ def test_a_later_error_clock_moves_the_zero_earlier(tmp_path):
 def test_vote_chances_match_the_sampled_scurve(params):
     """The chances of a late and an early vote, with noise and jitter, give the mean vote that the sampled S-curve
     counts (1016 d0 samples a code, about 0.03 of standard error)."""
-    from model.scurve import sample_chances, scurve, vote_chances
+    from model.scurve import median_level, sample_chances, scurve, vote_split
     from model.waveform import SlicerInput
     signal = SlicerInput(params)
     noise, jitter = 1.7e-3, 6e-12
     sampled = scurve(params, signal, noise, jitter, repeats=8, seed=3)
     for code in range(0, 64, 4):
-        late, early = vote_chances(params, signal, code, noise, jitter)
-        one_high, one_low, _, _ = sample_chances(params, signal, code, [0.0], noise, jitter)
-        ones = (one_high + one_low).sum()
+        chances = sample_chances(params, signal, code, [median_level(params, signal, code)], noise, jitter)
+        late, early = vote_split(*chances)
+        ones = (chances[0] + chances[1]).sum()
         assert (late - early).sum() / ones == pytest.approx(sampled[code], abs=0.1)
 
 
@@ -303,6 +303,7 @@ def test_loop_rules_are_the_rtls():
     assert found(r"VOTE_BIAS\s*=\s*8'd(\d+)", registers) == found(r"VOTE_BIAS\s*=\s*8'd(\d+)", core) == \
         loop.VOTE_BIAS
     assert 1 << (found(r"DRIFT_BITS\s*=\s*(\d+)", filtered) - 1) == loop.EXTRA_DRIFT
+    assert found(r"FRACTION_BITS\s*=\s*(\d+)", filtered) == loop.FRACTION_BITS
     assert found(r"SLOW_BEATS\s*=\s*(\d+)", level) == loop.LEVEL_BEATS
 
 
@@ -332,8 +333,7 @@ def test_a_known_chain_gives_its_shares_and_margin(params):
     a, b = 0.02, 0.05
     up, down = np.array([a, 0.0]), np.array([0.0, b])
     positions = np.array([0, 1])
-    lock = settle(Chain((up, up), (down, down), 20, positions, Rules(), count_reach=0), 20.3,
-                  np.array([20, 21]), positions)
+    lock = settle(Chain(up, down, 20, positions, Rules(), count_reach=0), 20.3, np.array([20, 21]), positions)
     decided = np.array([b, a]) / (a + b)
     time = 2 * decided + 5 * decided[0] * a
     expected = time / time.sum()
@@ -353,9 +353,9 @@ def test_a_walk_on_through_a_quadrant_boundary_takes_a_cycle_more():
     polarity first, so it holds 16 for two cycles, and a walk that turns back for one."""
     from model.loop import Chain, Rules
     up, down = 0.1, 0.05
-    chain = Chain((np.array([up, up, 0.0]),) * 2, (np.array([0.0, down, down]),) * 2, 16, np.array([-1, 0, 1]),
-                  Rules(), count_reach=0)
-    index = {state[:3]: i for i, state in enumerate(chain.states)}
+    chain = Chain(np.array([up, up, 0.0]), np.array([0.0, down, down]), 16, np.array([-1, 0, 1]), Rules(),
+                  count_reach=0)
+    index = {state: i for i, state in enumerate(chain.states)}
     came_up, came_down = chain.beats[index[(0, 0, 1)]], chain.beats[index[(0, 0, -1)]]
     still = 2 * (1 - up - down)
     assert came_up[1] == pytest.approx(2 * up + down + still)
