@@ -144,8 +144,7 @@ RTL never lagged in 524 288 beats from four starts at tt and 131 072 at slow and
 one window to the next, the sharing of a d1 sample between two votes, holdover (PRBS7 always carries phase
 evidence) and a frequency offset. The extra steps, and the bias's carried quarters, are taken with the chance they
 have at each decision, where the RTL's drift register and quarter count space them; the drift's cancellation
-while the count changes sign makes the RTL take fewer extra steps near zero count (3.6e-4 a decision at tt against
-the chain's 6e-4).
+while the count changes sign makes the RTL take fewer extra steps near zero count (below).
 
 The integral path sets the distribution's far tails. Once a run of proportional steps has left the count at, say,
 −2, extra steps walk the code further out with no vote against it until proportional steps bring the count back,
@@ -174,7 +173,10 @@ the decisions and the extra steps). The table gives each code's share of time ab
 | fast | RTL, 16 384 beats | 0 | 0 | 0.072 | 0.21 | 0.57 | 0.15 | 0.0023 | 0 | 0 | 59.80 | 0.79 |
 
 The chain's mean code lies within 0.03 code of the long runs' and its rms within 5 %, and the count's rms is 0.48
-/ 0.41 / 0.52 against the long runs' 0.50 / 0.36 / 0.50 at tt / slow / fast. The shares at three codes out, one to
+/ 0.41 / 0.52 against the long runs' 0.50 / 0.36 / 0.50 at tt / slow / fast. A decision steps the code with a
+proportional step 8.7e-3 / 8.4e-3 / 9.2e-3 of the time in the chain and 9.0e-3 / 8.2e-3 / 7.8e-3 in the RTL, and
+adds an extra step 4.5e-4 / 3.2e-4 / 5.2e-4 of the time against the RTL's 3.6e-4 / 0.9e-4 / 3.4e-4; both take
+2.04 to 2.05 beats a decision. The shares at three codes out, one to
 five visits in the long runs, agree within a factor of eight, the chain's the larger except on tt's early side,
 where it is 3.5 times smaller. The error level's spread agrees as well: at tt the chain puts 15 / 32 / 33 / 19 % of the time at level
 codes 95 to 98 and the long run 13 / 33 / 36 / 18 %. No run lagged, nor entered holdover, in 131 072 beats at any
