@@ -149,7 +149,9 @@ while the count changes sign makes the RTL take fewer extra steps near zero coun
 The integral path sets the distribution's far tails. Once a run of proportional steps has left the count at, say,
 −2, extra steps walk the code further out with no vote against it until proportional steps bring the count back,
 so at tt the shares fall about 30 times a code beyond four codes, where the votes alone give hundreds to thousands
-of times. Without the extra steps the tt case's margin would read 0.289 UI instead of 0.220.
+of times. Without the extra steps the tt case's margin would read 0.289 UI instead of 0.220. The RTL shows the
+same: in the long runs below, the count sat at −1 or −2 through all 720 beats that tt spent three or more codes
+below its centre, and at −1 or +1 through those at three codes out at slow and fast.
 
 ### Check against the RTL
 
