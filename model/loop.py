@@ -1,11 +1,12 @@
 """The CDR in lock as a Markov chain, and the stationary distribution of its code.
 
-The chain steps once a decision of the loop filter. Its state is the code, the integral path's count and the
-direction of the last walk at a quadrant boundary of the PI (a walk on through it flips a polarity first, which
-takes a cycle of its own). A decision sums the fresh beats' votes, drawn from the noisy S-curve's chances at that
-code, against the dead zone and the bias; the proportional step moves the code and the count by one fraction unit
-(half a count as built), and the count adds an extra step of the code with the chance count / 512. The time spent
-at each code between decisions follows the walker and the stale beats as built.
+The chain steps once a decision of the loop filter. Its state is the code, the integral path's count and drift
+register, and the direction of the last walk at a quadrant boundary of the PI (a walk on through it flips a
+polarity first, which takes a cycle of its own). A decision sums the fresh beats' votes, drawn from the noisy
+S-curve's chances at that code, against the dead zone and the bias; the proportional step moves the code and the
+count by one fraction unit (half a count as built), and the count adds to the drift register, which takes an extra
+step of the code each time it passes 512. The time spent at each code between decisions follows the walker and the
+stale beats as built.
 
 The error level is taken as fast beside the code (it steps at most once in 8 beats, the code about once in 250):
 at each code the level's own chain on its 5 mV codes gives its spread, and a window's votes are averaged over it.
@@ -13,8 +14,9 @@ at each code the level's own chain on its 5 mV codes gives its spread, and a win
 Left out: the gear's whole count steps and the dead zone's release while the loop lags (they depend on the last 32
 decisions; in lock at 0 ppm the RTL does not lag), the pattern's memory from one window to the next and the votes'
 sharing of d1 samples (each window's sum is averaged over the PRBS7's alignments), holdover (PRBS7 always carries
-phase evidence), a frequency offset, and the regular spacing of the extra steps and of the bias's carried quarters
-(each decision takes one with the chance that the count, or the bias, gives)."""
+phase evidence), a frequency offset, the drift register's exact value (it is held in 8 bins, each decision moving
+it a bin with the chance that the count gives) and the regular spacing of the bias's carried quarters (each
+decision takes one with the chance that the bias gives)."""
 
 from dataclasses import dataclass
 
@@ -37,8 +39,9 @@ LEVEL_BEATS = 8
 BEAT_PERIODS = 4
 QUADRANT = 16
 
-REACH = 15
-COUNT_REACH = 10
+REACH = 10
+COUNT_REACH = 6
+DRIFT_BINS = 8
 LEVEL_REACH = 4
 WEIGHT_FLOOR = 1e-15
 
@@ -148,20 +151,24 @@ def decisions(sums, dead_zone, bias_votes):
 
 def stationary_vector(transitions):
     """Stationary distribution of a row-stochastic matrix by state reduction without subtraction (Grassmann,
-    Taksar and Heyman), which keeps the relative accuracy of shares far below the largest one. A state whose
-    chance of return underflows takes no share."""
+    Taksar and Heyman), which keeps the relative accuracy of shares far below the largest one. The reduction keeps
+    to the matrix's band, as its fill-in does. A state whose chance of return underflows takes no share."""
     a = np.array(transitions, dtype=float)
+    rows, columns = np.nonzero(a)
+    band = int(np.max(np.abs(rows - columns))) if len(rows) else 0
     for k in range(len(a) - 1, 0, -1):
-        leaving = a[k, :k].sum()
+        low = max(k - band, 0)
+        leaving = a[k, low:k].sum()
         if leaving > 0:
-            a[:k, k] /= leaving
-            a[:k, :k] += np.outer(a[:k, k], a[k, :k])
+            a[low:k, k] /= leaving
+            a[low:k, low:k] += np.outer(a[low:k, k], a[k, low:k])
         else:
-            a[:k, k] = 0.0
+            a[low:k, k] = 0.0
     share = np.zeros(len(a))
     share[0] = 1.0
     for k in range(1, len(a)):
-        share[k] = share[:k] @ a[:k, k]
+        low = max(k - band, 0)
+        share[k] = share[low:k] @ a[low:k, k]
         # rescaled as it goes, since the first state may hold a share far below the largest
         if share[k] > 1e100:
             share[:k + 1] /= share[k]
@@ -169,41 +176,49 @@ def stationary_vector(transitions):
 
 
 class Chain:
-    """The loop's chain between decisions about a centre code: its states (position, count in fraction units,
-    arrival), their transitions, and the beats spent at each position after a decision from each state.
+    """The loop's chain between decisions about a centre code: its states (position, arrival, count in fraction
+    units, drift bin), their transitions, and the beats spent at each position after a decision from each state.
 
     up and down are the decision chances at each position. A proportional step moves the position and the count,
     an extra step the position alone. The count stops at count_reach fraction units either way, as the RTL's stops
-    at 248 whole units."""
+    at 248 whole units. The drift register (-512 ... 512) is held in bins: each decision moves it a bin the count's
+    way with the chance count / bin width, and one that leaves the range takes an extra step and the drift back by
+    512, so that the extra steps come about as regularly as the register spaces them."""
 
-    def __init__(self, up, down, centre, positions, rules=Rules(), count_reach=COUNT_REACH):
+    def __init__(self, up, down, centre, positions, rules=Rules(), count_reach=COUNT_REACH, bins=DRIFT_BINS):
         lowest, highest = int(positions[0]), int(positions[-1])
         boundary = {p for p in positions if (centre + p) % QUADRANT == 0}
-        self.states = [(p, h, arrival) for p in positions for h in range(-count_reach, count_reach + 1)
-                       for arrival in ((-1, 1) if p in boundary else (0,))]
+        # the position varies slowest, so that the transitions keep to a band
+        self.states = [(p, arrival, h, b) for p in positions for arrival in ((-1, 1) if p in boundary else (0,))
+                       for h in range(-count_reach, count_reach + 1) for b in range(bins)]
         index = {state: i for i, state in enumerate(self.states)}
         self.transitions = np.zeros((len(self.states), len(self.states)))
         self.beats = np.zeros((len(self.states), len(positions)))
         after_walk = max(rules.stale_beats - 1, 0) + rules.fresh_beats
         plain = max(rules.fresh_beats, 2)
+        width = 2 * EXTRA_DRIFT / bins
 
         def arrived(p, direction):
             return direction if p in boundary else 0
 
-        for i, (p, h, arrival) in enumerate(self.states):
+        for i, (p, arrival, h, b) in enumerate(self.states):
             count = h >> rules.fraction_bits
-            extra = int(np.sign(count))
-            extra_chance = min(abs(count) / EXTRA_DRIFT, 1.0)
+            turn = min(abs(count) / width, 1.0)
+            drifted, extra = b + int(np.sign(count)), 0
+            if drifted >= bins:
+                drifted, extra = drifted - bins // 2, 1
+            elif drifted < 0:
+                drifted, extra = drifted + bins // 2, -1
             step_up, step_down = up[p - lowest], down[p - lowest]
             for proportional, chance in ((1, step_up), (-1, step_down), (0, 1 - step_up - step_down)):
-                for added, added_chance in ((extra, extra_chance), (0, 1 - extra_chance)):
+                for added, b_after, added_chance in ((extra, drifted, turn), (0, b, 1 - turn)):
                     weight = chance * added_chance
                     if weight <= 0:
                         continue
                     move = proportional + added
                     h_after = min(max(h + proportional, -count_reach), count_reach)
                     if move == 0:
-                        self.transitions[i, index[(p, h_after, arrival)]] += weight
+                        self.transitions[i, index[(p, arrival, h_after, b_after)]] += weight
                         self.beats[i, p - lowest] += weight * plain
                         continue
                     # the walk: a cycle a code, and one more to flip a polarity on through a boundary
@@ -215,24 +230,24 @@ class Chain:
                         here = min(max(here + direction, lowest), highest)
                         coming = direction
                     self.beats[i, here - lowest] += weight * after_walk
-                    self.transitions[i, index[(here, h_after, arrived(here, direction))]] += weight
+                    self.transitions[i, index[(here, arrived(here, direction), h_after, b_after)]] += weight
 
 
-def stable_zeros(drift):
-    """Stable zeros of the loop's drift at the 64 codes (the chance of a step down less that of a step up, or the
+def stable_zeros(pull):
+    """Stable zeros of the loop's pull at the 64 codes (the chance of a step down less that of a step up, or the
     mean vote) as fractional codes. The loop steps the code down on late votes whichever way the PI turns, so a zero
-    is stable where the drift rises through zero as the code rises."""
-    return zeros(drift, 1.0)
+    is stable where the pull rises through zero as the code rises."""
+    return zeros(pull, 1.0)
 
 
-def basin(drift, centre, reach=REACH):
-    """(lowest, highest) positions about a centre code over which the drift leads back to it: up below the centre
+def basin(pull, centre, reach=REACH):
+    """(lowest, highest) positions about a centre code over which the pull leads back to it: up below the centre
     and down above it, up to reach codes either way. Beyond lies the next lock point's."""
     lowest = 0
-    while lowest < reach and drift[(centre - lowest - 1) % CODES] <= 0:
+    while lowest < reach and pull[(centre - lowest - 1) % CODES] <= 0:
         lowest += 1
     highest = 0
-    while highest < reach and drift[(centre + highest + 1) % CODES] >= 0:
+    while highest < reach and pull[(centre + highest + 1) % CODES] >= 0:
         highest += 1
     return -lowest, highest
 
@@ -244,7 +259,7 @@ def settle(chain, zero, codes, positions, rules=Rules()):
     time /= time.sum()
 
     # the count's spread over time, as a check against the RTL's, and the share at the ends of its range
-    units = np.array([state[1] for state in chain.states])
+    units = np.array([state[2] for state in chain.states])
     count = units >> rules.fraction_bits
     spent = time.sum(axis=1)
     count_mean = float(spent @ count)
@@ -265,8 +280,8 @@ def eye_codes(params, signal):
 
 def lock_points(params, signal, noise_v=None, rj_s=6e-12, offsets_v=(0.0, 0.0, 0.0), rules=Rules(),
                 reach=REACH):
-    """The stationary distribution of the code about the stable zero of the loop's drift nearest the eye centre in
-    each UI (two, which start phases reach alike). At a small swing the drift may cross zero near the eye's edges
+    """The stationary distribution of the code about the stable zero of the loop's pull nearest the eye centre in
+    each UI (two, which start phases reach alike). At a small swing the pull may cross zero near the eye's edges
     as well, with a shallow basin that the loop's dither leaves."""
     noise_v = params["noise.slicer_rms_v"] if noise_v is None else noise_v
     sums = window_table(params, signal, range(CODES), noise_v, rj_s, offsets_v, rules.fresh_beats)
@@ -276,14 +291,14 @@ def lock_points(params, signal, noise_v=None, rj_s=6e-12, offsets_v=(0.0, 0.0, 0
                                               for carry in (0, 1))
     up = (1 - carried) * up + carried * up_carried
     down = (1 - carried) * down + carried * down_carried
-    drift = down - up
-    found = stable_zeros(drift)
+    pull = down - up
+    found = stable_zeros(pull)
     if not found:
         return []
     locks = []
     for zero in sorted({nearest(found, code) for code in eye_codes(params, signal)}):
         centre = int(round(zero)) % CODES
-        lowest, highest = basin(drift, centre, reach)
+        lowest, highest = basin(pull, centre, reach)
         positions = np.arange(lowest, highest + 1)
         codes = (centre + positions) % CODES
         chain = Chain(up[codes], down[codes], centre, positions, rules)

@@ -333,7 +333,8 @@ def test_a_known_chain_gives_its_shares_and_margin(params):
     a, b = 0.02, 0.05
     up, down = np.array([a, 0.0]), np.array([0.0, b])
     positions = np.array([0, 1])
-    lock = settle(Chain(up, down, 20, positions, Rules(), count_reach=0), 20.3, np.array([20, 21]), positions)
+    lock = settle(Chain(up, down, 20, positions, Rules(), count_reach=0, bins=2), 20.3, np.array([20, 21]),
+                  positions)
     decided = np.array([b, a]) / (a + b)
     time = 2 * decided + 5 * decided[0] * a
     expected = time / time.sum()
@@ -354,9 +355,9 @@ def test_a_walk_on_through_a_quadrant_boundary_takes_a_cycle_more():
     from model.loop import Chain, Rules
     up, down = 0.1, 0.05
     chain = Chain(np.array([up, up, 0.0]), np.array([0.0, down, down]), 16, np.array([-1, 0, 1]), Rules(),
-                  count_reach=0)
+                  count_reach=0, bins=2)
     index = {state: i for i, state in enumerate(chain.states)}
-    came_up, came_down = chain.beats[index[(0, 0, 1)]], chain.beats[index[(0, 0, -1)]]
+    came_up, came_down = chain.beats[index[(0, 1, 0, 0)]], chain.beats[index[(0, -1, 0, 0)]]
     still = 2 * (1 - up - down)
     assert came_up[1] == pytest.approx(2 * up + down + still)
     assert came_down[1] == pytest.approx(up + 2 * down + still)
