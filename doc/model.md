@@ -111,8 +111,8 @@ the S-curve is the median of the d0 = 1 samples at each code, which is where the
 The margin at BER 1e-12 depends on codes that the loop visits a trillionth of the time, which no training run
 can count, so the model takes the code's share of time from the loop's stationary distribution (`model/loop.py`).
 The loop in lock is a Markov chain that steps at each decision of the loop filter. Its state is the code, the
-integral path's count in its fraction units, and the direction of the last walk at a quadrant boundary of the PI.
-Its rules are those of the RTL with the reset values of the registers.
+integral path's count in its fraction units and its drift register, and the direction of the last walk at a
+quadrant boundary of the PI. Its rules are those of the RTL with the reset values of the registers.
 
 | rule | value | from |
 |---|---|---|
@@ -120,7 +120,7 @@ Its rules are those of the RTL with the reset values of the registers.
 | dead zone | 3 votes once tracking (it is off while a locked loop lags) | `rx_cdr_filter` |
 | vote bias | 0 quarter votes; its quarters add one more vote to that share of the decisions | `vote_bias` |
 | proportional step | one code down when the window's sum with the bias exceeds the dead zone, up when it falls below minus it | `rx_cdr_filter` |
-| integral path | the count moves one fraction unit (half a count) with each proportional step; an extra code step with chance count / 512 a decision | `rx_cdr_filter` |
+| integral path | the count moves one fraction unit (half a count) with each proportional step and adds to the drift register each decision; an extra code step each time the drift passes 512 | `rx_cdr_filter` |
 | time between decisions | 2 beats without a step; with one, a walker cycle a code (one more for a polarity flip when a walk goes on through a quadrant boundary), then 4 more stale beats and 2 fresh | `stale_beats`, `rx_pi_walker` |
 | error level | steps once in 8 beats by the sign of its d0 = 1 samples' votes, which were taken before its last step | `rx_level` |
 
@@ -142,16 +142,18 @@ The chain leaves out what it can't hold as a state of a few hundred values: the 
 and the dead zone's release while the loop lags (they depend on the last 32 decisions, and at 0 ppm in lock the
 RTL never lagged in 524 288 beats from four starts at tt and 131 072 at slow and fast), the pattern's memory from
 one window to the next, the sharing of a d1 sample between two votes, holdover (PRBS7 always carries phase
-evidence) and a frequency offset. The extra steps, and the bias's carried quarters, are taken with the chance they
-have at each decision, where the RTL's drift register and quarter count space them; the drift's cancellation
-while the count changes sign makes the RTL take fewer extra steps near zero count (below).
+evidence) and a frequency offset. The drift register is held in 8 bins of 128: each decision moves it a bin the
+count's way with the chance count / 128, which puts the tt margin 0.004 UI under that with 16 bins and 0.005 under
+32 bins'. The bias's carried quarters are taken with the chance they have at each decision, where the RTL's quarter
+count spaces them.
 
-The integral path sets the distribution's far tails. Once a run of proportional steps has left the count at, say,
-−2, extra steps walk the code further out with no vote against it until proportional steps bring the count back,
-so at tt the shares fall about 30 times a code beyond four codes, where the votes alone give hundreds to thousands
-of times. Without the extra steps the tt case's margin would read 0.289 UI instead of 0.220. The RTL shows the
-same: in the long runs below, the count sat at −1 or −2 through all 720 beats that tt spent three or more codes
-below its centre, and at −1 or +1 through those at three codes out at slow and fast.
+The integral path widens the far tails. Once a run of proportional steps has left the count at −1 or −2, the
+drift register takes an extra step outward every 512 or 256 decisions, with no vote against it, until proportional
+steps bring the count back. In the long runs below the count sat at −1 or −2 through all 720 beats that tt spent
+three or more codes below its centre, and at −1 or +1 through those at three codes out at slow and fast. How
+regularly the extra steps come matters: taken at random with the chance count / 512 at every decision, they bunch,
+and the margin reads 0.220 / 0.138 / 0.138 UI at tt / slow / fast instead of 0.266 / 0.211 / 0.198. With no extra
+step at all it would read 0.289 / 0.233 / 0.215 UI.
 
 ### Check against the RTL
 
@@ -164,23 +166,25 @@ the decisions and the extra steps). The table gives each code's share of time ab
 
 | corner | source | −4 | −3 | −2 | −1 | 0 | +1 | +2 | +3 | +4 | mean code | rms (codes) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | chain | 7.4e-05 | 0.0015 | 0.021 | 0.19 | 0.54 | 0.23 | 0.018 | 7.4e-04 | 1.8e-05 | 53.03 | 0.77 |
+| tt | chain | 6.2e-06 | 5.5e-04 | 0.018 | 0.19 | 0.55 | 0.23 | 0.016 | 2.0e-04 | 5.6e-07 | 53.03 | 0.75 |
 | tt | RTL, 131 072 beats | 2.5e-04 | 0.0052 | 0.020 | 0.20 | 0.52 | 0.24 | 0.013 | 1.6e-04 | 0 | 53.01 | 0.79 |
 | tt | RTL, 16 384 beats | 0 | 0.014 | 0.047 | 0.30 | 0.48 | 0.15 | 0.0059 | 0 | 0 | 52.72 | 0.85 |
-| slow | chain | 5.2e-05 | 0.0019 | 0.040 | 0.42 | 0.46 | 0.066 | 0.0053 | 2.3e-04 | 5.9e-06 | 45.57 | 0.71 |
+| slow | chain | 2.1e-06 | 6.8e-04 | 0.037 | 0.43 | 0.47 | 0.064 | 0.0033 | 3.4e-05 | 8.4e-08 | 45.57 | 0.69 |
 | slow | RTL, 131 072 beats | 0 | 2.5e-04 | 0.037 | 0.42 | 0.48 | 0.060 | 0.0034 | 0 | 0 | 45.58 | 0.68 |
 | slow | RTL, 16 384 beats | 0 | 0 | 0.016 | 0.39 | 0.47 | 0.10 | 0.014 | 0 | 0 | 45.71 | 0.73 |
-| fast | chain | 3.2e-04 | 0.0042 | 0.038 | 0.24 | 0.50 | 0.20 | 0.019 | 9.4e-04 | 2.8e-05 | 59.91 | 0.84 |
+| fast | chain | 6.1e-05 | 0.0020 | 0.035 | 0.24 | 0.50 | 0.20 | 0.017 | 3.0e-04 | 1.4e-06 | 59.91 | 0.81 |
 | fast | RTL, 131 072 beats | 0 | 6.0e-04 | 0.033 | 0.24 | 0.50 | 0.21 | 0.013 | 2.0e-04 | 0 | 59.93 | 0.80 |
 | fast | RTL, 16 384 beats | 0 | 0 | 0.072 | 0.21 | 0.57 | 0.15 | 0.0023 | 0 | 0 | 59.80 | 0.79 |
 
-The chain's mean code lies within 0.03 code of the long runs' and its rms within 5 %, and the count's rms is 0.48
-/ 0.41 / 0.52 against the long runs' 0.50 / 0.36 / 0.50 at tt / slow / fast. A decision steps the code with a
-proportional step 8.7e-3 / 8.4e-3 / 9.2e-3 of the time in the chain and 9.0e-3 / 8.2e-3 / 7.8e-3 in the RTL, and
-adds an extra step 4.5e-4 / 3.2e-4 / 5.2e-4 of the time against the RTL's 3.6e-4 / 0.9e-4 / 3.4e-4; both take
-2.04 to 2.05 beats a decision. The shares at three codes out, one to
-five visits in the long runs, agree within a factor of eight, the chain's the larger except on tt's early side,
-where it is 3.5 times smaller. The error level's spread agrees as well: at tt the chain puts 15 / 32 / 33 / 19 % of the time at level
+The chain's mean code lies within 0.03 code of the long runs' and its rms within 5 %, and the count's rms is 0.47
+/ 0.37 / 0.50 against the long runs' 0.50 / 0.36 / 0.50 at tt / slow / fast. A decision steps the code with a
+proportional step 8.6e-3 / 8.2e-3 / 9.1e-3 of the time in the chain and 9.0e-3 / 8.2e-3 / 7.8e-3 in the RTL, and
+adds an extra step 2.7e-4 / 1.3e-4 / 2.9e-4 of the time against the RTL's 3.6e-4 / 0.9e-4 / 3.4e-4; both take
+2.04 to 2.05 beats a decision. The shares at three codes out, one to five visits in the long runs, agree within a
+factor of three, except on tt's early side: there the long run spent 10 times the chain's share three codes out
+(five visits) and 40 times four codes out (one visit of 33 beats). It took 2 down steps in 1212 decisions at code
+51, where the chain expects 0.3, and 4 up steps in 331 decisions at code 50, where it expects 9, so the RTL's
+early tail at tt is heavier than the vote chances give, whether by chance or by what the chain leaves out. The error level's spread agrees as well: at tt the chain puts 15 / 32 / 33 / 19 % of the time at level
 codes 95 to 98 and the long run 13 / 33 / 36 / 18 %. No run lagged, nor entered holdover, in 131 072 beats at any
 corner, nor in 131 072 beats from each of starts 8, 24 and 40 at tt. Those three starts lock 0.5 code from start 0
 in the model's codes, since a start phase delays the data by whole steps of 15.625 ps where the PI's steps are
@@ -204,7 +208,7 @@ with no dither and no offset.
 A run of the same harness at 8.73 µApp (the swing where the estimate with no offset is 1e-4) from start 0 counted
 146 checker errors in 524 288 bits, 2.8e-4, and one at 9.0 µApp 74 in 524 288, 1.4e-4. Both data trims calibrate
 to code 63 on the model's zero offsets, a threshold 1 mV under zero, and with that residual at both data slicers
-the estimate is 2.4e-4 and 1.3e-4. At 8.73 µApp from start 24 the code walked 310 codes in the first 4 700
+the estimate is 2.2e-4 and 1.25e-4. At 8.73 µApp from start 24 the code walked 310 codes in the first 4 700
 beats after `locked` rose before it settled, so a logic test at that swing is best run from start 0.
 
 ### On the committed cases
@@ -215,20 +219,18 @@ and the calibration, so these figures move when the cases are remade.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| margin with the stationary dither (`margin_ui`) | 0.220 UI | 0.138 UI | 0.138 UI |
+| margin with the stationary dither (`margin_ui`) | 0.266 UI | 0.211 UI | 0.198 UI |
 | margin with the training run's histogram (`margin_histogram_ui`) | 0.290 UI | 0.262 UI | 0.232 UI |
-| codes whose share reaches 1e-12 | 17 | 15 | 18 |
+| codes whose share reaches 1e-12 | 11 | 10 | 12 |
 | lock point after the eye centre, d0 | −0.005 UI | −0.090 UI | +0.111 UI |
-| margin with no extra steps of the integral path | 0.289 UI | 0.233 UI | 0.215 UI |
-| sensitivity at the lock point (`sensitivity_uapp`) | 15.1 µApp | 21.6 µApp | 14.0 µApp |
+| sensitivity at the lock point (`sensitivity_uapp`) | 14.7 µApp | 18.7 µApp | 13.7 µApp |
 | sensitivity at the best phase (`sensitivity_best_phase_uapp`) | 14.2 µApp | 15.8 µApp | 13.1 µApp |
-| swing for BER 1e-4 at the lock point, no offset / 1 mV at both data slicers | 8.73 / 9.22 µApp | | |
-| sensitivity at the lock point with 1 mV / 3 mV at both data slicers | 15.6 / 16.5 µApp | | |
+| swing for BER 1e-4 at the lock point, no offset / 1 mV at both data slicers | 8.73 / 9.12 µApp | | |
+| sensitivity at the lock point with 1 mV / 3 mV at both data slicers | 15.2 / 16.1 µApp | | |
 
-At slow and fast the lock point sits 0.09 and 0.11 UI off the eye centre, and with the far tails that the
-integral path gives, the margin misses the specification's 0.15 UI there. The vote bias can't bring both back, as
-it moves both lock points the same way. A count that moves by an eighth with each proportional step (three
-fraction bits, as the plan's gear has it) gives the model 0.287 / 0.232 / 0.203 UI.
+Every corner holds the specification's 0.15 UI with the stationary dither, and the plan's 0.25 UI only at tt. At
+slow and fast the lock point sits 0.09 and 0.11 UI off the eye centre, which costs those corners more than the
+dither does, and makes slow's sensitivity at the lock point 2.9 µApp worse than at the best phase.
 
 ## Figures by corner
 
