@@ -279,7 +279,9 @@ ss, 1.71 V, −40 °C, so the decks now give each code 5 ns and read it in the s
 22 ns (design notes, Model). The three decks took 222 to 242 CPU s each at tt, 181 to 202 s at slow, 206 to 228 s
 at fast and 190 to 194 s at ss cold, where the four 2 ns decks had taken 69 to 88 s at tt; `modelparams` took 346 to
 380 s of wall time instead of 201 s at tt (`signoff sim signoff/rx.toml modelparams`, pinned to two cores,
-schematic clock path). The report takes about 4 s.
+schematic clock path). The report takes about 20 s at tt with both sensitivities (the one at the lock point is
+most of it), 1.7 s without them, and 0.6 s without the stationary margin either, as the model bench runs it for
+its later start phases.
 
 ## Planted fault: the PI's Q polarity wired backwards
 
