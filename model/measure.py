@@ -168,10 +168,10 @@ def deck_chain_ac(header, netlist):
 
 DCOC_STEP = 15.9e-3
 DCOC_EDGE = 0.2e-6
-# The normal edge's fit ends near 5.7 us at ss, 1.71 V, 85 C, the slowest case; the fast edges settle within 1 us.
-DCOC_NORMAL_HOLD = 7e-6
-DCOC_FAST_HOLD = 2.5e-6
-DCOC_FAST_WAIT = 2e-6
+# The normal edge's fit ends 5.5 us after its edge at ss, 1.71 V, 85 C, the slowest case; a fast edge settles
+# within 1 us. These holds keep the deck under 30 CPU seconds at every corner.
+DCOC_NORMAL_HOLD = 6.2e-6
+DCOC_FAST_HOLD = 1.5e-6
 
 DCOC_FRONT = """\
 Vdd vdd 0 {{vdd}}
@@ -207,9 +207,9 @@ def dcoc_pwl(levels, edge=50e-12):
 
 
 def deck_dcoc(header, netlist):
-    """The DCOC after a change of cal, light at its mean: a normal-mode rise of cal, a fall in fast mode, then a
-    fast-mode rise, each swap with the S2D pair step at the S2D output. Prints the time constants, the jump per
-    volt of step and the settled residual per volt of step."""
+    """The DCOC after a change of cal, light at its mean: a rise of cal in normal mode, then fast held from the
+    fall of cal through the rise after it, each swap with the S2D pair step at the S2D output. Prints the time
+    constants of both rises, the jump per volt of step and the settled residual per volt of step."""
     rise = DCOC_EDGE
     fall = rise + DCOC_NORMAL_HOLD
     again = fall + DCOC_FAST_HOLD
@@ -217,8 +217,7 @@ def deck_dcoc(header, netlist):
     # calon and pair set the first level of cal and of the step, so that an op finds the settled cal = 1 state
     cal = dcoc_pwl([(0, "{vdd*calon}"), (rise, "{vdd}"), (fall, "0"), (again, "{vdd}")])
     pair = dcoc_pwl([(0, "{pair}"), (rise, f"{DCOC_STEP:.6g}"), (fall, "0"), (again, f"{DCOC_STEP:.6g}")])
-    fast = dcoc_pwl([(0, "0"), (fall, "{vdd}"), (fall + DCOC_FAST_WAIT, "0"), (again, "{vdd}"),
-                     (again + DCOC_FAST_WAIT, "0")])
+    fast = dcoc_pwl([(0, "0"), (fall, "{vdd}")])
     lines = [
         "* model: the DCOC after a change of cal, normal and fast",
         includes(header, netlist),
