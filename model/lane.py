@@ -23,13 +23,14 @@ class LaneModel:
     and G the gain from the S2D output to the slicer. y starts settled at cal = 0 and moves once a beat."""
 
     def __init__(self, params, seed=1, data_delay_s=0.0, noise=True, rj_rms_s=6e-12,
-                 offsets_v=(0.0, 0.0, 0.0), swing_scale=1.0, sj=None, bits=None, ppm=0.0):
+                 offsets_v=None, swing_scale=1.0, sj=None, bits=None, ppm=0.0):
         self.params = params
         self.data_delay = float(data_delay_s)
         self.rate = 1.0 + float(ppm) * 1e-6
         self.noise_v = params["noise.slicer_rms_v"] if noise else 0.0
         self.rj = float(rj_rms_s) if noise else 0.0
-        self.offsets = [float(value) for value in offsets_v]
+        # the corner's own slicer offsets unless a test sets its own
+        self.offsets = [float(value) for value in (params["offsets_v"] if offsets_v is None else offsets_v)]
         self.lsb = list(params["lsb_v"])
         self.latency = int(params["des_latency_beats"])
         self.sj = sj

@@ -602,6 +602,7 @@ def measure(header, netlist, folder, corner, vdd, temp):
     jobs |= {
         "chain_ac": deck_chain_ac(header, netlist),
         "la": deck_la(header, netlist),
+        "dcoc": deck_dcoc(header, netlist),
     }
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {name: pool.submit(run_ngspice, text, folder, name) for name, text in jobs.items()}
@@ -612,6 +613,7 @@ def measure(header, netlist, folder, corner, vdd, temp):
                                             "la_pole3_hz", "zt_ohm", "zfe_ohm", "noise_band_v", "noise_total_v"],
                    "chain_ac")
     large = echoed(results["la"][0], ["la_limit_v"], "la")
+    dcoc = dcoc_figures(results["dcoc"][0])
 
     waves = read_table(Path(folder) / "chain.dat", ["v(s2d_p)", "v(s2d_n)", "v(vsp)", "v(vsn)"])
     time = waves["time"] + (T_START - CHAIN_LEAD)
@@ -645,6 +647,7 @@ def measure(header, netlist, folder, corner, vdd, temp):
                   "zt_ohm": small["zt_ohm"]},
         "offsets_v": offsets,
         "path": path,
+        "dcoc": dcoc,
         "lsb_v": [1e-3, 1e-3, 5e-3],
         "des_latency_beats": 2,
     }
@@ -672,6 +675,11 @@ def measure(header, netlist, folder, corner, vdd, temp):
         "noise_slicer_mv": small["noise_total_v"] * 1e3,
         "irn_ua": small["noise_band_v"] / small["zt_ohm"] * 1e6,
         "zt_ohm": small["zt_ohm"],
+        "dcoc_tau_us": dcoc["tau_s"] * 1e6,
+        "dcoc_tau_fast_us": dcoc["tau_fast_s"] * 1e6,
+        "dcoc_gain": dcoc["gain"],
+        "dcoc_residual": dcoc["residual"],
+        "pair_step_mv": (path["offset_cal_v"] - path["offset_signal_v"]) * 1e3,
         "pi_turn_ps": turn * 1e12,
         "pi_repeat_ps": repeat * 1e12,
         "pi_settle_max_ps": float(np.max(np.abs(moves))) * 1e12,
