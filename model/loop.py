@@ -82,11 +82,6 @@ class Lock:
         mean = self.shares @ self.positions
         return float(np.sqrt(self.shares @ (self.positions - mean) ** 2))
 
-    def span(self, floor):
-        """Peak-to-peak of the codes whose share reaches floor."""
-        inside = self.positions[self.shares >= floor]
-        return int(inside.max() - inside.min())
-
     @property
     def edge_share(self):
         return float(self.shares[0] + self.shares[-1])

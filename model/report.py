@@ -99,6 +99,8 @@ def report(params, code=None, histogram=None, rj_s=RJ, with_sensitivity=True, wi
             "lock_code": lock.mean_code % CODES,
             "lock_rms_codes": lock.rms_codes,
             "lock_count_rms": lock.count_rms,
+            "lock_edge_share": lock.edge_share,
+            "lock_count_edge_share": lock.count_edge,
         }
         for k, (each, terms) in enumerate(zip(locks, margins)):
             figures[f"lock{k}_code"] = each.mean_code % CODES

@@ -378,6 +378,7 @@ def test_lock_points_of_the_synthetic_corner(params):
     for lock in locks:
         assert sum(lock.shares) == pytest.approx(1.0)
         assert lock.edge_share < 1e-15
+        assert lock.count_edge < 1e-9
         assert 0.2 < lock.rms_codes < 3
     nearest_lock = min(locks, key=lambda lock: abs((lock.mean_code - zero + 32) % 64 - 32))
     assert abs((nearest_lock.mean_code - zero + 32) % 64 - 32) < 1.0

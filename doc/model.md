@@ -90,6 +90,7 @@ sensitivity at the lock point.
 | `scurve_zero_offset_ui` | that zero's sampling instant after the eye centre |
 | `margin_d0_ui`, `margin_d1_ui`, `margin_ui` | distance from the mean sampling phase to the nearer wall at BER 1e-12 with the loop's stationary dither, at the worse of the two lock points, and the smaller of the two slicers |
 | `lock_points`, `lock_code`, `lock_rms_codes`, `lock_count_rms` | the lock points found (one a UI), and at the worse one the mean code, the code's rms and the integral count's rms |
+| `lock_edge_share`, `lock_count_edge_share` | the worse lock point's share of time at the ends of its basin and at the ends of the chain's count range |
 | `lock0_code`, `lock1_code`, `margin_lock0_ui`, `margin_lock1_ui` | each lock point's mean code and margin |
 | `margin_histogram_ui`, `margin_histogram_d0_ui`, `margin_histogram_d1_ui`, `dither_histogram_pp_codes` | the margin with the codes of `--histogram` (a training run's locked codes) or the one code of `--code` |
 | `det_left_*`, `det_right_*` | distance to the latest left and earliest right crossing, no jitter |
@@ -136,6 +137,8 @@ Taksar and Heyman), which keeps shares of 1e-30 to their relative precision, and
 the beats spent at it after each decision. The loop's drift at a code is its chance of a step down less that of a
 step up. The chain runs over the basin of one stable zero of the drift, bounded by the unstable zeros either side,
 and the report takes the lock point in each UI that is nearest the eye centre. The
+chain holds up to 10 codes either side and counts of ±3. On the committed cases the basin's ends hold below 1e-18
+of the time and the count's ends up to 1.4e-9 (fast), and counts of ±4 leave fast's margin as it is to 1e-4 UI. The
 margin weights each code's bathtub by its share, down to shares of 1e-15.
 
 The chain leaves out what it can't hold as a state of a few hundred values: the gear's whole steps of the count
