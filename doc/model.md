@@ -49,7 +49,7 @@ moves the data. `noise=False` turns both off.
 
 | key | meaning | from |
 |---|---|---|
-| `frontend.pulse_v` | pulse response at the S2D output per 50 µA, on a 2 ps grid from −1 UI | least squares on the chain's PRBS transient |
+| `frontend.pulse_v` | pulse response at the S2D output per 50 µA, on a 2 ps grid from −1 UI | least squares on the chain's PRBS transient, over the units of the 100 bits |
 | `limiter.gain`, `limiter.pole_hz` | each LA stage's gain at 100 MHz and −3 dB frequency | `.ac` of the chain |
 | `limiter.limit_v`, `limiter.knee` | limit (half the limited swing) and knee | DC sweep of one stage, fit to the chain's transient |
 | `delay_s` | mean zero crossing of the slicer input after the photocurrent's bit edges | chain's PRBS transient |
@@ -64,17 +64,36 @@ delay from that edge to its decision point is not measured, so it is left out of
 ## Block runs
 
 Every run includes `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `benches/fixtures.spice`, and wires the blocks
-as `rx_lane` and `rx_top` do. Three run at once, one thread each.
+as `rx_lane` and `rx_top` do. They run at once, one thread each.
 
 | run | what it simulates | gives |
 |---|---|---|
 | `chain_tran` | photodiode network, bias, TIA, S2D, three LA stages, DCOC, 20 fF wires and the three slicers (clock low), 100 PRBS7 bits from 1 ns (KLU, 10 ps step ceiling) | pulse response, delay, the chain's eye and swing for the check |
 | `chain_ac` | the same chain at the 60.39 µA operating point, `.ac` and two `.noise` runs (default solver) | stage gains and poles, noise |
 | `la` | one LA stage into another, driven about its own common mode | limit |
-| `pi0` to `pi2` | `rx_clkbuf` with rx_top's 40 fF wires, `rx_pi`, two `rx_c2c`, `rx_edly` and the three slicers, with DIV4 and the three DES4 as their measured clock-input charge (the `clockloads` bench, 3.2 and 6.6 fF, as in the `pi` bench); 21 or 22 codes each at 5 ns a code, each read 3.8 to 4.8 ns after its change, after a 22 ns lead-in at the code before, so every step of the walk, 63 to 0 included, is taken within one deck (KLU) | clk_i, clk_ib and clk_e after ck0 per code, and how far each code's clk_i edge still moved over the period before it was read |
+| `pi0` to `pi5` | `rx_clkbuf` with rx_top's 40 fF wires, `rx_pi`, two `rx_c2c`, `rx_edly` and the three slicers, with DIV4 and the three DES4 as their measured clock-input charge (the `clockloads` bench, 3.2 and 6.6 fF, as in the `pi` bench); 10 or 11 codes each at 6 ns a code, after a 22 ns lead-in at the code before, so every step of the walk, 63 to 0 included, is taken within one deck (KLU) | clk_i, clk_ib and clk_e after ck0 per code, and how far each code's clk_i edge still moved over the period before it was read |
 
-A run that fails, a measure that is missing or a walk of 64 codes that does not come back to its start (within
-3 ps) stops the command with a non-zero exit.
+A run that fails, a measure that is missing, a clock edge read after the end of its code's slot or a walk of 64
+codes that does not come back to its start (within 3 ps) stops the command with a non-zero exit.
+
+### Reading the PI table
+
+Each PI deck holds a code for 6 ns, six clock periods, so that every change falls at the same phase of the clock.
+A change kicks the C2C's input coupling, and clk_i and the lag of clk_ib behind it settle from the kick with a time
+constant of about 1.7 ns at tt. We read a code at the first clk_i edge from 1.7 ns before the end of its slot,
+4.3 to 5.3 ns after its change, and take the clk_ib and clk_e edges that follow it. The clk_ib edge, about 505 ps
+after clk_i, then comes at least 0.2 ns before the next change, which reaches clk_ib about 250 ps after it starts.
+The 5 ns slots read in their last period had taken clk_ib after the next change at 19 codes at tt and 18 at fast,
+and read codes 40 and 41 at fast 1.7 and 2.9 ps long. `pi_settle_max_ps` is the most that a code's clk_i edge
+moved over the period before the one read.
+
+`make pi-slots CORNER=C` walks the PI of a fresh `modelparams` run again in slots twice as long, each code read
+10.3 to 11.3 ns after its change, and prints the largest difference of each table from the run's own. At tt the
+clk_i, clk_ib and clk_e tables lie within 0.31, 0.32 and 0.38 ps of the 12 ns reading (`benches/pi_slots.py` on
+the run of `signoff sim signoff/rx.toml modelparams --corner tt` at commit 3bc0504, schematic netlists), where
+the 5 ns tables of the same bench at 0986c7d lay within 0.40, 0.56 and 0.40 ps of it. Most of the clk_i
+difference is the kick left in each deck's first code, which the steps carry on to the codes after it (up to
+0.23 ps a deck at tt). The 6 ns slots give the walk 14 % more simulated time than the 5 ns ones.
 
 ## Figures
 
@@ -128,11 +147,11 @@ not part of these runs. The transistor figures in brackets are the lane bench's 
 | PI code 0 after ck0, step range, closure of the 64 steps | 615.0 ps, 10.5 to 18.4 ps, −1.6 ps | 745.0 ps, 8.6 to 19.9 ps, −2.5 ps | 493.3 ps, 11.8 to 19.8 ps, −0.7 ps |
 | 7.03 σ of 6 ps rms RJ | 0.084 UI | 0.084 UI | 0.084 UI |
 
-The d1 skew and PI rows come from the earlier 2 ns PI decks. With the 5 ns decks, `signoff sim signoff/rx.toml
-modelparams` puts code 0 at 610.2 / 740.4 / 489.4 ps after ck0, the steps at 11.8 to 17.5 / 10.4 to 19.3 /
-11.8 to 19.5 ps, the closure at −0.22 / −0.91 / +0.24 ps and the d1 skew at 3.4 to 4.8 / 3.8 to 5.5 / 2.0 to
-7.1 ps at tt / slow / fast (schematic clock path). The model's other figures have not been run again on the new
-tables.
+The d1 skew and PI rows come from the earlier 2 ns PI decks. With the 6 ns decks, `signoff sim signoff/rx.toml
+modelparams` puts code 0 at 610.1 / 740.4 / 489.4 ps after ck0, the steps at 11.5 to 17.5 / 9.9 to 19.3 /
+11.7 to 19.5 ps, the closure at −0.53 / −1.53 / +0.32 ps and the d1 skew at 3.5 to 4.2 / 3.8 to 5.1 / 2.7 to
+3.4 ps at tt / slow / fast (commit 3bc0504, schematic clock path). The model's other figures have not been run
+again on the new tables.
 
 The sensitivity assumes the corner's noise at the slicer and 6 ps rms random jitter, and no dither. The model's
 eye centre sits 7 to 9 ps before the lane's at every corner; note that the chain run holds the slicers' clock
