@@ -34,7 +34,6 @@ CHAIN_STEP = 10e-12
 # The start from the operating point also moves the PI bias line, which leaves the lead-in code 0.4 ps off at 20 ns.
 PI_START, PI_SLOT = 22e-9, 6e-9
 PI_LEAD = PERIOD + UI + 0.2e-9
-PI_SETTLE = PI_SLOT - PI_LEAD
 # Each deck walks its codes after a lead-in at the code before its first, so that every step of the walk,
 # 63 to 0 included, is measured within one deck. Six decks of 10 or 11 codes run side by side: each costs about
 # 60 % of a deck of 21 codes, since its 22 ns start is the same, so the walk's wall time falls by about 40 % for 20 %

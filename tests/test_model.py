@@ -495,12 +495,12 @@ def test_clock_delays_read_each_code_settled():
 def test_clock_delays_refuse_a_short_or_broken_record():
     from model import measure
     codes, _, time, clk_i, clk_ib, clk_e = settling_clocks(5e-12, 1.4e-9)
-    short = time < measure.PI_START + (len(codes) - 1) * measure.PI_SLOT + measure.PI_SETTLE
+    short = time < measure.PI_START + len(codes) * measure.PI_SLOT - measure.PI_LEAD
     with pytest.raises(measure.MeasureError, match="no clk_i edge"):
         measure.clock_delays(time[short], clk_i[short], clk_ib[short], clk_e[short], 1.8, codes)
 
     # one clk_i pulse lost in the period before the edge read for slot 5
-    start = measure.PI_START + 5 * measure.PI_SLOT + measure.PI_SETTLE
+    start = measure.PI_START + 6 * measure.PI_SLOT - measure.PI_LEAD
     rises = crossings(time, clk_i, 0.9)
     read = rises[(rises > start) & (np.interp(rises + 1e-12, time, clk_i) > 0.9)][0]
     lost = (time > read - PERIOD - 0.2e-9) & (time < read - 0.3e-9)
@@ -584,7 +584,7 @@ def test_pi_read_windows_lie_inside_their_slots(factor):
     slot_time = measure.PI_SLOT * factor
     settle = slot_time - measure.PI_LEAD
     lag = UI + 10e-12  # the largest clk_ib lag measured, UI + 8.7 ps at slow
-    assert measure.PI_SETTLE >= 3.8e-9 - 1e-15
+    assert measure.PI_SLOT - measure.PI_LEAD >= 3.8e-9 - 1e-15
     for codes in measure.PI_PARTS:
         changes = pi_changes(codes, slot_time)
         assert changes == pytest.approx([measure.PI_START + slot * slot_time for slot in range(1, len(codes))],
