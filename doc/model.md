@@ -143,7 +143,7 @@ margin weights each code's bathtub by its share, down to shares of 1e-15.
 
 The chain leaves out what it can't hold as a state of a few hundred values: the gear's whole steps of the count
 and the dead zone's release while the loop lags (they depend on the last 32 decisions, and at 0 ppm in lock the
-RTL never lagged in 524 288 beats from four starts at tt and 131 072 at slow and fast), the pattern's memory from
+RTL never lagged in 917 504 beats from four starts at tt, nor in 262 144 at slow and at fast), the pattern's memory from
 one window to the next, the sharing of a d1 sample between two votes, holdover (PRBS7 always carries phase
 evidence) and a frequency offset. The drift register is held in 8 bins of 128: each decision moves it a bin the
 count's way with the chance count / 128, which puts the tt margin 0.004 UI under that with 16 bins and 0.005 under
@@ -162,34 +162,35 @@ step at all it would read 0.289 / 0.233 / 0.215 UI.
 
 `tests/logic/train.py --params tests/cases/model_C.json --start 0 --track 16384` gives the locked code's histogram
 over 16 384 beats after lock. The code steps about once in 250 beats, so such a window holds some 65 steps, and
-its shares below a few per cent are a handful of visits. We ran the same training run from start 0 for 131 072
-beats as well (the harness's Loop in a scratch cocotb module, which also recorded the lag, the count, the level,
-the decisions and the extra steps). The table gives each code's share of time about the chain's centre code (53,
-46 and 60).
+its shares below a few per cent are a handful of visits. We ran the same training run from start 0 for 524 288
+beats at tt and 262 144 at slow and fast as well (the harness's Loop in a scratch cocotb module, which also
+recorded the lag, the count, the level, the decisions and the extra steps; the first 131 072 beats gave the step
+rates below). The table gives each code's share of time about the chain's centre code (53, 46 and 60).
 
 | corner | source | −4 | −3 | −2 | −1 | 0 | +1 | +2 | +3 | +4 | mean code | rms (codes) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | chain | 6.2e-06 | 5.5e-04 | 0.018 | 0.19 | 0.55 | 0.23 | 0.016 | 2.0e-04 | 5.6e-07 | 53.03 | 0.75 |
-| tt | RTL, 131 072 beats | 2.5e-04 | 0.0052 | 0.020 | 0.20 | 0.52 | 0.24 | 0.013 | 1.6e-04 | 0 | 53.01 | 0.79 |
+| tt | RTL, 524 288 beats | 6.3e-05 | 0.0017 | 0.020 | 0.21 | 0.53 | 0.23 | 0.017 | 4.0e-04 | 0 | 53.01 | 0.78 |
 | tt | RTL, 16 384 beats | 0 | 0.014 | 0.047 | 0.30 | 0.48 | 0.15 | 0.0059 | 0 | 0 | 52.72 | 0.85 |
 | slow | chain | 2.1e-06 | 6.8e-04 | 0.037 | 0.43 | 0.47 | 0.064 | 0.0033 | 3.4e-05 | 8.4e-08 | 45.57 | 0.69 |
-| slow | RTL, 131 072 beats | 0 | 2.5e-04 | 0.037 | 0.42 | 0.48 | 0.060 | 0.0034 | 0 | 0 | 45.58 | 0.68 |
+| slow | RTL, 262 144 beats | 0 | 2.6e-04 | 0.034 | 0.40 | 0.51 | 0.060 | 0.0031 | 0 | 0 | 45.60 | 0.67 |
 | slow | RTL, 16 384 beats | 0 | 0 | 0.016 | 0.39 | 0.47 | 0.10 | 0.014 | 0 | 0 | 45.71 | 0.73 |
 | fast | chain | 6.1e-05 | 0.0020 | 0.035 | 0.24 | 0.50 | 0.20 | 0.017 | 3.0e-04 | 1.4e-06 | 59.91 | 0.81 |
-| fast | RTL, 131 072 beats | 0 | 6.0e-04 | 0.033 | 0.24 | 0.50 | 0.21 | 0.013 | 2.0e-04 | 0 | 59.93 | 0.80 |
+| fast | RTL, 262 144 beats | 3.4e-05 | 0.0014 | 0.035 | 0.25 | 0.49 | 0.20 | 0.014 | 3.9e-04 | 0 | 59.91 | 0.81 |
 | fast | RTL, 16 384 beats | 0 | 0 | 0.072 | 0.21 | 0.57 | 0.15 | 0.0023 | 0 | 0 | 59.80 | 0.79 |
 
-The chain's mean code lies within 0.03 code of the long runs' and its rms within 5 %, and the count's rms is 0.47
-/ 0.37 / 0.50 against the long runs' 0.50 / 0.36 / 0.50 at tt / slow / fast. A decision steps the code with a
+The chain's mean code lies within 0.03 code of the long runs' and its rms within 4 %, and the count's rms is 0.47
+/ 0.37 / 0.50 against the long runs' 0.48 / 0.35 / 0.51 at tt / slow / fast. A decision steps the code with a
 proportional step 8.6e-3 / 8.2e-3 / 9.1e-3 of the time in the chain and 9.0e-3 / 8.2e-3 / 7.8e-3 in the RTL, and
 adds an extra step 2.7e-4 / 1.3e-4 / 2.9e-4 of the time against the RTL's 3.6e-4 / 0.9e-4 / 3.4e-4; both take
-2.04 to 2.05 beats a decision. The shares at three codes out, one to five visits in the long runs, agree within a
-factor of three, except on tt's early side: there the long run spent 10 times the chain's share three codes out
-(five visits) and 40 times four codes out (one visit of 33 beats). It took 2 down steps in 1212 decisions at code
-51, where the chain expects 0.3, and 4 up steps in 331 decisions at code 50, where it expects 9, so the RTL's
-early tail at tt is heavier than the vote chances give, whether by chance or by what the chain leaves out. The error level's spread agrees as well: at tt the chain puts 15 / 32 / 33 / 19 % of the time at level
-codes 95 to 98 and the long run 13 / 33 / 36 / 18 %. No run lagged, nor entered holdover, in 131 072 beats at any
-corner, nor in 131 072 beats from each of starts 8, 24 and 40 at tt. Those three starts lock 0.5 code from start 0
+2.04 to 2.05 beats a decision. The shares at three and four codes out, one to eight visits in the long runs, agree
+within a factor of three, except on tt's early side, where the long run spent 3 times the chain's share three codes
+out (seven visits) and 10 times four codes out (one visit). There it took 4 down steps in 5070 decisions at code 51,
+where the chain expects 1.4, and 6 up steps in 439 decisions at code 50, where it expects 12.5, so the RTL's early
+tail at tt is heavier than the vote chances give, by chance or by what the chain leaves out. Were that side's
+shares 3 times the chain's for each code beyond two, the tt margin would read 0.250 UI instead of 0.266. The error level's spread agrees as well: at tt the chain puts 15 / 32 / 33 / 19 % of the time at level
+codes 95 to 98 and the long run 13 / 33 / 36 / 18 %. No run lagged, nor entered holdover, in any of these beats,
+nor in 131 072 beats from each of starts 8, 24 and 40 at tt. Those three starts lock 0.5 code from start 0
 in the model's codes, since a start phase delays the data by whole steps of 15.625 ps where the PI's steps are
 uneven, so only start 0 is compared with the chain.
 
