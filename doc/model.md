@@ -152,8 +152,8 @@ count spaces them.
 
 The integral path widens the far tails. Once a run of proportional steps has left the count at −1 or −2, the
 drift register takes an extra step outward every 512 or 256 decisions, with no vote against it, until proportional
-steps bring the count back. In the long runs below the count sat at −1 or −2 through all 720 beats that tt spent
-three or more codes below its centre, and at −1 or +1 through those at three codes out at slow and fast. How
+steps bring the count back. In the long runs below the count sat at −1 or −2 through all 946 beats that tt spent
+three or more codes below its centre and at +1 through all 208 above, and likewise at slow and fast. How
 regularly the extra steps come matters: taken at random with the chance count / 512 at every decision, they bunch,
 and the margin reads 0.220 / 0.138 / 0.138 UI at tt / slow / fast instead of 0.266 / 0.211 / 0.198. With no extra
 step at all it would read 0.289 / 0.233 / 0.215 UI.
