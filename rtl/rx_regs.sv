@@ -98,10 +98,10 @@ module rx_regs #(
     localparam logic [5:0] HOLDOVER_LIMIT  = 6'h22;
     localparam logic [5:0] DCOC_WAIT       = 6'h23;
 
-    // Each DCOC wait, in units of 16 cycles (64 ns). The DCOC's fast mode settles within 0.5 mV at the slicer in
-    // 1.04 us at worst (tt 27 C, cal falling, the largest pair step of the tt samples), and 24 units (1.54 us) leave
+    // Each DCOC wait, in units of 64 cycles (256 ns). The DCOC's fast mode settles within 0.5 mV at the slicer in
+    // 1.04 us at worst (tt 27 C, cal falling, the largest pair step of the tt samples), and 6 units (1.54 us) leave
     // 0.5 us for the mismatch that the schematic runs do not hold.
-    localparam logic [7:0] DCOC_WAIT_DEFAULT = 8'd24;
+    localparam logic [7:0] DCOC_WAIT_DEFAULT = 8'd6;
 
     // port, registered on entry, with the read's place within a bank as one bit of eight beside the address (it
     // selects in all eight banks, 64 eight-way selects)

@@ -6,8 +6,8 @@
 // again from the level search, with no retry counted, and a dark lane waits there. The level, acquire and track
 // states wait without phase evidence (their time-outs stand still), track passes only on the CDR's streak, and in
 // service a holdover longer than its limit counts as a loss. Within the cal state each change of cal is followed
-// by a wait of dcoc_wait x 16 cycles with dcoc_fast high, while the DCOC settles, before the search and before the
-// level search; the cal time-out stands still through both waits.
+// by a wait of dcoc_wait x 64 cycles with dcoc_fast high, while the DCOC settles, before the search and before the
+// level search. The time-out's counter times each wait and is loaded afresh for the search.
 module rx_seq (
     input  logic       clk250,
     input  logic       rst_n,
@@ -86,9 +86,7 @@ module rx_seq (
     logic       runaway_limit, restarted;
     logic       counting, held_too_long;
     logic [7:0] hold_prescale, hold_units;
-    logic       no_wait, wait_over;
-    logic [3:0] wait_prescale;
-    logic [7:0] wait_units;
+    logic       no_wait;
 
     // the events of a state, registered
     logic       pass_event, fail_event, loss_event, resync_event, ready_event, window_event, runaway_event;
@@ -125,7 +123,7 @@ module rx_seq (
                     (in_state[ACQUIRE] && cdr_window_done && cdr_settled && cdr_evident) ||
                     (in_state[TRACK] && cdr_window_done && cdr_streak) ||
                     (in_state[SYNC] && (prbs_sync || (in_service && !prbs_test)));
-    assign failed = (in_state[CAL] && ((searched && !cal_pass) || expired)) ||
+    assign failed = (in_state[CAL] && ((searched && !cal_pass) || (expired && !dcoc_fast))) ||
                     (in_state[LEVEL] && (level_end || (expired && !lost))) ||
                     ((in_state[ACQUIRE] || in_state[TRACK] || in_state[SYNC]) && (level_end || expired));
 
@@ -185,9 +183,6 @@ module rx_seq (
             cal             <= 1'b0;
             dcoc_fast       <= 1'b0;
             no_wait         <= 1'b1;
-            wait_over       <= 1'b0;
-            wait_prescale   <= '0;
-            wait_units      <= '0;
             cal_start       <= 1'b0;
             level_adapt     <= 1'b0;
             level_load_seed <= 1'b0;
@@ -207,20 +202,10 @@ module rx_seq (
             restarted <= 1'b0;
             cdr_seed  <= 1'b0;
             cdr_run   <= cdr_run_next;
-            counting  <= (evidence || !(in_state[LEVEL] || in_state[ACQUIRE] || in_state[TRACK])) && !dcoc_fast;
+            counting  <= evidence || !(in_state[LEVEL] || in_state[ACQUIRE] || in_state[TRACK]);
 
-            // DCOC wait: a down count in units of 16 cycles, loaded from its register while no wait runs. Both
-            // trims held leave nothing to calibrate, so the cal state then ends at once as before.
+            // Both trims held leave nothing to calibrate, so the cal state then ends at once as before
             no_wait <= dcoc_wait == 0 || trims_held;
-            if (!dcoc_fast) begin
-                wait_prescale <= '0;
-                wait_units    <= dcoc_wait;
-            end else begin
-                wait_prescale <= wait_prescale + 4'd1;
-                if (wait_prescale == 4'hf && wait_units != 0)
-                    wait_units <= wait_units - 8'd1;
-            end
-            wait_over <= dcoc_fast && wait_units == 0;
 
             // holdover in service, in units of 256 cycles against its limit
             if (!holdover || !in_state[LOCKED]) begin
@@ -243,11 +228,12 @@ module rx_seq (
             entered         <= 1'b0;
 
             // time-out: a down count in units of 64 cycles, loaded two cycles after a state is entered from the
-            // state's register, which is picked the cycle before
+            // state's register, which is picked the cycle before. Each start and end of a DCOC wait counts as an
+            // entry, and the wait is timed from its own register.
             if (counting)
                 prescale <= prescale + 6'd1;
             loading  <= entered;
-            limit    <= timeout_of(in_state);
+            limit    <= dcoc_fast ? dcoc_wait : timeout_of(in_state);
             if (loading) begin
                 prescale <= '0;
                 units    <= limit;
@@ -328,13 +314,17 @@ module rx_seq (
                         end
                     CAL:
                         // the search starts after the first wait, and the level search after the second
-                        if (dcoc_fast && wait_over && cal) begin
+                        if (dcoc_fast && expired && cal) begin
+                            entered   <= 1'b1;
+                            expired   <= 1'b0;
                             dcoc_fast <= 1'b0;
                             cal_start <= 1'b1;
                         end else if (!dcoc_fast && pass_event && !no_wait) begin
+                            entered   <= 1'b1;
+                            expired   <= 1'b0;
                             cal       <= 1'b0;
                             dcoc_fast <= 1'b1;
-                        end else if (dcoc_fast ? wait_over : pass_event) begin
+                        end else if (dcoc_fast ? expired : pass_event) begin
                             entered         <= 1'b1;
                             expired         <= 1'b0;
                             cal             <= 1'b0;

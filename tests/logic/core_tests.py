@@ -133,7 +133,7 @@ async def reset_with_clock_stopped(dut):
 DEFAULTS = {"control": 0, "override": 0, "pi_code_set": 0, "trim_d0_set": 64, "trim_d1_set": 64,
             "lev_e_set": 64, "level_seed": 88, "vote_bias": 0, "cdr_config": 0x76, "timeout_cal": 12,
             "timeout_level": 8, "timeout_acquire": 16, "timeout_track": 32, "timeout_sync": 4, "los_ones": 0,
-            "los_zeros": 7, "lol_net": 12, "lol_windows": 4, "holdover_limit": 48, "dcoc_wait": 24}
+            "los_zeros": 7, "lol_net": 12, "lol_windows": 4, "holdover_limit": 48, "dcoc_wait": 6}
 
 WRITTEN = {"control": 0x0C, "pi_code_set": 0x2A, "trim_d0_set": 0x35, "trim_d1_set": 0x4B, "lev_e_set": 0x71,
            "level_seed": 0x5C, "vote_bias": 0xFD, "cdr_config": 0x13, "timeout_cal": 0x81,
@@ -276,9 +276,9 @@ async def pi_walk_one_wire(dut):
 # training against the model
 
 def dcoc_wait_cycles(value):
-    """How long dcoc_fast stays high for a value of dcoc_wait: 16 cycles a unit, and the two in which the count's end
-    reaches the sequencer through its registers."""
-    return 16 * value + 2
+    """How long dcoc_fast stays high for a value of dcoc_wait: 64 cycles a unit, and the three in which the time-out
+    counter is loaded and its end reaches the sequencer."""
+    return 64 * value + 3
 
 
 def waits(records):
@@ -318,16 +318,16 @@ async def lock_from_reset(dut):
 
 @logic_test
 async def dcoc_waits(dut):
-    """After each change of cal the sequencer waits dcoc_wait x 16 cycles with dcoc_fast high (DR-21, DR-57): cal
+    """After each change of cal the sequencer waits dcoc_wait x 64 cycles with dcoc_fast high (DR-21, DR-57): cal
     is held that long before the search starts its first trial, and the level search starts that long after cal
     falls. dcoc_fast is high then and at no other time, through lock and 500 beats of tracking. Shown at the
-    default and, after a restart, at a written value of 10."""
+    default and, after a restart, at a written value of 3."""
     loop = Loop(dut, model(seed=25, data_delay_s=24 * PI_STEP_S))
     starts = Watch(dut, "u_seq.cal_start")
     loop.hooks.append(starts)
     assert not starts.missing, "the RTL has no u_seq.cal_start"
     await loop.reset()
-    for value in (DEFAULTS["dcoc_wait"], 10):
+    for value in (DEFAULTS["dcoc_wait"], 3):
         if value != DEFAULTS["dcoc_wait"]:
             loop.write("dcoc_wait", value)
             loop.write("control", RESTART)

@@ -236,11 +236,12 @@ after each event.
 | 7 | stopped | held | | |
 
 Each change of `cal` steps the path offset, since `cal` swaps the S2D's pair, and the DCOC takes about 6.5 µs to
-remove the step in its normal mode at slow. The cal state therefore raises `cal`, waits `dcoc_wait` × 16 cycles
+remove the step in its normal mode at slow. The cal state therefore raises `cal`, waits `dcoc_wait` × 64 cycles
 with `dcoc_fast` high, and only then starts the search, so that the trims null the offset the data path will have
 once the DCOC has settled. When the search passes, `cal` falls and a second wait of the same length, again with
-`dcoc_fast` high, comes before the level search. `dcoc_fast` is high for 16 × `dcoc_wait` + 2 cycles each time and
-low at all other times. The cal time-out stands still during both waits, so it bounds the search alone. A
+`dcoc_fast` high, comes before the level search. `dcoc_fast` is high for 64 × `dcoc_wait` + 3 cycles each time and
+low at all other times. The time-out's counter times each wait from `dcoc_wait` and is loaded afresh from
+`timeout_cal` for the search, so the cal time-out bounds the search alone. A
 `dcoc_wait` of 0 leaves out both waits, and so does an override of both trims, with which the cal state ends at
 once. A search cut short by a restart may still report its end during the next first wait, and the sequencer
 ignores it there.
@@ -355,4 +356,4 @@ samples `addr`. Unlisted addresses read 0.
 | 0x20 | `lol_net` | W, R | 6:0 | 12 | loss of lock when a window's net move exceeds this many codes ... |
 | 0x21 | `lol_windows` | W, R | 3:0 | 4 | ... in this many windows in a row; 0 turns the test off |
 | 0x22 | `holdover_limit` | W, R | 7:0 | 48 | in service, a holdover longer than this many units of 256 cycles is a loss of signal; 0 turns the test off |
-| 0x23 | `dcoc_wait` | W, R | 7:0 | 24 | each DCOC wait after a change of `cal`, in units of 16 cycles (64 ns); 0 leaves the waits out. The default, 1.54 µs, is the DCOC's fast-mode settling time at its worst corner and temperature (1.04 µs to 0.5 mV at the slicer, tt at 27 °C) with 0.5 µs of margin |
+| 0x23 | `dcoc_wait` | W, R | 7:0 | 6 | each DCOC wait after a change of `cal`, in units of 64 cycles (256 ns); 0 leaves the waits out. The default, 1.54 µs, is the DCOC's fast-mode settling time at its worst corner and temperature (1.04 µs to 0.5 mV at the slicer, tt at 27 °C) with 0.5 µs of margin |
