@@ -32,12 +32,14 @@ def fold(x):
     return (x + UI / 2) % UI - UI / 2
 
 
-def margin(params, signal, histogram, rj_s=6e-12, noise_v=None, ber=1e-12, curves=None):
+def margin(params, signal, histogram, rj_s=6e-12, noise_v=None, ber=1e-12, curves=None, offsets_v=(0.0, 0.0)):
     """Margin terms (UI unless named) of d0 and d1 with the codes of histogram {code: count}, or of a
     distribution {code: share}: each code's bathtub weighted by its share.
 
     The dither terms take the codes whose share reaches the BER target. curves, a dict, receives each slicer's
-    bathtub as (phase after the eye centre, BER, mean phase)."""
+    bathtub as (phase after the eye centre, BER, mean phase). offsets_v are the residual offsets at the d0 and d1
+    slicer inputs after calibration: a slicer deciding v + offset > 0 sees the crossings of v at -offset, while
+    the eye centre stays that of the crossings at zero."""
     if not histogram or any(not 0 <= code < CODES or count < 0 for code, count in histogram.items()):
         raise ValueError("the histogram needs codes 0 ... 63 with counts or shares")
     total = sum(histogram.values())
@@ -50,19 +52,26 @@ def margin(params, signal, histogram, rj_s=6e-12, noise_v=None, ber=1e-12, curve
     times, slopes, bits = crossing_set(signal)
     _, mean_crossing = eye_width(times)
     centre = mean_crossing + UI / 2
-    offsets = (times - centre) % UI
-    noise_jitter = noise_v / slopes
-    sigmas = np.sqrt(rj_s ** 2 + noise_jitter ** 2)
-
     grid = np.arange(-UI, UI + STEP, STEP)
-    base = bathtub(offsets, sigmas, bits, grid)
+
+    # each data slicer's crossings at its own threshold
+    walls_of, bases = {}, {}
+    for slicer, residual in zip(("d0", "d1"), offsets_v):
+        slicer_times, slicer_slopes, _ = crossing_set(signal, -residual)
+        noise_jitter = noise_v / slicer_slopes
+        sigmas = np.sqrt(rj_s ** 2 + noise_jitter ** 2)
+        walls_of[slicer] = ((slicer_times - centre) % UI, noise_jitter)
+        bases[slicer] = bathtub(walls_of[slicer][0], sigmas, bits, grid)
 
     terms = {
         "rj_term_ui": Q_1E12 * rj_s / UI,
-        "noise_term_ui": Q_1E12 * float(np.max(noise_jitter)) / UI,
+        "noise_term_ui": Q_1E12 * max(float(np.max(jitter)) for _, jitter in walls_of.values()) / UI,
+        "offset_d0_mv": offsets_v[0] * 1e3,
+        "offset_d1_mv": offsets_v[1] * 1e3,
     }
     mean_phase = {}
     for slicer in ("d0", "d1"):
+        offsets, base = walls_of[slicer][0], bases[slicer]
         phase = phases(params, weight, slicer)
         mean = sum(weight[code] * phase[code] for code in weight)
         mean_phase[slicer] = mean

@@ -90,7 +90,7 @@ def report(params, code=None, histogram=None, rj_s=RJ, with_sensitivity=True, wi
         locks = lock_points(params, signal, rj_s=rj_s)
         if not locks:
             raise ValueError("the noisy S-curve has no stable zero")
-        margins = [margin(params, signal, lock.weights(), rj_s) for lock in locks]
+        margins = [margin(params, signal, lock.weights(), rj_s, offsets_v=offsets_v[:2]) for lock in locks]
         worst = int(np.argmin([terms["margin_ui"] for terms in margins]))
         lock = locks[worst]
         figures |= margins[worst]
@@ -107,7 +107,7 @@ def report(params, code=None, histogram=None, rj_s=RJ, with_sensitivity=True, wi
             figures[f"margin_lock{k}_ui"] = terms["margin_ui"]
 
     # the margin with the codes of a training run's histogram (or the one code)
-    seen = margin(params, signal, histogram, rj_s)
+    seen = margin(params, signal, histogram, rj_s, offsets_v=offsets_v[:2])
     figures |= {
         "margin_histogram_ui": seen["margin_ui"],
         "margin_histogram_d0_ui": seen["margin_d0_ui"],
@@ -145,7 +145,7 @@ def main(argv=None):
     parser.add_argument("--no-stationary", action="store_true",
                         help="leave out the margin with the loop's stationary dither (margin_ui)")
     parser.add_argument("--offsets", type=offsets, default=(0.0, 0.0, 0.0), metavar="D0,D1,E",
-                        help="residual offsets at the slicer input after calibration, volts, for the sensitivity")
+                        help="residual offsets at the slicer input after calibration, volts, for the margins and the sensitivity")
     args = parser.parse_args(argv)
     params = load_params(args.params)
     histogram = parse_histogram(args.histogram) if args.histogram else None

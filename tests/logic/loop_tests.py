@@ -3,9 +3,18 @@
 from checks import (LOCK_CYCLES, LOCK_LIMIT_US, PI_STEP_S, Light, SamplePhase, Stream, carry,
                     errors_since, lock, model, no_wire_faults, repeated, set_rate, signed, states_since)
 from harness import CYCLE_NS, Loop, Watch, logic_test
-from model.waveform import random_traffic
+from model.loop import lock_points
+from model.params import CODES, I_HIGH, I_LOW
+from model.sensitivity import dithered_ber, sensitivity
+from model.waveform import SlicerInput, random_traffic
 
 OFFSET_PPM = 300
+# a rate of 2e-4 gives about 13 errors in 65 536 bits, so a count within a factor of three of the estimate is
+# expected about 999 times in 1000 when the estimate is right
+BER_TARGET = 2e-4
+BER_BEATS = 8192
+BER_FACTOR = 3
+BER_SETTLE_BEATS = 256
 FREQUENCY_STARTS = (8, 24, 40, 56)
 TRACK_BEATS = 2048
 SERVICE_START = 8
@@ -433,3 +442,41 @@ async def loop_flags_in_service(dut):
     assert rate_filled == rate, f"the rate copy moved from {rate} to {rate_filled} in the fill"
     assert back & (EVIDENCE | HOLDOVER) == EVIDENCE, f"{back:#x} after the fill"
     assert all(r.locked for r in loop.records[-600:])
+
+
+@logic_test
+async def ber_at_lock_point(dut):
+    """DR-54: at the swing where the model estimates BER 2e-4 at the loop's lock point, the checker counts
+    errors over 65 536 bits after lock within a factor of three of the estimate at the lock point that the loop
+    took, with its stationary dither and the residual offsets that its own calibration left (start 0)."""
+    lane = model(seed=11)
+    case = lane.params
+    swing, _ = sensitivity(case, target=BER_TARGET)
+    scale = swing / (I_HIGH - I_LOW)
+    lane = model(seed=11, swing_scale=scale)
+    loop = Loop(dut, lane)
+    await loop.reset()
+    await lock(loop)
+    await loop.run(BER_SETTLE_BEATS)
+    window = loop.records[-1:]
+    await loop.run(BER_BEATS)
+    window = window + loop.records[-BER_BEATS:]
+    errors = errors_since(window)
+    bits = 8 * sum(r.sync for r in window[1:])
+    assert bits == 8 * BER_BEATS, f"the checker was out of sync for {BER_BEATS - bits // 8} of {BER_BEATS} beats"
+
+    offsets = (*lane.residuals(window[-1].trim_d0, window[-1].trim_d1), 0.0)
+    signal = SlicerInput(case, scale)
+    codes = [r.code for r in window]
+    mean_code = codes[0] + sum((code - codes[0] + CODES // 2) % CODES - CODES // 2 for code in codes) / len(codes)
+    locks = lock_points(case, signal, offsets_v=offsets)
+    assert locks, "the model's loop has no lock point at this swing"
+    taken = min(locks, key=lambda each: abs((each.mean_code - mean_code + CODES / 2) % CODES - CODES / 2))
+    estimate = dithered_ber(case, signal, taken.weights(), case["noise.slicer_rms_v"], 6e-12, offsets)
+    rate = errors / bits
+    dut._log.info(f"swing {swing * 1e6:.2f} uApp, residuals {offsets[0] * 1e3:+.2f} / {offsets[1] * 1e3:+.2f} mV, "
+                  f"mean code {mean_code % CODES:.2f} (lock point {taken.mean_code % CODES:.2f}): {errors} errors in "
+                  f"{bits} bits, {rate:.3g} against the estimate {estimate:.3g}")
+    assert estimate / BER_FACTOR <= rate <= estimate * BER_FACTOR, \
+        f"{errors} errors in {bits} bits ({rate:.3g}) against the estimate {estimate:.3g}"
+    no_wire_faults(loop)
