@@ -87,13 +87,17 @@ The 5 ns slots read in their last period had taken clk_ib after the next change 
 and read codes 40 and 41 at fast 1.7 and 2.9 ps long. `pi_settle_max_ps` is the most that a code's clk_i edge
 moved over the period before the one read.
 
-`make pi-slots CORNER=C` walks the PI of a fresh `modelparams` run again in slots twice as long, each code read
-10.3 to 11.3 ns after its change, and prints the largest difference of each table from the run's own. At tt the
-clk_i, clk_ib and clk_e tables lie within 0.31, 0.32 and 0.38 ps of the 12 ns reading (`benches/pi_slots.py` on
-the run of `signoff sim signoff/rx.toml modelparams --corner tt` at commit 3bc0504, schematic netlists), where
-the 5 ns tables of the same bench at 0986c7d lay within 0.40, 0.56 and 0.40 ps of it. Most of the clk_i
-difference is the kick left in each deck's first code, which the steps carry on to the codes after it (up to
-0.23 ps a deck at tt). The 6 ns slots give the walk 14 % more simulated time than the 5 ns ones.
+`make pi-slots CORNER=C` walks the PI of a fresh `modelparams` run again in slots twice as long, each code read 10.3
+to 11.3 ns after its change, and prints the largest difference of each table from the run's own. At tt the clk_i,
+clk_ib and clk_e tables lie within 0.31, 0.32 and 0.38 ps of the 12 ns reading (`benches/pi_slots.py` on the run of
+`signoff sim signoff/rx.toml modelparams --corner tt` at commit 3bc0504, schematic netlists), where the 5 ns tables
+of the same bench at 0986c7d lay within 0.40, 0.56 and 0.40 ps of it. At fast the tables lie within 0.51, 0.54 and
+0.35 ps, all at code 0 (the 5 ns tables 0.49, 2.56 at code 41 and 0.38 ps), and the clk_i table sits a common −0.18
+to −0.51 ps off (within 0.16 ps of its median). That common part does not come from the settling. Before either deck
+changes a code, the first deck's lead-in code already reads 0.49 ps apart in the 6 ns and the 12 ns decks at fast
+(0.01 ps at tt), and the table takes its place from that deck's first step. At tt most of the clk_i difference is
+the kick left in each deck's first code, which the steps carry on to the codes after it (up to 0.23 ps a deck at
+tt). The 6 ns slots give the walk 14 % more simulated time than the 5 ns ones.
 
 ## Figures
 
