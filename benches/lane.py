@@ -443,7 +443,7 @@ def model_stage(args):
         # the residual offsets that this start's calibration left at the data slicers
         residuals = f"{locked[start]['residual_d0_mv'] * 1e-3:.6g},{locked[start]['residual_d1_mv'] * 1e-3:.6g},0"
         report = run_step(["-m", "model.report", str(params), "--code", str(code), "--histogram", histogram,
-                           "--offsets", residuals, *extra], folder, f"report_{start}")
+                           f"--offsets={residuals}", *extra], folder, f"report_{start}")
         wanted = ["margin_histogram_ui", "eye_width_ui", "eye_centre_ps"]
         need(report, wanted + (["margin_ui", "sensitivity_uapp"] if start == first_start else []), "the model report")
         return start, report
