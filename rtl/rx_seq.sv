@@ -88,9 +88,6 @@ module rx_seq (
     logic [7:0] hold_prescale, hold_units;
     logic       no_wait;
 
-    // Both trims held leave nothing to calibrate, so the cal state then ends at once as before
-    assign no_wait = dcoc_wait == 0 || trims_held;
-
     // the events of a state, registered
     logic       pass_event, fail_event, loss_event, resync_event, ready_event, window_event, runaway_event;
     logic       current;
@@ -185,6 +182,7 @@ module rx_seq (
             runaways        <= '0;
             cal             <= 1'b0;
             dcoc_fast       <= 1'b0;
+            no_wait         <= 1'b1;
             cal_start       <= 1'b0;
             level_adapt     <= 1'b0;
             level_load_seed <= 1'b0;
@@ -205,6 +203,10 @@ module rx_seq (
             cdr_seed  <= 1'b0;
             cdr_run   <= cdr_run_next;
             counting  <= evidence || !(in_state[LEVEL] || in_state[ACQUIRE] || in_state[TRACK]);
+
+            // Both trims held leave nothing to calibrate, so the cal state then ends at once as before. The
+            // register keeps the compare off the state's next value.
+            no_wait <= dcoc_wait == 0 || trims_held;
 
             // holdover in service, in units of 256 cycles against its limit
             if (!holdover || !in_state[LOCKED]) begin
