@@ -92,8 +92,8 @@ module rx_seq (
     logic       pass_event, fail_event, loss_event, resync_event, ready_event, window_event, runaway_event;
     logic       current;
 
-    function automatic logic [7:0] timeout_of(input logic [7:0] one_hot, input logic waiting);
-        return ({8{one_hot[CAL]}} & (waiting ? dcoc_wait : timeout_cal)) | ({8{one_hot[LEVEL]}} & timeout_level) |
+    function automatic logic [7:0] timeout_of(input logic [7:0] one_hot);
+        return ({8{one_hot[CAL]}} & timeout_cal) | ({8{one_hot[LEVEL]}} & timeout_level) |
                ({8{one_hot[ACQUIRE]}} & timeout_acquire) | ({8{one_hot[TRACK]}} & timeout_track) |
                ({8{one_hot[SYNC]}} & timeout_sync) |
                ({8{one_hot[START] || one_hot[LOCKED] || one_hot[STOPPED]}} & 8'hff);
@@ -204,8 +204,7 @@ module rx_seq (
             cdr_run   <= cdr_run_next;
             counting  <= evidence || !(in_state[LEVEL] || in_state[ACQUIRE] || in_state[TRACK]);
 
-            // Both trims held leave nothing to calibrate, so the cal state then ends at once as before. The
-            // register keeps the compare off the state's next value.
+            // Both trims held leave nothing to calibrate, so the cal state then ends at once as before
             no_wait <= dcoc_wait == 0 || trims_held;
 
             // holdover in service, in units of 256 cycles against its limit
@@ -234,7 +233,7 @@ module rx_seq (
             if (counting)
                 prescale <= prescale + 6'd1;
             loading  <= entered;
-            limit    <= timeout_of(in_state, dcoc_fast);
+            limit    <= dcoc_fast ? dcoc_wait : timeout_of(in_state);
             if (loading) begin
                 prescale <= '0;
                 units    <= limit;
