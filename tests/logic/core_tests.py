@@ -864,7 +864,8 @@ async def override_trim_release(dut):
     slicer keeps the held code, and the flags (pass and held) stay as they were. A restart then calibrates it
     again, and its held flag clears (DR-38)."""
     for override, name, held_flag in ((0x02, "trim_d0", FLAG_HELD_D0), (0x04, "trim_d1", FLAG_HELD_D1)):
-        loop = Loop(dut, model(seed=3, data_delay_s=24 * PI_STEP_S))
+        lane = model(seed=3, data_delay_s=24 * PI_STEP_S)
+        loop = Loop(dut, lane)
         await loop.reset()
         loop.write(f"{name}_set", 20)
         loop.write("override", override)
@@ -890,7 +891,11 @@ async def override_trim_release(dut):
                       f"{getattr(record, name)}, flags {again:#x}")
         assert codes == [20], f"{name} moved to {codes} on release"
         assert after == flags, f"the flags changed from {flags:#x} to {after:#x} on release"
-        assert record.state == "level" and again == 0x03 and abs(getattr(record, name) - 64) <= 8
+        # the code that nulls the slicer's own offset and the path's settled one in cal
+        index = 0 if name == "trim_d0" else 1
+        nulled = 64 + round((lane.offsets[index] + lane.residual * lane.offset_cal) / lane.lsb[index])
+        assert record.state == "level" and again == 0x03 and abs(getattr(record, name) - nulled) <= 8, \
+            f"calibrated to {getattr(record, name)}, against {nulled} for the lane's offsets"
 
 
 # sequencer

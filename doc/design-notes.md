@@ -813,3 +813,43 @@ the machine was full, each PI deck took about 183 CPU s against about 100 alone,
 wait for their measurement, started 19 minutes in. The cause is the stage's total work, and nearly half of it was
 the same measurement made twice at each corner, once by the `model` bench and once by the `lane` bench. The fix
 shares it between the two benches (`doc/ci.md`).
+
+## Calibration with the DCOC settled, and the model's estimates
+
+**Shunting the DCOC's sense resistors alone could not settle it in 2 µs.** The plan gives each DCOC wait 2 µs, and
+the DCOC in its normal mode needs up to 7.25 µs at slow and 85 °C to bring a 15.9 mV pair step within 0.5 mV at the
+slicer (`dcoc`). The first fast mode only shunted the 2.2 MΩ sense resistors. With the measured loop (gain 10 to 28,
+two preamplifier poles near 1.1 MHz) a scratch model settled no faster than about 2.3 µs at any shunt value, since
+moderate shunts ring and a near-total one would pass data into the preamplifier. We added a 23 kΩ resistor in
+series with each sense capacitor, shorted in normal mode, which puts a zero near 0.7 MHz in fast mode. The fast
+mode now settles in 0.79 to 0.94 µs at every corner and both temperatures, with a damping of 0.42 to 0.78.
+
+**The shunt's switch first sat on the slicer-input side.** Its gate edge coupled a 0.29 mV glitch, a nanosecond
+long, onto the slicer input at the release in one tt mismatch sample. The switch now sits on the low-pass side of its
+resistor, and the kick fell to 0.022 mV. The kick after the fall of `cal` (up to 0.21 mV, row
+`dcoc_release_kick_fall`) is not the switches but the S2D's copy node, which takes a 0.45 mV step when `cal` falls
+and recovers over its own 2.6 µs.
+
+**The pulse fit counted one unit past the last bit.** `fit_pulse` took the record's UIs less one, which held one
+unit with no bit, so the fit's residual read 5.36 / 5.15 / 5.32 mV at tt / slow / fast. It now fits exactly the
+units that the bits and their taps reach, and the residual is 1.09 / 1.64 / 0.66 mV (`modelparams`).
+
+**The PI table read clk_ib after the next code change.** With 5 ns slots clk_i was read in the slot's last period,
+so clk_ib, about 500 ps later, could fall after the next change, and at fast codes 40 to 42 read it 2 to 4 ps long.
+Slots of 5.5 ns alternated the phase at which each change lands between adjacent codes, and with it the sign of the
+C2C's kick, so the tables were 0.52 to 0.64 ps off a 12 ns reading at tt. Slots of 6 ns (six whole periods), read
+4.3 to 5.3 ns after each change, are within 0.31 / 0.32 / 0.38 ps of 12 ns slots at tt (clk_i, clk_ib, clk_e;
+`make pi-slots`). At fast the tables sit 0.18 to 0.51 ps below the 12 ns reading, a common shift that the first
+deck's lead-in code shows before any change, so it is not settling.
+
+**The loop's chain first drew the integral path's extra steps at random.** A step each decision with a chance of
+count / 512 bunched the steps, which the RTL spaces evenly, and the stationary margin read 0.220 / 0.138 / 0.138 UI.
+Holding the drift register in eight bins gives the RTL's spacing, and the chain's mean code, code rms and count rms
+then agree with 262 144 to 524 288 beats of the RTL at each corner. A fixed range of ±15 codes also crossed into the
+neighbouring lock point's basin at slow, so the chain now stops at the unstable zeros of the loop's own pull.
+
+**The model carried the chain's start-up offset at every swing.** The pulse fit holds the S2D's output offset of
+the transient that starts from the operating point (3.7 mV at tt), which the settled lane does not have, and the
+model added it to every swing. It now serves only the comparison with the lane's short transistor run, and the
+settled model's offsets are the drawn slicer and S2D pair offsets with the DCOC's residual. At tt the best-phase
+sensitivity on the same case moved from 14.2 to 11.3 µApp.
