@@ -212,8 +212,8 @@ Third review
 
 The third round read the trained lane against its logic and model. DR-20 and DR-25 are fixed in ``rx_core``;
 DR-24 (the front end at 15 µApp and the post-amplifier's gain when hot) is fixed in ``rx_la_stage``. DR-21 to DR-23
-(the DCOC's settling during calibration, the dither term at BER 1e-12 and the settled offset) are not fixed yet and
-are the next work on the lane. Figures are from the ``logic`` bench
+(the DCOC's settling during calibration, the dither term at BER 1e-12 and the settled offset) are fixed with DR-54
+and DR-57 and are in "Calibration and the model's estimates" below. Figures are from the ``logic`` bench
 (cocotb on Icarus against the typical model case ``tests/cases/model_tt.json``) on the pipelined RTL.
 
 .. list-table::
@@ -489,6 +489,82 @@ is said in the row, and the attempts are in ``doc/attempts/loop_holdover.md``.
        test and the level at an end still trip a dark lane.
      - ``service_alternating_fills`` (0 ppm) holds ``locked`` through [1, 0] and [0, 1]; ``loss_of_signal`` still
        drops it 0.36 µs after the light goes off. Pass.
+
+Calibration and the model's estimates
+-------------------------------------
+
+DR-21 to DR-23 of the third round, DR-54 of the seventh and DR-57 of the eighth made the lock time, margin and
+sensitivity kinder than the lane. They are fixed together: the DCOC has a fast-settle mode, the sequencer waits for
+it after each change of ``cal``, and the model carries the S2D's pair step, a first-order DCOC, drawn slicer offsets,
+the settled offset and the loop's stationary dither. Model figures are the ``model`` bench
+(``signoff sim signoff/rx.toml model --corner tt,slow,fast``, schematic netlists with the TIA extracted, commit
+0e6725a); before this work the same bench gave lock 4.96 / 5.84 / 5.28 µs and margin 0.318 / 0.253 / 0.224 UI at
+tt / slow / fast (CI run of 0986c7d).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 22 39
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its result
+   * - DR-21
+     - Offset calibration measured while the DCOC was still settling from the S2D's pair swap, so the trims nulled
+       part of the step instead of its settled seventh.
+     - high
+     - ``rx_dcoc`` gains a ``fast`` pin: a 275 kΩ shunt across each 2.2 MΩ sense resistor and a 23 kΩ zero
+       resistor in series with each sense capacitor, shorted in normal mode. The sequencer raises ``dcoc_fast``
+       and waits ``dcoc_wait`` × 64 cycles (default 6, 1.54 µs) after ``cal`` rises and again after it falls. The
+       model switches the path offset between the drawn signal-pair and copy-pair offsets and runs a first-order
+       DCOC with the corner's measured time constants.
+     - ``dcoc`` at tt, slow and fast, −40 and 85 °C (schematic, branch dcoc at f61abbf): normal mode settles the
+       15.9 mV step to 0.5 mV in up to 7.25 µs (slow, 85 °C), fast mode in 0.79 to 0.94 µs (rows
+       ``dcoc_fast_settle_rise`` and ``_fall``, at most 2 µs), release kick at most 0.21 mV, damping at least
+       0.43. cocotb ``dcoc_waits`` and ``residual_after_training``: on a 20 mV test step the residual is 3.06 mV
+       against the bound of k·step plus two trim steps (4.66 mV); with ``dcoc_wait`` = 0 the first search leaves
+       18.1 mV. ``model`` bench: the largest residual at a data slicer after training is 1.96 / 2.42 / 0.98 mV
+       for drawn pair steps of +12.8 / −6.7 / +9.2 mV. All pass.
+   * - DR-22
+     - The margin's dither term came from a 2048-beat histogram, which cannot see the codes that set BER 1e-12.
+     - high
+     - ``model/loop.py`` builds the loop's Markov chain (code, integral count, drift register in eight bins, the
+       walker's cycles and stale beats, dead zone, bias) from the corner's noisy S-curve and solves for its
+       stationary distribution; ``timing_margin`` weights each code by it, and the RTL histogram's margin is
+       printed beside it.
+     - ``model`` bench: margin 0.276 / 0.228 / 0.203 UI with the stationary dither (11 / 10 / 12 codes above a
+       share of 1e-12), against 0.294 / 0.270 / 0.212 UI from the worst of eight 2048-beat histograms. The chain's
+       mean code, code rms and count rms agree with 262 144 to 524 288 beats of the RTL at each corner (model
+       description, "Stationary dither"). Unit test: a two-code chain gives its closed-form shares and the margin
+       of those shares. Pass.
+   * - DR-23
+     - The model added the chain's start-up offset (3.2 mV at the S2D output) at every swing.
+     - medium
+     - The settled model has no offset at the S2D output; the offsets at the slicers are the drawn ones with the
+       DCOC's residual of the path offset, and calibration's residual after training. The fitted start-up offset
+       serves only the comparison with the short transistor run.
+     - Unit test: on a flat eye 3 mV of offset moves the sensitivity by the closed-form amount. On the typical case
+       of 0986c7d the best-phase sensitivity moves from 14.2 to 11.3 µApp.
+   * - DR-54
+     - The sensitivity was taken at the best phase with no dither, not where the loop samples.
+     - high
+     - ``sensitivity_uapp`` is the smallest swing at which the lane reaches 1e-12 at the loop's own lock point at
+       that swing, with the stationary dither and the residual offsets that training left; the best-phase figure is
+       ``sensitivity_best_phase_uapp``.
+     - ``model`` bench: 12.4 / 14.5 / 12.4 µApp at the lock point against 11.3 / 11.6 / 11.6 µApp at the best
+       phase. cocotb ``ber_at_lock_point``: at 5.64 µApp, where the estimate is about 2e-4, 23 checker errors in
+       65 536 bits after lock (3.5e-4) against the estimate of 2.6e-4 at the lock point taken (typical case,
+       start 0). Passes.
+   * - DR-57
+     - Lock from reset could not hold 20 µs with two DCOC waits at the normal mode's 6.5 µs.
+     - high
+     - The fast mode during each wait; ``train.py`` prints the lock time term by term and the ``model`` bench
+       prints the worst start's terms.
+     - ``model`` bench, worst of eight starts: 8.62 / 7.96 / 8.51 µs. At tt the terms are 1.56 µs first wait,
+       2.53 µs search, 1.55 µs second wait, 0.79 µs level, 0.40 µs acquire, 1.78 µs track and 0.01 µs sync.
+       The search reads 2.53 µs against the plan's 1.9 µs (nine trials of 69 beats), which the plan's 15 µs
+       still holds. Row ``lock_time`` met.
 
 Cases from the reading against the specification
 ------------------------------------------------

@@ -45,14 +45,16 @@ tt is tt/1.8 V/27 °C, slow ss/1.71 V/85 °C with R and C high, fast ff/1.89 V/�
 | eye width, model / agreement with the transistors | 0.945 UI / 2.5 % | 0.936 UI / 2.7 % | 0.947 UI / 2.7 % | ≤ 20 % | sim ac7ed19: model, `lane` |
 | eye centre after ck0, model / transistors | 443 / 450 ps | 8 / 16 ps | 383 / 389 ps | | sim ac7ed19: model, TIA extracted, `lane` |
 | energy per bit, bias + clock buffers + lane | 8.70 pJ/bit (17.4 mW) | 7.71 | 9.65 | ≤ 50 at tt | sim ac7ed19: TIA extracted, `lane` |
-| lock from reset, worst of eight start phases | 4.96 µs | 5.84 µs | 5.28 µs | ≤ 20 µs | CI b0f2389: model with the RTL, `model` (the PI walk in six decks; 4.96 / 5.84 / 5.10 µs with three); the RTL of the relearning fix trains the same from the same params.json (`train.py`, `model.report`) |
-| timing margin at BER 1e-12, worst of eight start phases | 0.318 UI | 0.253 UI | 0.224 UI | ≥ 0.15 UI; plan ≥ 0.25 UI, listed | as the row above (0.319 / 0.256 / 0.224 with the PI walk in three decks; 0.258 / 0.257 / 0.223 with the loop before the seventh review, sim ac7ed19) |
+| lock from reset with the two DCOC waits, worst of eight start phases | 8.62 µs | 7.96 µs | 8.51 µs | ≤ 20 µs | sim 0e6725a: model with the RTL, `model` (4.96 / 5.84 / 5.28 µs without the waits, CI 0986c7d) |
+| timing margin at BER 1e-12, the loop's stationary dither and the residual offsets | 0.276 UI | 0.228 UI | 0.203 UI | ≥ 0.15 UI; plan ≥ 0.25 UI, listed | sim 0e6725a: model, `model` (0.294 / 0.270 / 0.212 from the worst of eight 2048-beat histograms; 0.318 / 0.253 / 0.224 from the histograms before the stationary dither, CI 0986c7d) |
+| residual offset at a data slicer after training, largest of eight starts | 1.96 mV | 2.42 mV | 0.98 mV | plan ≤ 3 mV | sim 0e6725a: model with the RTL, `model` |
 | error slicer's clock after the data slicer's (`rx_edly`) | 37 to 40 ps | 47 to 50 ps | 25 to 28 ps | | sim ac7ed19: TIA extracted, `lane`, `model` |
 | lock point after the eye centre (S-curve zero) | −0.002 UI | −0.080 UI | 0.114 UI | plan ±2 codes (0.06 UI) | sim ac7ed19: model, `lane`, `model` |
 | locked code, peak to peak over 2048 beats, worst of eight | 4 codes | 3 codes | 5 codes | plan ≤ 2 | as the lock row |
 | frequency offset tracked with no error after lock, data faster / slower | +300 / −300 ppm | +300 / −400 ppm | +400 / −400 ppm | plan ±300 ppm | CI 4ad123e's model parameters, before the LA of DR-24 and the loop of the seventh review (not rerun; the logic bench's frequency tests at ±300 ppm pass on the three cases at d1b7556): model with the RTL, `benches/frequency_range.py` (`doc/sweeps.md`) |
 | 0.3 UIpp of 1 MHz jitter: errors / bits | 0 / 6400 | 0 / 6400 | 0 / 6400 | stretch 0 / ≥ 6000 | sim ac7ed19: model with the RTL, `lane`, `model` |
-| sensitivity at BER 1e-12 (best phase, no dither) | 14.2 µApp | 15.8 µApp | 13.1 µApp | | sim ac7ed19: model, `lane`, `model` |
+| sensitivity at BER 1e-12 at the loop's lock point (stationary dither, residual offsets) | 12.4 µApp | 14.5 µApp | 12.4 µApp | | sim 0e6725a: model, `model` |
+| sensitivity at BER 1e-12 at the best phase, no dither | 11.3 µApp | 11.6 µApp | 11.6 µApp | | sim 0e6725a: model, `model` (14.2 / 15.8 / 13.1 with the start-up offset, sim ac7ed19) |
 | input-referred noise, DC to 1.5 GHz | 0.528 µA | 0.594 µA | 0.468 µA | ≤ 1.2 at slow | sim 8c04bf4: TIA extracted, `noise` |
 | midband transimpedance to the slicer input (100 MHz) | 5.61 kΩ | 4.93 kΩ | 6.62 kΩ | | sim 8c04bf4: TIA extracted, `noise` |
 | front end at −40 / 85 °C: slicer-input swing at 100 µApp | 344 / 330 mVppd | 332 / 320 mVppd | 356 / 341 mVppd | 300 to 400 | sim ac7ed19: TIA extracted, `frontend` |

@@ -18,7 +18,7 @@ estimated wire loads.
 | TIA | `rx_tia` | regulated-cascode common-gate input with a common-source booster and active feedback, about 2.2 kΩ |
 | S2D | `rx_s2d` | TIA output against its own low-pass copy (τ ≈ 2.6 µs), so it follows the average photocurrent; `cal` steers its tail to a copy pair |
 | LA | `rx_la_stage` ×3 | a narrow and a wide resistor-loaded pair on one load; a replica loop holds the limited swing near 480 mVppd and a gain loop holds the gain near 2.4 dB a stage over temperature and the resistor corner |
-| DCOC | `rx_dcoc` | offset loop from the last LA stage back to the first (110 kHz) |
+| DCOC | `rx_dcoc` | offset loop from the last LA stage back to the first (110 kHz), with a fast-settle mode for the waits after each change of `cal` |
 | slicers | `rx_slicer` ×3 | StrongARM with a 7-bit trim DAC, 1 mV steps for d0 and d1, 5 mV for the error level |
 | clock buffer | `rx_clkbuf` | I and Q from the four 1 GHz quarter phases, near-sinusoidal |
 | PI | `rx_pi` | 16 thermometer units between I and Q and two polarity bits, 64 codes a cycle |
@@ -45,12 +45,13 @@ samples a fixed delay after the data slicers").
 | `in` | in | photodiode current (60 µA average, 100 µApp at test) |
 | `rst` | in | power-on reset of the clock path, high |
 | `cal` | in | S2D calibration, from the logic |
+| `dcoc_fast` | in | DCOC fast-settle mode, from the logic: high during the wait after each change of `cal` |
 | `th15` … `th0`, `pi_pol_i`, `pi_pol_q` | in | PI code, from the logic |
 | `trim_d0_6` … `trim_d0_0`, `trim_d1_6` … `trim_d1_0`, `lev_e6` … `lev_e0` | in | slicer DAC codes, offset binary, from the logic |
 | `d0_3` … `d0_0`, `d1_3` … `d1_0`, `e_3` … `e_0` | out | DES4 outputs to the logic, bit 0 oldest |
 | `clk250` | out | word clock to the logic |
 
-`rx_core`'s ports and its register map (28 registers: control with the PRBS test mode, overrides, the level seed,
+`rx_core`'s ports and its register map (control with the PRBS test mode, overrides, the level seed, the DCOC wait,
 the CDR's vote bias and window, time-outs, the loss-of-signal and loss-of-lock settings, status, present codes,
 error count, retrainings in service) are in `doc/interfaces.md`, "Logic" and "Registers".
 
@@ -62,6 +63,13 @@ the CDR acquire while the level still adapts, tracks with a dead zone and an int
 200 beats shows the frequency learnt, and waits for the PRBS7 checker to sync before it raises the first `locked`. Every state has its own pass test and a time-out; a
 failure walks the PI 16 codes on and retries, up to three times, and `status` names the failed state. The states
 and their tests are in `doc/interfaces.md`, "Training".
+
+A change of `cal` swaps the S2D's signal pair for its copy pair, whose offsets differ by their mismatch (7.7 to
+8.1 mV sigma at the S2D output, `s2dpair`, 20 mismatch samples), and the DCOC needs up to 7.25 µs to settle from it
+in its normal mode (slow, 85 °C, `dcoc`). So the sequencer waits `dcoc_wait` × 64 cycles (default 1.54 µs) with
+`dcoc_fast` high after `cal` rises and again after it falls, and the DCOC settles within 0.94 µs in that mode at
+every corner and both temperatures. The trims then null the offset that the data path keeps in service, and the
+residual at each data slicer after training is about a seventh of the pair step plus the trim's resolution.
 
 Once locked the lane is in service and carries any traffic: the CDR keeps tracking, and `locked` falls, with
 training restarting from the level search, only on a loss of signal (taken from the level search's counts) or a
@@ -86,7 +94,10 @@ as the count at lock, up to 12 % off the rate, and a 20 µs fill right after loc
 Conditions: 2 Gb/s PRBS7, 100 µApp about 60 µA, corners tt (1.8 V, 27 °C), slow (ss, 1.71 V, 85 °C, R and C
 high) and fast (ff, 1.89 V, −40 °C, R and C low). Figures of the front end, model and lane come from
 `signoff sim signoff/rx.toml BENCH --corner C` runs of commit ac7ed19 (noise of 8c04bf4, with the same cells), which
-hold the LA stage of DR-24; the CI run of commit 6879867 (`SIGNOFF PASS`) gave the same row figures. The TIA, clock path, slicer, DES4 and logic figures come from the CI run of commit 4ad123e
+hold the LA stage of DR-24; the CI run of commit 6879867 (`SIGNOFF PASS`) gave the same row figures. The trained
+figures (lock, margin, sensitivity, residual offset) come from the `model` bench at commit 0e6725a
+(`signoff sim signoff/rx.toml model --corner tt,slow,fast`), which holds the DCOC's fast mode, the waits, the drawn
+offsets and the stationary dither; the figures before them are from the CI run of 0986c7d. The TIA, clock path, slicer, DES4 and logic figures come from the CI run of commit 4ad123e
 (`.ci/run` in a clean clone, `signoff run signoff/rx.toml`), whose benches hold none of the changed cells. Every
 bench that holds the TIA uses its extraction, and the other blocks are schematics. Model figures are estimates from
 the numpy model built from the same corner's block runs, with 6 ps rms of random jitter and the noise it measured.
@@ -95,13 +106,15 @@ the numpy model built from the same corner's block runs, with 6 ps rms of random
 |---|---|---|---|---|
 | PRBS7 errors / bits after training | 0 / 144 | 0 / 144 | 0 / 144 | transistors, `lane` (sim ac7ed19) |
 | eye width at the data slicer input | 0.969 UI | 0.962 UI | 0.974 UI | transistors, `lane` (sim ac7ed19) |
-| sensitivity at BER 1e-12 (estimate, best phase, no dither) | 14.2 µApp | 15.8 µApp | 13.1 µApp | model, `lane` / `model` (sim ac7ed19) |
+| sensitivity at BER 1e-12 at the loop's lock point (estimate, stationary dither, residual offsets after training) | 12.4 µApp | 14.5 µApp | 12.4 µApp | model, `model` (sim 0e6725a) |
+| sensitivity at BER 1e-12 at the best phase with no dither (estimate) | 11.3 µApp | 11.6 µApp | 11.6 µApp | model, `model` (sim 0e6725a); 14.2 / 15.8 / 13.1 µApp with the start-up offset (sim ac7ed19) |
 | input-referred noise, DC to 1.5 GHz | 0.528 µA rms | 0.594 µA rms | 0.468 µA rms | transistors, `noise` (sim 8c04bf4) |
 | transimpedance to the slicer input, 100 MHz | 5.61 kΩ | 4.93 kΩ | 6.62 kΩ | transistors, `noise` (sim 8c04bf4) |
 | slicer-input swing at 100 / 15 µApp, worse of −40 and 85 °C | 330 / 69.2 mVppd | 320 / 71.7 mVppd | 341 / 68.6 mVppd | transistors, `frontend` (sim ac7ed19) |
 | TIA bandwidth into the S2D | 2.08 GHz | 1.61 GHz | 2.74 GHz | extracted TIA, `tia` |
-| lock from reset, worst of eight start phases | 4.96 µs | 5.84 µs | 5.28 µs | `model` bench in the CI run of b0f2389 (the PI walk in six decks; 4.96 / 5.84 / 5.10 µs with three); the RTL of the relearning fix trains the same from its params.json |
-| timing margin at BER 1e-12, worst of eight start phases | 0.318 UI | 0.253 UI | 0.224 UI | as the row above (0.319 / 0.256 / 0.224 UI with the PI walk in three decks; 0.258 / 0.257 / 0.223 UI with the loop before the seventh review, sim ac7ed19) |
+| lock from reset with the two DCOC waits, worst of eight start phases | 8.62 µs | 7.96 µs | 8.51 µs | model with the RTL, `model` (sim 0e6725a); 4.96 / 5.84 / 5.28 µs without the waits (CI run of 0986c7d) |
+| timing margin at BER 1e-12 with the loop's stationary dither and the residual offsets | 0.276 UI | 0.228 UI | 0.203 UI | model, `model` (sim 0e6725a); 0.294 / 0.270 / 0.212 UI from the worst of eight 2048-beat histograms; 0.318 / 0.253 / 0.224 UI from the histograms before this work (CI run of 0986c7d) |
+| residual offset at a data slicer after training, largest of d0 and d1 and eight starts | 1.96 mV | 2.42 mV | 0.98 mV | model with the RTL, `model` (sim 0e6725a), drawn pair steps +12.8 / −6.7 / +9.2 mV |
 | frequency offset tracked with no error after lock, data faster / slower | +300 / −300 ppm | +300 / −400 ppm | +400 / −400 ppm | model with the RTL, `benches/frequency_range.py` on the model parameters of the CI run of 4ad123e, before the LA of DR-24 and the loop of the seventh review (not rerun; the logic bench's frequency tests at ±300 ppm pass on the three cases at d1b7556) (`doc/sweeps.md`) |
 | 0.3 UIpp sinusoidal jitter at 1 MHz: errors / bits | 0 / 6400 | 0 / 6400 | 0 / 6400 | model with the RTL, `lane` / `model` (sim ac7ed19) |
 | energy per bit (bias, clock buffers, lane) | 8.70 pJ/bit | 7.71 pJ/bit | 9.65 pJ/bit | transistors, `lane` (sim ac7ed19) |

@@ -14,6 +14,12 @@ output is the sum of one measured pulse response per bit,
 
     y(t) = Σk ak p(t − k UI) + c,   ak = (Ik − 60.39 µA) / 50 µA.
 
+The fit gives c too (`frontend.offset_v`, 3.7 mV at tt), but that is the offset of a transient that starts from
+the operating point: under the PRBS the S2D's copy follows the mean and the DCOC takes out the rest. The settled
+model therefore takes c = 0 (DR-23), and only the comparison with the lane bench's short transistor run
+(`model.waveform.transient`, and the fit's own check) carries the fitted c. The offsets that the settled lane keeps
+are the drawn ones of the beat model below.
+
 Each of the three LA stages is then a limiter followed by one pole,
 
     f(x) = G x / (1 + |G x / L|^n)^(1/n),   y = h ∗ f(x),   h the impulse response of a pole at fp,
@@ -69,10 +75,16 @@ moves the data. `noise=False` turns both off.
 | `pi.clk_i_s`, `pi.clk_ib_s`, `pi.clk_e_s`, `pi.turn_s` | rising edge of clk_i, clk_ib and clk_e after ck0 for codes 0 to 63, unwrapped, and the phase moved by a walk of 64 codes | clock path with the lane's clock load |
 | `noise.slicer_rms_v` | rms noise at the slicer input, 10 Hz to 40 GHz | `.noise` of the chain |
 | `noise.input_rms_a`, `noise.zt_ohm` | input-referred noise, DC to 1.5 GHz, and the transimpedance at 100 MHz | `.noise` and `.ac` of the chain |
-| `offsets_v`, `lsb_v`, `des_latency_beats` | slicer offsets (zero on a schematic without mismatch), trim steps, DES4 latency | the interface rules |
-| `path.offset_signal_v`, `path.offset_cal_v` | path offset at the S2D output with the signal pair and with the copy pair | drawn per corner with fixed seeds from the S2D's mismatch spread |
+| `offsets_v` | offsets of the d0, d1 and error slicers | drawn per corner (`model/mismatch.py`) from the spread at trim code 64 over the `slicer` bench's 30 mismatch samples: 8.80 / 9.59 / 9.55 mV sigma at tt / slow / fast |
+| `lsb_v`, `des_latency_beats` | trim steps, DES4 latency | the interface rules |
+| `path.offset_signal_v`, `path.offset_cal_v` | path offset at the S2D output with the signal pair and with the copy pair | drawn per corner (`model/mismatch.py`) from the `s2dpair` bench's 20 mismatch samples: 6.04 / 6.21 / 5.80 mV sigma with `cal` = 0 and 7.46 / 7.69 / 7.13 mV with `cal` = 1 |
 | `dcoc.tau_s`, `dcoc.tau_fast_s` | the DCOC's time constant in its normal and its fast-settle mode | the `dcoc` bench, after a change of `cal` |
 | `dcoc.residual`, `dcoc.gain` | settled residual at the slicer per volt of path offset (k), and the jump at the slicer per volt of step (G) | the `dcoc` bench |
+
+Each draw's seed is its own readable name, such as "tt slicer d0 offset" or "slow s2d copy pair offset" (its SHA-256),
+so that every corner's training calibrates the same real offsets on every run. The draws at tt give the slicers
++15.5, −10.2 and +7.5 mV and a pair step of +12.8 mV; at slow +7.9, −8.4, −13.7 and −6.7 mV; at fast −0.8, +3.8,
+−4.0 and +9.2 mV.
 
 The sampling instant is the clk_i (or clk_ib) rising edge at vdd/2 at the slicer's clock pin. The StrongARM's own
 delay from that edge to its decision point is not measured, so it is left out of the instant.
@@ -248,32 +260,35 @@ stable zero counts as a BER of one half. A bisection from 1 to 100 µApp finds t
 best-phase figure (`sensitivity_best_phase_uapp`) keeps the earlier definition: the best sampling phase over a UI,
 with no dither and no offset.
 
-A run of the same harness at 8.73 µApp (the swing where the estimate with no offset is 1e-4) from start 0 counted
+On the typical case of 0986c7d (zero offsets, the start-up offset), a scratch run of the same harness at 8.73 µApp
+(the swing where the estimate with no offset was 1e-4) from start 0 counted
 146 checker errors in 524 288 bits, 2.8e-4, and one at 9.0 µApp 74 in 524 288, 1.4e-4. Both data trims calibrate
 to code 63 on the model's zero offsets, a threshold 1 mV under zero, and with that residual at both data slicers
 the estimate is 2.2e-4 and 1.25e-4. At 8.73 µApp from start 24 the code walked 310 codes in the first 4 700
 beats after `locked` rose before it settled, so a logic test at that swing is best run from start 0.
 
-### On the committed cases
+### On the remade cases
 
-`python3 -m model.report tests/cases/model_C.json --code C0 --histogram H`, with the locked code (`pi_code`) and
-the 16 384-beat histogram of `train.py --start 0` on the same case. The cases predate the issue on the settled offset
-and the calibration, so these figures move when the cases are remade.
+The `model` bench (`signoff sim signoff/rx.toml model --corner tt,slow,fast`, commit 0e6725a) trains from eight
+starts on each corner's parameters, with the drawn offsets, the pair step and the DCOC, and reports these.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| margin with the stationary dither (`margin_ui`) | 0.266 UI | 0.211 UI | 0.198 UI |
-| margin with the training run's histogram (`margin_histogram_ui`) | 0.290 UI | 0.262 UI | 0.232 UI |
+| margin with the stationary dither and the residual offsets (`margin_ui`) | 0.276 UI | 0.228 UI | 0.203 UI |
+| margin with the worst training run's 2048-beat histogram (`margin_histogram_ui`) | 0.294 UI | 0.270 UI | 0.212 UI |
 | codes whose share reaches 1e-12 | 11 | 10 | 12 |
-| lock point after the eye centre, d0 | −0.005 UI | −0.090 UI | +0.111 UI |
-| sensitivity at the lock point (`sensitivity_uapp`) | 14.7 µApp | 18.7 µApp | 13.7 µApp |
-| sensitivity at the best phase (`sensitivity_best_phase_uapp`) | 14.2 µApp | 15.8 µApp | 13.1 µApp |
-| swing for BER 1e-4 at the lock point, no offset / 1 mV at both data slicers | 8.73 / 9.12 µApp | | |
-| sensitivity at the lock point with 1 mV / 3 mV at both data slicers | 15.2 / 16.1 µApp | | |
+| lock point after the eye centre, d0 | −0.003 UI | −0.088 UI | +0.113 UI |
+| residual offset at d0 / d1 after training (first start) | −1.96 / −0.70 mV | +2.42 / +1.07 mV | +0.39 / −0.98 mV |
+| sensitivity at the lock point (`sensitivity_uapp`) | 12.4 µApp | 14.5 µApp | 12.4 µApp |
+| sensitivity at the best phase (`sensitivity_best_phase_uapp`) | 11.3 µApp | 11.6 µApp | 11.6 µApp |
+
+The logic bench's `ber_at_lock_point` runs `rx_core` on the typical case at the swing where the estimate is 2e-4
+(5.64 µApp) from start 0: it counted 23 errors in 65 536 bits after lock (3.5e-4) against the estimate of 2.6e-4
+at the lock point it took, with the residual offsets of −0.96 and −0.70 mV that its calibration left.
 
 Every corner holds the specification's 0.15 UI with the stationary dither, and the plan's 0.25 UI only at tt. At
 slow and fast the lock point sits 0.09 and 0.11 UI off the eye centre, which costs those corners more than the
-dither does, and makes slow's sensitivity at the lock point 2.9 µApp worse than at the best phase.
+dither does.
 
 ## Figures by corner
 
