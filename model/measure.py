@@ -71,6 +71,18 @@ def photocurrent_pwl(bits, first=T_START, edge=20e-12):
     return " ".join(f"{t:.6e} {v:.6e}" for t, v in points)
 
 
+# the three slicers and their wires on the LA output, clocks held low
+SLICER_LOAD = """\
+Cw_vsp vsp 0 20f $ wire load, LA to three slicers, as in rx_lane
+Cw_vsn vsn 0 20f $ wire load, LA to three slicers, as in rx_lane
+Vclk clk 0 0
+Vhi hi 0 {{vdd}}
+Xslc_d0 vdd 0 vsp vsn clk hi 0 0 0 0 0 0 q0 qb0 rx_slicer lsb=1m
+Xslc_d1 vdd 0 vsp vsn clk hi 0 0 0 0 0 0 q1 qb1 rx_slicer lsb=1m
+Xslc_e vdd 0 vsp vsn clk hi 0 0 0 0 0 0 qe qbe rx_slicer lsb=5m
+"""
+
+
 CHAIN = """\
 Vdd vdd 0 {{vdd}}
 Xbias vdd 0 iref nb_tia nb_s2d nb_la nb_dcoc nb_clk nb_pi rx_bias
@@ -84,14 +96,7 @@ Xla1 vdd 0 s2d_p s2d_n la1_p la1_n nb_la rx_la_stage
 Xla2 vdd 0 la1_p la1_n la2_p la2_n nb_la rx_la_stage
 Xla3 vdd 0 la2_p la2_n vsp vsn nb_la rx_la_stage
 Xdcoc vdd 0 vsp vsn la1_p la1_n nb_dcoc 0 rx_dcoc
-Cw_vsp vsp 0 20f $ wire load, LA to three slicers, as in rx_lane
-Cw_vsn vsn 0 20f $ wire load, LA to three slicers, as in rx_lane
-Vclk clk 0 0
-Vhi hi 0 {{vdd}}
-Xslc_d0 vdd 0 vsp vsn clk hi 0 0 0 0 0 0 q0 qb0 rx_slicer lsb=1m
-Xslc_d1 vdd 0 vsp vsn clk hi 0 0 0 0 0 0 q1 qb1 rx_slicer lsb=1m
-Xslc_e vdd 0 vsp vsn clk hi 0 0 0 0 0 0 qe qbe rx_slicer lsb=5m
-"""
+""" + SLICER_LOAD
 
 
 def deck_chain_tran(header, netlist, bits):
@@ -191,14 +196,7 @@ Xla1 vdd 0 s2d_q s2d_n la1_p la1_n nb_la rx_la_stage
 Xla2 vdd 0 la1_p la1_n la2_p la2_n nb_la rx_la_stage
 Xla3 vdd 0 la2_p la2_n vsp vsn nb_la rx_la_stage
 Xdcoc vdd 0 vsp vsn la1_p la1_n nb_dcoc fast rx_dcoc
-Cw_vsp vsp 0 20f $ wire load, LA to three slicers, as in rx_lane
-Cw_vsn vsn 0 20f $ wire load, LA to three slicers, as in rx_lane
-Vclk clk 0 0
-Vhi hi 0 {{vdd}}
-Xslc_d0 vdd 0 vsp vsn clk hi 0 0 0 0 0 0 q0 qb0 rx_slicer lsb=1m
-Xslc_d1 vdd 0 vsp vsn clk hi 0 0 0 0 0 0 q1 qb1 rx_slicer lsb=1m
-Xslc_e vdd 0 vsp vsn clk hi 0 0 0 0 0 0 qe qbe rx_slicer lsb=5m
-"""
+""" + SLICER_LOAD
 
 
 def dcoc_pwl(levels, edge=50e-12):
