@@ -4,70 +4,73 @@ The longer sweeps run outside CI as make targets, and their results are kept her
 
 ## Sensitivity
 
-Estimated BER against the photocurrent swing, at the best sampling phase, from the model of each corner: every
-PRBS7 bit's sample against the slicer's Gaussian noise, averaged over 6 ps rms of random jitter
-(`python3 -m model.sweep`). `make sensitivity-sweep CORNER=C` measures the blocks (`modelparams`) and prints the
-table. The tables below were made by `python3 -m model.sweep` on the parameters that the `model` bench measured in
-the CI run at 1e9a39f (TIA extracted, every other block schematic), and are pasted as it printed them. BER 1e-12
-falls between 14 and 16 uApp at tt and fast and between 16 and 18 uApp at slow, which matches the `model` bench's
-sensitivity of 15.8 / 16.9 / 15.1 uApp.
+Estimated BER against the photocurrent swing from the model of each corner, at the loop's lock point and at the
+best sampling phase (`python3 -m model.sweep`). At the lock point each swing has its own noisy S-curve, lock points
+and stationary distribution of the code, and the BER is averaged over that distribution (model description,
+"Sensitivity"); the best phase has no dither. Neither column carries a residual offset. `make sensitivity-sweep
+CORNER=C` measures the blocks (`modelparams`) and prints the table. The tables below were made by
+`python3 -m model.sweep` on the committed cases, which `make case` wrote from `modelparams` runs with the DCOC,
+the drawn offsets, the settled offset and the mended measurements (the model code that 0e6725a holds), and are
+pasted as it printed them. With no residual offset, BER 1e-12 at the lock point falls between 10 and 12 µApp at tt
+and between 12 and 14 µApp at slow and fast; the `model` bench's 12.4 / 14.5 / 12.4 µApp carry the residual offsets
+that training left (−2.0 / +2.4 / −1.0 mV at the worse data slicer).
 
 ### tt
 
-Estimated BER against input swing, tt (model bench in the CI run at 1e9a39f); slicer noise 3.06 mV rms, 6 ps rms random jitter.
+Estimated BER against input swing, tt (committed case); slicer noise 3.86 mV rms, 6 ps rms random jitter.
 
-| swing (uApp) | BER at the best phase | best phase after the bit starts at the slicer (ps) |
-|---|---|---|
-| 6.0 | 1.92e-02 | 272 |
-| 8.0 | 1.08e-03 | 272 |
-| 10.0 | 2.15e-05 | 274 |
-| 12.0 | 1.55e-07 | 274 |
-| 14.0 | 4.07e-10 | 274 |
-| 16.0 | 3.86e-13 | 272 |
-| 18.0 | 1.32e-16 | 272 |
-| 20.0 | 1.61e-20 | 272 |
-| 25.0 | 3.03e-32 | 272 |
-| 30.0 | 1.04e-46 | 272 |
-| 50.0 | 3.73e-129 | 272 |
-| 100.0 | below 1e-300 | 206 |
+| swing (uApp) | BER at the lock point | BER at the best phase | best phase after the bit starts at the slicer (ps) |
+|---|---|---|---|
+| 6.0 | 8.09e-05 | 5.24e-05 | 268 |
+| 8.0 | 3.68e-07 | 1.73e-07 | 268 |
+| 10.0 | 5.30e-10 | 1.60e-10 | 266 |
+| 12.0 | 2.72e-13 | 4.14e-14 | 266 |
+| 14.0 | 6.43e-17 | 2.97e-18 | 264 |
+| 16.0 | 9.55e-21 | 6.10e-23 | 264 |
+| 18.0 | 1.11e-24 | 3.69e-28 | 264 |
+| 20.0 | 1.17e-28 | 6.83e-34 | 264 |
+| 25.0 | 1.27e-38 | 2.47e-50 | 264 |
+| 30.0 | 5.48e-48 | 1.90e-69 | 264 |
+| 50.0 | 4.11e-93 | 1.27e-161 | 266 |
+| 100.0 | 1.97e-194 | below 1e-300 | 212 |
 
 ### slow
 
-Estimated BER against input swing, slow (model bench in the CI run at 1e9a39f); slicer noise 3.38 mV rms, 6 ps rms random jitter.
+Estimated BER against input swing, slow (committed case); slicer noise 3.48 mV rms, 6 ps rms random jitter.
 
-| swing (uApp) | BER at the best phase | best phase after the bit starts at the slicer (ps) |
-|---|---|---|
-| 6.0 | 5.78e-02 | 260 |
-| 8.0 | 5.58e-03 | 256 |
-| 10.0 | 1.93e-04 | 254 |
-| 12.0 | 2.36e-06 | 254 |
-| 14.0 | 1.03e-08 | 252 |
-| 16.0 | 1.64e-11 | 252 |
-| 18.0 | 9.47e-15 | 254 |
-| 20.0 | 1.97e-18 | 254 |
-| 25.0 | 1.44e-29 | 254 |
-| 30.0 | 2.09e-43 | 254 |
-| 50.0 | 1.15e-121 | 254 |
-| 100.0 | below 1e-300 | 210 |
+| swing (uApp) | BER at the lock point | BER at the best phase | best phase after the bit starts at the slicer (ps) |
+|---|---|---|---|
+| 6.0 | 3.06e-04 | 7.90e-05 | 256 |
+| 8.0 | 4.52e-06 | 3.43e-07 | 256 |
+| 10.0 | 3.08e-08 | 4.61e-10 | 258 |
+| 12.0 | 1.18e-10 | 1.91e-13 | 258 |
+| 14.0 | 3.35e-13 | 2.41e-17 | 260 |
+| 16.0 | 9.01e-16 | 9.27e-22 | 260 |
+| 18.0 | 2.72e-18 | 1.11e-26 | 260 |
+| 20.0 | 1.08e-20 | 4.23e-32 | 260 |
+| 25.0 | 5.88e-26 | 1.03e-47 | 260 |
+| 30.0 | 1.99e-30 | 5.11e-66 | 260 |
+| 50.0 | 1.17e-53 | 2.23e-157 | 260 |
+| 100.0 | 2.43e-117 | below 1e-300 | 198 |
 
 ### fast
 
-Estimated BER against input swing, fast (model bench in the CI run at 1e9a39f); slicer noise 4.05 mV rms, 6 ps rms random jitter.
+Estimated BER against input swing, fast (committed case); slicer noise 4.39 mV rms, 6 ps rms random jitter.
 
-| swing (uApp) | BER at the best phase | best phase after the bit starts at the slicer (ps) |
-|---|---|---|
-| 6.0 | 3.64e-03 | 298 |
-| 8.0 | 1.42e-04 | 300 |
-| 10.0 | 2.33e-06 | 298 |
-| 12.0 | 1.53e-08 | 298 |
-| 14.0 | 3.88e-11 | 296 |
-| 16.0 | 3.77e-14 | 296 |
-| 18.0 | 1.41e-17 | 294 |
-| 20.0 | 2.05e-21 | 294 |
-| 25.0 | 9.03e-33 | 292 |
-| 30.0 | 1.44e-46 | 292 |
-| 50.0 | 2.06e-122 | 292 |
-| 100.0 | below 1e-300 | 266 |
+| swing (uApp) | BER at the lock point | BER at the best phase | best phase after the bit starts at the slicer (ps) |
+|---|---|---|---|
+| 6.0 | 1.06e-04 | 7.59e-05 | 288 |
+| 8.0 | 7.32e-07 | 3.66e-07 | 286 |
+| 10.0 | 1.88e-09 | 4.98e-10 | 284 |
+| 12.0 | 1.86e-12 | 1.90e-13 | 282 |
+| 14.0 | 8.21e-16 | 2.10e-17 | 280 |
+| 16.0 | 2.14e-19 | 7.05e-22 | 278 |
+| 18.0 | 6.11e-23 | 7.47e-27 | 278 |
+| 20.0 | 5.07e-26 | 2.63e-32 | 278 |
+| 25.0 | 2.27e-33 | 7.17e-48 | 278 |
+| 30.0 | 1.07e-39 | 7.91e-66 | 278 |
+| 50.0 | 3.48e-64 | 6.66e-150 | 278 |
+| 100.0 | 4.09e-139 | 1.40e-309 | 278 |
 
 ## Jitter tolerance
 
