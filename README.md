@@ -51,7 +51,7 @@ tt is tt/1.8 V/27 °C, slow ss/1.71 V/85 °C with R and C high, fast ff/1.89 V/�
 | error slicer's clock after the data slicer's (`rx_edly`) | 37 to 40 ps | 47 to 50 ps | 25 to 28 ps | | sim ac7ed19: TIA extracted, `lane`, `model` |
 | lock point after the eye centre (S-curve zero) | −0.002 UI | −0.080 UI | 0.114 UI | plan ±2 codes (0.06 UI) | sim ac7ed19: model, `lane`, `model` |
 | locked code, peak to peak over 2048 beats, worst of eight | 4 codes | 3 codes | 5 codes | plan ≤ 2 | as the lock row |
-| frequency offset tracked with no error after lock, data faster / slower | +300 / −300 ppm | +300 / −400 ppm | +400 / −400 ppm | plan ±300 ppm | CI 4ad123e's model parameters, before the LA of DR-24 and the loop of the seventh review (not rerun; the logic bench's frequency tests at ±300 ppm pass on the three cases at d1b7556): model with the RTL, `benches/frequency_range.py` (`doc/sweeps.md`) |
+| frequency offset tracked with no error after lock from eight starts, data faster / slower | +400 / −200 ppm (−300 ppm: 8 errors from one start) | +400 / −400 ppm | +400 / −400 ppm | plan ±300 ppm, listed | model with the RTL of 0e6725a, `benches/frequency_range.py` on the remade cases (`doc/sweeps.md`) |
 | 0.3 UIpp of 1 MHz jitter: errors / bits | 0 / 6400 | 0 / 6400 | 0 / 6400 | stretch 0 / ≥ 6000 | sim ac7ed19: model with the RTL, `lane`, `model` |
 | sensitivity at BER 1e-12 at the loop's lock point (stationary dither, residual offsets) | 12.4 µApp | 14.5 µApp | 12.4 µApp | | sim 0e6725a: model, `model` |
 | sensitivity at BER 1e-12 at the best phase, no dither | 11.3 µApp | 11.6 µApp | 11.6 µApp | | sim 0e6725a: model, `model` (14.2 / 15.8 / 13.1 with the start-up offset, sim ac7ed19) |

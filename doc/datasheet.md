@@ -115,7 +115,7 @@ the numpy model built from the same corner's block runs, with 6 ps rms of random
 | lock from reset with the two DCOC waits, worst of eight start phases | 8.62 µs | 7.96 µs | 8.51 µs | model with the RTL, `model` (sim 0e6725a); 4.96 / 5.84 / 5.28 µs without the waits (CI run of 0986c7d) |
 | timing margin at BER 1e-12 with the loop's stationary dither and the residual offsets | 0.276 UI | 0.228 UI | 0.203 UI | model, `model` (sim 0e6725a); 0.294 / 0.270 / 0.212 UI from the worst of eight 2048-beat histograms; 0.318 / 0.253 / 0.224 UI from the histograms before this work (CI run of 0986c7d) |
 | residual offset at a data slicer after training, largest of d0 and d1 and eight starts | 1.96 mV | 2.42 mV | 0.98 mV | model with the RTL, `model` (sim 0e6725a), drawn pair steps +12.8 / −6.7 / +9.2 mV |
-| frequency offset tracked with no error after lock, data faster / slower | +300 / −300 ppm | +300 / −400 ppm | +400 / −400 ppm | model with the RTL, `benches/frequency_range.py` on the model parameters of the CI run of 4ad123e, before the LA of DR-24 and the loop of the seventh review (not rerun; the logic bench's frequency tests at ±300 ppm pass on the three cases at d1b7556) (`doc/sweeps.md`) |
+| frequency offset tracked with no error after lock from eight starts, data faster / slower | +400 / −200 ppm (−300 ppm: 8 errors from one start) | +400 / −400 ppm | +400 / −400 ppm | model with the RTL of 0e6725a, `benches/frequency_range.py` on the remade cases (`doc/sweeps.md`) |
 | 0.3 UIpp sinusoidal jitter at 1 MHz: errors / bits | 0 / 6400 | 0 / 6400 | 0 / 6400 | model with the RTL, `lane` / `model` (sim ac7ed19) |
 | energy per bit (bias, clock buffers, lane) | 8.70 pJ/bit | 7.71 pJ/bit | 9.65 pJ/bit | transistors, `lane` (sim ac7ed19) |
 | data slicer offset after trim, 30 mismatch samples | 1.73 mV | | | schematic, `slicer` |
