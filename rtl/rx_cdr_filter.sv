@@ -47,10 +47,9 @@ module rx_cdr_filter (
 
     // Window thresholds: the window decides down when its votes exceed the dead zone minus the bias, and up when
     // they fall below minus both. The bias is in quarter votes, and its whole votes with q quarters carried are
-    // (bias >> 2) plus one when bias[1:0] + q reaches 4, so each threshold takes one of two values kept in
-    // registers. They depend only on registers, so they are registered in steps and may lag a write by a few
-    // cycles.
-    logic signed [6:0] zone_now, whole, high_plain, high_less, low_plain, low_less, middle_plain, middle_less;
+    // (bias >> 2) plus one when bias[1:0] + q reaches 4, so each threshold takes one of two values a vote apart.
+    // They depend only on registers, so they are registered in steps and may lag a write by a few cycles.
+    logic signed [6:0] zone_now, whole, high_plain, low_plain, middle_plain, middle_less;
     logic signed [6:0] zone_sum, zone_difference;
 
     // The dead zone applies once the loop tracks, so that acquisition walks out of a flat S-curve quickly, and
@@ -74,20 +73,16 @@ module rx_cdr_filter (
             zone_sum        <= '0;
             zone_difference <= '0;
             high_plain <= '0;
-            high_less  <= '0;
             low_plain  <= '0;
-            low_less   <= '0;
         end else begin
             whole      <= 7'($signed(bias) >>> 2);
-            // -x - 1 is ~x, so each pair of thresholds is a negation and a complement of one sum
+            // -x - 1 is ~x, so the lean's pair of starts is a negation and a complement of one sum
             zone_sum        <= zone_now + 7'($signed(bias) >>> 2);
             zone_difference <= 7'($signed(bias) >>> 2) - zone_now;
             middle_plain <= -whole;
             middle_less  <= ~whole;
             high_plain <= -zone_difference;
-            high_less  <= ~zone_difference;
             low_plain  <= -zone_sum;
-            low_less   <= ~zone_sum;
         end
     end
 
@@ -98,7 +93,10 @@ module rx_cdr_filter (
     logic [1:0]        fresh, last_fresh;
     logic              skipping, final_beat, first_final, one_fresh;
     logic [1:0]        quarters, quarters_next;
+    // The compares at a threshold one vote less are those at the threshold one place up, so each pair is one
+    // register and a bit beyond the span's top
     logic [SPAN - 1:0] above_plain, above_less, below_plain, below_less;
+    logic              above_beyond, below_beyond;
     logic [SPAN - 1:0] above, below, above_base, below_base, above_base_next, below_base_next;
     // The gear's side of a window is the vote sum against the bias alone (no dead zone), kept as a running sum
     // that starts at minus that threshold: lean_sum plus the last beat's vote above zero leans down, below zero up
@@ -146,16 +144,16 @@ module rx_cdr_filter (
     always_ff @(posedge clk250 or negedge rst_n) begin
         if (!rst_n) begin
             above_plain         <= exceeding(7'sd0);
-            above_less          <= exceeding(7'sd0);
+            above_beyond        <= 1'b1;
             below_plain         <= short_of(7'sd0);
-            below_less          <= short_of(7'sd0);
+            below_beyond        <= 1'b0;
             lean_start_plain    <= '0;
             lean_start_less     <= '0;
         end else begin
             above_plain         <= exceeding(high_plain);
-            above_less          <= exceeding(high_less);
+            above_beyond        <= 7'(REACH + 1) > high_plain;
             below_plain         <= short_of(low_plain);
-            below_less          <= short_of(low_less);
+            below_beyond        <= 7'(REACH + 1) < low_plain;
             // the same threshold without the dead zone, for the gear's side, as the running sum's start
             lean_start_plain    <= -middle_plain;
             lean_start_less     <= -middle_less;
@@ -188,6 +186,8 @@ module rx_cdr_filter (
 
     // the thresholds with the quarters carried now and after the next decision, chosen by a register of one bit
     // so that the choice made at a decision has no fan-out
+    assign above_less = {above_beyond, above_plain[SPAN - 1:1]};
+    assign below_less = {below_beyond, below_plain[SPAN - 1:1]};
     assign above_base      = base_carried ? above_less : above_plain;
     assign below_base      = base_carried ? below_less : below_plain;
     assign above_base_next = next_carried ? above_less : above_plain;
