@@ -569,8 +569,15 @@ module rx_cdr_filter (
     // since the drift stays within 512 of zero and the count within 248. An idle count leaves the drift as it is
     // and gives no extra step. The compares of twice are the last to settle, so the decision's class first picks
     // its offset (offset_taken, from registers) and the extra step then reads the compares at that offset alone.
-    logic [OFFSET_COUNT - 1:0] offset_taken;
-    logic                      next_up, next_down;
+    // Everything else that the next extra step's registers take is folded into masks from registers as well: a
+    // decision that writes an extra step reads the compares through them (next_up and next_down are zero in any
+    // other cycle), and a cycle that runs with no decision keeps the registers, so that the compares meet only an
+    // AND-OR in front of the registers.
+    logic [OFFSET_COUNT - 1:0] offset_taken, to_far, to_above_zero, to_below_zero;
+    logic                      writing, keeping, next_up, next_down;
+
+    assign writing = run && decided && !override_en && !dropping && !idle;
+    assign keeping = run && !(decided && !override_en);
 
     always_comb begin
         for (int v = 0; v < OFFSET_COUNT; v++) begin
@@ -578,25 +585,27 @@ module rx_cdr_filter (
             for (int k = 0; k < CLASSES; k++)
                 offset_taken[v] = offset_taken[v] || (picked[k] && offset_is[k][v]);
         end
-        if (idle) begin
-            next_up   = 1'b0;
-            next_down = 1'b0;
-        end else
-            case (extra)
-                2'sd1: begin
-                    next_up   = 1'b0;
-                    next_down = |(offset_taken & twice_below_zero);
-                end
-                -2'sd1: begin
-                    next_up   = |(offset_taken & twice_above_zero);
-                    next_down = 1'b0;
-                end
-                default: begin
-                    next_up   = |(offset_taken & twice_high);
-                    next_down = |(offset_taken & twice_low);
-                end
-            endcase
+        to_far        = offset_taken & {OFFSET_COUNT{writing && extra != 2'sd1 && extra != -2'sd1}};
+        to_above_zero = offset_taken & {OFFSET_COUNT{writing && extra == -2'sd1}};
+        to_below_zero = offset_taken & {OFFSET_COUNT{writing && extra == 2'sd1}};
+        next_up       = |(to_far & twice_high) || |(to_above_zero & twice_above_zero);
+        next_down     = |(to_far & twice_low) || |(to_below_zero & twice_below_zero);
     end
+
+    always_ff @(posedge clk250 or negedge rst_n)
+        if (!rst_n) begin
+            extra_up   <= 1'b0;
+            extra_down <= 1'b0;
+            moves_up   <= 1'b1;
+            moves_down <= 1'b1;
+            extra_any  <= 1'b0;
+        end else begin
+            extra_up   <= next_up || (keeping && extra_up);
+            extra_down <= next_down || (keeping && extra_down);
+            moves_up   <= !next_down && (!keeping || moves_up);
+            moves_down <= !next_up && (!keeping || moves_down);
+            extra_any  <= next_up || next_down || (keeping && extra_any);
+        end
 
     assign idle     = acquiring_compared && near_zero;
     assign dropping = forget || (settling && !acquiring_compared && near_zero);
@@ -641,11 +650,6 @@ module rx_cdr_filter (
             near_zero    <= 1'b1;
             twice        <= '0;
             twice_due    <= 1'b0;
-            extra_up     <= 1'b0;
-            extra_down   <= 1'b0;
-            moves_up     <= 1'b1;
-            moves_down   <= 1'b1;
-            extra_any    <= 1'b0;
         end else if (!run) begin
             count        <= '0;
             fraction     <= '0;
@@ -660,11 +664,6 @@ module rx_cdr_filter (
             near_zero    <= 1'b1;
             twice        <= '0;
             twice_due    <= 1'b0;
-            extra_up     <= 1'b0;
-            extra_down   <= 1'b0;
-            moves_up     <= 1'b1;
-            moves_down   <= 1'b1;
-            extra_any    <= 1'b0;
         end else if (decided && !override_en && dropping) begin
             // The drop takes the place of a decision's update, so that thrice has cleared before the next one.
             // Acquisition can leave the count 60 from zero with no offset, which steps of 1 would take thousands
@@ -675,11 +674,6 @@ module rx_cdr_filter (
             near_zero    <= 1'b1;
             twice        <= '0;
             twice_due    <= 1'b0;
-            extra_up     <= 1'b0;
-            extra_down   <= 1'b0;
-            moves_up     <= 1'b1;
-            moves_down   <= 1'b1;
-            extra_any    <= 1'b0;
         end else if (decided && !override_en) begin
             // a held PI holds the integral path too, so that its release finds the count it left
             if (!acquiring_compared)
@@ -697,11 +691,6 @@ module rx_cdr_filter (
                 big_down  <= decide_down && last_down;
             end
             twice_due    <= 1'b1;
-            extra_up     <= next_up;
-            extra_down   <= next_down;
-            moves_up     <= !next_down;
-            moves_down   <= !next_up;
-            extra_any    <= next_up || next_down;
         end else if (twice_due) begin
             // The decision's update of twice, a cycle after it: thrice still holds the twice and count that the
             // decision saw, and the copies take the new ones together, so that thrice follows a cycle later. The
