@@ -390,6 +390,8 @@ module rx_cdr_filter (
     // copy is zero while the count is idle, so that thrice is then twice and the drift stands still; near_zero says
     // that the count is within 64 of zero.
     logic [DRIFT_BITS:0]        twice_copy_n;
+    // and the compares of the next extra step read a copy of their own, placed beside them
+    logic signed [DRIFT_BITS:0] twice_compared;
     logic signed [DRIFT_BITS:0] twice_updated;
     // a decision's doubled step and extra step, which twice takes a cycle after it
     logic signed [6:0]          step_taken;
@@ -512,10 +514,10 @@ module rx_cdr_filter (
 
     always_comb
         for (int v = 0; v < OFFSET_COUNT; v++) begin
-            twice_high[v]       = twice >= EXTRA_DRIFT - offset_value(v);
-            twice_low[v]        = twice <= -EXTRA_DRIFT - offset_value(v);
-            twice_above_zero[v] = twice >= -offset_value(v);
-            twice_below_zero[v] = twice <= -offset_value(v);
+            twice_high[v]       = twice_compared >= EXTRA_DRIFT - offset_value(v);
+            twice_low[v]        = twice_compared <= -EXTRA_DRIFT - offset_value(v);
+            twice_above_zero[v] = twice_compared >= -offset_value(v);
+            twice_below_zero[v] = twice_compared <= -offset_value(v);
         end
 
     // The count after a decision of each class, whether it is near zero and whether it leaves room for the
@@ -724,6 +726,12 @@ module rx_cdr_filter (
         else
             twice_copy_n <= ~twice;
 
+    always_ff @(posedge clk250)
+        if (!run || (decided && !override_en && dropping))
+            twice_compared <= '0;
+        else if (!(decided && !override_en) && twice_due)
+            twice_compared <= twice_updated;
+
     // A window that ends with the code where it began, while acquiring, shows no offset: the next decision drops
     // the count that the pull-in left
     always_ff @(posedge clk250 or negedge rst_n)
@@ -781,7 +789,7 @@ module rx_cdr_filter (
                     $error("rx_cdr_filter: the decision's registered class differs from its decision and gear");
                     sim_errors++;
                 end
-            assert (twice_copy_n == ~twice && near_zero == (count >= -64 && count < 64) &&
+            assert (twice_copy_n == ~twice && twice_compared == twice && near_zero == (count >= -64 && count < 64) &&
                     count_copy_n == (idle_before ? '1 : ~count_before)) else begin
                 $error("rx_cdr_filter: the sum's copies differ from twice and the count");
                 sim_errors++;
