@@ -87,6 +87,9 @@ module rx_seq (
     logic       counting, held_too_long;
     logic [7:0] hold_prescale, hold_units;
     logic       no_wait;
+    // which DCOC wait runs, the one before the search (cal high) or the one after it, kept beside dcoc_fast and
+    // cal so that the cal state's branches read one register each
+    logic       first_wait, second_wait;
 
     // the events of a state, registered
     logic       pass_event, fail_event, loss_event, resync_event, ready_event, window_event, runaway_event;
@@ -182,6 +185,8 @@ module rx_seq (
             runaways        <= '0;
             cal             <= 1'b0;
             dcoc_fast       <= 1'b0;
+            first_wait      <= 1'b0;
+            second_wait     <= 1'b0;
             no_wait         <= 1'b1;
             cal_start       <= 1'b0;
             level_adapt     <= 1'b0;
@@ -256,6 +261,8 @@ module rx_seq (
                 expired      <= 1'b0;
                 cal          <= 1'b0;
                 dcoc_fast    <= 1'b0;
+                first_wait   <= 1'b0;
+                second_wait  <= 1'b0;
                 level_adapt  <= 1'b0;
                 cdr_integral <= 1'b0;
                 level_fast   <= 1'b1;
@@ -269,6 +276,8 @@ module rx_seq (
                 expired      <= 1'b0;
                 cal          <= 1'b0;
                 dcoc_fast    <= 1'b0;
+                first_wait   <= 1'b0;
+                second_wait  <= 1'b0;
                 level_adapt  <= 1'b0;
                 cdr_integral <= 1'b0;
                 level_fast   <= 1'b1;
@@ -309,26 +318,30 @@ module rx_seq (
                                 cal       <= 1'b1;
                                 cal_start <= no_wait;
                                 dcoc_fast <= !no_wait;
+                                first_wait <= !no_wait;
                             end else
                                 level_adapt <= 1'b1;
                         end
                     CAL:
                         // the search starts after the first wait, and the level search after the second
-                        if (dcoc_fast && expired && cal) begin
-                            entered   <= 1'b1;
-                            expired   <= 1'b0;
-                            dcoc_fast <= 1'b0;
-                            cal_start <= 1'b1;
+                        if (first_wait && expired) begin
+                            entered    <= 1'b1;
+                            expired    <= 1'b0;
+                            dcoc_fast  <= 1'b0;
+                            first_wait <= 1'b0;
+                            cal_start  <= 1'b1;
                         end else if (!dcoc_fast && pass_event && !no_wait) begin
-                            entered   <= 1'b1;
-                            expired   <= 1'b0;
-                            cal       <= 1'b0;
-                            dcoc_fast <= 1'b1;
-                        end else if (dcoc_fast ? expired : pass_event) begin
+                            entered     <= 1'b1;
+                            expired     <= 1'b0;
+                            cal         <= 1'b0;
+                            dcoc_fast   <= 1'b1;
+                            second_wait <= 1'b1;
+                        end else if (second_wait ? expired : !dcoc_fast && pass_event) begin
                             entered         <= 1'b1;
                             expired         <= 1'b0;
                             cal             <= 1'b0;
                             dcoc_fast       <= 1'b0;
+                            second_wait     <= 1'b0;
                             level_load_seed <= 1'b1;
                             level_adapt     <= 1'b1;
                             state           <= LEVEL;
@@ -406,6 +419,13 @@ module rx_seq (
         if (rst_n)
             assert (level_fast == !cdr_integral) else begin
                 $error("rx_seq: level_fast differs from cdr_integral");
+                sim_errors++;
+            end
+
+    always_ff @(posedge clk250)
+        if (rst_n)
+            assert (first_wait == (dcoc_fast && cal) && second_wait == (dcoc_fast && !cal)) else begin
+                $error("rx_seq: the wait's registers differ from dcoc_fast and cal");
                 sim_errors++;
             end
 `endif
