@@ -174,3 +174,43 @@ lock times, counts and histograms as 6ea8080, with no simulation error.
 G6 is kept (3a40a07): setup +0.0081 ns and hold +0.107 ns at the worse library after routing, DRC 0 and LVS 0. G7
 shows how little that margin is worth: one more register moved the placement, and the integral path's sums lost
 0.4 ns. The plan's 0.3 ns (DR-33) stays listed.
+
+## Ninth round: the DCOC waits (DR-33)
+
+The integration branch's DCOC waits (the sequencer's waits on the time-out counter, the `dcoc_wait` register and
+the `dcoc_fast` output) left setup at −0.023 ns at slow after routing (`flow/run.py` on that RTL, hold +0.099 ns,
+89 560 µm², DRC 0, LVS 0, not rerun here), on the next extra step (`extra_any` from `twice`), which had set the
++0.0125 ns of the integration branch before the waits. Each run below is `flow/run.py` with the flow settings of
+823b5e1 on two threads (`FLOW_CORES=2`) in a clean clone of the commit named, three runs side by side beside other
+work. "Global routing" is the last worst slack of the flow's own repair after global routing (placement
+parasitics). Setup is the worst slack at the slow library after routing and hold the worst at the fast library.
+Every completed run had DRC 0 and LVS 0. Every commit gave the same four trainings on the typical case (starts 24
+and 40 at ±300 ppm, `tests/logic/train.py`) as the branch head 0e6725a, line for line (lock times, codes,
+counts, histograms, no simulation error), passed the sequencer tests of the `logic` bench (`lock_from_reset`,
+`dcoc_waits`, `restart_at_end_of_cal`, `registers`: failures = 0) and `make rtl-check`.
+
+| run | commit | change | global routing | setup after routing | hold | cell area | worst paths after routing |
+|---|---|---|---|---|---|---|---|
+| H1 | 0ec1d5d | the window's compares at the threshold one vote less are the plain compares one place up, so each pair is one register and a bit beyond the span (77 flip-flops fewer) | −0.520 ns | −0.2921 ns | +0.0966 ns | 85 271 µm² | the next extra step (`extra_up`, `moves_up`, `moves_down`, `extra_down`) from `twice` (−0.29 to −0.25 ns), the decision's `step_double` from the window's `above` (−0.25 ns) |
+| H2 | 40ccbe8 | H1, and the next extra step's compares read a copy of `twice` of their own (`twice_compared`) | −0.422 ns | −0.2140 ns | +0.0973 ns | 85 975 µm² | the sequencer's `in_state` from `dcoc_fast` (−0.21 ns) |
+| H3 | 8fecc78 | H1, and the next extra step's five registers take the compares of `twice` through masks made from registers (the class's offset, the extra step's case, the idle count, the drop and the hold folded in), with no select after the compares | −0.291 ns | −0.0829 ns | +0.1003 ns | 86 140 µm² | `extra_any` from `twice` (−0.083 ns), the walker's `queued` from the PI override (−0.050 ns), `extra_down` from `twice` (−0.044 ns) |
+| H4 | 75c29cc | H3 and H2's copy of `twice` | −0.311 ns | −0.1036 ns | +0.1035 ns | 86 125 µm² | the calibration's `ones_d0` from its `phase` (−0.10 ns), `thrice` (−0.048 ns), the sequencer's `level_fast` (−0.024 ns); the next extra step met |
+| H5 | b4e2446 | H3, and the filter takes the PI override from a complemented copy of its register in the register file that drives the filter alone | −0.394 ns | −0.2342 ns | +0.1023 ns | 85 975 µm² | `extra_any` from `twice` (−0.23 ns) |
+| H6 | 4dc0342 | H4 and H5's copy of the override | −0.565 ns | −0.3786 ns | +0.1005 ns | 86 996 µm² | `thrice` (−0.38 ns), `twice` from the step (−0.33 ns) |
+| H7 | 4ed7f4f | H4, and whether the calibration's search runs kept in a register of its own beside its phase (`active`) | −0.257 ns | **−0.1167 ns** | +0.1013 ns | 86 520 µm² | the window's control `window_live` (−0.117 ns), `twice_copy_n` (−0.073 ns); every other path +0.010 ns or more |
+| H8 | 59034f2 | H3 and H7's calibration register | −0.437 ns | −0.2482 ns | +0.0997 ns | 86 597 µm² | `thrice` (−0.25 ns), the calibration's `ones_d1` (−0.15 ns), the sequencer's `state` (−0.14 ns) |
+| H9 | 1b59712 | H7 with the compares' copy of `twice` held complemented | −0.548 ns | (stopped in detailed routing) | | | |
+| H10 | e570bfb | H7, and the DCOC wait that runs kept in a register for each wait (`first_wait`, `second_wait`) beside `dcoc_fast` and `cal` | −0.352 ns | −0.1830 ns | +0.1006 ns | 87 003 µm² | `twice_copy_n` (−0.18 ns), the `locked` port (−0.15 ns), `twice_compared` (−0.12 ns), `window_live` (−0.11 ns) |
+| H11 | 1c7d336 | H7 and H5's copy of the override | −0.380 ns | −0.1989 ns | +0.0953 ns | 86 183 µm² | the sequencer's `cal_start`, `in_state` and `state` (−0.20 to −0.14 ns), `window_live` (−0.14 ns) |
+| H12 | 1831c57 | H4 and H10's wait registers (without H7's calibration register) | −0.192 ns | **−0.0009 ns** | +0.1001 ns | 85 715 µm² | the sequencer's `state[2]` (−0.001 ns), then `thrice` (+0.018 ns) and the `locked` port (+0.042 ns) |
+
+No run met the row. The closest, H12 (1831c57), misses by 0.0009 ns on one endpoint of the sequencer's state,
+with hold +0.1001 ns, DRC 0, LVS 0, 85 715 µm² and 48.5 mW; it is the head of the branch. Two changes fixed what
+they aimed at in every placement that followed. The masks of H3 took the select after the compares of `twice`
+out of the next extra step's path, which went from −0.29 ns (H1) to −0.08 ns. The copy of `twice` of H4 gave
+those compares a register of their own, and after it no run's next extra step was among its failing paths. Each
+change moved the placement, though, and the worst path moved with it, to the calibration's count, the
+sequencer's state decode, `thrice` or the window's control. The same four changes in other combinations gave
+−0.08 to −0.38 ns. The override's copy (H5, H6, H11) was worse in each of its three placements. Sharing the
+window's compare pairs (H1) took out 77 flip-flops and about 4300 µm² of the 89 560 µm² before it, but H1
+alone was 0.27 ns worse than the branch it started from. The 0.3 ns of the plan (DR-33) stays listed.
