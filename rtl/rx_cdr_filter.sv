@@ -47,10 +47,9 @@ module rx_cdr_filter (
 
     // Window thresholds: the window decides down when its votes exceed the dead zone minus the bias, and up when
     // they fall below minus both. The bias is in quarter votes, and its whole votes with q quarters carried are
-    // (bias >> 2) plus one when bias[1:0] + q reaches 4, so each threshold takes one of two values kept in
-    // registers. They depend only on registers, so they are registered in steps and may lag a write by a few
-    // cycles.
-    logic signed [6:0] zone_now, whole, high_plain, high_less, low_plain, low_less, middle_plain, middle_less;
+    // (bias >> 2) plus one when bias[1:0] + q reaches 4, so each threshold takes one of two values a vote apart.
+    // They depend only on registers, so they are registered in steps and may lag a write by a few cycles.
+    logic signed [6:0] zone_now, whole, high_plain, low_plain, middle_plain, middle_less;
     logic signed [6:0] zone_sum, zone_difference;
 
     // The dead zone applies once the loop tracks, so that acquisition walks out of a flat S-curve quickly, and
@@ -74,20 +73,16 @@ module rx_cdr_filter (
             zone_sum        <= '0;
             zone_difference <= '0;
             high_plain <= '0;
-            high_less  <= '0;
             low_plain  <= '0;
-            low_less   <= '0;
         end else begin
             whole      <= 7'($signed(bias) >>> 2);
-            // -x - 1 is ~x, so each pair of thresholds is a negation and a complement of one sum
+            // -x - 1 is ~x, so the lean's pair of starts is a negation and a complement of one sum
             zone_sum        <= zone_now + 7'($signed(bias) >>> 2);
             zone_difference <= 7'($signed(bias) >>> 2) - zone_now;
             middle_plain <= -whole;
             middle_less  <= ~whole;
             high_plain <= -zone_difference;
-            high_less  <= ~zone_difference;
             low_plain  <= -zone_sum;
-            low_less   <= ~zone_sum;
         end
     end
 
@@ -98,7 +93,10 @@ module rx_cdr_filter (
     logic [1:0]        fresh, last_fresh;
     logic              skipping, final_beat, first_final, one_fresh;
     logic [1:0]        quarters, quarters_next;
+    // The compares at a threshold one vote less are those at the threshold one place up, so each pair is one
+    // register and a bit beyond the span's top
     logic [SPAN - 1:0] above_plain, above_less, below_plain, below_less;
+    logic              above_beyond, below_beyond;
     logic [SPAN - 1:0] above, below, above_base, below_base, above_base_next, below_base_next;
     // The gear's side of a window is the vote sum against the bias alone (no dead zone), kept as a running sum
     // that starts at minus that threshold: lean_sum plus the last beat's vote above zero leans down, below zero up
@@ -146,16 +144,16 @@ module rx_cdr_filter (
     always_ff @(posedge clk250 or negedge rst_n) begin
         if (!rst_n) begin
             above_plain         <= exceeding(7'sd0);
-            above_less          <= exceeding(7'sd0);
+            above_beyond        <= 1'b1;
             below_plain         <= short_of(7'sd0);
-            below_less          <= short_of(7'sd0);
+            below_beyond        <= 1'b0;
             lean_start_plain    <= '0;
             lean_start_less     <= '0;
         end else begin
             above_plain         <= exceeding(high_plain);
-            above_less          <= exceeding(high_less);
+            above_beyond        <= 7'(REACH + 1) > high_plain;
             below_plain         <= short_of(low_plain);
-            below_less          <= short_of(low_less);
+            below_beyond        <= 7'(REACH + 1) < low_plain;
             // the same threshold without the dead zone, for the gear's side, as the running sum's start
             lean_start_plain    <= -middle_plain;
             lean_start_less     <= -middle_less;
@@ -188,6 +186,8 @@ module rx_cdr_filter (
 
     // the thresholds with the quarters carried now and after the next decision, chosen by a register of one bit
     // so that the choice made at a decision has no fan-out
+    assign above_less = {above_beyond, above_plain[SPAN - 1:1]};
+    assign below_less = {below_beyond, below_plain[SPAN - 1:1]};
     assign above_base      = base_carried ? above_less : above_plain;
     assign below_base      = base_carried ? below_less : below_plain;
     assign above_base_next = next_carried ? above_less : above_plain;
@@ -390,6 +390,8 @@ module rx_cdr_filter (
     // copy is zero while the count is idle, so that thrice is then twice and the drift stands still; near_zero says
     // that the count is within 64 of zero.
     logic [DRIFT_BITS:0]        twice_copy_n;
+    // and the compares of the next extra step read a copy of their own, placed beside them
+    logic signed [DRIFT_BITS:0] twice_compared;
     logic signed [DRIFT_BITS:0] twice_updated;
     // a decision's doubled step and extra step, which twice takes a cycle after it
     logic signed [6:0]          step_taken;
@@ -512,10 +514,10 @@ module rx_cdr_filter (
 
     always_comb
         for (int v = 0; v < OFFSET_COUNT; v++) begin
-            twice_high[v]       = twice >= EXTRA_DRIFT - offset_value(v);
-            twice_low[v]        = twice <= -EXTRA_DRIFT - offset_value(v);
-            twice_above_zero[v] = twice >= -offset_value(v);
-            twice_below_zero[v] = twice <= -offset_value(v);
+            twice_high[v]       = twice_compared >= EXTRA_DRIFT - offset_value(v);
+            twice_low[v]        = twice_compared <= -EXTRA_DRIFT - offset_value(v);
+            twice_above_zero[v] = twice_compared >= -offset_value(v);
+            twice_below_zero[v] = twice_compared <= -offset_value(v);
         end
 
     // The count after a decision of each class, whether it is near zero and whether it leaves room for the
@@ -569,8 +571,15 @@ module rx_cdr_filter (
     // since the drift stays within 512 of zero and the count within 248. An idle count leaves the drift as it is
     // and gives no extra step. The compares of twice are the last to settle, so the decision's class first picks
     // its offset (offset_taken, from registers) and the extra step then reads the compares at that offset alone.
-    logic [OFFSET_COUNT - 1:0] offset_taken;
-    logic                      next_up, next_down;
+    // Everything else that the next extra step's registers take is folded into masks from registers as well: a
+    // decision that writes an extra step reads the compares through them (next_up and next_down are zero in any
+    // other cycle), and a cycle that runs with no decision keeps the registers, so that the compares meet only an
+    // AND-OR in front of the registers.
+    logic [OFFSET_COUNT - 1:0] offset_taken, to_far, to_above_zero, to_below_zero;
+    logic                      writing, keeping, next_up, next_down;
+
+    assign writing = run && decided && !override_en && !dropping && !idle;
+    assign keeping = run && !(decided && !override_en);
 
     always_comb begin
         for (int v = 0; v < OFFSET_COUNT; v++) begin
@@ -578,25 +587,27 @@ module rx_cdr_filter (
             for (int k = 0; k < CLASSES; k++)
                 offset_taken[v] = offset_taken[v] || (picked[k] && offset_is[k][v]);
         end
-        if (idle) begin
-            next_up   = 1'b0;
-            next_down = 1'b0;
-        end else
-            case (extra)
-                2'sd1: begin
-                    next_up   = 1'b0;
-                    next_down = |(offset_taken & twice_below_zero);
-                end
-                -2'sd1: begin
-                    next_up   = |(offset_taken & twice_above_zero);
-                    next_down = 1'b0;
-                end
-                default: begin
-                    next_up   = |(offset_taken & twice_high);
-                    next_down = |(offset_taken & twice_low);
-                end
-            endcase
+        to_far        = offset_taken & {OFFSET_COUNT{writing && extra != 2'sd1 && extra != -2'sd1}};
+        to_above_zero = offset_taken & {OFFSET_COUNT{writing && extra == -2'sd1}};
+        to_below_zero = offset_taken & {OFFSET_COUNT{writing && extra == 2'sd1}};
+        next_up       = |(to_far & twice_high) || |(to_above_zero & twice_above_zero);
+        next_down     = |(to_far & twice_low) || |(to_below_zero & twice_below_zero);
     end
+
+    always_ff @(posedge clk250 or negedge rst_n)
+        if (!rst_n) begin
+            extra_up   <= 1'b0;
+            extra_down <= 1'b0;
+            moves_up   <= 1'b1;
+            moves_down <= 1'b1;
+            extra_any  <= 1'b0;
+        end else begin
+            extra_up   <= next_up || (keeping && extra_up);
+            extra_down <= next_down || (keeping && extra_down);
+            moves_up   <= !next_down && (!keeping || moves_up);
+            moves_down <= !next_up && (!keeping || moves_down);
+            extra_any  <= next_up || next_down || (keeping && extra_any);
+        end
 
     assign idle     = acquiring_compared && near_zero;
     assign dropping = forget || (settling && !acquiring_compared && near_zero);
@@ -641,11 +652,6 @@ module rx_cdr_filter (
             near_zero    <= 1'b1;
             twice        <= '0;
             twice_due    <= 1'b0;
-            extra_up     <= 1'b0;
-            extra_down   <= 1'b0;
-            moves_up     <= 1'b1;
-            moves_down   <= 1'b1;
-            extra_any    <= 1'b0;
         end else if (!run) begin
             count        <= '0;
             fraction     <= '0;
@@ -660,11 +666,6 @@ module rx_cdr_filter (
             near_zero    <= 1'b1;
             twice        <= '0;
             twice_due    <= 1'b0;
-            extra_up     <= 1'b0;
-            extra_down   <= 1'b0;
-            moves_up     <= 1'b1;
-            moves_down   <= 1'b1;
-            extra_any    <= 1'b0;
         end else if (decided && !override_en && dropping) begin
             // The drop takes the place of a decision's update, so that thrice has cleared before the next one.
             // Acquisition can leave the count 60 from zero with no offset, which steps of 1 would take thousands
@@ -675,11 +676,6 @@ module rx_cdr_filter (
             near_zero    <= 1'b1;
             twice        <= '0;
             twice_due    <= 1'b0;
-            extra_up     <= 1'b0;
-            extra_down   <= 1'b0;
-            moves_up     <= 1'b1;
-            moves_down   <= 1'b1;
-            extra_any    <= 1'b0;
         end else if (decided && !override_en) begin
             // a held PI holds the integral path too, so that its release finds the count it left
             if (!acquiring_compared)
@@ -697,11 +693,6 @@ module rx_cdr_filter (
                 big_down  <= decide_down && last_down;
             end
             twice_due    <= 1'b1;
-            extra_up     <= next_up;
-            extra_down   <= next_down;
-            moves_up     <= !next_down;
-            moves_down   <= !next_up;
-            extra_any    <= next_up || next_down;
         end else if (twice_due) begin
             // The decision's update of twice, a cycle after it: thrice still holds the twice and count that the
             // decision saw, and the copies take the new ones together, so that thrice follows a cycle later. The
@@ -734,6 +725,12 @@ module rx_cdr_filter (
             twice_copy_n <= ~twice_updated;
         else
             twice_copy_n <= ~twice;
+
+    always_ff @(posedge clk250)
+        if (!run || (decided && !override_en && dropping))
+            twice_compared <= '0;
+        else if (!(decided && !override_en) && twice_due)
+            twice_compared <= twice_updated;
 
     // A window that ends with the code where it began, while acquiring, shows no offset: the next decision drops
     // the count that the pull-in left
@@ -792,7 +789,7 @@ module rx_cdr_filter (
                     $error("rx_cdr_filter: the decision's registered class differs from its decision and gear");
                     sim_errors++;
                 end
-            assert (twice_copy_n == ~twice && near_zero == (count >= -64 && count < 64) &&
+            assert (twice_copy_n == ~twice && twice_compared == twice && near_zero == (count >= -64 && count < 64) &&
                     count_copy_n == (idle_before ? '1 : ~count_before)) else begin
                 $error("rx_cdr_filter: the sum's copies differ from twice and the count");
                 sim_errors++;
