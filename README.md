@@ -33,8 +33,9 @@ extraction; the other blocks are schematics with estimated wire loads.
 Runs: the figures of the blocks that DR-24 changed (the LA stage, and with it the front end, the model, the lane
 and the timing margin) come from `signoff sim signoff/rx.toml BENCH --corner C` runs of commit ac7ed19, one bench at
 one corner ("sim ac7ed19" in the run column), and the CI run of commit 6879867 gave every one of its row figures
-again. The latest CI run, of commit 73a0a81 (`.ci/run` in a clean clone with an empty HOME on 8 cores, 28.5
-minutes), ends `SIGNOFF PASS` for `rx` and for `tia`, with the lock, margin and logic layout figures below. The rest come from the CI run of commit 4ad123e, whose benches hold none of the changed cells.
+again. The CI run of commit 73a0a81 (`.ci/run` in a clean clone with an empty HOME on 8 cores, 28.5 minutes) ended
+`SIGNOFF PASS` for `rx` and for `tia`. The DCOC's fast mode and waits, the drawn offsets and the stationary dither
+changed the trained figures, which come from the `model` bench at 0e6725a ("sim 0e6725a"). The rest come from the CI run of commit 4ad123e, whose benches hold none of the changed cells.
 Each row names its run, bench and netlist (TIA extracted, or schematic). Each bench's wall time is in `doc/ci.md`.
 tt is tt/1.8 V/27 °C, slow ss/1.71 V/85 °C with R and C high, fast ff/1.89 V/−40 °C with R and C low.
 
@@ -66,7 +67,7 @@ tt is tt/1.8 V/27 °C, slow ss/1.71 V/85 °C with R and C high, fast ff/1.89 V/�
 | interpolator INL / DNL over 64 codes | 2.47° / 0.28 | 4.19° / 0.33 | 3.44° / 0.26 | INL ≤ 15° at slow | CI 4ad123e: schematic, `pi` |
 | clock buffer swing with two interpolators and two lanes' loads | 364 mVppd | 327 mVppd | 390 mVppd | plan ≥ 300 | CI 4ad123e: schematic, `pi2` |
 | DES4: load strobe setup / errors, worse of −40 and 85 °C | 290 ps / 0 | 210 ps / 0 | 340 ps / 0 | ≥ 130 ps / 0 | CI 4ad123e: schematic, `des` |
-| logic tests against the typical, slow and fast model cases | 35 tests: 31 pass, 4 fail and are listed (the fills at ±300 ppm right after lock, `level_ramping_swing`, and the dither budget's own test at 4 codes against 2) | | | 0 failures, ≥ 6 tests | CI 73a0a81: RTL in Icarus, `logic` |
+| logic tests against the typical, slow and fast model cases | 38 tests: 32 pass, 6 fail and are listed (the fills at 0 and ±300 ppm, the period-4 patterns, `level_ramping_swing`, and the dither budget's own test at 3 codes against 2) | | | 0 failures, ≥ 6 tests | logic bench on the tree of 0e6725a (RTL in Icarus, the remade cases); the RTL of the setup attempts trains the same |
 | TIA layout: DRC, LVS, area | clean, match, 1317 µm² | | | | CI 4ad123e: `signoff run signoff/tia.toml` |
 | logic layout: setup / hold slack (worse of slow and fast libraries), DRC, LVS | +0.0125 ns / +0.108 ns, clean, match | | | ≥ 0 ns, 0, 0 | CI 73a0a81: routed `rx_core`, `flow` (the same figures from `flow/run.py` alone) |
 | logic: cell area, power at 250 MHz (default switching activity) | 87 419 µm², 48.6 mW | | | | CI 73a0a81: routed `rx_core`, `flow` (the same figures from `flow/run.py` alone) |

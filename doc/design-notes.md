@@ -853,3 +853,24 @@ the transient that starts from the operating point (3.7 mV at tt), which the set
 model added it to every swing. It now serves only the comparison with the lane's short transistor run, and the
 settled model's offsets are the drawn slicer and S2D pair offsets with the DCOC's residual. At tt the best-phase
 sensitivity on the same case moved from 14.2 to 11.3 µApp.
+
+**The DCOC waits' own counter cost the routed logic 0.3 ns of setup.** A 12-bit counter of its own for the waits
+put buffers into the CDR filter's worst path, and the routed logic missed setup by 0.297 ns at slow. The waits now
+run on the sequencer's time-out counter, loaded from `dcoc_wait` at each wait's start and afresh from `timeout_cal`
+for the search (−0.023 ns). Twelve more runs moved single paths by up to 0.3 ns either way. The filter's next extra
+step now reads registered masks and a plain copy of `twice`, and the sequencer keeps which wait runs in registers
+of its own, which gave −0.0009 ns (`doc/attempts/flow_setup_slack.md`, ninth round).
+
+**A restart's old search ended inside the new first wait.** A calibration cut short by `restart` can report its end
+while the next calibration's first wait runs, and a failing verdict there started a retry. The sequencer now
+ignores a search's end in the first wait, and `restart_at_end_of_cal` fails without that mask.
+
+**Without the waits the typical case still locks, on a retry.** With `dcoc_wait` at 0 the first search ends at
+code 47 with the DCOC still moving, leaving 18.1 mV, fails its pass test, and the retry on a nearly settled DCOC
+leaves 4.06 mV. So `residual_after_training` judges the first search's codes rather than the trained ones.
+
+**The remade typical case moved the holdover tests across their limit.** The fills at 0 ppm and the period-4
+patterns coast on the rate copy, which at 0 ppm is right to within about the 8-code walk that the tests allow over
+20 to 40 µs. On the remade case the fills walk 9.5 and 23.4 codes and the patterns 24.4 and 70.5, and the RTL of
+0986c7d on the same case with the offsets at zero walks 5.2 and 6.4 and fails the 0011 pattern at 8.8 codes. Any
+change of the case or of the lock time moves these tests, so they are listed while the rate copy stays as it is.

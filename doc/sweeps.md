@@ -81,7 +81,8 @@ no PRBS7 checker error and every bit compared. The checker's count restarts when
 that lost beats fails even when it shows no error. The tolerance is the largest amplitude below the first run
 that fails. `make jtol CORNER=C` measures the blocks and prints the table. The tables below were made by
 `benches/jtol.py` on the parameters that the `model` bench measured in the CI run at 1e9a39f, and are pasted as it
-printed them. They come from the RTL before the integral path of DR-32 and were not run again with it.
+printed them. They come from the RTL before the integral path of DR-32 and were not run again with it, nor with the DCOC waits
+and the remade cases (a rerun at tt was stopped unfinished to free the machine for the logic's layout).
 
 ### tt
 
