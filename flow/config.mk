@@ -74,7 +74,9 @@ export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/global_route_layers.tcl
 
 # timing repair
-export HOLD_SLACK_MARGIN  = 0.1
+# Hold is repaired to 0.08 ns rather than 0.1 ns: the fewer delay cells on the slow paths gave the routed logic with
+# the DCOC waits +0.013 ns of setup at slow against -0.0009 ns (doc/attempts/flow_setup_slack.md, ninth round)
+export HOLD_SLACK_MARGIN  = 0.08
 export SETUP_SLACK_MARGIN = 0.05
 export TNS_END_PERCENT    = 100
 

@@ -69,8 +69,8 @@ tt is tt/1.8 V/27 °C, slow ss/1.71 V/85 °C with R and C high, fast ff/1.89 V/�
 | DES4: load strobe setup / errors, worse of −40 and 85 °C | 290 ps / 0 | 210 ps / 0 | 340 ps / 0 | ≥ 130 ps / 0 | CI 4ad123e: schematic, `des` |
 | logic tests against the typical, slow and fast model cases | 38 tests: 32 pass, 6 fail and are listed (the fills at 0 and ±300 ppm, the period-4 patterns, `level_ramping_swing`, and the dither budget's own test at 3 codes against 2) | | | 0 failures, ≥ 6 tests | logic bench on the tree of 0e6725a (RTL in Icarus, the remade cases); the RTL of the setup attempts trains the same |
 | TIA layout: DRC, LVS, area | clean, match, 1317 µm² | | | | CI 4ad123e: `signoff run signoff/tia.toml` |
-| logic layout: setup / hold slack (worse of slow and fast libraries), DRC, LVS | +0.0125 ns / +0.108 ns, clean, match | | | ≥ 0 ns, 0, 0 | CI 73a0a81: routed `rx_core`, `flow` (the same figures from `flow/run.py` alone) |
-| logic: cell area, power at 250 MHz (default switching activity) | 87 419 µm², 48.6 mW | | | | CI 73a0a81: routed `rx_core`, `flow` (the same figures from `flow/run.py` alone) |
+| logic layout: setup / hold slack (worse of slow and fast libraries), DRC, LVS | +0.0127 ns / +0.0858 ns, clean, match | | | ≥ 0 ns, 0, 0 | `flow/run.py` on cal with the DCOC waits (run W8, `doc/attempts/flow_setup_slack.md`): routed `rx_core` |
+| logic: cell area, power at 250 MHz (default switching activity) | 85 680 µm², 48.5 mW | | | | `flow/run.py` on cal with the DCOC waits (run W8, `doc/attempts/flow_setup_slack.md`): routed `rx_core` |
 
 The sign-sign Mueller–Muller loop settles its error samples where the pulse's postcursor equals its precursor,
 which lies 0.2 UI after the eye centre at fast (the TIA is damped there and the photodiode's transit pole leaves a

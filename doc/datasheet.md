@@ -142,7 +142,7 @@ those blocks have not changed since.
 | DIV4 | 0.14 mA | 0.25 to 0.26 mW | `des` at −40 and 85 °C, schematic |
 | three DES4 | 0.20 to 0.21 mA | 0.37 to 0.39 mW | `des` at −40 and 85 °C, schematic |
 
-The logic (`rx_core`, laid out by the OpenROAD flow, `doc/flow.md`) draws 48.6 mW at 250 MHz by OpenSTA at the
+The logic (`rx_core`, laid out by the OpenROAD flow, `doc/flow.md`) draws 48.5 mW at 250 MHz by OpenSTA at the
 typical library with its default switching activity (`flow/run.py` on the RTL of the relearning fix, the routed netlist,
 `doc/flow.md`, "Results"). That
 activity is not the lane's, so the figure is an estimate, and it is reported beside the lane's energy per bit,
@@ -154,7 +154,7 @@ not in it.
 |---|---|---|
 | TIA | 1317 µm² | drawn layout (`signoff run signoff/tia.toml`) |
 | rest of the lane and clock path | about 46 000 µm² | estimate, made before the LA of DR-24, which adds a 0.2 pF capacitor, a replica and a second pair to each stage; not redone |
-| logic | 87 419 µm² of cells in a 431.5 × 431.5 µm die | routed layout (`flow/run.py` on the RTL of the relearning fix, `doc/flow.md`) |
+| logic | 85 680 µm² of cells | routed layout (`flow/run.py` on the RTL with the DCOC waits, run W8, `doc/flow.md`) |
 
 The estimate sums each device's footprint from its schematic size (gate and contacted diffusion for a transistor,
 body and heads for a resistor, plate and border for a MIM capacitor) and scales it by 2.0, the ratio of the drawn

@@ -86,22 +86,21 @@ the don't-use list, and the flow picks other delay and buffer cells.
 
 ## Results
 
-From the `flow` bench in the CI run of 73a0a81 (routed netlist, OpenRCX parasitics; the RTL of the relearning fix,
-the dead zone off while a locked loop lags), and the same figures from `flow/run.py` on four threads in a clone
-beside the logic bench and trainings. The flow gave the same
-figures for the same sources alone and beside CI before (run G6 and the CI run of 925f84e, +0.0081 ns); the earlier
-rounds' runs are in `doc/attempts/flow_setup_slack.md`.
+From `flow/run.py` on two threads in a clean clone of the RTL with the DCOC waits (run W8 of the ninth round,
+H12's RTL with hold repaired to 0.08 ns; routed netlist, OpenRCX parasitics). The flow gave the same figures for the
+same sources alone and beside CI before (run G6 and the CI run of 925f84e); every round's runs are in
+`doc/attempts/flow_setup_slack.md`.
 
 | figure | value |
 |---|---|
-| setup slack, worse of slow and fast | +0.0125 ns, short of the plan's 0.3 ns (listed as `logic_setup_slack`; +0.0081 ns before the fix) |
-| hold slack, worse of slow and fast | +0.108 ns |
+| setup slack, worse of slow and fast | +0.0127 ns, short of the plan's 0.3 ns (listed as `logic_setup_slack`; +0.0125 ns before the DCOC waits) |
+| hold slack, worse of slow and fast | +0.0858 ns |
 | DRC (KLayout deck and Magic's full deck) | 0 |
 | LVS (Magic and Netgen) | 0 mismatches |
-| cell area | 87 419 µm² in a 431.5 × 431.5 µm die (utilisation 40 % before padding) |
-| power at 250 MHz, typical library, default switching activity | 48.6 mW |
-| detailed routing | 3305, 943, 721, 7, 2, 2, 0 violations in seven passes, then 124, 13, 8, 0 after the antenna repair; no stubborn-tiles pass |
-| run time | 20.8 minutes beside the other benches in the CI run of 73a0a81 (28 minutes in that of b0f2389, `doc/ci.md`) |
+| cell area | 85 680 µm² (utilisation 40 % before padding) |
+| power at 250 MHz, typical library, default switching activity | 48.5 mW |
+| detailed routing | not read for this run |
+| run time | about 13 minutes on two threads beside three other flow runs |
 
 The routed block is in `doc/plots/layout_logic.png` (`make flow-plot`).
 

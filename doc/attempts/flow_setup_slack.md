@@ -204,7 +204,16 @@ counts, histograms, no simulation error), passed the sequencer tests of the `log
 | H11 | 1c7d336 | H7 and H5's copy of the override | −0.380 ns | −0.1989 ns | +0.0953 ns | 86 183 µm² | the sequencer's `cal_start`, `in_state` and `state` (−0.20 to −0.14 ns), `window_live` (−0.14 ns) |
 | H12 | 1831c57 | H4 and H10's wait registers (without H7's calibration register) | −0.192 ns | **−0.0009 ns** | +0.1001 ns | 85 715 µm² | the sequencer's `state[2]` (−0.001 ns), then `thrice` (+0.018 ns) and the `locked` port (+0.042 ns) |
 
-No run met the row. The closest, H12 (1831c57), misses by 0.0009 ns on one endpoint of the sequencer's state,
+| W1 | H12 | `SETUP_SLACK_MARGIN` 0.1 | | −0.0524 ns | +0.0999 ns | 86 447 µm² | |
+| W2 | H12 | `PLACE_DENSITY` 0.62 | | −0.1211 ns | +0.1000 ns | 86 048 µm² | |
+| W3 | H12 | `SETUP_SLACK_MARGIN` 0.08 | | −0.0448 ns | +0.0996 ns | 85 954 µm² | |
+| W4 | H12 | `PLACE_DENSITY` 0.58 | | −0.1461 ns | +0.0997 ns | 86 146 µm² | |
+| W5 | H12 | `SETUP_SLACK_MARGIN` 0.06 | | −0.0427 ns | | | |
+| W6 | H12 | `SETUP_SLACK_MARGIN` 0.15 | | −0.0279 ns | | | |
+| W7 | H12 | `PLACE_DENSITY` 0.61 | | −0.0140 ns | +0.0998 ns | 85 882 µm² | |
+| **W8** | H12 | **`HOLD_SLACK_MARGIN` 0.08 instead of 0.1** | | **+0.0127 ns** | **+0.0858 ns** | 85 680 µm² | |
+
+No RTL run met the row. The closest, H12 (1831c57), misses by 0.0009 ns on one endpoint of the sequencer's state,
 with hold +0.1001 ns, DRC 0, LVS 0, 85 715 µm² and 48.5 mW; it is the head of the branch. Two changes fixed what
 they aimed at in every placement that followed. The masks of H3 took the select after the compares of `twice`
 out of the next extra step's path, which went from −0.29 ns (H1) to −0.08 ns. The copy of `twice` of H4 gave
@@ -214,3 +223,10 @@ sequencer's state decode, `thrice` or the window's control. The same four change
 −0.08 to −0.38 ns. The override's copy (H5, H6, H11) was worse in each of its three placements. Sharing the
 window's compare pairs (H1) took out 77 flip-flops and about 4300 µm² of the 89 560 µm² before it, but H1
 alone was 0.27 ns worse than the branch it started from. The 0.3 ns of the plan (DR-33) stays listed.
+
+The W runs keep H12's RTL and change one flow setting each (`flow/run.py`, two threads, four at a time, DRC 0 and
+LVS 0 in each that finished; W5 and W6 were read before their DRC and LVS). The repair margins and the density
+again moved the figure by about 0.1 ns either way. Repairing hold to 0.08 ns instead of 0.1 ns (W8) puts fewer
+delay cells on paths that are also near their setup limit, and it is the only run of the round that met: setup
++0.0127 ns at slow, hold +0.0858 ns at fast, DRC 0, LVS 0, 85 680 µm², 48.46 mW. It is kept. The hold row's
+limit (0 ns) is unchanged, and its slack stays above the 0.08 ns that repair aims at.
