@@ -143,7 +143,7 @@ those blocks have not changed since.
 | three DES4 | 0.20 to 0.21 mA | 0.37 to 0.39 mW | `des` at −40 and 85 °C, schematic |
 
 The logic (`rx_core`, laid out by the OpenROAD flow, `doc/flow.md`) draws 48.5 mW at 250 MHz by OpenSTA at the
-typical library with its default switching activity (`flow/run.py` on the RTL of the relearning fix, the routed netlist,
+typical library with its default switching activity (`flow/run.py` on the RTL with the DCOC waits, run W8, the routed netlist,
 `doc/flow.md`, "Results"). That
 activity is not the lane's, so the figure is an estimate, and it is reported beside the lane's energy per bit,
 not in it.
