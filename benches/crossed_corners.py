@@ -64,7 +64,7 @@ CROSSINGS = (
 )
 
 # longest first, so that two workers end close together
-BENCHES = ("pi", "frontend", "des", "post", "slicertime", "div2", "tia", "noise", "la")
+BENCHES = ("pi", "frontend", "des", "post", "slicerdac", "slicertime", "div2", "tia", "noise", "la")
 
 # "limit" is a row of the specification, "plan" a budget of the plan or a row of the project's own
 BUDGETS = (
@@ -93,10 +93,15 @@ BUDGETS = (
     Budget("post", "compression_db", "compression of the chain, negative (dB)", -1, None, "plan"),
     Budget("post", "offset_res_mv", "DCOC residual for ±20 mV at the S2D input (mV)", None, 5, "plan"),
     Budget("slicertime", "tdec_ps", "decision time (ps)"),
-    Budget("slicertime", "thr0_5m_mv", "error DAC at code 0 (mV)", None, -320, "plan"),
-    Budget("slicertime", "thr127_5m_mv", "error DAC at code 127 (mV)", 320, None, "plan"),
-    Budget("slicertime", "thr0_1m_mv", "data DAC at code 0 (mV)", None, -64, "plan"),
-    Budget("slicertime", "thr127_1m_mv", "data DAC at code 127 (mV)", 64, None, "plan"),
+    Budget("slicertime", "tdec_err_ps", "error slicer's decision time (ps)"),
+    Budget("slicerdac", "la_cm_v", "LA output common mode (V)"),
+    Budget("slicerdac", "data_span_low_mv", "data DAC below zero at code 0 (mV)", 64, None, "plan"),
+    Budget("slicerdac", "data_span_high_mv", "data DAC at code 127 (mV)", 64, None, "plan"),
+    Budget("slicerdac", "data_step_mv", "data DAC step of bit 5 (mV)", 0.9, 1.25, "plan"),
+    Budget("slicerdac", "level_span_low_mv", "error DAC below zero at code 0 (mV)", 320, None, "plan"),
+    Budget("slicerdac", "level_span_high_mv", "error DAC at code 127 (mV)", 320, None, "plan"),
+    Budget("slicerdac", "level_step_mv", "error DAC step of bit 5 (mV)", 4.5, 6.25, "plan"),
+    Budget("slicerdac", "unresolved", "decisions unresolved before the last bisection steps", None, 0, "bench"),
     Budget("slicertime", "meas_fails", "failed measures", None, 0, "bench"),
     Budget("div2", "fmax_ghz", "highest toggle rate (GHz)", 1, None, "clk_i"),
     Budget("div2", "tcq_ps", "clock to q (ps)"),

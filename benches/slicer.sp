@@ -1,16 +1,24 @@
 * rx_slicer offset after trim: binary search of the trim code at zero input, then the residual threshold
 
+.include benches/fixtures.spice
+
 * supply and clock: 1 GHz, 50 ps 10-90 % edges, through 50 ohm; one decision a run at 0.13 ns
 Vdd vdd 0 {vdd}
 Vck ck 0 PULSE(0 {vdd} 0.1n 62.5p 62.5p 437.5p 1n)
 Rck ck clk 50
 
-* input: each half set by the control section, through 1 kohm CML outputs at the mid CM
-Vcm cmx 0 1.45
+* input: each half set by the control section, through the LA's 510 ohm loads at the LA's output common mode (a
+* stage with its inputs on its own outputs), with the lane's wire
+Xbias vdd 0 iref nb_tia nb_s2d nb_la nb_dcoc nb_clk nb_pi rx_bias
+Xref iref 0 iref_source
+Xcm vdd 0 cm cm cm cm nb_la rx_la_stage
+Ecm cmx 0 cm 0 1
 Vp sp cmx DC 0
 Vn cmx sn DC 0
-Rp sp inp 1k
-Rn sn inn 1k
+Rp sp inp 510
+Rn sn inn 510
+Cwp inp 0 20f $ wire load, LA to three slicers
+Cwn inn 0 20f $ wire load
 
 * trim code, set by the control section
 Vc6 c6 0 0
@@ -47,7 +55,8 @@ let k = 0
 let win = 0
 let steps = 0
 
-* trim search: keep a bit while the slicer still reads 1 at zero input
+* trim search: keep a bit while the slicer still reads 1 at zero input. Steps of at most 2 ps: with 9 ps steps some
+* mismatch samples at fast latched the wrong way tens of mV from the threshold.
 while bit >= 1
   let trial = cd + bit
   let i = 6
@@ -56,7 +65,7 @@ while bit >= 1
     alter $src dc = $&bitv
     let i = i - 1
   end
-  tran 10p 0.45n
+  tran 2p 0.45n 0 2p
   let n = length(time) - 1
   if abs(v(q)[n] - v(qb)[n]) < half
     let unresolved = unresolved + 1
@@ -91,7 +100,7 @@ foreach code $&cd 64
     let m = (lo+hi)/4
     alter vp dc = $&m
     alter vn dc = $&m
-    tran 10p 0.45n
+    tran 2p 0.45n 0 2p
     let n = length(time) - 1
     if abs(v(q)[n] - v(qb)[n]) < half
       let unresolved = unresolved + 1

@@ -11,7 +11,8 @@ Xref iref 0 iref_source
 Xcm vdd 0 cm cm cm cm nb_la rx_la_stage
 
 * clocks: 1 GHz, 50 ps 10-90 % edges, through 50 ohm; one decision a run, rising at 0.13 ns and read at 0.58 ns,
-* before the clock falls: 450 ps for a decision on the last bisection steps at slow
+* before the clock falls: 450 ps for a decision on the last bisection steps at slow. Steps of at most 2 ps: with
+* the 10 ps default some mismatch samples at fast latched the wrong way 40 mV from the threshold (1 ps moves it 0.4 mV).
 Vckd ckd 0 PULSE(0 {vdd} 0.1n 62.5p 62.5p 437.5p 1n)
 Rckd ckd clkd 50
 Vcke cke 0 PULSE(0 {vdd} 0.1n 62.5p 62.5p 437.5p 1n)
@@ -62,6 +63,7 @@ let la_cm_v = op1.cm_op
 let thr = vector(8)*0
 let edge = vector(8)*0
 let unresolved = 0
+let metastable = 0
 let k = 0
 let cd = 0
 let i = 0
@@ -75,7 +77,9 @@ let step = 0
 let win_d = 0.2
 let win_e = 0.8
 
-* thresholds by bisection of the differential input, 13 steps: 49 uV (data) and 195 uV (error)
+* thresholds by bisection of the differential input, 13 steps: 49 uV (data) and 195 uV (error). From step 8 on the
+* input lies within one bracket, 1.6 mV (data) or 6.3 mV (error), of the threshold, where the latch may still be
+* metastable at the read: such a decision counts as metastable and is taken as read; one before counts as unresolved.
 foreach code 0 64 96 127
   let cd = $code
   let i = 6
@@ -94,13 +98,21 @@ foreach code 0 64 96 127
     let m_e = (lo_e+hi_e)/2
     alter vdd_ dc = $&m_d
     alter vde dc = $&m_e
-    tran 10p 0.58n
+    tran 2p 0.58n 0 2p
     let n = length(time) - 1
     if abs(v(qd)[n] - v(qbd)[n]) < half
-      let unresolved = unresolved + 1
+      if step < 8
+        let unresolved = unresolved + 1
+      else
+        let metastable = metastable + 1
+      end
     end
     if abs(v(qe)[n] - v(qbe)[n]) < half
-      let unresolved = unresolved + 1
+      if step < 8
+        let unresolved = unresolved + 1
+      else
+        let metastable = metastable + 1
+      end
     end
     if v(qd)[n] > half
       let hi_d = m_d
@@ -144,11 +156,11 @@ let data_span_high_mv = thr[3]*ok
 let data_code64_mv = thr[1]
 let data_step_mv = ok*(thr[2] - thr[1])/32
 let data_lsb_mv = ok*(thr[3] - thr[0])/127
-let error_span_low_mv = -thr[4]*ok
-let error_span_high_mv = thr[7]*ok
-let error_code64_mv = thr[5]
-let error_step_mv = ok*(thr[6] - thr[5])/32
-let error_lsb_mv = ok*(thr[7] - thr[4])/127
-print la_cm_v data_span_low_mv data_span_high_mv data_code64_mv data_step_mv data_lsb_mv error_span_low_mv error_span_high_mv error_code64_mv error_step_mv error_lsb_mv unresolved
+let level_span_low_mv = -thr[4]*ok
+let level_span_high_mv = thr[7]*ok
+let level_code64_mv = thr[5]
+let level_step_mv = ok*(thr[6] - thr[5])/32
+let level_lsb_mv = ok*(thr[7] - thr[4])/127
+print la_cm_v data_span_low_mv data_span_high_mv data_code64_mv data_step_mv data_lsb_mv level_span_low_mv level_span_high_mv level_code64_mv level_step_mv level_lsb_mv unresolved metastable
 .endc
 .end

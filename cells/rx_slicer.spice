@@ -1,12 +1,13 @@
-* StrongARM slicer with resistor-ladder threshold DAC and NAND SR latch
+* StrongARM slicer with resistor-ladder threshold DAC and NAND SR latch. The DAC's common mode sits at the input's
+* (the LA's vdd - 0.12 V), so the trim pair works at the input pair's gate-source voltage and its step is a width ratio.
 .subckt rx_slicer vdd vss inp inn clk code6 code5 code4 code3 code2 code1 code0 q qb lsb=1m
 
 * StrongARM core
 XMT tail clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ tail switch: drains the common source within ~20 ps of the clock edge
 XM1 xn inp tail vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ LVT for gm at 1.25 V CM and 1.71 V supply; W*L = 1.2 um2 puts the pair at 21 mV 3 sigma
 XM2 xp inn tail vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XM1
-XM1T xn dacn tail vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W={lsb*900/(1+lsb*80)} nf=1 ad={0.29*lsb*900/(1+lsb*80)} as={0.29*lsb*900/(1+lsb*80)} pd={2*(lsb*900/(1+lsb*80)+0.29)} ps={2*(lsb*900/(1+lsb*80)+0.29)} $ trim pair, 0.83 um at 1 mV lsb, 3.2 um at 5 mV; it takes more of the tail current as it widens, so it grows slower than lsb
-XM2T xp dacp tail vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W={lsb*900/(1+lsb*80)} nf=1 ad={0.29*lsb*900/(1+lsb*80)} as={0.29*lsb*900/(1+lsb*80)} pd={2*(lsb*900/(1+lsb*80)+0.29)} ps={2*(lsb*900/(1+lsb*80)+0.29)} $ matches XM1T
+XM1T xn dacn tail vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W={lsb*2300} nf=1 ad={0.29*lsb*2300} as={0.29*lsb*2300} pd={2*(lsb*2300+0.29)} ps={2*(lsb*2300+0.29)} $ trim pair, gates at the input pair's common mode, so the step is the DAC's 3.5 mV a code times W / 8 um: 2.3 um and 11.5 um for 1 and 5 mV at slow, 85 C, the lowest
+XM2T xp dacp tail vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W={lsb*2300} nf=1 ad={0.29*lsb*2300} as={0.29*lsb*2300} pd={2*(lsb*2300+0.29)} ps={2*(lsb*2300+0.29)} $ matches XM1T
 XM3 outn outp xn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ LVT latch NMOS: regeneration at the slow corner, decision 240 -> 221 ps
 XM4 outp outn xp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches XM3
 XM5 outn outp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ latch PMOS: restores the losing side to vdd
@@ -103,9 +104,9 @@ XRNS4 n4 n5 vss sky130_fd_pr__res_xhigh_po_0p69 l=27 $ R
 XRNS5 n5 dacn vss sky130_fd_pr__res_xhigh_po_0p69 l=27 $ R
 
 * common-mode lift and hold
-XRUP dacp vdd vss sky130_fd_pr__res_xhigh_po_0p69 l=27 $ pull-up equal to the ladder's R: CM at 0.75 vdd near the input CM, swing divided by 3
-XRUN dacn vdd vss sky130_fd_pr__res_xhigh_po_0p69 l=27 $ as XRUP
-XCP dacp vss sky130_fd_pr__cap_mim_m3_1 W=6 L=6 mult=1 $ ~75 fF holds dacp against kickback; tau ~4 ns with the ladder R and pull-up in parallel
+XRUP dacp vdd vss sky130_fd_pr__res_xhigh_po_0p69 l=4.1 $ about R/7 with its heads: an eighth of the ladder's swing, CM at vdd - 0.12 V, the LA's output CM
+XRUN dacn vdd vss sky130_fd_pr__res_xhigh_po_0p69 l=4.1 $ as XRUP
+XCP dacp vss sky130_fd_pr__cap_mim_m3_1 W=6 L=6 mult=1 $ ~75 fF holds dacp against kickback; tau ~0.8 ns with the ladder R and pull-up in parallel
 XCN dacn vss sky130_fd_pr__cap_mim_m3_1 W=6 L=6 mult=1 $ as XCP
 
 * wire loads

@@ -321,6 +321,21 @@ def deck_la(header, netlist):
     ])
 
 
+def deck_slicer_dac(header, netlist):
+    """The slicerdac bench's own deck at the corner's temperature: the trim DACs' thresholds with the inputs at the
+    LA's output common mode, from which the model takes each slicer's step."""
+    title, _, body = (ROOT / "benches" / "slicer_dac.sp").read_text().partition("\n")
+    return "\n".join([title, includes(header, netlist), body.replace(".include benches/fixtures.spice", "")])
+
+
+def slicer_steps(report):
+    """The steps (V a code) of the data and error slicers, from code 0 to code 127 of the slicerdac deck."""
+    found = echoed(report, ["data_lsb_mv", "level_lsb_mv"], "slicerdac")
+    if found["data_lsb_mv"] <= 0 or found["level_lsb_mv"] <= 0:
+        raise MeasureError(f"slicerdac: a threshold at the window's edge or a decision unresolved ({found})")
+    return found["data_lsb_mv"] * 1e-3, found["level_lsb_mv"] * 1e-3
+
+
 def pi_controls(code):
     """th[0..15], pol_i, pol_q of a code, decoded as the logic does."""
     quadrant, step = divmod(code, 16)
@@ -600,6 +615,7 @@ def measure(header, netlist, folder, corner, vdd, temp):
         "chain_ac": deck_chain_ac(header, netlist),
         "la": deck_la(header, netlist),
         "dcoc": deck_dcoc(header, netlist),
+        "slicerdac": deck_slicer_dac(header, netlist),
     }
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {name: pool.submit(run_ngspice, text, folder, name) for name, text in jobs.items()}
@@ -611,6 +627,7 @@ def measure(header, netlist, folder, corner, vdd, temp):
                    "chain_ac")
     large = echoed(results["la"][0], ["la_limit_v"], "la")
     dcoc = dcoc_figures(results["dcoc"][0])
+    lsb_data, lsb_error = slicer_steps(results["slicerdac"][0])
 
     waves = read_table(Path(folder) / "chain.dat", ["v(s2d_p)", "v(s2d_n)", "v(vsp)", "v(vsn)"])
     time = waves["time"] + (T_START - CHAIN_LEAD)
@@ -645,7 +662,7 @@ def measure(header, netlist, folder, corner, vdd, temp):
         "offsets_v": offsets,
         "path": path,
         "dcoc": dcoc,
-        "lsb_v": [1e-3, 1e-3, 5e-3],
+        "lsb_v": [lsb_data, lsb_data, lsb_error],
         "des_latency_beats": 2,
     }
     tanh_rms = fit_check(Params(params), time, slicer, bits)[2]
@@ -676,6 +693,8 @@ def measure(header, netlist, folder, corner, vdd, temp):
         "dcoc_tau_fast_us": dcoc["tau_fast_s"] * 1e6,
         "dcoc_gain": dcoc["gain"],
         "dcoc_residual": dcoc["residual"],
+        "lsb_data_mv": lsb_data * 1e3,
+        "lsb_error_mv": lsb_error * 1e3,
         "pair_step_mv": (path["offset_cal_v"] - path["offset_signal_v"]) * 1e3,
         "pi_turn_ps": turn * 1e12,
         "pi_repeat_ps": repeat * 1e12,

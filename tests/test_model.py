@@ -7,6 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model.eye import EyeError, crossing_delay, crossings, eye_width  # noqa: E402
+from model import measure  # noqa: E402
 from model.lane import LaneModel  # noqa: E402
 from model.limiter import limiter  # noqa: E402
 from model.params import PERIOD, T_START, UI, ParamsError, load_params, save_params  # noqa: E402
@@ -917,3 +918,25 @@ def test_mismatch_draws_are_fixed_by_name():
     assert set(s2d_offsets("fast")) == {"offset_signal_v", "offset_cal_v"}
     with pytest.raises(MismatchError):
         slicer_offsets("nokit")
+
+
+def test_slicer_steps_from_the_dac_deck():
+    # the slicerdac deck prints its figures as "name = value"; the steps come back in volts a code
+    report = "data_lsb_mv = 1.0304e+00\nlevel_lsb_mv = 5.4887e+00\n"
+    assert measure.slicer_steps(report) == pytest.approx((1.0304e-3, 5.4887e-3))
+
+
+def test_slicer_steps_refuse_a_failed_deck():
+    # a pinned threshold or an unresolved decision prints zero steps, and a missing figure is no step either
+    with pytest.raises(measure.MeasureError):
+        measure.slicer_steps("data_lsb_mv = 0\nlevel_lsb_mv = 5.4\n")
+    with pytest.raises(measure.MeasureError):
+        measure.slicer_steps("data_lsb_mv = 1.03\n")
+
+
+def test_slicer_dac_deck_is_the_bench_deck():
+    # the model runs the slicerdac bench's own deck under the corner's header, with the fixtures included once
+    text = measure.deck_slicer_dac("header.spice", "cells.spice")
+    assert '.include "header.spice"' in text and '.include "cells.spice"' in text
+    assert text.count("fixtures.spice") == 1
+    assert "rx_slicer lsb=5m" in text and "print la_cm_v" in text

@@ -1,7 +1,7 @@
 """cocotb tests of the CDR's lock, holdover and phase evidence."""
 
 from checks import (LOCK_CYCLES, LOCK_LIMIT_US, PI_STEP_S, Light, SamplePhase, Stream, carry,
-                    errors_since, lock, model, no_wire_faults, repeated, set_rate, signed, states_since)
+                    errors_since, lock, model, no_wire_faults, params, repeated, set_rate, signed, states_since)
 from harness import CYCLE_NS, Loop, Watch, logic_test
 from model.loop import lock_points
 from model.params import CODES, I_HIGH, I_LOW
@@ -17,6 +17,8 @@ BER_FACTOR = 3
 BER_SETTLE_BEATS = 256
 FREQUENCY_STARTS = (8, 24, 40, 56)
 TRACK_BEATS = 2048
+# the error level's 7-bit code
+CODES_LEVEL = 128
 SERVICE_START = 8
 SERVICE_BEATS = 5000
 
@@ -138,6 +140,60 @@ async def frequency_offset_slow(dut):
 async def frequency_offset_fast(dut):
     """DR-49, DR-53, DR-56: the same on the fast case."""
     await frequency_offset(dut, "fast")
+
+
+# the error level's reach at fast with a large error-slicer offset
+
+ERROR_OFFSET_STARTS = (8, 40)
+LEVEL_CLEAR_CODES = 4
+
+
+async def error_offset_fast(dut, offset_v):
+    """Lock from reset within 20 us on the fast case, its data slicers' own offsets and the error slicer's offset at
+    offset_v, from two start phases, then 2048 beats of PRBS7: no checker error from the cycle locked rises, locked
+    held, and the level at least LEVEL_CLEAR_CODES codes from either end of its DAC."""
+    case = params("fast")
+    offsets = list(case["offsets_v"][:2]) + [offset_v]
+    failures = []
+    for start in ERROR_OFFSET_STARTS:
+        lane = model("fast", seed=start + 1, data_delay_s=start * PI_STEP_S, offsets_v=offsets)
+        loop = Loop(dut, lane)
+        await loop.reset()
+        name = f"error offset {offset_v * 1e3:+.0f} mV from start {start}"
+        record = await loop.run(LOCK_CYCLES, until=lambda r: r.locked)
+        if not record.locked or loop.since_release(record) > LOCK_LIMIT_US:
+            failures.append(f"{name}: no lock in {LOCK_LIMIT_US} us ({record.state}, failed {record.failed_state}, "
+                            f"retries {record.retries}, level {record.lev_e})")
+            continue
+        lock_us = loop.since_release(record)
+        locked_at = len(loop.records) - 1
+        await loop.run(TRACK_BEATS)
+        tracked = loop.records[locked_at:]
+        errors = errors_since(tracked)
+        lost = sum(1 for r in tracked if not (r.locked and r.sync))
+        levels = {r.lev_e for r in tracked}
+        dut._log.info(f"fast, {name}: lock {lock_us:.2f} us, level {sorted(levels)}, {errors} checker errors in "
+                      f"{8 * TRACK_BEATS} bits from lock, locked or sync low {lost} cycles")
+        if errors or lost:
+            failures.append(f"{name}: {errors} checker errors from lock, locked or sync low {lost} cycles")
+        if not all(LEVEL_CLEAR_CODES <= level <= CODES_LEVEL - 1 - LEVEL_CLEAR_CODES for level in levels):
+            failures.append(f"{name}: level {sorted(levels)} within {LEVEL_CLEAR_CODES} codes of its DAC's end")
+        if loop.wire_faults:
+            failures.append(f"{name}: {loop.wire_faults[0]}")
+    assert not failures, "; ".join(failures)
+
+
+@logic_test
+async def error_offset_fast_14mv(dut):
+    """The fast case with the error slicer 14 mV low, as one mismatch sample at fast gives it: lock, no error after
+    it, and the level clear of the DAC's ends."""
+    await error_offset_fast(dut, -14e-3)
+
+
+@logic_test
+async def error_offset_fast_30mv(dut):
+    """The same with the error slicer 30 mV low, about the widest of eight mismatch samples at tt."""
+    await error_offset_fast(dut, -30e-3)
 
 
 # holding through fills and period-4 patterns (DR-50, DR-52, DR-59, DR-60)

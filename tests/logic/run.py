@@ -41,6 +41,7 @@ GROUPS = (
      "loss_of_lock", "walk_128_codes", "prbs_test_lock_falls_with_sync", "prbs_test_cleared_in_sync",
      "override_trims", "override_pi", "override_trim_release", "restart_after_stop_in_level",
      "level_override_at_end_in_service", "residual_after_training", "ber_at_lock_point"),
+    ("error_offset_fast_14mv", "error_offset_fast_30mv"),
 )
 
 
