@@ -4,10 +4,16 @@ import hashlib
 
 import numpy as np
 
-# Spread (sigma, V) of the threshold at trim code 64 over the slicer bench's 30 mismatch samples
-# (signoff sim signoff/rx.toml slicer --corner tt,slow,fast --samples 30, schematic, raw_signed_mv). The error
-# slicer has the same devices with a coarser trim, so it takes the same spread.
-SLICER_SIGMA_V = {"tt": 8.80e-3, "slow": 9.59e-3, "fast": 9.55e-3}
+# Spread (sigma, V) of the data slicer's threshold at trim code 64 over the slicer bench's 30 mismatch samples, inputs
+# at the LA's output common mode (signoff sim signoff/rx.toml slicer --corner tt,slow,fast --samples 30, schematic,
+# raw_signed_mv, commit 4cd90cc with 2 ps steps).
+SLICER_SIGMA_V = {"tt": 14.8e-3, "slow": 14.7e-3, "fast": 14.6e-3}
+
+# Spread (sigma, V) of the error slicer's level at code 64, whose wider trim pair adds its own mismatch: 21.9 mV over
+# the slicerdac bench's 30 mismatch samples at tt (level_code64_mv, same command at tt, commit 4cd90cc). The slow and
+# fast runs were not finished; the data slicer's spread is the same at the three corners within 0.2 mV, so the error
+# slicer takes its tt spread at every corner.
+ERROR_SLICER_SIGMA_V = {"tt": 21.9e-3, "slow": 21.9e-3, "fast": 21.9e-3}
 
 # Spread (sigma, V) of the S2D's output offset with cal = 0 (signal pair) and cal = 1 (copy pair) over the s2dpair
 # bench's 20 mismatch samples (signoff sim signoff/rx.toml s2dpair --corner tt,slow,fast --samples 20, schematic).
@@ -36,8 +42,10 @@ def spread(table, corner, what):
 
 def slicer_offsets(corner):
     """Offsets (V) of the d0, d1 and error slicers, added to the slicer input as model.lane does."""
-    sigma = spread(SLICER_SIGMA_V, corner, "the slicer's offset")
-    return [draw(f"{corner} slicer {slicer} offset", sigma) for slicer in SLICERS]
+    sigmas = {"d0": spread(SLICER_SIGMA_V, corner, "the data slicer's offset"),
+              "d1": spread(SLICER_SIGMA_V, corner, "the data slicer's offset"),
+              "e": spread(ERROR_SLICER_SIGMA_V, corner, "the error slicer's offset")}
+    return [draw(f"{corner} slicer {slicer} offset", sigmas[slicer]) for slicer in SLICERS]
 
 
 def s2d_offsets(corner):

@@ -148,18 +148,20 @@ ERROR_OFFSET_STARTS = (8, 40)
 LEVEL_CLEAR_CODES = 4
 
 
-async def error_offset_fast(dut, offset_v):
-    """Lock from reset within 20 us on the fast case, its data slicers' own offsets and the error slicer's offset at
-    offset_v, from two start phases, then 2048 beats of PRBS7: no checker error from the cycle locked rises, locked
-    held, and the level at least LEVEL_CLEAR_CODES codes from either end of its DAC."""
+async def error_offset_fast(dut, threshold_v):
+    """Lock from reset within 20 us on the fast case, its data slicers' own offsets and the error slicer's threshold
+    at code 64 moved by threshold_v (as the slicerdac and slicer benches read an offset), from two start phases, then
+    2048 beats of PRBS7: no checker error from the cycle locked rises, locked held, and the level at least
+    LEVEL_CLEAR_CODES codes from either end of its DAC. The model adds its offsets to the slicer input, so a low
+    threshold is a positive offset there, and the level must rise by as much."""
     case = params("fast")
-    offsets = list(case["offsets_v"][:2]) + [offset_v]
+    offsets = list(case["offsets_v"][:2]) + [-threshold_v]
     failures = []
     for start in ERROR_OFFSET_STARTS:
         lane = model("fast", seed=start + 1, data_delay_s=start * PI_STEP_S, offsets_v=offsets)
         loop = Loop(dut, lane)
         await loop.reset()
-        name = f"error offset {offset_v * 1e3:+.0f} mV from start {start}"
+        name = f"error threshold {threshold_v * 1e3:+.0f} mV from start {start}"
         record = await loop.run(LOCK_CYCLES, until=lambda r: r.locked)
         if not record.locked or loop.since_release(record) > LOCK_LIMIT_US:
             failures.append(f"{name}: no lock in {LOCK_LIMIT_US} us ({record.state}, failed {record.failed_state}, "
@@ -185,14 +187,14 @@ async def error_offset_fast(dut, offset_v):
 
 @logic_test
 async def error_offset_fast_14mv(dut):
-    """The fast case with the error slicer 14 mV low, as one mismatch sample at fast gives it: lock, no error after
-    it, and the level clear of the DAC's ends."""
+    """The fast case with the error slicer's threshold 14 mV low, as one mismatch sample at fast gives it: lock, no
+    error after it, and the level clear of the DAC's ends."""
     await error_offset_fast(dut, -14e-3)
 
 
 @logic_test
 async def error_offset_fast_30mv(dut):
-    """The same with the error slicer 30 mV low, about the widest of eight mismatch samples at tt."""
+    """The same with the error slicer's threshold 30 mV low, about the widest of eight mismatch samples at tt."""
     await error_offset_fast(dut, -30e-3)
 
 

@@ -46,7 +46,11 @@ loop for the wait after each change of `cal` and is held at 0 otherwise.
 
 The slicer samples on the rising edge of `clk`; `q` is 1 when `inp − inn > (code − 64) · lsb` (code is offset
 binary, code6 the MSB). `q` and `qb` hold through the reset phase (SR latch) until the next decision. Data slicers
-use `lsb = 1m`, the error slicer `lsb = 5m`.
+use `lsb = 1m`, the error slicer `lsb = 5m`. The trim DAC's common mode sits at vdd − vdd/16, where the LA holds its
+outputs (vdd − 0.12 V), so the trim pair works at the input pair's gate-source voltage and the step is set by their
+width ratio. With the inputs there, the data DAC gives 1.05 to 1.22 mV a code (at least ±66 mV at codes 0 and 127)
+and the error DAC 5.3 to 5.65 mV a code (at least ±344 mV) at tt, slow and fast, each at −40 and 85 °C
+(`slicerdac`, schematic). Driven at a lower common mode the steps grow.
 
 ## Clocks
 
