@@ -596,3 +596,8 @@ Cases from the reading against the specification
      - The divider's ``rst`` is the lane's power-on pulse, and ``rx_core`` resets asynchronously and releases
        through two flops on clk250. cocotb ``reset_with_clock_stopped`` holds clk250 still while ``rst_n`` is low
        and fails on any X or Z output. It passes.
+   * - Error DAC reach
+     - At the LA's common mode the trim DACs gave two thirds of their steps; at fast the level neared code 127.
+     - high
+     - DAC common mode at the LA's: ``slicerdac`` rows met (±66 / ±344 mV at worst);
+       ``error_offset_fast_30mv`` passes.

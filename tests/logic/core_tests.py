@@ -473,8 +473,9 @@ async def offset_beyond_trim(dut):
 @logic_test
 async def offset_half_step(dut):
     """Offsets half-way between trim codes with 1 mV rms noise pass at the first attempt (second review). The path
-    has no offset here, so that the slicers' own lie half-way."""
-    lane = model(offsets_v=(0.0205, -0.0305, 0.0))
+    has no offset here, so that the slicers' own lie half-way: 20.5 and -30.5 of the case's own data trim steps."""
+    step = params()["lsb_v"][0]
+    lane = model(offsets_v=(20.5 * step, -30.5 * step, 0.0))
     lane.noise_v = 1e-3
     lane.offset_signal = lane.offset_cal = lane.dcoc = 0.0
     loop = Loop(dut, lane)

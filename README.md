@@ -35,7 +35,7 @@ and the timing margin) come from `signoff sim signoff/rx.toml BENCH --corner C` 
 one corner ("sim ac7ed19" in the run column), and the CI run of commit 6879867 gave every one of its row figures
 again. The CI run of commit 73a0a81 (`.ci/run` in a clean clone with an empty HOME on 8 cores, 28.5 minutes) ended
 `SIGNOFF PASS` for `rx` and for `tia`. The DCOC's fast mode and waits, the drawn offsets and the stationary dither
-changed the trained figures, which come from the `model` bench at 0e6725a ("sim 0e6725a"). The rest come from the CI run of commit 4ad123e, whose benches hold none of the changed cells.
+changed the trained figures, which come from the `model` bench at 6a60803 ("sim 6a60803"), which also holds the slicers' trim DACs at the LA's common mode and the slicer offsets drawn there. The rest come from the CI run of commit 4ad123e, whose benches hold none of the changed cells.
 Each row names its run, bench and netlist (TIA extracted, or schematic). Each bench's wall time is in `doc/ci.md`.
 tt is tt/1.8 V/27 °C, slow ss/1.71 V/85 °C with R and C high, fast ff/1.89 V/−40 °C with R and C low.
 
@@ -46,16 +46,16 @@ tt is tt/1.8 V/27 °C, slow ss/1.71 V/85 °C with R and C high, fast ff/1.89 V/�
 | eye width, model / agreement with the transistors | 0.945 UI / 2.5 % | 0.936 UI / 2.7 % | 0.947 UI / 2.7 % | ≤ 20 % | sim ac7ed19: model, `lane` |
 | eye centre after ck0, model / transistors | 443 / 450 ps | 8 / 16 ps | 383 / 389 ps | | sim ac7ed19: model, TIA extracted, `lane` |
 | energy per bit, bias + clock buffers + lane | 8.70 pJ/bit (17.4 mW) | 7.71 | 9.65 | ≤ 50 at tt | sim ac7ed19: TIA extracted, `lane` |
-| lock from reset with the two DCOC waits, worst of eight start phases | 8.62 µs | 7.96 µs | 8.51 µs | ≤ 20 µs | sim 0e6725a: model with the RTL, `model` (4.96 / 5.84 / 5.28 µs without the waits, CI 0986c7d) |
-| timing margin at BER 1e-12, the loop's stationary dither and the residual offsets | 0.276 UI | 0.228 UI | 0.203 UI | ≥ 0.15 UI; plan ≥ 0.25 UI, listed | sim 0e6725a: model, `model` (0.294 / 0.270 / 0.212 from the worst of eight 2048-beat histograms; 0.318 / 0.253 / 0.224 from the histograms before the stationary dither, CI 0986c7d) |
-| residual offset at a data slicer after training, largest of eight starts | 1.96 mV | 2.42 mV | 0.98 mV | plan ≤ 3 mV | sim 0e6725a: model with the RTL, `model` |
+| lock from reset with the two DCOC waits, worst of eight start phases | 8.22 µs | 8.19 µs | 8.60 µs | ≤ 20 µs | sim 6a60803: model with the RTL, `model` (4.96 / 5.84 / 5.28 µs without the waits, CI 0986c7d) |
+| timing margin at BER 1e-12, the loop's stationary dither and the residual offsets | 0.276 UI | 0.229 UI | 0.202 UI | ≥ 0.15 UI; plan ≥ 0.25 UI, listed | sim 6a60803: model, `model` (0.302 / 0.246 / 0.231 from the worst of eight 2048-beat histograms; 0.318 / 0.253 / 0.224 from the histograms before the stationary dither, CI 0986c7d) |
+| residual offset at a data slicer after training, largest of eight starts | 1.84 mV | 1.91 mV | 0.87 mV | plan ≤ 3 mV | sim 6a60803: model with the RTL, `model` |
 | error slicer's clock after the data slicer's (`rx_edly`) | 37 to 40 ps | 47 to 50 ps | 25 to 28 ps | | sim ac7ed19: TIA extracted, `lane`, `model` |
 | lock point after the eye centre (S-curve zero) | −0.002 UI | −0.080 UI | 0.114 UI | plan ±2 codes (0.06 UI) | sim ac7ed19: model, `lane`, `model` |
-| locked code, peak to peak over 2048 beats, worst of eight | 4 codes | 3 codes | 5 codes | plan ≤ 2 | as the lock row |
+| locked code, peak to peak over 2048 beats, worst of eight | 4 codes | 4 codes | 5 codes | plan ≤ 2 | as the lock row |
 | frequency offset tracked with no error after lock from eight starts, data faster / slower | +400 / −200 ppm (−300 ppm: 8 errors from one start) | +400 / −400 ppm | +400 / −400 ppm | plan ±300 ppm, listed | model with the RTL of 0e6725a, `benches/frequency_range.py` on the remade cases (`doc/sweeps.md`) |
 | 0.3 UIpp of 1 MHz jitter: errors / bits | 0 / 6400 | 0 / 6400 | 0 / 6400 | stretch 0 / ≥ 6000 | sim ac7ed19: model with the RTL, `lane`, `model` |
-| sensitivity at BER 1e-12 at the loop's lock point (stationary dither, residual offsets) | 12.4 µApp | 14.5 µApp | 12.4 µApp | | sim 0e6725a: model, `model` |
-| sensitivity at BER 1e-12 at the best phase, no dither | 11.3 µApp | 11.6 µApp | 11.6 µApp | | sim 0e6725a: model, `model` (14.2 / 15.8 / 13.1 with the start-up offset, sim ac7ed19) |
+| sensitivity at BER 1e-12 at the loop's lock point (stationary dither, residual offsets) | 12.3 µApp | 14.3 µApp | 12.4 µApp | | sim 6a60803: model, `model` |
+| sensitivity at BER 1e-12 at the best phase, no dither | 11.3 µApp | 11.6 µApp | 11.6 µApp | | sim 6a60803: model, `model` (14.2 / 15.8 / 13.1 with the start-up offset, sim ac7ed19) |
 | input-referred noise, DC to 1.5 GHz | 0.528 µA | 0.594 µA | 0.468 µA | ≤ 1.2 at slow | sim 8c04bf4: TIA extracted, `noise` |
 | midband transimpedance to the slicer input (100 MHz) | 5.61 kΩ | 4.93 kΩ | 6.62 kΩ | | sim 8c04bf4: TIA extracted, `noise` |
 | front end at −40 / 85 °C: slicer-input swing at 100 µApp | 344 / 330 mVppd | 332 / 320 mVppd | 356 / 341 mVppd | 300 to 400 | sim ac7ed19: TIA extracted, `frontend` |
@@ -63,11 +63,12 @@ tt is tt/1.8 V/27 °C, slow ss/1.71 V/85 °C with R and C high, fast ff/1.89 V/�
 | front end at −40 / 85 °C: slicer-input swing at 15 µApp | 92.7 / 69.2 mVppd | 99.0 / 71.7 mVppd | 92.9 / 68.6 mVppd | ≥ 45 | sim ac7ed19: TIA extracted, `frontend` |
 | one LA stage: limited swing / small-signal gain | 481 mVppd / 2.39 dB | 496 mVppd / 1.78 dB | 458 mVppd / 3.25 dB | plan ≤ 500 | sim 8c04bf4: schematic, `la` |
 | TIA bandwidth into the S2D, transit pole out | 2.08 GHz | 1.61 GHz | 2.74 GHz | ≥ 1.5 GHz | CI 4ad123e: TIA extracted, `tia` |
-| data slicer offset after trim, worst of 30 mismatch samples | 1.73 mV | | | ≤ 12 mV | CI 4ad123e: schematic, `slicer` |
+| data slicer offset after trim, worst of 30 mismatch samples, inputs at the LA's common mode | 1.05 mV | 1.05 mV | 1.20 mV | ≤ 12 mV at tt | sim 4cd90cc: schematic, `slicer` |
+| trim DAC reach at codes 0 and 127 at the LA's common mode, least end at −40 and 85 °C: data / error level | ±70.3 / ±355.6 mV | ±66.0 / ±343.8 mV | ±73.6 / ±364.0 mV | ±64 / ±320 mV | sim 4cd90cc: schematic, `slicerdac` |
 | interpolator INL / DNL over 64 codes | 2.47° / 0.28 | 4.19° / 0.33 | 3.44° / 0.26 | INL ≤ 15° at slow | CI 4ad123e: schematic, `pi` |
 | clock buffer swing with two interpolators and two lanes' loads | 364 mVppd | 327 mVppd | 390 mVppd | plan ≥ 300 | CI 4ad123e: schematic, `pi2` |
 | DES4: load strobe setup / errors, worse of −40 and 85 °C | 290 ps / 0 | 210 ps / 0 | 340 ps / 0 | ≥ 130 ps / 0 | CI 4ad123e: schematic, `des` |
-| logic tests against the typical, slow and fast model cases | 38 tests: 32 pass, 6 fail and are listed (the fills at 0 and ±300 ppm, the period-4 patterns, `level_ramping_swing`, and the dither budget's own test at 3 codes against 2) | | | 0 failures, ≥ 6 tests | logic bench on the tree of 0e6725a (RTL in Icarus, the remade cases); the RTL of the setup attempts trains the same |
+| logic tests against the typical, slow and fast model cases | 41 tests: 37 pass, 4 fail and are listed (the fills at ±300 ppm, the fill after a frequency step, the period-4 patterns); the dither budget's own test passes at 2 codes | | | 0 failures, ≥ 6 tests | logic bench on the tree of 6a60803 with the remade cases (RTL in Icarus); `offset_half_step` rerun after it took the case's own step |
 | TIA layout: DRC, LVS, area | clean, match, 1317 µm² | | | | CI 4ad123e: `signoff run signoff/tia.toml` |
 | logic layout: setup / hold slack (worse of slow and fast libraries), DRC, LVS | +0.0127 ns / +0.0858 ns, clean, match | | | ≥ 0 ns, 0, 0 | `flow/run.py` on cal with the DCOC waits (run W8, `doc/attempts/flow_setup_slack.md`): routed `rx_core` |
 | logic: cell area, power at 250 MHz (default switching activity) | 85 680 µm², 48.5 mW | | | | `flow/run.py` on cal with the DCOC waits (run W8, `doc/attempts/flow_setup_slack.md`): routed `rx_core` |
@@ -77,10 +78,11 @@ which lies 0.2 UI after the eye centre at fast (the TIA is damped there and the 
 tail) and near the centre at slow. The error slicer therefore samples one inverter delay after the data slicers
 (`rx_edly`), and d0 and d1 sit that much nearer the centre. The inverter is kept fast (1.5/12 um) because on the
 TIA's extraction the zero at slow falls on the eye centre (`doc/attempts/timing_margin.md`). The plan's 2-code
-dither budget has a test of its own, `dither_in_lock`, which fails with 4 codes on the typical case and is printed
-apart from the bench's failures and listed; three attempts on the loop filter did not bring the spread down
-(`doc/attempts/cdr_dither.md`). The typical case (`tests/cases/model_tt.json`) was remade from the present cells by
-`make case`, and the slow and fast cases stand beside it for the logic's frequency tests.
+dither budget has a test of its own, `dither_in_lock`, printed apart from the bench's failures; on the case remade
+at 6a60803 it reads 2 codes over 1000 beats, while the model bench's 2048 beats from eight starts read 4 to 5 codes
+and the budget stays listed; three attempts on the loop filter did not bring the spread down
+(`doc/attempts/cdr_dither.md`). The three cases (`tests/cases/model_tt.json` and its slow and fast siblings) were
+remade from the `model` bench's block runs at 6a60803 (`python3 -m model.case`), with the slicers' measured steps.
 
 Each LA stage holds its gain as well as its limited swing over temperature and the resistor corner (DR-24). A
 narrow and a wide pair share one load, a replica loop holds the sum of their tails times R, and a gain loop moves

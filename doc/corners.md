@@ -22,7 +22,7 @@ capacitance-only extraction. It then runs `benches/crossed_corners.py`, which do
    entries, the kind, kit and model settings of the limits file that it includes, and the `slow` and `fast`
    corners with their resistors and capacitors turned the other way. It holds no rows and no faults, and it lives
    under `build/` so that CI never runs it. `signoff validate` must accept it before anything is simulated.
-2. It runs `pi`, `frontend`, `des`, `post`, `slicertime`, `div2`, `tia`, `noise` and `la`, two benches at once on
+2. It runs `pi`, `frontend`, `des`, `post`, `slicerdac`, `slicertime`, `div2`, `tia`, `noise` and `la`, two benches at once on
    one core each. The four crossings of one bench run one after another, each into its own folder
    (`build/crossed/runs/BENCH/CROSSING/`, with what `signoff sim` printed beside it in `CROSSING.out`).
 3. It reads the figures from the run's log, because the line that `signoff sim` prints shortens long lists
@@ -47,6 +47,9 @@ The table below is the output of one full `make crossed-corners`, run on the cel
 stage of DR-24, the `frontend` bench with its 15 µApp run), with `--jobs 3`. Every figure is named by its bench
 (first column), its netlist (second column) and its crossing (column head). The target took 10.5 min of wall time
 beside other runs and exited 0. No bench stopped.
+The `slicerdac` and `slicertime` rows are from `python3 benches/crossed_corners.py --jobs 2 --benches slicerdac
+slicertime` on the slicer of 6a60803 (the trim DAC at the LA's common mode, 2 ps steps), beside the `model` and
+`lane` benches; it exited 0.
 
 | bench | netlist | figure | budget | ss cold | ff hot | ss, R and C low | ff, R and C high |
 |---|---|---|---|---|---|---|---|
@@ -80,11 +83,16 @@ beside other runs and exited 0. No bench stopped.
 | `post` | schematic | `swing_mvppd` slicer-input swing from a 250 mVpp TIA stand-in (mVppd) | 300 to 400 (plan) | 325.2 | 320.9 | **281.5** | 381 |
 | `post` | schematic | `compression_db` compression of the chain, negative (dB) | ≥ -1 (plan) | **-5.245** | **-3.726** | **-3.57** | **-2.508** |
 | `post` | schematic | `offset_res_mv` DCOC residual for ±20 mV at the S2D input (mV) | ≤ 5 (plan) | 1.631 | 4.674 | **5.273** | 1.143 |
-| `slicertime` | schematic | `tdec_ps` decision time (ps) | — | 230.2 | 168 | 228.3 | 136.4 |
-| `slicertime` | schematic | `thr0_5m_mv` error DAC at code 0 (mV) | ≤ -320 (plan) | **-319.2** | -368.7 | -330.9 | -547.1 |
-| `slicertime` | schematic | `thr127_5m_mv` error DAC at code 127 (mV) | ≥ 320 (plan) | **315.7** | 362.8 | 326.2 | 536.6 |
-| `slicertime` | schematic | `thr0_1m_mv` data DAC at code 0 (mV) | ≤ -64 (plan) | -72.11 | -96.5 | -73.28 | -109.3 |
-| `slicertime` | schematic | `thr127_1m_mv` data DAC at code 127 (mV) | ≥ 64 (plan) | 72.77 | 95.03 | 72.77 | 107.8 |
+| `slicerdac` | schematic | `la_cm_v` LA output common mode (V) | — | 1.6 | 1.598 | 1.608 | 1.757 |
+| `slicerdac` | schematic | `data_span_low_mv` data DAC below zero at code 0 (mV) | ≥ 64 (plan) | 66.97 | 70.53 | 66.92 | 76.98 |
+| `slicerdac` | schematic | `data_span_high_mv` data DAC at code 127 (mV) | ≥ 64 (plan) | 66.04 | 69.36 | 65.8 | 75.71 |
+| `slicerdac` | schematic | `data_step_mv` data DAC step of bit 5 (mV) | 0.9 to 1.25 (plan) | 1.047 | 1.102 | 1.045 | 1.204 |
+| `slicerdac` | schematic | `level_span_low_mv` error DAC below zero at code 0 (mV) | ≥ 320 (plan) | 351.3 | 332.7 | 321.6 | 421 |
+| `slicerdac` | schematic | `level_span_high_mv` error DAC at code 127 (mV) | ≥ 320 (plan) | 345.2 | 327.1 | **316.1** | 412.8 |
+| `slicerdac` | schematic | `level_step_mv` error DAC step of bit 5 (mV) | 4.5 to 6.25 (plan) | 5.31 | 5.09 | 4.974 | 6.073 |
+| `slicerdac` | schematic | `unresolved` decisions unresolved before the last bisection steps | ≤ 0 (bench) | 0 | 0 | 0 | 0 |
+| `slicertime` | schematic | `tdec_ps` decision time (ps) | — | 229.9 | 168.9 | 228.2 | 136.4 |
+| `slicertime` | schematic | `tdec_err_ps` error slicer's decision time (ps) | — | 239.5 | 179.3 | 238.7 | 145.2 |
 | `slicertime` | schematic | `meas_fails` failed measures | ≤ 0 (bench) | 0 | 0 | 0 | 0 |
 | `div2` | schematic | `fmax_ghz` highest toggle rate (GHz) | ≥ 1 (clk_i) | 1.6 | 2.8 | 2 | 3.6 |
 | `div2` | schematic | `tcq_ps` clock to q (ps) | — | 348 | 252.7 | 349.7 | 207.7 |
@@ -111,8 +119,7 @@ Misses: 16
 - post compression_db at ss, R and C low: -3.57 against ≥ -1 (plan)
 - post compression_db at ff, R and C high: -2.508 against ≥ -1 (plan)
 - post offset_res_mv at ss, R and C low: 5.273 against ≤ 5 (plan)
-- slicertime thr0_5m_mv at ss cold: -319.2 against ≤ -320 (plan)
-- slicertime thr127_5m_mv at ss cold: 315.7 against ≥ 320 (plan)
+- slicerdac level_span_high_mv at ss, R and C low: 316.1 against ≥ 320 (plan)
 - tia bw_ghz at ss cold: 1.322 against ≥ 1.5 (limit)
 - tia bw_ghz_10 at ss cold: 1.058 against ≥ 1.5 (plan)
 - tia bw_ghz_110 at ss cold: 1.417 against ≥ 1.5 (plan)
@@ -123,7 +130,8 @@ Wall time of each run, in the order of the columns (s):
 - frontend: 147, 121, 136, 215
 - des: 75, 78, 59, 77
 - post: 71, 65, 68, 133
-- slicertime: 17, 17, 18, 21
+- slicerdac: 470, 528, 147, 109 (beside the model and lane benches)
+- slicertime: 100, 84, 125, 87 (the same)
 - div2: 14, 14, 14, 16
 - tia: 12, 14, 16, 16
 - noise: 13, 7, 11, 20
@@ -145,8 +153,8 @@ Wall time 10.5 min with 3 benches at once.
   C low against 5 mV.
 - **The clock path is at its edge at ss cold.** clk_i's duty reaches 48.76 % (50 ± 1 %), and clk_ib comes up to
   512.1 ps after clk_i (500 ± 10 ps). The INL is 5.7°, within the plan's 8°.
-- **The error DAC spans −319 / +316 mV at ss cold,** less than one 5 mV step short of ±320 mV. At that crossing
-  the chain's swing is 332 mVppd, so the level that it needs stays near 170 mV.
+- **The error DAC reaches +316 mV at ss with R and C low,** less than one 5 mV step short of ±320 mV; its step
+  there is 4.97 mV. The data DAC keeps ±65.8 mV or more at every crossing.
 - **DES4 holds at every crossing** (DR-18): no bit in error, the worst boundary flop keeps 152 ps of setup (ss
   cold) and 164 ps of hold (ff, R and C high), and the load strobe 210 ps of setup.
 

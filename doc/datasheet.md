@@ -19,7 +19,7 @@ estimated wire loads.
 | S2D | `rx_s2d` | TIA output against its own low-pass copy (τ ≈ 2.6 µs), so it follows the average photocurrent; `cal` steers its tail to a copy pair |
 | LA | `rx_la_stage` ×3 | a narrow and a wide resistor-loaded pair on one load; a replica loop holds the limited swing near 480 mVppd and a gain loop holds the gain near 2.4 dB a stage over temperature and the resistor corner |
 | DCOC | `rx_dcoc` | offset loop from the last LA stage back to the first (110 kHz), with a fast-settle mode for the waits after each change of `cal` |
-| slicers | `rx_slicer` ×3 | StrongARM with a 7-bit trim DAC, 1 mV steps for d0 and d1, 5 mV for the error level |
+| slicers | `rx_slicer` ×3 | StrongARM with a 7-bit trim DAC whose common mode sits at the LA's output level, 1 mV steps for d0 and d1, 5 mV for the error level |
 | clock buffer | `rx_clkbuf` | I and Q from the four 1 GHz quarter phases, near-sinusoidal |
 | PI | `rx_pi` | 16 thermometer units between I and Q and two polarity bits, 64 codes a cycle |
 | C2C | `rx_c2c` ×2 | CML to CMOS, `clk_i` and `clk_ib` |
@@ -95,9 +95,9 @@ Conditions: 2 Gb/s PRBS7, 100 µApp about 60 µA, corners tt (1.8 V, 27 °C), sl
 high) and fast (ff, 1.89 V, −40 °C, R and C low). Figures of the front end, model and lane come from
 `signoff sim signoff/rx.toml BENCH --corner C` runs of commit ac7ed19 (noise of 8c04bf4, with the same cells), which
 hold the LA stage of DR-24; the CI run of commit 6879867 (`SIGNOFF PASS`) gave the same row figures. The trained
-figures (lock, margin, sensitivity, residual offset) come from the `model` bench at commit 0e6725a
+figures (lock, margin, sensitivity, residual offset) come from the `model` bench at commit 6a60803
 (`signoff sim signoff/rx.toml model --corner tt,slow,fast`), which holds the DCOC's fast mode, the waits, the drawn
-offsets and the stationary dither; the figures before them are from the CI run of 0986c7d. The TIA, clock path, slicer, DES4 and logic figures come from the CI run of commit 4ad123e
+offsets, the stationary dither and the slicers' trim DACs at the LA's common mode; the figures before them are from the CI run of 0986c7d. The slicer figures name their own runs. The TIA, clock path, DES4 and logic figures come from the CI run of commit 4ad123e
 (`.ci/run` in a clean clone, `signoff run signoff/rx.toml`), whose benches hold none of the changed cells. Every
 bench that holds the TIA uses its extraction, and the other blocks are schematics. Model figures are estimates from
 the numpy model built from the same corner's block runs, with 6 ps rms of random jitter and the noise it measured.
@@ -106,19 +106,21 @@ the numpy model built from the same corner's block runs, with 6 ps rms of random
 |---|---|---|---|---|
 | PRBS7 errors / bits after training | 0 / 144 | 0 / 144 | 0 / 144 | transistors, `lane` (sim ac7ed19) |
 | eye width at the data slicer input | 0.969 UI | 0.962 UI | 0.974 UI | transistors, `lane` (sim ac7ed19) |
-| sensitivity at BER 1e-12 at the loop's lock point (estimate, stationary dither, residual offsets after training) | 12.4 µApp | 14.5 µApp | 12.4 µApp | model, `model` (sim 0e6725a) |
-| sensitivity at BER 1e-12 at the best phase with no dither (estimate) | 11.3 µApp | 11.6 µApp | 11.6 µApp | model, `model` (sim 0e6725a); 14.2 / 15.8 / 13.1 µApp with the start-up offset (sim ac7ed19) |
+| sensitivity at BER 1e-12 at the loop's lock point (estimate, stationary dither, residual offsets after training) | 12.3 µApp | 14.3 µApp | 12.4 µApp | model, `model` (sim 6a60803) |
+| sensitivity at BER 1e-12 at the best phase with no dither (estimate) | 11.3 µApp | 11.6 µApp | 11.6 µApp | model, `model` (sim 6a60803); 14.2 / 15.8 / 13.1 µApp with the start-up offset (sim ac7ed19) |
 | input-referred noise, DC to 1.5 GHz | 0.528 µA rms | 0.594 µA rms | 0.468 µA rms | transistors, `noise` (sim 8c04bf4) |
 | transimpedance to the slicer input, 100 MHz | 5.61 kΩ | 4.93 kΩ | 6.62 kΩ | transistors, `noise` (sim 8c04bf4) |
 | slicer-input swing at 100 / 15 µApp, worse of −40 and 85 °C | 330 / 69.2 mVppd | 320 / 71.7 mVppd | 341 / 68.6 mVppd | transistors, `frontend` (sim ac7ed19) |
 | TIA bandwidth into the S2D | 2.08 GHz | 1.61 GHz | 2.74 GHz | extracted TIA, `tia` |
-| lock from reset with the two DCOC waits, worst of eight start phases | 8.62 µs | 7.96 µs | 8.51 µs | model with the RTL, `model` (sim 0e6725a); 4.96 / 5.84 / 5.28 µs without the waits (CI run of 0986c7d) |
-| timing margin at BER 1e-12 with the loop's stationary dither and the residual offsets | 0.276 UI | 0.228 UI | 0.203 UI | model, `model` (sim 0e6725a); 0.294 / 0.270 / 0.212 UI from the worst of eight 2048-beat histograms; 0.318 / 0.253 / 0.224 UI from the histograms before this work (CI run of 0986c7d) |
-| residual offset at a data slicer after training, largest of d0 and d1 and eight starts | 1.96 mV | 2.42 mV | 0.98 mV | model with the RTL, `model` (sim 0e6725a), drawn pair steps +12.8 / −6.7 / +9.2 mV |
+| lock from reset with the two DCOC waits, worst of eight start phases | 8.22 µs | 8.19 µs | 8.60 µs | model with the RTL, `model` (sim 6a60803); 4.96 / 5.84 / 5.28 µs without the waits (CI run of 0986c7d) |
+| timing margin at BER 1e-12 with the loop's stationary dither and the residual offsets | 0.276 UI | 0.229 UI | 0.202 UI | model, `model` (sim 6a60803); 0.302 / 0.246 / 0.231 UI from the worst of eight 2048-beat histograms; 0.318 / 0.253 / 0.224 UI from the histograms before this work (CI run of 0986c7d) |
+| residual offset at a data slicer after training, largest of d0 and d1 and eight starts | 1.84 mV | 1.91 mV | 0.87 mV | model with the RTL, `model` (sim 6a60803), drawn pair steps +12.8 / −6.7 / +9.2 mV |
 | frequency offset tracked with no error after lock from eight starts, data faster / slower | +400 / −200 ppm (−300 ppm: 8 errors from one start) | +400 / −400 ppm | +400 / −400 ppm | model with the RTL of 0e6725a, `benches/frequency_range.py` on the remade cases (`doc/sweeps.md`) |
 | 0.3 UIpp sinusoidal jitter at 1 MHz: errors / bits | 0 / 6400 | 0 / 6400 | 0 / 6400 | model with the RTL, `lane` / `model` (sim ac7ed19) |
 | energy per bit (bias, clock buffers, lane) | 8.70 pJ/bit | 7.71 pJ/bit | 9.65 pJ/bit | transistors, `lane` (sim ac7ed19) |
-| data slicer offset after trim, 30 mismatch samples | 1.73 mV | | | schematic, `slicer` |
+| data slicer offset after trim, 30 mismatch samples, inputs at the LA's common mode | 1.05 mV | 1.05 mV | 1.20 mV | schematic, `slicer` (sim 4cd90cc) |
+| trim DAC reach at codes 0 and 127, inputs at the LA's common mode, least of both ends at −40 and 85 °C: data / error level | ±70.3 / ±355.6 mV | ±66.0 / ±343.8 mV | ±73.6 / ±364.0 mV | schematic, `slicerdac` (sim 4cd90cc) |
+| trim DAC step, bit 5 from code 64, −40 to 85 °C: data / error level | 1.12 to 1.16 / 5.49 to 5.51 mV | 1.05 to 1.07 / 5.31 to 5.33 mV | 1.17 to 1.22 / 5.64 to 5.65 mV | schematic, `slicerdac` (sim 4cd90cc) |
 | interpolator INL over 64 codes | 2.47° | 4.19° | 3.44° | schematic, `pi` |
 | clock buffer swing, two interpolators and two lanes' loads | 364 mVppd | 327 mVppd | 390 mVppd | schematic, `pi2` |
 | DES4 load strobe setup, worse of −40 and 85 °C | 290 ps | 210 ps | 340 ps | schematic, `des` |
@@ -135,7 +137,7 @@ those blocks have not changed since.
 |---|---|---|---|
 | TIA | 0.37 mA | 0.67 mW | `tia`, extracted |
 | S2D, three LA stages, DCOC | 3.55 mA | 6.39 mW | `post`, schematic (sim 8c04bf4) |
-| three slicers | 0.61 mA | 1.09 mW | `slicertime` (one data, one error slicer), schematic |
+| three slicers | 0.70 mA | 1.25 mW | `slicertime` (one data, one error slicer, inputs at the LA's common mode), schematic (sim 4cd90cc) |
 | clock buffer | 1.35 mA | 2.42 mW | `pi`, schematic |
 | PI | 1.83 mA | 3.30 mW | `pi`, schematic |
 | two C2C | 1.04 mA | 1.88 mW | `pi`, schematic |

@@ -874,3 +874,27 @@ patterns coast on the rate copy, which at 0 ppm is right to within about the 8-c
 20 to 40 µs. On the remade case the fills walk 9.5 and 23.4 codes and the patterns 24.4 and 70.5, and the RTL of
 0986c7d on the same case with the offsets at zero walks 5.2 and 6.4 and fails the 0011 pattern at 8.8 codes. Any
 change of the case or of the lock time moves these tests, so they are listed while the rate copy stays as it is.
+
+**The slicers' trim DACs gave two thirds of their steps at the LA's common mode.** The trim pair's gates sat at the
+DAC's 0.75 vdd (1.35 V at tt) while the LA holds the slicer inputs at vdd − 0.12 V (1.59 to 1.78 V), so the input
+pair took most of the tail and the trim pair ran near threshold. With the inputs there the data DAC reached ±40 to
+±55 mV and the error DAC ±168 to ±211 mV at tt, slow and fast at −40 and 85 °C, against ±64 and ±320 mV (`slicerdac`
+on the cell of 6340ac3, 2 ps steps), and at fast the level that the search needs sat a few codes from 127: on a
+fast case made from that cell (steps of 0.93 and 3.33 mV, read by the first `slicerdac` deck with 10 ps steps; the
+2 ps deck reads 0.72 and 2.75 mV) the lock test with the error slicer's threshold 30 mV low never locked (level 124
+to 126, `error_offset_fast_30mv`), and with it 14 mV low the level ran to 121. The slicer, slicertime and slicer-offset decks drove the slicer at 1.45 V, and the
+model took its steps from the interface rules. The DAC's pull-ups are now about R/7, which puts its common mode at
+vdd − vdd/16, the LA's level, and the trim pair works at the input pair's gate-source voltage, so its step is the
+width ratio: 2.3 µm for 1 mV and 11.5 µm for 5 mV. The data DAC now gives ±66 to ±78 mV (1.05 to 1.22 mV a step)
+and the error DAC ±344 to ±373 mV. The cost, both cells at the LA's common mode: the data slicer's raw spread at
+code 64 grows from 11.3 to 14.8 mV sigma at tt (`slicer`, 30 samples) and the error slicer's reads 21.9 mV
+(`slicerdac`, 30 samples); at tt each data slicer draws 14 µA more and the error slicer 57 µA more, and at slow the
+decisions take 3 ps (data) and 13 ps (error) longer (`slicertime`). The model now takes each corner's steps from the
+`slicerdac` deck.
+
+**The slicer benches' default time step decided some mismatch samples the wrong way.** Read at 0.58 ns instead of
+0.45 ns, the slicer bench's raw threshold spread at fast grew from 11 to 35 mV sigma and its trim search hit code 0
+and 127, with the old cell as with the new one. Tracing one sample showed the latch resolving the other way 40 mV
+from the threshold when only the run's length (and so ngspice's default 9 or 10 ps step ceiling) changed; with a
+2 ps ceiling the threshold moves 0.4 mV against 1 ps, the same at either read time. The slicer, slicerdac and
+slicertime decks now step at 2 ps at most.

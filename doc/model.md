@@ -75,16 +75,17 @@ moves the data. `noise=False` turns both off.
 | `pi.clk_i_s`, `pi.clk_ib_s`, `pi.clk_e_s`, `pi.turn_s` | rising edge of clk_i, clk_ib and clk_e after ck0 for codes 0 to 63, unwrapped, and the phase moved by a walk of 64 codes | clock path with the lane's clock load |
 | `noise.slicer_rms_v` | rms noise at the slicer input, 10 Hz to 40 GHz | `.noise` of the chain |
 | `noise.input_rms_a`, `noise.zt_ohm` | input-referred noise, DC to 1.5 GHz, and the transimpedance at 100 MHz | `.noise` and `.ac` of the chain |
-| `offsets_v` | offsets of the d0, d1 and error slicers | drawn per corner (`model/mismatch.py`) from the spread at trim code 64 over the `slicer` bench's 30 mismatch samples: 8.80 / 9.59 / 9.55 mV sigma at tt / slow / fast |
-| `lsb_v`, `des_latency_beats` | trim steps, DES4 latency | the interface rules |
+| `offsets_v` | offsets of the d0, d1 and error slicers | drawn per corner (`model/mismatch.py`) from the spread at code 64 with the inputs at the LA's common mode: the data slicers from the `slicer` bench's 30 mismatch samples (14.8 / 14.7 / 14.6 mV sigma at tt / slow / fast), the error slicer from the `slicerdac` bench's 30 at tt (21.9 mV, taken at every corner) |
+| `lsb_v` | each slicer's trim step, from code 0 to code 127 with the inputs at the LA's output common mode | the `slicerdac` bench's own deck at the corner's temperature |
+| `des_latency_beats` | DES4 latency | the interface rules |
 | `path.offset_signal_v`, `path.offset_cal_v` | path offset at the S2D output with the signal pair and with the copy pair | drawn per corner (`model/mismatch.py`) from the `s2dpair` bench's 20 mismatch samples: 6.04 / 6.21 / 5.80 mV sigma with `cal` = 0 and 7.46 / 7.69 / 7.13 mV with `cal` = 1 |
 | `dcoc.tau_s`, `dcoc.tau_fast_s` | the DCOC's time constant in its normal and its fast-settle mode | the `dcoc` bench, after a change of `cal` |
 | `dcoc.residual`, `dcoc.gain` | settled residual at the slicer per volt of path offset (k), and the jump at the slicer per volt of step (G) | the `dcoc` bench |
 
 Each draw's seed is its own readable name, such as "tt slicer d0 offset" or "slow s2d copy pair offset" (its SHA-256),
 so that every corner's training calibrates the same real offsets on every run. The draws at tt give the slicers
-+15.5, −10.2 and +7.5 mV and a pair step of +12.8 mV; at slow +7.9, −8.4, −13.7 and −6.7 mV; at fast −0.8, +3.8,
-−4.0 and +9.2 mV.
++26.1, −17.2 and +18.6 mV and a pair step of +12.8 mV; at slow +12.2, −12.9, −31.4 and −6.7 mV; at fast −1.2, +5.9,
+−9.2 and +9.2 mV.
 
 The sampling instant is the clk_i (or clk_ib) rising edge at vdd/2 at the slicer's clock pin. The StrongARM's own
 delay from that edge to its decision point is not measured, so it is left out of the instant.
@@ -99,6 +100,8 @@ as `rx_lane` and `rx_top` do. They run at once, one thread each.
 | `chain_tran` | photodiode network, bias, TIA, S2D, three LA stages, DCOC, 20 fF wires and the three slicers (clock low), 100 PRBS7 bits from 1 ns (KLU, 10 ps step ceiling) | pulse response, delay, the chain's eye and swing for the check |
 | `chain_ac` | the same chain at the 60.39 µA operating point, `.ac` and two `.noise` runs (default solver) | stage gains and poles, noise |
 | `la` | one LA stage into another, driven about its own common mode | limit |
+| `dcoc` | the front end after a change of `cal`, normal and fast-settle mode | the DCOC's time constants, jump and residual |
+| `slicerdac` | the `slicerdac` bench's deck: a data and the error slicer fed at the LA's output common mode through 510 Ω and the 20 fF wire, thresholds at codes 0, 64, 96 and 127 by bisection (2 ps steps) | each slicer's step |
 | `pi0` to `pi5` | `rx_clkbuf` with rx_top's 40 fF wires, `rx_pi`, two `rx_c2c`, `rx_edly` and the three slicers, with DIV4 and the three DES4 as their measured clock-input charge (the `clockloads` bench, 3.2 and 6.6 fF, as in the `pi` bench); 10 or 11 codes each at 6 ns a code, after a 22 ns lead-in at the code before, so every step of the walk, 63 to 0 included, is taken within one deck (KLU) | clk_i, clk_ib and clk_e after ck0 per code, and how far each code's clk_i edge still moved over the period before it was read |
 
 A run that fails, a measure that is missing, a clock edge read after the end of its code's slot or a walk of 64
