@@ -54,6 +54,29 @@ def held_in_service(records):
 
 # frequency offset (DR-49, DR-56)
 
+async def lock_and_track(loop, name, failures):
+    """Reset, lock within 20 us, then TRACK_BEATS of PRBS7 with no checker error counted from the cycle locked rises
+    and locked and sync held. Returns (the record at lock, the records from lock), or None when no lock came; what
+    failed is added to failures."""
+    await loop.reset()
+    record = await loop.run(LOCK_CYCLES, until=lambda r: r.locked)
+    if not record.locked or loop.since_release(record) > LOCK_LIMIT_US:
+        failures.append(f"{name}: no lock in {LOCK_LIMIT_US} us ({record.state}, failed {record.failed_state}, "
+                        f"retries {record.retries}, level {record.lev_e})")
+        return None
+    lock_us = loop.since_release(record)
+    locked_at = len(loop.records) - 1
+    await loop.run(TRACK_BEATS)
+    tracked = loop.records[locked_at:]
+    errors = errors_since(tracked)
+    lost = sum(1 for r in tracked if not (r.locked and r.sync))
+    loop.dut._log.info(f"{name}: lock {lock_us:.2f} us, {errors} checker errors in {8 * TRACK_BEATS} bits from "
+                       f"lock, locked or sync low {lost} cycles")
+    if errors or lost:
+        failures.append(f"{name}: {errors} checker errors from lock, locked or sync low {lost} cycles")
+    return record, tracked
+
+
 async def frequency_offset(dut, case):
     """Lock from reset within 20 us at +300 and -300 ppm from four start phases on a corner's case, then 2048
     beats of PRBS7: no checker error from the cycle locked rises, locked and sync held, never in holdover."""
@@ -66,25 +89,13 @@ async def frequency_offset(dut, case):
             holdover = Watch(dut, "u_cdr.holdover")
             loop.hooks.append(holdover)
             missing = missing or holdover.missing
-            await loop.reset()
-            name = f"{ppm:+} ppm from start {start}"
-            record = await loop.run(LOCK_CYCLES, until=lambda r: r.locked)
-            if not record.locked or loop.since_release(record) > LOCK_LIMIT_US:
-                failures.append(f"{name}: no lock in {LOCK_LIMIT_US} us ({record.state}, failed "
-                                f"{record.failed_state}, retries {record.retries})")
+            name = f"{case} {ppm:+} ppm from start {start}"
+            locked = await lock_and_track(loop, name, failures)
+            if locked is None:
                 continue
-            lock_us = loop.since_release(record)
-            locked_at = len(loop.records) - 1
-            await loop.run(TRACK_BEATS)
-            tracked = loop.records[locked_at:]
-            errors = errors_since(tracked)
-            lost = sum(1 for r in tracked if not (r.locked and r.sync))
+            record, _ = locked
             held = holdover.between(record.cycle, loop.cycle)
-            dut._log.info(f"{case} {name}: lock {lock_us:.2f} us, {errors} checker errors in {8 * TRACK_BEATS} "
-                          f"bits from lock, locked or sync low {lost} cycles, integral "
-                          f"{dut.u_cdr.integral.value.to_signed()}, {len(held)} cycles in holdover")
-            if errors or lost:
-                failures.append(f"{name}: {errors} checker errors from lock, locked or sync low {lost} cycles")
+            dut._log.info(f"{name}: integral {dut.u_cdr.integral.value.to_signed()}, {len(held)} cycles in holdover")
             if held:
                 failures.append(f"{name}: holdover on PRBS7 in {len(held)} cycles")
             if loop.wire_faults:
@@ -93,7 +104,7 @@ async def frequency_offset(dut, case):
                 failures += await random_service(dut, loop, lane, holdover)
     if missing:
         failures.append("the RTL has no u_cdr.holdover")
-    assert not failures, f"{case}: " + "; ".join(failures)
+    assert not failures, "; ".join(failures)
 
 
 async def random_service(dut, loop, lane, holdover):
@@ -160,24 +171,12 @@ async def error_offset_fast(dut, threshold_v):
     for start in ERROR_OFFSET_STARTS:
         lane = model("fast", seed=start + 1, data_delay_s=start * PI_STEP_S, offsets_v=offsets)
         loop = Loop(dut, lane)
-        await loop.reset()
-        name = f"error threshold {threshold_v * 1e3:+.0f} mV from start {start}"
-        record = await loop.run(LOCK_CYCLES, until=lambda r: r.locked)
-        if not record.locked or loop.since_release(record) > LOCK_LIMIT_US:
-            failures.append(f"{name}: no lock in {LOCK_LIMIT_US} us ({record.state}, failed {record.failed_state}, "
-                            f"retries {record.retries}, level {record.lev_e})")
+        name = f"fast, error threshold {threshold_v * 1e3:+.0f} mV from start {start}"
+        locked = await lock_and_track(loop, name, failures)
+        if locked is None:
             continue
-        lock_us = loop.since_release(record)
-        locked_at = len(loop.records) - 1
-        await loop.run(TRACK_BEATS)
-        tracked = loop.records[locked_at:]
-        errors = errors_since(tracked)
-        lost = sum(1 for r in tracked if not (r.locked and r.sync))
-        levels = {r.lev_e for r in tracked}
-        dut._log.info(f"fast, {name}: lock {lock_us:.2f} us, level {sorted(levels)}, {errors} checker errors in "
-                      f"{8 * TRACK_BEATS} bits from lock, locked or sync low {lost} cycles")
-        if errors or lost:
-            failures.append(f"{name}: {errors} checker errors from lock, locked or sync low {lost} cycles")
+        levels = {r.lev_e for r in locked[1]}
+        dut._log.info(f"{name}: level {sorted(levels)}")
         if not all(LEVEL_CLEAR_CODES <= level <= CODES_LEVEL - 1 - LEVEL_CLEAR_CODES for level in levels):
             failures.append(f"{name}: level {sorted(levels)} within {LEVEL_CLEAR_CODES} codes of its DAC's end")
         if loop.wire_faults:
