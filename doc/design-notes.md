@@ -644,8 +644,9 @@ and released in service, `trim_d0` jumped from 20 to 127, and `flags` still said
 code, which lies 44 mV from the offset, so every trial read ones and the result was 127. The held code now
 replaces the search's result while the override is on, so that a release keeps it. Two new bits of `flags` say
 that a slicer's code was held, and they stay set after the release until a calibration searches that slicer
-again. This adds two flip-flops. After a release of either trim the code stays at 20 and `flags` stays at 0x43
-(d0) or 0x83 (d1). A `restart` then calibrates the slicer to 64 and `flags` reads 0x03.
+again. This adds two flip-flops. After a release of either trim the code stays at 20 and `flags` keeps that
+slicer's held bit (6 for d0, 7 for d1) beside both pass bits. A `restart` then calibrates the slicer again and
+clears the held bit.
 
 **The loop lost ±300 ppm with the pipelining (DR-32).** At 300 ppm the data moves about 0.077 PI code a clk250
 cycle, about a quarter of a code a decision. The integral path's count stopped at 31 over a drift of 512, 0.06 code

@@ -316,7 +316,8 @@ calibration at once while the other slicer is still calibrated; with both overri
 When a trim's override is released, its slicer keeps the held code and `flags` keeps its pass bit and its held bit
 (bits 6 and 7), so the flags still say that the code was set and not searched. The next calibration (after a retry
 in cal or a `restart`) searches that slicer again and clears its held bit. For example, with `trim_d0_set` = 20
-held through training and released in service, `trim_d0` stays at 20 and `flags` reads 0x43 until a `restart`.
+held through training and released in service, `trim_d0` stays at 20 and `flags` reads 0x6F (both pass bits and the
+held bit 6, with sync, `locked` and in service) until a `restart`.
 With the PI overridden the walker goes to `pi_code_set` one code a cycle, the loop's decisions still run but move
 nothing, and the window statistics count each decision as no step, so training goes on around the held code. It
 locks where the held code samples an open eye, and otherwise the checker can't sync and training ends stopped with
