@@ -35,17 +35,17 @@ and the timing margin) come from `signoff sim signoff/rx.toml BENCH --corner C` 
 one corner ("sim ac7ed19" in the run column), and the CI run of commit 6879867 gave every one of its row figures
 again. The CI run of commit 73a0a81 (`.ci/run` in a clean clone with an empty HOME on 8 cores, 28.5 minutes) ended
 `SIGNOFF PASS` for `rx` and for `tia`. The DCOC's fast mode and waits, the drawn offsets and the stationary dither
-changed the trained figures, which come from the `model` bench at 6a60803 ("sim 6a60803"), which also holds the slicers' trim DACs at the LA's common mode and the slicer offsets drawn there. The rest come from the CI run of commit 4ad123e, whose benches hold none of the changed cells.
+changed the trained figures, which come from the `model` bench at 6a60803 ("sim 6a60803"), which also holds the slicers' trim DACs at the LA's common mode and the slicer offsets drawn there. The transistor lane's rows come from the `lane` bench at 6a60803 (tt) and ac05d89 (slow, fast), whose cells are the same. The rest come from the CI run of commit 4ad123e, whose benches hold none of the changed cells.
 Each row names its run, bench and netlist (TIA extracted, or schematic). Each bench's wall time is in `doc/ci.md`.
 tt is tt/1.8 V/27 °C, slow ss/1.71 V/85 °C with R and C high, fast ff/1.89 V/−40 °C with R and C low.
 
 | figure | tt | slow | fast | limit | run: netlist, bench |
 |---|---|---|---|---|---|
-| PRBS7 errors / bits compared, whole transistor lane at the logic's codes | 0 / 144 | 0 / 144 | 0 / 144 | 0 / ≥ 127 | sim ac7ed19: TIA extracted, `lane` |
-| eye width at the data slicer input, transistors | 0.969 UI | 0.962 UI | 0.974 UI | ≥ 0.5 UI at slow | sim ac7ed19: TIA extracted, `lane` |
-| eye width, model / agreement with the transistors | 0.945 UI / 2.5 % | 0.936 UI / 2.7 % | 0.947 UI / 2.7 % | ≤ 20 % | sim ac7ed19: model, `lane` |
-| eye centre after ck0, model / transistors | 443 / 450 ps | 8 / 16 ps | 383 / 389 ps | | sim ac7ed19: model, TIA extracted, `lane` |
-| energy per bit, bias + clock buffers + lane | 8.70 pJ/bit (17.4 mW) | 7.71 | 9.65 | ≤ 50 at tt | sim ac7ed19: TIA extracted, `lane` |
+| PRBS7 errors / bits compared, whole transistor lane at the logic's codes | 0 / 144 | 0 / 144 | 0 / 144 | 0 / ≥ 127 | sim 6a60803 (tt), ac05d89 (slow, fast), same cells: TIA extracted, `lane` |
+| eye width at the data slicer input, transistors | 0.968 UI | 0.961 UI | 0.974 UI | ≥ 0.5 UI at slow | sim 6a60803 (tt), ac05d89 (slow, fast), same cells: TIA extracted, `lane` |
+| eye width, model / agreement with the transistors | 0.964 UI / 0.44 % | 0.949 UI / 1.25 % | 0.968 UI / 0.64 % | ≤ 20 % | sim 6a60803 (tt), ac05d89 (slow, fast), same cells: model, `lane` |
+| eye centre after ck0, model / transistors | 444 / 451 ps | 8 / 17 ps | 383 / 389 ps | | sim 6a60803 (tt), ac05d89 (slow, fast), same cells: model, TIA extracted, `lane` |
+| energy per bit, bias + clock buffers + lane | 8.68 pJ/bit (17.4 mW) | 7.70 | 9.66 | ≤ 50 at tt | sim 6a60803 (tt), ac05d89 (slow, fast), same cells: TIA extracted, `lane` |
 | lock from reset with the two DCOC waits, worst of eight start phases | 8.22 µs | 8.19 µs | 8.60 µs | ≤ 20 µs | sim 6a60803: model with the RTL, `model` (4.96 / 5.84 / 5.28 µs without the waits, CI 0986c7d) |
 | timing margin at BER 1e-12, the loop's stationary dither and the residual offsets | 0.276 UI | 0.229 UI | 0.202 UI | ≥ 0.15 UI; plan ≥ 0.25 UI, listed | sim 6a60803: model, `model` (0.302 / 0.246 / 0.231 from the worst of eight 2048-beat histograms; 0.318 / 0.253 / 0.224 from the histograms before the stationary dither, CI 0986c7d) |
 | residual offset at a data slicer after training, largest of eight starts | 1.84 mV | 1.91 mV | 0.87 mV | plan ≤ 3 mV | sim 6a60803: model with the RTL, `model` |

@@ -104,8 +104,8 @@ the numpy model built from the same corner's block runs, with 6 ps rms of random
 
 | figure | tt | slow | fast | source |
 |---|---|---|---|---|
-| PRBS7 errors / bits after training | 0 / 144 | 0 / 144 | 0 / 144 | transistors, `lane` (sim ac7ed19) |
-| eye width at the data slicer input | 0.969 UI | 0.962 UI | 0.974 UI | transistors, `lane` (sim ac7ed19) |
+| PRBS7 errors / bits after training | 0 / 144 | 0 / 144 | 0 / 144 | transistors, `lane` (sim 6a60803 (tt), ac05d89 (slow, fast), same cells) |
+| eye width at the data slicer input | 0.968 UI | 0.961 UI | 0.974 UI | transistors, `lane` (sim 6a60803 (tt), ac05d89 (slow, fast), same cells) |
 | sensitivity at BER 1e-12 at the loop's lock point (estimate, stationary dither, residual offsets after training) | 12.3 µApp | 14.3 µApp | 12.4 µApp | model, `model` (sim 6a60803) |
 | sensitivity at BER 1e-12 at the best phase with no dither (estimate) | 11.3 µApp | 11.6 µApp | 11.6 µApp | model, `model` (sim 6a60803); 14.2 / 15.8 / 13.1 µApp with the start-up offset (sim ac7ed19) |
 | input-referred noise, DC to 1.5 GHz | 0.528 µA rms | 0.594 µA rms | 0.468 µA rms | transistors, `noise` (sim 8c04bf4) |
@@ -117,7 +117,7 @@ the numpy model built from the same corner's block runs, with 6 ps rms of random
 | residual offset at a data slicer after training, largest of d0 and d1 and eight starts | 1.84 mV | 1.91 mV | 0.87 mV | model with the RTL, `model` (sim 6a60803), drawn pair steps +12.8 / −6.7 / +9.2 mV |
 | frequency offset tracked with no error after lock from eight starts, data faster / slower | +400 / −200 ppm (−300 ppm: 8 errors from one start) | +400 / −400 ppm | +400 / −400 ppm | model with the RTL of 0e6725a, `benches/frequency_range.py` on the remade cases (`doc/sweeps.md`) |
 | 0.3 UIpp sinusoidal jitter at 1 MHz: errors / bits | 0 / 6400 | 0 / 6400 | 0 / 6400 | model with the RTL, `lane` / `model` (sim ac7ed19) |
-| energy per bit (bias, clock buffers, lane) | 8.70 pJ/bit | 7.71 pJ/bit | 9.65 pJ/bit | transistors, `lane` (sim ac7ed19) |
+| energy per bit (bias, clock buffers, lane) | 8.68 pJ/bit | 7.70 pJ/bit | 9.66 pJ/bit | transistors, `lane` (sim 6a60803 (tt), ac05d89 (slow, fast), same cells) |
 | data slicer offset after trim, 30 mismatch samples, inputs at the LA's common mode | 1.05 mV | 1.05 mV | 1.20 mV | schematic, `slicer` (sim 4cd90cc) |
 | trim DAC reach at codes 0 and 127, inputs at the LA's common mode, least of both ends at −40 and 85 °C: data / error level | ±70.3 / ±355.6 mV | ±66.0 / ±343.8 mV | ±73.6 / ±364.0 mV | schematic, `slicerdac` (sim 4cd90cc) |
 | trim DAC step, bit 5 from code 64, −40 to 85 °C: data / error level | 1.12 to 1.16 / 5.49 to 5.51 mV | 1.05 to 1.07 / 5.31 to 5.33 mV | 1.17 to 1.22 / 5.64 to 5.65 mV | schematic, `slicerdac` (sim 4cd90cc) |
@@ -128,7 +128,7 @@ the numpy model built from the same corner's block runs, with 6 ps rms of random
 
 ### Power by block at tt
 
-The lane and its clock path draw 17.4 mW at tt (`lane`, sim ac7ed19). The block figures below are supply currents from each
+The lane and its clock path draw 17.4 mW at tt (`lane`, sim 6a60803). The block figures below are supply currents from each
 block's own bench at tt, times 1.8 V. The `pi` and `des` figures come from the CI run above (`des` runs at −40 and
 85 °C only), the S2D, LA and DCOC row from `signoff sim` of `post` at 8c04bf4, the others from `signoff sim signoff/rx.toml BENCH --corner tt` at commit c89bfb7, whose sources for
 those blocks have not changed since.
