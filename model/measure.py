@@ -42,8 +42,9 @@ PI_LEAD = PERIOD + UI + 0.2e-9
 PI_FIRSTS = [0, 11, 22, 32, 43, 53]
 PI_PARTS = [[(first - 1) % 64] + list(range(first, last)) for first, last in zip(PI_FIRSTS, PI_FIRSTS[1:] + [64])]
 PI_TCK0 = -0.4e-9
-# the chain's transient and the six PI decks, the longest runs, start together, one thread each
-WORKERS = 7
+# the slicers' DAC deck, the chain's transient and the six PI decks, the longest runs, start together, one thread
+# each; the chain's small decks follow the transient
+WORKERS = 8
 REPEAT_LIMIT = 3e-12
 TANH_KNEE = 2.5
 
@@ -609,13 +610,12 @@ def fit_knee(params, time, slicer, bits, low=1.5, high=16.0, steps=20):
 def measure(header, netlist, folder, corner, vdd, temp):
     offsets, path = slicer_offsets(corner), s2d_offsets(corner)
     bits = prbs7(CHAIN_BITS)
-    jobs = {"chain_tran": deck_chain_tran(header, netlist, bits)}
+    jobs = {"slicerdac": deck_slicer_dac(header, netlist), "chain_tran": deck_chain_tran(header, netlist, bits)}
     jobs |= {f"pi{index}": deck_pi(header, netlist, codes, f"pi{index}") for index, codes in enumerate(PI_PARTS)}
     jobs |= {
         "chain_ac": deck_chain_ac(header, netlist),
         "la": deck_la(header, netlist),
         "dcoc": deck_dcoc(header, netlist),
-        "slicerdac": deck_slicer_dac(header, netlist),
     }
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {name: pool.submit(run_ngspice, text, folder, name) for name, text in jobs.items()}

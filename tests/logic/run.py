@@ -30,18 +30,18 @@ def listed_tests(names):
 
 # One simulation a group, each on one thread, the groups balanced by the CPU time of their tests
 GROUPS = (
-    ("frequency_offset_tt", "service_alternating_fills", "service_fill_after_frequency_step",
-     "holdover_limit_drops_lock", "lock_from_reset", "dither_in_lock", "loop_latency", "forced_first_failure",
-     "offset_beyond_trim", "offset_half_step", "level_above_full_scale", "level_ramping_swing",
-     "restart_at_end_of_cal"),
-    ("frequency_offset_slow", "service_alternating_fills_faster", "service_period_four_patterns",
-     "service_random_traffic", "loop_flags_in_service", "reset_with_clock_stopped", "registers",
-     "prbs_checker_injected_errors", "word_assembly", "pi_walk_one_wire", "dcoc_waits"),
-    ("frequency_offset_fast", "service_alternating_fills_slower", "relock_only_with_phase", "loss_of_signal",
-     "loss_of_lock", "walk_128_codes", "prbs_test_lock_falls_with_sync", "prbs_test_cleared_in_sync",
-     "override_trims", "override_pi", "override_trim_release", "restart_after_stop_in_level",
-     "level_override_at_end_in_service", "residual_after_training", "ber_at_lock_point"),
-    ("error_offset_fast_14mv", "error_offset_fast_30mv"),
+    ("frequency_offset_tt", "service_alternating_fills", "holdover_limit_drops_lock", "lock_from_reset",
+     "dither_in_lock", "loop_latency", "forced_first_failure", "offset_beyond_trim", "offset_half_step",
+     "level_above_full_scale", "level_ramping_swing"),
+    ("frequency_offset_slow", "service_alternating_fills_faster", "service_random_traffic", "reset_with_clock_stopped",
+     "registers", "prbs_checker_injected_errors", "word_assembly", "pi_walk_one_wire", "dcoc_waits"),
+    ("frequency_offset_fast", "service_alternating_fills_slower", "loss_of_lock", "prbs_test_lock_falls_with_sync",
+     "prbs_test_cleared_in_sync", "override_trims", "override_pi", "override_trim_release",
+     "restart_after_stop_in_level", "level_override_at_end_in_service", "residual_after_training"),
+    ("error_offset_fast_14mv", "error_offset_fast_30mv", "ber_at_lock_point", "relock_only_with_phase",
+     "loss_of_signal"),
+    ("restart_at_end_of_cal", "service_fill_after_frequency_step", "service_period_four_patterns",
+     "loop_flags_in_service", "walk_128_codes"),
 )
 
 
