@@ -1,4 +1,4 @@
-rx_slicer trim DACs at the LA's output common mode: thresholds at codes 0, 64, 96 and 127
+rx_slicer trim DACs at the LA's output common mode: thresholds at codes 0, 127, 64 and 96
 
 .include benches/fixtures.spice
 
@@ -80,7 +80,9 @@ let win_e = 0.8
 * thresholds by bisection of the differential input, 13 steps: 49 uV (data) and 195 uV (error). From step 8 on the
 * input lies within one bracket, 1.6 mV (data) or 6.3 mV (error), of the threshold, where the latch may still be
 * metastable at the read: such a decision counts as metastable and is taken as read; one before counts as unresolved.
-foreach code 0 64 96 127
+* The ends come first: the model's measurement (model/measure.py) takes only the step a code from code 0 to 127, and
+* runs this deck with the list below cut to its first two codes.
+foreach code 0 127 64 96
   let cd = $code
   let i = 6
   foreach src vc6 vc5 vc4 vc3 vc2 vc1 vc0
@@ -141,9 +143,10 @@ end
 * a threshold pinned at the search window, or any decision left unresolved, reads as no span and no step, so
 * every row on them fails
 let ok = 1
+let codes = k
 let k = 0
-while k < 8
-  if edge[k] > 0
+while k < codes
+  if edge[k] > 0 or edge[k+4] > 0
     let ok = 0
   end
   let k = k + 1
@@ -151,16 +154,20 @@ end
 if unresolved > 0
   let ok = 0
 end
-let data_span_low_mv = -thr[0]*ok
-let data_span_high_mv = thr[3]*ok
-let data_code64_mv = thr[1]
-let data_step_mv = ok*(thr[2] - thr[1])/32
-let data_lsb_mv = ok*(thr[3] - thr[0])/127
-let level_span_low_mv = -thr[4]*ok
-let level_span_high_mv = thr[7]*ok
-let level_code64_mv = thr[5]
-let level_step_mv = ok*(thr[6] - thr[5])/32
-let level_lsb_mv = ok*(thr[7] - thr[4])/127
-print la_cm_v data_span_low_mv data_span_high_mv data_code64_mv data_step_mv data_lsb_mv level_span_low_mv level_span_high_mv level_code64_mv level_step_mv level_lsb_mv unresolved metastable
+let data_lsb_mv = ok*(thr[1] - thr[0])/127
+let level_lsb_mv = ok*(thr[5] - thr[4])/127
+if codes < 4
+  print la_cm_v data_lsb_mv level_lsb_mv unresolved metastable
+else
+  let data_span_low_mv = -thr[0]*ok
+  let data_span_high_mv = thr[1]*ok
+  let data_code64_mv = thr[2]
+  let data_step_mv = ok*(thr[3] - thr[2])/32
+  let level_span_low_mv = -thr[4]*ok
+  let level_span_high_mv = thr[5]*ok
+  let level_code64_mv = thr[6]
+  let level_step_mv = ok*(thr[7] - thr[6])/32
+  print la_cm_v data_span_low_mv data_span_high_mv data_code64_mv data_step_mv data_lsb_mv level_span_low_mv level_span_high_mv level_code64_mv level_step_mv level_lsb_mv unresolved metastable
+end
 .endc
 .end

@@ -64,7 +64,10 @@ def main():
     make = ["make", "-f", FLOW_HOME / "Makefile", f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={WORK}",
             f"NUM_CORES={os.environ.get('FLOW_CORES', '4')}"]
     try:
-        run("flow", make)
+        # The router's waiting OpenMP threads sleep rather than spin, so that they leave their cores to CI's other
+        # benches (beside them, detailed routing read 2232 CPU s in 14.7 minutes on four threads). The routing is
+        # the same; only the waiting changes.
+        run("flow", make, OMP_WAIT_POLICY="PASSIVE")
         # The checks below only read the routed block, each with a log of its own, so they run side by side: the
         # flow's KLayout DRC (its target finds the layout up to date) and Magic's, one timing session a library
         # corner with the routed parasitics (the typical one also writes the powered netlist), and extraction,

@@ -322,10 +322,17 @@ def deck_la(header, netlist):
     ])
 
 
+SLICER_DAC_CODES = "foreach code 0 127 64 96"
+
+
 def deck_slicer_dac(header, netlist):
     """The slicerdac bench's own deck at the corner's temperature: the trim DACs' thresholds with the inputs at the
-    LA's output common mode, from which the model takes each slicer's step."""
+    LA's output common mode, from which the model takes each slicer's step. The model needs only the ends, so the
+    deck's list of codes is cut to 0 and 127 (half its CPU time)."""
     title, _, body = (ROOT / "benches" / "slicer_dac.sp").read_text().partition("\n")
+    if body.count(SLICER_DAC_CODES) != 1:
+        raise MeasureError(f"the slicerdac deck has no single line '{SLICER_DAC_CODES}' to cut to the ends")
+    body = body.replace(SLICER_DAC_CODES, "foreach code 0 127")
     return "\n".join([title, includes(header, netlist), body.replace(".include benches/fixtures.spice", "")])
 
 
@@ -382,16 +389,20 @@ def deck_pi(header, netlist, codes, name, slot_time=PI_SLOT):
         "Xc2c_i vdd 0 pi_p pi_n clk_i rx_c2c",
         "Xc2c_ib vdd 0 pi_n pi_p clk_ib rx_c2c",
         "Xedly vdd 0 clk_ib clk_e rx_edly",
-        "* the lane's clock loads: three slicers at the LA output level and the error clock's inverter",
+        "* the lane's clock loads: the error slicer at the LA output level behind the error clock's inverter",
         "Vsp vdd vsp 0.11",
         "Vsn vdd vsn 0.13",
         "Vhi hi 0 {vdd}",
-        "Xslc_d0 vdd 0 vsp vsn clk_i hi 0 0 0 0 0 0 sd0 sd0_b rx_slicer lsb=1m",
-        "Xslc_d1 vdd 0 vsp vsn clk_ib hi 0 0 0 0 0 0 sd1 sd1_b rx_slicer lsb=1m",
         "Xslc_e vdd 0 vsp vsn clk_e hi 0 0 0 0 0 0 se se_b rx_slicer lsb=5m",
-        # The DES4 and DIV4 clock inputs are their charge per edge from the clockloads bench, as in the pi
-        # decks. With the cells in their place the tt deck took 3.7 times the CPU time, and no clk_i edge moved by
-        # more than 0.05 ps (clk_e 0.36 ps).
+        # The d0 and d1 slicers, the DES4 and the DIV4 clock inputs are their charge per edge from the clockloads
+        # bench, as in the pi bench. With the DES4 and DIV4 cells in their place the tt deck took 3.7 times the CPU
+        # time, and no clk_i edge moved by more than 0.05 ps (clk_e 0.36 ps). With the d0 and d1 slicers as cells,
+        # which regenerate every cycle, it took 2.4 times the CPU time (241 against 102 s for the first deck at tt):
+        # every clk_i edge read 0.80 to 0.98 ps later with the charge, no step between codes moved by more than
+        # 0.13 ps, clk_ib after clk_i by more than 0.14 ps, nor clk_e after clk_i by more than 0.31 ps. The error
+        # slicer stays a cell: as its charge it put clk_e 2.1 to 2.6 ps later after clk_i.
+        "Cslc_d0 clk_i 0 34.5f $ measured: rx_slicer clk",
+        "Cslc_d1 clk_ib 0 34.5f $ measured: rx_slicer clk",
         "Cdes_d1 clk_i 0 6.6f $ measured: rx_des4 clk1g",
         "Cdiv clk_i 0 3.2f $ measured: first rx_div2 clk",
         "Cdes_d0 clk_ib 0 6.6f $ measured: rx_des4 clk1g",

@@ -940,3 +940,16 @@ def test_slicer_dac_deck_is_the_bench_deck():
     assert '.include "header.spice"' in text and '.include "cells.spice"' in text
     assert text.count("fixtures.spice") == 1
     assert "rx_slicer lsb=5m" in text and "print la_cm_v" in text
+    # the bisection runs the ends alone, and the rest of the deck is the bench's line for line
+    assert "foreach code 0 127\n" in text and "foreach code 0 127 64 96" not in text
+    bench = (measure.ROOT / "benches" / "slicer_dac.sp").read_text().splitlines()[1:]
+    assert [line for line in text.splitlines() if line not in bench] == text.splitlines()[:4] + ["foreach code 0 127"]
+
+
+def test_slicer_dac_deck_refuses_a_deck_without_its_code_list(tmp_path, monkeypatch):
+    # a bench deck whose code list was rewritten can't be cut to the ends, and the measurement stops
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "slicer_dac.sp").write_text("title\nforeach code 0 64 96 127\n.end\n")
+    monkeypatch.setattr(measure, "ROOT", tmp_path)
+    with pytest.raises(measure.MeasureError):
+        measure.deck_slicer_dac("header.spice", "cells.spice")

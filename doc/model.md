@@ -101,8 +101,8 @@ as `rx_lane` and `rx_top` do. They run at once, one thread each.
 | `chain_ac` | the same chain at the 60.39 µA operating point, `.ac` and two `.noise` runs (default solver) | stage gains and poles, noise |
 | `la` | one LA stage into another, driven about its own common mode | limit |
 | `dcoc` | the front end after a change of `cal`, normal and fast-settle mode | the DCOC's time constants, jump and residual |
-| `slicerdac` | the `slicerdac` bench's deck: a data and the error slicer fed at the LA's output common mode through 510 Ω and the 20 fF wire, thresholds at codes 0, 64, 96 and 127 by bisection (2 ps steps) | each slicer's step |
-| `pi0` to `pi5` | `rx_clkbuf` with rx_top's 40 fF wires, `rx_pi`, two `rx_c2c`, `rx_edly` and the three slicers, with DIV4 and the three DES4 as their measured clock-input charge (the `clockloads` bench, 3.2 and 6.6 fF, as in the `pi` bench); 10 or 11 codes each at 6 ns a code, after a 22 ns lead-in at the code before, so every step of the walk, 63 to 0 included, is taken within one deck (KLU) | clk_i, clk_ib and clk_e after ck0 per code, and how far each code's clk_i edge still moved over the period before it was read |
+| `slicerdac` | the `slicerdac` bench's deck with its list of codes cut to the ends: a data and the error slicer fed at the LA's output common mode through 510 Ω and the 20 fF wire, thresholds at codes 0 and 127 by bisection (2 ps steps) | each slicer's step |
+| `pi0` to `pi5` | `rx_clkbuf` with rx_top's 40 fF wires, `rx_pi`, two `rx_c2c`, `rx_edly` and the error slicer, with the d0 and d1 slicers, DIV4 and the three DES4 as their measured clock-input charge (the `clockloads` bench, 34.5, 3.2 and 6.6 fF, as in the `pi` bench); 10 or 11 codes each at 6 ns a code, after a 22 ns lead-in at the code before, so every step of the walk, 63 to 0 included, is taken within one deck (KLU) | clk_i, clk_ib and clk_e after ck0 per code, and how far each code's clk_i edge still moved over the period before it was read |
 
 A run that fails, a measure that is missing, a clock edge read after the end of its code's slot or a walk of 64
 codes that does not come back to its start (within 3 ps) stops the command with a non-zero exit.
