@@ -389,20 +389,16 @@ def deck_pi(header, netlist, codes, name, slot_time=PI_SLOT):
         "Xc2c_i vdd 0 pi_p pi_n clk_i rx_c2c",
         "Xc2c_ib vdd 0 pi_n pi_p clk_ib rx_c2c",
         "Xedly vdd 0 clk_ib clk_e rx_edly",
-        "* the lane's clock loads: the error slicer at the LA output level behind the error clock's inverter",
-        "Vsp vdd vsp 0.11",
-        "Vsn vdd vsn 0.13",
-        "Vhi hi 0 {vdd}",
-        "Xslc_e vdd 0 vsp vsn clk_e hi 0 0 0 0 0 0 se se_b rx_slicer lsb=5m",
-        # The d0 and d1 slicers, the DES4 and the DIV4 clock inputs are their charge per edge from the clockloads
-        # bench, as in the pi bench. With the DES4 and DIV4 cells in their place the tt deck took 3.7 times the CPU
-        # time, and no clk_i edge moved by more than 0.05 ps (clk_e 0.36 ps). With the d0 and d1 slicers as cells,
-        # which regenerate every cycle, it took 2.4 times the CPU time (241 against 102 s for the first deck at tt):
-        # every clk_i edge read 0.80 to 0.98 ps later with the charge, no step between codes moved by more than
-        # 0.13 ps, clk_ib after clk_i by more than 0.14 ps, nor clk_e after clk_i by more than 0.31 ps. The error
-        # slicer stays a cell: as its charge it put clk_e 2.1 to 2.6 ps later after clk_i.
+        "* the lane's clock loads, each slicer, DES4 and DIV4 as its measured clock-input charge",
+        # The loads are their charge per edge from the clockloads bench, as in the pi bench. With the three slicers
+        # as cells (at the LA output level, 20 mV apart), which regenerate every cycle, the first deck at tt took
+        # about 240 CPU s instead of 40 s. Against them, with the charges every clk_i edge read 0.79 to 0.96 ps
+        # later, no step between codes moved by more than 0.14 ps nor clk_ib after clk_i by more than 0.11 ps, and
+        # clk_e after clk_i read 2.1 to 2.6 ps later. With the DES4 and DIV4 cells no clk_i edge had moved by more
+        # than 0.05 ps (clk_e 0.36 ps).
         "Cslc_d0 clk_i 0 34.5f $ measured: rx_slicer clk",
         "Cslc_d1 clk_ib 0 34.5f $ measured: rx_slicer clk",
+        "Cslc_e clk_e 0 34.5f $ measured: rx_slicer clk",
         "Cdes_d1 clk_i 0 6.6f $ measured: rx_des4 clk1g",
         "Cdiv clk_i 0 3.2f $ measured: first rx_div2 clk",
         "Cdes_d0 clk_ib 0 6.6f $ measured: rx_des4 clk1g",

@@ -332,15 +332,15 @@ The sensitivity assumes the corner's noise at the slicer and 6 ps rms random jit
 eye centre sits 7 to 9 ps before the lane's at every corner; note that the chain run holds the slicers' clock
 low, so its slicer input carries no kickback.
 
-The block runs cost 11 to 15 CPU minutes and 5 to 8 minutes of wall time a corner, three ngspice processes at a
-time: `chain_tran` 89 to 101 s, four PI decks of 16 codes at 2 ns 129 to 205 s each, `chain_ac` 4 to 14 s and `la`
-2 to 3 s (`signoff sim signoff/rx.toml model` at the three corners at commit bdde6c5, load average 8 to 16). The PI
-decks are most of it. A code change kicks the C2C input coupling, from which clk_i settles over about 5 ns at
-ss, 1.71 V, −40 °C, so the decks now give each code 5 ns and read it in the slot's last period, and lead in for
-22 ns (design notes, Model). The three decks took 222 to 242 CPU s each at tt, 181 to 202 s at slow, 206 to 228 s
-at fast and 190 to 194 s at ss cold, where the four 2 ns decks had taken 69 to 88 s at tt; `modelparams` took 346 to
-380 s of wall time instead of 201 s at tt (`signoff sim signoff/rx.toml modelparams`, pinned to two cores,
-schematic clock path). The report takes about 20 s at tt with both sensitivities (the one at the lock point is
+The block runs cost 18 to 21 CPU minutes and about 7 minutes of wall time a corner on eight workers, with the three
+corners side by side (`signoff sim signoff/rx.toml model` at tt, slow and fast at once, commit 87a55ce, load average
+up to 24): the six PI decks 133 to 160 CPU s each, `chain_tran` 109 to 112 s, `slicerdac` (the ends alone) 96 to 113
+s, `la` 16 to 58 s, `dcoc` 30 to 32 s and `chain_ac` 9 to 26 s. The PI decks are most of it. A code change kicks the
+C2C input coupling, from which clk_i settles over about 5 ns at ss, 1.71 V, −40 °C, so the decks give each code 6 ns
+and read it in the slot's last period, and lead in for 22 ns (design notes, Model). The d0 and d1 slicers load clk_i
+and clk_ib as their measured clock-input charge: as cells, regenerating every cycle, they made the first deck at tt
+241 CPU s instead of 102 s (with at most one other run on the machine) and moved no step between codes by more than 0.13 ps (design
+notes, CI). The report takes about 20 s at tt with both sensitivities (the one at the lock point is
 most of it), 1.7 s without them, and 0.6 s without the stationary margin either, as the model bench runs it for
 its later start phases.
 
