@@ -257,7 +257,8 @@ PROBES_LANE = ["v(in)", "v(xtop.xlane.vsp)", "v(xtop.xlane.vsn)", "v(xtop.xlane.
 START_CODES = list(range(0, 64, 8))
 LOCK_TERMS = ["lock_first_wait_us", "lock_search_us", "lock_second_wait_us", "lock_level_us", "lock_acquire_us",
               "lock_track_us", "lock_sync_us"]
-TRAIN_WORKERS = 4
+# the eight start phases at once: under a planted fault none locks, and each runs its whole length
+TRAIN_WORKERS = 8
 
 
 def run(args, bits, levels, stop, probes, name):

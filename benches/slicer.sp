@@ -78,8 +78,9 @@ while bit >= 1
 end
 let trim_code = cd
 
-* threshold at the trim code (+-25 mV window), then at code 64 (raw, +-100 mV), by bisection of the input
-foreach code $&cd 64
+* threshold at the trim code by bisection of the input, +-25 mV window. The raw threshold at code 64, before trim,
+* is the slicerdac bench's data_code64_mv, whose mismatch runs (--samples) give its spread.
+foreach code $&cd
   let trial = $code
   let i = 6
   foreach src vc6 vc5 vc4 vc3 vc2 vc1 vc0
@@ -89,10 +90,6 @@ foreach code $&cd 64
   end
   let win = 0.025
   let steps = 10
-  if k > 0
-    let win = 0.1
-    let steps = 11
-  end
   let lo = -win
   let hi = win
   let step = 0
@@ -122,8 +119,6 @@ end
 
 * a threshold pinned at the search window reads as 999 mV, so the row fails
 let offset_mv = abs(thr[0]) + 999*edge[0]
-let raw_mv = abs(thr[1]) + 999*edge[1]
-let raw_signed_mv = thr[1]
-print offset_mv raw_mv raw_signed_mv trim_code unresolved
+print offset_mv trim_code unresolved
 .endc
 .end

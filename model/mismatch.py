@@ -6,7 +6,8 @@ import numpy as np
 
 # Spread (sigma, V) of the data slicer's threshold at trim code 64 over the slicer bench's 30 mismatch samples, inputs
 # at the LA's output common mode (signoff sim signoff/rx.toml slicer --corner tt,slow,fast --samples 30, schematic,
-# raw_signed_mv, commit 4cd90cc with 2 ps steps).
+# raw_signed_mv, commit 4cd90cc with 2 ps steps). The slicer bench now reads only the offset after trim; the threshold
+# at code 64 is the slicerdac bench's data_code64_mv, whose mismatch runs give the same spread.
 SLICER_SIGMA_V = {"tt": 14.8e-3, "slow": 14.7e-3, "fast": 14.6e-3}
 
 # Spread (sigma, V) of the error slicer's level at code 64, whose wider trim pair adds its own mismatch: 21.9 mV over

@@ -46,15 +46,15 @@ tt is tt/1.8 V/27 °C, slow ss/1.71 V/85 °C with R and C high, fast ff/1.89 V/�
 | eye width, model / agreement with the transistors | 0.964 UI / 0.44 % | 0.949 UI / 1.25 % | 0.968 UI / 0.64 % | ≤ 20 % | sim 6a60803 (tt), ac05d89 (slow, fast), same cells: model, `lane` |
 | eye centre after ck0, model / transistors | 444 / 451 ps | 8 / 17 ps | 383 / 389 ps | | sim 6a60803 (tt), ac05d89 (slow, fast), same cells: model, TIA extracted, `lane` |
 | energy per bit, bias + clock buffers + lane | 8.68 pJ/bit (17.4 mW) | 7.70 | 9.66 | ≤ 50 at tt | sim 6a60803 (tt), ac05d89 (slow, fast), same cells: TIA extracted, `lane` |
-| lock from reset with the two DCOC waits, worst of eight start phases | 8.22 µs | 8.19 µs | 8.60 µs | ≤ 20 µs | sim 6a60803: model with the RTL, `model` (4.96 / 5.84 / 5.28 µs without the waits, CI 0986c7d) |
-| timing margin at BER 1e-12, the loop's stationary dither and the residual offsets | 0.276 UI | 0.229 UI | 0.202 UI | ≥ 0.15 UI; plan ≥ 0.25 UI, listed | sim 6a60803: model, `model` (0.302 / 0.246 / 0.231 from the worst of eight 2048-beat histograms; 0.318 / 0.253 / 0.224 from the histograms before the stationary dither, CI 0986c7d) |
-| residual offset at a data slicer after training, largest of eight starts | 1.84 mV | 1.91 mV | 0.87 mV | plan ≤ 3 mV | sim 6a60803: model with the RTL, `model` |
+| lock from reset with the two DCOC waits, worst of eight start phases | 8.22 µs | 8.19 µs | 8.28 µs | ≤ 20 µs | sim 1fa4185: model with the RTL, `model` (4.96 / 5.84 / 5.28 µs without the waits, CI 0986c7d) |
+| timing margin at BER 1e-12, the loop's stationary dither and the residual offsets | 0.274 UI | 0.218 UI | 0.206 UI | ≥ 0.15 UI; plan ≥ 0.25 UI, listed | sim 1fa4185: model, `model` (0.296 / 0.272 / 0.228 from the worst of eight 2048-beat histograms; 0.318 / 0.253 / 0.224 from the histograms before the stationary dither, CI 0986c7d) |
+| residual offset at a data slicer after training, largest of eight starts | 1.84 mV | 1.91 mV | 0.87 mV | plan ≤ 3 mV | sim 1fa4185: model with the RTL, `model` |
 | error slicer's clock after the data slicer's (`rx_edly`) | 37 to 40 ps | 47 to 50 ps | 25 to 28 ps | | sim ac7ed19: TIA extracted, `lane`, `model` |
 | lock point after the eye centre (S-curve zero) | −0.002 UI | −0.080 UI | 0.114 UI | plan ±2 codes (0.06 UI) | sim ac7ed19: model, `lane`, `model` |
 | locked code, peak to peak over 2048 beats, worst of eight | 4 codes | 4 codes | 5 codes | plan ≤ 2 | as the lock row |
 | frequency offset tracked with no error after lock from eight starts, data faster / slower | +400 / −200 ppm (−300 ppm: 8 errors from one start) | +400 / −400 ppm | +400 / −400 ppm | plan ±300 ppm, listed | model with the RTL of 0e6725a, `benches/frequency_range.py` on the remade cases (`doc/sweeps.md`) |
 | 0.3 UIpp of 1 MHz jitter: errors / bits | 0 / 6400 | 0 / 6400 | 0 / 6400 | stretch 0 / ≥ 6000 | sim ac7ed19: model with the RTL, `lane`, `model` |
-| sensitivity at BER 1e-12 at the loop's lock point (stationary dither, residual offsets) | 12.3 µApp | 14.3 µApp | 12.4 µApp | | sim 6a60803: model, `model` |
+| sensitivity at BER 1e-12 at the loop's lock point (stationary dither, residual offsets) | 12.3 µApp | 14.6 µApp | 12.3 µApp | | sim 1fa4185: model, `model` |
 | sensitivity at BER 1e-12 at the best phase, no dither | 11.3 µApp | 11.6 µApp | 11.6 µApp | | sim 6a60803: model, `model` (14.2 / 15.8 / 13.1 with the start-up offset, sim ac7ed19) |
 | input-referred noise, DC to 1.5 GHz | 0.528 µA | 0.594 µA | 0.468 µA | ≤ 1.2 at slow | sim 8c04bf4: TIA extracted, `noise` |
 | midband transimpedance to the slicer input (100 MHz) | 5.61 kΩ | 4.93 kΩ | 6.62 kΩ | | sim 8c04bf4: TIA extracted, `noise` |

@@ -106,15 +106,15 @@ the numpy model built from the same corner's block runs, with 6 ps rms of random
 |---|---|---|---|---|
 | PRBS7 errors / bits after training | 0 / 144 | 0 / 144 | 0 / 144 | transistors, `lane` (sim 6a60803 (tt), ac05d89 (slow, fast), same cells) |
 | eye width at the data slicer input | 0.968 UI | 0.961 UI | 0.974 UI | transistors, `lane` (sim 6a60803 (tt), ac05d89 (slow, fast), same cells) |
-| sensitivity at BER 1e-12 at the loop's lock point (estimate, stationary dither, residual offsets after training) | 12.3 µApp | 14.3 µApp | 12.4 µApp | model, `model` (sim 6a60803) |
+| sensitivity at BER 1e-12 at the loop's lock point (estimate, stationary dither, residual offsets after training) | 12.3 µApp | 14.6 µApp | 12.3 µApp | model, `model` (sim 1fa4185) |
 | sensitivity at BER 1e-12 at the best phase with no dither (estimate) | 11.3 µApp | 11.6 µApp | 11.6 µApp | model, `model` (sim 6a60803); 14.2 / 15.8 / 13.1 µApp with the start-up offset (sim ac7ed19) |
 | input-referred noise, DC to 1.5 GHz | 0.528 µA rms | 0.594 µA rms | 0.468 µA rms | transistors, `noise` (sim 8c04bf4) |
 | transimpedance to the slicer input, 100 MHz | 5.61 kΩ | 4.93 kΩ | 6.62 kΩ | transistors, `noise` (sim 8c04bf4) |
 | slicer-input swing at 100 / 15 µApp, worse of −40 and 85 °C | 330 / 69.2 mVppd | 320 / 71.7 mVppd | 341 / 68.6 mVppd | transistors, `frontend` (sim ac7ed19) |
 | TIA bandwidth into the S2D | 2.08 GHz | 1.61 GHz | 2.74 GHz | extracted TIA, `tia` |
-| lock from reset with the two DCOC waits, worst of eight start phases | 8.22 µs | 8.19 µs | 8.60 µs | model with the RTL, `model` (sim 6a60803); 4.96 / 5.84 / 5.28 µs without the waits (CI run of 0986c7d) |
-| timing margin at BER 1e-12 with the loop's stationary dither and the residual offsets | 0.276 UI | 0.229 UI | 0.202 UI | model, `model` (sim 6a60803); 0.302 / 0.246 / 0.231 UI from the worst of eight 2048-beat histograms; 0.318 / 0.253 / 0.224 UI from the histograms before this work (CI run of 0986c7d) |
-| residual offset at a data slicer after training, largest of d0 and d1 and eight starts | 1.84 mV | 1.91 mV | 0.87 mV | model with the RTL, `model` (sim 6a60803), drawn pair steps +12.8 / −6.7 / +9.2 mV |
+| lock from reset with the two DCOC waits, worst of eight start phases | 8.22 µs | 8.19 µs | 8.28 µs | model with the RTL, `model` (sim 1fa4185); 4.96 / 5.84 / 5.28 µs without the waits (CI run of 0986c7d) |
+| timing margin at BER 1e-12 with the loop's stationary dither and the residual offsets | 0.274 UI | 0.218 UI | 0.206 UI | model, `model` (sim 1fa4185); 0.296 / 0.272 / 0.228 UI from the worst of eight 2048-beat histograms; 0.318 / 0.253 / 0.224 UI from the histograms before this work (CI run of 0986c7d) |
+| residual offset at a data slicer after training, largest of d0 and d1 and eight starts | 1.84 mV | 1.91 mV | 0.87 mV | model with the RTL, `model` (sim 1fa4185), drawn pair steps +12.8 / −6.7 / +9.2 mV |
 | frequency offset tracked with no error after lock from eight starts, data faster / slower | +400 / −200 ppm (−300 ppm: 8 errors from one start) | +400 / −400 ppm | +400 / −400 ppm | model with the RTL of 0e6725a, `benches/frequency_range.py` on the remade cases (`doc/sweeps.md`) |
 | 0.3 UIpp sinusoidal jitter at 1 MHz: errors / bits | 0 / 6400 | 0 / 6400 | 0 / 6400 | model with the RTL, `lane` / `model` (sim ac7ed19) |
 | energy per bit (bias, clock buffers, lane) | 8.68 pJ/bit | 7.70 pJ/bit | 9.66 pJ/bit | transistors, `lane` (sim 6a60803 (tt), ac05d89 (slow, fast), same cells) |

@@ -276,6 +276,25 @@ clk_i or clk_ib edge moved by more than 0.17 ps, nor clk_e by more than 0.54 ps,
 3.812 us. The worst start's margin read 0.327 UI against 0.310, which is the spread of the 2048-beat histograms,
 not of the clocks.
 
+**CI grew to over an hour with the trim-DAC mend, and the logic bench neared its time-out.** The clean-clone CI of
+cb47c23 took 4207 s here, and the project's CI of the same commit failed after 3709 s with `logic_failures` failing
+in the spec stage; the logic bench had taken 19.6 of its 20 minutes in the run here (a time-out counts as a
+failure), and alone it passed with no failure. The spec stage was bound by the machine's throughput, and its first
+ten minutes ran about 33 threads on 8 cores: three measurements of seven or eight ngspice workers, the flow's four
+and the logic's four or five. Each PI deck took 250 to 366 CPU s there; about 240 s of a deck alone went to the
+three slicers that loaded the clocks, which regenerate every cycle, against 40 s with them as their measured clock-
+input charge. OpenROAD's waiting OpenMP threads spun beside the other benches (global placement 288 CPU s, detailed
+routing 2232 CPU s in 14.7 minutes on four threads). The branch had added the `slicerdac` deck to every measurement,
+last in its queue, which lengthened each of the `pi_q_polarity` fault's three measurements, run one after the other.
+The PI decks now carry the three slicers as their charge from the `clockloads` bench (34.5 fF), as the `pi` bench
+does: against the cells the charges read clk_e 2.1 to 2.6 ps later after clk_i, every clk_i edge 0.79 to 0.96 ps
+later, and moved no step between codes by more than 0.14 ps nor clk_ib after clk_i by more than 0.11 ps (first deck
+at tt). On the model bench the margin moved from 0.276 / 0.229 / 0.202 to 0.274 / 0.218 / 0.206 UI at tt / slow /
+fast and the lock from 8.22 / 8.19 / 8.60 to 8.22 / 8.19 / 8.28 µs (`signoff sim` at 6a60803 and at the code of
+1fa4185). The measurement runs the `slicerdac` deck with its codes cut to the ends, first, on eight workers; the
+logic bench runs in five groups of about 230 CPU s; the project's rows run longest first; and the flow's OpenMP
+threads wait passively. A corner's measurement fell from 14 to 20 minutes of wall time in CI to about 5.
+
 **The last code of each PI deck had no clk_ib edge.** The clk_ib edge of a late code lands up to 0.5 ns after the
 slot, and the decks stopped at the slot's end. They now run 0.6 ns longer.
 

@@ -102,7 +102,7 @@ as `rx_lane` and `rx_top` do. They run at once, one thread each.
 | `la` | one LA stage into another, driven about its own common mode | limit |
 | `dcoc` | the front end after a change of `cal`, normal and fast-settle mode | the DCOC's time constants, jump and residual |
 | `slicerdac` | the `slicerdac` bench's deck with its list of codes cut to the ends: a data and the error slicer fed at the LA's output common mode through 510 Ω and the 20 fF wire, thresholds at codes 0 and 127 by bisection (2 ps steps) | each slicer's step |
-| `pi0` to `pi5` | `rx_clkbuf` with rx_top's 40 fF wires, `rx_pi`, two `rx_c2c`, `rx_edly` and the error slicer, with the d0 and d1 slicers, DIV4 and the three DES4 as their measured clock-input charge (the `clockloads` bench, 34.5, 3.2 and 6.6 fF, as in the `pi` bench); 10 or 11 codes each at 6 ns a code, after a 22 ns lead-in at the code before, so every step of the walk, 63 to 0 included, is taken within one deck (KLU) | clk_i, clk_ib and clk_e after ck0 per code, and how far each code's clk_i edge still moved over the period before it was read |
+| `pi0` to `pi5` | `rx_clkbuf` with rx_top's 40 fF wires, `rx_pi`, two `rx_c2c` and `rx_edly`, with the three slicers, DIV4 and the three DES4 as their measured clock-input charge (the `clockloads` bench, 34.5, 3.2 and 6.6 fF, as in the `pi` bench); 10 or 11 codes each at 6 ns a code, after a 22 ns lead-in at the code before, so every step of the walk, 63 to 0 included, is taken within one deck (KLU) | clk_i, clk_ib and clk_e after ck0 per code, and how far each code's clk_i edge still moved over the period before it was read |
 
 A run that fails, a measure that is missing, a clock edge read after the end of its code's slot or a walk of 64
 codes that does not come back to its start (within 3 ps) stops the command with a non-zero exit.
@@ -332,15 +332,15 @@ The sensitivity assumes the corner's noise at the slicer and 6 ps rms random jit
 eye centre sits 7 to 9 ps before the lane's at every corner; note that the chain run holds the slicers' clock
 low, so its slicer input carries no kickback.
 
-The block runs cost 18 to 21 CPU minutes and about 7 minutes of wall time a corner on eight workers, with the three
-corners side by side (`signoff sim signoff/rx.toml model` at tt, slow and fast at once, commit 87a55ce, load average
-up to 24): the six PI decks 133 to 160 CPU s each, `chain_tran` 109 to 112 s, `slicerdac` (the ends alone) 96 to 113
-s, `la` 16 to 58 s, `dcoc` 30 to 32 s and `chain_ac` 9 to 26 s. The PI decks are most of it. A code change kicks the
-C2C input coupling, from which clk_i settles over about 5 ns at ss, 1.71 V, −40 °C, so the decks give each code 6 ns
-and read it in the slot's last period, and lead in for 22 ns (design notes, Model). The d0 and d1 slicers load clk_i
-and clk_ib as their measured clock-input charge: as cells, regenerating every cycle, they made the first deck at tt
-241 CPU s instead of 102 s (with at most one other run on the machine) and moved no step between codes by more than 0.13 ps (design
-notes, CI). The report takes about 20 s at tt with both sensitivities (the one at the lock point is
+The block runs cost 8 to 9 CPU minutes and about 3.3 minutes of wall time a corner on eight workers, with the three
+corners side by side (`signoff sim signoff/rx.toml model` at tt, slow and fast at once, the code of commit 1fa4185):
+`chain_tran` 85 to 87 CPU s, `slicerdac` (the ends alone) 71 to 79 s, the six PI decks 44 to 52 s each, `la` 10 to
+42 s, `dcoc` 24 to 27 s and `chain_ac` 8 to 21 s. A code change kicks the C2C input coupling, from which clk_i
+settles over about 5 ns at ss, 1.71 V, −40 °C, so the PI decks give each code 6 ns and read it in the slot's last
+period, and lead in for 22 ns (design notes, Model). The slicers load clk_i, clk_ib and clk_e as their measured
+clock-input charge: as cells, which regenerate every cycle, they made a deck about 240 CPU s instead of 40 s at tt,
+and against them the charges read clk_e 2.1 to 2.6 ps later after clk_i and moved no step between codes by more than
+0.14 ps (design notes, Model). The report takes about 20 s at tt with both sensitivities (the one at the lock point is
 most of it), 1.7 s without them, and 0.6 s without the stationary margin either, as the model bench runs it for
 its later start phases.
 
