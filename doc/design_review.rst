@@ -205,7 +205,8 @@ Second review
      - ``clockloads`` measures each clock input's charge (slicer 34.2 fF, DES4 6.5, DIV2 3.2, ``rx_edly``
        15.7 at tt); pi, pi2 and pistep carry those loads and 40 fF of wire a lane. Row ``pi2_buffer_swing``
        (at least 300 mVppd, two interpolators) at every corner: 364 / 327 / 390 mVppd at tt / slow / fast
-       (``pi2``, schematic, CI at 1e9a39f). The model's PI table is measured with the lane's own clock load.
+       (``pi2``, schematic, CI at 1e9a39f). The model's PI table carries the lane's clock loads as the same
+       measured charges.
 
 Third review
 ------------

@@ -33,19 +33,22 @@ extraction; the other blocks are schematics with estimated wire loads.
 Runs: the figures of the blocks that DR-24 changed (the LA stage, and with it the front end, the model, the lane
 and the timing margin) come from `signoff sim signoff/rx.toml BENCH --corner C` runs of commit ac7ed19, one bench at
 one corner ("sim ac7ed19" in the run column), and the CI run of commit 6879867 gave every one of its row figures
-again. The CI run of commit 73a0a81 (`.ci/run` in a clean clone with an empty HOME on 8 cores, 28.5 minutes) ended
-`SIGNOFF PASS` for `rx` and for `tia`. The DCOC's fast mode and waits, the drawn offsets and the stationary dither
-changed the trained figures, which come from the `model` bench at 6a60803 ("sim 6a60803"), which also holds the slicers' trim DACs at the LA's common mode and the slicer offsets drawn there. The transistor lane's rows come from the `lane` bench at 6a60803 (tt) and ac05d89 (slow, fast), whose cells are the same. The rest come from the CI run of commit 4ad123e, whose benches hold none of the changed cells.
+again. The CI run of commit 1fa4185 (`.ci/run` in a clean clone with an empty HOME on 8 cores) ended `SIGNOFF PASS`
+for `rx` and for `tia` after 47.7 minutes, over the plan's 40 (listed as `ci_time_budget`, `doc/ci.md`). The
+trained figures come from the `model` bench at 1fa4185 ("sim 1fa4185"), which holds the DCOC's fast mode and waits,
+the drawn offsets, the stationary dither, the slicers' trim DACs at the LA's common mode and the PI decks with the
+slicers as their clock-input charge. The transistor lane's rows come from that CI run. The rest come from the CI
+run of commit 4ad123e, whose benches hold none of the changed cells.
 Each row names its run, bench and netlist (TIA extracted, or schematic). Each bench's wall time is in `doc/ci.md`.
 tt is tt/1.8 V/27 °C, slow ss/1.71 V/85 °C with R and C high, fast ff/1.89 V/−40 °C with R and C low.
 
 | figure | tt | slow | fast | limit | run: netlist, bench |
 |---|---|---|---|---|---|
-| PRBS7 errors / bits compared, whole transistor lane at the logic's codes | 0 / 144 | 0 / 144 | 0 / 144 | 0 / ≥ 127 | sim 6a60803 (tt), ac05d89 (slow, fast), same cells: TIA extracted, `lane` |
-| eye width at the data slicer input, transistors | 0.968 UI | 0.961 UI | 0.974 UI | ≥ 0.5 UI at slow | sim 6a60803 (tt), ac05d89 (slow, fast), same cells: TIA extracted, `lane` |
-| eye width, model / agreement with the transistors | 0.964 UI / 0.44 % | 0.949 UI / 1.25 % | 0.968 UI / 0.64 % | ≤ 20 % | sim 6a60803 (tt), ac05d89 (slow, fast), same cells: model, `lane` |
-| eye centre after ck0, model / transistors | 444 / 451 ps | 8 / 17 ps | 383 / 389 ps | | sim 6a60803 (tt), ac05d89 (slow, fast), same cells: model, TIA extracted, `lane` |
-| energy per bit, bias + clock buffers + lane | 8.68 pJ/bit (17.4 mW) | 7.70 | 9.66 | ≤ 50 at tt | sim 6a60803 (tt), ac05d89 (slow, fast), same cells: TIA extracted, `lane` |
+| PRBS7 errors / bits compared, whole transistor lane at the logic's codes | 0 / 144 | 0 / 144 | 0 / 144 | 0 / ≥ 127 | CI 1fa4185: TIA extracted, `lane` |
+| eye width at the data slicer input, transistors | 0.968 UI | 0.962 UI | 0.974 UI | ≥ 0.5 UI at slow | CI 1fa4185: TIA extracted, `lane` |
+| eye width, model / agreement with the transistors | 0.964 UI / 0.42 % | 0.949 UI / 1.29 % | 0.968 UI / 0.64 % | ≤ 20 % | CI 1fa4185: model, `lane` |
+| eye centre after ck0, model / transistors | 444 / 450 ps | 8 / 17 ps | 383 / 389 ps | | CI 1fa4185: model, TIA extracted, `lane` |
+| energy per bit, bias + clock buffers + lane | 8.68 pJ/bit (17.4 mW) | 7.70 | 9.65 | ≤ 50 at tt | CI 1fa4185: TIA extracted, `lane` |
 | lock from reset with the two DCOC waits, worst of eight start phases | 8.22 µs | 8.19 µs | 8.28 µs | ≤ 20 µs | sim 1fa4185: model with the RTL, `model` (4.96 / 5.84 / 5.28 µs without the waits, CI 0986c7d) |
 | timing margin at BER 1e-12, the loop's stationary dither and the residual offsets | 0.274 UI | 0.218 UI | 0.206 UI | ≥ 0.15 UI; plan ≥ 0.25 UI, listed | sim 1fa4185: model, `model` (0.296 / 0.272 / 0.228 from the worst of eight 2048-beat histograms; 0.318 / 0.253 / 0.224 from the histograms before the stationary dither, CI 0986c7d) |
 | residual offset at a data slicer after training, largest of eight starts | 1.84 mV | 1.91 mV | 0.87 mV | plan ≤ 3 mV | sim 1fa4185: model with the RTL, `model` |
@@ -55,7 +58,7 @@ tt is tt/1.8 V/27 °C, slow ss/1.71 V/85 °C with R and C high, fast ff/1.89 V/�
 | frequency offset tracked with no error after lock from eight starts, data faster / slower | +400 / −200 ppm (−300 ppm: 8 errors from one start) | +400 / −400 ppm | +400 / −400 ppm | plan ±300 ppm, listed | model with the RTL of 0e6725a, `benches/frequency_range.py` on the remade cases (`doc/sweeps.md`) |
 | 0.3 UIpp of 1 MHz jitter: errors / bits | 0 / 6400 | 0 / 6400 | 0 / 6400 | stretch 0 / ≥ 6000 | sim ac7ed19: model with the RTL, `lane`, `model` |
 | sensitivity at BER 1e-12 at the loop's lock point (stationary dither, residual offsets) | 12.3 µApp | 14.6 µApp | 12.3 µApp | | sim 1fa4185: model, `model` |
-| sensitivity at BER 1e-12 at the best phase, no dither | 11.3 µApp | 11.6 µApp | 11.6 µApp | | sim 6a60803: model, `model` (14.2 / 15.8 / 13.1 with the start-up offset, sim ac7ed19) |
+| sensitivity at BER 1e-12 at the best phase, no dither | 11.3 µApp | 11.6 µApp | 11.6 µApp | | sim 1fa4185: model, `model` (14.2 / 15.8 / 13.1 with the start-up offset, sim ac7ed19) |
 | input-referred noise, DC to 1.5 GHz | 0.528 µA | 0.594 µA | 0.468 µA | ≤ 1.2 at slow | sim 8c04bf4: TIA extracted, `noise` |
 | midband transimpedance to the slicer input (100 MHz) | 5.61 kΩ | 4.93 kΩ | 6.62 kΩ | | sim 8c04bf4: TIA extracted, `noise` |
 | front end at −40 / 85 °C: slicer-input swing at 100 µApp | 344 / 330 mVppd | 332 / 320 mVppd | 356 / 341 mVppd | 300 to 400 | sim ac7ed19: TIA extracted, `frontend` |
@@ -79,7 +82,7 @@ tail) and near the centre at slow. The error slicer therefore samples one invert
 (`rx_edly`), and d0 and d1 sit that much nearer the centre. The inverter is kept fast (1.5/12 um) because on the
 TIA's extraction the zero at slow falls on the eye centre (`doc/attempts/timing_margin.md`). The plan's 2-code
 dither budget has a test of its own, `dither_in_lock`, printed apart from the bench's failures; on the case remade
-at 6a60803 it reads 2 codes over 1000 beats, while the model bench's 2048 beats from eight starts read 4 to 5 codes
+at 6a60803 it reads 2 codes over 1000 beats, while the model bench's 2048 beats from eight starts read 3 to 5 codes
 and the budget stays listed; three attempts on the loop filter did not bring the spread down
 (`doc/attempts/cdr_dither.md`). The three cases (`tests/cases/model_tt.json` and its slow and fast siblings) were
 remade from the `model` bench's block runs at 6a60803 (`python3 -m model.case`), with the slicers' measured steps.

@@ -1,5 +1,45 @@
 # CI run and its wall times
 
+## The CI runs of 1fa4185 and f0a292e, over the budget
+
+`.ci/run` in a clean clone, with an empty HOME, on the 8-core machine with nothing else running but a process table
+read every 20 s:
+
+| commit | exit | whole run | spec stage | faults stage | `SIGNOFF` |
+|---|---|---|---|---|---|
+| 1fa4185 (the PI decks with the slicers as their clock-input charge) | 0 | 2864 s (47.7 min) | 1938 s, 40 of 40 rows | 810 s, 5 of 5 | PASS for rx and tia |
+| f0a292e (the slicer bench without its raw search; eight trainings at once) | 0 | 2815 s (46.9 min) | 2161 s, 40 of 40 rows | 549 s, 5 of 5 | PASS for rx and tia |
+
+Both are over the plan's 40 minutes, which `signoff/pending` lists as `ci_time_budget`; the attempts that led here
+are in `doc/attempts/ci_time_budget.md`. The branch's first clean-clone run (cb47c23) took 4207 s, and the
+project's CI of that commit failed after 3709 s on `logic_failures`, the logic bench having taken 19.6 of its 20
+minutes in the run here.
+
+Each bench's wall time in the run of f0a292e, from the first to the last file in its run folders, and its CPU
+seconds from the process table (a process that ended between two readings loses up to 20 s):
+
+| bench | runs | started at | ended at | wall time a run | CPU s |
+|---|---|---|---|---|---|
+| `flow` | 1 | 0.0 min | 32.4 min | 32.4 min | 3076 |
+| `lane` | 3 | 0.0 min | 28.0 min | 23.7 to 28.0 min | 4484 (the transients 715 to 897 s each, and the block runs at the corners where it measured) |
+| `model` | 3 | 0.0 min | 8.7 min | 8.3 to 8.7 min | 404 (trainings; the block runs counted with `lane`) |
+| `logic` | 1 | 0.0 min | 11.2 min | 11.2 min | 1341 (five groups of 234 to 304 s) |
+| `noise`, `tia` | 6 | 8.3 to 9.1 min | 9.5 min | 0.1 to 0.6 min | 65 |
+| `slicer` | 30 | 9.2 min | 12.7 min | 0.2 to 0.6 min | 238 |
+| `pi` | 3 | 12.5 min | 16.6 min | 3.5 to 4.0 min | 488 |
+| `pi2` | 3 | 12.7 to 16.6 min | 26.1 min | 9.7 to 10.2 min | 1396 |
+| `frontend` | 6 | 16.6 min | 31.7 min | 5.4 to 6.5 min | 1699 |
+| `des` | 6 | 26.1 min | 31.8 min | 2.3 to 2.7 min | 692 |
+| `slicerdac` | 6 | 30.6 min | 35.2 min | 2.2 to 3.5 min | 944 |
+| `dcoc` | 6 | 31.8 min | 36.0 min | 2.0 to 2.3 min | 653 |
+
+The spec stage used 15 902 CPU s in 2161 s (7.4 cores on average; 14 104 s in 1938 s in the run of 1fa4185, whose
+lane transients took 656 to 817 CPU s against 715 to 897 s here for the same decks), so it is bound by the
+machine's throughput. A corner's block runs took 5 minutes of wall time against 14 to 20 before (the PI decks
+about 45 CPU s each instead of 250 to 366). In the faults stage `pi_q_polarity` measured and trained two corners
+at a time (7.6 minutes) and `slicer_code_reversed` ran its 30 samples one after another (9 minutes; 13.2 at
+1fa4185, whose slicer bench read the raw threshold too).
+
 ## The CI run of 73a0a81
 
 `.ci/run` in a clean clone of 73a0a81 (branch `loop`: the loop of DR-49 to DR-60 with the relearning fix, the PI

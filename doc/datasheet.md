@@ -95,19 +95,20 @@ Conditions: 2 Gb/s PRBS7, 100 µApp about 60 µA, corners tt (1.8 V, 27 °C), sl
 high) and fast (ff, 1.89 V, −40 °C, R and C low). Figures of the front end, model and lane come from
 `signoff sim signoff/rx.toml BENCH --corner C` runs of commit ac7ed19 (noise of 8c04bf4, with the same cells), which
 hold the LA stage of DR-24; the CI run of commit 6879867 (`SIGNOFF PASS`) gave the same row figures. The trained
-figures (lock, margin, sensitivity, residual offset) come from the `model` bench at commit 6a60803
+figures (lock, margin, sensitivity, residual offset) come from the `model` bench at commit 1fa4185
 (`signoff sim signoff/rx.toml model --corner tt,slow,fast`), which holds the DCOC's fast mode, the waits, the drawn
-offsets, the stationary dither and the slicers' trim DACs at the LA's common mode; the figures before them are from the CI run of 0986c7d. The slicer figures name their own runs. The TIA, clock path, DES4 and logic figures come from the CI run of commit 4ad123e
+offsets, the stationary dither, the slicers' trim DACs at the LA's common mode and the PI decks with the slicers as
+their clock-input charge; the transistor lane's figures come from the CI run of 1fa4185; the figures before them are from the CI run of 0986c7d. The slicer figures name their own runs. The TIA, clock path, DES4 and logic figures come from the CI run of commit 4ad123e
 (`.ci/run` in a clean clone, `signoff run signoff/rx.toml`), whose benches hold none of the changed cells. Every
 bench that holds the TIA uses its extraction, and the other blocks are schematics. Model figures are estimates from
 the numpy model built from the same corner's block runs, with 6 ps rms of random jitter and the noise it measured.
 
 | figure | tt | slow | fast | source |
 |---|---|---|---|---|
-| PRBS7 errors / bits after training | 0 / 144 | 0 / 144 | 0 / 144 | transistors, `lane` (sim 6a60803 (tt), ac05d89 (slow, fast), same cells) |
-| eye width at the data slicer input | 0.968 UI | 0.961 UI | 0.974 UI | transistors, `lane` (sim 6a60803 (tt), ac05d89 (slow, fast), same cells) |
+| PRBS7 errors / bits after training | 0 / 144 | 0 / 144 | 0 / 144 | transistors, `lane` (CI run of 1fa4185) |
+| eye width at the data slicer input | 0.968 UI | 0.962 UI | 0.974 UI | transistors, `lane` (CI run of 1fa4185) |
 | sensitivity at BER 1e-12 at the loop's lock point (estimate, stationary dither, residual offsets after training) | 12.3 µApp | 14.6 µApp | 12.3 µApp | model, `model` (sim 1fa4185) |
-| sensitivity at BER 1e-12 at the best phase with no dither (estimate) | 11.3 µApp | 11.6 µApp | 11.6 µApp | model, `model` (sim 6a60803); 14.2 / 15.8 / 13.1 µApp with the start-up offset (sim ac7ed19) |
+| sensitivity at BER 1e-12 at the best phase with no dither (estimate) | 11.3 µApp | 11.6 µApp | 11.6 µApp | model, `model` (sim 1fa4185); 14.2 / 15.8 / 13.1 µApp with the start-up offset (sim ac7ed19) |
 | input-referred noise, DC to 1.5 GHz | 0.528 µA rms | 0.594 µA rms | 0.468 µA rms | transistors, `noise` (sim 8c04bf4) |
 | transimpedance to the slicer input, 100 MHz | 5.61 kΩ | 4.93 kΩ | 6.62 kΩ | transistors, `noise` (sim 8c04bf4) |
 | slicer-input swing at 100 / 15 µApp, worse of −40 and 85 °C | 330 / 69.2 mVppd | 320 / 71.7 mVppd | 341 / 68.6 mVppd | transistors, `frontend` (sim ac7ed19) |
@@ -117,7 +118,7 @@ the numpy model built from the same corner's block runs, with 6 ps rms of random
 | residual offset at a data slicer after training, largest of d0 and d1 and eight starts | 1.84 mV | 1.91 mV | 0.87 mV | model with the RTL, `model` (sim 1fa4185), drawn pair steps +12.8 / −6.7 / +9.2 mV |
 | frequency offset tracked with no error after lock from eight starts, data faster / slower | +400 / −200 ppm (−300 ppm: 8 errors from one start) | +400 / −400 ppm | +400 / −400 ppm | model with the RTL of 0e6725a, `benches/frequency_range.py` on the remade cases (`doc/sweeps.md`) |
 | 0.3 UIpp sinusoidal jitter at 1 MHz: errors / bits | 0 / 6400 | 0 / 6400 | 0 / 6400 | model with the RTL, `lane` / `model` (sim ac7ed19) |
-| energy per bit (bias, clock buffers, lane) | 8.68 pJ/bit | 7.70 pJ/bit | 9.66 pJ/bit | transistors, `lane` (sim 6a60803 (tt), ac05d89 (slow, fast), same cells) |
+| energy per bit (bias, clock buffers, lane) | 8.68 pJ/bit | 7.70 pJ/bit | 9.65 pJ/bit | transistors, `lane` (CI run of 1fa4185) |
 | data slicer offset after trim, 30 mismatch samples, inputs at the LA's common mode | 1.05 mV | 1.05 mV | 1.20 mV | schematic, `slicer` (sim 4cd90cc) |
 | trim DAC reach at codes 0 and 127, inputs at the LA's common mode, least of both ends at −40 and 85 °C: data / error level | ±70.3 / ±355.6 mV | ±66.0 / ±343.8 mV | ±73.6 / ±364.0 mV | schematic, `slicerdac` (sim 4cd90cc) |
 | trim DAC step, bit 5 from code 64, −40 to 85 °C: data / error level | 1.12 to 1.16 / 5.49 to 5.51 mV | 1.05 to 1.07 / 5.31 to 5.33 mV | 1.17 to 1.22 / 5.64 to 5.65 mV | schematic, `slicerdac` (sim 4cd90cc) |
@@ -128,7 +129,7 @@ the numpy model built from the same corner's block runs, with 6 ps rms of random
 
 ### Power by block at tt
 
-The lane and its clock path draw 17.4 mW at tt (`lane`, sim 6a60803). The block figures below are supply currents from each
+The lane and its clock path draw 17.4 mW at tt (`lane`, CI run of 1fa4185). The block figures below are supply currents from each
 block's own bench at tt, times 1.8 V. The `pi` and `des` figures come from the CI run above (`des` runs at −40 and
 85 °C only), the S2D, LA and DCOC row from `signoff sim` of `post` at 8c04bf4, the others from `signoff sim signoff/rx.toml BENCH --corner tt` at commit c89bfb7, whose sources for
 those blocks have not changed since.

@@ -293,7 +293,10 @@ at tt). On the model bench the margin moved from 0.276 / 0.229 / 0.202 to 0.274 
 fast and the lock from 8.22 / 8.19 / 8.60 to 8.22 / 8.19 / 8.28 µs (`signoff sim` at 6a60803 and at the code of
 1fa4185). The measurement runs the `slicerdac` deck with its codes cut to the ends, first, on eight workers; the
 logic bench runs in five groups of about 230 CPU s; the project's rows run longest first; and the flow's OpenMP
-threads wait passively. A corner's measurement fell from 14 to 20 minutes of wall time in CI to about 5.
+threads wait passively. A corner's measurement fell from 14 to 20 minutes of wall time in CI to about 5, and the
+slicer bench reads the offset after trim alone (the raw threshold at code 64 is the `slicerdac` bench's), which the
+`slicer_code_reversed` fault runs sample after sample. CI now passes in 2815 s (f0a292e), still over the plan's 40
+minutes and listed (`ci_time_budget`).
 
 **The last code of each PI deck had no clk_ib edge.** The clk_ib edge of a late code lands up to 0.5 ns after the
 slot, and the decks stopped at the slot's end. They now run 0.6 ns longer.
