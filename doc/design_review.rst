@@ -205,7 +205,8 @@ Second review
      - ``clockloads`` measures each clock input's charge (slicer 34.2 fF, DES4 6.5, DIV2 3.2, ``rx_edly``
        15.7 at tt); pi, pi2 and pistep carry those loads and 40 fF of wire a lane. Row ``pi2_buffer_swing``
        (at least 300 mVppd, two interpolators) at every corner: 364 / 327 / 390 mVppd at tt / slow / fast
-       (``pi2``, schematic, CI at 1e9a39f). The model's PI table is measured with the lane's own clock load.
+       (``pi2``, schematic, CI at 1e9a39f). The model's PI table carries the lane's clock loads as the same
+       measured charges.
 
 Third review
 ------------
@@ -596,3 +597,8 @@ Cases from the reading against the specification
      - The divider's ``rst`` is the lane's power-on pulse, and ``rx_core`` resets asynchronously and releases
        through two flops on clk250. cocotb ``reset_with_clock_stopped`` holds clk250 still while ``rst_n`` is low
        and fails on any X or Z output. It passes.
+   * - Error DAC reach
+     - At the LA's common mode the trim DACs gave two thirds of their steps; at fast the level neared code 127.
+     - high
+     - DAC common mode at the LA's: ``slicerdac`` rows met (±66 / ±344 mV at worst);
+       ``error_offset_fast_30mv`` passes.

@@ -42,8 +42,9 @@ PI_LEAD = PERIOD + UI + 0.2e-9
 PI_FIRSTS = [0, 11, 22, 32, 43, 53]
 PI_PARTS = [[(first - 1) % 64] + list(range(first, last)) for first, last in zip(PI_FIRSTS, PI_FIRSTS[1:] + [64])]
 PI_TCK0 = -0.4e-9
-# the chain's transient and the six PI decks, the longest runs, start together, one thread each
-WORKERS = 7
+# the slicers' DAC deck, the chain's transient and the six PI decks, the longest runs, start together, one thread
+# each; the chain's small decks follow the transient
+WORKERS = 8
 REPEAT_LIMIT = 3e-12
 TANH_KNEE = 2.5
 
@@ -321,6 +322,28 @@ def deck_la(header, netlist):
     ])
 
 
+SLICER_DAC_CODES = "foreach code 0 127 64 96"
+
+
+def deck_slicer_dac(header, netlist):
+    """The slicerdac bench's own deck at the corner's temperature: the trim DACs' thresholds with the inputs at the
+    LA's output common mode, from which the model takes each slicer's step. The model needs only the ends, so the
+    deck's list of codes is cut to 0 and 127 (half its CPU time)."""
+    title, _, body = (ROOT / "benches" / "slicer_dac.sp").read_text().partition("\n")
+    if body.count(SLICER_DAC_CODES) != 1:
+        raise MeasureError(f"the slicerdac deck has no single line '{SLICER_DAC_CODES}' to cut to the ends")
+    body = body.replace(SLICER_DAC_CODES, "foreach code 0 127")
+    return "\n".join([title, includes(header, netlist), body.replace(".include benches/fixtures.spice", "")])
+
+
+def slicer_steps(report):
+    """The steps (V a code) of the data and error slicers, from code 0 to code 127 of the slicerdac deck."""
+    found = echoed(report, ["data_lsb_mv", "level_lsb_mv"], "slicerdac")
+    if found["data_lsb_mv"] <= 0 or found["level_lsb_mv"] <= 0:
+        raise MeasureError(f"slicerdac: a threshold at the window's edge or a decision unresolved ({found})")
+    return found["data_lsb_mv"] * 1e-3, found["level_lsb_mv"] * 1e-3
+
+
 def pi_controls(code):
     """th[0..15], pol_i, pol_q of a code, decoded as the logic does."""
     quadrant, step = divmod(code, 16)
@@ -366,16 +389,16 @@ def deck_pi(header, netlist, codes, name, slot_time=PI_SLOT):
         "Xc2c_i vdd 0 pi_p pi_n clk_i rx_c2c",
         "Xc2c_ib vdd 0 pi_n pi_p clk_ib rx_c2c",
         "Xedly vdd 0 clk_ib clk_e rx_edly",
-        "* the lane's clock loads: three slicers at the LA output level and the error clock's inverter",
-        "Vsp vdd vsp 0.11",
-        "Vsn vdd vsn 0.13",
-        "Vhi hi 0 {vdd}",
-        "Xslc_d0 vdd 0 vsp vsn clk_i hi 0 0 0 0 0 0 sd0 sd0_b rx_slicer lsb=1m",
-        "Xslc_d1 vdd 0 vsp vsn clk_ib hi 0 0 0 0 0 0 sd1 sd1_b rx_slicer lsb=1m",
-        "Xslc_e vdd 0 vsp vsn clk_e hi 0 0 0 0 0 0 se se_b rx_slicer lsb=5m",
-        # The DES4 and DIV4 clock inputs are their charge per edge from the clockloads bench, as in the pi
-        # decks. With the cells in their place the tt deck took 3.7 times the CPU time, and no clk_i edge moved by
-        # more than 0.05 ps (clk_e 0.36 ps).
+        "* the lane's clock loads, each slicer, DES4 and DIV4 as its measured clock-input charge",
+        # The loads are their charge per edge from the clockloads bench, as in the pi bench. With the three slicers
+        # as cells (at the LA output level, 20 mV apart), which regenerate every cycle, the first deck at tt took
+        # about 240 CPU s instead of 40 s. Against them, with the charges every clk_i edge read 0.79 to 0.96 ps
+        # later, no step between codes moved by more than 0.14 ps nor clk_ib after clk_i by more than 0.11 ps, and
+        # clk_e after clk_i read 2.1 to 2.6 ps later. With the DES4 and DIV4 cells no clk_i edge had moved by more
+        # than 0.05 ps (clk_e 0.36 ps).
+        "Cslc_d0 clk_i 0 34.5f $ measured: rx_slicer clk",
+        "Cslc_d1 clk_ib 0 34.5f $ measured: rx_slicer clk",
+        "Cslc_e clk_e 0 34.5f $ measured: rx_slicer clk",
         "Cdes_d1 clk_i 0 6.6f $ measured: rx_des4 clk1g",
         "Cdiv clk_i 0 3.2f $ measured: first rx_div2 clk",
         "Cdes_d0 clk_ib 0 6.6f $ measured: rx_des4 clk1g",
@@ -594,7 +617,7 @@ def fit_knee(params, time, slicer, bits, low=1.5, high=16.0, steps=20):
 def measure(header, netlist, folder, corner, vdd, temp):
     offsets, path = slicer_offsets(corner), s2d_offsets(corner)
     bits = prbs7(CHAIN_BITS)
-    jobs = {"chain_tran": deck_chain_tran(header, netlist, bits)}
+    jobs = {"slicerdac": deck_slicer_dac(header, netlist), "chain_tran": deck_chain_tran(header, netlist, bits)}
     jobs |= {f"pi{index}": deck_pi(header, netlist, codes, f"pi{index}") for index, codes in enumerate(PI_PARTS)}
     jobs |= {
         "chain_ac": deck_chain_ac(header, netlist),
@@ -611,6 +634,7 @@ def measure(header, netlist, folder, corner, vdd, temp):
                    "chain_ac")
     large = echoed(results["la"][0], ["la_limit_v"], "la")
     dcoc = dcoc_figures(results["dcoc"][0])
+    lsb_data, lsb_error = slicer_steps(results["slicerdac"][0])
 
     waves = read_table(Path(folder) / "chain.dat", ["v(s2d_p)", "v(s2d_n)", "v(vsp)", "v(vsn)"])
     time = waves["time"] + (T_START - CHAIN_LEAD)
@@ -645,7 +669,7 @@ def measure(header, netlist, folder, corner, vdd, temp):
         "offsets_v": offsets,
         "path": path,
         "dcoc": dcoc,
-        "lsb_v": [1e-3, 1e-3, 5e-3],
+        "lsb_v": [lsb_data, lsb_data, lsb_error],
         "des_latency_beats": 2,
     }
     tanh_rms = fit_check(Params(params), time, slicer, bits)[2]
@@ -676,6 +700,8 @@ def measure(header, netlist, folder, corner, vdd, temp):
         "dcoc_tau_fast_us": dcoc["tau_fast_s"] * 1e6,
         "dcoc_gain": dcoc["gain"],
         "dcoc_residual": dcoc["residual"],
+        "lsb_data_mv": lsb_data * 1e3,
+        "lsb_error_mv": lsb_error * 1e3,
         "pair_step_mv": (path["offset_cal_v"] - path["offset_signal_v"]) * 1e3,
         "pi_turn_ps": turn * 1e12,
         "pi_repeat_ps": repeat * 1e12,

@@ -1,7 +1,7 @@
 """cocotb tests of the CDR's lock, holdover and phase evidence."""
 
 from checks import (LOCK_CYCLES, LOCK_LIMIT_US, PI_STEP_S, Light, SamplePhase, Stream, carry,
-                    errors_since, lock, model, no_wire_faults, repeated, set_rate, signed, states_since)
+                    errors_since, lock, model, no_wire_faults, params, repeated, set_rate, signed, states_since)
 from harness import CYCLE_NS, Loop, Watch, logic_test
 from model.loop import lock_points
 from model.params import CODES, I_HIGH, I_LOW
@@ -17,6 +17,8 @@ BER_FACTOR = 3
 BER_SETTLE_BEATS = 256
 FREQUENCY_STARTS = (8, 24, 40, 56)
 TRACK_BEATS = 2048
+# the error level's 7-bit code
+CODES_LEVEL = 128
 SERVICE_START = 8
 SERVICE_BEATS = 5000
 
@@ -52,6 +54,29 @@ def held_in_service(records):
 
 # frequency offset (DR-49, DR-56)
 
+async def lock_and_track(loop, name, failures):
+    """Reset, lock within 20 us, then TRACK_BEATS of PRBS7 with no checker error counted from the cycle locked rises
+    and locked and sync held. Returns (the record at lock, the records from lock), or None when no lock came; what
+    failed is added to failures."""
+    await loop.reset()
+    record = await loop.run(LOCK_CYCLES, until=lambda r: r.locked)
+    if not record.locked or loop.since_release(record) > LOCK_LIMIT_US:
+        failures.append(f"{name}: no lock in {LOCK_LIMIT_US} us ({record.state}, failed {record.failed_state}, "
+                        f"retries {record.retries}, level {record.lev_e})")
+        return None
+    lock_us = loop.since_release(record)
+    locked_at = len(loop.records) - 1
+    await loop.run(TRACK_BEATS)
+    tracked = loop.records[locked_at:]
+    errors = errors_since(tracked)
+    lost = sum(1 for r in tracked if not (r.locked and r.sync))
+    loop.dut._log.info(f"{name}: lock {lock_us:.2f} us, {errors} checker errors in {8 * TRACK_BEATS} bits from "
+                       f"lock, locked or sync low {lost} cycles")
+    if errors or lost:
+        failures.append(f"{name}: {errors} checker errors from lock, locked or sync low {lost} cycles")
+    return record, tracked
+
+
 async def frequency_offset(dut, case):
     """Lock from reset within 20 us at +300 and -300 ppm from four start phases on a corner's case, then 2048
     beats of PRBS7: no checker error from the cycle locked rises, locked and sync held, never in holdover."""
@@ -64,25 +89,13 @@ async def frequency_offset(dut, case):
             holdover = Watch(dut, "u_cdr.holdover")
             loop.hooks.append(holdover)
             missing = missing or holdover.missing
-            await loop.reset()
-            name = f"{ppm:+} ppm from start {start}"
-            record = await loop.run(LOCK_CYCLES, until=lambda r: r.locked)
-            if not record.locked or loop.since_release(record) > LOCK_LIMIT_US:
-                failures.append(f"{name}: no lock in {LOCK_LIMIT_US} us ({record.state}, failed "
-                                f"{record.failed_state}, retries {record.retries})")
+            name = f"{case} {ppm:+} ppm from start {start}"
+            locked = await lock_and_track(loop, name, failures)
+            if locked is None:
                 continue
-            lock_us = loop.since_release(record)
-            locked_at = len(loop.records) - 1
-            await loop.run(TRACK_BEATS)
-            tracked = loop.records[locked_at:]
-            errors = errors_since(tracked)
-            lost = sum(1 for r in tracked if not (r.locked and r.sync))
+            record, _ = locked
             held = holdover.between(record.cycle, loop.cycle)
-            dut._log.info(f"{case} {name}: lock {lock_us:.2f} us, {errors} checker errors in {8 * TRACK_BEATS} "
-                          f"bits from lock, locked or sync low {lost} cycles, integral "
-                          f"{dut.u_cdr.integral.value.to_signed()}, {len(held)} cycles in holdover")
-            if errors or lost:
-                failures.append(f"{name}: {errors} checker errors from lock, locked or sync low {lost} cycles")
+            dut._log.info(f"{name}: integral {dut.u_cdr.integral.value.to_signed()}, {len(held)} cycles in holdover")
             if held:
                 failures.append(f"{name}: holdover on PRBS7 in {len(held)} cycles")
             if loop.wire_faults:
@@ -91,7 +104,7 @@ async def frequency_offset(dut, case):
                 failures += await random_service(dut, loop, lane, holdover)
     if missing:
         failures.append("the RTL has no u_cdr.holdover")
-    assert not failures, f"{case}: " + "; ".join(failures)
+    assert not failures, "; ".join(failures)
 
 
 async def random_service(dut, loop, lane, holdover):
@@ -138,6 +151,50 @@ async def frequency_offset_slow(dut):
 async def frequency_offset_fast(dut):
     """DR-49, DR-53, DR-56: the same on the fast case."""
     await frequency_offset(dut, "fast")
+
+
+# the error level's reach at fast with a large error-slicer offset
+
+ERROR_OFFSET_STARTS = (8, 40)
+LEVEL_CLEAR_CODES = 4
+
+
+async def error_offset_fast(dut, threshold_v):
+    """Lock from reset within 20 us on the fast case, its data slicers' own offsets and the error slicer's threshold
+    at code 64 moved by threshold_v (as the slicerdac and slicer benches read an offset), from two start phases, then
+    2048 beats of PRBS7: no checker error from the cycle locked rises, locked held, and the level at least
+    LEVEL_CLEAR_CODES codes from either end of its DAC. The model adds its offsets to the slicer input, so a low
+    threshold is a positive offset there, and the level must rise by as much."""
+    case = params("fast")
+    offsets = list(case["offsets_v"][:2]) + [-threshold_v]
+    failures = []
+    for start in ERROR_OFFSET_STARTS:
+        lane = model("fast", seed=start + 1, data_delay_s=start * PI_STEP_S, offsets_v=offsets)
+        loop = Loop(dut, lane)
+        name = f"fast, error threshold {threshold_v * 1e3:+.0f} mV from start {start}"
+        locked = await lock_and_track(loop, name, failures)
+        if locked is None:
+            continue
+        levels = {r.lev_e for r in locked[1]}
+        dut._log.info(f"{name}: level {sorted(levels)}")
+        if not all(LEVEL_CLEAR_CODES <= level <= CODES_LEVEL - 1 - LEVEL_CLEAR_CODES for level in levels):
+            failures.append(f"{name}: level {sorted(levels)} within {LEVEL_CLEAR_CODES} codes of its DAC's end")
+        if loop.wire_faults:
+            failures.append(f"{name}: {loop.wire_faults[0]}")
+    assert not failures, "; ".join(failures)
+
+
+@logic_test
+async def error_offset_fast_14mv(dut):
+    """The fast case with the error slicer's threshold 14 mV low, as one mismatch sample at fast gives it: lock, no
+    error after it, and the level clear of the DAC's ends."""
+    await error_offset_fast(dut, -14e-3)
+
+
+@logic_test
+async def error_offset_fast_30mv(dut):
+    """The same with the error slicer's threshold 30 mV low, about the widest of eight mismatch samples at tt."""
+    await error_offset_fast(dut, -30e-3)
 
 
 # holding through fills and period-4 patterns (DR-50, DR-52, DR-59, DR-60)
