@@ -121,7 +121,7 @@ flow-plot:
 	klayout -zz -r flow/layout_png.py -rd gds=build/flow/results/sky130hd/rx_core/base/6_final.gds \
 	  -rd lyp=$(FLOW_HOME)/platforms/sky130hd/sky130hd.lyp -rd png=doc/plots/layout_logic.png
 
-# The logic's cocotb tests against the typical model case (the frequency offsets on all three), as three
+# The logic's cocotb tests against the typical model case (the frequency offsets on all three), as five
 # simulations side by side
 logic: setup
 	$(PYTHON) tests/logic/run.py

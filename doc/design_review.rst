@@ -441,8 +441,9 @@ is said in the row, and the attempts are in ``doc/attempts/loop_holdover.md``.
      - A period-4 pattern held ``locked`` while the sample wandered 0.6 UI with bit errors.
      - high
      - Votes of one kind are no evidence, so 1100 puts the loop in holdover with the level.
-     - ``service_period_four_patterns``: 40 µs of 1100 and of 0011 in service walk 1.1 and 0.9 codes with no bit
-       error and ``locked`` held. Passes.
+     - ``service_period_four_patterns``: 40 µs of 1100 and of 0011 in service at 0 ppm walk 26.3 and 16.5 codes
+       with bit errors, and ``locked`` falls on 0011 (logic bench at 3da7025). Fails, listed in
+       ``signoff/pending``.
    * - DR-53
      - The RTL's checks printed ``ERROR`` and passed; the fill test did not judge walk or stream position; the
        frequency tests ran two starts.

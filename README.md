@@ -67,7 +67,7 @@ tt is tt/1.8 V/27 °C, slow ss/1.71 V/85 °C with R and C high, fast ff/1.89 V/�
 | one LA stage: limited swing / small-signal gain | 481 mVppd / 2.39 dB | 496 mVppd / 1.78 dB | 458 mVppd / 3.25 dB | plan ≤ 500 | sim 8c04bf4: schematic, `la` |
 | TIA bandwidth into the S2D, transit pole out | 2.08 GHz | 1.61 GHz | 2.74 GHz | ≥ 1.5 GHz | CI 4ad123e: TIA extracted, `tia` |
 | data slicer offset after trim, worst of 30 mismatch samples, inputs at the LA's common mode | 1.05 mV | 1.05 mV | 1.20 mV | ≤ 12 mV at tt | sim 4cd90cc: schematic, `slicer` |
-| trim DAC reach at codes 0 and 127 at the LA's common mode, least end at −40 and 85 °C: data / error level | ±70.3 / ±355.6 mV | ±66.0 / ±343.8 mV | ±73.6 / ±364.0 mV | ±64 / ±320 mV | sim 4cd90cc: schematic, `slicerdac` |
+| trim DAC reach at codes 0 and 127 at the LA's common mode, one decision from rest, least end at −40 and 85 °C: data / error level | ±70.3 / ±355.6 mV | ±66.0 / ±343.8 mV | ±73.6 / ±364.0 mV | ±64 / ±320 mV | sim 4cd90cc: schematic, `slicerdac` |
 | interpolator INL / DNL over 64 codes | 2.47° / 0.28 | 4.19° / 0.33 | 3.44° / 0.26 | INL ≤ 15° at slow | CI 4ad123e: schematic, `pi` |
 | clock buffer swing with two interpolators and two lanes' loads | 364 mVppd | 327 mVppd | 390 mVppd | plan ≥ 300 | CI 4ad123e: schematic, `pi2` |
 | DES4: load strobe setup / errors, worse of −40 and 85 °C | 290 ps / 0 | 210 ps / 0 | 340 ps / 0 | ≥ 130 ps / 0 | CI 4ad123e: schematic, `des` |
@@ -95,8 +95,9 @@ corner at −40 and 85 °C. The chain compresses 4 to 6 dB at 100 µApp, against
 of signal or of lock (`doc/interfaces.md`, "Service"). `locked` rises only after a streak of 200 beats shows the
 frequency learnt, and at ±300 ppm between the data and the bench clock no checker error follows it from four start
 phases on the typical, slow and fast cases. Traffic without phase evidence (fills, 1100) puts the loop in holdover,
-where it coasts on the learnt rate: at 0 ppm it holds 20 µs fills and 40 µs of 1100 within 5 codes, while at
-±300 ppm a fill right after lock still walks off the eye (listed; `doc/interfaces.md`, "Phase evidence and
+where it coasts on the learnt rate: at 0 ppm it holds 20 µs fills within 8 codes (3.8 and 6.3), but 40 µs of 1100
+or 0011 walk the sample off the eye with bit errors and `locked` falls on 0011, and at ±300 ppm a fill right after
+lock still walks off the eye (both listed; `logic` bench at 3da7025; `doc/interfaces.md`, "Phase evidence and
 holdover"). The logic is pipelined to run at 250 MHz and laid out
 through the stock OpenROAD flow (`doc/flow.md`). Setup (+0.0081 ns at the slow library, short of the plan's 0.3 ns, listed), hold, DRC and LVS are met after routing, and detailed routing ends without a stubborn-tiles pass (`doc/flow.md`, `doc/attempts/flow_setup_slack.md`). Everything not met
 and every part not built yet stands in `signoff/pending`, which CI prints. Each block's shortest bench at the crossed

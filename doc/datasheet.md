@@ -19,7 +19,7 @@ estimated wire loads.
 | S2D | `rx_s2d` | TIA output against its own low-pass copy (τ ≈ 2.6 µs), so it follows the average photocurrent; `cal` steers its tail to a copy pair |
 | LA | `rx_la_stage` ×3 | a narrow and a wide resistor-loaded pair on one load; a replica loop holds the limited swing near 480 mVppd and a gain loop holds the gain near 2.4 dB a stage over temperature and the resistor corner |
 | DCOC | `rx_dcoc` | offset loop from the last LA stage back to the first (110 kHz), with a fast-settle mode for the waits after each change of `cal` |
-| slicers | `rx_slicer` ×3 | StrongARM with a 7-bit trim DAC whose common mode sits at the LA's output level, 1 mV steps for d0 and d1, 5 mV for the error level |
+| slicers | `rx_slicer` ×3 | StrongARM with a 7-bit trim DAC whose common mode sits at the LA's output level, 1 mV steps for d0 and d1, 5 mV for the error level (one decision from rest; larger with the clock running, see Results) |
 | clock buffer | `rx_clkbuf` | I and Q from the four 1 GHz quarter phases, near-sinusoidal |
 | PI | `rx_pi` | 16 thermometer units between I and Q and two polarity bits, 64 codes a cycle |
 | C2C | `rx_c2c` ×2 | CML to CMOS, `clk_i` and `clk_ib` |
@@ -82,8 +82,10 @@ training goes on around it.
 Traffic without phase evidence (fills such as 1010 and period-4 patterns such as 1100, which give the
 Mueller–Muller votes of one kind or none) puts the loop in holdover: it takes no proportional step, the level
 stands still, and the code coasts on a copy of the learnt rate (`doc/interfaces.md`, "Phase evidence and
-holdover"). On the typical model at 0 ppm, 20 µs fills walk the sample 3.6 and 4.9 codes and 40 µs of 1100 or 0011
-about one code, with `locked` held and no bit error (`logic` bench at 4c87380). At ±300 ppm the copy is only as good
+holdover"). On the typical model case at 0 ppm, 20 µs fills of [0, 1] and [1, 0] walk the sample 3.8 and 6.3 codes,
+within the tests' 8, with `locked` held and no bit error. 40 µs of 1100 or 0011 walk it 26.3 and 16.5 codes, off the
+eye, with bit errors, and `locked` falls on 0011: this fails and is listed in `signoff/pending` (`logic` bench at
+3da7025 on the cases of 6a60803). At ±300 ppm the copy is only as good
 as the count at lock, up to 12 % off the rate, and a 20 µs fill right after lock walks to the eye's edge and drops
 `locked` (listed in `signoff/pending`).
 
@@ -120,12 +122,19 @@ the numpy model built from the same corner's block runs, with 6 ps rms of random
 | 0.3 UIpp sinusoidal jitter at 1 MHz: errors / bits | 0 / 6400 | 0 / 6400 | 0 / 6400 | model with the RTL, `lane` / `model` (sim ac7ed19) |
 | energy per bit (bias, clock buffers, lane) | 8.68 pJ/bit | 7.70 pJ/bit | 9.65 pJ/bit | transistors, `lane` (CI run of 1fa4185) |
 | data slicer offset after trim, 30 mismatch samples, inputs at the LA's common mode | 1.05 mV | 1.05 mV | 1.20 mV | schematic, `slicer` (sim 4cd90cc) |
-| trim DAC reach at codes 0 and 127, inputs at the LA's common mode, least of both ends at −40 and 85 °C: data / error level | ±70.3 / ±355.6 mV | ±66.0 / ±343.8 mV | ±73.6 / ±364.0 mV | schematic, `slicerdac` (sim 4cd90cc) |
-| trim DAC step, bit 5 from code 64, −40 to 85 °C: data / error level | 1.12 to 1.16 / 5.49 to 5.51 mV | 1.05 to 1.07 / 5.31 to 5.33 mV | 1.17 to 1.22 / 5.64 to 5.65 mV | schematic, `slicerdac` (sim 4cd90cc) |
+| trim DAC reach at codes 0 and 127, one decision from rest, inputs at the LA's common mode, least of both ends at −40 and 85 °C: data / error level | ±70.3 / ±355.6 mV | ±66.0 / ±343.8 mV | ±73.6 / ±364.0 mV | schematic, `slicerdac` (sim 4cd90cc) |
+| trim DAC step, bit 5 from code 64, one decision from rest, −40 to 85 °C: data / error level | 1.12 to 1.16 / 5.49 to 5.51 mV | 1.05 to 1.07 / 5.31 to 5.33 mV | 1.17 to 1.22 / 5.64 to 5.65 mV | schematic, `slicerdac` (sim 4cd90cc) |
 | interpolator INL over 64 codes | 2.47° | 4.19° | 3.44° | schematic, `pi` |
 | clock buffer swing, two interpolators and two lanes' loads | 364 mVppd | 327 mVppd | 390 mVppd | schematic, `pi2` |
 | DES4 load strobe setup, worse of −40 and 85 °C | 290 ps | 210 ps | 340 ps | schematic, `des` |
 | logic after routing: setup / hold slack, worse of the slow and fast libraries | +0.057 ns / +0.101 ns | | | routed layout, `flow` |
+
+With the clock running at 1 GHz, as in the lane, the error DAC's step is larger than the single-decision figure, so
+`lev_e` does not read the error level in these steps: 8.33 to 8.54 / 7.95 to 8.28 / 8.89 to 9.09 mV a code at tt /
+slow / fast, against 5.31 to 5.65 from rest. The data DAC's reads 1.09 to 1.15 / 1.03 to 1.07 / 1.14 to 1.21 mV a code
+there (the `slicerdac` deck of 3da7025 with its codes cut to 64 and 96 and its transient lengthened from 0.58 to
+10.58 ns, so that the clock runs ten cycles before the decision read; schematic, `signoff sim` at each corner at −40
+and 85 °C).
 
 ### Power by block at tt
 

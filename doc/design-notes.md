@@ -896,7 +896,8 @@ leaves 4.06 mV. So `residual_after_training` judges the first search's codes rat
 patterns coast on the rate copy, which at 0 ppm is right to within about the 8-code walk that the tests allow over
 20 to 40 µs. On the remade case the fills walk 9.5 and 23.4 codes and the patterns 24.4 and 70.5, and the RTL of
 0986c7d on the same case with the offsets at zero walks 5.2 and 6.4 and fails the 0011 pattern at 8.8 codes. Any
-change of the case or of the lock time moves these tests, so they are listed while the rate copy stays as it is.
+change of the case or of the lock time moves these tests. On the cases of 6a60803 the fills pass again (3.8 and 6.3
+codes) and the patterns fail (26.3 and 16.5, `logic` bench at 3da7025), listed while the rate copy stays as it is.
 
 **The slicers' trim DACs gave two thirds of their steps at the LA's common mode.** The trim pair's gates sat at the
 DAC's 0.75 vdd (1.35 V at tt) while the LA holds the slicer inputs at vdd − 0.12 V (1.59 to 1.78 V), so the input

@@ -50,7 +50,9 @@ use `lsb = 1m`, the error slicer `lsb = 5m`. The trim DAC's common mode sits at 
 outputs (vdd − 0.12 V), so the trim pair works at the input pair's gate-source voltage and the step is set by their
 width ratio. With the inputs there, the data DAC gives 1.05 to 1.22 mV a code (at least ±66 mV at codes 0 and 127)
 and the error DAC 5.3 to 5.65 mV a code (at least ±344 mV) at tt, slow and fast, each at −40 and 85 °C
-(`slicerdac`, schematic). Driven at a lower common mode the steps grow.
+(`slicerdac`, schematic; one decision from rest). With the clock running, as in the lane, the error DAC's step is
+larger (figures in the datasheet, Results), so `lev_e` does not read the error level in those steps. Driven at a
+lower common mode the steps grow.
 
 ## Clocks
 
@@ -216,7 +218,9 @@ While the CDR runs without evidence it is in holdover:
   evidence), so light that returns carrying a fill or 1100 relocks only once the data carries phase.
 
 In service a holdover longer than `holdover_limit` (units of 256 cycles, default 48, about 49 µs) counts as a loss
-of signal. The default lies above the 40 µs of 1100 that the logic tests hold in service.
+of signal. The default lies above the 40 µs of 1100 and of 0011 that the logic tests send in service. At 0 ppm the
+copy does not hold those: the sample walks 26.3 and 16.5 codes, off the eye, with bit errors, and `locked` falls on
+0011 (`logic` bench at 3da7025, listed in `signoff/pending`).
 
 The analog controls get the whole cycle to reach the DACs and the PI (see the flow description), so the first
 samples of beat n may still see a control settling. A PI step is one code (15.6 ps) and a trim step is 1 mV, which
@@ -271,9 +275,9 @@ checker in service.
 A pattern without phase evidence is still a signal. With an alternating fill whose ones fall on d1 (0101 … with d0
 on the zeros) every d0 sample is a zero, so neither the level nor the CDR gets a vote. With the fill the other way
 round (d0 on the ones), or with 1100, the CDR gets votes of one kind only. The loop and the level then hold in
-holdover (see "Phase evidence and holdover") and `locked` stays high, while the code coasts on the learnt rate. How
-far the sample walks in a long fill depends on how well the copy matches the data's rate; the figures are in the
-datasheet.
+holdover (see "Phase evidence and holdover"), while the code coasts on the learnt rate. How far the sample walks in
+a long fill depends on how well the copy matches the data's rate: 40 µs of 1100 or 0011 at 0 ppm walk it off the
+eye, with bit errors, and `locked` falls on 0011 though not on 1100. The figures are in the datasheet.
 
 The level search reports every 64 beats how many of them held a d0 = 1 sample above the level, how many held one
 under it, and how many held a d0 = 0 sample above it. The signal counts as lost when

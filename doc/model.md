@@ -75,8 +75,8 @@ moves the data. `noise=False` turns both off.
 | `pi.clk_i_s`, `pi.clk_ib_s`, `pi.clk_e_s`, `pi.turn_s` | rising edge of clk_i, clk_ib and clk_e after ck0 for codes 0 to 63, unwrapped, and the phase moved by a walk of 64 codes | clock path with the lane's clock load |
 | `noise.slicer_rms_v` | rms noise at the slicer input, 10 Hz to 40 GHz | `.noise` of the chain |
 | `noise.input_rms_a`, `noise.zt_ohm` | input-referred noise, DC to 1.5 GHz, and the transimpedance at 100 MHz | `.noise` and `.ac` of the chain |
-| `offsets_v` | offsets of the d0, d1 and error slicers | drawn per corner (`model/mismatch.py`) from the spread at code 64 with the inputs at the LA's common mode: the data slicers from the `slicer` bench's 30 mismatch samples (14.8 / 14.7 / 14.6 mV sigma at tt / slow / fast), the error slicer from the `slicerdac` bench's 30 at tt (21.9 mV, taken at every corner) |
-| `lsb_v` | each slicer's trim step, from code 0 to code 127 with the inputs at the LA's output common mode | the `slicerdac` bench's own deck at the corner's temperature |
+| `offsets_v` | offsets of the d0, d1 and error slicers | drawn per corner (`model/mismatch.py`) from the spread at code 64 with the inputs at the LA's common mode: the data slicers from the `slicer` bench's 30 mismatch samples (14.8 / 14.7 / 14.6 mV sigma at tt / slow / fast), the error slicer from the `slicerdac` bench's 30 at tt (21.9 mV, taken at every corner); `slicerdac` reads one decision from rest, so the model's error-slicer spread is the single-decision one |
+| `lsb_v` | each slicer's trim step, from code 0 to code 127 with the inputs at the LA's output common mode | the `slicerdac` bench's own deck at the corner's temperature; it reads one decision from rest, so the model's error-slicer step is the single-decision one (the datasheet's Results give the larger step with the clock running) |
 | `des_latency_beats` | DES4 latency | the interface rules |
 | `path.offset_signal_v`, `path.offset_cal_v` | path offset at the S2D output with the signal pair and with the copy pair | drawn per corner (`model/mismatch.py`) from the `s2dpair` bench's 20 mismatch samples: 6.04 / 6.21 / 5.80 mV sigma with `cal` = 0 and 7.46 / 7.69 / 7.13 mV with `cal` = 1 |
 | `dcoc.tau_s`, `dcoc.tau_fast_s` | the DCOC's time constant in its normal and its fast-settle mode | the `dcoc` bench, after a change of `cal` |
